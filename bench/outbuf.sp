@@ -1,0 +1,135 @@
+* mazclk outbuf duty-cycle bench
+* ----------------------------------------------------------------------------
+* outbuf.sp  output buffer duty cycle at the serializer load
+* ----------------------------------------------------------------------------
+
+.option method=trap
+
+* ----------------------------------------------------------------------------
+* Supplies and control
+* ----------------------------------------------------------------------------
+vsupply  vdd    0      {vdd}
+vsense   vdd    vddbuf 0
+vtune    tune   0      0.325
+rtune    tune   vctrl  {100*rscale}
+vband3   band3  0      0
+vband2   band2  0      0
+vband1   band1  0      0
+vband0   band0  0      0
+
+* ----------------------------------------------------------------------------
+* Oscillator, buffer and loads
+* ----------------------------------------------------------------------------
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd 0 vco
+xbuf     o1 clk vddbuf 0 outbuf
+
+* serializer load
+xserial  0 vdd clk serial INVx8_ASAP7_75t_R
+cserial  clk 0 8f
+
+* prescaler input stage
+Npre_p   pre o2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
+Npre_n   pre o2 0   0   nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
+cpre     pre 0 0.15f
+
+.ic v(o1)=0 v(o2)=0.6 v(o3)=0
+
+.control
+op
+setplot const
+let supply = op1.v(vdd)
+destroy all
+let half = supply / 2
+let target = 7.5
+
+* band search
+let code = 0
+let bit = 8
+while bit >= 1
+  let trial = code + bit
+  let level = floor(trial / 8) * supply
+  alter vband3 dc = $&level
+  let level = (floor(trial / 4) - 2 * floor(trial / 8)) * supply
+  alter vband2 dc = $&level
+  let level = (floor(trial / 2) - 2 * floor(trial / 4)) * supply
+  alter vband1 dc = $&level
+  let level = (trial - 2 * floor(trial / 2)) * supply
+  alter vband0 dc = $&level
+  tran 0.5p 3n 0 1p uic
+  let last = time[length(time) - 1]
+  if last < 2.997e-9
+    echo "Error: transient stopped at $&last s of 3 ns (code $&trial)"
+    quit 1
+  end
+  let start = -1
+  let finish = -1
+  meas tran start when v(o1)=$&half rise=3
+  meas tran finish when v(o1)=$&half rise=8
+  if start <= 0 | finish <= start
+    echo "Error: no oscillation at code $&trial"
+    quit 1
+  end
+  let trialfreq = 5 / (finish - start) / 1e9
+  if trialfreq >= target
+    let code = trial
+  end
+  destroy all
+  let bit = floor(bit / 2)
+end
+
+* duty cycle at the serializer input
+let level = floor(code / 8) * supply
+alter vband3 dc = $&level
+let level = (floor(code / 4) - 2 * floor(code / 8)) * supply
+alter vband2 dc = $&level
+let level = (floor(code / 2) - 2 * floor(code / 4)) * supply
+alter vband1 dc = $&level
+let level = (code - 2 * floor(code / 2)) * supply
+alter vband0 dc = $&level
+let stop = 4e-9
+tran 0.25p $&stop 0 0.5p uic
+let last = time[length(time) - 1]
+if last < stop * 0.999
+  echo "Error: transient stopped at $&last s of $&stop s (code $&code)"
+  quit 1
+end
+
+* skip 1 ns of start-up, then average 12 cycles
+let first = -1
+meas tran first when v(clk)=$&half rise=1 td=1n
+if first <= 0
+  echo "Error: no edge at the serializer input"
+  quit 1
+end
+let anchor = first - 2e-12
+let high = 0
+let n = 1
+while n <= 12
+  let rising = -1
+  let falling = -1
+  meas tran rising when v(clk)=$&half rise=$&n td=$&anchor
+  meas tran falling when v(clk)=$&half fall=$&n td=$&anchor
+  if rising <= 0 | falling <= rising
+    echo "Error: edge $&n missing at the serializer input"
+    quit 1
+  end
+  let high = high + falling - rising
+  let n = n + 1
+end
+let closing = -1
+meas tran closing when v(clk)=$&half rise=13 td=$&anchor
+if closing <= first
+  echo "Error: cycle 13 missing at the serializer input"
+  quit 1
+end
+meas tran current avg i(vsense) from=$&first to=$&closing
+let period = (closing - first) / 12
+let duty = 100 * high / (closing - first)
+let frequency = 1e-9 / period
+let power = current * supply * 1e3
+echo "band_code = $&code"
+echo "frequency_ghz = $&frequency"
+echo "buffer_power_mw = $&power"
+echo "duty_pct = $&duty"
+.endc
+.end

@@ -1,0 +1,144 @@
+.. ----------------------------------------------------------------------------
+.. porting.rst  charge pump changes from the 1.8 V original
+.. ----------------------------------------------------------------------------
+
+===============================
+Charge pump porting note
+===============================
+
+1. Design
+=========
+
+The pump (cell ``cp``) steers a source current and a sink current between the
+loop filter (``out``) and an idle node that a unity-gain buffer holds at
+``out``. UP enables the sink and lowers ``out``, and DN enables the source.
+Both currents mirror from one reference branch, a degenerated NMOS diode that
+takes ``iref`` from ``cpbias``. A replica branch carries the same source and
+sink currents as the main branch. Two error amplifiers hold the current-source
+drains of the replica at the voltages of the main branch, so the source
+current equals the sink current at every control voltage.
+
+The current is Icp = 1.5 uA x (16 + code), set by five binary groups that are
+switched at their gates. The reset code 17 gives 49.5 uA at tt. ``cpbias``
+sets Iref = vcal_mid / Rb (12.0 uA at tt) and gives the calibration taps
+vcal_lo, vcal_mid and vcal_hi as 10/28, 13/28 and 16/28 of VDD.
+
+The design follows the type 2 current-match pump of *A Low Spurious Tones of
+5-GHz CMOS Frequency Synthesizer with New Current-Match Charge Pump*, section
+2.2.1. That pump ran from 1.8 V over a control range of 0.25 to 1.55 V (its
+Table 11). mazclk has 0.665 V at the slow corner and a control range of 0.20 to
+0.45 V, so four parts were changed.
+
+2. Changes
+==========
+
+The changes are listed below.
+
+=====================  ==================================  ==========================================
+Part                   1.8 V original                      mazclk
+=====================  ==================================  ==========================================
+Current sources        cascoded mirrors (M5, M6)           single devices with 60 mV resistor
+                                                           degeneration, 64 fins a 1.5 uA unit
+Drain matching         OP2 and OP3 on the source and       NMOS-input amplifier on vbp, PMOS-input
+                       sink drains                         amplifier on a regulated replica switch
+Idle node buffer       rail-to-rail OP1, 65 dB, 85 MHz     two-stage, complementary input, class-A
+                                                           output sized for the full steered current
+Switches               transmission gates                  one PMOS (source) or NMOS (sink) device,
+                                                           steering between out and idle
+Trim                   none                                5 bits, binary groups switched at the gate
+=====================  ==================================  ==========================================
+
+3. Headroom
+===========
+
+A cascode needs a saturation voltage of its own on top of the current source,
+and 0.665 V less a control voltage of 0.45 V leaves about 0.21 V for the whole
+source side. The cascodes are therefore replaced by source degeneration and by
+the error amplifiers. A resistor holds 60 mV (57 mV at ss, because Iref and the
+resistors track), which lowers the current's sensitivity to threshold offset
+and raises the output resistance by about three. The error amplifiers then
+remove what output resistance is still missing, because they hold the replica
+drains at the main drains rather than relying on a high impedance.
+
+The headroom at the two ends of the range is shared as below (ss, code 17,
+schematic, scratch sweep of the pump deck).
+
+==================  ===========  ===========  ==============  =============
+Control voltage     Resistor     Array        Switch          Node
+==================  ===========  ===========  ==============  =============
+0.45 V, source      57 mV        0.11 V       48 mV           va = 0.498 V
+0.20 V, sink        57 mV        0.10 V       39 mV           vc = 0.161 V
+==================  ===========  ===========  ==============  =============
+
+The steering switches are small (8 fins) on purpose. At the far end of the
+range each switch saturates and holds its current-source drain away from the
+rail, like a cascode that costs nothing when it is not needed. The source drain
+va never falls below about 0.3 V and the sink drain vc never rises above VDD
+less one Vgs, so the source amplifier can use an NMOS pair and the sink
+amplifier a PMOS pair without a rail-to-rail input stage.
+
+Both amplifier loops see a second integrator at the replica drain, so each
+compensation capacitor (2 pF) has a 10 kOhm resistor in series to add a zero.
+Weak pull-downs on vbp and on the replica drain vb prevent a starved state in
+which the replica carries no current.
+
+4. Rail-to-rail buffer
+======================
+
+The buffer must follow ``out`` from 0.20 to 0.45 V and also absorb the full
+steered current while only one of UP and DN is asserted. The original OP1 had
+rail-to-rail input and output on 1.8 V. Here the input stage has an NMOS pair
+and a PMOS pair whose outputs are summed, so one pair conducts at each end of
+the range, and a class-A NMOS output stage with a 96 uA load (64 units of the
+bias) drives the idle node. A 1 pF Miller capacitor with a 1 kOhm nulling
+resistor keeps it stable on the idle node and, in calibration, on C1 and C2 of
+the filter.
+
+In calibration (force1 and force0 not both low) the buffer input moves from
+``out`` to vcal_lo, vcal_mid or vcal_hi, and transmission gates connect the
+buffer output to ``out`` and to ``c1``.
+
+5. Switch style
+===============
+
+The transmission gates of the original widen the control range on 1.8 V. On
+0.7 V a transmission gate would add the capacitance of a second device for
+little conductance, because the PMOS of a sink gate and the NMOS of a source
+gate have almost no overdrive in this range. The pump uses current steering
+with one device a side, driven by up and upb (sink) and dn and dnb (source),
+so each current source runs without interruption and its drain moves only by
+the difference between ``out`` and the idle node.
+
+6. Results
+==========
+
+The figures below are schematic, from the pump bench (``bench/cp.sp``) and the
+mismatch run (``bench/cp_mismatch.tcl``), run as
+``signoff sim signoff/mazclk.toml BENCH --corner CORNER``.
+
+===================================  ==========  ==========  ==========  ===========
+Figure                               tt          ss          ff          Limit
+===================================  ==========  ==========  ==========  ===========
+Mismatch, 0.20 to 0.45 V, code 17    0.22%       0.93%       0.21%       2%
+Iup at 0.325 V, code 17              49.2 uA     38.7 uA     64.6 uA
+Idn at 0.325 V, code 17              49.3 uA     38.8 uA     64.7 uA
+Supply current, pump and bias        261 uA      208 uA      344 uA
+Mismatch run, worst of 30 seeds      3.33%                               4%
+===================================  ==========  ==========  ==========  ===========
+
+The trim law at tt (schematic, scratch run of the pump deck with the code
+changed) is given below.
+
+=====  ============  ============
+Code   Iup           Idn
+=====  ============  ============
+0      23.9 uA       24.0 uA
+17     49.2 uA       49.3 uA
+31     69.8 uA       70.0 uA
+=====  ============  ============
+
+The buffer offset at tt is within 1.4 mV from 0.25 to 0.45 V and reaches 9 mV at
+0.20 V while it absorbs the source current. In a 120 ns transient with UP and
+DN pulses every 4 ns (schematic, scratch run with cpbias and the filter) the idle
+node stayed within 9 mV of ``out`` at tt, ss and ff, and vbp settled. The
+buffer bandwidth was not measured.

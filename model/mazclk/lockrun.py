@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------------
+# lockrun.py  figures of the transistor lock run
+# ----------------------------------------------------------------------------
+"""Turn the waveforms of a lock run into the loop bench's figures.
+
+The run file is an ngspice wrdata table with one time column and the columns
+ref, fdiv, clk_out, vctrl and i(vsupply), written with wr_singlescale.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import loop, measure
+
+COLUMNS = ("time", "ref", "fdiv", "clk_out", "vctrl", "isupply")
+SETTLED_CYCLES = 25
+
+
+def load(path):
+    table = measure.read_wrdata(path, len(COLUMNS))
+    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def window_power(time, current, vdd, start, stop):
+    """Mean supply power over [start, stop], from the source current."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"too few points between {start:.4g} s and {stop:.4g} s for the power")
+    drawn = -current[inside]
+    energy = np.trapezoid(drawn, time[inside]) * vdd
+    return energy / (time[inside][-1] - time[inside][0])
+
+
+def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES):
+    level = vdd / 2
+    time = run["time"]
+    ref_edges = measure.edges(time, run["ref"], level, "rise")
+    fb_edges = measure.edges(time, run["fdiv"], level, "rise")
+    ref_times, errors = measure.phase_error(ref_edges, fb_edges)
+    if errors.size < 2 * last:
+        raise ValueError(f"{errors.size} reference cycles were compared, at least {2 * last} are needed")
+
+    # settled window: the last 25 reference cycles
+    start, stop = ref_times[-last], ref_times[-1]
+    out_edges = measure.edges(time, run["clk_out"], level, "rise")
+    out_edges = out_edges[(out_edges >= start) & (out_edges <= stop)]
+
+    model_time = ref_times - ref_times[0]
+    model_errors = loop.phase_step_response(icp, kvco, n, lpf, f_ref, errors[0], model_time)
+
+    result = {
+        "lock_error_ps": measure.lock_error(errors, last) * 1e12,
+        "spe_ps": abs(measure.static_phase_error(errors, last)) * 1e12,
+        "spe_signed_ps": measure.static_phase_error(errors, last) * 1e12,
+        "spur_dbc": measure.spur_dbc(out_edges, f_ref),
+        "power_mw": window_power(time, run["isupply"], vdd, start, stop) * 1e3,
+        "model_error_pct": measure.model_error_pct(model_time, model_errors, model_time, errors),
+        "initial_error_ps": errors[0] * 1e12,
+        "cycles": errors.size,
+    }
+    return result, (ref_times, errors, model_errors)
+
+
+def plot(path, run, traces):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ref_times, errors, model_errors = traces
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    upper.plot(ref_times * 1e9, errors * 1e12, "o-", markersize=2.5, label="transistors")
+    upper.plot(ref_times * 1e9, model_errors * 1e12, "--", label="linear model")
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("phase error (ps)")
+    upper.legend()
+    lower.plot(run["time"] * 1e9, run["vctrl"], linewidth=0.8)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mazclk.lockrun", description=__doc__.split("\n")[0])
+    parser.add_argument("run", help="wrdata file of the lock run")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--fref", type=float, default=250e6)
+    parser.add_argument("--step-ps", type=float, required=True, help="phase error set at the start")
+    parser.add_argument("--icp", type=float, required=True, help="measured pump current (A)")
+    parser.add_argument("--kvco", type=float, required=True, help="measured |Kvco| (Hz/V)")
+    parser.add_argument("--n", type=int, required=True)
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        parser.add_argument(f"--{name}", type=float, required=True)
+    parser.add_argument("--rscale", type=float, default=1.0)
+    parser.add_argument("--cscale", type=float, default=1.0)
+    parser.add_argument("--plot", help="PNG of the phase error and vctrl")
+    args = parser.parse_args(argv)
+
+    lpf = loop.Filter(args.r1, args.c1, args.c2, args.r3, args.c3, args.rscale, args.cscale)
+    run = load(args.run)
+    result, traces = figures(run, args.vdd, args.fref, args.icp, args.kvco, args.n, lpf)
+    if abs(result["initial_error_ps"] - args.step_ps) > 0.5 * args.step_ps:
+        print(f"initial phase error {result['initial_error_ps']:.3g} ps, {args.step_ps:.3g} ps was set",
+              file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot(args.plot, run, traces)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

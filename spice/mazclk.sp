@@ -1,0 +1,23 @@
+* ----------------------------------------------------------------------------
+* mazclk.sp  PLL top level, leaf blocks connected
+* ----------------------------------------------------------------------------
+
+.subckt mazclk ref en s2 s1 s0 band3 band2 band1 band0
++ trim4 trim3 trim2 trim1 trim0 force1 force0
++ clk_out fdiv cal_clk vctrl vdd vss
+
+* detector and pump
+xpfd     ref fdiv up upb dn dnb vdd vss                          pfd
+xcpbias  en iref vcal_lo vcal_mid vcal_hi vdd vss                cpbias
+xcp      up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0
++        iref vcal_lo vcal_mid vcal_hi cpout c1 vdd vss          cp
+xlpf     cpout c1 vctrl vss                                      lpf
+
+* oscillator and output
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd vss          vco
+xoutbuf  o1 clk_out vdd vss                                      outbuf
+
+* feedback divider
+xpre     o2 mc pre_out vdd vss                                   prescaler
+xcount   pre_out s2 s1 s0 mc fdiv cal_clk vdd vss                counters
+.ends mazclk

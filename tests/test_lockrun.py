@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# test_lockrun.py  lock-run figures on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from mazclk import lockrun, loop
+
+VDD = 0.7
+F_REF = 250e6
+T_REF = 1 / F_REF
+N = 30
+EDGE = 5e-12
+
+
+def pulse_knots(rise_times, width):
+    """Knots of a trapezoid clock whose rising edges cross VDD/2 at rise_times."""
+    times, volts = [], []
+    for rise in rise_times:
+        fall = rise + width
+        times += [rise - EDGE, rise + EDGE, fall - EDGE, fall + EDGE]
+        volts += [0.0, VDD, VDD, 0.0]
+    return np.array(times), np.array(volts)
+
+
+def synthetic_run(fb_offset=10e-12, beta=0.01, current=-1e-3, cycles=60):
+    ref_rises = 1e-9 + T_REF * np.arange(cycles)
+    fb_rises = ref_rises + fb_offset
+    t_out = T_REF / N
+    count = cycles * N
+    ideal = 1e-9 + t_out * np.arange(count)
+    out_rises = ideal + beta / (2 * math.pi) * t_out * np.sin(2 * math.pi * F_REF * ideal)
+
+    signals = {
+        "ref": pulse_knots(ref_rises, T_REF / 2),
+        "fdiv": pulse_knots(fb_rises, T_REF / 4),
+        "clk_out": pulse_knots(out_rises, t_out / 2),
+    }
+    grid = np.unique(np.concatenate([[0.0, ref_rises[-1] + T_REF]] + [knots for knots, _ in signals.values()]))
+    run = {"time": grid}
+    for name, (knots, volts) in signals.items():
+        run[name] = np.interp(grid, knots, volts, left=0.0, right=0.0)
+    run["vctrl"] = np.full(grid.size, 0.325)
+    run["isupply"] = np.full(grid.size, current)
+    return run
+
+
+def run_figures(run):
+    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER)[0]
+
+
+def test_known_offset_ripple_and_power():
+    result = run_figures(synthetic_run(fb_offset=10e-12, beta=0.01, current=-1e-3))
+    assert result["spe_ps"] == pytest.approx(10.0, abs=0.05)
+    assert result["spe_signed_ps"] == pytest.approx(10.0, abs=0.05)
+    assert result["lock_error_ps"] == pytest.approx(10.0, abs=0.05)
+    assert result["spur_dbc"] == pytest.approx(20 * math.log10(0.01 / 2), abs=0.5)
+    assert result["power_mw"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_sign_of_offset():
+    result = run_figures(synthetic_run(fb_offset=-7e-12))
+    assert result["spe_signed_ps"] == pytest.approx(-7.0, abs=0.05)
+    assert result["spe_ps"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_spur_scales_with_modulation():
+    small = run_figures(synthetic_run(beta=0.005))["spur_dbc"]
+    large = run_figures(synthetic_run(beta=0.01))["spur_dbc"]
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def test_power_follows_current():
+    result = run_figures(synthetic_run(current=-2e-3))
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_truncated_run_fails():
+    run = synthetic_run(cycles=30)
+    with pytest.raises(ValueError):
+        run_figures(run)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        lockrun.load(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "lock.dat"
+    path.write_text("0 0 0 0 0.3 -1e-3\n1e-12 0 0 x 0.3 -1e-3\n")
+    with pytest.raises(ValueError):
+        lockrun.load(path)
