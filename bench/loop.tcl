@@ -305,8 +305,10 @@ say "model: crossover [format %.4g [expr {$crossover / 1e6}]] MHz, phase margin 
 # where nothing before it can move it, so the lock deck itself is run with the
 # reference held low until that edge, and the reference is then placed to lead
 # it by the set step. A second buffer chain measures the reference delay.
-# fdiv starts high, because from all-zero nodes its output stage rises at
-# once and that power-up edge would hold DN on until the first reference edge.
+# fdiv, the prescaler output and the counters' clock start high, because from
+# all-zero nodes each of them rises at once, and the counters take that rise
+# as a clock edge. fdiv would then rise within 63 ps and hold DN on until the
+# first reference edge.
 proc lock_body {ref_delay stop extra} {
     global band preset channel trim
     return "
@@ -320,6 +322,7 @@ xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 .ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
++ v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 .option method=trap
 $extra
 "
@@ -354,7 +357,8 @@ lassign [run_deck first_edge [first_edge_deck]] text
 set found [values $text]
 set refdelay [need $found refdelay]
 set fb_edge [need $found tfb1]
-set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay}]
+# the source crosses mid-rail half its 20 ps edge after its delay
+set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
 if {$ref_start < 50e-12} { error "the first feedback edge at $fb_edge s is too early for the reference to lead it" }
 say "first feedback edge [format %.5g [expr {$fb_edge * 1e9}]] ns, reference buffer [format %.3g [expr {$refdelay * 1e12}]] ps, source delay [format %.5g [expr {$ref_start * 1e9}]] ns"
 

@@ -114,7 +114,7 @@ while k < 16
   if range < fine
     let fine = range
   end
-  let kvco = width / 0.25
+  let kvco = -width / 0.25
   let fmax = freq[3 * k]
   let fmid = freq[3 * k + 1]
   let fmin = freq[3 * k + 2]
@@ -137,6 +137,7 @@ echo "band_high_ghz = $&high"
 echo "band_low_ghz = $&low"
 echo "overlap_min = $&overlap"
 echo "fine_min_pct = $&fine"
+
 * tuning table for plot_tuning.py
 dc vindex 0 47 1
 let bandcode = v(index) * 0 + code

@@ -25,7 +25,7 @@ T {ripple pole} 460 145 0 0 0.2 0.2 {}
 C {asap7/res.sym} 780 100 0 0 {name=R3 value=15k scale=rscale}
 C {lab_pin.sym} 780 70 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 780 130 0 0 {name=l8 lab=out}
-T {third pole with c3} 720 145 0 0 0.2 0.2 {}
+T {third pole, 56 fF here and 4 fF of vco input make 60 fF} 720 145 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1040 100 0 0 {name=C3 value=c3 scale=cscale}
 C {lab_pin.sym} 1040 70 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 1040 130 0 0 {name=l10 lab=vss}

@@ -21,19 +21,19 @@ C {lab_pin.sym} -180 -380 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vdd}
 T {always on, carries most of the ring current} -100 -390 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=66}
+C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=70}
 C {lab_pin.sym} -140 -290 2 1 {name=l5 lab=vring}
 C {lab_pin.sym} -180 -260 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} -140 -230 2 1 {name=l7 lab=vdd}
 C {lab_pin.sym} -140 -260 2 1 {name=l8 lab=vdd}
-T {vctrl header, fine range of 12 to 13 percent} -100 -270 0 0 0.2 0.2 {}
+T {vctrl header, fine range of 12 percent or more} -100 -270 0 0 0.2 0.2 {}
 T {Ring} 300 -480 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 340 -380 0 0 {name=N3 model=pmos_slvt l=72n nfin=144}
 C {lab_pin.sym} 360 -410 2 1 {name=l9 lab=o1}
 C {lab_pin.sym} 320 -380 0 0 {name=l10 lab=o3}
 C {lab_pin.sym} 360 -350 2 1 {name=l11 lab=vring}
 C {lab_pin.sym} 360 -380 2 1 {name=l12 lab=vring}
-T {sets the 12 GHz top band} 400 -390 0 0 0.2 0.2 {}
+T {sets the 11.9 GHz top band} 400 -390 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 340 -260 0 0 {name=N4 model=nmos_slvt l=72n nfin=144}
 C {lab_pin.sym} 360 -290 2 1 {name=l13 lab=o1}
 C {lab_pin.sym} 320 -260 0 0 {name=l14 lab=o3}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 680 -410 2 1 {name=l17 lab=o2}
 C {lab_pin.sym} 640 -380 0 0 {name=l18 lab=o1}
 C {lab_pin.sym} 680 -350 2 1 {name=l19 lab=vring}
 C {lab_pin.sym} 680 -380 2 1 {name=l20 lab=vring}
-T {sets the 12 GHz top band} 720 -390 0 0 0.2 0.2 {}
+T {sets the 11.9 GHz top band} 720 -390 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 660 -260 0 0 {name=N6 model=nmos_slvt l=72n nfin=144}
 C {lab_pin.sym} 680 -290 2 1 {name=l21 lab=o2}
 C {lab_pin.sym} 640 -260 0 0 {name=l22 lab=o1}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1000 -410 2 1 {name=l25 lab=o3}
 C {lab_pin.sym} 960 -380 0 0 {name=l26 lab=o2}
 C {lab_pin.sym} 1000 -350 2 1 {name=l27 lab=vring}
 C {lab_pin.sym} 1000 -380 2 1 {name=l28 lab=vring}
-T {sets the 12 GHz top band} 1040 -390 0 0 0.2 0.2 {}
+T {sets the 11.9 GHz top band} 1040 -390 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 980 -260 0 0 {name=N8 model=nmos_slvt l=72n nfin=144}
 C {lab_pin.sym} 1000 -290 2 1 {name=l29 lab=o3}
 C {lab_pin.sym} 960 -260 0 0 {name=l30 lab=o2}

@@ -76,7 +76,7 @@ bout drive vss v = v(in)
 rout drive out 100
 .ends outbuf_aid
 
-.subckt lpf_aid in c1 out vss c3=45f
+.subckt lpf_aid in c1 out vss c3=56f
 r1 in c1 {8.6k * rscale}
 c1 c1 vss {14.6p * cscale}
 c2 in vss {0.30p * cscale}

@@ -13,5 +13,27 @@ pull-down in the second stage, a weak pull-up in the third and a strong
 pull-up in the last, which together lengthen the high time at the load. With
 rvt devices the skew gave 50.7% at tt but 54.7% at ss and 49.5% at ff,
 because the skew is a delay difference and rvt delays spread most over the
-corners. With slvt devices in the three skewed stages the same run gives
-48.4% at tt, 50.7% at ss and 48.4% at ff.
+corners. With slvt devices in the three skewed stages the spread over the
+corners fell to about 2.5 points. The final chain is given in the table
+below.
+
+| Stage | Model | NMOS fins | PMOS fins | Net driven |
+|---|---|---|---|---|
+| 1 | rvt | 2 | 2 | x1 |
+| 2 | slvt | 3 | 9 | x2 |
+| 3 | slvt | 22 | 12 | x3 |
+| 4 | slvt | 40 | 64 | out |
+
+With the final vco, `signoff sim signoff/mazclk.toml outbuf` gives the
+figures in the table below. The bench picks, by a binary search at 0.325 V,
+the highest code whose frequency is at least 7.5 GHz.
+
+| Corner | Code | Frequency (GHz) | duty_pct | Buffer power (mW) |
+|---|---|---|---|---|
+| tt | 6 | 7.77 | 49.0 | 0.145 |
+| ss | 1 | 7.80 | 51.6 | 0.129 |
+| ff | 14 | 7.61 | 48.9 | 0.168 |
+
+The ss figure is 0.4 points inside the specification's 52% limit, so the
+skew has little room. The duty cycle still depends on the ring's swing, and
+a change of the ring's headers must be followed by a rerun of this bench.

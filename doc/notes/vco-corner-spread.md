@@ -34,7 +34,7 @@ The ratios to tt are given in the table below.
 
 The slvt ring spreads least, so the ring and headers are slvt. The slvt ring
 at l = 40 nm reached 17 to 19 GHz at code 0 with the band plan's step, far
-above the 12 GHz top. The ring devices are therefore drawn at l = 70 nm,
+above the 12 GHz top. The ring devices are therefore drawn at l = 72 nm,
 which brings the top band down without a fixed load and further lowers
 flicker noise.
 
@@ -43,7 +43,7 @@ flicker noise.
 With a spread of 0.72 at the top of the range and 1.55 at the bottom, the tt
 span must reach from about 4.3 GHz (code 15 at 0.45 V) to about 12 GHz
 (code 0 at 0.20 V), a ratio near 2.8 rather than the planned 2.3. The fine
-range was raised to 13% at tt on the top band (15% to 18% on the lower
-bands), which keeps |Kvco| at 0.325 V between 4 and 6 GHz/V on the bands
-that carry the 7.0 to 8.0 GHz channels. The signed-off spread of the final
-ring is in vco-band-plan.md.
+range was raised to 13.5% at tt on the top band (up to 19% on the lower
+bands), which keeps |Kvco| at 0.325 V between 4.1 and 6.1 GHz/V on the bands
+that carry the 7.0 to 8.0 GHz channels. The spread of the final ring is in
+vco-band-plan.md.
