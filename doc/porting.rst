@@ -44,7 +44,8 @@ Drain matching         OP2 and OP3 on the source and       NMOS-input amplifier 
 Idle node buffer       rail-to-rail OP1, 65 dB, 85 MHz     two-stage, complementary input, class-A
                                                            output sized for the full steered current
 Switches               transmission gates                  one PMOS (source) or NMOS (sink) device,
-                                                           steering between out and idle
+                                                           steering between out and idle, driven
+                                                           by cross-coupled NOR and NAND gates
 Trim                   none                                5 bits, binary groups switched at the gate
 =====================  ==================================  ==========================================
 
@@ -105,9 +106,21 @@ The transmission gates of the original widen the control range on 1.8 V. On
 0.7 V a transmission gate would add the capacitance of a second device for
 little conductance, because the PMOS of a sink gate and the NMOS of a source
 gate have almost no overdrive in this range. The pump uses current steering
-with one device a side, driven by up and upb (sink) and dn and dnb (source),
-so each current source runs without interruption and its drain moves only by
-the difference between ``out`` and the idle node.
+with one device a side, so each current source runs without interruption and
+its drain moves only by the difference between ``out`` and the idle node.
+
+The switches are not driven from the detector outputs directly. The source
+pair sits on va (about 0.36 V at a control voltage of 0.288 V), so both of its
+PMOS switches are off while dn and dnb cross near mid rail, and the charge that
+va collects in that gap reaches the idle node after the pulse instead of
+``out``. Each pair is therefore driven by a cross-coupled gate pair (NOR for
+the source, NAND for the sink) that turns the idle switch off only after the
+out switch is on and the out switch off only after the idle switch is on. A
+pair then starts and ends its pulse on edges of the same direction at the
+same gate, so the switch threshold, which differs between the PMOS and NMOS
+sides, drops out of the pulse width. The source pulse runs from dn rising to
+dnb rising and the sink pulse from up rising to upb rising through one
+inverter each, and these edges are mirror images in the detector.
 
 6. Results
 ==========
@@ -123,7 +136,7 @@ Mismatch, 0.20 to 0.45 V, code 17    0.22%       0.93%       0.21%       2%
 Iup at 0.325 V, code 17              49.2 uA     38.7 uA     64.6 uA
 Idn at 0.325 V, code 17              49.3 uA     38.8 uA     64.7 uA
 Supply current, pump and bias        261 uA      208 uA      344 uA
-Mismatch run, worst of 30 seeds      3.33%                               4%
+Mismatch run, worst of 30 seeds      3.31%                               4%
 ===================================  ==========  ==========  ==========  ===========
 
 The trim law at tt (schematic, scratch run of the pump deck with the code
@@ -138,7 +151,23 @@ Code   Iup           Idn
 =====  ============  ============
 
 The buffer offset at tt is within 1.4 mV from 0.25 to 0.45 V and reaches 9 mV at
-0.20 V while it absorbs the source current. In a 120 ns transient with UP and
-DN pulses every 4 ns (schematic, scratch run with cpbias and the filter) the idle
-node stayed within 9 mV of ``out`` at tt, ss and ff, and vbp settled. The
-buffer bandwidth was not measured.
+0.20 V while it absorbs the source current. The buffer bandwidth was not
+measured.
+
+The pulse bench (``bench/cp_pulse.sp``) drives the pump from the detector with
+aligned 250 MHz inputs, so UP and DN both pulse for the reset width every
+cycle, as in lock. It starts from the DC operating point with the filter at
+0.288 V and reads the net charge into the filter over eight whole cycles,
+divided by Icp. A positive figure means that DN wins and the pump raises
+vctrl. The results with the switch drivers, and without them in brackets, are
+given below (schematic, 0.288 V).
+
+=============================  ==================  ==================  ==================  =======
+Figure                         tt                  ss                  ff                  Limit
+=============================  ==================  ==================  ==================  =======
+Net charge / Icp, code 8       -0.64 (-14.8) ps    1.37 (-14.8) ps     -1.53 (-12.9) ps    1.5 ps
+Net charge / Icp, code 17      -0.34 (-14.0) ps    1.68 (-13.9) ps     -1.24 (-12.3) ps    1.5 ps
+Idle node to ``out``, worst    2.3 (2.5) mV        2.2 (2.5) mV        2.5 (2.9) mV
+=============================  ==================  ==================  ==================  =======
+
+The code 17 figure at ss and the code 8 figure at ff are still outside 1.5 ps.

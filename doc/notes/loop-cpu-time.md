@@ -1,0 +1,22 @@
+# CPU time of the transistor loop
+
+The transistor loop holds about 470 BSIM-CMG devices (pfd 38, cp 141,
+cpbias 19, vco 22 and its 12 band switches, outbuf 8, prescaler 39,
+counters 157, and the kit inverters of the reference buffer and the
+serializer load).
+
+| Run | Maximum step | CPU time per simulated ns |
+|---|---|---|
+| first-edge run, all blocks on transistors, tt | 1 ps | 9.7 s |
+| lock run, all blocks on transistors, tt | 2.5 ps | 5.35 s |
+| lock run, all blocks on transistors, ff | 2.5 ps | 5.75 s |
+| lock run, stand-in oscillator, tt | 2.5 ps | 3.84 s |
+
+The divider dominates. Its bench alone took 134 s for 26 ns at a 1 ps step.
+The lock run therefore steps at most 2.5 ps, which is 53 steps a cycle of the
+ring at 7.5 GHz and keeps the 50 steps a cycle needed for frequency, and it
+runs 200 ns (50 reference cycles), which holds the settling and the 25 cycles
+over which lock is judged. A corner then takes about 19 minutes for the lock
+run and 4 to 5 minutes for the block runs before it, so the full transistor
+settling run fits in 30 minutes of one core at every corner, and the split
+into a behavioural settling run and ten transistor cycles is not needed.
