@@ -6,7 +6,7 @@ CELLS    := pfd cp cpbias lpf vco prescaler counters outbuf
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 
