@@ -343,7 +343,8 @@ say "model: crossover [format %.4g [expr {$crossover / 1e6}]] MHz, phase margin 
 #
 # The detector's flip-flops start reset, because at DC their dynamic nodes are
 # held only by the shunt, which left UP on for the 2.6 ns before the first
-# feedback edge and pulled vctrl down by 0.1 V.
+# feedback edge and pulled vctrl down by 0.1 V. Since fb starts high, dn_x
+# starts low: with dn_x high the fb flip-flop evaluates at once and sets DN.
 #
 # fdiv, the prescaler output and the counters' clock start high, because from
 # low they rise at once, the counters take that rise as a clock edge, and fdiv
@@ -368,7 +369,7 @@ cload clk_out 0 8f
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 + v(xdut.xpfd.up_x)={vdd} v(xdut.xpfd.up_y)={vdd} v(xdut.xpfd.up_a)=0
-+ v(xdut.xpfd.dn_x)={vdd} v(xdut.xpfd.dn_y)={vdd} v(xdut.xpfd.dn_a)=0
++ v(xdut.xpfd.dn_x)=0 v(xdut.xpfd.dn_y)={vdd} v(xdut.xpfd.dn_a)=0
 + v(xdut.xpfd.rst)=0
 $pump_ic
 .option method=trap rshunt=$rshunt

@@ -13,7 +13,4 @@ of a signoff run, and are bring-up runs, not signed-off figures.
 | 3 | and cp, cpbias, lpf | `.ic v(xdut.vctrl)` named no node and vctrl started at 0 V, which the bench now treats as an error. The pump currents at the preset were 49.2 and 49.3 uA. |
 | 4 | every block | Band 7 was chosen at 0.288 V with Kvco = -4.79 GHz/V and trim code 8 (35.7 uA). The prescaler and counter clock rose at the start and gave an fdiv edge at 63 ps, so they start high too. The loop locked to a static phase error of -14 ps after an excursion of -80 ps that lasted 100 ns while the pump's replica loops settled from uic (lock error 80.8 ps, spur -49.8 dBc, power 1.29 mW). |
 | 5 | every block, pump preset | From uic, the device charges of the pump's large arrays started at zero and kicked the idle node to 0.64 V. The idle node then sat 20 to 30 mV above the pump output, and the charge shared at each steering edge cancelled the loop's correction, so the phase error ran away to -676 ps. The lock deck now starts from a DC operating point, which converges with rshunt = 1e10 and the pump held at its own idle operating point. |
-
-The remaining static phase error is in the pump, which shares charge between
-its current-source drains and the pump node when the idle node does not track
-the output (cp-transient-offset.md).
+| 6 | every block, pump switch drive | The pump switches are now driven by cross-coupled gate pairs (cp-switch-drive.md), and the detector starts reset. At tt the loop locked with a lock error of 2.85 ps and a static phase error of 1.78 ps, and at ff 5.23 and 3.60 ps. At ss it settles too slowly (loop-ss-start.md, loop-model-agreement.md). |
