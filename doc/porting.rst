@@ -163,11 +163,14 @@ vctrl. The results with the switch drivers, and without them in brackets, are
 given below (schematic, 0.288 V).
 
 =============================  ==================  ==================  ==================  =======
-Figure                         tt                  ss                  ff                  Limit
+Figure                         tt                  ss                  ff                  Target
 =============================  ==================  ==================  ==================  =======
 Net charge / Icp, code 8       -0.64 (-14.8) ps    1.37 (-14.8) ps     -1.53 (-12.9) ps    1.5 ps
 Net charge / Icp, code 17      -0.34 (-14.0) ps    1.68 (-13.9) ps     -1.24 (-12.3) ps    1.5 ps
 Idle node to ``out``, worst    2.3 (2.5) mV        2.2 (2.5) mV        2.5 (2.9) mV
 =============================  ==================  ==================  ==================  =======
 
-The code 17 figure at ss and the code 8 figure at ff are still outside 1.5 ps.
+The 1.5 ps target is the pump's own design target, chosen to keep the static
+phase error well inside the specification's 5 ps. It is not a limit of the
+specification. The code 17 figure at ss and the code 8 figure at ff are still
+outside 1.5 ps.
