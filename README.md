@@ -27,11 +27,9 @@ in `xschem/`, the top level is `spice/mazclk.sp`, and the benches are in
 
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
-figure is from the schematic (no layout is drawn). The block rows come from
-the CI run of `signoff run signoff/mazclk.toml`. The loop rows come from the
-runs of the loop bench made after the last change to its start state
-(`signoff sim signoff/mazclk.toml loop --corner tt,ff` and `--corner ss`).
-That change moved the loop figures at tt and ff by less than 0.1 ps and 1%.
+figure is from the schematic (no layout is drawn), and every one comes from
+the CI run of `signoff run signoff/mazclk.toml` on the current sources. Each
+row names its bench.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|

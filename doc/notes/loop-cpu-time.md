@@ -21,7 +21,9 @@ run and 4 to 5 minutes for the block runs before it, so the full transistor
 settling run fits in 30 minutes of one core at every corner, and the split
 into a behavioural settling run and ten transistor cycles is not needed.
 
-The whole of `.ci/run` took 1157 s (19.3 minutes) of wall time on an 8-core
-machine, in a fresh clone with an empty HOME, including the Python set-up, the
-netlists, the tests and `signoff run` with the loop bench at tt, ss and ff in
-parallel. The loop bench at one corner took about 18 minutes of it.
+The whole of `.ci/run`, in a fresh clone with an empty HOME on an 8-core
+machine, took 1157 s (19.3 minutes) of wall time, and 1455 s (24.3 minutes)
+on the next run, made after the detector's start state changed. That covers
+the Python set-up, the netlists, the tests and `signoff run` with the loop
+bench at tt, ss and ff in parallel. The loop bench at one corner took 18 to
+24 minutes of it.
