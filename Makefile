@@ -6,15 +6,16 @@ CELLS    := pfd cp cpbias lpf vco prescaler counters outbuf
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+OSDI     := $(patsubst model/va/%.va,build/osdi/%.osdi,$(wildcard model/va/*.va))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist sim test pytest signoff bench plots clean
+.PHONY: all setup netlist osdi sim model test pytest signoff bench plots clean
 
-all: netlist
+all: netlist osdi
 
 # ============================================================================
 # Set-up
@@ -28,7 +29,7 @@ $(VENV)/.done: requirements.txt
 	if [ -n "$$missing" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	@for tool in signoff ngspice xschem tclsh; do \
+	@for tool in signoff ngspice xschem tclsh openvaf iverilog; do \
 	    command -v $$tool >/dev/null || { echo "this machine has no $$tool"; exit 1; }; \
 	done
 	/usr/bin/python3 -m venv $(VENV)
@@ -45,15 +46,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym flow/netlist.tcl $(wildcard xsc
 	HOME=$(CURDIR)/build/home tclsh flow/netlist.tcl $< build/netlist
 
 # ============================================================================
-# Main run: the transistor loop at one corner
+# Behavioural models
 # ============================================================================
-sim: setup netlist
-	$(SIGNOFF) sim signoff/mazclk.toml loop --corner $(CORNER)
-	@mkdir -p doc/plots
-	cp build/signoff/mazclk.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/va/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# ============================================================================
+# Main runs: the transistor loop, the behavioural cold lock
+# ============================================================================
+# signoff sim exits non-zero on a missed row, so the plot and the figures are
+# delivered from the run folder whenever the simulation itself ran.
+sim: setup netlist osdi
+	-$(SIGNOFF) sim signoff/mazclk.toml loop --corner $(CORNER)
+	tclsh flow/deliver.tcl loop $(CORNER) lock.png doc/plots/lock_$(CORNER).png
+
+model: setup netlist osdi
+	-$(SIGNOFF) sim signoff/mazclk.toml model --corner $(CORNER)
+	tclsh flow/deliver.tcl model $(CORNER) cold_lock.png doc/plots/cold_lock_$(CORNER).png
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
-bench: setup netlist
+bench: setup netlist osdi
 	$(SIGNOFF) sim signoff/mazclk.toml $(BENCH) --corner $(CORNER)
 
 plots: setup netlist
@@ -68,7 +83,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlist
+signoff: setup netlist osdi
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
@@ -76,4 +91,4 @@ signoff: setup netlist
 	done; exit $$status
 
 clean:
-	rm -rf build/netlist build/signoff build/work
+	rm -rf build/netlist build/osdi build/signoff build/work

@@ -94,3 +94,49 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("0 0 0 0 0.3 -1e-3\n1e-12 0 0 x 0.3 -1e-3\n")
     with pytest.raises(ValueError):
         lockrun.load(path)
+
+
+# ----------------------------------------------------------------------------
+# Models against the transistors
+# ----------------------------------------------------------------------------
+
+def behavioural_of(run):
+    return {name: run[name] for name in lockrun.BEHAVIOURAL_COLUMNS}
+
+
+def compare(run, behavioural, offset=0.0):
+    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER,
+                           offset=offset, behavioural=behavioural)[0]
+
+
+def test_identical_behavioural_run_leaves_the_linear_figure():
+    run = synthetic_run(fb_offset=10e-12)
+    result = compare(run, behavioural_of(run))
+    assert result["model_error_behavioural_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["model_error_pct"] == pytest.approx(result["model_error_linear_pct"])
+
+
+def test_worse_model_is_taken_in_both_orders():
+    # a steady 10 ps against a settling linear model: the linear error is large
+    run = synthetic_run(fb_offset=10e-12)
+    close = compare(run, behavioural_of(synthetic_run(fb_offset=11e-12)))
+    assert close["model_error_behavioural_pct"] == pytest.approx(10.0, abs=0.1)
+    assert close["model_error_pct"] == close["model_error_linear_pct"] > 10.0
+
+    # a behavioural run three times off is worse than the linear model
+    far = compare(run, behavioural_of(synthetic_run(fb_offset=-30e-12)))
+    assert far["model_error_behavioural_pct"] == pytest.approx(400.0, abs=1)
+    assert far["model_error_pct"] == far["model_error_behavioural_pct"]
+
+
+def test_offset_moves_the_linear_model():
+    run = synthetic_run(fb_offset=10e-12)
+    plain = compare(run, None)["model_error_linear_pct"]
+    offset = compare(run, None, offset=2e-3)["model_error_linear_pct"]
+    assert offset != pytest.approx(plain, rel=1e-3)
+
+
+def test_truncated_behavioural_run_fails():
+    run = synthetic_run()
+    with pytest.raises(ValueError):
+        compare(run, behavioural_of(synthetic_run(cycles=30)))

@@ -4,7 +4,8 @@
 """Turn the waveforms of a lock run into the loop bench's figures.
 
 The run file is an ngspice wrdata table with one time column and the columns
-ref, fdiv, clk_out, vctrl and i(vsupply), written with wr_singlescale.
+ref, fdiv, clk_out, vctrl and i(vsupply), written with wr_singlescale. The
+behavioural run's file has time, ref, fdiv and vctrl.
 """
 
 import argparse
@@ -15,12 +16,18 @@ import numpy as np
 from . import loop, measure
 
 COLUMNS = ("time", "ref", "fdiv", "clk_out", "vctrl", "isupply")
+BEHAVIOURAL_COLUMNS = ("time", "ref", "fdiv", "vctrl")
 SETTLED_CYCLES = 25
 
 
 def load(path):
     table = measure.read_wrdata(path, len(COLUMNS))
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def load_behavioural(path):
+    table = measure.read_wrdata(path, len(BEHAVIOURAL_COLUMNS))
+    return {name: table[:, index] for index, name in enumerate(BEHAVIOURAL_COLUMNS)}
 
 
 def window_power(time, current, vdd, start, stop):
@@ -33,12 +40,25 @@ def window_power(time, current, vdd, start, stop):
     return energy / (time[inside][-1] - time[inside][0])
 
 
-def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES):
+def cycle_errors(run, level):
+    """Reference edge times and phase errors, one a reference cycle."""
+    ref_edges = measure.edges(run["time"], run["ref"], level, "rise")
+    fb_edges = measure.edges(run["time"], run["fdiv"], level, "rise")
+    return measure.phase_error(ref_edges, fb_edges)
+
+
+def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES, offset=0.0, behavioural=None):
+    """Figures of a lock run, and the traces of the plot.
+
+    offset is the ring's frequency offset at the preset as a fraction of the
+    target, measured in the loop deck, which the linear model is given with
+    the phase step. behavioural is the behavioural loop's run on the same
+    stimulus (time, ref, fdiv, vctrl); both models are compared cycle by cycle
+    with the transistors, and model_error_pct is the worse of the two.
+    """
     level = vdd / 2
     time = run["time"]
-    ref_edges = measure.edges(time, run["ref"], level, "rise")
-    fb_edges = measure.edges(time, run["fdiv"], level, "rise")
-    ref_times, errors = measure.phase_error(ref_edges, fb_edges)
+    ref_times, errors = cycle_errors(run, level)
     if errors.size < 2 * last:
         raise ValueError(f"{errors.size} reference cycles were compared, at least {2 * last} are needed")
 
@@ -48,7 +68,22 @@ def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES):
     out_edges = out_edges[(out_edges >= start) & (out_edges <= stop)]
 
     model_time = ref_times - ref_times[0]
-    model_errors = loop.phase_step_response(icp, kvco, n, lpf, f_ref, errors[0], model_time)
+    model_errors = loop.offset_response(icp, kvco, n, lpf, f_ref, errors[0], offset, model_time)
+    linear_pct = measure.model_error_pct(model_time, model_errors, model_time, errors)
+
+    # behavioural loop, cycle by cycle from its own first compared edge
+    behaviour_errors = None
+    worst_pct = linear_pct
+    if behavioural is not None:
+        _, behaviour_errors = cycle_errors(behavioural, level)
+        cycles = min(behaviour_errors.size, errors.size)
+        if cycles < 2 * last:
+            raise ValueError(f"the behavioural run compared {behaviour_errors.size} cycles, "
+                             f"at least {2 * last} are needed")
+        behaviour_errors = behaviour_errors[:cycles]
+        behavioural_pct = measure.model_error_pct(model_time[:cycles], behaviour_errors,
+                                                  model_time[:cycles], errors[:cycles])
+        worst_pct = max(linear_pct, behavioural_pct)
 
     result = {
         "lock_error_ps": measure.lock_error(errors, last) * 1e12,
@@ -56,22 +91,30 @@ def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES):
         "spe_signed_ps": measure.static_phase_error(errors, last) * 1e12,
         "spur_dbc": measure.spur_dbc(out_edges, f_ref),
         "power_mw": window_power(time, run["isupply"], vdd, start, stop) * 1e3,
-        "model_error_pct": measure.model_error_pct(model_time, model_errors, model_time, errors),
+        "model_error_pct": worst_pct,
+        "model_error_linear_pct": linear_pct,
         "initial_error_ps": errors[0] * 1e12,
         "cycles": errors.size,
     }
-    return result, (ref_times, errors, model_errors)
+    if behaviour_errors is not None:
+        result["model_error_behavioural_pct"] = behavioural_pct
+    return result, (ref_times, errors, model_errors, behaviour_errors)
 
 
-def plot(path, run, traces):
+def plot(path, run, traces, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    ref_times, errors, model_errors = traces
+    ref_times, errors, model_errors, behaviour_errors = traces
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     upper.plot(ref_times * 1e9, errors * 1e12, "o-", markersize=2.5, label="transistors")
     upper.plot(ref_times * 1e9, model_errors * 1e12, "--", label="linear model")
+    if behaviour_errors is not None:
+        upper.plot(ref_times[:behaviour_errors.size] * 1e9, behaviour_errors * 1e12, ":",
+                   label="behavioural model")
+    if title:
+        upper.set_title(title, fontsize=9)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (ps)")
     upper.legend()
@@ -95,19 +138,25 @@ def main(argv=None):
         parser.add_argument(f"--{name}", type=float, required=True)
     parser.add_argument("--rscale", type=float, default=1.0)
     parser.add_argument("--cscale", type=float, default=1.0)
+    parser.add_argument("--offset-ppm", type=float, default=0.0,
+                        help="ring frequency offset at the preset, measured in the loop deck")
+    parser.add_argument("--behavioural", help="wrdata file of the behavioural run (time ref fdiv vctrl)")
     parser.add_argument("--plot", help="PNG of the phase error and vctrl")
+    parser.add_argument("--title", help="title of the plot")
     args = parser.parse_args(argv)
 
     lpf = loop.Filter(args.r1, args.c1, args.c2, args.r3, args.c3, args.rscale, args.cscale)
     run = load(args.run)
-    result, traces = figures(run, args.vdd, args.fref, args.icp, args.kvco, args.n, lpf)
+    behavioural = load_behavioural(args.behavioural) if args.behavioural else None
+    result, traces = figures(run, args.vdd, args.fref, args.icp, args.kvco, args.n, lpf,
+                             offset=args.offset_ppm * 1e-6, behavioural=behavioural)
     if abs(result["initial_error_ps"] - args.step_ps) > 0.5 * args.step_ps:
         print(f"initial phase error {result['initial_error_ps']:.3g} ps, {args.step_ps:.3g} ps was set",
               file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
-        plot(args.plot, run, traces)
+        plot(args.plot, run, traces, args.title)
     return 0
 
 
