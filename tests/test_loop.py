@@ -240,3 +240,37 @@ def test_cli_pm_at_slow_corner(capsys):
         loop.crossover_hz(ICP, KVCO, 28, slow, F_REF), rel=1e-5)
     assert float(lines["pm_deg"]) == pytest.approx(
         loop.phase_margin_deg(ICP, KVCO, 28, slow, F_REF), abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Phase step with the ring off frequency
+# ----------------------------------------------------------------------------
+
+def test_offset_response_without_offset_is_the_step_response():
+    t = np.linspace(0, 200e-9, 101)
+    step = loop.phase_step_response(ICP, KVCO, N, DESIGN, F_REF, 40e-12, t)
+    both = loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 40e-12, 0.0, t)
+    assert np.allclose(both, step, rtol=0, atol=1e-18)
+
+
+def test_offset_ramps_before_the_loop_answers():
+    # the Tref/2 delay holds the loop off for 2 ns, so the error is a pure ramp
+    t = np.array([0.0, 1.0e-9, 1.5e-9])
+    fast = loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, 1e-3, t)
+    assert fast == pytest.approx([0.0, -1.0e-12, -1.5e-12], abs=0.02e-12)
+    slow = loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, -1e-3, t)
+    assert slow == pytest.approx([0.0, 1.0e-12, 1.5e-12], abs=0.02e-12)
+
+
+def test_offset_is_tracked_out_by_a_type_two_loop():
+    t = np.linspace(0, 3e-6, 301)
+    error = loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, 3e-3, t)
+    assert np.min(error) < -20e-12
+    assert abs(error[-1]) < 0.5e-12
+
+
+def test_offset_response_refuses_bad_input():
+    with pytest.raises(ValueError):
+        loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, float("nan"), np.array([0.0, 1e-9]))
+    with pytest.raises(ValueError):
+        loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, 1e-3, np.array([-1e-9, 1e-9]))

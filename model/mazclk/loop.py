@@ -18,6 +18,7 @@ ICP        = 50e-6
 KVCO       = 3.5e9
 N          = 30
 TRIM_UNIT  = 1.5e-6
+TRIM_M     = 1045
 TRIM_BASE  = 16
 TRIM_CODES = 32
 
@@ -172,6 +173,32 @@ def phase_step_response(icp, kvco, n, lpf, f_ref, step_s, t, delay=True,
     grid = np.linspace(0, periods, int(math.ceil(periods * 50)) + 1)
     response = control.step_response(error, grid).outputs
     return step_s * np.interp(t * f_ref, grid, response)
+
+
+def offset_response(icp, kvco, n, lpf, f_ref, step_s, offset, t, delay=True,
+                    pade_order=PADE_ORDER):
+    """Phase error after a reference phase step with the ring off frequency.
+
+    The ring runs at (1 + offset) times the target when vctrl sits at its
+    preset, so the feedback edges drift early by offset seconds a second
+    until the loop has moved vctrl. That ramp's error is the running
+    integral of the step response. t is in seconds after the step.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)):
+        raise ValueError("times must be a non-empty finite vector")
+    if np.any(t < 0):
+        raise ValueError("times must not precede the step")
+    if not math.isfinite(offset):
+        raise ValueError(f"frequency offset {offset} is not finite")
+
+    # step response and its running integral on one grid of periods
+    periods = max(float(np.max(t)) * f_ref, 1.0)
+    grid = np.linspace(0, periods, int(math.ceil(periods * 50)) + 1)
+    unit = phase_step_response(icp, kvco, n, lpf, f_ref, 1.0, grid / f_ref, delay, pade_order)
+    integral = np.concatenate(([0.0], np.cumsum((unit[1:] + unit[:-1]) / 2 * np.diff(grid))))
+    response = step_s * unit - offset * integral / f_ref
+    return np.interp(t * f_ref, grid, response)
 
 
 # ----------------------------------------------------------------------------
