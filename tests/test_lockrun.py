@@ -101,7 +101,9 @@ def test_garbled_file_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 def behavioural_of(run):
-    return {name: run[name] for name in lockrun.BEHAVIOURAL_COLUMNS}
+    """The run as the behavioural deck records it, with logic levels of 0 and 1."""
+    return {"time": run["time"], "ref": run["ref"] / VDD, "fdiv": run["fdiv"] / VDD,
+            "vctrl": run["vctrl"]}
 
 
 def compare(run, behavioural, offset=0.0):

@@ -5,7 +5,8 @@
 
 The run file is an ngspice wrdata table with one time column and the columns
 ref, fdiv, clk_out, vctrl and i(vsupply), written with wr_singlescale. The
-behavioural run's file has time, ref, fdiv and vctrl.
+behavioural run's file is the one that bench/behave.tcl writes, whose digital
+columns swing from 0 to 1.
 """
 
 import argparse
@@ -13,10 +14,9 @@ import sys
 
 import numpy as np
 
-from . import loop, measure
+from . import behave, loop, measure, sampled
 
 COLUMNS = ("time", "ref", "fdiv", "clk_out", "vctrl", "isupply")
-BEHAVIOURAL_COLUMNS = ("time", "ref", "fdiv", "vctrl")
 SETTLED_CYCLES = 25
 
 
@@ -26,8 +26,7 @@ def load(path):
 
 
 def load_behavioural(path):
-    table = measure.read_wrdata(path, len(BEHAVIOURAL_COLUMNS))
-    return {name: table[:, index] for index, name in enumerate(BEHAVIOURAL_COLUMNS)}
+    return behave.load(path)
 
 
 def window_power(time, current, vdd, start, stop):
@@ -67,15 +66,17 @@ def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES, offset=0.0,
     out_edges = measure.edges(time, run["clk_out"], level, "rise")
     out_edges = out_edges[(out_edges >= start) & (out_edges <= stop)]
 
+    # The linear loop is taken pulse by pulse, because its continuous form with
+    # a Tref/2 delay runs about three quarters of a period late cycle by cycle.
     model_time = ref_times - ref_times[0]
-    model_errors = loop.offset_response(icp, kvco, n, lpf, f_ref, errors[0], offset, model_time)
+    model_errors = sampled.phase_step_errors(icp, kvco, n, lpf, f_ref, errors[0], errors.size, offset)
     linear_pct = measure.model_error_pct(model_time, model_errors, model_time, errors)
 
     # behavioural loop, cycle by cycle from its own first compared edge
     behaviour_errors = None
     worst_pct = linear_pct
     if behavioural is not None:
-        _, behaviour_errors = cycle_errors(behavioural, level)
+        _, behaviour_errors = cycle_errors(behavioural, behave.LEVEL)
         cycles = min(behaviour_errors.size, errors.size)
         if cycles < 2 * last:
             raise ValueError(f"the behavioural run compared {behaviour_errors.size} cycles, "
@@ -140,7 +141,7 @@ def main(argv=None):
     parser.add_argument("--cscale", type=float, default=1.0)
     parser.add_argument("--offset-ppm", type=float, default=0.0,
                         help="ring frequency offset at the preset, measured in the loop deck")
-    parser.add_argument("--behavioural", help="wrdata file of the behavioural run (time ref fdiv vctrl)")
+    parser.add_argument("--behavioural", help="wrdata file of the behavioural run on the same stimulus")
     parser.add_argument("--plot", help="PNG of the phase error and vctrl")
     parser.add_argument("--title", help="title of the plot")
     args = parser.parse_args(argv)
