@@ -42,7 +42,21 @@ destroy all
 let half = supply / 2
 let target = 7.5
 
-* band search
+* ----------------------------------------------------------------------------
+* Reading windows
+* ----------------------------------------------------------------------------
+* Each run starts from uic with the off band plates at 0 V, and they take about
+* 6 ns at ss to reach their bias, so every reading waits 6.5 ns and is taken
+* in two windows of 8 periods that must agree.
+let settle = 6.5e-9
+let periods = 8
+let tolerance = 2e-4
+let bound = 1 / 3.5e9
+let codefreq = vector(16) * 0
+
+* ----------------------------------------------------------------------------
+* Band search
+* ----------------------------------------------------------------------------
 let code = 0
 let bit = 8
 while bit >= 1
@@ -55,21 +69,35 @@ while bit >= 1
   alter vband1 dc = $&level
   let level = (trial - 2 * floor(trial / 2)) * supply
   alter vband0 dc = $&level
-  tran 0.5p 3n 0 1p uic
+  let stop = settle + (2 * periods + 2) * bound
+  tran 0.5p $&stop 0 1p uic
   let last = time[length(time) - 1]
-  if last < 2.997e-9
-    echo "Error: transient stopped at $&last s of 3 ns (code $&trial)"
+  if last < stop * 0.999
+    echo "Error: transient stopped at $&last s of $&stop s (code $&trial)"
     quit 1
   end
-  let start = -1
-  let finish = -1
-  meas tran start when v(o1)=$&half rise=3
-  meas tran finish when v(o1)=$&half rise=8
-  if start <= 0 | finish <= start
+  let first = -1
+  let middle = -1
+  let final = -1
+  meas tran first when v(o1)=$&half rise=1 td=$&settle
+  let count = periods + 1
+  meas tran middle when v(o1)=$&half rise=$&count td=$&settle
+  let count = 2 * periods + 1
+  meas tran final when v(o1)=$&half rise=$&count td=$&settle
+  if first <= 0 | middle <= first | final <= middle
     echo "Error: no oscillation at code $&trial"
     quit 1
   end
-  let trialfreq = 5 / (finish - start) / 1e9
+  let early = periods / (middle - first)
+  let late = periods / (final - middle)
+  let drift = abs(early / late - 1)
+  if drift > tolerance
+    echo "Error: code $&trial not settled, windows differ by $&drift (limit $&tolerance)"
+    quit 1
+  end
+  let trialfreq = late / 1e9
+  let codefreq[trial] = trialfreq
+  echo "code $&trial: $&trialfreq GHz at 0.325 V"
   if trialfreq >= target
     let code = trial
   end
@@ -77,7 +105,9 @@ while bit >= 1
   let bit = floor(bit / 2)
 end
 
-* duty cycle at the serializer input
+* ----------------------------------------------------------------------------
+* Duty cycle at the serializer input
+* ----------------------------------------------------------------------------
 let level = floor(code / 8) * supply
 alter vband3 dc = $&level
 let level = (floor(code / 4) - 2 * floor(code / 8)) * supply
@@ -86,7 +116,11 @@ let level = (floor(code / 2) - 2 * floor(code / 4)) * supply
 alter vband1 dc = $&level
 let level = (code - 2 * floor(code / 2)) * supply
 alter vband0 dc = $&level
-let stop = 4e-9
+let cycle = 1 / 5e9
+if codefreq[code] > 0
+  let cycle = 1.1e-9 / codefreq[code]
+end
+let stop = settle + 26 * cycle
 tran 0.25p $&stop 0 0.5p uic
 let last = time[length(time) - 1]
 if last < stop * 0.999
@@ -94,9 +128,28 @@ if last < stop * 0.999
   quit 1
 end
 
-* skip 1 ns of start-up, then average 12 cycles
+* ring frequency in two windows of 12 periods
 let first = -1
-meas tran first when v(clk)=$&half rise=1 td=1n
+let middle = -1
+let final = -1
+meas tran first when v(o1)=$&half rise=1 td=$&settle
+meas tran middle when v(o1)=$&half rise=13 td=$&settle
+meas tran final when v(o1)=$&half rise=25 td=$&settle
+if first <= 0 | middle <= first | final <= middle
+  echo "Error: no oscillation at code $&code"
+  quit 1
+end
+let early = 12 / (middle - first)
+let late = 12 / (final - middle)
+let drift = abs(early / late - 1)
+if drift > tolerance
+  echo "Error: code $&code not settled, windows differ by $&drift (limit $&tolerance)"
+  quit 1
+end
+
+* 12 cycles at the serializer input after the settling time
+let first = -1
+meas tran first when v(clk)=$&half rise=1 td=$&settle
 if first <= 0
   echo "Error: no edge at the serializer input"
   quit 1
@@ -123,9 +176,8 @@ if closing <= first
   quit 1
 end
 meas tran current avg i(vsense) from=$&first to=$&closing
-let period = (closing - first) / 12
 let duty = 100 * high / (closing - first)
-let frequency = 1e-9 / period
+let frequency = late / 1e9
 let power = current * supply * 1e3
 echo "band_code = $&code"
 echo "frequency_ghz = $&frequency"

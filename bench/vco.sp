@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 vsupply  vdd    0      {vdd}
 vsense   vdd    vddvco 0
-vtune    tune   0      0.325
+vtune    tune   0      pwl(0 0.20 1n 0.20)
 rtune    tune   vctrl  {100*rscale}
 vband3   band3  0      0
 vband2   band2  0      0
@@ -52,9 +52,33 @@ let freq = vector(48) * 0
 let idd = vector(48) * 0
 let code = vector(48) * 0
 let vtuning = vector(48) * 0
-let stop = 3e-9
 
-* band and tuning sweep
+* ----------------------------------------------------------------------------
+* Reading windows
+* ----------------------------------------------------------------------------
+* Each band starts from uic with its off plates at 0 V, which reach their bias
+* in about 2 ns at ff and 6 ns at ss. A band is first read 3 ns after the start
+* and 1.5 ns after each vctrl step, and a band whose windows disagree is run
+* again with both waits doubled, at most twice. The next band starts from the
+* waits that passed.
+let wait = vector(4)
+let wait[0] = 3e-9
+let wait[1] = 1.5e-9
+let window = 0.6e-9
+let stepping = vector(2)
+let tolerance = 2e-4
+let edge = 100e-12
+let worst = vector(2) * 0
+
+* period bound for code 0, then from the band above with room for the step
+let bound = vector(3)
+let bound[0] = 1 / 5e9
+let bound[1] = 1 / 5e9
+let bound[2] = 1 / 5e9
+
+* ----------------------------------------------------------------------------
+* Band and tuning sweep, one run a band with vctrl stepped
+* ----------------------------------------------------------------------------
 let k = 0
 while k < 16
   let b3 = floor(k / 8)
@@ -69,40 +93,116 @@ while k < 16
   alter vband1 dc = $&level
   let level = b0 * supply
   alter vband0 dc = $&level
+
+  * windows of about 0.6 ns and at least 4 periods each
+  let reads = ceil(window / bound)
   let j = 0
   while j < 3
-    let row = 3 * k + j
-    let level = tunes[j]
-    alter vtune dc = $&level
-    tran 0.5p $&stop 0 1p uic
-    let last = time[length(time) - 1]
-    if last < stop * 0.999
-      echo "Error: transient stopped at $&last s of $&stop s (code $&k, vctrl $&level V)"
-      quit 1
+    if reads[j] < 4
+      let reads[j] = 4
     end
-    let start = -1
-    let finish = -1
-    meas tran start when v(o1)=$&half rise=4
-    meas tran finish when v(o1)=$&half rise=10
-    if start <= 0 | finish <= start
-      echo "Error: no oscillation at code $&k, vctrl $&level V"
-      quit 1
-    end
-    meas tran current avg i(vsense) from=$&start to=$&finish
-    let freq[row] = 6 / (finish - start) / 1e9
-    let idd[row] = current * 1e3
-    let code[row] = k
-    let vtuning[row] = level
-    destroy all
     let j = j + 1
   end
 
-  * the next band is slower, so its run is sized from this one at 0.45 V
-  let stop = 13 / (freq[3 * k + 2] * 1e9) + 0.4e-9
+  let wait[2] = 0
+  let wait[3] = 0
+  let stepping[0] = 1e-12
+  let stepping[1] = 0
+  while wait[2] = 0
+    let opening = vector(3)
+    let closing = vector(3)
+    let opening[0] = wait[0]
+    let closing[0] = opening[0] + (2 * reads[0] + 2) * bound[0]
+    let opening[1] = closing[0] + edge + wait[1]
+    let closing[1] = opening[1] + (2 * reads[1] + 2) * bound[1]
+    let opening[2] = closing[1] + edge + wait[1]
+    let closing[2] = opening[2] + (2 * reads[2] + 2) * bound[2]
+    let step1 = closing[0]
+    let step1e = closing[0] + edge
+    let step2 = closing[1]
+    let step2e = closing[1] + edge
+    let stop = closing[2]
+    alter @vtune[pwl] = [ 0 0.20 $&step1 0.20 $&step1e 0.325 $&step2 0.325 $&step2e 0.45 ]
+
+    * ngspice can abort an ASAP7 transient on a step that it cannot shrink,
+    * so an aborted band is run once more with a finer step
+    let maxstep = stepping[0]
+    tran 0.5p $&stop 0 $&maxstep uic
+    let last = time[length(time) - 1]
+    if last < stop * 0.999
+      if stepping[1] >= 1
+        echo "Error: transient stopped at $&last s of $&stop s (code $&k)"
+        quit 1
+      end
+      echo "code $&k: transient stopped at $&last s, run again with a 0.8 ps step"
+      let stepping[0] = 0.8e-12
+      let stepping[1] = 1
+      destroy all
+      continue
+    end
+
+    let wait[2] = 1
+    let j = 0
+    while j < 3
+      let row = 3 * k + j
+      let level = tunes[j]
+      let opens = opening[j]
+      let periods = reads[j]
+      let first = -1
+      let middle = -1
+      let final = -1
+      meas tran first when v(o1)=$&half rise=1 td=$&opens
+      let count = periods + 1
+      meas tran middle when v(o1)=$&half rise=$&count td=$&opens
+      let count = 2 * periods + 1
+      meas tran final when v(o1)=$&half rise=$&count td=$&opens
+      if first <= 0 | middle <= first | final <= middle
+        echo "Error: no oscillation at code $&k, vctrl $&level V"
+        quit 1
+      end
+      if final > closing[j]
+        echo "Error: the windows at code $&k, vctrl $&level V end after the vctrl step"
+        quit 1
+      end
+      let early = periods / (middle - first)
+      let late = periods / (final - middle)
+      let drift = abs(early / late - 1)
+      if drift > tolerance
+        if wait[3] >= 2
+          echo "Error: code $&k, vctrl $&level V not settled, windows differ by $&drift (limit $&tolerance)"
+          quit 1
+        end
+        echo "code $&k, vctrl $&level V: windows differ by $&drift, run again with longer waits"
+        let wait[0] = 2 * wait[0]
+        let wait[1] = 2 * wait[1]
+        let wait[3] = wait[3] + 1
+        let wait[2] = 0
+        break
+      end
+      if drift > worst[0]
+        let worst[0] = drift
+      end
+      meas tran current avg i(vsense) from=$&middle to=$&final
+      let freq[row] = late / 1e9
+      let idd[row] = current * 1e3
+      let code[row] = k
+      let vtuning[row] = level
+      let j = j + 1
+    end
+    destroy all
+  end
+
+  let j = 0
+  while j < 3
+    let bound[j] = 1.3e-9 / freq[3 * k + j]
+    let j = j + 1
+  end
   let k = k + 1
 end
 
-* figures
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 let high = freq[0]
 let low = freq[47]
 let fine = 100
@@ -133,6 +233,30 @@ while k < 16
   end
   let k = k + 1
 end
+let worst = worst[0] * 100
+let settle = wait[0] * 1e9
+echo "windows agree within $&worst % at every point, last waits $&settle ns after the start"
+
+* band search for 7.5 GHz at vcal_mid, as the controller makes it
+let target = 7.5
+let pick = 0
+let bit = 8
+while bit >= 1
+  if freq[3 * (pick + bit) + 1] >= target
+    let pick = pick + bit
+  end
+  let bit = floor(bit / 2)
+end
+if pick < 15
+  if abs(freq[3 * pick + 4] - target) < abs(freq[3 * pick + 1] - target)
+    let pick = pick + 1
+  end
+end
+let fmax = freq[3 * pick]
+let fmid = freq[3 * pick + 1]
+let fmin = freq[3 * pick + 2]
+echo "band search for 7.5 GHz: code $&pick, $&fmax $&fmid $&fmin GHz at 0.20 0.325 0.45 V"
+
 echo "band_high_ghz = $&high"
 echo "band_low_ghz = $&low"
 echo "overlap_min = $&overlap"

@@ -129,3 +129,107 @@ that covers it.
        70.5 uA.
      - cp bench (currents at codes 0, 17 and 31) and the loop bench, which
        prints the trim code its measured Kvco needs.
+
+
+3. Review of the first loop
+===========================
+
+The first loop on transistors was read again from the netlists of every leaf
+cell, the loop bench and the lock waveforms of a CI run at tt, ss and ff, and
+the planned work was read against the specification. The table gives each
+failing case that was found, measured from those waveforms or recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The phase-step test was a frequency step. The vco bench read the ring
+       in rises 4 to 12 after a uic start, before the bottom plates of the
+       off band capacitors had settled, so the settled ring ran 23 MHz slower
+       at ss (6 MHz at tt), the loop started that far off its target at the
+       preset, and at ss it held 44 ps of phase error after 200 ns.
+     - high
+     - The off plates are held at a DC level, so the ring settles within a
+       few cycles and its frequency no longer depends on its history. Every
+       bench that reads a frequency reads the settled ring in two windows
+       that must agree. The loop bench measures the ring's offset at the
+       preset in the loop deck and gives it to both models.
+     - vco bench rows at every corner; loop bench lock, static_phase_error
+       and model_agreement at every corner, with offset_ppm printed.
+   * - L2
+     - The loop bench chose the trim code from a nominal 1.5 uA unit, while
+       the pump's unit follows VDD/R, so the transistor loop did not run at
+       the code that calibration sets.
+     - medium
+     - The loop bench and the pm bench apply the controller's law to the
+       counts that the settled ring predicts at vcal_lo and vcal_hi.
+     - loop and pm benches print the predicted counts and the code;
+       tests/test_calib.py and tests/test_rtl.py check that the Python law
+       and the RTL law agree.
+   * - L3
+     - A one-channel step leaves a tail on C1, which an averaged model puts at
+       about 710 ns to 10 ps at ss, 30% inside the 1 us relock row.
+     - low
+     - None in the plan. The model bench uses the sampling delay, the trim
+       code that the controller sets and the measured detector gain.
+     - model bench relock row at every corner.
+   * - L4
+     - The ring hangs on vdd through a fixed header, so supply noise goes
+       straight into frequency, and no row covers it.
+     - medium
+     - The vco bench will print the supply pushing and the noise budget will
+       state the ripple that costs 1 ps.
+     - Not built yet (noise budget, listed in signoff/pending).
+   * - L5
+     - Benches share no results, so a detector run needed by three benches is
+       paid three times, and a plain build of every bench and fault reached
+       290 to 430 CPU minutes.
+     - high
+     - Every detector offset runs in one deck of a few cycles from the pump's
+       own operating point, the logic bench runs on recorded parameters with
+       no transistor, and the faults aim at the shortest benches. The CPU
+       minutes of every bench are recorded.
+     - doc/notes/ci-time.md, from the CI run.
+   * - L6
+     - ``make sim`` on a fresh clone stopped with exit 2 after a complete run,
+       because a missed row makes ``signoff sim`` exit non-zero, so the lock
+       plot was never copied.
+     - medium
+     - ``make sim`` and ``make model`` deliver the plot and the figures from
+       the run folder whenever the simulation ran, list the rows missed, and
+       fail only when the simulation did not run (flow/deliver.tcl).
+     - ``make sim`` on a fresh clone, recorded in doc/notes/ci-time.md.
+   * - L7
+     - Relock and cold lock come from the behavioural loop, but only the
+       Python linear loop was compared with the transistors.
+     - high
+     - The loop bench runs the behavioural loop with the controller's words
+       held on the stimulus that the transistors get, and model_error_pct is
+       the worse of the two models.
+     - loop bench model_agreement at every corner, with
+       model_error_linear_pct and model_error_behavioural_pct printed.
+   * - L8
+     - The behavioural pump had no output compliance and the fitted ring kept
+       tuning past 0.20 V, so the loss-of-lock case at the rail relocked with
+       no cycle slip and said nothing about the controller.
+     - high
+     - The block runs measure the pump's compliance and the ring down to that
+       rail, and the behavioural filter clamps there. The logic case puts the
+       target 0.8% beyond the ring at the rail and checks the clamp.
+     - logic bench loss-of-lock case, with the clamp voltage printed.
+   * - L9
+     - The filter values were typed into the model, so a slip in the lpf
+       schematic moved no model row, and the vco input capacitance was never
+       measured.
+     - medium
+     - pm, model and loop read R1, C1, C2, R3 and C3 from the lpf subcircuit
+       of the corner's netlist and measure the vco input capacitance at the
+       corner.
+     - pm bench prints the filter it read and cin_ff; the planted filter
+       fault moves the phase_margin row.

@@ -55,7 +55,7 @@ def main(argv=None):
                       color=plt.cm.viridis(code / 15), linewidth=1)
         axis.axhspan(7.0, 8.0, color="0.85", zorder=0)
         axis.axvspan(0.25, 0.40, color="0.93", zorder=0)
-        axis.set_title(corner_name(folder))
+        axis.set_title(f"vco bench, {corner_name(folder)}, schematic")
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("frequency (GHz), codes 0 (top) to 15")

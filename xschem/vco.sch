@@ -287,3 +287,76 @@ C {asap7/cap.sym} 1840 620 0 0 {name=C34 value=cwire scale=1}
 C {lab_pin.sym} 1840 590 0 0 {name=l155 lab=o3_c3}
 C {lab_pin.sym} 1840 650 0 0 {name=l156 lab=vss}
 T {wire load} 1880 630 0 0 0.2 0.2 {}
+T {Plate bias} 1400 760 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} 1440 860 0 0 {name=N23 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1460 830 2 1 {name=l157 lab=o1_c0}
+C {lab_pin.sym} 1420 860 0 0 {name=l158 lab=band0}
+C {lab_pin.sym} 1460 890 2 1 {name=l159 lab=vring}
+C {lab_pin.sym} 1460 860 2 1 {name=l160 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1500 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 860 0 0 {name=N24 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1780 830 2 1 {name=l161 lab=o1_c1}
+C {lab_pin.sym} 1740 860 0 0 {name=l162 lab=band1}
+C {lab_pin.sym} 1780 890 2 1 {name=l163 lab=vring}
+C {lab_pin.sym} 1780 860 2 1 {name=l164 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1820 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 860 0 0 {name=N25 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2100 830 2 1 {name=l165 lab=o1_c2}
+C {lab_pin.sym} 2060 860 0 0 {name=l166 lab=band2}
+C {lab_pin.sym} 2100 890 2 1 {name=l167 lab=vring}
+C {lab_pin.sym} 2100 860 2 1 {name=l168 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2140 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 860 0 0 {name=N26 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2420 830 2 1 {name=l169 lab=o1_c3}
+C {lab_pin.sym} 2380 860 0 0 {name=l170 lab=band3}
+C {lab_pin.sym} 2420 890 2 1 {name=l171 lab=vring}
+C {lab_pin.sym} 2420 860 2 1 {name=l172 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2460 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1440 1000 0 0 {name=N27 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1460 970 2 1 {name=l173 lab=o2_c0}
+C {lab_pin.sym} 1420 1000 0 0 {name=l174 lab=band0}
+C {lab_pin.sym} 1460 1030 2 1 {name=l175 lab=vring}
+C {lab_pin.sym} 1460 1000 2 1 {name=l176 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1500 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 1000 0 0 {name=N28 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1780 970 2 1 {name=l177 lab=o2_c1}
+C {lab_pin.sym} 1740 1000 0 0 {name=l178 lab=band1}
+C {lab_pin.sym} 1780 1030 2 1 {name=l179 lab=vring}
+C {lab_pin.sym} 1780 1000 2 1 {name=l180 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1820 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 1000 0 0 {name=N29 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2100 970 2 1 {name=l181 lab=o2_c2}
+C {lab_pin.sym} 2060 1000 0 0 {name=l182 lab=band2}
+C {lab_pin.sym} 2100 1030 2 1 {name=l183 lab=vring}
+C {lab_pin.sym} 2100 1000 2 1 {name=l184 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2140 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 1000 0 0 {name=N30 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2420 970 2 1 {name=l185 lab=o2_c3}
+C {lab_pin.sym} 2380 1000 0 0 {name=l186 lab=band3}
+C {lab_pin.sym} 2420 1030 2 1 {name=l187 lab=vring}
+C {lab_pin.sym} 2420 1000 2 1 {name=l188 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2460 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1440 1140 0 0 {name=N31 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1460 1110 2 1 {name=l189 lab=o3_c0}
+C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=band0}
+C {lab_pin.sym} 1460 1170 2 1 {name=l191 lab=vring}
+C {lab_pin.sym} 1460 1140 2 1 {name=l192 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1500 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 1140 0 0 {name=N32 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1780 1110 2 1 {name=l193 lab=o3_c1}
+C {lab_pin.sym} 1740 1140 0 0 {name=l194 lab=band1}
+C {lab_pin.sym} 1780 1170 2 1 {name=l195 lab=vring}
+C {lab_pin.sym} 1780 1140 2 1 {name=l196 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 1820 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 1140 0 0 {name=N33 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2100 1110 2 1 {name=l197 lab=o3_c2}
+C {lab_pin.sym} 2060 1140 0 0 {name=l198 lab=band2}
+C {lab_pin.sym} 2100 1170 2 1 {name=l199 lab=vring}
+C {lab_pin.sym} 2100 1140 2 1 {name=l200 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2140 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 1140 0 0 {name=N34 model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2420 1110 2 1 {name=l201 lab=o3_c3}
+C {lab_pin.sym} 2380 1140 0 0 {name=l202 lab=band3}
+C {lab_pin.sym} 2420 1170 2 1 {name=l203 lab=vring}
+C {lab_pin.sym} 2420 1140 2 1 {name=l204 lab=vdd}
+T {holds the off plate at vring, 1 fin for a light load} 2460 1130 0 0 0.2 0.2 {}

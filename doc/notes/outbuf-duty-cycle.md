@@ -24,16 +24,27 @@ below.
 | 3 | slvt | 22 | 12 | x3 |
 | 4 | slvt | 40 | 64 | out |
 
-With the final vco, `signoff sim signoff/mazclk.toml outbuf` gives the
+With the final vco, whose off band plates are biased to vring
+(vco-off-plate-bias.md), `signoff sim signoff/mazclk.toml outbuf` gives the
 figures in the table below. The bench picks, by a binary search at 0.325 V,
-the highest code whose frequency is at least 7.5 GHz.
+the highest code whose frequency is at least 7.5 GHz. Each search step and
+the duty-cycle run wait 6.5 ns after the uic start for the plates to settle,
+and the ring's frequency is read in two windows that must agree within
+0.02%. The 12 cycles of the duty cycle start after the same wait.
 
 | Corner | Code | Frequency (GHz) | duty_pct | Buffer power (mW) |
 |---|---|---|---|---|
-| tt | 6 | 7.77 | 49.0 | 0.145 |
-| ss | 1 | 7.80 | 51.6 | 0.129 |
-| ff | 14 | 7.61 | 48.9 | 0.168 |
+| tt | 6 | 7.90 | 48.3 | 0.147 |
+| ss | 1 | 8.03 | 49.2 | 0.133 |
+| ff | 14 | 7.61 | 48.7 | 0.168 |
 
-The ss figure is 0.4 points inside the specification's 52% limit, so the
-skew has little room. The duty cycle still depends on the ring's swing, and
-a change of the ring's headers must be followed by a rerun of this bench.
+Before the plate bias the same bench gave 49.0% at tt, 51.6% at ss and 48.9%
+at ff. The bias loads each ring node with a small conductance, which lowers
+the swing on o1 by about 3% and moves the duty cycle down by 0.2 to 2.3
+points. The tt figure is now 0.3 points inside the 48% limit, so the skew has
+little room on that side. The duty cycle depends on the ring's swing, and a
+change of the ring's headers or of its plate bias must be followed by a rerun
+of this bench.
+
+The CPU time of the bench went from 28 s at tt, 23 s at ss and 28 s at ff to
+72 s, 61 s and 72 s, because every run now waits for the plates.

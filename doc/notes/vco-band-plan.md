@@ -18,28 +18,35 @@ below.
 | vctrl header | pmos_slvt | 20 nm | 70 | fine range of 12% or more at every corner |
 | Ring inverter, each side | slvt | 72 nm | 144 | top band near 11.9 GHz at tt, low flicker noise |
 | Band switch, weight k | nmos_rvt | 20 nm | 6k | on resistance narrows the step at ss |
+| Plate bias, each capacitor | pmos_slvt | 20 nm | 1 | holds the off plate at vring with a light load |
 | Dummy on o3 | rvt | 20 nm | 2/2 | equal loads on the three nodes |
 
-The ring is lightly starved (vring about 0.55 V at tt) and runs from vdd
-without a fixed load capacitor. The channel length is above the twice-minimum
+Each bottom plate also has a pmos_slvt of 1 fin to vring, gated by its band
+bit, which holds the plate near vring while the switch is off
+(vco-off-plate-bias.md). The ring is lightly starved (vring about 0.55 V at
+tt) and runs from vdd without a fixed load capacitor. The channel length is above the twice-minimum
 guideline because the slvt ring at 40 nm ran at 17 to 19 GHz on the top band, far above
 the band plan.
 
 ## 2. Bench figures
 
-The vco bench (`signoff sim signoff/mazclk.toml vco`) gives the figures in the
+The vco bench (`signoff sim signoff/mazclk.toml vco`) reads every band at
+0.20, 0.325 and 0.45 V after its off plates have settled, in two windows that
+must agree within 0.02% (vco-off-plate-bias.md). It gives the figures in the
 table below, all on the schematic.
 
 | Corner | band_high_ghz | band_low_ghz | overlap_min | fine_min_pct |
 |---|---|---|---|---|
-| tt | 11.89 | 4.21 | 0.611 | 13.5 |
-| ss | 8.72 | 2.63 | 0.529 | 12.2 |
-| ff | 14.70 | 6.53 | 0.663 | 12.5 |
+| tt | 12.25 | 4.21 | 0.602 | 13.8 |
+| ss | 9.00 | 2.63 | 0.520 | 12.6 |
+| ff | 15.12 | 6.53 | 0.647 | 12.8 |
 
-The closest margins are band_high at ss (9% above 8.0 GHz) and band_low at ff
-(7% below 7.0 GHz). Against tt the top band moves by -27% and +24% and the
-bottom band by -38% and +55%, which section 3 of vco-corner-spread.md allowed
-for.
+The closest margins are band_low at ff (7% below 7.0 GHz) and band_high at ss
+(12% above 8.0 GHz). The plate bias raised the bands with plates off by up to
+3% (code 0) and left code 15, whose switches are all on, unchanged, so no
+size of the band plan was changed. Against tt the top band moves by -27% and
++23% and the bottom band by -38% and +55%, which section 3 of
+vco-corner-spread.md allowed for.
 
 ## 3. Bands
 
@@ -51,93 +58,94 @@ The frequencies at tt are given in the table below.
 
 | Code | 0.20 V (GHz) | 0.325 V (GHz) | 0.45 V (GHz) | \|Kvco\| at 0.325 V (GHz/V) | Supply current at 0.325 V (mA) |
 |---|---|---|---|---|---|
-| 0 | 11.89 | 11.30 | 10.36 | 6.11 | 1.274 |
-| 1 | 11.31 | 10.69 | 9.72 | 6.34 | 1.284 |
-| 2 | 10.69 | 10.06 | 9.08 | 6.45 | 1.291 |
-| 3 | 10.09 | 9.45 | 8.48 | 6.44 | 1.296 |
-| 4 | 9.47 | 8.84 | 7.90 | 6.30 | 1.299 |
-| 5 | 8.91 | 8.29 | 7.38 | 6.11 | 1.300 |
-| 6 | 8.37 | 7.77 | 6.90 | 5.86 | 1.301 |
-| 7 | 7.87 | 7.31 | 6.48 | 5.59 | 1.301 |
-| 8 | 7.39 | 6.85 | 6.07 | 5.28 | 1.301 |
-| 9 | 6.97 | 6.46 | 5.72 | 5.01 | 1.301 |
-| 10 | 6.59 | 6.10 | 5.40 | 4.73 | 1.301 |
-| 11 | 6.24 | 5.79 | 5.12 | 4.49 | 1.301 |
-| 12 | 5.92 | 5.48 | 4.86 | 4.24 | 1.300 |
-| 13 | 5.63 | 5.22 | 4.62 | 4.03 | 1.300 |
-| 14 | 5.36 | 4.98 | 4.41 | 3.83 | 1.299 |
+| 0 | 12.25 | 11.63 | 10.65 | 6.42 | 1.292 |
+| 1 | 11.61 | 10.97 | 9.96 | 6.60 | 1.297 |
+| 2 | 10.97 | 10.31 | 9.29 | 6.71 | 1.302 |
+| 3 | 10.31 | 9.65 | 8.65 | 6.64 | 1.303 |
+| 4 | 9.71 | 9.05 | 8.07 | 6.57 | 1.306 |
+| 5 | 9.09 | 8.45 | 7.52 | 6.31 | 1.305 |
+| 6 | 8.51 | 7.89 | 7.00 | 6.04 | 1.305 |
+| 7 | 7.97 | 7.39 | 6.55 | 5.69 | 1.304 |
+| 8 | 7.55 | 6.99 | 6.17 | 5.51 | 1.306 |
+| 9 | 7.10 | 6.57 | 5.81 | 5.16 | 1.305 |
+| 10 | 6.67 | 6.17 | 5.46 | 4.87 | 1.304 |
+| 11 | 6.30 | 5.84 | 5.16 | 4.56 | 1.303 |
+| 12 | 5.97 | 5.52 | 4.88 | 4.35 | 1.303 |
+| 13 | 5.67 | 5.25 | 4.65 | 4.09 | 1.302 |
+| 14 | 5.37 | 4.98 | 4.40 | 3.87 | 1.301 |
 | 15 | 5.13 | 4.76 | 4.21 | 3.65 | 1.299 |
 
 The frequencies at ss are given in the table below.
 
 | Code | 0.20 V (GHz) | 0.325 V (GHz) | 0.45 V (GHz) | \|Kvco\| at 0.325 V (GHz/V) | Supply current at 0.325 V (mA) |
 |---|---|---|---|---|---|
-| 0 | 8.72 | 8.31 | 7.71 | 4.06 | 0.808 |
-| 1 | 8.26 | 7.82 | 7.18 | 4.34 | 0.818 |
-| 2 | 7.75 | 7.29 | 6.63 | 4.50 | 0.824 |
-| 3 | 7.24 | 6.76 | 6.11 | 4.53 | 0.828 |
-| 4 | 6.69 | 6.22 | 5.59 | 4.42 | 0.830 |
-| 5 | 6.19 | 5.74 | 5.14 | 4.23 | 0.831 |
-| 6 | 5.72 | 5.29 | 4.73 | 3.96 | 0.832 |
-| 7 | 5.29 | 4.89 | 4.37 | 3.69 | 0.832 |
-| 8 | 4.88 | 4.51 | 4.03 | 3.39 | 0.832 |
-| 9 | 4.54 | 4.20 | 3.76 | 3.13 | 0.832 |
-| 10 | 4.23 | 3.92 | 3.51 | 2.89 | 0.831 |
-| 11 | 3.96 | 3.67 | 3.29 | 2.69 | 0.831 |
-| 12 | 3.72 | 3.45 | 3.09 | 2.49 | 0.831 |
-| 13 | 3.50 | 3.25 | 2.92 | 2.33 | 0.830 |
-| 14 | 3.31 | 3.08 | 2.77 | 2.18 | 0.830 |
+| 0 | 9.00 | 8.56 | 7.92 | 4.30 | 0.822 |
+| 1 | 8.50 | 8.03 | 7.36 | 4.53 | 0.827 |
+| 2 | 7.97 | 7.48 | 6.80 | 4.70 | 0.832 |
+| 3 | 7.41 | 6.91 | 6.24 | 4.69 | 0.833 |
+| 4 | 6.89 | 6.40 | 5.74 | 4.64 | 0.835 |
+| 5 | 6.34 | 5.87 | 5.24 | 4.39 | 0.834 |
+| 6 | 5.83 | 5.39 | 4.80 | 4.11 | 0.834 |
+| 7 | 5.36 | 4.95 | 4.42 | 3.78 | 0.834 |
+| 8 | 5.01 | 4.63 | 4.12 | 3.57 | 0.834 |
+| 9 | 4.64 | 4.28 | 3.82 | 3.26 | 0.834 |
+| 10 | 4.30 | 3.97 | 3.55 | 2.99 | 0.833 |
+| 11 | 4.01 | 3.71 | 3.32 | 2.74 | 0.832 |
+| 12 | 3.76 | 3.48 | 3.12 | 2.56 | 0.833 |
+| 13 | 3.53 | 3.28 | 2.94 | 2.36 | 0.832 |
+| 14 | 3.32 | 3.08 | 2.77 | 2.20 | 0.831 |
 | 15 | 3.14 | 2.92 | 2.63 | 2.05 | 0.829 |
 
 The frequencies at ff are given in the table below.
 
 | Code | 0.20 V (GHz) | 0.325 V (GHz) | 0.45 V (GHz) | \|Kvco\| at 0.325 V (GHz/V) | Supply current at 0.325 V (mA) |
 |---|---|---|---|---|---|
-| 0 | 14.70 | 14.08 | 12.94 | 7.05 | 1.934 |
-| 1 | 14.12 | 13.48 | 12.32 | 7.17 | 1.944 |
-| 2 | 13.51 | 12.87 | 11.71 | 7.21 | 1.951 |
-| 3 | 12.94 | 12.29 | 11.14 | 7.19 | 1.956 |
-| 4 | 12.35 | 11.70 | 10.57 | 7.11 | 1.960 |
-| 5 | 11.82 | 11.18 | 10.07 | 7.00 | 1.963 |
-| 6 | 11.29 | 10.67 | 9.58 | 6.85 | 1.965 |
-| 7 | 10.81 | 10.20 | 9.14 | 6.68 | 1.967 |
-| 8 | 10.32 | 9.72 | 8.70 | 6.47 | 1.967 |
-| 9 | 9.89 | 9.31 | 8.32 | 6.28 | 1.968 |
-| 10 | 9.48 | 8.92 | 7.96 | 6.08 | 1.969 |
-| 11 | 9.11 | 8.57 | 7.64 | 5.89 | 1.969 |
-| 12 | 8.74 | 8.21 | 7.32 | 5.69 | 1.969 |
-| 13 | 8.42 | 7.91 | 7.04 | 5.50 | 1.969 |
-| 14 | 8.10 | 7.61 | 6.77 | 5.32 | 1.969 |
-| 15 | 7.81 | 7.34 | 6.53 | 5.15 | 1.968 |
+| 0 | 15.12 | 14.46 | 13.27 | 7.39 | 1.959 |
+| 1 | 14.46 | 13.80 | 12.60 | 7.44 | 1.962 |
+| 2 | 13.82 | 13.14 | 11.95 | 7.48 | 1.967 |
+| 3 | 13.18 | 12.52 | 11.34 | 7.40 | 1.967 |
+| 4 | 12.61 | 11.93 | 10.76 | 7.37 | 1.974 |
+| 5 | 12.02 | 11.36 | 10.22 | 7.19 | 1.973 |
+| 6 | 11.45 | 10.81 | 9.69 | 7.02 | 1.974 |
+| 7 | 10.93 | 10.30 | 9.23 | 6.79 | 1.972 |
+| 8 | 10.50 | 9.88 | 8.83 | 6.70 | 1.978 |
+| 9 | 10.04 | 9.44 | 8.43 | 6.45 | 1.976 |
+| 10 | 9.58 | 9.01 | 8.03 | 6.23 | 1.976 |
+| 11 | 9.19 | 8.63 | 7.69 | 5.97 | 1.973 |
+| 12 | 8.80 | 8.26 | 7.35 | 5.81 | 1.975 |
+| 13 | 8.46 | 7.94 | 7.07 | 5.57 | 1.972 |
+| 14 | 8.11 | 7.61 | 6.77 | 5.37 | 1.971 |
+| 15 | 7.82 | 7.34 | 6.53 | 5.15 | 1.968 |
 
-The bands that carry the 7.0 to 8.0 GHz channels (codes 5 to 8 at tt, 0 to 3
-at ss and 12 to 15 at ff) have |Kvco| of 5.3 to 6.1 GHz/V at tt, 4.1 to 4.5
-GHz/V at ss and 5.2 to 5.7 GHz/V at ff. The other bands reach 7.2 GHz/V at ff
+The bands that carry the 7.0 to 8.0 GHz channels (codes 5 to 8 at tt, 1 to 3
+at ss and 12 to 15 at ff) have |Kvco| of 5.5 to 6.3 GHz/V at tt, 4.5 to 4.7
+GHz/V at ss and 5.1 to 5.8 GHz/V at ff. The other bands reach 7.5 GHz/V at ff
 and 2.0 GHz/V at ss, but no channel uses them at those corners.
 
 ## 4. Channel reach in the trim window
 
 Every channel can be reached within the calibration's trim window of 0.25 to
 0.40 V at every corner, as the table below shows (from the same parabolas).
-The tightest case is 7.0 GHz at ff, which only code 15 reaches, at 0.383 V.
+The tightest cases are 7.0 GHz at ff, which only code 15 reaches (0.383 V),
+and 7.0 and 7.25 GHz at ss, which only codes 3 and 2 reach.
 
 | Corner | Channel (GHz) | Codes within 0.25 to 0.40 V |
 |---|---|---|
-| tt | 7.00 | 7 at 0.376 V, 8 at 0.295 V |
-| tt | 7.25 | 7 at 0.335 V |
-| tt | 7.50 | 6 at 0.369 V, 7 at 0.288 V |
-| tt | 7.75 | 6 at 0.329 V |
-| tt | 8.00 | 5 at 0.370 V, 6 at 0.283 V |
-| ss | 7.00 | 2 at 0.384 V, 3 at 0.268 V |
-| ss | 7.25 | 2 at 0.333 V |
-| ss | 7.50 | 1 at 0.392 V, 2 at 0.274 V |
-| ss | 7.75 | 1 at 0.341 V |
-| ss | 8.00 | 0 at 0.394 V, 1 at 0.280 V |
+| tt | 7.00 | 7 at 0.388 V, 8 at 0.323 V |
+| tt | 7.25 | 7 at 0.349 V, 8 at 0.273 V |
+| tt | 7.50 | 6 at 0.385 V, 7 at 0.305 V |
+| tt | 7.75 | 6 at 0.348 V, 7 at 0.255 V |
+| tt | 8.00 | 5 at 0.390 V, 6 at 0.307 V |
+| ss | 7.00 | 3 at 0.306 V |
+| ss | 7.25 | 2 at 0.372 V |
+| ss | 7.50 | 2 at 0.321 V |
+| ss | 7.75 | 1 at 0.382 V, 2 at 0.263 V |
+| ss | 8.00 | 1 at 0.331 V |
 | ff | 7.00 | 15 at 0.383 V |
 | ff | 7.25 | 14 at 0.385 V, 15 at 0.341 V |
-| ff | 7.50 | 13 at 0.390 V, 14 at 0.344 V, 15 at 0.291 V |
-| ff | 7.75 | 12 at 0.396 V, 13 at 0.352 V, 14 at 0.297 V |
-| ff | 8.00 | 12 at 0.360 V, 13 at 0.307 V |
+| ff | 7.50 | 13 at 0.395 V, 14 at 0.344 V, 15 at 0.291 V |
+| ff | 7.75 | 13 at 0.358 V, 14 at 0.297 V |
+| ff | 8.00 | 12 at 0.367 V, 13 at 0.315 V |
 
 ## 5. Control input and supply
 
@@ -145,5 +153,7 @@ The vctrl input capacitance was taken from the gate charge of a ramp of vctrl
 from 0.20 to 0.45 V and back, over 4 ns each way, with the ring running at
 code 8 and the bench loads. It is 4.1 fF at tt, 3.6 fF at ss and 5.0 fF at
 ff, the same within 1% in both directions, and includes the 0.15 fF wire
-load. The vco draws 1.30 mA (0.91 mW) at tt near 7.5 GHz (codes 6 and 7 at
-0.325 V), 0.83 mA at ss and 1.97 mA at ff.
+load. It was measured before the plate bias was added, which hangs on vring
+and not on vctrl. The vco draws 1.30 mA (0.91 mW) at tt near 7.5 GHz (codes
+6 and 7 at 0.325 V), 0.83 mA at ss and 1.97 mA at ff, within 0.5% of its
+current before the bias.
