@@ -59,10 +59,11 @@ proc behave::check_fit {fit} {
     if {[dict get $fit reset_s] <= 3 * $gate} { error "fit reset_s [dict get $fit reset_s] is shorter than the detector's gates" }
     if {[dict get $fit divider_s] <= 6 * $gate} { error "fit divider_s [dict get $fit divider_s] is shorter than the divider's gates" }
 
-    # tuning curves
+    # tuning curves, of every band or of the held band alone
     set ring [dict get $fit ring]
-    for {set band 0} {$band < 16} {incr band} {
-        if {![dict exists $ring $band]} { error "the fit has no tuning curve for band $band" }
+    if {![dict size $ring]} { error "the fit has no tuning curve" }
+    foreach band [dict keys $ring] {
+        if {![string is integer -strict $band] || $band < 0 || $band > 15} { error "the fit has a tuning curve for band '$band'" }
         set points [dict get $ring $band]
         if {[llength $points] < 3} { error "band $band has [llength $points] tuning points, at least 3 are needed" }
         set previous -inf
@@ -286,8 +287,15 @@ proc behave::settle_run {fit run} {
                     error "word $key = '$value' is outside 0 to $limit"
                 }
             }
+            if {![dict exists $fit ring [dict get $run words band]]} {
+                error "the fit has no tuning curve for the held band [dict get $run words band]"
+            }
         }
         reset {
+            # the controller may visit any band
+            for {set band 0} {$band < 16} {incr band} {
+                if {![dict exists $fit ring $band]} { error "the fit has no tuning curve for band $band" }
+            }
             number [dict get $run release] "reset release"
         }
         default { error "controller must be held or reset, got '[dict get $run controller]'" }
@@ -404,9 +412,9 @@ proc behave::table_text {pairs scale} {
 # select. A tree of comparisons picks one table, so only that pwl is
 # evaluated. The bits ramp together, so the code moves straight from the old
 # band to the new one.
-proc behave::band_tree {fit low high clamped indent} {
-    if {$low == $high} {
-        set pairs [tuning $fit $low]
+proc behave::band_tree {fit bands clamped indent} {
+    if {[llength $bands] == 1} {
+        set pairs [tuning $fit [lindex $bands 0]]
         set lines [list "${indent}pwl($clamped,"]
         for {set k 0} {$k < [llength $pairs]} {incr k 12} {
             set tail [expr {$k + 12 < [llength $pairs] ? "," : ")"}]
@@ -414,17 +422,18 @@ proc behave::band_tree {fit low high clamped indent} {
         }
         return [join $lines \n]
     }
-    set middle [expr {($low + $high + 1) / 2}]
+    set split [expr {[llength $bands] / 2}]
+    set middle [lindex $bands $split]
     return "${indent}(v(band_code) < [expr {$middle - 0.5}] ?
-+[band_tree $fit $low [expr {$middle - 1}] $clamped "$indent "]
++[band_tree $fit [lrange $bands 0 [expr {$split - 1}]] $clamped "$indent "]
 + $indent :
-+[band_tree $fit $middle $high $clamped "$indent "])"
++[band_tree $fit [lrange $bands $split end] $clamped "$indent "])"
 }
 
 proc behave::tune_source {fit} {
     set clamped "min(max(v(vctrl), [format %.6g [dict get $fit vrail_lo]]), [format %.6g [dict get $fit vrail_hi]])"
     return "btune tune 0 v = [format %.9g [expr {[dict get $fit f_offset] / 1e9}]] +
-+[band_tree $fit 0 15 $clamped { }]"
++[band_tree $fit [lsort -integer [dict keys [dict get $fit ring]]] $clamped { }]"
 }
 
 # Pump current in uA from the trim bits, detector gain included
