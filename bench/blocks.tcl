@@ -1,0 +1,1090 @@
+# ----------------------------------------------------------------------------
+# blocks.tcl  block runs and the loop fit at one corner
+# ----------------------------------------------------------------------------
+# Sourced by the command benches. Only "name = value" lines go to stdout;
+# everything else is logged in SIGNOFF_DIR.
+
+namespace eval blocks {
+    variable fref       250e6
+    variable vcal_lo    0.25
+    variable vcal_mid   0.325
+    variable vcal_hi    0.40
+    variable trim_base  16
+
+    # ring windows
+    variable window     6
+    variable settle     5e-9
+    variable settle_max 24e-9
+    variable agree      5e-4
+    variable max_step   2e-12
+    variable slope_step 0.015
+
+    # detector and pump
+    variable offsets_ps {-20 -10 -5 0 5 10 20}
+    variable ref_cycles 2
+    variable pump_step  5e-12
+
+    variable state
+    array set state {}
+    variable rings {}
+    variable runs {}
+}
+
+# ============================================================================
+# Environment and runs
+# ============================================================================
+proc blocks::init {name} {
+    variable state
+    global env
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD
+                      SIGNOFF_RSCALE SIGNOFF_CSCALE} {
+        if {![info exists env($variable)] || $env($variable) eq ""} { error "$variable is not set" }
+    }
+    set state(root)    [pwd]
+    set state(header)  $env(SIGNOFF_HEADER)
+    set state(netlist) $env(SIGNOFF_NETLIST)
+    set state(dir)     $env(SIGNOFF_DIR)
+    set state(corner)  $env(SIGNOFF_CORNER)
+    set state(vdd)     [number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    set state(rscale)  [number $env(SIGNOFF_RSCALE) SIGNOFF_RSCALE]
+    set state(cscale)  [number $env(SIGNOFF_CSCALE) SIGNOFF_CSCALE]
+    set state(python)  [file join $state(root) build venv bin python]
+    set env(PYTHONPATH) [file join $state(root) model]
+    foreach path [list $state(header) $state(netlist) [file join $state(root) spice mazclk.sp]] {
+        if {![file readable $path]} { error "cannot read $path" }
+    }
+    if {![file executable $state(python)]} { error "no Python environment at $state(python); run make setup" }
+    if {[auto_execok ngspice] eq ""} { error "ngspice is not on the path" }
+    set state(log) [open [file join $state(dir) $name.log] w]
+    say "$name at $state(corner): vdd $state(vdd) V, rscale $state(rscale), cscale $state(cscale)"
+}
+
+proc blocks::say {text} {
+    variable state
+    puts $state(log) $text
+    flush $state(log)
+}
+
+proc blocks::figure {name value} {
+    if {![string is double -strict $value]} { error "figure $name is not a number: '$value'" }
+    puts [format "%s = %.6g" $name $value]
+    say "figure $name = $value"
+}
+
+proc blocks::number {text what} {
+    if {![string is double -strict $text]} { error "$what is not a number: '$text'" }
+    return [expr {double($text)}]
+}
+
+# CPU seconds of this process and of every child it has waited for
+proc blocks::cpu_seconds {} {
+    set handle [open /proc/self/stat]
+    set fields [split [lindex [split [read $handle] ")"] end]]
+    close $handle
+    set ticks 0
+    foreach index {12 13 14 15} { incr ticks [lindex $fields $index] }
+    return [expr {$ticks / 100.0}]
+}
+
+proc blocks::bits {code width} {
+    variable state
+    set levels {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($code >> $bit) & 1 ? $state(vdd) : 0}]
+    }
+    return $levels
+}
+
+proc blocks::rails {code width} {
+    set nodes {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend nodes [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    return $nodes
+}
+
+proc blocks::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The last line of every control section, so that a control script that
+# stopped early is caught.
+proc blocks::complete {} { return {echo "@ deck_complete = 1"} }
+
+# ngspice can abort an ASAP7 transient early and still exit with 0
+proc blocks::reached {stop} {
+    return "if time\[length(time) - 1\] < $stop * 0.9999
+  echo \"Error: transient stopped short of $stop\"
+  quit 1
+end"
+}
+
+proc blocks::run_deck {name body} {
+    variable state
+    variable runs
+    set deck [file join $state(dir) $name.sp]
+    set handle [open $deck w]
+    puts $handle "* mazclk block run $name"
+    puts $handle ".include $state(header)"
+    puts $handle ".include $state(netlist)"
+    puts $handle [read_text [file join $state(root) spice mazclk.sp]]
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set log [file join $state(dir) $name.log]
+    set started [cpu_seconds]
+    set here [pwd]
+    cd $state(dir)
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set seconds [expr {[cpu_seconds] - $started}]
+    lappend runs $name $seconds
+    say [format "run %s: %.1f s of CPU" $name $seconds]
+    set text [read_text $log]
+    if {$status} { error "ngspice $name failed ($message); see $log" }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|aborted|timestep too small|non-existent node|upper limit|lower limit|singular matrix} $line]} {
+            error "ngspice $name: $line; see $log"
+        }
+    }
+    set found [values $text "@ "]
+    if {[need $found deck_complete] != 1} { error "ngspice $name did not finish its control script; see $log" }
+    return $found
+}
+
+# "name = value" lines, all of them (Python) or those behind a prefix (ngspice)
+proc blocks::values {text {prefix ""}} {
+    set found {}
+    foreach line [split $text \n] {
+        if {$prefix ne ""} {
+            if {[string first $prefix $line] != 0} continue
+            set line [string range $line [string length $prefix] end]
+        } elseif {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\S+)\s*$} $line -> name value]
+            || ![string is double -strict $value]} {
+            error "garbled value line: '$line'"
+        }
+        if {[dict exists $found $name]} { error "value $name was printed twice" }
+        dict set found $name [expr {double($value)}]
+    }
+    return $found
+}
+
+proc blocks::need {found name} {
+    if {![dict exists $found $name]} { error "no value of $name was printed" }
+    return [dict get $found $name]
+}
+
+proc blocks::python {args} {
+    variable state
+    set status [catch {exec $state(python) {*}$args 2>@ $state(log)} text]
+    if {$status} { error "python $args failed: $text" }
+    return [values $text]
+}
+
+# ============================================================================
+# Ring frequency
+# ============================================================================
+# The ring is loaded as in the loop: outbuf into one kit INVx8 and 8 fF on o1,
+# the prescaler on o2. It is read in two windows of `window` periods at the
+# end of the run, at least `settle` after a uic start (the biased band plates
+# settle to 0.05% in about 5 ns at ss), and the run fails
+# unless the two windows agree within `agree`. A run too short for both
+# windows is repeated longer, and one whose windows disagree is repeated at
+# twice the length, up to `settle_max`.
+#
+# The 2 ps step reads the ring 0.05% slower than a 1 ps step at 7.3 GHz (the
+# lock run of the loop steps 2.5 ps) and halves the cost.
+proc blocks::ring_key {code vctrl} { return [format "%d %.4f" $code $vctrl] }
+
+proc blocks::ring_guess {code vctrl} {
+    variable rings
+    set best {}
+    dict for {key frequency} $rings {
+        lassign $key known_code known_vctrl
+        if {$known_code != $code} continue
+        set distance [expr {abs($known_vctrl - $vctrl)}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance [expr {$frequency * (1.0 - 0.8 * ($vctrl - $known_vctrl))}]]
+        }
+    }
+    # guess low, since a run too short for its windows is repeated whole
+    return [expr {$best eq "" ? 0 : 0.95 * [lindex $best 1]}]
+}
+
+proc blocks::ring_body {points} {
+    variable state
+    variable window
+    variable settle
+    variable settle_max
+    variable agree
+    variable max_step
+    set half [expr {$state(vdd) / 2.0}]
+    set twice [expr {2 * $window}]
+    set body "
+vsupply vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vtune   vctrl  0 0.325
+vband3  band3  0 0
+vband2  band2  0 0
+vband1  band1  0 0
+vband0  band0  0 0
+xvco    vctrl band3 band2 band1 band0 o1 o2 o3 vdd 0 vco
+xoutbuf o1 clk_out vdd 0 outbuf
+xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
+cload   clk_out 0 8f
+xpre    o2 0 pre_out vdd 0 prescaler
+cpre    pre_out 0 1f
+.ic v(o1)=0 v(o2)={vdd} v(o3)=0
+.option method=trap
+.control
+let half = $half
+let settle = $settle
+let period = 200e-12
+let stop = 0
+let done = 0
+let tb2 = 0
+let tpen = 0
+let tb1 = 0
+let ta1 = 0
+let fa = 0
+let fb = 0
+let spread = 0
+"
+    set index 0
+    foreach point $points {
+        lassign $point code vctrl guess
+        set where "code $code, vctrl $vctrl V"
+        foreach level [bits $code 4] bit {3 2 1 0} {
+            append body "alter vband$bit dc = $level\n"
+        }
+        append body "alter vtune dc = $vctrl\n"
+        if {$guess > 0} {
+            append body "let period = [expr {1.0 / $guess}]\n"
+        } else {
+            append body "let period = period * 1.25\n"
+        }
+        append body "let stop = settle + [expr {$twice + 2}] * period
+let done = 0
+while done = 0
+  tran [expr {$max_step / 2}] \$&stop 0 $max_step uic
+  if time\[length(time) - 1\] < stop * 0.9999
+    echo \"Error: transient stopped short at $where\"
+    quit 1
+  end
+  let tb2 = -1
+  meas tran tb2 when v(o1)=\$&half rise=LAST
+  if tb2 < 0
+    echo \"Error: no oscillation at $where\"
+    quit 1
+  end
+  let limit = tb2 - 1e-12
+  let tpen = -1
+  meas tran tpen when v(o1)=\$&half rise=LAST to=\$&limit
+  let period = tb2 - tpen
+  if tb2 - [expr {$twice + 0.5}] * period < settle
+    let stop = settle + [expr {$twice + 2}] * period
+  else
+    let limit = tb2 - [expr {$window - 0.5}] * period
+    let tb1 = -1
+    meas tran tb1 when v(o1)=\$&half rise=LAST to=\$&limit
+    let limit = tb1 - [expr {$window - 0.5}] * period
+    let ta1 = -1
+    meas tran ta1 when v(o1)=\$&half rise=LAST to=\$&limit
+    let fa = $window / (tb1 - ta1)
+    let fb = $window / (tb2 - tb1)
+    let spread = abs(fa - fb) / fb
+    if spread <= $agree
+      let done = 1
+    else
+      if stop >= $settle_max
+        echo \"Error: ring not settled at $where: windows differ by \$&spread after \$&stop s\"
+        quit 1
+      end
+      let stop = stop * 2
+    end
+  end
+  destroy all
+end
+echo \"@ freq_$index = \$&fb\"
+echo \"@ spread_$index = \$&spread\"
+echo \"@ stop_$index = \$&stop\"
+"
+        incr index
+    }
+    append body "[complete]\n.endc\n"
+    return $body
+}
+
+# Frequencies of a list of {code vctrl} points, measured in one run; points
+# already known are not run again.
+proc blocks::ring {name points} {
+    variable rings
+    variable state
+    set wanted {}
+    set seen {}
+    foreach point $points {
+        lassign $point code vctrl
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} { error "band code '$code' is not 0 to 15" }
+        number $vctrl "vctrl of band $code"
+        if {$vctrl <= 0 || $vctrl >= $state(vdd)} { error "vctrl $vctrl V is outside the supply" }
+        set key [ring_key $code $vctrl]
+        if {[dict exists $rings $key] || [dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend wanted [list $code $vctrl [ring_guess $code $vctrl]]
+    }
+    if {[llength $wanted]} {
+        set found [run_deck $name [ring_body $wanted]]
+        set index 0
+        foreach point $wanted {
+            lassign $point code vctrl
+            set frequency [need $found freq_$index]
+            if {$frequency <= 0} { error "ring at code $code, vctrl $vctrl V gave $frequency Hz" }
+            dict set rings [ring_key $code $vctrl] $frequency
+            say [format "ring code %2d at %.4f V: %.6g GHz (windows %.2g apart, %.3g ns run)" \
+                     $code $vctrl [expr {$frequency / 1e9}] [need $found spread_$index] \
+                     [expr {[need $found stop_$index] * 1e9}]]
+            incr index
+        }
+    }
+    set result {}
+    foreach point $points {
+        lassign $point code vctrl
+        lappend result [dict get $rings [ring_key $code $vctrl]]
+    }
+    return $result
+}
+
+proc blocks::frequency {code vctrl} {
+    variable rings
+    set key [ring_key $code $vctrl]
+    if {![dict exists $rings $key]} { error "ring at code $code, vctrl $vctrl V was not measured" }
+    return [dict get $rings $key]
+}
+
+# ============================================================================
+# Band search, trim and lock point
+# ============================================================================
+proc blocks::target {channel} {
+    variable fref
+    return [expr {(28 + $channel) * $fref}]
+}
+
+# Band search as the controller makes it, on predicted counts: the channels
+# are searched side by side, so each step is one ring run of the codes that
+# any channel still needs.
+proc blocks::band_search {channels} {
+    variable vcal_mid
+    variable rings
+    variable fref
+    set ratios {}
+    foreach channel $channels { lappend ratios --n [expr {28 + $channel}] }
+    for {set step 0} {$step < 8} {incr step} {
+        set points {}
+        dict for {key frequency} $rings {
+            lassign $key code vctrl
+            if {abs($vctrl - $vcal_mid) < 1e-6} { lappend points "$code:$frequency" }
+        }
+        set found [python -m mazclk.calib --fref $fref search {*}$ratios {*}$points]
+        set wanted {}
+        foreach channel $channels {
+            set name next_[expr {28 + $channel}]
+            if {[dict exists $found $name]} { lappend wanted [list [expr {int([dict get $found $name])}] $vcal_mid] }
+        }
+        if {![llength $wanted]} break
+        ring search$step $wanted
+    }
+    if {[llength $wanted]} { error "band search did not end" }
+    set result {}
+    foreach channel $channels {
+        set n [expr {28 + $channel}]
+        set band [expr {int([need $found band_$n])}]
+        dict set result $channel band $band
+        dict set result $channel count_mid [expr {int([need $found count_${n}_$band])}]
+        say "channel $channel: band $band, 32-cycle count [dict get $result $channel count_mid] at $vcal_mid V"
+    }
+    return $result
+}
+
+# Trim law on the counts that the ring predicts at vcal_lo and vcal_hi
+proc blocks::trim {calibration} {
+    variable vcal_lo
+    variable vcal_hi
+    variable fref
+    set points {}
+    dict for {channel entry} $calibration {
+        set band [dict get $entry band]
+        lappend points [list $band $vcal_lo] [list $band $vcal_hi]
+    }
+    ring trim $points
+    set requests {}
+    dict for {channel entry} $calibration {
+        set band [dict get $entry band]
+        lappend requests "[expr {28 + $channel}]:[frequency $band $vcal_lo]:[frequency $band $vcal_hi]"
+    }
+    set found [python -m mazclk.calib --fref $fref trim {*}$requests]
+    dict for {channel entry} $calibration {
+        set n [expr {28 + $channel}]
+        foreach name {count_lo count_hi delta code reach_lo reach_hi trim_ok} {
+            dict set calibration $channel $name [expr {int([need $found ${name}_$n])}]
+        }
+        set entry [dict get $calibration $channel]
+        say [format "channel %d: counts %d at %.3f V and %d at %.3f V, difference %d, trim code %d, reach %d to %d, %s" \
+                 $channel [dict get $entry count_lo] $vcal_lo [dict get $entry count_hi] $vcal_hi \
+                 [dict get $entry delta] [dict get $entry code] [dict get $entry reach_lo] \
+                 [dict get $entry reach_hi] [expr {[dict get $entry trim_ok] ? "passes" : "fails"}]]
+    }
+    return $calibration
+}
+
+# vctrl at which a band reaches f, from the points known on that band
+proc blocks::interpolate {band f} {
+    variable rings
+    set curve {}
+    dict for {key frequency} $rings {
+        lassign $key code vctrl
+        if {$code == $band} { lappend curve [list $vctrl $frequency] }
+    }
+    set curve [lsort -real -index 0 $curve]
+    if {[llength $curve] < 2} { error "band $band has fewer than two points" }
+    set last [expr {[llength $curve] - 2}]
+    for {set index 0} {$index <= $last} {incr index} {
+        lassign [lindex $curve $index] v0 f0
+        lassign [lindex $curve [expr {$index + 1}]] v1 f1
+        if {$f1 >= $f0} { error "band $band does not fall from $v0 to $v1 V ($f0, $f1 Hz)" }
+        if {($f0 - $f) * ($f1 - $f) <= 0 || ($index == 0 && $f > $f0) || ($index == $last && $f < $f1)} {
+            return [expr {$v0 + ($f - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+        }
+    }
+    error "no segment of band $band brackets [expr {$f / 1e9}] GHz"
+}
+
+# Ring frequency of a band at vctrl from its nearest known points, for sizing runs
+proc blocks::estimate {band vctrl} {
+    variable rings
+    set curve {}
+    dict for {key frequency} $rings {
+        lassign $key code known
+        if {$code == $band} { lappend curve [list [expr {abs($known - $vctrl)}] $known $frequency] }
+    }
+    if {[llength $curve] == 0} { return [lindex [ring estimate [list [list $band $vctrl]]] 0] }
+    if {[llength $curve] == 1} { return [lindex $curve 0 2] }
+    lassign [lsort -real -index 0 $curve] near far
+    lassign $near - v0 f0
+    lassign $far - v1 f1
+    return [expr {$f0 + ($vctrl - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
+}
+
+# Lock vctrl and Kvco of each channel: the slope of a pair of points that
+# brackets the target, placed from the band's points known so far.
+proc blocks::lock_points {calibration} {
+    variable slope_step
+    variable state
+    set open [dict keys $calibration]
+    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
+        set points {}
+        set centres {}
+        foreach channel $open {
+            set band [dict get $calibration $channel band]
+            set centre [interpolate $band [target $channel]]
+            set centre [expr {round($centre / 0.0005) * 0.0005}]
+            set centre [expr {min(max($centre, $slope_step + 0.01), $state(vdd) - $slope_step - 0.01)}]
+            dict set centres $channel $centre
+            lappend points [list $band [expr {$centre - $slope_step}]] [list $band [expr {$centre + $slope_step}]]
+        }
+        ring slope$round $points
+        set still {}
+        foreach channel $open {
+            set band [dict get $calibration $channel band]
+            set centre [dict get $centres $channel]
+            set v0 [expr {$centre - $slope_step}]
+            set v1 [expr {$centre + $slope_step}]
+            set f0 [frequency $band $v0]
+            set f1 [frequency $band $v1]
+            set f [target $channel]
+            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $channel; continue }
+            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
+            if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
+            dict set calibration $channel vlock [expr {$v0 + ($f - $f0) / $kvco}]
+            dict set calibration $channel kvco $kvco
+            say [format "channel %d: lock vctrl %.4f V on band %d, Kvco %.4g GHz/V" \
+                     $channel [dict get $calibration $channel vlock] $band [expr {$kvco / 1e9}]]
+        }
+        set open $still
+    }
+    if {[llength $open]} { error "no lock point found for channels $open" }
+    return $calibration
+}
+
+# Band, trim code, lock vctrl and Kvco of each channel
+proc blocks::calibrate {channels} {
+    set calibration [band_search $channels]
+    set calibration [trim $calibration]
+    return [lock_points $calibration]
+}
+
+# ============================================================================
+# Pump
+# ============================================================================
+proc blocks::pump_body {} {
+    return "
+vsupply vdd 0 {vdd}
+vpump   out 0 0.325
+vup     up  0 0
+vupb    upb 0 {vdd}
+vdn     dn  0 0
+vdnb    dnb 0 {vdd}
+vtrim4  trim4 0 0
+vtrim3  trim3 0 0
+vtrim2  trim2 0 0
+vtrim1  trim1 0 0
+vtrim0  trim0 0 0
+xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp
+xlpf    out c1 lpf_out 0 lpf
+.nodeset v(iref)=0.3 v(xbias.ag)=0.45
+.option rshunt=1e12
+"
+}
+
+proc blocks::pump_switch {mode} {
+    variable state
+    set high $state(vdd)
+    switch -- $mode {
+        idle   { set levels [list 0 $high 0 $high] }
+        sink   { set levels [list $high 0 0 $high] }
+        source { set levels [list 0 $high $high 0] }
+    }
+    set text ""
+    foreach source {vup vupb vdn vdnb} level $levels { append text "alter $source dc = $level\n" }
+    return $text
+}
+
+# DC pump currents at {code vctrl} points: up (sink), down (source) and idle
+proc blocks::pump {name points} {
+    set body "[pump_body].control\n"
+    set index 0
+    foreach point $points {
+        lassign $point code vctrl
+        foreach level [bits $code 5] bit {4 3 2 1 0} { append body "alter vtrim$bit dc = $level\n" }
+        append body "alter vpump dc = $vctrl\n"
+        foreach mode {idle sink source} sign {-1 -1 1} {
+            append body "[pump_switch $mode]op\nlet current = $sign * i(vpump)\necho \"@ ${mode}_$index = \$&current\"\n"
+        }
+        incr index
+    }
+    append body "[complete]\n.endc\n"
+    set found [run_deck $name $body]
+
+    set result {}
+    set index 0
+    foreach point $points {
+        lassign $point code vctrl
+        set idle [need $found idle_$index]
+        set up [expr {[need $found sink_$index] - $idle}]
+        set down [expr {[need $found source_$index] + $idle}]
+        if {$up <= 0 || $down <= 0} { error "pump at code $code, $vctrl V has the wrong sign: up $up, down $down" }
+        dict set result $point [dict create up $up down $down idle $idle icp [expr {($up + $down) / 2.0}]]
+        say [format "pump code %2d at %.4f V: up %.4g uA, down %.4g uA, idle %.3g nA" $code $vctrl \
+                 [expr {$up * 1e6}] [expr {$down * 1e6}] [expr {$idle * 1e9}]]
+        incr index
+    }
+    return $result
+}
+
+# Output compliance: the output voltages toward each rail at which the up
+# and down currents have fallen to half of their value at vcal_mid.
+proc blocks::compliance {code} {
+    variable state
+    variable vcal_mid
+    set step 0.005
+    set body "[pump_body].control\n"
+    foreach level [bits $code 5] bit {4 3 2 1 0} { append body "alter vtrim$bit dc = $level\n" }
+    foreach mode {idle sink source} {
+        append body "[pump_switch $mode]dc vpump 0 $state(vdd) $step\nlet $mode = i(vpump)\n"
+    }
+    append body "let sinking = dc1.idle - dc2.sink
+let sourcing = dc3.source - dc1.idle
+set wr_singlescale
+option numdgt=10
+wrdata compliance.dat sinking sourcing
+[complete]
+.endc
+"
+    run_deck compliance $body
+    set table {}
+    foreach line [split [read_text [file join $state(dir) compliance.dat]] \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 3} { error "compliance.dat: garbled line '$line'" }
+        foreach value $line { number $value "compliance.dat" }
+        lappend table $line
+    }
+    set expected [expr {int(round($state(vdd) / $step)) + 1}]
+    if {[llength $table] < $expected} { error "compliance sweep has [llength $table] of $expected points" }
+
+    set mid [expr {int(round($vcal_mid / $step))}]
+    set result {}
+    foreach column {1 2} name {vrail_lo vrail_hi} direction {-1 1} {
+        set level [expr {[lindex $table $mid $column] / 2.0}]
+        if {$level <= 0} { error "pump current at $vcal_mid V is not positive" }
+        set rail ""
+        for {set index $mid} {$index > 0 && $index < [llength $table] - 1} {incr index $direction} {
+            set next [expr {$index + $direction}]
+            set i0 [lindex $table $index $column]
+            set i1 [lindex $table $next $column]
+            if {$i1 < $level} {
+                set v0 [lindex $table $index 0]
+                set v1 [lindex $table $next 0]
+                set rail [expr {$v0 + ($level - $i0) * ($v1 - $v0) / ($i1 - $i0)}]
+                break
+            }
+        }
+        if {$rail eq ""} { error "pump current at code $code never falls to half toward the [expr {$direction < 0 ? "ground" : "supply"}] rail" }
+        dict set result $name $rail
+    }
+    say [format "pump code %d compliance: half current at %.4f V and %.4f V" $code \
+             [dict get $result vrail_lo] [dict get $result vrail_hi]]
+    return $result
+}
+
+# Idle operating point of one pump, bias and filter at a code and vctrl, as
+# "node value" pairs named as in pump_body
+proc blocks::pump_state {code vctrl} {
+    variable state
+    set body "[pump_body].control\n"
+    foreach level [bits $code 5] bit {4 3 2 1 0} { append body "alter vtrim$bit dc = $level\n" }
+    append body "alter vpump dc = $vctrl\n[pump_switch idle]op\nwrnodev pump_nodes.ic\n[complete]\n.endc\n"
+    run_deck pump_state $body
+    set nodes {}
+    foreach line [split [read_text [file join $state(dir) pump_nodes.ic]] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value]} { error "pump_nodes.ic: garbled line '$line'" }
+        lappend nodes $node [number $value "pump_nodes.ic"]
+    }
+    if {[llength $nodes] < 40} { error "the pump operating point gave only [expr {[llength $nodes] / 2}] nodes" }
+    return $nodes
+}
+
+# ============================================================================
+# Detector and pump together
+# ============================================================================
+# Every offset is one copy of pfd, cp and cpbias, driven through kit-inverter
+# buffers, with its output held at the lock vctrl by its own source. The
+# offset is the delay of the feedback edge after the reference edge, so a
+# positive offset asserts UP, which sinks and lowers vctrl. Every copy starts
+# from the idle operating point of one pump with its detector reset, because
+# a DC solution of all seven from scratch needs gmin stepping and 23 s, and
+# the last reference cycle is read. Steps above 5 ps stop the run at the first
+# edge with a time step too small inside the kit inverter.
+proc blocks::detector {code vctrl} {
+    variable offsets_ps
+    variable ref_cycles
+    variable pump_step
+    variable state
+    set period [expr {1.0 / $blocks::fref}]
+    set first 0.5e-9
+    set stop [expr {$first + ($ref_cycles - 0.5) * $period}]
+    set from [expr {$stop - $period}]
+    set last_edge [expr {$first + ($ref_cycles - 1) * $period}]
+    set width [expr {$period / 2 - 20e-12}]
+    set trims [bits $code 5]
+
+    set body "
+vsupply vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vtrim4  trim4  0 [lindex $trims 0]
+vtrim3  trim3  0 [lindex $trims 1]
+vtrim2  trim2  0 [lindex $trims 2]
+vtrim1  trim1  0 [lindex $trims 3]
+vtrim0  trim0  0 [lindex $trims 4]
+"
+    set pump_nodes [pump_state $code $vctrl]
+    set ic {}
+    set index 0
+    foreach offset $offsets_ps {
+        set delay [expr {$first + $offset * 1e-12}]
+        append body "
+vref$index refsrc$index 0 pulse(0 {vdd} $first 20p 20p $width $period)
+xrefa$index 0 vbench refsrc$index refb$index INVx2_ASAP7_75t_R
+xrefb$index 0 vbench refb$index ref$index INVx2_ASAP7_75t_R
+vfb$index fbsrc$index 0 pulse(0 {vdd} $delay 20p 20p $width $period)
+xfba$index 0 vbench fbsrc$index fbb$index INVx2_ASAP7_75t_R
+xfbb$index 0 vbench fbb$index fb$index INVx2_ASAP7_75t_R
+xpfd$index ref$index fb$index up$index upb$index dn$index dnb$index vdd 0 pfd
+xbias$index vdd iref$index lo$index mid$index hi$index vdd 0 cpbias
+xcp$index up$index upb$index dn$index dnb$index trim4 trim3 trim2 trim1 trim0 0 0
++ iref$index lo$index mid$index hi$index out$index c1$index vdd 0 cp
+xlpf$index out$index c1$index filt$index 0 lpf
+vhold$index out$index 0 $vctrl
+"
+        foreach node {up_x up_y dn_x dn_y} { lappend ic "v(xpfd$index.$node)={vdd}" }
+        foreach node {up_a dn_a rst} { lappend ic "v(xpfd$index.$node)=0" }
+        foreach {node value} $pump_nodes {
+            switch -glob -- $node {
+                xcp.* - xbias.* - xlpf.* {
+                    set parts [split $node .]
+                    set node [join [lreplace $parts 0 0 "[lindex $parts 0]$index"] .]
+                }
+                iref - c1 { set node $node$index }
+                vcal_lo  { set node lo$index }
+                vcal_mid { set node mid$index }
+                vcal_hi  { set node hi$index }
+                lpf_out  { set node filt$index }
+                default  { continue }
+            }
+            lappend ic "v($node)=$value"
+        }
+        incr index
+    }
+    set lines {}
+    foreach chunk $ic {
+        lappend lines "+ $chunk"
+    }
+    append body ".ic\n[join $lines \n]\n"
+    append body ".option method=trap rshunt=1e10\n.control\ntran 1p $stop 0 $pump_step\n[reached $stop]\n"
+    set half [expr {$state(vdd) / 2.0}]
+    set index 0
+    foreach offset $offsets_ps {
+        append body "meas tran charge$index integ i(vhold$index) from=$from to=$stop\necho \"@ charge_$index = \$&charge$index\"\n"
+        if {$offset == 0} {
+            foreach signal {up dn} {
+                foreach edge {rise fall} {
+                    append body "meas tran $signal$edge when v($signal$index)=$half $edge=1 from=$from
+echo \"@ ${signal}_$edge = \$&$signal$edge\"\n"
+                }
+            }
+        }
+        incr index
+    }
+    append body "[complete]\n.endc\n"
+    set found [run_deck detector $body]
+
+    # least-squares slope of the charge against the offset
+    set charges {}
+    set count [llength $offsets_ps]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set index 0
+    foreach offset $offsets_ps {
+        set x [expr {$offset * 1e-12}]
+        set y [need $found charge_$index]
+        lappend charges $y
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+        if {$offset == 0} { set zero $y }
+        incr index
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    set reset [expr {min([need $found up_fall], [need $found dn_fall]) - max([need $found up_rise], [need $found dn_rise])}]
+    foreach edge {up_rise up_fall dn_rise dn_fall} {
+        if {[need $found $edge] < $last_edge} { error "detector $edge at [need $found $edge] s precedes the last reference edge" }
+    }
+    if {$reset <= 0} { error "detector reset overlap is not positive ($reset s)" }
+    say "detector and pump at code $code, $vctrl V: charge [join [lmap q $charges {format %.4g $q}] " "] C at $offsets_ps ps"
+    say [format "detector slope %.4g A (charge per second of offset), offset charge %.4g C, reset %.3g ps" \
+             $slope $zero [expr {$reset * 1e12}]]
+    return [dict create slope $slope offset $zero reset $reset charges $charges]
+}
+
+# ============================================================================
+# Divider, filter and vco input
+# ============================================================================
+# The fdiv edge is counted back to the ring edge that caused it from two runs
+# at different ring frequencies: the right edge gives the same delay in both.
+proc blocks::divider {band vctrls channel} {
+    variable state
+    set half [expr {$state(vdd) / 2.0}]
+    set stop 10e-9
+    set body "
+vsupply vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vtune   vctrl  0 [lindex $vctrls 0]
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd 0 vco
+xoutbuf o1 clk_out vdd 0 outbuf
+xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
+cload   clk_out 0 8f
+xpre    o2 mc pre_out vdd 0 prescaler
+xcount  pre_out [rails $channel 3] mc fdiv cal_clk vdd 0 counters
+.ic v(o1)=0 v(o2)={vdd} v(o3)=0 v(fdiv)={vdd} v(pre_out)={vdd} v(xcount.ck)={vdd}
+.option method=trap
+.control
+let k = 0
+let edge = 0
+"
+    set run 0
+    foreach vctrl $vctrls {
+        append body "alter vtune dc = $vctrl
+tran 1p $stop 0 2p uic
+[reached $stop]
+meas tran fdiv$run when v(fdiv)=$half rise=2
+echo \"@ fdiv_$run = \$&fdiv$run\"
+let k = 0
+let edge = 0
+while edge < fdiv$run
+  let k = k + 1
+  let edge = -1
+  meas tran edge when v(o2)=$half rise=\$&k
+  if edge < 0
+    echo \"Error: no ring edge \$&k in divider run $run\"
+    quit 1
+  end
+  echo \"@ edge_${run}_\$&k = \$&edge\"
+end
+destroy all
+"
+        incr run
+    }
+    append body "[complete]\n.endc\n"
+    set found [run_deck divider $body]
+
+    # the same edge index, counted from the start, in both runs
+    set best {}
+    for {set k 1} {[dict exists $found edge_0_$k] && [dict exists $found edge_1_$k]} {incr k} {
+        set delays {}
+        foreach run {0 1} {
+            lappend delays [expr {[need $found fdiv_$run] - [need $found edge_${run}_$k]}]
+        }
+        lassign $delays d0 d1
+        if {$d0 <= 0 || $d1 <= 0} break
+        set miss [expr {abs($d0 - $d1)}]
+        if {$best eq "" || $miss < [lindex $best 0]} { set best [list $miss $k $d0 $d1] }
+    }
+    if {$best eq ""} { error "no ring edge precedes the fdiv edge" }
+    lassign $best miss k d0 d1
+    if {$miss > 3e-12} { error "divider delay differs by [expr {$miss * 1e12}] ps between the two runs" }
+    set delay [expr {($d0 + $d1) / 2}]
+    say [format "divider: fdiv follows ring edge %d by %.4g ps (runs differ by %.2g ps)" $k [expr {$delay * 1e12}] [expr {$miss * 1e12}]]
+    return $delay
+}
+
+# R1, C1, C2, R3 and C3 of the lpf subcircuit, with the wire capacitors added
+# to the node they load and every value evaluated at the corner.
+proc blocks::spice_number {text} {
+    set suffixes {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "not a SPICE number: '$text'"
+    }
+    set scale 1.0
+    set suffix [string tolower $suffix]
+    if {$suffix ne ""} {
+        set known 0
+        foreach {name factor} $suffixes {
+            if {[string first $name $suffix] == 0} { set scale $factor; set known 1; break }
+        }
+        if {!$known} { error "unknown SPICE suffix in '$text'" }
+    }
+    return [expr {double($mantissa) * $scale}]
+}
+
+proc blocks::evaluate {expression parameters} {
+    set text [string trim $expression]
+    if {[regexp {^\{(.*)\}$} $text -> inner]} { set text $inner }
+    set result ""
+    while {[string length [set text [string trimleft $text]]]} {
+        if {[regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?[A-Za-z]*)(.*)$} $text -> token text]} {
+            append result "([spice_number $token])"
+        } elseif {[regexp {^([A-Za-z_][A-Za-z_0-9]*)(.*)$} $text -> token text]} {
+            set key [string tolower $token]
+            if {![dict exists $parameters $key]} { error "unknown parameter '$token' in '$expression'" }
+            append result "([dict get $parameters $key])"
+        } elseif {[regexp {^([-+*/()])(.*)$} $text -> token text]} {
+            append result $token
+        } else {
+            error "cannot read '$expression' near '$text'"
+        }
+    }
+    if {$result eq ""} { error "empty value" }
+    return [expr "double($result)"]
+}
+
+proc blocks::filter {} {
+    variable state
+    set lines {}
+    set inside 0
+    set ports {}
+    set parameters [dict create rscale $state(rscale) cscale $state(cscale)]
+    foreach line [split [read_text $state(netlist)] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+lpf\s+(.*)$} $line -> rest]} {
+            set inside 1
+            foreach word $rest {
+                if {[regexp {^([A-Za-z_][A-Za-z_0-9]*)=(.+)$} $word -> key value]} {
+                    dict set parameters [string tolower $key] [spice_number $value]
+                } else {
+                    lappend ports [string tolower $word]
+                }
+            }
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\s*\.ends} $line]} { set inside 2; break }
+        if {[regexp {^\s*(\*|$)} $line]} continue
+        if {[regexp {^\s*\+} $line]} { error "lpf: continuation lines are not read: '$line'" }
+        lappend lines $line
+    }
+    if {$inside != 2} { error "no complete lpf subcircuit in $state(netlist)" }
+    if {$ports ne {in c1 out vss}} { error "lpf ports are '$ports', not 'in c1 out vss'" }
+
+    set values [dict create r1 {} r3 {} c1 0.0 c2 0.0 c3 0.0]
+    foreach line $lines {
+        if {![regexp {^\s*([RrCc])(\S*)\s+(\S+)\s+(\S+)\s+(.+?)\s*$} $line -> kind label a b value]} {
+            error "lpf: cannot read '$line'"
+        }
+        set nodes [lsort [list [string tolower $a] [string tolower $b]]]
+        set amount [evaluate $value $parameters]
+        switch -- "[string tolower $kind] $nodes" {
+            "r c1 in"   { set key r1 }
+            "r in out"  { set key r3 }
+            "c c1 vss"  { set key c1 }
+            "c in vss"  { set key c2 }
+            "c out vss" { set key c3 }
+            default     { error "lpf: element '$line' is not part of the known network" }
+        }
+        if {[string match r* $key]} {
+            if {[dict get $values $key] ne ""} { error "lpf: a second resistor for $key in '$line'" }
+            dict set values $key $amount
+        } else {
+            dict set values $key [expr {[dict get $values $key] + $amount}]
+        }
+    }
+    foreach key {r1 c1 c2 r3 c3} {
+        set amount [dict get $values $key]
+        if {$amount eq "" || $amount <= 0} { error "lpf: no $key in the netlist" }
+    }
+    say [format "filter at the corner: R1 %.4g k, C1 %.4g p, C2 %.4g p, R3 %.4g k, C3 %.4g f" \
+             [expr {[dict get $values r1] / 1e3}] [expr {[dict get $values c1] * 1e12}] \
+             [expr {[dict get $values c2] * 1e12}] [expr {[dict get $values r3] / 1e3}] \
+             [expr {[dict get $values c3] * 1e15}]]
+    return $values
+}
+
+# Input capacitance at vctrl with the ring running: the charge that a small
+# step of vctrl draws, over whole ring cycles, less the leakage before it.
+proc blocks::input_capacitance {band vctrl} {
+    variable state
+    variable settle
+    set half [expr {$state(vdd) / 2.0}]
+    set step 0.005
+    set cycles 12
+    set period [expr {1.0 / [estimate $band $vctrl]}]
+    set at [expr {$settle + ($cycles + 2) * $period}]
+    set stop [expr {$at + ($cycles + 2) * $period}]
+    set body "
+vsupply vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vtune   vctrl  0 pwl(0 $vctrl $at $vctrl [expr {$at + 20e-12}] [expr {$vctrl + $step}])
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd 0 vco
+xoutbuf o1 clk_out vdd 0 outbuf
+xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
+cload   clk_out 0 8f
+xpre    o2 0 pre_out vdd 0 prescaler
+cpre    pre_out 0 1f
+.ic v(o1)=0 v(o2)={vdd} v(o3)=0
+.option method=trap
+.control
+tran [expr {$blocks::max_step / 2}] $stop 0 $blocks::max_step uic
+[reached $stop]
+meas tran before when v(o1)=$half rise=LAST to=$at
+let limit = before - [expr {($cycles - 0.5) * $period}]
+meas tran start when v(o1)=$half rise=LAST to=\$&limit
+meas tran finish when v(o1)=$half rise=LAST
+meas tran leak avg i(vtune) from=\$&start to=\$&before
+meas tran drawn integ i(vtune) from=\$&before to=\$&finish
+let charge = leak * (finish - before) - drawn
+echo \"@ charge = \$&charge\"
+echo \"@ leak = \$&leak\"
+[complete]
+.endc
+"
+    set found [run_deck input $body]
+    set capacitance [expr {[need $found charge] / $step}]
+    if {$capacitance <= 0} { error "vco input capacitance is not positive ($capacitance F)" }
+    say [format "vco input at band %d, %.4f V: %.4g fF (leakage %.3g nA)" $band $vctrl \
+             [expr {$capacitance * 1e15}] [expr {[need $found leak] * 1e9}]]
+    return $capacitance
+}
+
+# ============================================================================
+# Fit of the behavioural loop
+# ============================================================================
+proc blocks::fit {} {
+    variable state
+    variable fref
+    variable vcal_mid
+    set channel 2
+    set fit [dict create corner $state(corner) vdd $state(vdd) fref $fref f_offset 0.0]
+
+    # every band at 0.20, 0.325 and 0.45 V
+    set points {}
+    for {set code 0} {$code < 16} {incr code} {
+        foreach vctrl {0.20 0.325 0.45} { lappend points [list $code $vctrl] }
+    }
+    ring bands $points
+    set calibration [calibrate [list $channel]]
+    set lock [dict get $calibration $channel]
+    set band [dict get $lock band]
+    set code [dict get $lock code]
+    set vlock [dict get $lock vlock]
+
+    # pump, compliance and the lock band down to the rails
+    set pump_points {}
+    foreach trim [lsort -integer -unique [list 0 16 31 $code]] { lappend pump_points [list $trim $vlock] }
+    set pump [pump pump $pump_points]
+    set icp {}
+    foreach point $pump_points { lappend icp [list [lindex $point 0] [dict get $pump $point icp]] }
+    dict set fit icp $icp
+    set rails [compliance $code]
+    dict set fit vrail_lo [dict get $rails vrail_lo]
+    dict set fit vrail_hi [dict get $rails vrail_hi]
+    set extra {}
+    foreach vctrl [list [dict get $rails vrail_lo] 0.10 0.15 0.25 0.30 0.35 0.40 0.50 0.55 0.60 [dict get $rails vrail_hi]] {
+        if {$vctrl >= [dict get $rails vrail_lo] - 1e-9 && $vctrl <= [dict get $rails vrail_hi] + 1e-9} {
+            lappend extra [list $band [expr {round($vctrl * 1e4) / 1e4}]]
+        }
+    }
+    ring rails $extra
+
+    variable rings
+    set table {}
+    dict for {key frequency} $rings {
+        lassign $key code_key vctrl
+        dict lappend table $code_key [list $vctrl $frequency]
+    }
+    set ring {}
+    foreach code_key [lsort -integer [dict keys $table]] {
+        dict set ring $code_key [lsort -real -index 0 [dict get $table $code_key]]
+    }
+    dict set fit ring $ring
+
+    # detector, divider, filter and input
+    set detector [detector $code $vlock]
+    set dc [dict get $pump [list $code $vlock] icp]
+    dict set fit pd_gain [expr {-[dict get $detector slope] / $dc}]
+    dict set fit pd_code $code
+    dict set fit pd_offset [dict get $detector offset]
+    dict set fit reset_s [dict get $detector reset]
+    set kvco [dict get $lock kvco]
+    dict set fit divider_s [divider $band [list $vlock [expr {$vlock + 0.05}]] $channel]
+    set filter [filter]
+    foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
+    dict set fit cin [input_capacitance $band $vlock]
+    say "fit at $state(corner): [dict remove $fit ring]"
+    return $fit
+}
+
+proc blocks::write_fit {fit path command} {
+    set keys {corner vdd fref ring vrail_lo vrail_hi icp pd_gain pd_code pd_offset reset_s
+              divider_s r1 c1 c2 r3 c3 cin f_offset}
+    set lines [list "# generated by $command, do not edit" {set fit [dict create]}]
+    foreach key $keys {
+        if {![dict exists $fit $key]} { error "fit has no $key" }
+        lappend lines [list dict set fit $key [dict get $fit $key]]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
