@@ -13,7 +13,7 @@ CORNER   ?= tt
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist osdi sim model test pytest signoff bench plots clean
+.PHONY: all setup netlist osdi sim model fit test pytest signoff bench design plots clean
 
 all: netlist osdi
 
@@ -67,9 +67,19 @@ model: setup netlist osdi
 	-$(SIGNOFF) sim signoff/mazclk.toml model --corner $(CORNER)
 	tclsh flow/deliver.tcl model $(CORNER) cold_lock.png doc/plots/cold_lock_$(CORNER).png
 
+# the recorded typical fit that the logic bench runs on
+fit: setup netlist osdi
+	-$(SIGNOFF) sim signoff/mazclk.toml model --corner tt
+	test -s build/signoff/mazclk.sim.model/spec/model/tt/fit.tcl
+	cp build/signoff/mazclk.sim.model/spec/model/tt/fit.tcl tests/cases/fit_tt.tcl
+
 # one bench at one corner: make bench BENCH=vco CORNER=ss
 bench: setup netlist osdi
 	$(SIGNOFF) sim signoff/mazclk.toml $(BENCH) --corner $(CORNER)
+
+# a design bench with no row: make design BENCH=divider CORNER=ss
+design: setup netlist
+	$(SIGNOFF) sim bench/design.toml $(BENCH) --corner $(CORNER)
 
 plots: setup netlist
 	$(SIGNOFF) sim signoff/mazclk.toml vco --corner tt

@@ -158,20 +158,24 @@ $extra
 "
 }
 
-# Two windows of eight output periods each, read between the first output
-# edges and the first feedback edge
+# The ring in the loop is read from its output edges between the start and
+# the first feedback edge, at the lock run's own time step, because the step
+# moves the ring by a few hundred ppm. A line through the edges of each half
+# gives two frequencies that must agree, and one through all of them gives
+# the offset from the target.
+set edge_count 20
 proc first_edge_deck {} {
-    global vdd
-    set stop 8e-9
+    global vdd edge_count
+    set stop 4e-9
     set half [expr {$vdd / 2}]
-    return "[lock_body 1 $stop {
+    set text "[lock_body 1 $stop {
 vprobe probesrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 xprobe1 0 vbench probesrc probeb INVx2_ASAP7_75t_R
 xprobe2 0 vbench probeb probe INVx2_ASAP7_75t_R
 cprobe probe 0 0.5f
 }]
 .control
-tran 0.5p $stop 0 1p
+tran 1p $stop 0 2.5p
 [blocks::reached $stop]
 meas tran tsource when v(probesrc)=$half rise=1
 meas tran tprobe when v(probe)=$half rise=1
@@ -179,39 +183,66 @@ let refdelay = tprobe - tsource
 echo \"@ refdelay = \$&refdelay\"
 meas tran tfb1 when v(fdiv)=$half rise=1
 echo \"@ tfb1 = \$&tfb1\"
-meas tran out_a when v(clk_out)=$half rise=3
-meas tran out_b when v(clk_out)=$half rise=11
-meas tran out_c when v(clk_out)=$half rise=19
-echo \"@ out_a = \$&out_a\"
-echo \"@ out_b = \$&out_b\"
-echo \"@ out_c = \$&out_c\"
-[blocks::complete]
-.endc
 "
+    for {set rise 3} {$rise < 3 + $edge_count} {incr rise} {
+        append text "meas tran out$rise when v(clk_out)=$half rise=$rise\necho \"@ out_$rise = \$&out$rise\"\n"
+    }
+    append text "[blocks::complete]\n.endc\n"
+    return $text
 }
-set found [blocks::run_deck first_edge [first_edge_deck]]
-set refdelay [blocks::need $found refdelay]
-set fb_edge  [blocks::need $found tfb1]
-set out_a    [blocks::need $found out_a]
-set out_b    [blocks::need $found out_b]
-set out_c    [blocks::need $found out_c]
-if {!($out_a < $out_b && $out_b < $out_c)} { error "output edges out of order: $out_a $out_b $out_c" }
-if {$out_c >= $fb_edge} { error "the ring's windows end at $out_c s, after the first feedback edge at $fb_edge s" }
-set f_first  [expr {8.0 / ($out_b - $out_a)}]
-set f_second [expr {8.0 / ($out_c - $out_b)}]
-if {abs($f_second / $f_first - 1) > $agree} {
-    error [format "the ring at the preset has not settled: %.6g and %.6g GHz in two windows" \
-               [expr {$f_first / 1e9}] [expr {$f_second / 1e9}]]
+
+proc line_frequency {times} {
+    set count [llength $times]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set y [lindex $times $k]
+        set sx [expr {$sx + $k}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $k * $k}]; set sxy [expr {$sxy + $k * $y}]
+    }
+    return [expr {($count * $sxx - $sx * $sx) / ($count * $sxy - $sx * $sy)}]
 }
-set offset [expr {$f_second / $f_target - 1}]
-blocks::say [format "ring in the loop at the preset: %.6g and %.6g GHz, offset %.0f ppm" \
-                 [expr {$f_first / 1e9}] [expr {$f_second / 1e9}] [expr {$offset * 1e6}]]
+
+proc ring_in_loop {name} {
+    global edge_count f_target agree
+    set found [blocks::run_deck $name [first_edge_deck] {^warning: singular matrix}]
+    set fb_edge [blocks::need $found tfb1]
+    set times {}
+    for {set rise 3} {$rise < 3 + $edge_count} {incr rise} {
+        set edge [blocks::need $found out_$rise]
+        if {$edge >= $fb_edge - 50e-12} break
+        lappend times $edge
+    }
+    if {[llength $times] < 12} { error "only [llength $times] output edges precede the first feedback edge at $fb_edge s" }
+    set middle [expr {[llength $times] / 2}]
+    set first  [line_frequency [lrange $times 0 [expr {$middle - 1}]]]
+    set second [line_frequency [lrange $times $middle end]]
+    if {abs($second / $first - 1) > $agree} {
+        error [format "the ring at the preset has not settled: %.6g and %.6g GHz in two windows" \
+                   [expr {$first / 1e9}] [expr {$second / 1e9}]]
+    }
+    set offset [expr {[line_frequency $times] / $f_target - 1}]
+    blocks::say [format "%s: ring in the loop %.6g and %.6g GHz over %d edges, offset %.0f ppm" $name \
+                     [expr {$first / 1e9}] [expr {$second / 1e9}] [llength $times] [expr {$offset * 1e6}]]
+    return [dict create refdelay [blocks::need $found refdelay] fb_edge $fb_edge offset $offset]
+}
+
+# One correction of the preset along the measured Kvco, with the pump's
+# operating point taken again at the new preset
+set first [ring_in_loop first_edge]
+set offset_found [dict get $first offset]
+set preset [expr {$preset - $offset_found * $f_target / $kvco}]
+blocks::run_deck pump_corrected [pump_state_body $trim $preset]
+set pump_ic [pump_state]
+set second [ring_in_loop first_edge_corrected]
+set offset  [dict get $second offset]
+set refdelay [dict get $second refdelay]
+set fb_edge  [dict get $second fb_edge]
 
 # the source crosses mid-rail half its 20 ps edge after its delay
 set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
 if {$ref_start < 50e-12} { error "the first feedback edge at $fb_edge s is too early for the reference to lead it" }
-blocks::say [format "first feedback edge %.5g ns, reference buffer %.3g ps, source delay %.5g ns" \
-                 [expr {$fb_edge * 1e9}] [expr {$refdelay * 1e12}] [expr {$ref_start * 1e9}]]
+blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffer %.3g ps, source delay %.5g ns" \
+                 $preset [expr {$fb_edge * 1e9}] [expr {$refdelay * 1e12}] [expr {$ref_start * 1e9}]]
 
 # ============================================================================
 # Lock run
@@ -231,7 +262,7 @@ wrdata lock.dat v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)
 "
 }
 set started [blocks::cpu_seconds]
-blocks::run_deck lock [lock_deck]
+blocks::run_deck lock [lock_deck] {^warning: singular matrix}
 set seconds [expr {[blocks::cpu_seconds] - $started}]
 blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$seconds / $stop_ns}]] s per simulated ns"
 
@@ -239,8 +270,10 @@ blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$s
 # Behavioural loop on the same stimulus
 # ============================================================================
 # The controller's words are held at the lock point, the filter starts at the
-# preset, the reference leads the first feedback edge by the step, and the ring
-# carries the offset measured in the loop.
+# preset, and the reference leads the first feedback edge by the step. The
+# model's tuning curve is shifted so that at the preset it runs where the ring
+# in the loop ran, because its cubic through the measured points lies up to a
+# few hundred ppm off the chord that the preset was placed on.
 set compliance [blocks::compliance $trim]
 set neighbour [expr {$trim < 31 ? $trim + 1 : $trim - 1}]
 set pump [blocks::pump pump_codes [lsort -index 0 -integer [list [list $trim $preset] [list $neighbour $preset]]]]
@@ -258,8 +291,12 @@ set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref \
              pd_gain $pd_gain pd_code $trim pd_offset [dict get $detector offset] \
              reset_s [dict get $detector reset] \
              divider_s [blocks::divider $band [list $preset [expr {$preset + 0.05}]] $channel] \
-             cin $cin f_offset [expr {$offset * $f_target}]]
+             cin $cin f_offset 0.0]
 foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
+set f_model [behave::ring_frequency $fit $band $preset]
+dict set fit f_offset [expr {$f_target * (1 + $offset) - $f_model}]
+blocks::say [format "behavioural ring at the preset %.6g GHz before its offset of %.4g MHz" \
+                 [expr {$f_model / 1e9}] [expr {[dict get $fit f_offset] / 1e6}]]
 set behaviour [behave::run $fit [dict create name behaviour controller held \
                    words [dict create band $band trim $trim s $channel force 0] \
                    vctrl $preset ref_phase [expr {$step_ps * 1e-12}] stop [expr {$stop_ns * 1e-9}]] \
@@ -279,6 +316,7 @@ set found [blocks::values $report]
 foreach name {lock_error_ps spe_ps spur_dbc power_mw model_error_pct model_error_linear_pct model_error_behavioural_pct} {
     blocks::figure $name [blocks::need $found $name]
 }
+blocks::figure offset_found_ppm [expr {$offset_found * 1e6}]
 blocks::figure offset_ppm      [expr {$offset * 1e6}]
 blocks::figure crossover_mhz   [expr {$crossover / 1e6}]
 blocks::figure pm_deg          $margin

@@ -21,3 +21,7 @@ Three faults were found this way.
 With the stand-ins at tt the loop settled from 32 ps to a lock error of
 3.1 ps, and the linear model followed the phase error within 17% (behavioural,
 300 ns run). These figures are of stand-ins and are not the design's.
+
+The stand-ins and the loop bench's `-aids` option were removed when the loop
+bench was rebuilt on bench/blocks.tcl and the behavioural loop of
+bench/behave.tcl took over their part, so the commands above no longer run.
