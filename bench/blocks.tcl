@@ -12,9 +12,12 @@ namespace eval blocks {
     variable trim_base  16
 
     # ring windows
-    variable window     6
-    variable settle     5e-9
-    variable settle_max 24e-9
+    variable window       6
+    variable settle       5e-9
+    variable settle_start 1e-9
+    variable settle_step  0.5e-9
+    variable settle_max   8e-9
+    variable ramp         100e-12
     variable agree      5e-4
     variable max_step   2e-12
     variable slope_step 0.015
@@ -122,7 +125,11 @@ proc blocks::reached {stop} {
 end"
 }
 
-proc blocks::run_deck {name body} {
+# A deck that starts from a DC operating point with a shunt on every node
+# passes tolerate = {^warning: singular matrix}, because gmin stepping warns on
+# the way to the source stepping that converges; a failed transient still shows
+# as a step too small or a run that stopped short.
+proc blocks::run_deck {name body {tolerate {}}} {
     variable state
     variable runs
     set deck [file join $state(dir) $name.sp]
@@ -147,6 +154,7 @@ proc blocks::run_deck {name body} {
     set text [read_text $log]
     if {$status} { error "ngspice $name failed ($message); see $log" }
     foreach line [split $text \n] {
+        if {$tolerate ne "" && [regexp -nocase $tolerate $line]} continue
         if {[regexp -nocase {^\s*error|fatal|aborted|timestep too small|non-existent node|upper limit|lower limit|singular matrix} $line]} {
             error "ngspice $name: $line; see $log"
         }
@@ -192,45 +200,70 @@ proc blocks::python {args} {
 # Ring frequency
 # ============================================================================
 # The ring is loaded as in the loop: outbuf into one kit INVx8 and 8 fF on o1,
-# the prescaler on o2. It is read in two windows of `window` periods at the
-# end of the run, at least `settle` after a uic start (the biased band plates
-# settle to 0.05% in about 5 ns at ss), and the run fails
-# unless the two windows agree within `agree`. A run too short for both
-# windows is repeated longer, and one whose windows disagree is repeated at
-# twice the length, up to `settle_max`.
+# the prescaler on o2. The points of one band are read in one transient from
+# a uic start, with vctrl stepped up through them over 100 ps each. Every
+# point is read in two windows of `window` periods at the end of its
+# segment, `settle_start` after the start or `settle_step` after its step,
+# and the run fails unless the two windows agree within `agree`. A band whose
+# windows disagree is run again with both waits doubled, up to `settle_max`,
+# and one whose segments are too short for both windows is run again longer.
+#
+# The off band plates start at their running level (plate_level below) and
+# not at 0 V, so that the ring settles in about a nanosecond at ss instead of
+# five.
 #
 # The 2 ps step reads the ring 0.05% slower than a 1 ps step at 7.3 GHz (the
 # lock run of the loop steps 2.5 ps) and halves the cost.
 proc blocks::ring_key {code vctrl} { return [format "%d %.4f" $code $vctrl] }
 
+# Rough tuning curve at tt, only for sizing the reading windows
+proc blocks::ring_prior {code vctrl} {
+    return [expr {12.2e9 * 0.944 ** $code * (1.0 - 0.6 * ($vctrl - 0.20))}]
+}
+
+# Low guess of the frequency at a point from the nearest point known, on the
+# same band if there is one, since a run too short for its windows is repeated
 proc blocks::ring_guess {code vctrl} {
     variable rings
     set best {}
     dict for {key frequency} $rings {
         lassign $key known_code known_vctrl
-        if {$known_code != $code} continue
-        set distance [expr {abs($known_vctrl - $vctrl)}]
+        set distance [expr {abs($known_vctrl - $vctrl) + ($known_code == $code ? 0 : 1 + abs($known_code - $code))}]
         if {$best eq "" || $distance < [lindex $best 0]} {
-            set best [list $distance [expr {$frequency * (1.0 - 0.8 * ($vctrl - $known_vctrl))}]]
+            set scaled [expr {$frequency * [ring_prior $code $vctrl] / [ring_prior $known_code $known_vctrl]}]
+            set best [list $distance $scaled [expr {$known_code == $code}]]
         }
     }
-    # guess low, since a run too short for its windows is repeated whole
-    return [expr {$best eq "" ? 0 : 0.95 * [lindex $best 1]}]
+    if {$best eq ""} { return 0 }
+    return [expr {([lindex $best 2] ? 0.95 : 0.9) * [lindex $best 1]}]
+}
+
+# Off plates run about 0.42 vdd above 0.95 of their ring node (0.28 to
+# 0.30 V at 0.20 V of vctrl in ss and tt scratch runs)
+proc blocks::plate_level {node_level} {
+    variable state
+    return [format %.4g [expr {0.42 * $state(vdd) + 0.95 * $node_level}]]
 }
 
 proc blocks::ring_body {points} {
     variable state
     variable window
-    variable settle
+    variable settle_start
+    variable settle_step
     variable settle_max
     variable agree
     variable max_step
+    variable ramp
     set half [expr {$state(vdd) / 2.0}]
     set twice [expr {2 * $window}]
+    set ic [list "v(o1)=0" "v(o2)={vdd}" "v(o3)=0"]
+    foreach node {o1 o2 o3} level [list 0 $state(vdd) 0] {
+        foreach bit {0 1 2 3} { lappend ic "v(xvco.${node}_c$bit)=[plate_level $level]" }
+    }
     set body "
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
-vtune   vctrl  0 0.325
+vtune   vctrl  0 pwl(0 0.325 1n 0.325)
 vband3  band3  0 0
 vband2  band2  0 0
 vband1  band1  0 0
@@ -241,46 +274,103 @@ xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f
 xpre    o2 0 pre_out vdd 0 prescaler
 cpre    pre_out 0 1f
-.ic v(o1)=0 v(o2)={vdd} v(o3)=0
+.ic [join $ic]
 .option method=trap
 .control
-let half = $half
-let settle = $settle
-let period = 200e-12
-let stop = 0
-let done = 0
-let tb2 = 0
-let tpen = 0
-let tb1 = 0
-let ta1 = 0
-let fa = 0
-let fb = 0
-let spread = 0
 "
+    # points by band, vctrl ascending
+    set bands {}
     set index 0
+    set most 0
     foreach point $points {
         lassign $point code vctrl guess
-        set where "code $code, vctrl $vctrl V"
+        dict lappend bands $code [list $vctrl $guess $index]
+        set most [expr {max($most, [llength [dict get $bands $code]])}]
+        incr index
+    }
+
+    # Every vector that must outlive a transient is made before the first
+    # one, because `destroy all` removes those made in its plot.
+    append body "let half = $half\nlet scale = 1.45\n"
+    foreach name {newscale unsettled done retried maxstep wait_start wait_step stop minstep} {
+        append body "let $name = 0\n"
+    }
+    for {set j 0} {$j < $most} {incr j} { append body "let ramp_$j = 0\nlet hold_$j = 0\n" }
+    for {set j 0} {$j < $index} {incr j} { append body "let freq_$j = 0\nlet spread_$j = 0\n" }
+    foreach code [lsort -integer [dict keys $bands]] {
+        set group [lsort -real -index 0 [dict get $bands $code]]
+        set count [llength $group]
+        set where "code $code"
         foreach level [bits $code 4] bit {3 2 1 0} {
             append body "alter vband$bit dc = $level\n"
         }
-        append body "alter vtune dc = $vctrl\n"
-        if {$guess > 0} {
-            append body "let period = [expr {1.0 / $guess}]\n"
-        } else {
-            append body "let period = period * 1.25\n"
+        # one element more, since a vector of one is a scalar that cannot be indexed
+        set size [expr {$count + 1}]
+        append body "let bound = vector($size)\nlet prior = vector($size)\nlet opening = vector($size)\nlet closing = vector($size)\n"
+        set j 0
+        foreach entry $group {
+            lassign $entry vctrl guess
+            append body "let prior\[$j\] = [expr {1.0 / [ring_prior $code $vctrl]}]\n"
+            if {$guess > 0} {
+                append body "let bound\[$j\] = [expr {1.0 / $guess}]\n"
+            } else {
+                append body "let bound\[$j\] = prior\[$j\] * scale\n"
+            }
+            incr j
         }
-        append body "let stop = settle + [expr {$twice + 2}] * period
+
+        # the schedule: segment j holds its vctrl from opening[j] less its
+        # wait to closing[j], and the ramp to the next level follows
+        set pwl "0 [lindex $group 0 0]"
+        set schedule ""
+        set j 0
+        foreach entry $group {
+            set vctrl [lindex $entry 0]
+            if {$j == 0} {
+                append schedule "  let opening\[0\] = wait_start\n"
+            } else {
+                append schedule "  let opening\[$j\] = closing\[[expr {$j - 1}]\] + $ramp + wait_step\n"
+                append schedule "  let ramp_$j = closing\[[expr {$j - 1}]\] + $ramp\n"
+                append pwl " \$&ramp_$j $vctrl"
+            }
+            append schedule "  let closing\[$j\] = opening\[$j\] + [expr {$twice + 2}] * bound\[$j\]\n  let hold_$j = closing\[$j\]\n"
+            append pwl " \$&hold_$j $vctrl"
+            incr j
+        }
+        append body "let wait_start = $settle_start
+let wait_step = $settle_step
+let maxstep = $max_step
+let retried = 0
 let done = 0
 while done = 0
-  tran [expr {$max_step / 2}] \$&stop 0 $max_step uic
-  if time\[length(time) - 1\] < stop * 0.9999
-    echo \"Error: transient stopped short at $where\"
-    quit 1
+$schedule  let stop = closing\[[expr {$count - 1}]\]
+  alter @vtune\[pwl\] = \[ $pwl \]
+  let minstep = maxstep / 2
+  tran \$&minstep \$&stop 0 \$&maxstep uic
+  let last = time\[length(time) - 1\]
+  if last < stop * 0.9999
+    if retried > 0
+      echo \"Error: transient stopped short at \$&last s of \$&stop s at $where\"
+      quit 1
+    end
+    echo \"$where: transient stopped at \$&last s, run again with a 1 ps step\"
+    let retried = 1
+    let maxstep = 1e-12
+    destroy all
+    continue
   end
+  let done = 1
+  let unsettled = 0
+  let newscale = 0
+"
+        set j 0
+        foreach entry $group {
+            lassign $entry vctrl guess index
+            set where "code $code, vctrl $vctrl V"
+            append body "  let limit = closing\[$j\]
   let tb2 = -1
-  meas tran tb2 when v(o1)=\$&half rise=LAST
-  if tb2 < 0
+  meas tran tb2 when v(o1)=\$&half rise=LAST to=\$&limit
+  if tb2 < opening\[$j\]
     echo \"Error: no oscillation at $where\"
     quit 1
   end
@@ -288,8 +378,12 @@ while done = 0
   let tpen = -1
   meas tran tpen when v(o1)=\$&half rise=LAST to=\$&limit
   let period = tb2 - tpen
-  if tb2 - [expr {$twice + 0.5}] * period < settle
-    let stop = settle + [expr {$twice + 2}] * period
+  if period * 1.04 / prior\[$j\] > newscale
+    let newscale = period * 1.04 / prior\[$j\]
+  end
+  if tb2 - [expr {$twice + 0.5}] * period < opening\[$j\]
+    let bound\[$j\] = period * 1.05
+    let done = 0
   else
     let limit = tb2 - [expr {$window - 0.5}] * period
     let tb1 = -1
@@ -298,30 +392,39 @@ while done = 0
     let ta1 = -1
     meas tran ta1 when v(o1)=\$&half rise=LAST to=\$&limit
     let fa = $window / (tb1 - ta1)
-    let fb = $window / (tb2 - tb1)
-    let spread = abs(fa - fb) / fb
-    if spread <= $agree
-      let done = 1
-    else
-      if stop >= $settle_max
-        echo \"Error: ring not settled at $where: windows differ by \$&spread after \$&stop s\"
-        quit 1
-      end
-      let stop = stop * 2
+    let freq_$index = $window / (tb2 - tb1)
+    let spread_$index = abs(fa - freq_$index) / freq_$index
+    if spread_$index > $agree
+      let unsettled = 1
     end
   end
-  destroy all
-end
-echo \"@ freq_$index = \$&fb\"
-echo \"@ spread_$index = \$&spread\"
-echo \"@ stop_$index = \$&stop\"
 "
-        incr index
+            incr j
+        }
+        append body "  destroy all
+  if done = 1
+    if unsettled = 1
+      let done = 0
+      let wait_start = wait_start * 2
+      let wait_step = wait_step * 2
+      if wait_step > $settle_max
+        echo \"Error: ring not settled at code $code after waits of \$&wait_start and \$&wait_step s\"
+        quit 1
+      end
+    end
+  end
+end
+let scale = newscale
+"
+        foreach entry $group {
+            set index [lindex $entry 2]
+            append body "echo \"@ freq_$index = \$&freq_$index\"\necho \"@ spread_$index = \$&spread_$index\"\n"
+            append body "echo \"@ wait_$index = \$&wait_step\"\necho \"@ stop_$index = \$&stop\"\n"
+        }
     }
     append body "[complete]\n.endc\n"
     return $body
 }
-
 # Frequencies of a list of {code vctrl} points, measured in one run; points
 # already known are not run again.
 proc blocks::ring {name points} {
@@ -347,9 +450,9 @@ proc blocks::ring {name points} {
             set frequency [need $found freq_$index]
             if {$frequency <= 0} { error "ring at code $code, vctrl $vctrl V gave $frequency Hz" }
             dict set rings [ring_key $code $vctrl] $frequency
-            say [format "ring code %2d at %.4f V: %.6g GHz (windows %.2g apart, %.3g ns run)" \
+            say [format "ring code %2d at %.4f V: %.6g GHz (windows %.2g apart, %.3g ns wait, %.3g ns run)" \
                      $code $vctrl [expr {$frequency / 1e9}] [need $found spread_$index] \
-                     [expr {[need $found stop_$index] * 1e9}]]
+                     [expr {[need $found wait_$index] * 1e9}] [expr {[need $found stop_$index] * 1e9}]]
             incr index
         }
     }
@@ -435,7 +538,7 @@ proc blocks::trim {calibration} {
             dict set calibration $channel $name [expr {int([need $found ${name}_$n])}]
         }
         set entry [dict get $calibration $channel]
-        say [format "channel %d: counts %d at %.3f V and %d at %.3f V, difference %d, trim code %d, reach %d to %d, %s" \
+        say [format "channel %d: counts %d at %.4f V and %d at %.4f V, difference %d, trim code %d, reach %d to %d, %s" \
                  $channel [dict get $entry count_lo] $vcal_lo [dict get $entry count_hi] $vcal_hi \
                  [dict get $entry delta] [dict get $entry code] [dict get $entry reach_lo] \
                  [dict get $entry reach_hi] [expr {[dict get $entry trim_ok] ? "passes" : "fails"}]]
@@ -524,6 +627,7 @@ proc blocks::lock_points {calibration} {
 
 # Band, trim code, lock vctrl and Kvco of each channel
 proc blocks::calibrate {channels} {
+    ladder
     set calibration [band_search $channels]
     set calibration [trim $calibration]
     return [lock_points $calibration]
@@ -553,6 +657,36 @@ xlpf    out c1 lpf_out 0 lpf
 "
 }
 
+# Calibration ladder of cpbias at the corner, from the pump's idle operating
+# point. The forced levels take its values to 0.1 mV, so that the ring points
+# read at them keep their keys.
+proc blocks::ladder {} {
+    variable state
+    variable vcal_lo
+    variable vcal_mid
+    variable vcal_hi
+    if {[info exists state(ladder)]} { return $state(ladder) }
+    set body "[pump_body].option rshunt=1e10\n.control\n[pump_switch idle]op\n"
+    foreach node {vcal_lo vcal_mid vcal_hi} {
+        append body "let level = v($node)\necho \"@ $node = \$&level\"\n"
+    }
+    append body "[complete]\n.endc\n"
+    set found [run_deck ladder $body]
+    set levels {}
+    foreach node {vcal_lo vcal_mid vcal_hi} {
+        lappend levels [expr {round([need $found $node] * 1e4) / 1e4}]
+    }
+    lassign $levels lo mid hi
+    if {!(0 < $lo && $lo < $mid && $mid < $hi && $hi < $state(vdd))} {
+        error "calibration ladder $levels V is not ordered inside the supply"
+    }
+    lassign $levels vcal_lo vcal_mid vcal_hi
+    set state(ladder) $levels
+    say [format "calibration ladder: %.4f, %.4f and %.4f V (%.2f, %.2f and %.2f of vdd in 28ths)" $lo $mid $hi \
+             [expr {28 * $lo / $state(vdd)}] [expr {28 * $mid / $state(vdd)}] [expr {28 * $hi / $state(vdd)}]]
+    return $levels
+}
+
 proc blocks::pump_switch {mode} {
     variable state
     set high $state(vdd)
@@ -567,8 +701,10 @@ proc blocks::pump_switch {mode} {
 }
 
 # DC pump currents at {code vctrl} points: up (sink), down (source) and idle
+# The shunt lets the operating point of code 16 converge as a source at
+# 0.305 V, where gmin and source stepping both fail without it at tt.
 proc blocks::pump {name points} {
-    set body "[pump_body].control\n"
+    set body "[pump_body].option rshunt=1e10\n.control\n"
     set index 0
     foreach point $points {
         lassign $point code vctrl
@@ -604,7 +740,7 @@ proc blocks::compliance {code} {
     variable state
     variable vcal_mid
     set step 0.005
-    set body "[pump_body].control\n"
+    set body "[pump_body].option rshunt=1e10\n.control\n"
     foreach level [bits $code 5] bit {4 3 2 1 0} { append body "alter vtrim$bit dc = $level\n" }
     foreach mode {idle sink source} {
         append body "[pump_switch $mode]dc vpump 0 $state(vdd) $step\nlet $mode = i(vpump)\n"
@@ -617,7 +753,9 @@ wrdata compliance.dat sinking sourcing
 [complete]
 .endc
 "
-    run_deck compliance $body
+    # At ff the operating point of the second sweep warns of a singular matrix
+    # on its way through gmin stepping; every point of the sweep is checked.
+    run_deck compliance $body {^warning: singular matrix}
     set table {}
     foreach line [split [read_text [file join $state(dir) compliance.dat]] \n] {
         if {[string trim $line] eq ""} continue
@@ -677,11 +815,12 @@ proc blocks::pump_state {code vctrl} {
 # Every offset is one copy of pfd, cp and cpbias, driven through kit-inverter
 # buffers, with its output held at the lock vctrl by its own source. The
 # offset is the delay of the feedback edge after the reference edge, so a
-# positive offset asserts UP, which sinks and lowers vctrl. Every copy starts
-# from the idle operating point of one pump with its detector reset, because
-# a DC solution of all seven from scratch needs gmin stepping and 23 s, and
-# the last reference cycle is read. Steps above 5 ps stop the run at the first
-# edge with a time step too small inside the kit inverter.
+# positive offset asserts UP, which sinks and lowers vctrl. Every node of
+# every copy starts where one copy stands after its own initial operating
+# point (detector reset, pump at its idle point), because the operating point
+# of all seven from a partial .ic took 60 s of gmin stepping at tt. The last
+# reference cycle is read. Steps above 5 ps stop the run at the first edge
+# with a time step too small inside the kit inverter.
 proc blocks::detector {code vctrl} {
     variable offsets_ps
     variable ref_cycles
@@ -704,12 +843,11 @@ vtrim2  trim2  0 [lindex $trims 2]
 vtrim1  trim1  0 [lindex $trims 3]
 vtrim0  trim0  0 [lindex $trims 4]
 "
-    set pump_nodes [pump_state $code $vctrl]
-    set ic {}
+    set copies {}
     set index 0
     foreach offset $offsets_ps {
         set delay [expr {$first + $offset * 1e-12}]
-        append body "
+        append copies "
 vref$index refsrc$index 0 pulse(0 {vdd} $first 20p 20p $width $period)
 xrefa$index 0 vbench refsrc$index refb$index INVx2_ASAP7_75t_R
 xrefb$index 0 vbench refb$index ref$index INVx2_ASAP7_75t_R
@@ -723,24 +861,53 @@ xcp$index up$index upb$index dn$index dnb$index trim4 trim3 trim2 trim1 trim0 0 
 xlpf$index out$index c1$index filt$index 0 lpf
 vhold$index out$index 0 $vctrl
 "
-        foreach node {up_x up_y dn_x dn_y} { lappend ic "v(xpfd$index.$node)={vdd}" }
-        foreach node {up_a dn_a rst} { lappend ic "v(xpfd$index.$node)=0" }
-        foreach {node value} $pump_nodes {
-            switch -glob -- $node {
-                xcp.* - xbias.* - xlpf.* {
-                    set parts [split $node .]
-                    set node [join [lreplace $parts 0 0 "[lindex $parts 0]$index"] .]
-                }
-                iref - c1 { set node $node$index }
-                vcal_lo  { set node lo$index }
-                vcal_mid { set node mid$index }
-                vcal_hi  { set node hi$index }
-                lpf_out  { set node filt$index }
-                default  { continue }
-            }
-            lappend ic "v($node)=$value"
-        }
+        if {$index == 0} { set single "$body$copies" }
         incr index
+    }
+    append body $copies
+
+    # The state of one copy just after its initial operating point, with the
+    # detector reset and the pump at its own operating point, is the start of
+    # every copy, so that the run's own operating point holds every node.
+    set guess {}
+    foreach node {up_x up_y dn_x dn_y} { lappend guess "v(xpfd0.$node)={vdd}" }
+    foreach node {up_a dn_a rst} { lappend guess "v(xpfd0.$node)=0" }
+    foreach {node value} [pump_state $code $vctrl] {
+        switch -glob -- $node {
+            xcp.* - xbias.* - xlpf.* {
+                set parts [split $node .]
+                set node [join [lreplace $parts 0 0 "[lindex $parts 0]0"] .]
+            }
+            iref - c1 { set node ${node}0 }
+            vcal_lo  { set node lo0 }
+            vcal_mid { set node mid0 }
+            vcal_hi  { set node hi0 }
+            lpf_out  { set node filt0 }
+            default  { continue }
+        }
+        lappend guess "v($node)=$value"
+    }
+    set half [expr {$state(vdd) / 2.0}]
+    append single ".ic [join $guess]\n.option method=trap rshunt=1e10\n.control\ntran 0.01p 0.02p\nwrnodev detector_nodes.ic\n"
+    append single "let level = v(up0)\[0\]\necho \"@ up = \$&level\"\nlet level = v(dn0)\[0\]\necho \"@ dn = \$&level\"\n[complete]\n.endc\n"
+    set found [run_deck detector_state $single]
+    if {[need $found up] > $half || [need $found dn] > $half} { error "the detector's operating point is not reset" }
+
+    # every node of every copy starts there
+    set names {refsrc refb ref fbsrc fbb fb up upb dn dnb iref lo mid hi out c1 filt
+               xrefa xrefb xfba xfbb xpfd xbias xcp xlpf}
+    set nodes {}
+    foreach line [split [read_text [file join $state(dir) detector_nodes.ic]] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value]} { error "detector_nodes.ic: garbled line '$line'" }
+        set top [lindex [split $node .] 0]
+        if {[string index $top end] ne "0" || [string range $top 0 end-1] ni $names} continue
+        lappend nodes [string range $top 0 end-1] [string range $node [string length $top] end] [number $value "detector_nodes.ic"]
+    }
+    if {[llength $nodes] < 3 * 100} { error "the detector operating point gave only [expr {[llength $nodes] / 3}] nodes" }
+    set ic {}
+    for {set index 0} {$index < [llength $offsets_ps]} {incr index} {
+        foreach {base rest value} $nodes { lappend ic "v($base$index$rest)=$value" }
     }
     set lines {}
     foreach chunk $ic {
@@ -748,7 +915,6 @@ vhold$index out$index 0 $vctrl
     }
     append body ".ic\n[join $lines \n]\n"
     append body ".option method=trap rshunt=1e10\n.control\ntran 1p $stop 0 $pump_step\n[reached $stop]\n"
-    set half [expr {$state(vdd) / 2.0}]
     set index 0
     foreach offset $offsets_ps {
         append body "meas tran charge$index integ i(vhold$index) from=$from to=$stop\necho \"@ charge_$index = \$&charge$index\"\n"
@@ -799,7 +965,11 @@ echo \"@ ${signal}_$edge = \$&$signal$edge\"\n"
 proc blocks::divider {band vctrls channel} {
     variable state
     set half [expr {$state(vdd) / 2.0}]
-    set stop 10e-9
+
+    # the second fdiv edge comes about N + 20 ring periods after the start
+    set slowest inf
+    foreach vctrl $vctrls { set slowest [expr {min($slowest, [estimate $band $vctrl])}] }
+    set stop [format %.4g [expr {min(10e-9, (28 + $channel + 26) / $slowest + 0.3e-9)}]]
     set body "
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
@@ -821,7 +991,12 @@ let edge = 0
         append body "alter vtune dc = $vctrl
 tran 1p $stop 0 2p uic
 [reached $stop]
+let fdiv$run = -1
 meas tran fdiv$run when v(fdiv)=$half rise=2
+if fdiv$run < 0
+  echo \"Error: no second fdiv edge in divider run $run\"
+  quit 1
+end
 echo \"@ fdiv_$run = \$&fdiv$run\"
 let k = 0
 let edge = 0
@@ -1011,44 +1186,86 @@ echo \"@ leak = \$&leak\"
 # ============================================================================
 # Fit of the behavioural loop
 # ============================================================================
+# CPU time of each part of the fit
+proc blocks::fit_lap {part} {
+    variable fit_cpu
+    variable fit_clock
+    set now [cpu_seconds]
+    set before [expr {[dict exists $fit_cpu $part] ? [dict get $fit_cpu $part] : 0.0}]
+    dict set fit_cpu $part [expr {$before + $now - $fit_clock}]
+    set fit_clock $now
+}
+
 proc blocks::fit {} {
     variable state
     variable fref
+    variable vcal_lo
     variable vcal_mid
+    variable vcal_hi
+    variable fit_cpu
+    variable fit_clock
     set channel 2
-    set fit [dict create corner $state(corner) vdd $state(vdd) fref $fref f_offset 0.0]
+    set fit_cpu {}
+    set fit_clock [cpu_seconds]
 
-    # every band at 0.20, 0.325 and 0.45 V
+    # every band at 0.20, 0.325 and 0.45 V; band search reads the codes it
+    # visits at vcal_mid
+    set vcal [ladder]
+    fit_lap ladder
+    set fit [dict create corner $state(corner) vdd $state(vdd) fref $fref f_offset 0.0 vcal $vcal]
+    set grid {0.20 0.325 0.45}
     set points {}
     for {set code 0} {$code < 16} {incr code} {
-        foreach vctrl {0.20 0.325 0.45} { lappend points [list $code $vctrl] }
+        foreach vctrl $grid { lappend points [list $code $vctrl] }
     }
     ring bands $points
+    fit_lap bands
+
     set calibration [calibrate [list $channel]]
+    fit_lap calibration
     set lock [dict get $calibration $channel]
     set band [dict get $lock band]
     set code [dict get $lock code]
     set vlock [dict get $lock vlock]
 
-    # pump, compliance and the lock band down to the rails
+    # pump and compliance
     set pump_points {}
     foreach trim [lsort -integer -unique [list 0 16 31 $code]] { lappend pump_points [list $trim $vlock] }
     set pump [pump pump $pump_points]
     set icp {}
     foreach point $pump_points { lappend icp [list [lindex $point 0] [dict get $pump $point icp]] }
     dict set fit icp $icp
+    fit_lap pump
     set rails [compliance $code]
-    dict set fit vrail_lo [dict get $rails vrail_lo]
-    dict set fit vrail_hi [dict get $rails vrail_hi]
-    set extra {}
-    foreach vctrl [list [dict get $rails vrail_lo] 0.10 0.15 0.25 0.30 0.35 0.40 0.50 0.55 0.60 [dict get $rails vrail_hi]] {
-        if {$vctrl >= [dict get $rails vrail_lo] - 1e-9 && $vctrl <= [dict get $rails vrail_hi] + 1e-9} {
-            lappend extra [list $band [expr {round($vctrl * 1e4) / 1e4}]]
-        }
-    }
-    ring rails $extra
+    set low [dict get $rails vrail_lo]
+    set high [dict get $rails vrail_hi]
+    dict set fit vrail_lo $low
+    dict set fit vrail_hi $high
+    fit_lap compliance
 
+    # the lock band down to the rails, every 50 mV where no point lies within 20 mV
     variable rings
+    set known {}
+    dict for {key frequency} $rings {
+        lassign $key code_key vctrl
+        if {$code_key == $band} { lappend known $vctrl }
+    }
+    set extra {}
+    foreach vctrl [list $low 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 $high] {
+        set vctrl [expr {round($vctrl * 1e4) / 1e4}]
+        if {$vctrl < $low - 1e-9 || $vctrl > $high + 1e-9} continue
+        set near 0
+        foreach other [concat $known $extra] {
+            if {abs($other - $vctrl) < 0.02 && !($vctrl in [list $low $high])} { set near 1 }
+        }
+        if {!$near} { lappend extra $vctrl }
+    }
+    ring rails [lmap vctrl $extra {list $band $vctrl}]
+    fit_lap rails
+
+    # A point within 5 mV of one already kept is left out of the curve, so
+    # that vcal_mid 0.2 mV from 0.325 V at tt does not turn the reading
+    # noise of two points into a slope.
     set table {}
     dict for {key frequency} $rings {
         lassign $key code_key vctrl
@@ -1056,7 +1273,19 @@ proc blocks::fit {} {
     }
     set ring {}
     foreach code_key [lsort -integer [dict keys $table]] {
-        dict set ring $code_key [lsort -real -index 0 [dict get $table $code_key]]
+        set kept {}
+        set others {}
+        foreach pair [lsort -real -index 0 [dict get $table $code_key]] {
+            if {[lsearch -real $grid [lindex $pair 0]] >= 0} { lappend kept $pair } else { lappend others $pair }
+        }
+        foreach pair $others {
+            set near 0
+            foreach other $kept {
+                if {abs([lindex $other 0] - [lindex $pair 0]) < 0.005} { set near 1 }
+            }
+            if {!$near} { lappend kept $pair }
+        }
+        dict set ring $code_key [lsort -real -index 0 $kept]
     }
     dict set fit ring $ring
 
@@ -1067,17 +1296,20 @@ proc blocks::fit {} {
     dict set fit pd_code $code
     dict set fit pd_offset [dict get $detector offset]
     dict set fit reset_s [dict get $detector reset]
-    set kvco [dict get $lock kvco]
+    fit_lap detector
     dict set fit divider_s [divider $band [list $vlock [expr {$vlock + 0.05}]] $channel]
+    fit_lap divider
     set filter [filter]
     foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
     dict set fit cin [input_capacitance $band $vlock]
+    fit_lap input
     say "fit at $state(corner): [dict remove $fit ring]"
+    dict for {part seconds} $fit_cpu { say [format "fit CPU, %s: %.1f s" $part $seconds] }
     return $fit
 }
 
 proc blocks::write_fit {fit path command} {
-    set keys {corner vdd fref ring vrail_lo vrail_hi icp pd_gain pd_code pd_offset reset_s
+    set keys {corner vdd fref vcal ring vrail_lo vrail_hi icp pd_gain pd_code pd_offset reset_s
               divider_s r1 c1 c2 r3 c3 cin f_offset}
     set lines [list "# generated by $command, do not edit" {set fit [dict create]}]
     foreach key $keys {

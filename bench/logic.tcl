@@ -72,168 +72,17 @@ set kvco_nominal   4.8e9
 set n_nominal      30
 
 # ============================================================================
-# Python: predictions from calib.py and figures of the runs
+# Python: predictions from calib.py and figures of the runs (mazclk.logic)
 # ============================================================================
-set script {
-import math
-import sys
-
-import numpy as np
-
-from mazclk import behave, calib
-
-
-def exact(frequency, n, cycles, fref):
-    numerator, denominator = calib.CAL_RATIO
-    return frequency * numerator * cycles / (denominator * n * fref)
-
-
-def spread(n):
-    """Peak-to-peak deviation of cal_clk edges from even spacing, in periods.
-
-    The prescaler divides by 5 for the first s = n - 28 of its 7 cycles in an
-    fdiv period and by 4 for the rest, and cal_clk toggles on its output.
-    """
-    s = n - 28
-    q2 = np.cumsum([0] + ([5] * s + [4] * (7 - s)) * 6)
-    period = 2 * n / 7
-    worst = 0.0
-    for parity in (0, 1):
-        edges = q2[parity::2]
-        deviation = edges - np.arange(edges.size) * period
-        worst = max(worst, (deviation.max() - deviation.min()) / period)
-    return worst
-
-
-def candidates(value, n):
-    # edges counted in a window of fixed length, and 0.15 count for vctrl
-    # still settling from the force step when a trim window starts
-    reach = spread(n) + 0.15
-    return list(range(max(math.ceil(value - reach) - 1, 0), math.floor(value + reach) + 2))
-
-
-def joined(values):
-    return ",".join(str(v) for v in sorted(values)) or "-"
-
-
-def predict(key, fref, n, n_new, table):
-    counts = {b: calib.count(table[b][1], n, calib.SEARCH_CYCLES, fref) for b in range(16)}
-    print(f"{key} band {calib.band_search(counts)}")
-
-    kept = set()
-
-    def walk(seen):
-        code = calib.band_trials(seen)
-        if code is None:
-            kept.add(calib.band_search(seen))
-            return
-        for k in candidates(exact(table[code][1], n, calib.SEARCH_CYCLES, fref), n):
-            walk({**seen, code: k})
-
-    walk({})
-    print(f"{key} bands {joined(kept)}")
-
-    # kept counts scaled to the new N as the controller rounds them
-    def scale(count):
-        return (count * n + n_new // 2) // n_new
-
-    for b in range(16):
-        f_lo, _, f_hi = table[b]
-        nominal = calib.trim_from_frequencies(f_lo, f_hi, n, fref)
-        codes, oks, after = set(), set(), {}
-        for lo in candidates(exact(f_lo, n, calib.TRIM_CYCLES, fref), n):
-            for hi in candidates(exact(f_hi, n, calib.TRIM_CYCLES, fref), n):
-                result = calib.trim(lo, hi)
-                codes.add(result["code"])
-                oks.add(int(result["ok"]))
-                if n_new:
-                    # keyed by the code before the write, which narrows the counts
-                    scaled = calib.trim(scale(lo), scale(hi))
-                    kept_codes, restarts = after.setdefault(result["code"], (set(), set()))
-                    restarts.add(int(not scaled["in_reach"]))
-                    if scaled["in_reach"]:
-                        kept_codes.add(scaled["code"])
-        print(f"{key} trim {b} {nominal['code']} {int(nominal['ok'])} {joined(codes)} {joined(oks)}")
-        if n_new:
-            scaled = calib.trim(scale(nominal["count_lo"]), scale(nominal["count_hi"]))
-            for before, (kept_codes, restarts) in sorted(after.items()):
-                print(f"{key} rescale {b} {before} {scaled['code']} {int(not scaled['in_reach'])} "
-                      f"{joined(kept_codes)} {joined(restarts)}")
-
-
-def analyse(name, path, plot, title, clamp, marks, events, hold):
-    run = behave.load(path)
-    time = run["time"]
-    ref, fb = behave.detector_edges(run)
-    errors = behave.cycle_errors(ref, fb)
-
-    # the recorded reference crosses mid-level 51 ps after the detector's edge
-    def cycle(t):
-        return int(np.searchsorted(ref, t + 0.1e-9, side="right"))
-
-    force_times = []
-    for column in ("band", "trim", "force", "lock", "lol", "cal_done", "cal_fail"):
-        if column in ("band", "trim", "force"):
-            values = np.rint(run[column]).astype(int)
-        else:
-            values = (run[column] > behave.LEVEL).astype(int)
-        current = values[0]
-        print(f"{name} change {column} {time[0]:.9e} 0 {current}")
-        # a value seen in one sample only is a word in transition
-        for i in np.nonzero(np.diff(values))[0] + 1:
-            if i + 1 < values.size and values[i + 1] != values[i]:
-                continue
-            if values[i] != current:
-                current = values[i]
-                print(f"{name} change {column} {time[i]:.9e} {cycle(time[i])} {current}")
-                if column == "force":
-                    force_times.append(time[i])
-
-    for mark in marks:
-        before = np.nonzero(ref < mark)[0][-hold:]
-        phase = vmean = math.inf
-        if before.size == hold and np.all(np.isfinite(errors[before])):
-            phase = float(np.max(np.abs(errors[before]))) * 1e12
-            span = (time >= ref[before[0]]) & (time < mark)
-            vmean = float(np.mean(run["vctrl"][span]))
-        later = [t for t in force_times if t > mark]
-        window = (time >= mark) & (time < (later[0] if later else math.inf))
-        vmin, reached = math.inf, -1.0
-        if np.any(window):
-            vmin = float(np.min(run["vctrl"][window]))
-            low = np.nonzero(window & (run["vctrl"] <= clamp))[0]
-            if low.size:
-                reached = float(time[low[0]])
-        print(f"{name} mark {mark:.9e} {cycle(mark)} {phase:.6g} {vmean:.6g} {vmin:.6g} {reached:.9e}")
-    print(f"{name} end {time[-1]:.9e} {cycle(time[-1])}")
-    behave.plot(plot, run, title, events)
-
-
-def times(text):
-    return [float(x) for x in text.split(",")] if text != "-" else []
-
-
-with open(sys.argv[2]) as handle:
-    jobs = [line.rstrip("\n") for line in handle if line.strip()]
-for job in jobs:
-    if sys.argv[1] == "predict":
-        key, fref, n, n_new, *numbers = job.split()
-        numbers = [float(x) for x in numbers]
-        predict(key, float(fref), int(n), int(n_new), [numbers[3 * b:3 * b + 3] for b in range(16)])
-    else:
-        name, path, plot, title, clamp, marks, events = job.split("\t")
-        analyse(name, path, plot, title, float(clamp), times(marks), times(events), int(sys.argv[3]))
-}
-
 # One Python process for a list of jobs; its lines, keyed by job
 proc python_jobs {mode jobs args} {
-    global python script log dir
+    global python log dir
     set path [file join $dir $mode.jobs]
     set handle [open $path w]
     puts $handle [join $jobs \n]
     close $handle
-    set status [catch {exec $python - $mode $path {*}$args << $script 2>@ $log} text]
-    if {$status} { error "python $mode failed: $text" }
+    set status [catch {exec $python -m mazclk.logic $mode $path {*}$args 2>@ $log} text]
+    if {$status} { error "python -m mazclk.logic $mode failed: $text" }
     set lines {}
     foreach line [split [string trim $text] \n] { dict lappend lines [lindex $line 0] [lrange $line 1 end] }
     return $lines
@@ -305,8 +154,10 @@ if {![info exists fit]} { error "$fit_file sets no fit" }
 set typical [behave::check_fit $fit]
 set sets(typical) $typical
 set handle [open $fit_file]
-set fit_label [expr {[string match "# generated by*" [gets $handle]] ? "tt fit" : "typed tt fit"}]
+set first_line [gets $handle]
 close $handle
+if {![string match "# generated by*" $first_line]} { error "$fit_file is not a recorded fit; make fit writes it" }
+set fit_label "tt fit"
 say "typical fit from $fit_file ($fit_label)"
 set fref   [dict get $typical fref]
 set period [expr {1.0 / $fref}]
@@ -594,7 +445,7 @@ foreach name $runs {
     }
     lappend jobs [join $fields \t]
 }
-set found [python_jobs analyse $jobs $hold]
+set found [python_jobs analyse $jobs --hold $hold]
 foreach name $runs {
     if {![dict exists $found $name]} { error "the analysis of $name printed nothing" }
     set changes($name) {}

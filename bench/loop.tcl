@@ -279,11 +279,23 @@ set neighbour [expr {$trim < 31 ? $trim + 1 : $trim - 1}]
 set pump [blocks::pump pump_codes [lsort -index 0 -integer [list [list $trim $preset] [list $neighbour $preset]]]]
 set icp_codes {}
 dict for {point entry} $pump { lappend icp_codes [list [lindex $point 0] [dict get $entry icp]] }
+# The model's cubic takes its slopes from neighbouring points, so a point
+# within 10 mV of another (band search's vcal_mid next to a slope point) would
+# turn the read-out spread of the ring into a wrong Kvco. The points that
+# lie nearest the preset are kept first.
 set ring {}
 dict for {key frequency} $blocks::rings {
     lassign $key code vctrl
-    if {$code == $band} { lappend ring [list $vctrl $frequency] }
+    if {$code == $band} { lappend ring [list [expr {abs($vctrl - $preset)}] $vctrl $frequency] }
 }
+set kept {}
+foreach point [lsort -real -index 0 $ring] {
+    lassign $point - vctrl frequency
+    set near 0
+    foreach other $kept { if {abs([lindex $other 0] - $vctrl) < 0.010} { set near 1 } }
+    if {!$near} { lappend kept [list $vctrl $frequency] }
+}
+set ring $kept
 set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref \
              ring [dict create $band [lsort -real -index 0 $ring]] \
              vrail_lo [dict get $compliance vrail_lo] vrail_hi [dict get $compliance vrail_hi] \

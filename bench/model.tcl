@@ -8,14 +8,7 @@ set root [pwd]
 source [file join $root bench blocks.tcl]
 source [file join $root bench behave.tcl]
 
-# Development only: -fit FILE takes the fit from a file instead of block runs
-set fit_file ""
-foreach {option value} $argv {
-    switch -- $option {
-        -fit { set fit_file [file normalize $value] }
-        default { error "unknown option $option" }
-    }
-}
+if {[llength $argv]} { error "model.tcl takes no options, got '$argv'" }
 
 blocks::init model
 set dir     $env(SIGNOFF_DIR)
@@ -38,16 +31,12 @@ set reach         {0.21 0.44}
 # ============================================================================
 # Fit at the corner
 # ============================================================================
-if {$fit_file ne ""} {
-    say "fit read from $fit_file, not measured"
-    source $fit_file
-} else {
-    set fit [blocks::fit]
-}
+set fit [blocks::fit]
 behave::check_fit $fit
-blocks::write_fit $fit [file join $dir fit.tcl] "bench/model.tcl at $corner"
+blocks::write_fit $fit [file join $dir fit.tcl] "signoff sim signoff/mazclk.toml model --corner $corner"
 set fit_cpu [expr {[behave::cpu_seconds] - $started}]
 say [format "fit: %.1f s of CPU" $fit_cpu]
+lassign [dict get $fit vcal] vcal_lo vcal_mid vcal_hi
 
 # ============================================================================
 # Ring against the fit
@@ -71,7 +60,7 @@ if {$ring_error > 0.1} { error "the model ring is [format %.3g $ring_error]% off
 set n [expr {28 + $channel}]
 set points {}
 for {set code 0} {$code < 16} {incr code} {
-    lappend points "$code:[format %.9g [behave::ring_frequency $fit $code 0.325]]"
+    lappend points "$code:[format %.9g [behave::ring_frequency $fit $code $vcal_mid]]"
 }
 set found [blocks::python -m mazclk.calib --fref [dict get $fit fref] search --n $n {*}$points]
 set band [expr {int([blocks::need $found band_$n])}]
@@ -139,5 +128,12 @@ figure step_model_error_pct [blocks::need $found model_error_pct]
 figure step_sampled_error_pct [blocks::need $found sampled_error_pct]
 figure step_initial_ps [blocks::need $found initial_error_ps]
 
+figure fit_band $band
+figure fit_trim [dict get $fit pd_code]
+figure vcal_lo_v $vcal_lo
+figure vcal_mid_v $vcal_mid
+figure vcal_hi_v $vcal_hi
+dict for {part seconds} $blocks::fit_cpu { figure cpu_fit_${part}_s $seconds }
 figure cpu_fit_s $fit_cpu
 figure cpu_model_s [expr {$ring_cpu + $lock_cpu + $step_cpu}]
+figure cpu_s [behave::cpu_seconds]

@@ -1,0 +1,155 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  mazclk transmit clock PLL
+.. ---------------------------------------------------------------------------
+
+==========================================
+mazclk transmit clock PLL datasheet
+==========================================
+
+1. Description
+==============
+
+mazclk is an integer-N charge-pump PLL that multiplies a 250 MHz reference to
+the 7.0 to 8.0 GHz half-rate clock of a 14 to 16 Gb/s serializer lane. The
+ring oscillator runs at the output frequency, and the feedback divider is a
+TSPC divide-by-4/5 prescaler with a program counter of 7 and a swallow
+counter, so N = 28 + channel for channels 0 to 4. Its pump is current-matched:
+both currents mirror from one reference branch, error amplifiers hold the
+drains of the main and replica current sources equal, and a unity-gain buffer
+holds the idle node at the control voltage.
+
+The controller ``mazclk_ctrl`` calibrates the loop from reset. It selects one
+of 16 bands of the ring by a binary search on counts of the divided clock,
+trims the pump current of that band so that the loop gain Icp·|Kvco|/N holds,
+releases the loop and reports lock. The ring is tuned by a PMOS header, so
+Kvco is negative and UP (reference leads) enables the pump's sink.
+
+Every figure below is either from the schematic (transistor-level ngspice on
+the ASAP7 models, with 0.15 fF of wire on every local net) or from the model
+(the linear loop in Python, or the behavioural ngspice loop with the
+controller in d_cosim, both fitted at each corner from block runs of the same
+run). No layout is drawn, so no figure is extracted.
+
+2. Operating conditions
+=======================
+
+The conditions are given in the table below. The three sign-off corners are
+tt (typical process, 0.70 V, 25 °C, nominal passives), ss (slow, 0.665 V,
+105 °C, resistors and capacitors +20%) and ff (fast, 0.735 V, 0 °C, -20%).
+
+=========================  =========  =========  =========  ====
+Condition                  Minimum    Typical    Maximum    Unit
+=========================  =========  =========  =========  ====
+Supply                     0.665      0.70       0.735      V
+Junction temperature       0          25         105        °C
+Reference                             250                   MHz
+Output                     7.0                   8.0        GHz
+Serializer load            one INVx8_ASAP7_75t_R gate and 8 fF
+Passive spread             -20                   +20        %
+=========================  =========  =========  =========  ====
+
+3. Ports
+========
+
+The analog top ``mazclk`` (``spice/mazclk.sp``) has the ports below. Control
+words are static logic levels from the controller.
+
+=================  =====  ==========================================================
+Port               Dir    Function
+=================  =====  ==========================================================
+ref                in     reference clock, 250 MHz
+en                 in     pump bias enable (cpbias)
+s2 s1 s0           in     swallow count, N = 28 + s
+band3 to band0     in     ring band, a higher code is a lower band
+trim4 to trim0     in     pump current, Icp = unit · (16 + code)
+force1 force0      in     00 released, 01 vcal_lo, 10 vcal_mid, 11 vcal_hi
+clk_out            out    half-rate clock to the serializer
+fdiv               out    divided clock to the detector and the controller
+cal_clk            out    prescaler output divided by 2, fvco·7/(2N)
+vctrl              out    control voltage, for test
+vdd vss            power  supply and ground
+=================  =====  ==========================================================
+
+The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
+All but the calibration counter and the fdiv counter are clocked by the
+reference.
+
+=================  =====  =====  =============================================
+Port               Dir    Width  Function
+=================  =====  =====  =============================================
+clk_ref            in     1      reference clock
+rst_n              in     1      asynchronous reset, active low
+fdiv               in     1      divided feedback clock
+cal_clk            in     1      calibration count clock
+reg_write          in     1      register write strobe
+reg_address        in     3      register address
+reg_wdata          in     8      write data
+reg_rdata          out    8      read data at reg_address
+bias_en            out    1      to en
+band               out    4      to band3 to band0
+trim               out    5      to trim4 to trim0
+s                  out    3      to s2 to s0, launched on the falling reference edge
+force              out    2      to force1 force0
+lock               out    1      lock
+lol                out    1      loss of lock, held until the next lock
+cal_done           out    1      calibration ended, pass or fail
+cal_fail           out    1      calibration failed
+=================  =====  =====  =============================================
+
+4. Registers
+============
+
+The register map is given below. Every register is reset asynchronously by
+rst_n.
+
+=======  =======  =====  ======  ==========================================================
+Address  Name     Bits   Reset   Function
+=======  =======  =====  ======  ==========================================================
+0        CHANNEL  2:0    2       channel 0 to 4; a write above 4 is ignored
+1        CTRL     0      1       enable: calibration runs from reset while set
+1        CTRL     1      0       start: a write of 1 restarts calibration (self-clearing)
+1        CTRL     2      0       band override: BAND drives the band
+1        CTRL     3      0       trim override: TRIM drives the trim code
+2        BAND     3:0    8       band override value; reads the band in use
+3        TRIM     4:0    16      trim override value; reads the code in use
+4        STATUS   3:0    0       read only: cal_fail, cal_done, lol, lock (bit 3 to 0)
+=======  =======  =====  ======  ==========================================================
+
+5. Calibration
+==============
+
+Calibration runs from reset, and again on a start write, on loss of lock, on
+a channel write during calibration, and on a channel write that takes the
+target outside the band's reach. The phases are given below in reference
+cycles. A window's count is of cal_clk, which at the target gives 3.5 counts a
+reference cycle for every N.
+
+=========================  ============  =====  =======================
+Phase                      Cycles        force  Target count
+=========================  ============  =====  =======================
+bias settling              32            10
+band search, five windows  5 × (8 + 32)  10     112
+trim window at vcal_lo     8 + 128       01     448 inside the reach
+trim window at vcal_hi     8 + 128       11     448 inside the reach
+settling at vcal_mid       8             10
+release                    512 in all    00
+lock                       4 × 32 after  00     equal ref and fdiv counts
+=========================  ============  =====  =======================
+
+Band search sets bit 3 to bit 0 from code 8 and keeps a bit while the count
+reaches 112, then counts the neighbouring code and keeps the code whose count
+lies nearer the target. Trim sets code = clamp(round(1045/Δ) − 16, 0, 31), where
+Δ is the count at vcal_lo less the count at vcal_hi, which holds Icp·|Kvco|/N
+at 50 µA × 3.5 GHz/V / 30. The two counts are extended outward by a third of
+their difference, an estimate of the counts at 0.20 and 0.45 V, and cal_fail
+is set when 448 lies outside them or the code leaves 0 to 31. Loss of lock is
+asserted when the running difference of reference and fdiv cycles since lock
+reaches ±2.
+
+A channel write is taken by the swallow counter at the next program-counter
+reload. After calibration the kept counts are scaled by Nold/Nnew, the trim
+code is derived again from the scaled difference, and calibration restarts
+only when the target leaves the band's reach. A write during calibration
+restarts it.
+
+The release falls 512 reference cycles (2.05 µs) after bias_en rises.

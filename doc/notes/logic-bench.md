@@ -36,13 +36,14 @@ non-zero exit.
 
 ## 2. Parameter sets
 
-The typical set is `tests/cases/fit_tt.tcl`. Until the recorded fit exists it
-is typed from the first loop's schematic figures at tt and says so in its
-first line: band 7 through 7.79, 7.50 and 7.07 GHz at 0.25, 0.288 and 0.40 V,
-carried to the rails along the slope of the nearer typed segment, the other
-bands 6.7% apart, Icp = 1.49 µA·(16 + code) with 35.7 µA at code 8, and the
-typed filter, detector and divider figures. The synthetic sets are derived
-from it in the bench, as listed below.
+The typical set is `tests/cases/fit_tt.tcl`, the fit that the model bench
+measured from its own block runs at tt and wrote as `fit.tcl` (`make fit`
+copies it). It holds every band at 0.20, 0.325 and 0.45 V, band 7 down to the
+pump's rails, the calibration ladder (`vcal`), the pump current at codes 0,
+3, 16 and 31, and the measured filter, detector and divider figures. The
+synthetic sets are derived from it in the bench, as listed below. Each keeps
+its reason in a comment in `bench/logic.tcl`, and none depends on a figure of
+the earlier typed set.
 
 | Set | Derived from the typical set by | Used in |
 |---|---|---|
@@ -72,10 +73,10 @@ table below.
 | 7 band boundary and code 0 | boundary_above, boundary_below (to the end of the band search); code0_upper | the law keeps the nearer band, and the controller keeps it once the search is over (force at vcal_lo); code 0 as case 1 |
 | 8 reset test | Icarus, `tb/reset_test.sv` | reset_unknowns = 0 |
 
-On the typical set the step of case 5 is large (22% for band 7 from 0.288 V
-to the 0.08 V rail), so the loop slips cycles while it slews and lol says
+On the typical set the step of case 5 is large (12% for band 7 from 0.305 V
+to the 0.044 V rail), so the loop slips cycles while it slews and lol says
 little about the ±2-cycle running difference. The saturated set gives the
-same target 0.8% beyond the ring at the rail after a step of only 4.7%, so the
+same target 0.8% beyond the ring at the rail after a step of only 4.5%, so the
 loop rails without a slip on the way and lol comes from the steady 0.8% error,
 which the running difference must catch within 300 cycles.
 
@@ -101,8 +102,9 @@ checked against that narrower set.
 ## 5. Results
 
 The figures below are from `signoff sim signoff/mazclk.toml logic` on the
-typed tt set (behavioural model, not schematic). All 110 checks passed, so
-failures = 0, bad_reference_flagged = 1 and reset_unknowns = 0.
+recorded tt fit (behavioural model on parameters measured on the schematic).
+All 110 checks passed, so failures = 0, bad_reference_flagged = 1 and
+reset_unknowns = 0.
 
 The calibrations that end in lock are given in the table below. The band
 and trim are those the controller chose, with the law's code on the exact
@@ -111,15 +113,15 @@ cycles of the stretch.
 
 | Case | Run | N | Band (law) | Trim (law) | Release (cycles) | Lock after release (cycles) | Phase error (ps) | Lock vctrl (V) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | cold_ch0 | 28 | 8 (8) | 7 (7) | 512 | 160 | 0.10 | 0.304 |
-| 1 | cold_ch1 | 29 | 7 (7) | 8 (7) | 512 | 160 | 1.0 | 0.353 |
-| 1 | cold_ch2 | 30 | 7 (7) | 8 (8) | 512 | 160 | 0.80 | 0.288 |
-| 1 | cold_ch3 | 31 | 6 (6) | 6 (6) | 512 | 128 | 0.22 | 0.345 |
-| 1 | cold_ch4 | 32 | 6 (6) | 7 (7) | 512 | 128 | 0.65 | 0.298 |
-| 3 | write_during_trim | 31 | 6 (6) | 6 (6) | 512 | 128 | 0.28 | 0.345 |
-| 4 | cold_ch0, after channel 4 | 32 | 6 (6) | 7 (7) | 512 | 128 | 0.28 | 0.298 |
-| 5 | cold_ch2, at 305.3 MHz | 30 | 4 (4) | 7 (7) | 512 | 128 | 0.04 | 0.291 |
-| 7 | code0_upper | 30 | 0 (0) | 8 (8) | 512 | 160 | 2.8 | 0.225 |
+| 1 | cold_ch0 | 28 | 8 (8) | 4 (4) | 512 | 128 | 0.97 | 0.321 |
+| 1 | cold_ch1 | 29 | 7 (7) | 2 (3) | 512 | 160 | 3.0 | 0.346 |
+| 1 | cold_ch2 | 30 | 7 (7) | 3 (3) | 512 | 160 | 2.2 | 0.305 |
+| 1 | cold_ch3 | 31 | 6 (6) | 4 (4) | 512 | 128 | 1.6 | 0.347 |
+| 1 | cold_ch4 | 32 | 6 (6) | 5 (5) | 512 | 128 | 0.72 | 0.305 |
+| 3 | write_during_trim | 31 | 6 (6) | 4 (4) | 512 | 128 | 2.4 | 0.347 |
+| 4 | cold_ch0, after channel 4 | 32 | 6 (6) | 5 (5) | 512 | 128 | 0.89 | 0.305 |
+| 5 | cold_ch2, at 279.9 MHz | 30 | 5 (5) | 5 (5) | 512 | 160 | 0.81 | 0.333 |
+| 7 | code0_upper | 30 | 0 (0) | 13 (14) | 512 | 160 | 1.0 | 0.225 |
 
 The other cases gave the figures below.
 
@@ -128,16 +130,19 @@ The other cases gave the figures below.
 | 2 | far_low, 100 MHz | band 15, cal_fail 512 cycles after the start, not released |
 | 2 | far_high, 450 MHz | band 0, cal_fail 512 cycles after the start, not released |
 | 3 | write_during_trim | written at vcal_lo, vcal_mid again on the restart edge |
-| 4 | cold_ch1, channel 1 to 3 | band 7 kept, no force, trim 8 to 9 (law from trim 8: 9 or 10), lock kept, 3.3 ps after 200 cycles |
-| 4 | cold_ch0, channel 0 to 4 | recalibration 24 cycles after the write, band 8 to 6 |
-| 5 | cold_ch2, 250 to 305.3 MHz | vctrl down to 0.076 V (clamp 0.080 V) 99 ns before lol, lol 50 cycles after the step |
-| 5 | rail_short, 250 to 261.7 MHz | vctrl down to 0.060 V 476 ns before lol, lol 181 cycles after the step |
-| 6 | trim_k3.1_n28 | band 8, trim 21 (law 21), +6.9% loop gain |
-| 6 | trim_k3.1_n32 | band 6, trim 29 (law 28, 29 possible), +13.7% loop gain |
-| 6 | trim_k6.0_n28 | band 8, trim 3 (law 3), +6.1% loop gain |
-| 6 | trim_k6.0_n32 | band 6, trim 7 (law 7), +12.3% loop gain |
+| 4 | cold_ch1, channel 1 to 3 | band 7 kept, no force, trim 2 to 4 (law from trim 2: 4), lock kept, 0.56 ps after 200 cycles |
+| 4 | cold_ch0, channel 0 to 4 | recalibration after the write, band 8 to 6 |
+| 5 | cold_ch2, 250 to 279.9 MHz | vctrl down to 0.039 V (clamp 0.044 V) 165 ns before lol, lol 81 cycles after the step |
+| 5 | rail_short, 250 to 261.2 MHz | vctrl down to 0.027 V 430 ns before lol, lol 177 cycles after the step |
+| 6 | trim_k3.1_n28 | band 8, trim 19 (law 18), +13.6% loop gain |
+| 6 | trim_k3.1_n32 | band 6, trim 21 (law 21), +5.0% loop gain |
+| 6 | trim_k6.0_n28 | band 8, trim 1 (law 1), +7.3% loop gain |
+| 6 | trim_k6.0_n32 | band 6, trim 3 (law 3), +4.8% loop gain |
 | 7 | boundary_above, boundary_below | band 6 and band 7 kept, as the law gives |
 | 8 | reset test | reset_unknowns = 0 |
+
+The loop gains of case 6 include the measured detector gain of 1.126, which
+the typed set took as 1.
 
 ## 6. Run time
 
@@ -154,21 +159,22 @@ against 4.7 s for the same deck locked in band 7 with the words held.
 The CPU time of each case in that run is given below. A run shared by two
 cases is split between them by simulated time at the write or step.
 
-| Case | Runs | Simulated time (µs) | CPU (s) |
-|---|---|---|---|
-| 1 cold lock | 5 cold stretches | 14.2 | 181 |
-| 2 far reference | far_low, far_high | 6.7 | 61 |
-| 3 write during the trim | write_during_trim | 4.0 | 47 |
-| 4 writes after lock | stretches after the writes | 3.7 | 44 |
-| 5 loss of lock | step of cold_ch2, rail_short | 7.4 | 84 |
-| 6 trim | 4 runs | 8.6 | 114 |
-| 7 boundary and code 0 | 3 runs | 4.9 | 59 |
-| 8 reset test | Icarus | | 0.05 |
-| analysis and plots | | | 23 |
-| in all | 16 runs | 49.5 | 620 |
+| Case | Runs | CPU (s) |
+|---|---|---|
+| 1 cold lock | 5 cold stretches | 157 |
+| 2 far reference | far_low, far_high | 60 |
+| 3 write during the trim | write_during_trim | 42 |
+| 4 writes after lock | stretches after the writes | 42 |
+| 5 loss of lock | step of cold_ch2, rail_short | 84 |
+| 6 trim | 4 runs | 83 |
+| 7 boundary and code 0 | 3 runs | 48 |
+| 8 reset test | Icarus | 0.05 |
+| analysis and plots | | 26 |
+| in all | 16 runs | 548 |
 
-The same bench took 526 to 627 s of CPU in four runs on this machine, as the
-other work on it changed, and 5 to 7 minutes of wall time with two runs at once.
+The earlier runs of the bench on the typed set took 526 to 627 s of CPU on
+this machine, as the other work on it changed, and 5 to 7 minutes of wall
+time with two runs at once.
 
 ## 7. Use
 
@@ -176,5 +182,6 @@ other work on it changed, and 5 to 7 minutes of wall time with two runs at once.
 `build/signoff/mazclk.sim.logic/spec/logic/tt/` (runs under `runs/`, about
 0.5 GB of waveforms). `tclsh bench/logic.tcl -reuse` with SIGNOFF_DIR set to
 such a folder reads its runs again without simulating, for work on the
-checks only. The typed set must be replaced by the recorded fit
-(`make fit`) once the model bench's block runs write it.
+checks only. The predictions of the law and the readings of each run come
+from `python -m mazclk.logic` (model/mazclk/logic.py, tested by
+tests/test_logic.py).

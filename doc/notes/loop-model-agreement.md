@@ -1,18 +1,49 @@
-# Transistor loop slower than the linear model
+# Models against the transistor loop
 
-The linear model (model/mazclk/loop.py) is given the Kvco and pump current
-that the loop bench measures at its preset, and the filter of the design
-point. At tt it settles the 40 ps step in about 30 ns with a 5 ps undershoot,
-while the transistor loop takes about 70 ns and does not undershoot
-(model_error_pct 42.1%). At ss the transistor loop still holds 19 ps after
-200 ns against a model that has settled in 40 ns (96.2%). At ff the two agree
-within 13.1% (`signoff run signoff/mazclk.toml`, loop bench, schematic).
+The loop bench compares two models with the transistor loop on the same
+stimulus, cycle by cycle over the 50 reference cycles of the run: the linear
+loop taken pulse by pulse (model/mazclk/sampled.py) and the behavioural ngspice
+loop with the controller's words held (bench/behave.tcl). Each is given the
+measured filter, Kvco at the preset, the pump current at the trim code times
+the detector gain of the charge deck, the 40 ps phase step and the ring's
+offset in the loop. model_error_pct is the worse of the two, against a limit
+of 20%. Three attempts are recorded below, each from the loop bench at tt, ss
+and ff on the schematic.
 
-An overdamped, slower response points to a lower loop gain on transistors than
-the measured DC pump current gives, and more so at ss. The pump's switches are
-driven through cross-coupled gate pairs (cp-switch-drive.md), and the
-detector's reset pulse is 43 ps at tt and 60 ps at ss, so a short pulse may
-deliver less charge than Icp times its width. That has not been measured yet.
-The next run is the charge per cycle of the cp_pulse bench against a set
-offset of ref and fb (plus and minus 10 and 20 ps), which gives the pump's
-small-signal gain at each corner for the model.
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | first loop: continuous linear model, nominal trim, ring read before its band plates settled | 42.0 | 96.0 | 13.7 |
+| 2 | settled ring and in-loop preset (L1), trim law on predicted counts (L2), detector gain from the charge deck, pulse-by-pulse linear model, behavioural loop added (L7) | linear 16.4, behavioural 41.6 | 27.6, 13.7 | 20.1, 39.3 |
+| 3 | sharp fdiv edge (loop-static-phase-error.md), behavioural ring offset taken on its own tuning curve | linear 19.0, behavioural 25.6 | 11.3, 14.2 | 20.4, 31.9 |
+
+Attempt 3's behavioural figures were recomputed outside the bench on the
+transistor runs of attempt 3, with the loop bench's new offset rule; the CI
+run of the same sources gives the bench's own figures.
+
+Attempt 1 failed on the frequency step that the unsettled ring put into the
+loop (review finding L1). Attempt 2 found the continuous linear model with a
+Tref/2 delay running about three quarters of a period late cycle by cycle
+(model-behavioural-loop.md), so the linear comparison moved to the
+pulse-by-pulse loop, and found the behavioural ring about 300 ppm off at the
+preset, because its cubic through the measured points lies above the chord
+that the preset was placed on.
+
+What is left is a common gain error. Both models settle faster than the
+transistors at tt and ff. Fitting the pump gain of the pulse-by-pulse model to
+the transistor response gives 0.85, 0.90 and 0.80 times the charge deck's
+gain at tt, ss and ff. These were checked and ruled out:
+
+- The charge deck itself: a 1 ps step instead of 5 ps moves its slope by 3%,
+  and reading the fourth cycle instead of the second moves it by under 1%.
+- The ring's tuning path: a 5 mV vctrl step moves the ring's period to its new
+  value within one period at tt, so the header node adds no pole that the loop
+  could see, and the ring's Kvco in the loop (from the two presets) is within
+  1% of the block run's.
+- The pump's own output capacitance: 8 fF at the out node, against 300 fF of
+  C2.
+
+The cause is not found yet. The charge deck holds the pump's output with an
+ideal source while the loop lets it move, and it drives both detector inputs
+from kit inverters while the loop drives fb from the counters, so the next
+measurement is the charge a cycle in the loop itself, from the pump's current
+in the lock run against the phase error of the same cycle.

@@ -120,19 +120,34 @@ model agreement (42% at tt in the first loop) carries the same offset.
 ## 6. Cold lock and relock
 
 From reset on channel 2, the controller searches the band at vcal_mid
-(it tries codes 8, 4, 6 and 7, and keeps 7 as the neighbour of 6 whose count
-lies nearer the target), trims at vcal_lo
-and vcal_hi (code 10), and releases from vcal_mid at 2.07 µs. The loop then
-pulls in and holds the phase error within 10 ps. A channel write to 3 at
-3.6 µs and back to 2 at 4.8 µs steps the target by 250 MHz within band 7;
-the controller rescales its trim (code 11 on channel 3) without a new
-calibration. The figures below are from one scratch run of the model bench on
-the typed development fit at tt (model), which the repository does not
-repeat; the bench's own run takes the fit from the block runs.
+(at tt it tries codes 8, 4, 6 and 7, and keeps 7 as the neighbour of 6 whose
+count lies nearer the target), trims at vcal_lo and vcal_hi, and releases
+from vcal_mid 2.07 µs after the reset. The loop then pulls in and holds the
+phase error within 10 ps. A channel write to 3 at 3.6 µs and back to 2 at
+4.8 µs steps the target by 250 MHz within the lock band, and the controller
+rescales its trim without a new calibration.
 
-| Figure | Value |
-|---|---|
-| coldlock_us, reset release to 10 ps | 2.157 |
-| coldlock_flag_us, reset release to lock | 2.701 |
-| relock_up_ns, channel 2 to 3 | 477 |
-| relock_down_ns, channel 3 to 2 | 477 |
+The model bench runs on the fit that its own block runs measure at its corner
+(model-fit.md) and has no other source of parameters. The figures below are
+from `signoff sim signoff/mazclk.toml model --corner tt`, `--corner ss` and
+`--corner ff` (behavioural model on the fit measured on the schematic).
+Band and trim are the controller's, with those that the fit's band search and
+trim law predict in parentheses.
+
+| Corner | coldlock_us | coldlock_flag_us | relock_up_ns | relock_down_ns | Band | Trim | Lock vctrl (V) | CPU, fit and model (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.525 | 2.701 | 457 | 509 | 7 (7) | 3 (3) | 0.305 | 310 + 267 |
+| ss | 2.633 | 2.701 | 605 | 581 | 2 (2) | 12 (11) | 0.320 | 373 + 252 |
+| ff | 2.361 | 2.573 | 357 | 373 | 14 (14) | 3 (3) | 0.343 | 303 + 225 |
+
+The limits are 3 µs for cold lock and 1000 ns for relock at every corner.
+At ss the controller kept trim 12 where the exact counts give 11, since a
+count window's phase against cal_clk moves a count by one (logic-bench.md,
+section 4).
+
+The phase-step check of section 5 gave step_model_error_pct of 22.1%, 36.5%
+and 35.5% at tt, ss and ff, and step_sampled_error_pct of 15.3%, 34.6% and
+21.0%, against
+17.5% and 2.0% on the earlier typed set. The measured fit adds an offset
+charge of the detector, which the sampled loop does not carry. The cause of
+the larger difference has not been traced yet.
