@@ -21,10 +21,13 @@ proc read_file {path} {
     return $text
 }
 
-# Figures of the run
-set log [file join $folder $bench $corner run.log]
-if {![file exists $log]} {
-    puts stderr "the $bench bench did not run at $corner: no $log"
+# Figures of the run: a command bench logs to command.log, a deck to run.log
+set log ""
+foreach name {command.log run.log} {
+    if {[file exists [file join $folder $bench $corner $name]]} { set log [file join $folder $bench $corner $name] }
+}
+if {$log eq ""} {
+    puts stderr "the $bench bench did not run at $corner: no log in [file join $folder $bench $corner]"
     exit 1
 }
 set figures {}
