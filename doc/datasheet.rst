@@ -153,3 +153,85 @@ only when the target leaves the band's reach. A write during calibration
 restarts it.
 
 The release falls 512 reference cycles (2.05 µs) after bias_en rises.
+
+6. Results
+==========
+
+Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
+(``bash .ci/run`` on a fresh clone, SIGNOFF OPEN). Schematic figures are
+transistor-level ngspice with no layout. Model figures are the pm bench's
+linear loop or the model and logic benches' behavioural loop, fitted at each
+corner from block runs on the schematic in the same bench. The table gives
+each row with its limit.
+
+=====================================  ==========  ========  ========  ========  ===========  =========
+Row                                    Limit       tt        ss        ff        Bench        Kind
+=====================================  ==========  ========  ========  ========  ===========  =========
+Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25     9.00      15.12     vco          schematic
+Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21      2.63      6.53      vco          schematic
+Least band overlap                     ≥ 0.333     0.602     0.520     0.647     vco          schematic
+Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.22      0.93      0.21      cp           schematic
+Pump mismatch, 30 seeds (%)            ≤ 4         3.31                          cp_mismatch  schematic
+Lock error, last 25 cycles (ps)        ≤ 10        3.24      2.54      4.09      loop         schematic
+Static phase error (ps)                ≤ 5         2.41      1.61      2.34      loop         schematic
+Reference spur (dBc)                   ≤ -35       -70.3     -71.1     -63.3     loop         schematic
+Power, analog blocks (mW)              ≤ 20 (tt)   1.27      0.85      1.85      loop         schematic
+Model agreement, worse model (%)       ≤ 20        25.8      14.9      31.2      loop         model
+Phase margin, every channel (deg)      ≥ 55        62.1      57.2      62.4      pm           model
+Relock, one channel (ns)               ≤ 1000      509       605       373       model        model
+Cold lock, stretch (us)                ≤ 3         2.53      2.63      2.36      model        model
+Duty cycle, stretch (%)                48 to 52    48.3      49.2      48.7      outbuf       schematic
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    not built                     noise
+=====================================  ==========  ========  ========  ========  ===========  =========
+
+Model agreement is missed at tt and ff. The pulse-by-pulse linear loop
+differs from the transistor loop by 19.0, 12.1 and 20.9% and the behavioural
+loop by 25.8, 14.9 and 31.2%, because both models settle faster than the
+transistors, as if the pump's gain in the loop were 0.80 to 0.90 of the gain
+that the detector and pump show in their charge deck. The row stays in
+``signoff/pending`` with the three attempts recorded.
+
+The loop runs at the point that calibration sets, given below for channel 2
+(7.5 GHz). Crossover and phase margin are the linear model's at that point.
+
+======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
+Corner  Band  Trim  Preset (V)   Kvco (GHz/V) Icp in loop    Offset      Crossover   Margin
+                                              (uA)           (ppm)       (MHz)       (deg)
+======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
+tt      7     3     0.3049       -5.55        31.9           4           7.89        64.1
+ss      2     11    0.3191       -4.80        38.0           1           9.42        59.2
+ff      14    3     0.3424       -6.07        42.2           -15         9.25        62.9
+======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
+
+The controller bench (logic, model on the recorded typical fit) passed all its
+checks: every channel from cold, a reference of 100 and 450 MHz flagged as
+failed, a write during calibration, writes after lock inside and outside the
+band's reach, loss of lock at the pump's clamp (vctrl at 0.039 V, lol 81
+reference cycles after the step), trim at 3.1 and 6 GHz/V with N of 28 and 32
+(loop gain 4.8 to 13.6% above nominal), and a target between bands and in the
+upper half of code 0. The Icarus reset test found no unknown output.
+
+The power of the analog blocks in lock is given below (loop bench,
+schematic). The controller's power comes from the flow, which is not built
+yet.
+
+==========================  ========  ========  ========
+Power (mW)                  tt        ss        ff
+==========================  ========  ========  ========
+Analog blocks, in lock      1.27      0.85      1.85
+Controller                  not built
+==========================  ========  ========  ========
+
+7. Plots
+========
+
+The plots are from the same CI run, except the tuning curves, which come from
+``make plots`` (vco bench at tt, schematic).
+
+==============================  ==================================================
+File                            Content
+==============================  ==================================================
+doc/plots/vco_tuning.png        every band from 0.20 to 0.45 V, tt, schematic
+doc/plots/lock_tt.png           transistor loop after a 40 ps step at tt, with both models
+doc/plots/cold_lock_tt.png      cold lock and two relocks at tt, behavioural model
+==============================  ==================================================

@@ -14,7 +14,8 @@ each working concrete cases through it (headroom, range, stability and
 start-up at the worst corner, the controller's sequences, and the CPU time of
 the longest run). Each fault below was recomputed before the plan was fixed,
 and no limit of the specification was eased. A second reading of the fixed
-plan added R1 to R3. A fault whose cover is a part not built yet is listed in
+plan added R1 to R3, and a review of the first loop on transistors added L1
+to L9. A fault whose cover is a part not built yet is listed in
 ``signoff/pending`` under that part.
 
 2. Faults and their cover
@@ -39,10 +40,9 @@ that covers it.
      - high
      - R1 = 8.6 kohm, C1 = 14.6 pF, C2 = 0.30 pF, R3 = 15 kohm and
        C3 = 60 fF including the vco input.
-     - The loop bench prints the crossover and phase margin (crossover_mhz,
-       pm_deg) from the Kvco and pump current it measures, on the full loaded
-       filter, at every corner. The model bench's phase_margin row over all
-       bands is not built yet.
+     - The pm bench's phase_margin row over every channel and its band after
+       trim, on the filter read from the corner's netlist with the measured
+       vco input capacitance, at every corner.
    * - DR2
      - Trim counted fdiv over 128 cycles, so one count was 21% of Kvco at
        2 GHz/V, and an unaligned window gave a loop gain 1.58 times high.
@@ -50,8 +50,9 @@ that covers it.
      - The calibration counter counts cal_clk (the prescaler output divided
        by 2) in windows aligned to a cal_clk edge, and the pump is trimmed in
        5 bits.
-     - cal_clk is built in the counters cell. The logic bench cases at 3.1
-       and 6 GHz/V and N of 28 and 32 are not built yet.
+     - Logic bench case 6 (trim at 3.1 and 6 GHz/V with N of 28 and 32,
+       loop gain within 20% of nominal) and tb/ctrl_tb.sv; the pm bench's
+       phase_margin row after the trim law at every corner.
    * - DR3
      - The top band of 11.4 GHz at tt fell to 7.98 GHz at ss, because the
        switched capacitors follow cscale and the ring's own capacitance does
@@ -68,21 +69,25 @@ that covers it.
        from vcal_mid.
      - high
      - One more window on the neighbouring code, keeping the nearer count.
-     - Not built yet (controller and logic bench).
+     - Logic bench case 7 (a target on each side of a band boundary and in
+       the upper half of code 0), and the planted fault
+       bandsearch_farther_neighbour, which the logic bench catches.
    * - DR5
      - Loss of lock needed a 2-count difference in one 32-cycle window, so a
        steady error under 3.1% never tripped it.
      - high
      - Loss of lock on a running ref minus fdiv difference of 2 cycles since
        lock.
-     - Not built yet (controller and logic bench).
+     - Logic bench case 5 (lol within 300 reference cycles of a 0.8% error
+       with vctrl at the pump's clamp, then recalibration).
    * - DR6
      - Cold lock took 3.4 to 4 us against the 3 us stretch row.
      - medium
      - Shorter search windows on cal_clk counts, release from vcal_mid, and a
        force switch on the top of C1.
-     - The force switch on c1 is built in the cp cell. The model bench's
-       cold_lock row is not built yet.
+     - The model bench's cold_lock row (stretch) at every corner, with the
+       sequencer's own window lengths; logic bench case 1 checks the release
+       at 512 cycles.
    * - DR7
      - The transistor loop of 300 to 450 devices over 300 ns was estimated at
        25 to 40 minutes a corner, over the 30 minute aim of CI.
@@ -100,9 +105,9 @@ that covers it.
      - s[2:0] is launched on the falling reference edge and taken only at the
        program-counter reload, and a channel write during calibration
        restarts it.
-     - The counters take s[2:0] only at the reload. The divider run with a
-       write in lock at several phases and the logic bench case are not built
-       yet.
+     - Logic bench case 3 (a write during trim restarts calibration) and
+       tb/ctrl_tb.sv (s launched on the falling edge). The divider run with a
+       write in lock at several phases is not built yet (signoff/pending).
    * - R1
      - At the largest band step the trim windows at 0.25 and 0.40 V can miss a
        channel that lies within 0.20 to 0.45 V, and trim then flags failure on
@@ -111,7 +116,9 @@ that covers it.
      - Trim extends its two window counts outward by a third of their
        difference, which estimates the counts at 0.20 and 0.45 V, and flags
        failure only outside those.
-     - Not built yet (trim module and logic bench).
+     - The trim module (rtl/mazclk_trimlaw.sv), the logic bench's cold-lock
+       cases on every channel and case 7 at code 0, and tests/test_calib.py,
+       which holds the same rule in Python.
    * - R2
      - A channel write after calibration is never checked against the reach of
        the band, so the pump can work outside 0.20 to 0.45 V or lock never
@@ -120,7 +127,8 @@ that covers it.
      - On any channel write after calibration the kept trim counts are scaled
        by Nold/Nnew, and calibration restarts when the target falls outside
        the band's reach.
-     - Not built yet (sequencer and logic bench).
+     - Logic bench case 4 (a write after lock inside the reach keeps the band
+       and derives the trim again, one outside it recalibrates).
    * - R3
      - At 6 GHz/V and N = 28 the trim law needs 27 uA, below the 32 uA that
        2 uA units give at code 0, so a valid 7.0 GHz channel is rejected.

@@ -7,7 +7,8 @@ FinFET PDK at 0.7 V ±5% and 0 to 105 °C. Its pump is current-matched: both
 currents mirror from one reference branch, error amplifiers hold the drains of
 the main and replica current sources equal, and a unity-gain buffer holds the
 idle node at the control voltage, so the loop can run wide without paying for
-it in reference spur.
+it in reference spur. The controller `mazclk_ctrl` calibrates the loop from
+reset: it searches the band, trims the pump for that band and reports lock.
 
 ## 1. Block diagram
 
@@ -15,65 +16,101 @@ it in reference spur.
 ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco ─┬─► outbuf ─► clk_out (serializer)
  250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)      │
                            │   cpbias (Iref, vcal taps) ├─► prescaler ÷4/5 ─► counters P=7, S ─┬─► fdiv ─► pfd
-                    control words (band, trim, S, force) tied in the transistor loop ◄────────┘
+                    mazclk_ctrl (band, trim, S, force, lock) ◄── ref, fdiv, cal_clk ◄───────────┘
 ```
 
 The ring is tuned by a PMOS header whose gate is vctrl, so Kvco is negative and
 UP (reference leads) enables the pump's sink. Leaf cells are xschem schematics
-in `xschem/`, the top level is `spice/mazclk.sp`, and the benches are in
-`bench/`.
+in `xschem/`, the top level is `spice/mazclk.sp`, the controller is
+SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
+`doc/datasheet.rst`.
 
 ## 2. Results
 
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
-figure is from the schematic (no layout is drawn), and every one comes from
-the CI run of `signoff run signoff/mazclk.toml` on the current sources. Each
-row names its bench.
+figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
+current sources. Schematic figures are transistor-level ngspice (no layout is
+drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
+with the controller in d_cosim (model, logic), both fitted at each corner from
+block runs of the same bench.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 11.89 | 8.72 | 14.70 | vco | met |
-| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.53 | vco | met |
-| band_overlap | ≥ 1/3 | 0.611 | 0.529 | 0.663 | vco | met |
-| fine range, least band (%) | (≥ 12, plan) | 13.5 | 12.2 | 12.5 | vco | printed |
-| cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.22 | 0.93 | 0.21 | cp | met |
-| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.31 | | | cp_mismatch | met |
-| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.85 | 44.4 | 5.23 | loop | met at tt and ff |
-| static_phase_error (ps) | ≤ 5 | 1.78 | 29.9 | 3.60 | loop | met at tt and ff |
-| reference_spur (dBc) | ≤ -35 | -69.1 | -49.9 | -62.9 | loop | met |
-| power, analog blocks (mW) | ≤ 20 at tt | 1.30 | 0.88 | 1.85 | loop | met |
-| model_agreement (%) | ≤ 20 | 42.0 | 96.0 | 13.7 | loop | met at ff only |
-| duty cycle at the serializer load (%) | 48 to 52, stretch | 49.0 | 51.6 | 48.9 | outbuf | met |
-| relock, phase margin, jitter, cold lock | | | | | model | not built |
-| controller bench, reset test, flow | | | | | logic, flow | not built |
-
-The loop bench picks its operating point from its own block runs at each
-corner, as the controller will. These are the points of the same run, and the
-crossover and phase margin are the linear model's on the measured Kvco and
-pump current (model).
-
-| Corner | Band | Preset vctrl (V) | Kvco (GHz/V) | Trim code | Icp (uA) | Crossover (MHz) | Phase margin (deg) |
+| Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 0.288 | -4.79 | 8 | 35.7 | 7.62 | 64.4 |
-| ss | 2 | 0.272 | -3.90 | 14 | 35.0 | 7.19 | 63.4 |
-| ff | 14 | 0.342 | -5.53 | 5 | 41.3 | 8.32 | 63.1 |
+| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.25 | 9.00 | 15.12 | vco | schematic | met |
+| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.53 | vco | schematic | met |
+| band_overlap | ≥ 1/3 | 0.602 | 0.520 | 0.647 | vco | schematic | met |
+| cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.22 | 0.93 | 0.21 | cp | schematic | met |
+| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.31 | | | cp_mismatch | schematic | met |
+| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 3.24 | 2.54 | 4.09 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 2.41 | 1.61 | 2.34 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -70.3 | -71.1 | -63.3 | loop | schematic | met |
+| power, analog blocks (mW) | ≤ 20 at tt | 1.27 | 0.85 | 1.85 | loop | schematic | met |
+| model_agreement, worse model (%) | ≤ 20 | 25.8 | 14.9 | 31.2 | loop | model against schematic | unmet at tt and ff |
+| phase_margin, least over every channel (deg) | ≥ 55 | 62.1 | 57.2 | 62.4 | pm | model | met |
+| relock, one channel in a band (ns) | ≤ 1000 | 509 | 605 | 373 | model | model | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.53 | 2.63 | 2.36 | model | model | met |
+| duty cycle at the serializer load, stretch (%) | 48 to 52 | 48.3 | 49.2 | 48.7 | outbuf | schematic | met |
+| logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
+| jitter, controller flow | | | | | noise, flow | | not built |
 
-At ss the transistor loop settles far more slowly than the linear model, and
-it still holds 19 ps of phase error at the end of the 200 ns run, so lock and
-static phase error are unmet there. The loop gain on transistors appears to
-be lower than the measured pump current gives, most at ss
-(doc/notes/loop-model-agreement.md). Model agreement is unmet at tt and ss. Every unmet row and every part not yet
-built is listed in `signoff/pending`, so the run ends `SIGNOFF OPEN` and is not
-signed off. The lock transient at tt is in `doc/plots/lock_tt.png` and the
-tuning curves in `doc/plots/vco_tuning.png`.
+The transistor loop runs at the lock point that calibration sets: band search
+and the trim law on the counts that its settled ring predicts at the
+calibration ladder's voltages, and the preset read again from the ring in the
+loop. These are the points of the same run, and the crossover and phase
+margin are the linear model's on the measured Kvco and the detector and pump's
+measured gain.
 
-## 3. Use
+| Corner | Band | Trim code | Preset vctrl (V) | Kvco (GHz/V) | Icp DC, in the loop (uA) | Ring offset at the preset (ppm) | Crossover (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 3 | 0.3049 | -5.55 | 28.4, 31.9 | 4 | 7.89 | 64.1 |
+| ss | 2 | 11 | 0.3191 | -4.80 | 31.8, 38.0 | 1 | 9.42 | 59.2 |
+| ff | 14 | 3 | 0.3424 | -6.07 | 37.4, 42.2 | -15 | 9.25 | 62.9 |
+
+Model agreement is unmet at tt and ff: the pulse-by-pulse linear loop
+disagrees with the transistors by 19.0%, 12.1% and 20.9% at tt, ss and ff,
+and the behavioural loop by 25.8%, 14.9% and 31.2%, because both settle
+faster than the transistors. Three attempts and what was ruled out are in
+doc/notes/loop-model-agreement.md. The noise budget, the controller flow and
+the other parts not built yet are listed in `signoff/pending`, so the run ends
+`SIGNOFF OPEN` and is not signed off. Both planted faults were caught
+(bandsearch_farther_neighbour by the logic bench with 37 failures,
+filter_c1_decade by phase_margin at 13.9 to 23.6 degrees). The lock transient
+at tt is `doc/plots/lock_tt.png`, the cold lock at tt
+`doc/plots/cold_lock_tt.png` and the tuning curves `doc/plots/vco_tuning.png`.
+
+## 3. Benches
+
+The table lists every bench of `signoff/mazclk.toml`. Each runs alone with
+`make bench BENCH=name CORNER=tt` (the logic bench takes no corner) and leaves
+its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
+
+| Bench | Script or deck | Figures | Kind |
+|---|---|---|---|
+| vco | bench/vco.sp | band coverage, overlap, fine range | schematic |
+| cp | bench/cp.sp | pump mismatch over 0.20 to 0.45 V | schematic |
+| cp_mismatch | bench/cp_mismatch.tcl | mismatch over 30 fixed seeds (tt) | schematic |
+| outbuf | bench/outbuf.sp | duty cycle at the serializer load | schematic |
+| pm | bench/pm.tcl | phase margin of every channel after trim | model on schematic block runs |
+| model | bench/model.tcl | cold lock, relock, cold_lock.png | model on schematic block runs |
+| loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, lock.png | schematic, and both models |
+| logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
+
+The block runs that pm, model and loop share are in `bench/blocks.tcl`, and
+the behavioural loop is written by `bench/behave.tcl`. Benches share no
+results, so each pays for its own block runs. `bench/design.toml` holds three
+design benches with no row (pfd, divider, cp_pulse), which CI leaves out to
+stay within its CPU budget and which run with `make design BENCH=divider
+CORNER=ss`. The CPU time of every bench is in `doc/notes/ci-time.md`.
+
+## 4. Use
 
 Two commands set up a fresh machine and run everything. The first runs the
-main job, the transistor loop at the typical corner with its lock plot
-(`doc/plots/lock_tt.png`). The second runs the measurement tests and then
-`signoff run` on every configuration in `signoff/`.
+main job, the transistor loop at the typical corner, and delivers its lock
+plot (`doc/plots/lock_tt.png`) and figures whenever the simulation ran,
+listing any row it missed. The second runs the tests of the measurement code,
+the model and the controller, and then `signoff run` on every configuration in
+`signoff/`.
 
 ```
 make sim
@@ -82,11 +119,15 @@ make test
 
 Both install what they use (Debian packages tcl and python3-venv, and a Python
 environment in `build/venv` from `requirements.txt`). The project needs the
-tools `signoff`, `ngspice` (with OSDI), `xschem` and the ASAP7 PDK under
-`$PDK_ROOT`, which are part of the machine image. `signoff` is the project's
-sign-off tool: it runs the benches at the corners and holds each figure to the
-locked limits of `signoff/mazclk.limits.toml`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure
-listed in `signoff/pending`, which CI prints, and is not signed off.
+tools `signoff`, `ngspice` (with OSDI), `openvaf`, `iverilog`, `xschem` and the
+ASAP7 PDK under `$PDK_ROOT`, which are part of the machine image. `signoff` is
+the project's sign-off tool: it runs the benches at the corners and holds each
+figure to the locked limits of `signoff/mazclk.limits.toml`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has
+every failure listed in `signoff/pending`, which CI prints, and is not signed
+off.
 
-One bench at one corner runs with `make bench BENCH=vco CORNER=ss`.
+`make model CORNER=ss` runs the behavioural cold lock at one corner and
+delivers `doc/plots/cold_lock_ss.png`. `make fit` records the typical fit
+that the logic bench runs on (`tests/cases/fit_tt.tcl`). `make plots` redraws
+the tuning curves.

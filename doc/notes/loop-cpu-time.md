@@ -27,3 +27,10 @@ on the next run, made after the detector's start state changed. That covers
 the Python set-up, the netlists, the tests and `signoff run` with the loop
 bench at tt, ss and ff in parallel. The loop bench at one corner took 18 to
 24 minutes of it.
+
+The loop bench was rebuilt on bench/blocks.tcl with the band plates biased
+(vco-off-plate-bias.md), 12 more plate devices and a 3-stage fdiv buffer. In
+the CI run recorded in ci-time.md its lock run took 5.1 to 5.4 s of CPU per
+simulated ns, and the whole bench 22 to 23 CPU minutes a corner, with the
+block runs, the two reads of the ring in the loop (4 ns each at the lock run's
+2.5 ps step) and the behavioural comparison.

@@ -14,11 +14,9 @@ and ff on the schematic.
 |---|---|---|---|---|
 | 1 | first loop: continuous linear model, nominal trim, ring read before its band plates settled | 42.0 | 96.0 | 13.7 |
 | 2 | settled ring and in-loop preset (L1), trim law on predicted counts (L2), detector gain from the charge deck, pulse-by-pulse linear model, behavioural loop added (L7) | linear 16.4, behavioural 41.6 | 27.6, 13.7 | 20.1, 39.3 |
-| 3 | sharp fdiv edge (loop-static-phase-error.md), behavioural ring offset taken on its own tuning curve | linear 19.0, behavioural 25.6 | 11.3, 14.2 | 20.4, 31.9 |
+| 3 | sharp fdiv edge (loop-static-phase-error.md), behavioural ring offset taken on its own tuning curve, calibration at the ladder's voltages | linear 19.0, behavioural 25.8 | 12.1, 14.9 | 20.9, 31.2 |
 
-Attempt 3's behavioural figures were recomputed outside the bench on the
-transistor runs of attempt 3, with the loop bench's new offset rule; the CI
-run of the same sources gives the bench's own figures.
+Attempt 3's figures are from the CI run recorded in ci-time.md.
 
 Attempt 1 failed on the frequency step that the unsettled ring put into the
 loop (review finding L1). Attempt 2 found the continuous linear model with a
