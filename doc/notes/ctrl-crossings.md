@@ -95,6 +95,6 @@ synchroniser.
 
 The crossings rest on the reasoning above. The Icarus testbench
 `tb/ctrl_tb.sv` exercises both with a behavioural loop whose cal_clk and fdiv
-are asynchronous to the reference at every case, and the Yosys check of the
-brief's synthesis command passes. No formal clock-domain-crossing tool and no
+are asynchronous to the reference at every case, and the controller passes
+`yosys -p 'read_slang rtl/*.sv --top mazclk_ctrl; synth -top mazclk_ctrl; check -assert'` with no latch. No formal clock-domain-crossing tool and no
 metastability injection were run.
