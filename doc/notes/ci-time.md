@@ -44,4 +44,12 @@ command bench leaves `command.log`, so the plot was not copied (review finding
 L6 again). flow/deliver.tcl now reads either log. The run after the fix is
 recorded below.
 
-MAKE_SIM_RECORD
+On a fresh clone of the fixed sources with an empty HOME, `make sim` set up the
+Python environment, built the netlists and the Verilog-A models, ran the loop
+bench at tt (1235 s of CPU) and exited 0. It printed every figure of the run
+(lock 3.24 ps, static phase error 2.41 ps, spur -70.3 dBc, power 1.27 mW,
+model agreement 25.8%, the same as the CI run), listed model_agreement as the
+row missed at tt, and copied doc/plots/lock_tt.png. `make model CORNER=ss` on
+another fresh clone exited 0, printed coldlock_us 2.633 and relock_ns 605,
+said that every row of the model bench was met at ss, and copied
+doc/plots/cold_lock_ss.png (607 s of CPU).
