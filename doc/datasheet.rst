@@ -20,7 +20,7 @@ holds the idle node at the control voltage.
 
 The controller ``mazclk_ctrl`` calibrates the loop from reset. It selects one
 of 16 bands of the ring by a binary search on counts of the divided clock,
-trims the pump current of that band so that the loop gain Icp·|Kvco|/N holds,
+trims the pump current of that band so that the loop gain Icp·\|Kvco\|/N holds,
 releases the loop and reports lock. The ring is tuned by a PMOS header, so
 Kvco is negative and UP (reference leads) enables the pump's sink.
 
@@ -37,16 +37,16 @@ The conditions are given in the table below. The three sign-off corners are
 tt (typical process, 0.70 V, 25 °C, nominal passives), ss (slow, 0.665 V,
 105 °C, resistors and capacitors +20%) and ff (fast, 0.735 V, 0 °C, -20%).
 
-=========================  =========  =========  =========  ====
-Condition                  Minimum    Typical    Maximum    Unit
-=========================  =========  =========  =========  ====
-Supply                     0.665      0.70       0.735      V
-Junction temperature       0          25         105        °C
-Reference                             250                   MHz
-Output                     7.0                   8.0        GHz
-Serializer load            one INVx8_ASAP7_75t_R gate and 8 fF
-Passive spread             -20                   +20        %
-=========================  =========  =========  =========  ====
+=========================  =========  ==============  =========  ====
+Condition                  Minimum    Typical         Maximum    Unit
+=========================  =========  ==============  =========  ====
+Supply                     0.665      0.70            0.735      V
+Junction temperature       0          25              105        °C
+Reference                             250                        MHz
+Output                     7.0                        8.0        GHz
+Serializer load                       INVx8 and 8 fF
+Passive spread             -20                        +20        %
+=========================  =========  ==============  =========  ====
 
 3. Ports
 ========
@@ -139,7 +139,7 @@ lock                       4 × 32 after  00     equal ref and fdiv counts
 Band search sets bit 3 to bit 0 from code 8 and keeps a bit while the count
 reaches 112, then counts the neighbouring code and keeps the code whose count
 lies nearer the target. Trim sets code = clamp(round(1045/Δ) − 16, 0, 31), where
-Δ is the count at vcal_lo less the count at vcal_hi, which holds Icp·|Kvco|/N
+Δ is the count at vcal_lo less the count at vcal_hi, which holds Icp·\|Kvco\|/N
 at 50 µA × 3.5 GHz/V / 30. The two counts are extended outward by a third of
 their difference, an estimate of the counts at 0.20 and 0.45 V, and cal_fail
 is set when 448 lies outside them or the code leaves 0 to 31. Loss of lock is
@@ -164,25 +164,25 @@ linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives
 each row with its limit.
 
-=====================================  ==========  ========  ========  ========  ===========  =========
-Row                                    Limit       tt        ss        ff        Bench        Kind
-=====================================  ==========  ========  ========  ========  ===========  =========
-Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25     9.00      15.12     vco          schematic
-Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21      2.63      6.53      vco          schematic
-Least band overlap                     ≥ 0.333     0.602     0.520     0.647     vco          schematic
-Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.22      0.93      0.21      cp           schematic
-Pump mismatch, 30 seeds (%)            ≤ 4         3.31                          cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        3.24      2.54      4.09      loop         schematic
-Static phase error (ps)                ≤ 5         2.41      1.61      2.34      loop         schematic
-Reference spur (dBc)                   ≤ -35       -70.3     -71.1     -63.3     loop         schematic
-Power, analog blocks (mW)              ≤ 20 (tt)   1.27      0.85      1.85      loop         schematic
-Model agreement, worse model (%)       ≤ 20        25.8      14.9      31.2      loop         model
-Phase margin, every channel (deg)      ≥ 55        62.1      57.2      62.4      pm           model
-Relock, one channel (ns)               ≤ 1000      509       605       373       model        model
-Cold lock, stretch (us)                ≤ 3         2.53      2.63      2.36      model        model
-Duty cycle, stretch (%)                48 to 52    48.3      49.2      48.7      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    not built                     noise
-=====================================  ==========  ========  ========  ========  ===========  =========
+=====================================  ==========  ==========  ========  ========  ===========  =========
+Row                                    Limit       tt          ss        ff        Bench        Kind
+=====================================  ==========  ==========  ========  ========  ===========  =========
+Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25       9.00      15.12     vco          schematic
+Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53      vco          schematic
+Least band overlap                     ≥ 0.333     0.602       0.520     0.647     vco          schematic
+Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.22        0.93      0.21      cp           schematic
+Pump mismatch, 30 seeds (%)            ≤ 4         3.31                            cp_mismatch  schematic
+Lock error, last 25 cycles (ps)        ≤ 10        3.24        2.54      4.09      loop         schematic
+Static phase error (ps)                ≤ 5         2.41        1.61      2.34      loop         schematic
+Reference spur (dBc)                   ≤ -35       -70.3       -71.1     -63.3     loop         schematic
+Power, analog blocks (mW)              ≤ 20 (tt)   1.27        0.85      1.85      loop         schematic
+Model agreement, worse model (%)       ≤ 20        25.8        14.9      31.2      loop         model
+Phase margin, every channel (deg)      ≥ 55        62.1        57.2      62.4      pm           model
+Relock, one channel (ns)               ≤ 1000      509         605       373       model        model
+Cold lock, stretch (us)                ≤ 3         2.53        2.63      2.36      model        model
+Duty cycle, stretch (%)                48 to 52    48.3        49.2      48.7      outbuf       schematic
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    not built                       noise
+=====================================  ==========  ==========  ========  ========  ===========  =========
 
 Model agreement is missed at tt and ff. The pulse-by-pulse linear loop
 differs from the transistor loop by 19.0, 12.1 and 20.9% and the behavioural
@@ -194,14 +194,14 @@ that the detector and pump show in their charge deck. The row stays in
 The loop runs at the point that calibration sets, given below for channel 2
 (7.5 GHz). Crossover and phase margin are the linear model's at that point.
 
-======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
-Corner  Band  Trim  Preset (V)   Kvco (GHz/V) Icp in loop    Offset      Crossover   Margin
-                                              (uA)           (ppm)       (MHz)       (deg)
-======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
-tt      7     3     0.3049       -5.55        31.9           4           7.89        64.1
-ss      2     11    0.3191       -4.80        38.0           1           9.42        59.2
-ff      14    3     0.3424       -6.07        42.2           -15         9.25        62.9
-======  ====  ====  ===========  ===========  =============  ==========  ==========  =======
+======  ====  ====  ===========  ============  =============  ==========  ==========  =======
+Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
+                                               (uA)           (ppm)       (MHz)       (deg)
+======  ====  ====  ===========  ============  =============  ==========  ==========  =======
+tt      7     3     0.3049       -5.55         31.9           4           7.89        64.1
+ss      2     11    0.3191       -4.80         38.0           1           9.42        59.2
+ff      14    3     0.3424       -6.07         42.2           -15         9.25        62.9
+======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
 checks: every channel from cold, a reference of 100 and 450 MHz flagged as
@@ -215,12 +215,12 @@ The power of the analog blocks in lock is given below (loop bench,
 schematic). The controller's power comes from the flow, which is not built
 yet.
 
-==========================  ========  ========  ========
-Power (mW)                  tt        ss        ff
-==========================  ========  ========  ========
-Analog blocks, in lock      1.27      0.85      1.85
+==========================  ==========  ========  ========
+Power (mW)                  tt          ss        ff
+==========================  ==========  ========  ========
+Analog blocks, in lock      1.27        0.85      1.85
 Controller                  not built
-==========================  ========  ========  ========
+==========================  ==========  ========  ========
 
 7. Plots
 ========
