@@ -2,6 +2,8 @@
 # behave.tcl  behavioural loop deck from a fit, and its runs
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] cpu.tcl]
+
 namespace eval behave {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -845,16 +847,6 @@ destroy all
 # ============================================================================
 # Runs
 # ============================================================================
-# CPU seconds of this process and of every child it has waited for
-proc behave::cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [split [lindex [split [read $handle] ")"] end]]
-    close $handle
-    set ticks 0
-    foreach index {12 13 14 15} { incr ticks [lindex $fields $index] }
-    return [expr {$ticks / 100.0}]
-}
-
 proc behave::ngspice {folder name} {
     variable last_cpu
     set log [file join $folder $name.log]

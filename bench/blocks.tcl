@@ -4,6 +4,8 @@
 # Sourced by the command benches. Only "name = value" lines go to stdout;
 # everything else is logged in SIGNOFF_DIR.
 
+source [file join [file dirname [info script]] cpu.tcl]
+
 namespace eval blocks {
     variable fref       250e6
     variable vcal_lo    0.25
@@ -77,16 +79,6 @@ proc blocks::figure {name value} {
 proc blocks::number {text what} {
     if {![string is double -strict $text]} { error "$what is not a number: '$text'" }
     return [expr {double($text)}]
-}
-
-# CPU seconds of this process and of every child it has waited for
-proc blocks::cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [split [lindex [split [read $handle] ")"] end]]
-    close $handle
-    set ticks 0
-    foreach index {12 13 14 15} { incr ticks [lindex $fields $index] }
-    return [expr {$ticks / 100.0}]
 }
 
 proc blocks::bits {code width} {

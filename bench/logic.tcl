@@ -16,10 +16,10 @@ set behave::ring_steps 10
 # ============================================================================
 if {[lindex $argv 0] eq "-run"} {
     source [lindex $argv 1]
-    set started [behave::cpu_seconds]
+    set started [cpu_seconds]
     set data [behave::run $fit $run $folder]
     puts "data $data"
-    puts "cpu [expr {[behave::cpu_seconds] - $started}]"
+    puts "cpu [expr {[cpu_seconds] - $started}]"
     exit 0
 }
 
@@ -31,7 +31,7 @@ if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} { error "SIGNOFF
 set dir     [file normalize $env(SIGNOFF_DIR)]
 set python  [file join $root build venv bin python]
 set env(PYTHONPATH) [file join $root model]
-set started [behave::cpu_seconds]
+set started [cpu_seconds]
 file mkdir $dir
 set log [open [file join $dir logic.log] w]
 
@@ -434,7 +434,7 @@ if {[llength $failed_runs]} {
 # Figures of each run
 # ============================================================================
 set clamp [dict get $typical vrail_lo]
-set analysis_started [behave::cpu_seconds]
+set analysis_started [cpu_seconds]
 set jobs {}
 foreach name $runs {
     set fields [list $name $data($name) [file join $dir $name.png] \
@@ -471,7 +471,7 @@ foreach name $runs {
     if {![info exists end_time($name)]} { error "the analysis of $name gave no end" }
     say "run $name: [join [lmap {column list} $changes($name) {concat $column $list}] {; }]"
 }
-set analysis_cpu [expr {[behave::cpu_seconds] - $analysis_started}]
+set analysis_cpu [expr {[cpu_seconds] - $analysis_started}]
 say [format "analysis of the runs: %.1f s of CPU" $analysis_cpu]
 
 # value of a column at a time
@@ -755,7 +755,7 @@ figure code0_lock_vctrl_v [mark_of $name $phase_mark vmean]
 say "\ncase 8: reset test"
 set folder [file join $dir reset]
 file mkdir $folder
-set reset_started [behave::cpu_seconds]
+set reset_started [cpu_seconds]
 set sources [lsort [glob [file join $root rtl *.sv]]]
 set here [pwd]
 cd $folder
@@ -766,7 +766,7 @@ say $message
 if {$status} { error "the reset test did not run: $message" }
 if {![regexp -line {^reset_unknowns = (\d+)$} $message -> unknowns]} { error "the reset test printed no reset_unknowns" }
 check 8 "reset_test unknowns" [expr {$unknowns == 0}] "$unknowns output bits unknown after reset"
-set reset_cpu [expr {[behave::cpu_seconds] - $reset_started}]
+set reset_cpu [expr {[cpu_seconds] - $reset_started}]
 
 # ============================================================================
 # Results
@@ -804,4 +804,4 @@ figure cpu_analysis_s $analysis_cpu
 figure failures $failures
 figure bad_reference_flagged $flagged
 figure reset_unknowns $unknowns
-figure cpu_logic_s [expr {[behave::cpu_seconds] - $started}]
+figure cpu_logic_s [expr {[cpu_seconds] - $started}]

@@ -261,9 +261,9 @@ wrdata lock.dat v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)
 .endc
 "
 }
-set started [blocks::cpu_seconds]
+set started [cpu_seconds]
 blocks::run_deck lock [lock_deck] {^warning: singular matrix}
-set seconds [expr {[blocks::cpu_seconds] - $started}]
+set seconds [expr {[cpu_seconds] - $started}]
 blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$seconds / $stop_ns}]] s per simulated ns"
 
 # ============================================================================
@@ -344,4 +344,4 @@ blocks::figure count_hi        [dict get $lock count_hi]
 blocks::figure preset_v        $preset
 blocks::figure cin_ff          [expr {$cin * 1e15}]
 blocks::figure cpu_s_per_ns    [expr {$seconds / $stop_ns}]
-blocks::figure cpu_s           [blocks::cpu_seconds]
+blocks::figure cpu_s           [cpu_seconds]

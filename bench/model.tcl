@@ -13,7 +13,7 @@ if {[llength $argv]} { error "model.tcl takes no options, got '$argv'" }
 blocks::init model
 set dir     $env(SIGNOFF_DIR)
 set corner  $env(SIGNOFF_CORNER)
-set started [behave::cpu_seconds]
+set started [cpu_seconds]
 proc say {text} { blocks::say $text }
 proc figure {name value} { blocks::figure $name $value }
 
@@ -34,7 +34,7 @@ set reach         {0.21 0.44}
 set fit [blocks::fit]
 behave::check_fit $fit
 blocks::write_fit $fit [file join $dir fit.tcl] "signoff sim signoff/mazclk.toml model --corner $corner"
-set fit_cpu [expr {[behave::cpu_seconds] - $started}]
+set fit_cpu [expr {[cpu_seconds] - $started}]
 say [format "fit: %.1f s of CPU" $fit_cpu]
 lassign [dict get $fit vcal] vcal_lo vcal_mid vcal_hi
 
@@ -136,4 +136,4 @@ figure vcal_hi_v $vcal_hi
 dict for {part seconds} $blocks::fit_cpu { figure cpu_fit_${part}_s $seconds }
 figure cpu_fit_s $fit_cpu
 figure cpu_model_s [expr {$ring_cpu + $lock_cpu + $step_cpu}]
-figure cpu_s [behave::cpu_seconds]
+figure cpu_s [cpu_seconds]

@@ -86,4 +86,4 @@ blocks::figure cin_ff    [expr {$cin * 1e15}]
 blocks::figure pd_gain   $pd_gain
 blocks::figure pd_offset_fc [expr {[dict get $detector offset] * 1e15}]
 blocks::figure reset_ps  [expr {[dict get $detector reset] * 1e12}]
-blocks::figure cpu_s     [blocks::cpu_seconds]
+blocks::figure cpu_s     [cpu_seconds]

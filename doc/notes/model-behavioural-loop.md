@@ -151,3 +151,16 @@ and 35.5% at tt, ss and ff, and step_sampled_error_pct of 15.3%, 34.6% and
 17.5% and 2.0% on the earlier typed set. The measured fit adds an offset
 charge of the detector, which the sampled loop does not carry. The cause of
 the larger difference has not been traced yet.
+
+## Release transient
+
+The cold lock at tt in the CI run (doc/plots/cold_lock_tt.png, model bench,
+behavioural model) shows vctrl falling from vcal_mid to about 0.11 V in the
+first cycles after the release at 2.05 µs, then settling to the lock vctrl
+within about 0.3 µs. The controller releases the loop with no alignment of
+the reference and fdiv phases, so the first detector pulses can be up to a
+reference period wide, and the pump drives vctrl as far as C2 and C1 allow
+before the phase error turns. vctrl stays above the pump's lower compliance
+(0.044 V at tt), the band and trim codes hold, and the cold lock still ends
+at 2.53 µs, inside the 3 µs stretch row. A phase-aligned release (holding the
+divider until a reference edge) would shorten the tail and is not built.
