@@ -4,7 +4,11 @@ The CPU time of every bench and of the faults' reruns is kept under 180
 minutes, so that CI on a two-core machine finishes within about 100 minutes.
 The table gives the CPU minutes of the CI run of `bash .ci/run` on a fresh
 clone with an empty HOME on an eight-core machine (wall time 1872 s, SIGNOFF
-OPEN, exit 0). Command benches print their own CPU seconds (cpu_s, or one
+OPEN, exit 0). After the bench libraries' CPU-time procedure was made one
+(bench/cpu.tcl), `.ci/run` was run again on a fresh clone with an empty HOME:
+exit 0, 1557 s of wall time, SIGNOFF OPEN with the same 15 of 20 spec items
+and both faults caught, and every figure of values.csv equal to the first
+run's. Command benches print their own CPU seconds (cpu_s, or one
 figure a case for the logic bench); for the decks, which print none, the time
 from the run folder's first file to its log's last write is given, which is
 the CPU time of a single-threaded run plus any wait for a core.

@@ -152,7 +152,7 @@ and 35.5% at tt, ss and ff, and step_sampled_error_pct of 15.3%, 34.6% and
 charge of the detector, which the sampled loop does not carry. The cause of
 the larger difference has not been traced yet.
 
-## Release transient
+## 7. Release transient
 
 The cold lock at tt in the CI run (doc/plots/cold_lock_tt.png, model bench,
 behavioural model) shows vctrl falling from vcal_mid to about 0.11 V in the
