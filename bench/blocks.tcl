@@ -642,7 +642,7 @@ vtrim2  trim2 0 0
 vtrim1  trim1 0 0
 vtrim0  trim0 0 0
 xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
-xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp
+xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 xlpf    out c1 lpf_out 0 lpf
 .nodeset v(iref)=0.3 v(xbias.ag)=0.45
 .option rshunt=1e12
@@ -846,10 +846,10 @@ xrefb$index 0 vbench refb$index ref$index INVx2_ASAP7_75t_R
 vfb$index fbsrc$index 0 pulse(0 {vdd} $delay 20p 20p $width $period)
 xfba$index 0 vbench fbsrc$index fbb$index INVx2_ASAP7_75t_R
 xfbb$index 0 vbench fbb$index fb$index INVx2_ASAP7_75t_R
-xpfd$index ref$index fb$index up$index upb$index dn$index dnb$index vdd 0 pfd
+xpfd$index ref$index fb$index up$index upb$index dn$index dnb$index vdd 0 pfd cwire=0.30f
 xbias$index vdd iref$index lo$index mid$index hi$index vdd 0 cpbias
 xcp$index up$index upb$index dn$index dnb$index trim4 trim3 trim2 trim1 trim0 0 0
-+ iref$index lo$index mid$index hi$index out$index c1$index vdd 0 cp
++ iref$index lo$index mid$index hi$index out$index c1$index vdd 0 cp cwire=0.30f
 xlpf$index out$index c1$index filt$index 0 lpf
 vhold$index out$index 0 $vctrl
 "

@@ -26,7 +26,7 @@ xd2    0 vdd clkb   pclk INVx2_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 xpre   pclk mc pout vdiv 0 prescaler
 xcnt   pout s2 s1 s0 mc fdiv calclk vdiv 0 counters
-xpfd   0 fdiv up upb dn dnb vdd 0 pfd
+xpfd   0 fdiv up upb dn dnb vdd 0 pfd cwire=0.30f
 ccal   calclk 0 1f
 cup    up     0 1f
 cupb   upb    0 1f

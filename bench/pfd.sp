@@ -24,7 +24,7 @@ xrb1   0 vdd rs   rsb  INVx2_ASAP7_75t_R
 xrb2   0 vdd rsb  ref  INVx2_ASAP7_75t_R
 xfb1   0 vdd fs   fsb  INVx2_ASAP7_75t_R
 xfb2   0 vdd fsb  fb   INVx2_ASAP7_75t_R
-xdut   ref fb up upb dn dnb vdd 0 pfd
+xdut   ref fb up upb dn dnb vdd 0 pfd cwire=0.30f
 cup    up   0  1f
 cupb   upb  0  1f
 cdn    dn   0  1f
