@@ -13,7 +13,7 @@ CORNER   ?= tt
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist osdi sim model fit test pytest signoff bench design plots clean
+.PHONY: all setup netlist osdi sim model noise fit test pytest signoff bench design plots clean
 
 all: netlist osdi
 
@@ -55,7 +55,7 @@ build/osdi/%.osdi: model/va/%.va
 	openvaf $< -o $@
 
 # ============================================================================
-# Main runs: the transistor loop, the behavioural cold lock
+# Main runs: the transistor loop, the behavioural cold lock, the noise budget
 # ============================================================================
 # signoff sim exits non-zero on a missed row, so the plot and the figures are
 # delivered from the run folder whenever the simulation itself ran.
@@ -66,6 +66,10 @@ sim: setup netlist osdi
 model: setup netlist osdi
 	-$(SIGNOFF) sim signoff/mazclk.toml model --corner $(CORNER)
 	tclsh flow/deliver.tcl model $(CORNER) cold_lock.png doc/plots/cold_lock_$(CORNER).png
+
+noise: setup netlist osdi
+	-$(SIGNOFF) sim signoff/mazclk.toml noise --corner $(CORNER)
+	tclsh flow/deliver.tcl noise $(CORNER) phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
 # the recorded typical fit that the logic bench runs on
 fit: setup netlist osdi

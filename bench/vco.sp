@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 * Supplies and control
 * ----------------------------------------------------------------------------
-vsupply  vdd    0      {vdd}
+vsupply  vdd    0      pwl(0 {vdd} 1 {vdd})
 vsense   vdd    vddvco 0
 vtune    tune   0      pwl(0 0.20 1n 0.20)
 rtune    tune   vctrl  {100*rscale}
@@ -257,10 +257,73 @@ let fmid = freq[3 * pick + 1]
 let fmin = freq[3 * pick + 2]
 echo "band search for 7.5 GHz: code $&pick, $&fmax $&fmid $&fmin GHz at 0.20 0.325 0.45 V"
 
+* ----------------------------------------------------------------------------
+* Supply pushing at the band picked, vctrl at 0.325 V
+* ----------------------------------------------------------------------------
+* The supply holds 10 mV below vdd and then 10 mV above it, and each level
+* is read in two windows that must agree, after the wait that the bands
+* needed.
+let b3 = floor(pick / 8)
+let b2 = floor(pick / 4) - 2 * floor(pick / 8)
+let b1 = floor(pick / 2) - 2 * floor(pick / 4)
+let b0 = pick - 2 * floor(pick / 2)
+let level = b3 * supply
+alter vband3 dc = $&level
+let level = b2 * supply
+alter vband2 dc = $&level
+let level = b1 * supply
+alter vband1 dc = $&level
+let level = b0 * supply
+alter vband0 dc = $&level
+alter @vtune[pwl] = [ 0 0.325 1n 0.325 ]
+let lower = supply - 0.01
+let upper = supply + 0.01
+let reads = ceil(window / bound[1])
+let hold = wait[0] + (2 * reads + 2) * bound[1]
+let holde = hold + edge
+let stop = 2 * hold + edge
+let pushed = vector(2)
+alter @vsupply[pwl] = [ 0 $&lower $&hold $&lower $&holde $&upper ]
+tran 0.5p $&stop 0 1p uic
+let last = time[length(time) - 1]
+if last < stop * 0.999
+  echo "Error: supply pushing transient stopped at $&last s of $&stop s"
+  quit 1
+end
+let j = 0
+while j < 2
+  let opens = wait[0] + j * holde
+  let first = -1
+  let middle = -1
+  let final = -1
+  meas tran first when v(o1)=$&half rise=1 td=$&opens
+  let count = reads + 1
+  meas tran middle when v(o1)=$&half rise=$&count td=$&opens
+  let count = 2 * reads + 1
+  meas tran final when v(o1)=$&half rise=$&count td=$&opens
+  if first <= 0 | middle <= first | final <= middle | final > (j + 1) * hold + j * edge
+    echo "Error: supply pushing windows at level $&j do not fit their hold"
+    quit 1
+  end
+  let early = reads / (middle - first)
+  let late = reads / (final - middle)
+  let drift = abs(early / late - 1)
+  if drift > tolerance
+    echo "Error: supply pushing level $&j not settled, windows differ by $&drift (limit $&tolerance)"
+    quit 1
+  end
+  let pushed[j] = late
+  let j = j + 1
+end
+destroy all
+let pushing = (pushed[1] - pushed[0]) / 0.02 / 1e9
+echo "supply pushing at code $&pick: $&pushing MHz/mV"
+
 echo "band_high_ghz = $&high"
 echo "band_low_ghz = $&low"
 echo "overlap_min = $&overlap"
 echo "fine_min_pct = $&fine"
+echo "pushing_mhz_per_mv = $&pushing"
 
 * tuning table for plot_tuning.py
 dc vindex 0 47 1

@@ -191,9 +191,15 @@ failing case that was found, measured from those waveforms or recomputed.
      - The ring hangs on vdd through a fixed header, so supply noise goes
        straight into frequency, and no row covers it.
      - medium
-     - The vco bench will print the supply pushing and the noise budget will
-       state the ripple that costs 1 ps.
-     - Not built yet (noise budget, listed in signoff/pending).
+     - The vco bench prints the supply pushing at the band that band search
+       picks for 7.5 GHz, and the noise bench measures it again at the lock
+       point and gives the supply ripple at fref, the worst sinusoid inside
+       10 kHz to 100 MHz and the flat supply noise that each cost 1 ps rms.
+       The ring stays unregulated, and the datasheet states the supply that
+       it needs.
+     - vco bench (pushing_mhz_per_mv) and noise bench (supply_ripple_fref_mv,
+       supply_ripple_band_mv, supply_noise_nv_rthz) at every corner, CI run;
+       datasheet section 6.
    * - L5
      - Benches share no results, so a detector run needed by three benches is
        paid three times, and a plain build of every bench and fault reached
@@ -201,8 +207,10 @@ failing case that was found, measured from those waveforms or recomputed.
      - high
      - Every detector offset runs in one deck of a few cycles from the pump's
        own operating point, the logic bench runs on recorded parameters with
-       no transistor, and the faults aim at the shortest benches. The CPU
-       minutes of every bench are recorded.
+       no transistor, and the faults aim at the shortest benches (the pump
+       fault reruns the cp bench, a fraction of a minute). The noise bench
+       runs its row's corner only, and the crossings run outside CI. The CPU
+       minutes of every bench and fault rerun are recorded.
      - doc/notes/ci-time.md, from the CI run.
    * - L6
      - ``make sim`` on a fresh clone stopped with exit 2 after a complete run,
