@@ -25,7 +25,8 @@ releases the loop and reports lock. The ring is tuned by a PMOS header, so
 Kvco is negative and UP (reference leads) enables the pump's sink.
 
 Every figure below is either from the schematic (transistor-level ngspice on
-the ASAP7 models, with 0.15 fF of wire on every local net) or from the model
+the ASAP7 models, with 0.15 fF of wire on every local net, doubled to 0.30 fF
+on the detector and the pump) or from the model
 (the linear loop in Python, or the behavioural ngspice loop with the
 controller in d_cosim, both fitted at each corner from block runs of the same
 run). No layout is drawn, so no figure is extracted.
@@ -172,21 +173,21 @@ Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53 
 Least band overlap                     ≥ 0.333     0.602       0.520     0.647     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.22        0.93      0.21      cp           schematic
 Pump mismatch, 30 seeds (%)            ≤ 4         3.31                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        3.24        2.54      4.09      loop         schematic
-Static phase error (ps)                ≤ 5         2.41        1.61      2.34      loop         schematic
-Reference spur (dBc)                   ≤ -35       -70.3       -71.1     -63.3     loop         schematic
+Lock error, last 25 cycles (ps)        ≤ 10        2.67        1.55      3.51      loop         schematic
+Static phase error (ps)                ≤ 5         1.96        0.68      1.87      loop         schematic
+Reference spur (dBc)                   ≤ -35       -70.7       -71.5     -63.6     loop         schematic
 Power, analog blocks (mW)              ≤ 20 (tt)   1.27        0.85      1.85      loop         schematic
-Model agreement, worse model (%)       ≤ 20        25.8        14.9      31.2      loop         model
-Phase margin, every channel (deg)      ≥ 55        62.1        57.2      62.4      pm           model
+Model agreement, worse model (%)       ≤ 20        21.8        16.0      34.0      loop         model
+Phase margin, every channel (deg)      ≥ 55        61.8        57.2      62.1      pm           model
 Relock, one channel (ns)               ≤ 1000      509         605       373       model        model
 Cold lock, stretch (us)                ≤ 3         2.53        2.63      2.36      model        model
 Duty cycle, stretch (%)                48 to 52    48.3        49.2      48.7      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    not built                       noise
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.71      1.34      noise        model
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 Model agreement is missed at tt and ff. The pulse-by-pulse linear loop
-differs from the transistor loop by 19.0, 12.1 and 20.9% and the behavioural
-loop by 25.8, 14.9 and 31.2%, because both models settle faster than the
+differs from the transistor loop by 21.8, 16.0 and 24.7% and the behavioural
+loop by 19.7, 15.7 and 34.0%, because both models settle faster than the
 transistors, as if the pump's gain in the loop were 0.80 to 0.90 of the gain
 that the detector and pump show in their charge deck. The row stays in
 ``signoff/pending`` with the three attempts recorded.
@@ -198,9 +199,9 @@ The loop runs at the point that calibration sets, given below for channel 2
 Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
                                                (uA)           (ppm)       (MHz)       (deg)
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-tt      7     3     0.3049       -5.55         31.9           4           7.89        64.1
-ss      2     11    0.3191       -4.80         38.0           1           9.42        59.2
-ff      14    3     0.3424       -6.07         42.2           -15         9.25        62.9
+tt      7     3     0.3050       -5.55         32.7           1           8.07        63.9
+ss      2     11    0.3191       -4.80         37.9           1           9.39        59.3
+ff      14    3     0.3424       -6.07         44.0           -15         9.62        62.7
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
@@ -222,7 +223,89 @@ Analog blocks, in lock      1.27        0.85      1.85
 Controller                  not built
 ==========================  ==========  ========  ========
 
-7. Plots
+7. Noise
+========
+
+The jitter is a model estimate from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis and its devices are silent in
+a transient. The noise bench measures the ring's impulse sensitivity at the
+lock point of channel 2 with 30 charge kicks on each of o1, o2, o3 and vring,
+takes every ring device's drain noise from ``.noise`` at 30 bias points of the
+cycle, and the pump and bias noise from ``.noise`` in and out of the reset
+pulse. R1 and R3 add 4kTR, and the reference buffer and divider are a stated
+estimate of 0.3 ps rms on each reference edge. Every source goes through the
+linear loop at the corner's measured Kvco and detector gain, and the output
+is integrated from 10 kHz to 100 MHz. The method is in
+``doc/notes/noise-budget.md``.
+
+The budget by source is given below (``signoff sim signoff/mazclk.toml noise``
+on commit 356d7eb, model on schematic block runs; the CI run gives the ss
+column again).
+
+=============================================  ========  ========  ========
+Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
+=============================================  ========  ========  ========
+Ring devices                                   1.11      1.21      0.86
+Pump and bias                                  0.33      0.35      0.27
+R1                                             0.66      0.66      0.58
+R3                                             0.92      0.94      0.79
+Reference buffer and divider (estimate)        0.11      0.12      0.12
+Total                                          1.63      1.71      1.34
+Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5
+Flicker corner of the ring (MHz)               0.25      0.20      0.23
+=============================================  ========  ========  ========
+
+The ring has no supply regulation, so supply noise enters its frequency
+directly (review finding L4), and the budget above holds no supply term. The
+table gives the pushing and the supply noise that costs 1 ps rms of jitter
+on its own (same runs; the vco bench gives the pushing again at vctrl 0.325 V,
+20.7 MHz/mV at tt).
+
+=============================================  ========  ========  ========
+Supply                                         tt        ss        ff
+=============================================  ========  ========  ========
+Pushing at the lock point (MHz/mV)             18.4      17.1      17.4
+Ripple at 250 MHz for 1 ps rms (mV)            0.91      0.97      0.97
+Worst sinusoid in band for 1 ps rms (µV)       27        35        34
+  at (MHz)                                     4.0       5.6       5.2
+Flat noise for 1 ps rms (nV/√Hz)               5.0       5.5       5.8
+=============================================  ========  ========  ========
+
+8. Wire loads and margins
+=========================
+
+No analog layout is drawn on ASAP7, so the detector and the pump carry twice
+the estimated wire load (0.30 fF on every local net) in the signed-off state,
+and every row above is from that state. The table gives the figures before
+(0.15 fF, the CI run of commit d61ee24) and after (commit e615b01, the same
+benches, and the pulse bench with ``make design BENCH=cp_pulse``), all
+schematic, with the margin after to each limit. The pulse bench's figure is
+the pump's net charge per reference cycle with aligned inputs, as phase at
+the pump current, held against the 5 ps of static phase error.
+
+===================================  ======  ========  =======  ===========
+Figure (limit)                       Corner  Before    After    Margin
+===================================  ======  ========  =======  ===========
+Static phase error (≤ 5 ps)          tt      2.41      1.96     3.04 ps
+\                                    ss      1.61      0.68     4.32 ps
+\                                    ff      2.34      1.87     3.13 ps
+Pump mismatch, DC (≤ 2%)             tt      0.22      0.22     1.78 pt
+\                                    ss      0.93      0.93     1.07 pt
+\                                    ff      0.21      0.21     1.79 pt
+Pump mismatch, 30 seeds (≤ 4%)       tt      3.31      3.31     0.69 pt
+Pump charge as phase, pulse (ps)     tt      -0.64     -0.34    4.66 ps
+\                                    ss      1.37      2.14     2.86 ps
+\                                    ff      -1.53     -1.41    3.59 ps
+Reference spur (≤ -35 dBc)           tt      -70.3     -70.7    35.7 dB
+\                                    ss      -71.1     -71.5    36.5 dB
+\                                    ff      -63.3     -63.6    28.6 dB
+===================================  ======  ========  =======  ===========
+
+Lock held at every corner with the same band, trim and preset. The DC
+mismatch cannot move, because the wire capacitance carries no current with
+the switches held. Static phase error fell at every corner.
+
+9. Plots
 ========
 
 The plots are from the same CI run, except the tuning curves, which come from
@@ -234,4 +317,5 @@ File                            Content
 doc/plots/vco_tuning.png        every band from 0.20 to 0.45 V, tt, schematic
 doc/plots/lock_tt.png           transistor loop after a 40 ps step at tt, with both models
 doc/plots/cold_lock_tt.png      cold lock and two relocks at tt, behavioural model
+doc/plots/phase_noise_ss.png    phase noise by source at ss, noise bench, model
 ==============================  ==================================================

@@ -42,17 +42,18 @@ block runs of the same bench.
 | band_overlap | ≥ 1/3 | 0.602 | 0.520 | 0.647 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.22 | 0.93 | 0.21 | cp | schematic | met |
 | cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.31 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 3.24 | 2.54 | 4.09 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 2.41 | 1.61 | 2.34 | loop | schematic | met |
-| reference_spur (dBc) | ≤ -35 | -70.3 | -71.1 | -63.3 | loop | schematic | met |
+| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.67 | 1.55 | 3.51 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 1.96 | 0.68 | 1.87 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -70.7 | -71.5 | -63.6 | loop | schematic | met |
 | power, analog blocks (mW) | ≤ 20 at tt | 1.27 | 0.85 | 1.85 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 25.8 | 14.9 | 31.2 | loop | model against schematic | unmet at tt and ff |
-| phase_margin, least over every channel (deg) | ≥ 55 | 62.1 | 57.2 | 62.4 | pm | model | met |
+| model_agreement, worse model (%) | ≤ 20 | 21.8 | 16.0 | 34.0 | loop | model against schematic | unmet at tt and ff |
+| phase_margin, least over every channel (deg) | ≥ 55 | 61.8 | 57.2 | 62.1 | pm | model | met |
 | relock, one channel in a band (ns) | ≤ 1000 | 509 | 605 | 373 | model | model | met |
 | cold_lock, stretch (us) | ≤ 3 | 2.53 | 2.63 | 2.36 | model | model | met |
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 48.3 | 49.2 | 48.7 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
-| jitter, controller flow | | | | | noise, flow | | not built |
+| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.71 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | | | | | flow | | not built |
 
 The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
@@ -63,21 +64,28 @@ measured gain.
 
 | Corner | Band | Trim code | Preset vctrl (V) | Kvco (GHz/V) | Icp DC, in the loop (uA) | Ring offset at the preset (ppm) | Crossover (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | 3 | 0.3049 | -5.55 | 28.4, 31.9 | 4 | 7.89 | 64.1 |
-| ss | 2 | 11 | 0.3191 | -4.80 | 31.8, 38.0 | 1 | 9.42 | 59.2 |
-| ff | 14 | 3 | 0.3424 | -6.07 | 37.4, 42.2 | -15 | 9.25 | 62.9 |
+| tt | 7 | 3 | 0.3050 | -5.55 | 28.4, 32.7 | 1 | 8.07 | 63.9 |
+| ss | 2 | 11 | 0.3191 | -4.80 | 31.8, 37.9 | 1 | 9.39 | 59.3 |
+| ff | 14 | 3 | 0.3424 | -6.07 | 37.4, 44.0 | -15 | 9.62 | 62.7 |
 
-Model agreement is unmet at tt and ff: the pulse-by-pulse linear loop
-disagrees with the transistors by 19.0%, 12.1% and 20.9% at tt, ss and ff,
-and the behavioural loop by 25.8%, 14.9% and 31.2%, because both settle
+The detector and the pump carry twice the estimated wire load (0.30 fF a
+net), which stands in for layout on a kit with no analog layout, and every
+figure above is from that state; the margins before and after are in the
+datasheet. Model agreement is unmet at tt and ff: the pulse-by-pulse linear
+loop disagrees with the transistors by 21.8%, 16.0% and 24.7% at tt, ss and
+ff, and the behavioural loop by 19.7%, 15.7% and 34.0%, because both settle
 faster than the transistors. Three attempts and what was ruled out are in
-doc/notes/loop-model-agreement.md. The noise budget, the controller flow and
-the other parts not built yet are listed in `signoff/pending`, so the run ends
-`SIGNOFF OPEN` and is not signed off. Both planted faults were caught
+doc/notes/loop-model-agreement.md. The ring pushes 17 to 18 MHz per mV of
+supply, so 35 µV of supply ripple near the crossover costs 1 ps; the jitter
+figure holds no supply term (doc/notes/noise-budget.md). The controller flow
+and the other parts not built yet are listed in `signoff/pending`, so the run
+ends `SIGNOFF OPEN` and is not signed off. The planted faults were caught
 (bandsearch_farther_neighbour by the logic bench with 37 failures,
-filter_c1_decade by phase_margin at 13.9 to 23.6 degrees). The lock transient
-at tt is `doc/plots/lock_tt.png`, the cold lock at tt
-`doc/plots/cold_lock_tt.png` and the tuning curves `doc/plots/vco_tuning.png`.
+filter_c1_decade by phase_margin at 13.9 to 23.6 degrees, replica_resistor_value
+by cp_mismatch at 7.9 to 8.3%). The lock transient at tt is
+`doc/plots/lock_tt.png`, the cold lock at tt `doc/plots/cold_lock_tt.png`,
+the phase noise by source at ss `doc/plots/phase_noise_ss.png` and the tuning
+curves `doc/plots/vco_tuning.png`.
 
 ## 3. Benches
 
@@ -87,16 +95,17 @@ its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 
 | Bench | Script or deck | Figures | Kind |
 |---|---|---|---|
-| vco | bench/vco.sp | band coverage, overlap, fine range | schematic |
+| vco | bench/vco.sp | band coverage, overlap, fine range, supply pushing | schematic |
 | cp | bench/cp.sp | pump mismatch over 0.20 to 0.45 V | schematic |
 | cp_mismatch | bench/cp_mismatch.tcl | mismatch over 30 fixed seeds (tt) | schematic |
 | outbuf | bench/outbuf.sp | duty cycle at the serializer load | schematic |
 | pm | bench/pm.tcl | phase margin of every channel after trim | model on schematic block runs |
 | model | bench/model.tcl | cold lock, relock, cold_lock.png | model on schematic block runs |
+| noise | bench/noise.tcl | jitter by source, ring phase noise, supply ripple for 1 ps, phase_noise.png | model on simulated sensitivities and device noise |
 | loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, lock.png | schematic, and both models |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
 
-The block runs that pm, model and loop share are in `bench/blocks.tcl`, and
+The block runs that pm, model, loop and noise share are in `bench/blocks.tcl`, and
 the behavioural loop is written by `bench/behave.tcl`. Benches share no
 results, so each pays for its own block runs. `bench/design.toml` holds three
 design benches with no row (pfd, divider, cp_pulse), which CI leaves out to
@@ -128,6 +137,7 @@ every failure listed in `signoff/pending`, which CI prints, and is not signed
 off.
 
 `make model CORNER=ss` runs the behavioural cold lock at one corner and
-delivers `doc/plots/cold_lock_ss.png`. `make fit` records the typical fit
+delivers `doc/plots/cold_lock_ss.png`, and `make noise CORNER=ss` the noise
+budget with `doc/plots/phase_noise_ss.png`. `make fit` records the typical fit
 that the logic bench runs on (`tests/cases/fit_tt.tcl`). `make plots` redraws
 the tuning curves.
