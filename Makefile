@@ -13,7 +13,7 @@ CORNER   ?= tt
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist osdi sim model noise fit test pytest signoff bench design plots clean
+.PHONY: all setup netlist osdi sim model noise crossings fit test pytest signoff bench design plots clean
 
 all: netlist osdi
 
@@ -76,6 +76,16 @@ fit: setup netlist osdi
 	-$(SIGNOFF) sim signoff/mazclk.toml model --corner tt
 	test -s build/signoff/mazclk.sim.model/spec/model/tt/fit.tcl
 	cp build/signoff/mazclk.sim.model/spec/model/tt/fit.tcl tests/cases/fit_tt.tcl
+
+# every block's shortest bench at the crossings of the ranges, run by hand
+CROSSINGS := ss_cold,ff_hot_low,ss_passive_low,ff_passive_high
+crossings: setup netlist osdi
+	-$(SIGNOFF) sim bench/crossings.toml vco --corner $(CROSSINGS) -j 4
+	-$(SIGNOFF) sim bench/crossings.toml cp --corner $(CROSSINGS) -j 4
+	-$(SIGNOFF) sim bench/crossings.toml outbuf --corner $(CROSSINGS) -j 4
+	-$(SIGNOFF) sim bench/crossings.toml pfd --corner $(CROSSINGS) -j 4
+	-$(SIGNOFF) sim bench/crossings.toml divider --corner $(CROSSINGS) -j 4
+	-$(SIGNOFF) sim bench/crossings.toml pm --corner $(CROSSINGS) -j 4
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
 bench: setup netlist osdi

@@ -434,8 +434,11 @@ proc blocks::ring {name points} {
         dict set seen $key 1
         lappend wanted [list $code $vctrl [ring_guess $code $vctrl]]
     }
+    # A transient that stops on a step too small exactly at its stop time has
+    # all its data; the deck checks the time reached after every run and runs
+    # again with a finer step, or fails, when it stopped short.
     if {[llength $wanted]} {
-        set found [run_deck $name [ring_body $wanted]]
+        set found [run_deck $name [ring_body $wanted] {timestep too small|tran simulation\(s\) aborted}]
         set index 0
         foreach point $wanted {
             lassign $point code vctrl

@@ -171,16 +171,16 @@ Row                                    Limit       tt          ss        ff     
 Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25       9.00      15.12     vco          schematic
 Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53      vco          schematic
 Least band overlap                     ≥ 0.333     0.602       0.520     0.647     vco          schematic
-Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.22        0.93      0.21      cp           schematic
-Pump mismatch, 30 seeds (%)            ≤ 4         3.31                            cp_mismatch  schematic
+Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
+Pump mismatch, 30 seeds (%)            ≤ 4         3.33                            cp_mismatch  schematic
 Lock error, last 25 cycles (ps)        ≤ 10        2.67        1.55      3.51      loop         schematic
 Static phase error (ps)                ≤ 5         1.96        0.68      1.87      loop         schematic
 Reference spur (dBc)                   ≤ -35       -70.7       -71.5     -63.6     loop         schematic
 Power, analog blocks (mW)              ≤ 20 (tt)   1.27        0.85      1.85      loop         schematic
 Model agreement, worse model (%)       ≤ 20        21.8        16.0      34.0      loop         model
 Phase margin, every channel (deg)      ≥ 55        61.8        57.2      62.1      pm           model
-Relock, one channel (ns)               ≤ 1000      509         605       373       model        model
-Cold lock, stretch (us)                ≤ 3         2.53        2.63      2.36      model        model
+Relock, one channel (ns)               ≤ 1000      493         617       373       model        model
+Cold lock, stretch (us)                ≤ 3         2.51        2.63      2.36      model        model
 Duty cycle, stretch (%)                48 to 52    48.3        49.2      48.7      outbuf       schematic
 Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.71      1.34      noise        model
 =====================================  ==========  ==========  ========  ========  ===========  =========
@@ -303,10 +303,53 @@ Reference spur (≤ -35 dBc)           tt      -70.3     -70.7    35.7 dB
 
 Lock held at every corner with the same band, trim and preset. The DC
 mismatch cannot move, because the wire capacitance carries no current with
-the switches held. Static phase error fell at every corner.
+the switches held. Static phase error fell at every corner. The replica mend
+of section 9 came after this comparison, and the rows of section 6 are from
+the signed-off state with it.
 
-9. Plots
-========
+9. Crossings
+============
+
+The shortest bench of each block ran once, outside CI, at the crossings that
+the ranges allow besides the three corners: ss at 0 °C (ss_cold), ff at 105 °C
+and 0.665 V (ff_hot_low), and the passives against the transistors, ss with
+-20% (ss_passive_low) and ff with +20% (ff_passive_high). The runs are
+``signoff sim bench/crossings.toml BENCH --corner
+ss_cold,ff_hot_low,ss_passive_low,ff_passive_high`` for each bench, and the
+cp and pm rows again after the mends below, all on the signed-off wire loads
+(``doc/notes/range-crossings.md``). Figures are schematic except the phase
+margin (model on schematic block runs). The table gives each figure at each
+crossing, the misses in bold.
+
+===========================================  ========  =========  ==========  ==========  ==========
+Figure (limit)                               Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
+===========================================  ========  =========  ==========  ==========  ==========
+Highest band (≥ 8.0 GHz)                     vco       10.38      11.70       8.99        15.14
+Lowest band (≤ 7.0 GHz)                      vco       2.79       5.06        3.37        5.24
+Least band overlap (≥ 0.333)                 vco       0.622      0.599       0.540       0.632
+Pump mismatch (≤ 2%), before the mend        cp        0.22       0.88        **2.21**    0.20
+Pump mismatch (≤ 2%), after the mend         cp        0.21       0.47        1.14        0.19
+Duty cycle, stretch (48 to 52%)              outbuf    **44.8**   48.1        49.4        **47.4**
+Reset overlap (ps, no row)                   pfd       64.9       47.2        69.5        37.6
+Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
+Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
+Least phase margin (≥ 55 deg)                pm        57.7       61.8        62.3        **54.1**
+Trim passes on every channel                 pm        **ch0**    yes         yes         yes
+===========================================  ========  =========  ==========  ==========  ==========
+
+The pump missed its mismatch row at ss_passive_low, at 0.20 V only, where the
+error amplifier of the replica left twice its error at the higher current.
+Halving the replica's regulating device (N63, 96 to 48 fins) mended it, and
+the case is a row of ``signoff/crossings.toml``, run in CI. The pm bench
+stopped at ff_passive_high on a ring run that ended exactly at its stop time.
+The bench library now passes such a run, and the margin there is 54.1°,
+because every channel trims to code 0 while the trim law's chord
+underestimates Kvco at the lock point. That row, the trim that asks for a code
+below 0 on channel 0 at ss_cold, and the duty cycle stay in
+``signoff/pending``.
+
+10. Plots
+=========
 
 The plots are from the same CI run, except the tuning curves, which come from
 ``make plots`` (vco bench at tt, schematic).

@@ -15,8 +15,9 @@ start-up at the worst corner, the controller's sequences, and the CPU time of
 the longest run). Each fault below was recomputed before the plan was fixed,
 and no limit of the specification was eased. A second reading of the fixed
 plan added R1 to R3, and a review of the first loop on transistors added L1
-to L9. A fault whose cover is a part not built yet is listed in
-``signoff/pending`` under that part.
+to L9. The crossings of the ranges, run once outside CI, added X1 to X4. A
+fault whose cover is a part not built yet, or which is not mended yet, is
+listed in ``signoff/pending``.
 
 2. Faults and their cover
 =========================
@@ -61,8 +62,9 @@ that covers it.
      - The ring's spread over corners was measured first and the bands were
        sized for it, with at least 12% fine range at every corner.
      - vco bench rows band_high, band_low and band_overlap at every corner,
-       with the fine range printed (fine_min_pct). The crossings are not run
-       yet.
+       with the fine range printed (fine_min_pct). The vco bench ran once at
+       the four crossings (bench/crossings.toml) and met every band row,
+       with a fine range of 12.0% at least (doc/notes/range-crossings.md).
    * - DR4
      - The binary search kept the last code whose count reached the target and
        never counted the neighbour, so the lock point could sit a whole step
@@ -249,3 +251,37 @@ failing case that was found, measured from those waveforms or recomputed.
        corner.
      - pm bench prints the filter it read and cin_ff; the planted filter
        fault moves the phase_margin row.
+   * - X1
+     - At ss with the passives at -20% the pump's mismatch reached 2.21% at
+       0.20 V, because the replica's error amplifier left twice its error at
+       the higher current.
+     - high
+     - The replica's regulating device N63 was halved to 48 fins, which gave
+       1.14% there and lowered the mismatch at every corner.
+     - signoff/crossings.toml row cp_mismatch at ss_passive_low, in CI; cp
+       and cp_mismatch rows at every corner.
+   * - X2
+     - At ff with the passives at +20% the pm bench stopped on a ring run that
+       ended exactly at its stop time, and once it ran, the least margin was
+       54.1°, since every channel trims to code 0 while the trim law's chord
+       underestimates Kvco at the lock point.
+     - high
+     - The bench library passes a ring run that reached its stop time. The
+       margin is not mended yet.
+     - signoff/crossings.toml row phase_margin at ff_passive_high, in CI,
+       listed in signoff/pending.
+   * - X3
+     - At ss and 0 °C the trim law asks for code -1 on channel 0 (Kvco
+       8.3 GHz/V), so calibration would flag failure there.
+     - high
+     - Not mended yet: the pump's trim base must come down, with the
+       controller's law.
+     - pm bench at ss_cold prints trim_ok for every channel (bench/crossings.toml,
+       run once); listed in signoff/pending as crossing_trim_reach.
+   * - X4
+     - The output duty cycle at the serializer load falls to 44.8% at ss and
+       0 °C and 47.4% at ff with the passives at +20%.
+     - low
+     - Not mended yet; the row is a stretch row.
+     - outbuf bench at the crossings (bench/crossings.toml, run once); listed
+       in signoff/pending as crossing_duty_cycle.

@@ -40,16 +40,16 @@ block runs of the same bench.
 | band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.25 | 9.00 | 15.12 | vco | schematic | met |
 | band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.53 | vco | schematic | met |
 | band_overlap | ≥ 1/3 | 0.602 | 0.520 | 0.647 | vco | schematic | met |
-| cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.22 | 0.93 | 0.21 | cp | schematic | met |
-| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.31 | | | cp_mismatch | schematic | met |
+| cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
+| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.33 | | | cp_mismatch | schematic | met |
 | lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.67 | 1.55 | 3.51 | loop | schematic | met |
 | static_phase_error (ps) | ≤ 5 | 1.96 | 0.68 | 1.87 | loop | schematic | met |
 | reference_spur (dBc) | ≤ -35 | -70.7 | -71.5 | -63.6 | loop | schematic | met |
 | power, analog blocks (mW) | ≤ 20 at tt | 1.27 | 0.85 | 1.85 | loop | schematic | met |
 | model_agreement, worse model (%) | ≤ 20 | 21.8 | 16.0 | 34.0 | loop | model against schematic | unmet at tt and ff |
 | phase_margin, least over every channel (deg) | ≥ 55 | 61.8 | 57.2 | 62.1 | pm | model | met |
-| relock, one channel in a band (ns) | ≤ 1000 | 509 | 605 | 373 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.53 | 2.63 | 2.36 | model | model | met |
+| relock, one channel in a band (ns) | ≤ 1000 | 493 | 617 | 373 | model | model | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.63 | 2.36 | model | model | met |
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 48.3 | 49.2 | 48.7 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
 | jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.71 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
@@ -77,7 +77,10 @@ ff, and the behavioural loop by 19.7%, 15.7% and 34.0%, because both settle
 faster than the transistors. Three attempts and what was ruled out are in
 doc/notes/loop-model-agreement.md. The ring pushes 17 to 18 MHz per mV of
 supply, so 35 µV of supply ripple near the crossover costs 1 ps; the jitter
-figure holds no supply term (doc/notes/noise-budget.md). The controller flow
+figure holds no supply term (doc/notes/noise-budget.md). At the crossings of
+the ranges (datasheet section 9) the pump's mismatch at ss with low passives
+was mended, while the phase margin at ff with high passives (54.1°), the trim
+reach at ss and 0 °C and the duty cycle stay open. These, the controller flow
 and the other parts not built yet are listed in `signoff/pending`, so the run
 ends `SIGNOFF OPEN` and is not signed off. The planted faults were caught
 (bandsearch_farther_neighbour by the logic bench with 37 failures,
@@ -110,7 +113,10 @@ the behavioural loop is written by `bench/behave.tcl`. Benches share no
 results, so each pays for its own block runs. `bench/design.toml` holds three
 design benches with no row (pfd, divider, cp_pulse), which CI leaves out to
 stay within its CPU budget and which run with `make design BENCH=divider
-CORNER=ss`. The CPU time of every bench is in `doc/notes/ci-time.md`.
+CORNER=ss`. `bench/crossings.toml` runs each block's shortest bench at the
+crossings of the ranges (`make crossings`, about 65 CPU minutes, outside CI),
+and `signoff/crossings.toml` keeps the crossings that bit as rows in CI. The
+CPU time of every bench is in `doc/notes/ci-time.md`.
 
 ## 4. Use
 
