@@ -164,8 +164,11 @@ $extra
 # gives two frequencies that must agree, and one through all of them gives
 # the offset from the target.
 set edge_count 20
-proc first_edge_deck {} {
+proc first_edge_deck {{keep 0}} {
     global vdd edge_count
+    # the transient's own operating point, for the lock deck, from a step of
+    # 0.02 ps (op alone would ignore the .ic lines and solve another circuit)
+    set record [expr {$keep ? "tran 0.01p 0.02p\nwrnodev first_edge_op.ic" : ""}]
     set stop 4e-9
     set half [expr {$vdd / 2}]
     set text "[lock_body 1 $stop {
@@ -175,6 +178,7 @@ xprobe2 0 vbench probeb probe INVx2_ASAP7_75t_R
 cprobe probe 0 0.5f
 }]
 .control
+$record
 tran 1p $stop 0 2.5p
 [blocks::reached $stop]
 meas tran tsource when v(probesrc)=$half rise=1
@@ -204,7 +208,7 @@ proc line_frequency {times} {
 
 proc ring_in_loop {name} {
     global edge_count f_target agree
-    set found [blocks::run_deck $name [first_edge_deck] {^warning: singular matrix}]
+    set found [blocks::run_deck $name [first_edge_deck [expr {$name eq "first_edge_corrected"}]] {^warning: singular matrix}]
     set fb_edge [blocks::need $found tfb1]
     set times {}
     for {set rise 3} {$rise < 3 + $edge_count} {incr rise} {
@@ -226,6 +230,23 @@ proc ring_in_loop {name} {
     return [dict create refdelay [blocks::need $found refdelay] fb_edge $fb_edge offset $offset]
 }
 
+# The lock deck's operating point starts from the one that the first-edge
+# deck found, as a nodeset on every node. Without it the same circuit, less
+# the probe, failed gmin and source stepping at tt, because the matrix order
+# that the probe's few elements change decides whether the steps converge.
+proc operating_point {} {
+    global dir
+    set lines {}
+    foreach line [split [blocks::read_text [file join $dir first_edge_op.ic]] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+        if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value]} { error "first_edge_op.ic: garbled line '$line'" }
+        if {[string match *probe* $node] || [string first # $node] >= 0} continue
+        lappend lines "+ v($node)=[blocks::number $value first_edge_op.ic]"
+    }
+    if {[llength $lines] < 100} { error "the first-edge operating point gave only [llength $lines] nodes" }
+    return ".nodeset\n[join $lines \n]"
+}
+
 # One correction of the preset along the measured Kvco, with the pump's
 # operating point taken again at the new preset
 set first [ring_in_loop first_edge]
@@ -234,6 +255,7 @@ set preset [expr {$preset - $offset_found * $f_target / $kvco}]
 blocks::run_deck pump_corrected [pump_state_body $trim $preset]
 set pump_ic [pump_state]
 set second [ring_in_loop first_edge_corrected]
+set nodeset [operating_point]
 set offset  [dict get $second offset]
 set refdelay [dict get $second refdelay]
 set fb_edge  [dict get $second fb_edge]
@@ -248,9 +270,9 @@ blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffe
 # Lock run
 # ============================================================================
 proc lock_deck {} {
-    global ref_start stop_ns
+    global ref_start stop_ns nodeset
     set stop [format %.6g [expr {$stop_ns * 1e-9}]]
-    return "[lock_body $ref_start $stop {.save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)}]
+    return "[lock_body $ref_start $stop ".save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)\n$nodeset"]
 .control
 tran 1p $stop 0 2.5p
 [blocks::reached $stop]

@@ -173,11 +173,11 @@ Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53 
 Least band overlap                     ≥ 0.333     0.602       0.520     0.647     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
 Pump mismatch, 30 seeds (%)            ≤ 4         3.33                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        2.67        1.55      3.51      loop         schematic
-Static phase error (ps)                ≤ 5         1.96        0.68      1.87      loop         schematic
+Lock error, last 25 cycles (ps)        ≤ 10        2.68        1.58      3.51      loop         schematic
+Static phase error (ps)                ≤ 5         1.97        0.71      1.87      loop         schematic
 Reference spur (dBc)                   ≤ -35       -70.7       -71.5     -63.6     loop         schematic
 Power, analog blocks (mW)              ≤ 20 (tt)   1.27        0.85      1.85      loop         schematic
-Model agreement, worse model (%)       ≤ 20        21.8        16.0      34.0      loop         model
+Model agreement, worse model (%)       ≤ 20        21.8        15.8      34.0      loop         model
 Phase margin, every channel (deg)      ≥ 55        61.8        57.2      62.1      pm           model
 Relock, one channel (ns)               ≤ 1000      493         617       373       model        model
 Cold lock, stretch (us)                ≤ 3         2.51        2.63      2.36      model        model
@@ -186,8 +186,8 @@ Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.71      1.34 
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 Model agreement is missed at tt and ff. The pulse-by-pulse linear loop
-differs from the transistor loop by 21.8, 16.0 and 24.7% and the behavioural
-loop by 19.7, 15.7 and 34.0%, because both models settle faster than the
+differs from the transistor loop by 21.8, 15.8 and 24.7% and the behavioural
+loop by 19.7, 15.8 and 34.0%, because both models settle faster than the
 transistors, as if the pump's gain in the loop were 0.80 to 0.90 of the gain
 that the detector and pump show in their charge deck. The row stays in
 ``signoff/pending`` with the three attempts recorded.

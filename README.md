@@ -42,11 +42,11 @@ block runs of the same bench.
 | band_overlap | ≥ 1/3 | 0.602 | 0.520 | 0.647 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
 | cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.33 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.67 | 1.55 | 3.51 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 1.96 | 0.68 | 1.87 | loop | schematic | met |
+| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.68 | 1.58 | 3.51 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 1.97 | 0.71 | 1.87 | loop | schematic | met |
 | reference_spur (dBc) | ≤ -35 | -70.7 | -71.5 | -63.6 | loop | schematic | met |
 | power, analog blocks (mW) | ≤ 20 at tt | 1.27 | 0.85 | 1.85 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 21.8 | 16.0 | 34.0 | loop | model against schematic | unmet at tt and ff |
+| model_agreement, worse model (%) | ≤ 20 | 21.8 | 15.8 | 34.0 | loop | model against schematic | unmet at tt and ff |
 | phase_margin, least over every channel (deg) | ≥ 55 | 61.8 | 57.2 | 62.1 | pm | model | met |
 | relock, one channel in a band (ns) | ≤ 1000 | 493 | 617 | 373 | model | model | met |
 | cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.63 | 2.36 | model | model | met |
@@ -72,8 +72,8 @@ The detector and the pump carry twice the estimated wire load (0.30 fF a
 net), which stands in for layout on a kit with no analog layout, and every
 figure above is from that state; the margins before and after are in the
 datasheet. Model agreement is unmet at tt and ff: the pulse-by-pulse linear
-loop disagrees with the transistors by 21.8%, 16.0% and 24.7% at tt, ss and
-ff, and the behavioural loop by 19.7%, 15.7% and 34.0%, because both settle
+loop disagrees with the transistors by 21.8%, 15.8% and 24.7% at tt, ss and
+ff, and the behavioural loop by 19.7%, 15.8% and 34.0%, because both settle
 faster than the transistors. Three attempts and what was ruled out are in
 doc/notes/loop-model-agreement.md. The ring pushes 17 to 18 MHz per mV of
 supply, so 35 µV of supply ripple near the crossover costs 1 ps; the jitter
