@@ -3,41 +3,50 @@
 The CPU time of every bench and of the faults' reruns is kept under 180
 minutes, so that CI on a two-core machine finishes within about 100 minutes.
 The table gives the CPU minutes of the CI run of `bash .ci/run` on a fresh
-clone with an empty HOME on an eight-core machine (wall time 1872 s, SIGNOFF
-OPEN, exit 0). After the bench libraries' CPU-time procedure was made one
-(bench/cpu.tcl), `.ci/run` was run again on a fresh clone with an empty HOME:
-exit 0, 1557 s of wall time, SIGNOFF OPEN with the same 15 of 20 spec items
-and both faults caught, and every figure of values.csv equal to the first
-run's. Command benches print their own CPU seconds (cpu_s, or one
-figure a case for the logic bench); for the decks, which print none, the time
-from the run folder's first file to its log's last write is given, which is
-the CPU time of a single-threaded run plus any wait for a core.
+clone of commit 8ad21cd with an empty HOME on an eight-core machine: exit 0,
+2535 s of wall time, SIGNOFF OPEN for both configurations (mazclk with 16 of
+20 spec items and all three faults caught, crossings with 1 of 2). Three other
+jobs of up to two simulations each shared the machine during that run, so
+the times of the decks, which come from file times, hold some waiting for a
+core; the vco deck took 5.6, 10.8 and 5.0 minutes in the previous CI run,
+against 9.5, 15.1 and 9.2 here. Command benches print their own CPU seconds
+(cpu_s, or one figure a case for the logic bench); for the decks, which print
+none, the time from the run folder's first file to its log's last write is
+given, which is the CPU time of a single-threaded run plus any wait for a
+core.
 
 | Bench | tt | ss | ff | Minutes |
 |---|---|---|---|---|
-| vco (deck) | 5.5 | 9.0 | 5.3 | 19.8 |
-| cp (deck) | 0.1 | 0.0 | 0.1 | 0.1 |
-| cp_mismatch (30 seeds, tt) | 1.3 | | | 1.3 |
-| outbuf (deck) | 1.7 | 1.5 | 1.5 | 4.7 |
-| pm | 2.6 | 3.1 | 3.6 | 9.3 |
-| model | 10.8 | 11.2 | 10.1 | 32.1 |
-| loop | 22.2 | 22.3 | 23.1 | 67.7 |
+| vco (deck) | 9.5 | 15.1 | 9.2 | 33.8 |
+| cp (deck) | 0.1 | 0.1 | 0.1 | 0.3 |
+| cp_mismatch (30 seeds, tt, wall) | 3.0 | | | 3.0 |
+| outbuf (deck) | 2.0 | 2.1 | 2.3 | 6.4 |
+| pm | 2.3 | 2.3 | 2.6 | 7.2 |
+| model | 8.8 | 9.3 | 8.3 | 26.4 |
+| loop | 20.8 | 20.6 | 21.6 | 63.0 |
+| noise (ss only, its row's corner) | | 3.8 | | 3.8 |
 | logic (no corner) | 8.5 | | | 8.5 |
+| crossings: cp at ss_passive_low, pm at ff_passive_high | | | | 2.0 |
 | fault bandsearch_farther_neighbour (logic rerun) | 9.9 | | | 9.9 |
-| fault filter_c1_decade (pm rerun at three corners) | 3.4 | 3.3 | 3.5 | 10.2 |
-| Sum | | | | 164 |
+| fault filter_c1_decade (pm rerun at three corners) | 3.5 | 3.0 | 3.4 | 9.9 |
+| fault replica_resistor_value (cp rerun at three corners) | 0.1 | 0.1 | 0.1 | 0.2 |
+| Sum | | | | 174 |
 
-The transistor loop is two fifths of the sum. Its lock run is 200 ns at a
-2.5 ps step, 5.4 s of CPU per simulated ns (loop-cpu-time.md), and the block
-runs before it take about 4 minutes a corner (band search, trim and slope
-points of the ring, pump, detector charge deck, input capacitance, two ring
-reads in the loop, compliance, divider delay) and the behavioural run under a
-minute. The model bench's fit takes 5 to 6 minutes a corner
-(model-fit.md), then the behavioural cold lock and the two relocks about 4.
+The noise bench runs at ss only, the one corner of its row, and the
+crossings run in CI only where they bit (signoff/crossings.toml); the whole set
+of crossings (bench/crossings.toml, about 65 minutes) runs outside CI. The
+transistor loop is about a third of the sum. Its lock run is 200 ns at a
+2.5 ps step, about 4.6 s of CPU per simulated ns (loop-cpu-time.md), and the
+block runs before it take about 4 minutes a corner (band search, trim and
+slope points of the ring, pump, detector charge deck, input capacitance, two
+ring reads in the loop with the operating point recorded, compliance, divider
+delay) and the behavioural run under a minute. The model bench's fit takes 5
+to 6 minutes a corner (model-fit.md), then the behavioural cold lock and the
+two relocks about 4.
 
-Three design benches with no row (pfd, divider, cp_pulse, in
-`bench/design.toml`) were taken out of the CI configuration, because they
-would have added about 33 minutes (1.0, 6.2 and 3.6 minutes a corner at tt).
+Four design benches with no row (pfd, divider, cp_pulse and divider_write, in
+`bench/design.toml`) are left out of CI, because they would add about 54
+minutes (1.0, 6.2, 3.6 and 7.0 minutes a corner at tt).
 
 ## 1. Main job on a fresh clone
 
