@@ -29,7 +29,7 @@ $(VENV)/.done: requirements.txt
 	if [ -n "$$missing" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	@for tool in signoff ngspice xschem tclsh openvaf iverilog; do \
+	@for tool in signoff ngspice xschem tclsh openvaf iverilog openroad yosys klayout; do \
 	    command -v $$tool >/dev/null || { echo "this machine has no $$tool"; exit 1; }; \
 	done
 	/usr/bin/python3 -m venv $(VENV)

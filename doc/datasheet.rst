@@ -212,15 +212,43 @@ reference cycles after the step), trim at 3.1 and 6 GHz/V with N of 28 and 32
 (loop gain 4.8 to 13.6% above nominal), and a target between bands and in the
 upper half of code 0. The Icarus reset test found no unknown output.
 
-The power of the analog blocks in lock is given below (loop bench,
-schematic). The controller's power comes from the flow, which is not built
-yet.
+The controller goes through the kit's stock OpenROAD flow (``flow/ctrl.mk``,
+``flow/mazclk_ctrl.sdc``, ``flow/ctrl_flow.tcl``, run by the flow bench) with
+clk_ref at 250 MHz, cal_clk at 1.89 GHz and fdiv at 540 MHz, the rates of the
+fastest ring (15.12 GHz at ff) over 8 and over 28, and its crossings
+constrained as the handshakes make them (``doc/notes/ctrl-flow.md``). The
+routed layout is timed at each of the flow's corners alone with a 5% derate.
+The table gives its figures (flow bench, controller layout).
+
+==================================  =============  ==========
+Figure                              Limit          Value
+==================================  =============  ==========
+Routing violations                  0              0
+Worst slack, slow corner (ps)       ≥ 0            43.6
+Worst slack, fast corner (ps)       ≥ 0            22.0
+Standard-cell area (µm²)                           451
+Cells                                              4214
+==================================  =============  ==========
+
+A channel write in lock is taken whole. The divider write bench
+(``make design BENCH=divider_write``, schematic) made 40 writes at eight
+phases of the divided period, with the bits within 4 ps and skewed by 50 ps,
+and read 0 bad periods of 42 at tt, ss and ff
+(``doc/notes/divider-channel-write.md``). A write that reaches the swallow
+counter within 60 ps before its reload can be taken partially, which the
+falling-edge launch keeps away in lock. Before lock or during a relock it
+costs at most one divided period of 28 to 32, up to 4 ring periods off.
+
+The power in lock is given below. The analog blocks' figure is the loop
+bench's (schematic). The controller's is the flow's power report at its slow
+corner, every clock at its constrained rate and the flow's default activity,
+so it is an upper estimate for the rates in lock.
 
 ==========================  ==========  ========  ========
 Power (mW)                  tt          ss        ff
 ==========================  ==========  ========  ========
 Analog blocks, in lock      1.27        0.85      1.85
-Controller                  not built
+Controller (flow, slow)                 0.33
 ==========================  ==========  ========  ========
 
 7. Noise

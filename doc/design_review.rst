@@ -108,8 +108,10 @@ that covers it.
        program-counter reload, and a channel write during calibration
        restarts it.
      - Logic bench case 3 (a write during trim restarts calibration) and
-       tb/ctrl_tb.sv (s launched on the falling edge). The divider run with a
-       write in lock at several phases is not built yet (signoff/pending).
+       tb/ctrl_tb.sv (s launched on the falling edge). The divider write bench
+       (bench/divider_write.sp in bench/design.toml, a recorded run): 40
+       writes in lock at eight phases, 0 bad periods of 42 at tt, ss and ff
+       (doc/notes/divider-channel-write.md).
    * - R1
      - At the largest band step the trim windows at 0.25 and 0.40 V can miss a
        channel that lies within 0.20 to 0.45 V, and trim then flags failure on

@@ -87,8 +87,8 @@ module mazclk_regs (
         end
     end
 
-    // Swallow count launched on the falling edge, so that the counters' reload near
-    // the rising edge never takes a partial value
+    // Swallow count launched on the falling edge, so that in lock the counters'
+    // reload near the rising edge never takes a partial value
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             s <= CHANNEL_RESET;

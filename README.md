@@ -53,7 +53,7 @@ block runs of the same bench.
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 48.3 | 49.2 | 48.7 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
 | jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.71 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | | flow | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 43.6 ps, 22.0 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
@@ -107,13 +107,14 @@ its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 | noise | bench/noise.tcl | jitter by source, ring phase noise, supply ripple for 1 ps, phase_noise.png | model on simulated sensitivities and device noise |
 | loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, lock.png | schematic, and both models |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
+| flow | bench/flow.tcl | routing violations, slack at the slow and fast corners, area, power | controller layout from the stock OpenROAD flow |
 
 The block runs that pm, model, loop and noise share are in `bench/blocks.tcl`, and
 the behavioural loop is written by `bench/behave.tcl`. Benches share no
-results, so each pays for its own block runs. `bench/design.toml` holds three
-design benches with no row (pfd, divider, cp_pulse), which CI leaves out to
-stay within its CPU budget and which run with `make design BENCH=divider
-CORNER=ss`. `bench/crossings.toml` runs each block's shortest bench at the
+results, so each pays for its own block runs. `bench/design.toml` holds four
+design benches with no row (pfd, divider, cp_pulse, and divider_write, the
+divider with channel writes in lock), which CI leaves out to stay within its
+CPU budget and which run with `make design BENCH=divider CORNER=ss`. `bench/crossings.toml` runs each block's shortest bench at the
 crossings of the ranges (`make crossings`, about 65 CPU minutes, outside CI),
 and `signoff/crossings.toml` keeps the crossings that bit as rows in CI. The
 CPU time of every bench is in `doc/notes/ci-time.md`.

@@ -14,7 +14,7 @@ The table lists the three domains and the logic in each.
 | Domain | Clock | Frequency | Logic |
 |---|---|---|---|
 | reference | clk_ref | 250 MHz | registers, sequencer, band search, trim, lock detector; s on the falling edge |
-| calibration | cal_clk | fvco·7/(2N), 875 MHz at the target, at most 1.8 GHz | 12-bit window counter, request synchroniser, frozen flag |
+| calibration | cal_clk | fvco·7/(2N), 875 MHz at the target, at most 1.89 GHz (15.12 GHz at ff over 8) | 12-bit window counter, request synchroniser, frozen flag |
 | feedback | fdiv | fvco/N, 250 MHz in lock | 8-bit binary and Gray counters |
 
 ## 2. Calibration counter
