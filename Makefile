@@ -13,7 +13,7 @@ CORNER   ?= tt
 
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup netlist osdi sim model noise crossings fit test pytest signoff bench design plots clean
+.PHONY: all setup netlist osdi sim model noise crossings sweep-channels sweep-bands fit test pytest signoff bench design plots clean
 
 all: netlist osdi
 
@@ -86,6 +86,19 @@ crossings: setup netlist osdi
 	-$(SIGNOFF) sim bench/crossings.toml pfd --corner $(CROSSINGS) -j 4
 	-$(SIGNOFF) sim bench/crossings.toml divider --corner $(CROSSINGS) -j 4
 	-$(SIGNOFF) sim bench/crossings.toml pm --corner $(CROSSINGS) -j 4
+
+# every channel and every band at each corner, run by hand; the table is
+# written from the run folders whenever the simulation itself ran
+SWEEPS := build/signoff/mazclk.sim
+sweep-channels: setup netlist osdi
+	-$(SIGNOFF) sim bench/sweeps.toml sweep_channels --corner tt,ss,ff -j 3
+	$(PYTHON) -m mazclk.sweep report channels --runs $(SWEEPS).sweep_channels/spec/sweep_channels \
+	    --out doc/sweeps/channels.md --command "make sweep-channels"
+
+sweep-bands: setup netlist osdi
+	-$(SIGNOFF) sim bench/sweeps.toml sweep_bands --corner tt,ss,ff -j 3
+	$(PYTHON) -m mazclk.sweep report bands --runs $(SWEEPS).sweep_bands/spec/sweep_bands \
+	    --out doc/sweeps/bands.md --command "make sweep-bands"
 
 # one bench at one corner: make bench BENCH=vco CORNER=ss
 bench: setup netlist osdi

@@ -376,7 +376,30 @@ underestimates Kvco at the lock point. That row, the trim that asks for a code
 below 0 on channel 0 at ss_cold, and the duty cycle stay in
 ``signoff/pending``.
 
-10. Plots
+10. Sweeps
+===========
+
+Every channel and every band are swept outside CI (``make sweep-channels``,
+``make sweep-bands``, results in ``doc/sweeps/channels.md`` and
+``doc/sweeps/bands.md``, model on schematic block runs). The table gives the
+worst figures at each corner. No channel raised cal_fail, and no band whose
+trim code clamps carries a channel.
+
+======  ==================  =====================  ==================  ===========================
+Corner  Slowest cold lock   Least margin,          Least margin,       Bands whose trim clamps
+        (µs)                channels (deg)         bands (deg)
+======  ==================  =====================  ==================  ===========================
+tt      2.57 (ch 1)         61.2 (ch 3)            62.6 (band 2)       none
+ss      2.67 (ch 3)         56.5 (ch 1)            58.6 (band 1)       12 to 15, at code 31
+ff      2.41 (ch 3)         61.7 (ch 0)            61.9 (band 2)       0 to 8, at code 0
+======  ==================  =====================  ==================  ===========================
+
+The channel sweep takes the trim code that the controller chose on the
+behavioural loop, which differs by one from the law's prediction on 5 of 15
+channel-corners, so its least margin at ss (56.5°, channel 1) lies 0.7° under
+the pm bench's (57.2°), which takes the predicted code.
+
+11. Plots
 =========
 
 The plots are from the same CI run, except the tuning curves, which come from

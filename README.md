@@ -116,7 +116,11 @@ design benches with no row (pfd, divider, cp_pulse, and divider_write, the
 divider with channel writes in lock), which CI leaves out to stay within its
 CPU budget and which run with `make design BENCH=divider CORNER=ss`. `bench/crossings.toml` runs each block's shortest bench at the
 crossings of the ranges (`make crossings`, about 65 CPU minutes, outside CI),
-and `signoff/crossings.toml` keeps the crossings that bit as rows in CI. The
+and `signoff/crossings.toml` keeps the crossings that bit as rows in CI.
+`make sweep-channels` (every channel from cold on the behavioural loop: band,
+trim, lock time, phase margin; about 50 CPU minutes) and `make sweep-bands`
+(every band: tuning, Kvco, phase margin after trim; about 33) run outside CI
+and write `doc/sweeps/channels.md` and `doc/sweeps/bands.md`. The
 CPU time of every bench is in `doc/notes/ci-time.md`.
 
 ## 4. Use
