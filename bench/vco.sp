@@ -106,14 +106,7 @@ while k < 16
 
   let wait[2] = 0
   let wait[3] = 0
-  * At least 50 steps in the band's shortest period: its bound is 1.3 periods
-  * of the faster band before it. Code 0 has only a loose bound and keeps 1 ps.
   let stepping[0] = 1e-12
-  if k > 0
-    if bound[0] / 65 > stepping[0]
-      let stepping[0] = bound[0] / 65
-    end
-  end
   let stepping[1] = 0
   while wait[2] = 0
     let opening = vector(3)
