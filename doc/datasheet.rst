@@ -159,7 +159,9 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone, SIGNOFF OPEN). Schematic figures are
+(``bash .ci/run`` on a fresh clone of commit fa8616a, SIGNOFF OPEN), except
+the jitter at tt and ff, which CI does not run because the row holds at ss,
+from ``signoff sim signoff/mazclk.toml noise`` (section 7). Schematic figures are
 transistor-level ngspice with no layout. Model figures are the pm bench's
 linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives

@@ -30,7 +30,8 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
-current sources. Schematic figures are transistor-level ngspice (no layout is
+current sources, except the jitter at tt and ff, which CI does not run (its
+row holds at ss), from `signoff sim signoff/mazclk.toml noise`. Schematic figures are transistor-level ngspice (no layout is
 drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
 with the controller in d_cosim (model, logic), both fitted at each corner from
 block runs of the same bench.
@@ -80,12 +81,13 @@ supply, so 35 µV of supply ripple near the crossover costs 1 ps; the jitter
 figure holds no supply term (doc/notes/noise-budget.md). At the crossings of
 the ranges (datasheet section 9) the pump's mismatch at ss with low passives
 was mended, while the phase margin at ff with high passives (54.1°), the trim
-reach at ss and 0 °C and the duty cycle stay open. These, the controller flow
-and the other parts not built yet are listed in `signoff/pending`, so the run
-ends `SIGNOFF OPEN` and is not signed off. The planted faults were caught
+reach at ss and 0 °C and the duty cycle stay open. These, model agreement and
+the quarter-rate output are listed in `signoff/pending`, so the run ends
+`SIGNOFF OPEN` and is not signed off. The four planted faults were caught
 (bandsearch_farther_neighbour by the logic bench with 37 failures,
-filter_c1_decade by phase_margin at 13.9 to 23.6 degrees, replica_resistor_value
-by cp_mismatch at 7.9 to 8.3%). The lock transient at tt is
+filter_c1_decade by phase_margin at 14.1 to 23.5 degrees, replica_resistor_value
+by cp_mismatch at 7.5 to 8.3%, ctrl_route_single_pass by flow_violations with
+65 violations). The lock transient at tt is
 `doc/plots/lock_tt.png`, the cold lock at tt `doc/plots/cold_lock_tt.png`,
 the phase noise by source at ss `doc/plots/phase_noise_ss.png` and the tuning
 curves `doc/plots/vco_tuning.png`.
