@@ -1315,3 +1315,44 @@ proc blocks::write_fit {fit path command} {
     puts $handle [join $lines \n]
     close $handle
 }
+
+# ============================================================================
+# Sweep tables
+# ============================================================================
+# One row a key in the global dict rows, which a sweep rewrites after every step
+proc blocks::row_put {key column value} {
+    upvar #0 rows rows
+    dict set rows $key $column $value
+}
+
+proc blocks::row_note {kind key text} {
+    upvar #0 rows rows
+    set old [expr {[dict exists $rows $key note] ? [dict get $rows $key note] : ""}]
+    dict set rows $key note [string trim "$old; $text" "; "]
+    say "$kind $key: $text"
+}
+
+# Tab-separated rows of a sweep, "# key = value" lines for the corner and the
+# conditions first; a bench that stopped puts its reason in every row's note.
+proc blocks::write_rows {path columns rows stopped conditions} {
+    variable state
+    global env
+    set handle [open $path w]
+    puts $handle "# corner = $state(corner)"
+    puts $handle "# vdd = $state(vdd)"
+    puts $handle "# temp = $env(SIGNOFF_TEMP)"
+    puts $handle "# rscale = $state(rscale)"
+    puts $handle "# cscale = $state(cscale)"
+    foreach key [lsort [dict keys $conditions]] { puts $handle "# $key = [dict get $conditions $key]" }
+    puts $handle [join $columns \t]
+    dict for {key row} $rows {
+        if {$stopped ne ""} { dict set row note [string trim "[expr {[dict exists $row note] ? [dict get $row note] : ""}]; $stopped" "; "] }
+        set fields {}
+        foreach column $columns {
+            set value [expr {[dict exists $row $column] && [dict get $row $column] ne "" ? [dict get $row $column] : "-"}]
+            lappend fields [string map [list \t " " \n " "] $value]
+        }
+        puts $handle [join $fields \t]
+    }
+    close $handle
+}

@@ -37,40 +37,12 @@ set columns   {band f020_ghz f0325_ghz f045_ghz kvco0325_ghz_per_v carries chann
 set rows {}
 foreach band $bands { dict set rows $band [dict create band $band] }
 
-proc put {band key value} {
-    global rows
-    dict set rows $band $key $value
-}
-
-proc note {band text} {
-    global rows
-    set old [expr {[dict exists $rows $band note] ? [dict get $rows $band note] : ""}]
-    dict set rows $band note [string trim "$old; $text" "; "]
-    say "band $band: $text"
-}
+proc put {band key value} { blocks::row_put $band $key $value }
+proc note {band text} { blocks::row_note band $band $text }
 
 proc write_table {{stopped ""}} {
-    global rows columns dir env
-    set handle [open [file join $dir sweep_bands.tsv] w]
-    puts $handle "# corner = $blocks::state(corner)"
-    puts $handle "# vdd = $blocks::state(vdd)"
-    puts $handle "# temp = $env(SIGNOFF_TEMP)"
-    puts $handle "# rscale = $blocks::state(rscale)"
-    puts $handle "# cscale = $blocks::state(cscale)"
-    foreach key {vcal pd_gain cin_ff reference} {
-        if {[info exists ::summary($key)]} { puts $handle "# $key = $::summary($key)" }
-    }
-    puts $handle [join $columns \t]
-    dict for {band row} $rows {
-        if {$stopped ne ""} { dict set row note [string trim "[expr {[dict exists $row note] ? [dict get $row note] : ""}]; $stopped" "; "] }
-        set fields {}
-        foreach column $columns {
-            set value [expr {[dict exists $row $column] && [dict get $row $column] ne "" ? [dict get $row $column] : "-"}]
-            lappend fields [string map [list \t " " \n " "] $value]
-        }
-        puts $handle [join $fields \t]
-    }
-    close $handle
+    global rows columns dir
+    blocks::write_rows [file join $dir sweep_bands.tsv] $columns $rows $stopped [array get ::summary]
 }
 
 # Curve of a band for placing its lock point: a point within 5 mV of one

@@ -43,17 +43,8 @@ set rows {}
 foreach channel $channels { dict set rows $channel [dict create channel $channel n [expr {28 + $channel}]] }
 set broken {}
 
-proc put {channel key value} {
-    global rows
-    dict set rows $channel $key $value
-}
-
-proc note {channel text} {
-    global rows
-    set old [expr {[dict exists $rows $channel note] ? [dict get $rows $channel note] : ""}]
-    dict set rows $channel note [string trim "$old; $text" "; "]
-    say "channel $channel: $text"
-}
+proc put {channel key value} { blocks::row_put $channel $key $value }
+proc note {channel text} { blocks::row_note channel $channel $text }
 
 # a simulation or reading that failed, as against a loop that did not lock
 proc broke {channel text} {
@@ -63,25 +54,8 @@ proc broke {channel text} {
 }
 
 proc write_table {{stopped ""}} {
-    global rows columns dir env summary
-    set handle [open [file join $dir sweep_channels.tsv] w]
-    puts $handle "# corner = $blocks::state(corner)"
-    puts $handle "# vdd = $blocks::state(vdd)"
-    puts $handle "# temp = $env(SIGNOFF_TEMP)"
-    puts $handle "# rscale = $blocks::state(rscale)"
-    puts $handle "# cscale = $blocks::state(cscale)"
-    foreach key [lsort [array names summary]] { puts $handle "# $key = $summary($key)" }
-    puts $handle [join $columns \t]
-    dict for {channel row} $rows {
-        if {$stopped ne ""} { dict set row note [string trim "[expr {[dict exists $row note] ? [dict get $row note] : ""}]; $stopped" "; "] }
-        set fields {}
-        foreach column $columns {
-            set value [expr {[dict exists $row $column] && [dict get $row $column] ne "" ? [dict get $row $column] : "-"}]
-            lappend fields [string map [list \t " " \n " "] $value]
-        }
-        puts $handle [join $fields \t]
-    }
-    close $handle
+    global rows columns dir
+    blocks::write_rows [file join $dir sweep_channels.tsv] $columns $rows $stopped [array get ::summary]
 }
 array set summary {}
 

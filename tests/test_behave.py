@@ -6,24 +6,15 @@ import numpy as np
 import pytest
 
 from mazclk import behave, loop
+from synthetic import levels
 
 PERIOD = 4e-9
 GRID = 20e-12
-RAMP = 100e-12
 
 
 # ----------------------------------------------------------------------------
 # Synthetic runs
 # ----------------------------------------------------------------------------
-
-def levels(time, rises, high_time):
-    """0-to-1 pulses with linear ramps, as the behavioural deck records them."""
-    wave = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
-        down = np.clip((time - rise - high_time) / RAMP + 0.5, 0, 1)
-        wave += up - down
-    return wave
 
 
 def make_run(errors, locks=(), fail=False, start=1e-9):

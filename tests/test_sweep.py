@@ -8,24 +8,16 @@ import numpy as np
 import pytest
 
 from mazclk import behave, sweep
+from synthetic import levels
 
 PERIOD = 4e-9
 GRID = 20e-12
-RAMP = 100e-12
 LIMITS = os.path.join(os.path.dirname(__file__), "..", "signoff", "mazclk.limits.toml")
 
 
 # ----------------------------------------------------------------------------
 # Synthetic runs
 # ----------------------------------------------------------------------------
-
-def levels(time, rises, high_time):
-    wave = np.zeros_like(time)
-    for rise in rises:
-        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
-        down = np.clip((time - rise - high_time) / RAMP + 0.5, 0, 1)
-        wave += up - down
-    return wave
 
 
 def make_run(errors, lock_from=None, fail_at=None, band=7, trim=3, vctrl=0.305):
