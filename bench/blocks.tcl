@@ -11,7 +11,7 @@ namespace eval blocks {
     variable vcal_lo    0.25
     variable vcal_mid   0.325
     variable vcal_hi    0.40
-    variable trim_base  16
+    variable trim_base  12
 
     # ring windows
     variable window       6

@@ -29,15 +29,15 @@ xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref
 xloop  lin c1 vctrl 0 lpf
 .ends
 
-* Code 8 (01000) and code 17 (10001)
-x8     rs fs 0     vdd 0 0 0     pout8  lin8  ibias8  iref8  vdd channel
-x17    rs fs vdd   0   0 0 vdd   pout17 lin17 ibias17 iref17 vdd channel
+* Code 12 (01100) and code 21 (10101): 24 and 33 units of the pump's 12-unit base
+x12    rs fs 0     vdd vdd 0 0   pout12 lin12 ibias12 iref12 vdd channel
+x21    rs fs vdd   0   vdd 0 vdd pout21 lin21 ibias21 iref21 vdd channel
 
 * Current probes into the filter and into the reference diode
-vin8   pout8   lin8   0
-vin17  pout17  lin17  0
-vir8   ibias8  iref8  0
-vir17  ibias17 iref17 0
+vin12  pout12  lin12  0
+vin21  pout21  lin21  0
+vir12  ibias12 iref12 0
+vir21  ibias21 iref21 0
 
 * ----------------------------------------------------------------------------
 * Start state
@@ -45,13 +45,13 @@ vir17  ibias17 iref17 0
 * The filter starts at the lock preset. The detector's dynamic nodes are given
 * their reset state, because it has no DC solution with both inputs low, and
 * the operating point of tran then starts the pump and its bias settled.
-.nodeset v(x8.iref)=0.3 v(x8.xbias.ag)=0.45 v(x17.iref)=0.3 v(x17.xbias.ag)=0.45
-.ic v(lin8)=0.288  v(x8.c1)=0.288  v(x8.vctrl)=0.288
-+   v(lin17)=0.288 v(x17.c1)=0.288 v(x17.vctrl)=0.288
-+   v(x8.xpfd.up_x)={vdd}  v(x8.xpfd.dn_x)={vdd}
-+   v(x8.xpfd.up_y)=0      v(x8.xpfd.dn_y)=0
-+   v(x17.xpfd.up_x)={vdd} v(x17.xpfd.dn_x)={vdd}
-+   v(x17.xpfd.up_y)=0     v(x17.xpfd.dn_y)=0
+.nodeset v(x12.iref)=0.3 v(x12.xbias.ag)=0.45 v(x21.iref)=0.3 v(x21.xbias.ag)=0.45
+.ic v(lin12)=0.288 v(x12.c1)=0.288 v(x12.vctrl)=0.288
++   v(lin21)=0.288 v(x21.c1)=0.288 v(x21.vctrl)=0.288
++   v(x12.xpfd.up_x)={vdd}  v(x12.xpfd.dn_x)={vdd}
++   v(x12.xpfd.up_y)=0      v(x12.xpfd.dn_y)=0
++   v(x21.xpfd.up_x)={vdd} v(x21.xpfd.dn_x)={vdd}
++   v(x21.xpfd.up_y)=0     v(x21.xpfd.dn_y)=0
 
 * A 2 ps ceiling on the step keeps the charge per cycle within 0.1 ps of a
 * 1 ps run, while the quiet part of each cycle still takes long steps.
@@ -71,44 +71,44 @@ end
 let tend = tfirst + 2e-9 + floor(($tstop - tfirst - 2e-9) / tref) * tref
 let tbegin = tend - $cycles * tref
 let tmid = tend - $cycles * tref / 2
-meas tran q8 integ i(vin8) from=$&tbegin to=$&tend
-meas tran q17 integ i(vin17) from=$&tbegin to=$&tend
-meas tran q8a integ i(vin8) from=$&tbegin to=$&tmid
-meas tran q8b integ i(vin8) from=$&tmid to=$&tend
-meas tran ir8 avg i(vir8) from=$&tbegin to=$&tend
-meas tran ir17 avg i(vir17) from=$&tbegin to=$&tend
-meas tran c1a find v(x8.c1) at=$&tbegin
-meas tran c1b find v(x8.c1) at=$&tend
+meas tran q12 integ i(vin12) from=$&tbegin to=$&tend
+meas tran q21 integ i(vin21) from=$&tbegin to=$&tend
+meas tran q12a integ i(vin12) from=$&tbegin to=$&tmid
+meas tran q12b integ i(vin12) from=$&tmid to=$&tend
+meas tran ir12 avg i(vir12) from=$&tbegin to=$&tend
+meas tran ir21 avg i(vir21) from=$&tbegin to=$&tend
+meas tran c1a find v(x12.c1) at=$&tbegin
+meas tran c1b find v(x12.c1) at=$&tend
 
-* The sink array is 16 + code units against 8 in the reference diode.
-let icp8 = ir8 * (16 + 8) / 8
-let icp17 = ir17 * (16 + 17) / 8
-let spe8 = q8 / $cycles / icp8 * 1e12
-let spe17 = q17 / $cycles / icp17 * 1e12
-let spe8a = q8a / ($cycles / 2) / icp8 * 1e12
-let spe8b = q8b / ($cycles / 2) / icp8 * 1e12
+* The sink array is 12 + code units against 8 in the reference diode.
+let icp12 = ir12 * (12 + 12) / 8
+let icp21 = ir21 * (12 + 21) / 8
+let spe12 = q12 / $cycles / icp12 * 1e12
+let spe21 = q21 / $cycles / icp21 * 1e12
+let spe12a = q12a / ($cycles / 2) / icp12 * 1e12
+let spe12b = q12b / ($cycles / 2) / icp12 * 1e12
 
 * Idle node against the pump node over the last cycle
-let gap8 = abs(v(x8.xpump.idle) - v(pout8))
-let gap17 = abs(v(x17.xpump.idle) - v(pout17))
+let gap12 = abs(v(x12.xpump.idle) - v(pout12))
+let gap21 = abs(v(x21.xpump.idle) - v(pout21))
 let tcycle = tend - tref
-meas tran idle8 max gap8 from=$&tcycle to=$&tend
-meas tran idle17 max gap17 from=$&tcycle to=$&tend
+meas tran idle12 max gap12 from=$&tcycle to=$&tend
+meas tran idle21 max gap21 from=$&tcycle to=$&tend
 
 * Figures
-let spe_equiv_ps = spe8
-let spe_equiv17_ps = spe17
-let idle_offset_mv = 1e3 * max(idle8, idle17)
-let icp8_ua = icp8 * 1e6
-let icp17_ua = icp17 * 1e6
+let spe_equiv_ps = spe12
+let spe_equiv21_ps = spe21
+let idle_offset_mv = 1e3 * max(idle12, idle21)
+let icp12_ua = icp12 * 1e6
+let icp21_ua = icp21 * 1e6
 let c1_drift_mv = 1e3 * (c1b - c1a)
 echo "spe_equiv_ps = $&spe_equiv_ps"
-echo "spe_equiv17_ps = $&spe_equiv17_ps"
+echo "spe_equiv21_ps = $&spe_equiv21_ps"
 echo "idle_offset_mv = $&idle_offset_mv"
-echo "icp8_ua = $&icp8_ua"
-echo "icp17_ua = $&icp17_ua"
-echo "spe_first_half_ps = $&spe8a"
-echo "spe_second_half_ps = $&spe8b"
+echo "icp12_ua = $&icp12_ua"
+echo "icp21_ua = $&icp21_ua"
+echo "spe_first_half_ps = $&spe12a"
+echo "spe_second_half_ps = $&spe12b"
 echo "c1_drift_mv = $&c1_drift_mv"
 quit 0
 .endc

@@ -87,3 +87,12 @@ blocks::figure pd_gain   $pd_gain
 blocks::figure pd_offset_fc [expr {[dict get $detector offset] * 1e15}]
 blocks::figure reset_ps  [expr {[dict get $detector reset] * 1e12}]
 blocks::figure cpu_s     [cpu_seconds]
+
+# A channel that calibration flags is never released, so it has no margin after trim
+set failing {}
+foreach channel $channels {
+    if {![dict get $calibration $channel trim_ok]} { lappend failing $channel }
+}
+if {[llength $failing]} {
+    error "calibration fails on channel [join $failing {, }], which is never released"
+}

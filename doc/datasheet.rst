@@ -62,7 +62,7 @@ ref                in     reference clock, 250 MHz
 en                 in     pump bias enable (cpbias)
 s2 s1 s0           in     swallow count, N = 28 + s
 band3 to band0     in     ring band, a higher code is a lower band
-trim4 to trim0     in     pump current, Icp = unit · (16 + code)
+trim4 to trim0     in     pump current, Icp = unit · (12 + code)
 force1 force0      in     00 released, 01 vcal_lo, 10 vcal_mid, 11 vcal_hi
 clk_out            out    half-rate clock to the serializer
 fdiv               out    divided clock to the detector and the controller
@@ -139,7 +139,7 @@ lock                       4 × 32 after  00     equal ref and fdiv counts
 
 Band search sets bit 3 to bit 0 from code 8 and keeps a bit while the count
 reaches 112, then counts the neighbouring code and keeps the code whose count
-lies nearer the target. Trim sets code = clamp(round(1045/Δ) − 16, 0, 31), where
+lies nearer the target. Trim sets code = clamp(round(1045/Δ) − 12, 0, 31), where
 Δ is the count at vcal_lo less the count at vcal_hi, which holds Icp·\|Kvco\|/N
 at 50 µA × 3.5 GHz/V / 30. The two counts are extended outward by a third of
 their difference, an estimate of the counts at 0.20 and 0.45 V, and cal_fail

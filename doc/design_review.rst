@@ -137,10 +137,10 @@ that covers it.
      - At 6 GHz/V and N = 28 the trim law needs 27 uA, below the 32 uA that
        2 uA units give at code 0, so a valid 7.0 GHz channel is rejected.
      - high
-     - The pump unit is 1.5 uA, so Icp = 1.5 uA x (16 + code) covers 24 to
-       70.5 uA.
-     - cp bench (currents at codes 0, 17 and 31) and the loop bench, which
-       prints the trim code its measured Kvco needs.
+     - The pump unit is 1.5 uA, so Icp = 1.5 uA x (16 + code) covered 24 to
+       70.5 uA. The base is now 12 units (18 to 64.5 uA, X3).
+     - cp bench (code 21, 33 units) and the pm and loop benches, which print
+       the trim code the measured Kvco needs.
 
 
 3. Review of the first loop
@@ -265,21 +265,21 @@ failing case that was found, measured from those waveforms or recomputed.
    * - X2
      - At ff with the passives at +20% the pm bench stopped on a ring run that
        ended exactly at its stop time, and once it ran, the least margin was
-       54.1°, since every channel trims to code 0 while the trim law's chord
-       underestimates Kvco at the lock point.
+       54.1°. The loop gain was 28% above the typical corner's, because the
+       bias start-up stayed half on there and raised Iref by 16%.
      - high
      - The bench library passes a ring run that reached its stop time. The
-       margin is not mended yet.
-     - signoff/crossings.toml row phase_margin at ff_passive_high, in CI,
-       listed in signoff/pending.
+       start-up's sense device N13 has eight fins, so it releases at every
+       corner; the margin is 57.3°.
+     - signoff/crossings.toml row phase_margin at ff_passive_high, in CI.
    * - X3
      - At ss and 0 °C the trim law asks for code -1 on channel 0 (Kvco
        8.3 GHz/V), so calibration would flag failure there.
      - high
-     - Not mended yet: the pump's trim base must come down, with the
-       controller's law.
-     - pm bench at ss_cold prints trim_ok for every channel (bench/crossings.toml,
-       run once); listed in signoff/pending as crossing_trim_reach.
+     - The pump's base is 12 units instead of 16, with the law's offset in
+       the controller and the model, so channel 0 takes code 3.
+     - signoff/crossings.toml row phase_margin at ss_cold, in CI; the pm
+       bench fails when calibration flags any channel.
    * - X4
      - The output duty cycle at the serializer load falls to 44.8% at ss and
        0 °C and 47.4% at ff with the passives at +20%.

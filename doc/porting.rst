@@ -18,8 +18,9 @@ sink currents as the main branch. Two error amplifiers hold the current-source
 drains of the replica at the voltages of the main branch, so the source
 current equals the sink current at every control voltage.
 
-The current is Icp = 1.5 uA x (16 + code), set by five binary groups that are
-switched at their gates. The reset code 17 gives 49.5 uA at tt. ``cpbias``
+The current is Icp = 1.5 uA x (12 + code), set by a fixed base of 12 units and
+five binary groups that are switched at their gates. Code 21 gives 49.2 uA at
+tt. ``cpbias``
 sets Iref = vcal_mid / Rb (12.0 uA at tt) and gives the calibration taps
 vcal_lo, vcal_mid and vcal_hi as 10/28, 13/28 and 16/28 of VDD.
 
@@ -61,8 +62,8 @@ and raises the output resistance by about three. The error amplifiers then
 remove what output resistance is still missing, because they hold the replica
 drains at the main drains rather than relying on a high impedance.
 
-The headroom at the two ends of the range is shared as below (ss, code 17,
-schematic, scratch sweep of the pump deck).
+The headroom at the two ends of the range is shared as below (ss, 33 units,
+then code 17 of a 16-unit base, schematic, scratch sweep of the pump deck).
 
 ==================  ===========  ===========  ==============  =============
 Control voltage     Resistor     Array        Switch          Node
@@ -132,11 +133,11 @@ mismatch run (``bench/cp_mismatch.tcl``), run as
 ===================================  ==========  ==========  ==========  ===========
 Figure                               tt          ss          ff          Limit
 ===================================  ==========  ==========  ==========  ===========
-Mismatch, 0.20 to 0.45 V, code 17    0.22%       0.93%       0.21%       2%
-Iup at 0.325 V, code 17              49.2 uA     38.7 uA     64.6 uA
-Idn at 0.325 V, code 17              49.3 uA     38.8 uA     64.7 uA
-Supply current, pump and bias        261 uA      208 uA      344 uA
-Mismatch run, worst of 30 seeds      3.31%                               4%
+Mismatch, 0.20 to 0.45 V, code 21    0.21%       0.48%       0.20%       2%
+Iup at 0.325 V, code 21              49.2 uA     38.7 uA     64.6 uA
+Idn at 0.325 V, code 21              49.3 uA     38.7 uA     64.7 uA
+Supply current, pump and bias        261 uA      209 uA      344 uA
+Mismatch run, worst of 30 seeds      3.12%                               4%
 ===================================  ==========  ==========  ==========  ===========
 
 The trim law at tt (schematic, scratch run of the pump deck with the code
@@ -145,9 +146,9 @@ changed) is given below.
 =====  ============  ============
 Code   Iup           Idn
 =====  ============  ============
-0      23.9 uA       24.0 uA
-17     49.2 uA       49.3 uA
-31     69.8 uA       70.0 uA
+0      17.9 uA       18.0 uA
+21     49.2 uA       49.3 uA
+31     63.9 uA       64.0 uA
 =====  ============  ============
 
 The buffer offset at tt is within 1.4 mV from 0.25 to 0.45 V and reaches 9 mV at
@@ -160,7 +161,9 @@ cycle, as in lock. It starts from the DC operating point with the filter at
 0.288 V and reads the net charge into the filter over eight whole cycles,
 divided by Icp. A positive figure means that DN wins and the pump raises
 vctrl. The results with the switch drivers, and without them in brackets, are
-given below (schematic, 0.288 V).
+given below (schematic, 0.288 V, single wire loads). They were taken when the
+pump's base was 16 units, so codes 8 and 17 are 24 and 33 units, which are
+codes 12 and 21 of the present 12-unit base.
 
 =============================  ==================  ==================  ==================  =======
 Figure                         tt                  ss                  ff                  Target

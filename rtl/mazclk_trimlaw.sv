@@ -5,7 +5,8 @@
 module mazclk_trimlaw #(
     parameter int WIDTH  = 12,
     parameter int TRIM_M = 1045,
-    parameter int TARGET = 448
+    parameter int TARGET = 448,
+    parameter int BASE   = 12
 ) (
     input  logic [WIDTH-1:0] count_lo,
     input  logic [WIDTH-1:0] count_hi,
@@ -34,9 +35,9 @@ module mazclk_trimlaw #(
     assign reach_bad = (W'(3) * hi - delta > W'(3 * TARGET)) ||
                        (W'(3) * lo + delta < W'(3 * TARGET));
 
-    // code = round(M / delta) - 16, rounded half up, which is
-    // floor((2M - 31 delta) / (2 delta)); five restoring steps give the 5 bits.
-    assign numerator    = W'(2 * TRIM_M) - W'(31) * delta;
+    // code = round(M / delta) - BASE, rounded half up, which is
+    // floor((2M - (2 BASE - 1) delta) / (2 delta)); five restoring steps give the 5 bits.
+    assign numerator    = W'(2 * TRIM_M) - W'(2 * BASE - 1) * delta;
     assign remainder[5] = numerator;
 
     for (genvar b = 4; b >= 0; b--) begin : restoring

@@ -17,6 +17,7 @@ module ctrl_tb;
     localparam real GAIN_KVCO   = 3.5e9;
     localparam real GAIN_N      = 30.0;
     localparam int  TRIM_M      = 1045;
+    localparam int  TRIM_BASE   = 12;
     localparam int  COLD_CYCLES = 512;
     localparam int  LOSS_LIMIT  = 300;
 
@@ -200,7 +201,7 @@ module ctrl_tb;
 
     function automatic int trim_law(input real delta);
         int value;
-        value = $rtoi($floor(TRIM_M / delta + 0.5)) - 16;
+        value = $rtoi($floor(TRIM_M / delta + 0.5)) - TRIM_BASE;
         return (value < 0) ? 0 : (value > 31) ? 31 : value;
     endfunction
 
@@ -221,7 +222,7 @@ module ctrl_tb;
     function automatic real gain_error(input int code, input int n);
         real nominal;
         nominal = GAIN_ICP * GAIN_KVCO / GAIN_N;
-        return TRIM_UNIT * (16 + code) * magnitude(kvco) / n / nominal - 1.0;
+        return TRIM_UNIT * (TRIM_BASE + code) * magnitude(kvco) / n / nominal - 1.0;
     endfunction
 
     // s must move only on a falling reference edge

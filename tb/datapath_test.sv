@@ -7,6 +7,7 @@
 module datapath_test;
 
     localparam int  TRIM_M = 1045;
+    localparam int  TRIM_BASE = 12;
     localparam real TARGET = 448.0;
 
     int passed = 0;
@@ -47,7 +48,7 @@ module datapath_test;
             expect_code_bad = 1'b1;
             expect_code     = code;
         end else begin
-            rounded         = $rtoi($floor(TRIM_M / delta + 0.5)) - 16;
+            rounded         = $rtoi($floor(TRIM_M / delta + 0.5)) - TRIM_BASE;
             expect_code_bad = (rounded < 0 || rounded > 31);
             expect_code     = (rounded < 0) ? 0 : (rounded > 31) ? 31 : rounded;
         end

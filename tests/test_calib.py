@@ -101,16 +101,16 @@ def test_search_needs_every_count():
 def test_trim_known_answer():
     result = calib.trim(480, 420)
     assert result["delta"] == 60
-    assert result["code"] == 1                    # round(17.42) - 16
+    assert result["code"] == 5                    # round(17.42) - 12
     assert (result["reach_lo"], result["reach_hi"]) == (400, 500)
     assert result["ok"]
 
 
 def test_trim_rounds_half_up():
     # 1045 / 418 = 2.5, which rounds to 3 and not to the even 2
-    assert calib.trim(900, 482)["code_raw"] == 3 - 16
+    assert calib.trim(900, 482)["code_raw"] == 3 - 12
     # 1045 / 38 = 27.5
-    assert calib.trim(486, 448)["code"] == 12
+    assert calib.trim(486, 448)["code"] == 16
 
 
 def test_trim_constant_matches_loop_model():
@@ -119,10 +119,10 @@ def test_trim_constant_matches_loop_model():
 
 
 def test_trim_clamps_and_fails_outside_codes():
-    high = calib.trim(458, 438)                   # 52.25 -> 36
-    assert high["code_raw"] == 36 and high["code"] == 31 and not high["ok"]
-    low = calib.trim(600, 300)                    # 3.48 -> -13
-    assert low["code_raw"] == -13 and low["code"] == 0 and not low["ok"]
+    high = calib.trim(458, 438)                   # 52.25 -> 40
+    assert high["code_raw"] == 40 and high["code"] == 31 and not high["ok"]
+    low = calib.trim(600, 300)                    # 3.48 -> -9
+    assert low["code_raw"] == -9 and low["code"] == 0 and not low["ok"]
 
 
 def test_trim_range_check_both_sides():
@@ -147,7 +147,7 @@ def test_trim_from_frequencies():
     # band 7 at tt: 7.92 and 7.20 GHz at 0.25 and 0.40 V, N = 30
     result = calib.trim_from_frequencies(7.92e9, 7.20e9, 30)
     assert (result["count_lo"], result["count_hi"]) == (473, 430)
-    assert result["delta"] == 43 and result["code"] == 8
+    assert result["delta"] == 43 and result["code"] == 12
     swapped = calib.trim_from_frequencies(7.20e9, 7.92e9, 30)
     assert not swapped["ok"]
 
@@ -171,7 +171,7 @@ def printed(capsys):
 def test_command_line_trim(capsys):
     assert calib.main(["trim", "30:7.92e9:7.2e9", "28:7.2e9:7.92e9"]) == 0
     lines = printed(capsys)
-    assert lines["code_30"] == "8" and lines["trim_ok_30"] == "1"
+    assert lines["code_30"] == "12" and lines["trim_ok_30"] == "1"
     assert lines["count_lo_30"] == "473" and lines["count_hi_30"] == "430"
     assert lines["trim_ok_28"] == "0" and "code_raw_28" not in lines
 

@@ -83,7 +83,7 @@ def test_predict_takes_the_neighbour_when_it_is_nearer():
 
 
 def test_predict_trim_known_answer():
-    # counts 470 and 415 differ by 55: round(1045 / 55) - 16 = 3, and the
+    # counts 470 and 415 differ by 55: round(1045 / 55) - 12 = 7, and the
     # window phase allows 469 to 472 and 414 to 417
     mids = [130.5 - 3 * b for b in range(16)]
     lo = [470.5] * 16
@@ -92,8 +92,8 @@ def test_predict_trim_known_answer():
     trims = {int(row[0]): row[1:] for row in lines_of(lines, "trim")}
     assert sorted(trims) == list(range(16))
     code, ok, codes, oks = trims[6]
-    assert (code, ok, oks) == ("3", "1", "1")
-    assert codes == "3"
+    assert (code, ok, oks) == ("7", "1", "1")
+    assert codes == "7"
 
 
 def test_predict_rescale_flags_a_target_outside_the_reach():

@@ -210,15 +210,15 @@ def test_icp_for_gain_holds_gain():
 
 def test_trim_code_at_design_point():
     # 50 uA is 33.3 units of 1.5 uA
-    assert loop.trim_code(KVCO, N) == (17, False)
-    assert loop.trim_code(KVCO, N, unit=2e-6) == (9, False)
+    assert loop.trim_code(KVCO, N) == (21, False)
+    assert loop.trim_code(KVCO, N, unit=2e-6) == (13, False)
 
 
 def test_trim_code_clamps_both_ends():
     assert loop.trim_code(40e9, 28) == (0, True)
     assert loop.trim_code(1e9, 32) == (31, True)
-    assert loop.trim_code(6e9, 28) == (2, False)
-    assert loop.trim_code(3.1e9, 32) == (24, False)
+    assert loop.trim_code(6e9, 28) == (6, False)
+    assert loop.trim_code(3.1e9, 32) == (28, False)
 
 
 def test_trim_refuses_zero_gain():

@@ -112,12 +112,12 @@ C {lab_pin.sym} 540 790 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 540 760 0 0 {name=l60 lab=vss}
 T {tail bias diode} 460 805 0 0 0.2 0.2 {}
 T {start-up and disable} -60 900 0 0 0.4 0.4 {}
-C {asap7/pfet.sym} 0 980 0 0 {name=N13 model=pmos_rvt l=100n nfin=4}
+C {asap7/pfet.sym} 0 980 0 0 {name=N13 model=pmos_rvt l=100n nfin=8}
 C {lab_pin.sym} 20 950 0 0 {name=l61 lab=sense}
 C {lab_pin.sym} -20 980 0 0 {name=l62 lab=ag}
 C {lab_pin.sym} 20 1010 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 980 0 0 {name=l64 lab=vdd}
-T {senses bias current} -60 1025 0 0 0.2 0.2 {}
+T {senses half the bias current, 1.7x the pull-down at ff, 0 C, +20% R} -60 1025 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 260 980 0 0 {name=N14 model=nmos_rvt l=1u nfin=1}
 C {lab_pin.sym} 280 950 0 0 {name=l65 lab=sense}
 C {lab_pin.sym} 240 980 0 0 {name=l66 lab=en}

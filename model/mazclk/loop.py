@@ -19,7 +19,7 @@ KVCO       = 3.5e9
 N          = 30
 TRIM_UNIT  = 1.5e-6
 TRIM_M     = 1045
-TRIM_BASE  = 16
+TRIM_BASE  = 12
 TRIM_CODES = 32
 
 PADE_ORDER = 6
@@ -213,7 +213,7 @@ def icp_for_gain(kvco, n, target_gain):
 
 
 def trim_code(kvco, n, target_gain=ICP * KVCO / N, unit=TRIM_UNIT):
-    """Trim code for Icp = unit (16 + code), and whether it was clamped."""
+    """Trim code for Icp = unit (TRIM_BASE + code), and whether it was clamped."""
     code = round(icp_for_gain(kvco, n, target_gain) / unit) - TRIM_BASE
     clamped = min(max(code, 0), TRIM_CODES - 1)
     return clamped, clamped != code
