@@ -1,5 +1,10 @@
 # outbuf: duty cycle at the serializer load
 
+The buffer described here, with its fixed input stage and skewed chain, has
+been replaced by an AC-coupled buffer. The sizes in its first table are
+superseded by outbuf-duty-crossings.md, and the figures in its second table by
+the last table of this note. Both are kept as the history of the design.
+
 The first buffer was a symmetric chain of rvt inverters (2/2, 6/6, 18/18 and
 54/54 fins). `signoff sim signoff/mazclk.toml outbuf` gave a duty cycle of
 33.8% at tt, 30.5% at ss and 36.6% at ff. The ring is lightly starved, so o1
@@ -48,3 +53,16 @@ of this bench.
 
 The CPU time of the bench went from 28 s at tt, 23 s at ss and 28 s at ff to
 72 s, 61 s and 72 s, because every run now waits for the plates.
+
+The fixed input stage left the duty cycle at 44.8% at ss_cold and 47.4% at
+ff_passive_high (range-crossings.md, section 3.2). The buffer now couples o1
+through 2 fF into a self-biased inverter and drives a balanced slvt chain
+whose last pull-up is 20% stronger (outbuf-duty-crossings.md).
+`signoff sim signoff/mazclk.toml outbuf --corner tt,ss,ff -j 2` gives the
+figures in the table below, which supersede the second table above.
+
+| Corner | Code | Frequency (GHz) | duty_pct | Buffer power (mW) |
+|---|---|---|---|---|
+| tt | 6 | 7.90 | 50.1 | 0.128 |
+| ss | 1 | 8.03 | 50.1 | 0.115 |
+| ff | 14 | 7.61 | 50.1 | 0.146 |
