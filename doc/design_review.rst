@@ -15,9 +15,9 @@ start-up at the worst corner, the controller's sequences, and the CPU time of
 the longest run). Each fault below was recomputed before the plan was fixed,
 and no limit of the specification was eased. A second reading of the fixed
 plan added R1 to R3, and a review of the first loop on transistors added L1
-to L9. The crossings of the ranges, run once outside CI, added X1 to X4. A
-fault whose cover is a part not built yet, or which is not mended yet, is
-listed in ``signoff/pending``.
+to L9. The crossings of the ranges, run once outside CI, added X1 to X4,
+which are mended and held as rows. A fault whose cover is a part not built
+yet, or which is not mended yet, is listed in ``signoff/pending``.
 
 2. Faults and their cover
 =========================
@@ -284,6 +284,9 @@ failing case that was found, measured from those waveforms or recomputed.
      - The output duty cycle at the serializer load falls to 44.8% at ss and
        0 °C and 47.4% at ff with the passives at +20%.
      - low
-     - Not mended yet; the row is a stretch row.
-     - outbuf bench at the crossings (bench/crossings.toml, run once); listed
-       in signoff/pending as crossing_duty_cycle.
+     - o1 is AC-coupled into a self-biased first stage that slices at its
+       own trip point, so the swing of the ring no longer sets the duty
+       cycle (49.9 to 50.3% at every corner and crossing). This departs from
+       the plan's plain tapered chain.
+     - signoff/crossings.toml row duty_cycle at ss_cold and ff_passive_high,
+       in CI; the duty_cycle row at every corner.

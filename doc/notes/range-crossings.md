@@ -191,3 +191,24 @@ are not mended and are listed in `signoff/pending` (crossing_trim_reach,
 crossing_duty_cycle). The first needs a lower base current in the pump's trim
 arrays and the matching law in the controller; the second a rework of the
 output buffer.
+
+## 6. Later mends
+
+The three cases left open in section 5 were mended afterwards, and every case
+that bit is now a row of `signoff/crossings.toml`, run in CI.
+
+| Case | Cause found | Mend | Figure after | Note |
+|---|---|---|---|---|
+| Margin 54.1° at ff_passive_high | the bias start-up stayed half on there, so Iref and the pump read 16% high | sense device N13 of cpbias from four to eight fins | 57.3° | cp-bias-start-up-release.md |
+| Trim code −1 on channel 0 at ss_cold | the pump's base of 16 units was above the 15 units the law asked for | base of 12 units, law offset 12 in the controller and the model | code 3, every channel passes, 58.1° | trim-base-cold.md |
+| Duty cycle 44.8% at ss_cold and 47.4% at ff_passive_high | the first stage sliced o1 at a fixed level while the ring's swing moved | o1 AC-coupled into a self-biased first stage | 50.3% and 50.2% | outbuf-duty-crossings.md |
+
+The chord of section 3.3 and 5 is not what set the margin at ff_passive_high.
+With the start-up released, the chord still reads the local Kvco up to 15%
+low on the channels that lock in the upper half of their band and up to 8%
+high on those in the lower half (pm logs at tt, ss_cold and ff_passive_high),
+which the margin at every corner and crossing absorbs. The figures after are from
+`signoff sim bench/crossings.toml pm --corner ss_cold,ff_passive_high` and
+`signoff sim bench/crossings.toml outbuf --corner ...` at the four crossings.
+The other benches of section 2 were not run again at the crossings after
+these mends.
