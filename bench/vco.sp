@@ -65,7 +65,6 @@ let wait = vector(4)
 let wait[0] = 3e-9
 let wait[1] = 1.5e-9
 let window = 0.6e-9
-let stepping = vector(2)
 let tolerance = 2e-4
 let edge = 100e-12
 let worst = vector(2) * 0
@@ -75,6 +74,19 @@ let bound = vector(3)
 let bound[0] = 1 / 5e9
 let bound[1] = 1 / 5e9
 let bound[2] = 1 / 5e9
+
+* ----------------------------------------------------------------------------
+* Time step
+* ----------------------------------------------------------------------------
+* Every band is stepped at 80 steps in its shortest period or 1 ps, whichever
+* is longer. The shortest period is at least the bound over 1.3, and code 0,
+* whose bound is loose, keeps 1 ps. Fewer steps lower the frequencies of the
+* slow bands against code 0 and move the overlap (50 steps moved it 0.8%).
+* A transient that stops short is run again at half the step, at most twice.
+let density = 80
+let finest = 1e-12
+let refine = 2
+let stepping = vector(2)
 
 * ----------------------------------------------------------------------------
 * Band and tuning sweep, one run a band with vctrl stepped
@@ -106,7 +118,12 @@ while k < 16
 
   let wait[2] = 0
   let wait[3] = 0
-  let stepping[0] = 1e-12
+  let stepping[0] = finest
+  if k > 0
+    if bound[0] / (1.3 * density) > finest
+      let stepping[0] = bound[0] / (1.3 * density)
+    end
+  end
   let stepping[1] = 0
   while wait[2] = 0
     let opening = vector(3)
@@ -124,70 +141,72 @@ while k < 16
     let stop = closing[2]
     alter @vtune[pwl] = [ 0 0.20 $&step1 0.20 $&step1e 0.325 $&step2 0.325 $&step2e 0.45 ]
 
-    * ngspice can abort an ASAP7 transient on a step that it cannot shrink,
-    * so an aborted band is run once more with a finer step
+    * ngspice can abort an ASAP7 transient and still go on, so every run is
+    * checked against its stop time, and a run that makes no plot leaves last
+    * at 0. A continue inside an if resumes the outermost while in this
+    * ngspice, so the retry is an if and else.
     let maxstep = stepping[0]
+    let last = 0
     tran 0.5p $&stop 0 $&maxstep uic
     let last = time[length(time) - 1]
     if last < stop * 0.999
-      if stepping[1] >= 1
-        echo "Error: transient stopped at $&last s of $&stop s (code $&k)"
+      if stepping[1] >= refine
+        echo "Error: code $&k transient stopped at $&last s of $&stop s, also with a $&maxstep s step"
         quit 1
       end
-      echo "code $&k: transient stopped at $&last s, run again with a 0.8 ps step"
-      let stepping[0] = 0.8e-12
-      let stepping[1] = 1
-      destroy all
-      continue
-    end
-
-    let wait[2] = 1
-    let j = 0
-    while j < 3
-      let row = 3 * k + j
-      let level = tunes[j]
-      let opens = opening[j]
-      let periods = reads[j]
-      let first = -1
-      let middle = -1
-      let final = -1
-      meas tran first when v(o1)=$&half rise=1 td=$&opens
-      let count = periods + 1
-      meas tran middle when v(o1)=$&half rise=$&count td=$&opens
-      let count = 2 * periods + 1
-      meas tran final when v(o1)=$&half rise=$&count td=$&opens
-      if first <= 0 | middle <= first | final <= middle
-        echo "Error: no oscillation at code $&k, vctrl $&level V"
-        quit 1
-      end
-      if final > closing[j]
-        echo "Error: the windows at code $&k, vctrl $&level V end after the vctrl step"
-        quit 1
-      end
-      let early = periods / (middle - first)
-      let late = periods / (final - middle)
-      let drift = abs(early / late - 1)
-      if drift > tolerance
-        if wait[3] >= 2
-          echo "Error: code $&k, vctrl $&level V not settled, windows differ by $&drift (limit $&tolerance)"
+      let stepping[0] = stepping[0] / 2
+      let stepping[1] = stepping[1] + 1
+      let maxstep = stepping[0]
+      echo "code $&k: transient stopped at $&last s, run again with a $&maxstep s step"
+    else
+      let wait[2] = 1
+      let j = 0
+      while j < 3
+        let row = 3 * k + j
+        let level = tunes[j]
+        let opens = opening[j]
+        let periods = reads[j]
+        let first = -1
+        let middle = -1
+        let final = -1
+        meas tran first when v(o1)=$&half rise=1 td=$&opens
+        let count = periods + 1
+        meas tran middle when v(o1)=$&half rise=$&count td=$&opens
+        let count = 2 * periods + 1
+        meas tran final when v(o1)=$&half rise=$&count td=$&opens
+        if first <= 0 | middle <= first | final <= middle
+          echo "Error: no oscillation at code $&k, vctrl $&level V"
           quit 1
         end
-        echo "code $&k, vctrl $&level V: windows differ by $&drift, run again with longer waits"
-        let wait[0] = 2 * wait[0]
-        let wait[1] = 2 * wait[1]
-        let wait[3] = wait[3] + 1
-        let wait[2] = 0
-        break
+        if final > closing[j]
+          echo "Error: the windows at code $&k, vctrl $&level V end after the vctrl step"
+          quit 1
+        end
+        let early = periods / (middle - first)
+        let late = periods / (final - middle)
+        let drift = abs(early / late - 1)
+        if drift > tolerance
+          if wait[3] >= 2
+            echo "Error: code $&k, vctrl $&level V not settled, windows differ by $&drift (limit $&tolerance)"
+            quit 1
+          end
+          echo "code $&k, vctrl $&level V: windows differ by $&drift, run again with longer waits"
+          let wait[0] = 2 * wait[0]
+          let wait[1] = 2 * wait[1]
+          let wait[3] = wait[3] + 1
+          let wait[2] = 0
+          break
+        end
+        if drift > worst[0]
+          let worst[0] = drift
+        end
+        meas tran current avg i(vsense) from=$&middle to=$&final
+        let freq[row] = late / 1e9
+        let idd[row] = current * 1e3
+        let code[row] = k
+        let vtuning[row] = level
+        let j = j + 1
       end
-      if drift > worst[0]
-        let worst[0] = drift
-      end
-      meas tran current avg i(vsense) from=$&middle to=$&final
-      let freq[row] = late / 1e9
-      let idd[row] = current * 1e3
-      let code[row] = k
-      let vtuning[row] = level
-      let j = j + 1
     end
     destroy all
   end
@@ -262,7 +281,8 @@ echo "band search for 7.5 GHz: code $&pick, $&fmax $&fmid $&fmin GHz at 0.20 0.3
 * ----------------------------------------------------------------------------
 * The supply holds 10 mV below vdd and then 10 mV above it, and each level
 * is read in two windows that must agree, after the wait that the bands
-* needed.
+* needed. This run keeps the 1 ps step, because its figure is the difference
+* of two frequencies and moved 0.11% at 80 steps a period.
 let b3 = floor(pick / 8)
 let b2 = floor(pick / 4) - 2 * floor(pick / 8)
 let b1 = floor(pick / 2) - 2 * floor(pick / 4)
@@ -284,11 +304,24 @@ let holde = hold + edge
 let stop = 2 * hold + edge
 let pushed = vector(2)
 alter @vsupply[pwl] = [ 0 $&lower $&hold $&lower $&holde $&upper ]
-tran 0.5p $&stop 0 1p uic
-let last = time[length(time) - 1]
-if last < stop * 0.999
-  echo "Error: supply pushing transient stopped at $&last s of $&stop s"
-  quit 1
+let stepping[0] = finest
+let stepping[1] = 0
+let last = 0
+while last < stop * 0.999
+  let maxstep = stepping[0]
+  tran 0.5p $&stop 0 $&maxstep uic
+  let last = time[length(time) - 1]
+  if last < stop * 0.999
+    if stepping[1] >= refine
+      echo "Error: supply pushing transient stopped at $&last s of $&stop s, also with a $&maxstep s step"
+      quit 1
+    end
+    let stepping[0] = stepping[0] / 2
+    let stepping[1] = stepping[1] + 1
+    let maxstep = stepping[0]
+    echo "supply pushing: transient stopped at $&last s, run again with a $&maxstep s step"
+    destroy all
+  end
 end
 let j = 0
 while j < 2

@@ -22,7 +22,10 @@ The controller ``mazclk_ctrl`` calibrates the loop from reset. It selects one
 of 16 bands of the ring by a binary search on counts of the divided clock,
 trims the pump current of that band so that the loop gain Icp·\|Kvco\|/N holds,
 releases the loop and reports lock. The ring is tuned by a PMOS header, so
-Kvco is negative and UP (reference leads) enables the pump's sink.
+Kvco is negative and UP (reference leads) enables the pump's sink. The output
+buffer couples ring node o1 through 2 fF into a self-biased inverter, which
+slices it at its own trip point, and drives the serializer through three
+inverters, so the duty cycle does not follow the ring's swing.
 
 Every figure below is either from the schematic (transistor-level ngspice on
 the ASAP7 models, with 0.15 fF of wire on every local net, doubled to 0.30 fF
@@ -346,10 +349,10 @@ and 0.665 V (ff_hot_low), and the passives against the transistors, ss with
 -20% (ss_passive_low) and ff with +20% (ff_passive_high). The runs are
 ``signoff sim bench/crossings.toml BENCH --corner
 ss_cold,ff_hot_low,ss_passive_low,ff_passive_high`` for each bench, and the
-cp and pm rows again after the mends below, all on the signed-off wire loads
-(``doc/notes/range-crossings.md``). Figures are schematic except the phase
-margin (model on schematic block runs). The table gives each figure at each
-crossing, the misses in bold.
+cp, outbuf and pm benches again after the mends below, all on the signed-off
+wire loads (``doc/notes/range-crossings.md``). Figures are schematic except
+the phase margin (model on schematic block runs). The table gives each figure
+at each crossing, the misses before the mends in bold.
 
 ===========================================  ========  =========  ==========  ==========  ==========
 Figure (limit)                               Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
@@ -359,24 +362,32 @@ Lowest band (≤ 7.0 GHz)                      vco       2.79       5.06        
 Least band overlap (≥ 0.333)                 vco       0.622      0.599       0.540       0.632
 Pump mismatch (≤ 2%), before the mend        cp        0.22       0.88        **2.21**    0.20
 Pump mismatch (≤ 2%), after the mend         cp        0.21       0.47        1.14        0.19
-Duty cycle, stretch (48 to 52%)              outbuf    **44.8**   48.1        49.4        **47.4**
+Duty cycle, stretch (48 to 52%), before      outbuf    **44.8**   48.1        49.4        **47.4**
+Duty cycle, stretch (48 to 52%), after       outbuf    50.3       49.9        50.0        50.2
 Reset overlap (ps, no row)                   pfd       64.9       47.2        69.5        37.6
 Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
 Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
-Least phase margin (≥ 55 deg)                pm        57.7       61.8        62.3        **54.1**
-Trim passes on every channel                 pm        **ch0**    yes         yes         yes
+Least phase margin (≥ 55 deg), before        pm        57.7       61.8        62.3        **54.1**
+Trim passes on every channel, before         pm        **ch0**    yes         yes         yes
+Least phase margin (≥ 55 deg), after         pm        58.1                               57.3
+Trim passes on every channel, after          pm        yes                                yes
 ===========================================  ========  =========  ==========  ==========  ==========
 
 The pump missed its mismatch row at ss_passive_low, at 0.20 V only, where the
 error amplifier of the replica left twice its error at the higher current.
-Halving the replica's regulating device (N63, 96 to 48 fins) mended it, and
-the case is a row of ``signoff/crossings.toml``, run in CI. The pm bench
-stopped at ff_passive_high on a ring run that ended exactly at its stop time.
-The bench library now passes such a run, and the margin there is 54.1°,
-because every channel trims to code 0 while the trim law's chord
-underestimates Kvco at the lock point. That row, the trim that asks for a code
-below 0 on channel 0 at ss_cold, and the duty cycle stay in
-``signoff/pending``.
+Halving the replica's regulating device (N63, 96 to 48 fins) mended it. At
+ff_passive_high the bias start-up stayed half on and raised Iref by 16%, so
+the least margin fell to 54.1°; the start-up's sense device now has eight
+fins and releases at every corner (``doc/notes/cp-bias-start-up-release.md``).
+At ss_cold the trim law asked for 15 units on channel 0, below the pump's
+former base of 16, so calibration would have flagged it; the base is now 12
+units with the matching law (``doc/notes/trim-base-cold.md``). The duty cycle
+missed its stretch row at ss_cold and ff_passive_high because the first stage
+sliced the ring at a fixed level; o1 is now AC-coupled into a self-biased
+first stage (``doc/notes/outbuf-duty-crossings.md``). Every case is a row of
+``signoff/crossings.toml``, run in CI, and the pm bench fails when
+calibration would flag any channel. The vco, pfd and divider benches were not
+run again at the crossings after these mends.
 
 10. Sweeps
 ===========

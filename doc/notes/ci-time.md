@@ -14,7 +14,7 @@ faults' reruns ran four at a time.
 
 | Bench | tt | ss | ff | Minutes |
 |---|---|---|---|---|
-| vco (deck) | 4.3 | 6.7 | 3.9 | 14.9 |
+| vco (deck, step by band, measured by `signoff sim`, not in a CI run) | 3.9 | 5.0 | 4.2 | 13.1 |
 | cp (deck) | 0.0 | 0.0 | 0.0 | 0.1 |
 | cp_mismatch (30 seeds, tt) | 0.8 | | | 0.8 |
 | outbuf (deck) | 1.5 | 1.3 | 1.4 | 4.2 |
