@@ -158,9 +158,11 @@ $extra
 "
 }
 
-# The ring in the loop is read from its output edges between the start and
-# the first feedback edge, at the lock run's own time step, because the step
-# moves the ring by a few hundred ppm. A line through the edges of each half
+# The ring in the loop is read from the rising edges of o1 between the start
+# and the first feedback edge, at the lock run's own time step, because the
+# step moves the ring by a few hundred ppm. clk_out is not used, since the
+# output buffer's coupling capacitor recharges over the first nanosecond and
+# shifts its edges by a few ps. A line through the edges of each half
 # gives two frequencies that must agree, and one through all of them gives
 # the offset from the target.
 set edge_count 20
@@ -189,7 +191,7 @@ meas tran tfb1 when v(fdiv)=$half rise=1
 echo \"@ tfb1 = \$&tfb1\"
 "
     for {set rise 3} {$rise < 3 + $edge_count} {incr rise} {
-        append text "meas tran out$rise when v(clk_out)=$half rise=$rise\necho \"@ out_$rise = \$&out$rise\"\n"
+        append text "meas tran out$rise when v(xdut.o1)=$half rise=$rise\necho \"@ out_$rise = \$&out$rise\"\n"
     }
     append text "[blocks::complete]\n.endc\n"
     return $text

@@ -402,15 +402,16 @@ trim code clamps carries a channel.
 Corner  Slowest cold lock   Least margin,          Least margin,       Bands whose trim clamps
         (µs)                channels (deg)         bands (deg)
 ======  ==================  =====================  ==================  ===========================
-tt      2.57 (ch 1)         61.2 (ch 3)            62.6 (band 2)       none
-ss      2.67 (ch 3)         56.5 (ch 1)            58.6 (band 1)       12 to 15, at code 31
-ff      2.41 (ch 3)         61.7 (ch 0)            61.9 (band 2)       0 to 8, at code 0
+tt      2.55 (ch 1)         61.2 (ch 3)            62.6 (band 2)       none
+ss      2.65 (ch 4)         58.0 (ch 4)            58.6 (band 1)       11 to 15, at code 31
+ff      2.46 (ch 4)         61.7 (ch 0)            62.2 (band 12)      none
 ======  ==================  =====================  ==================  ===========================
 
-The channel sweep takes the trim code that the controller chose on the
-behavioural loop, which differs by one from the law's prediction on 5 of 15
-channel-corners, so its least margin at ss (56.5°, channel 1) lies 0.7° under
-the pm bench's (57.2°), which takes the predicted code.
+The channel sweep takes the band and trim code that the controller chose on
+the behavioural loop, which differ from the prediction on 2 of 15
+channel-corners (channels 1 and 2 at ss), while the pm bench takes the
+predicted ones. The sweeps ran on the sources of commit f348e83
+(``doc/notes/sweeps.md``).
 
 11. Plots
 =========
