@@ -162,9 +162,9 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit fa8616a, SIGNOFF OPEN), except
+(``bash .ci/run`` on a fresh clone of commit db58144, SIGNOFF OPEN), except
 the jitter at tt and ff, which CI does not run because the row holds at ss,
-from ``signoff sim signoff/mazclk.toml noise`` (section 7). Schematic figures are
+from ``signoff sim signoff/mazclk.toml noise`` on the same commit (section 7). Schematic figures are
 transistor-level ngspice with no layout. Model figures are the pm bench's
 linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives
@@ -175,27 +175,28 @@ Row                                    Limit       tt          ss        ff     
 =====================================  ==========  ==========  ========  ========  ===========  =========
 Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25       9.00      15.12     vco          schematic
 Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53      vco          schematic
-Least band overlap                     ≥ 0.333     0.602       0.520     0.647     vco          schematic
+Least band overlap                     ≥ 0.333     0.602       0.519     0.647     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
-Pump mismatch, 30 seeds (%)            ≤ 4         3.33                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        2.68        1.58      3.51      loop         schematic
-Static phase error (ps)                ≤ 5         1.97        0.71      1.87      loop         schematic
-Reference spur (dBc)                   ≤ -35       -70.7       -71.5     -63.6     loop         schematic
-Power, analog blocks (mW)              ≤ 20 (tt)   1.27        0.85      1.85      loop         schematic
-Model agreement, worse model (%)       ≤ 20        21.8        15.8      34.0      loop         model
+Pump mismatch, 30 seeds (%)            ≤ 4         3.12                            cp_mismatch  schematic
+Lock error, last 25 cycles (ps)        ≤ 10        3.00        2.84      3.59      loop         schematic
+Static phase error (ps)                ≤ 5         2.16        1.67      1.89      loop         schematic
+Reference spur (dBc)                   ≤ -35       -69.8       -68.5     -63.5     loop         schematic
+Power, analog blocks (mW)              ≤ 20 (tt)   1.25        0.83      1.83      loop         schematic
+Model agreement, worse model (%)       ≤ 20        18.8        27.3      34.0      loop         model
 Phase margin, every channel (deg)      ≥ 55        61.8        57.2      62.1      pm           model
 Relock, one channel (ns)               ≤ 1000      493         617       373       model        model
-Cold lock, stretch (us)                ≤ 3         2.51        2.63      2.36      model        model
-Duty cycle, stretch (%)                48 to 52    48.3        49.2      48.7      outbuf       schematic
+Cold lock, stretch (us)                ≤ 3         2.49        2.62      2.33      model        model
+Duty cycle, stretch (%)                48 to 52    50.1        50.1      50.1      outbuf       schematic
 Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.71      1.34      noise        model
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
-Model agreement is missed at tt and ff. The pulse-by-pulse linear loop
-differs from the transistor loop by 21.8, 15.8 and 24.7% and the behavioural
-loop by 19.7, 15.8 and 34.0%, because both models settle faster than the
-transistors, as if the pump's gain in the loop were 0.80 to 0.90 of the gain
-that the detector and pump show in their charge deck. The row stays in
-``signoff/pending`` with the three attempts recorded.
+Model agreement is missed at ss and ff. The pulse-by-pulse linear loop
+differs from the transistor loop by 18.8, 8.6 and 24.8% and the behavioural
+loop by 17.2, 27.3 and 34.0%. Both models settle faster than the transistors,
+as if the pump's gain in the loop were 0.80 to 0.90 of the gain that the
+detector and pump show in their charge deck. The row stays in
+``signoff/pending`` with the three attempts and the best figures recorded
+(``doc/notes/loop-model-agreement.md``).
 
 The loop runs at the point that calibration sets, given below for channel 2
 (7.5 GHz). Crossover and phase margin are the linear model's at that point.
@@ -204,17 +205,17 @@ The loop runs at the point that calibration sets, given below for channel 2
 Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
                                                (uA)           (ppm)       (MHz)       (deg)
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-tt      7     3     0.3050       -5.55         32.7           1           8.07        63.9
-ss      2     11    0.3191       -4.80         37.9           1           9.39        59.3
-ff      14    3     0.3424       -6.07         44.0           -15         9.62        62.7
+tt      7     7     0.3051       -5.55         32.7           -2          8.07        63.9
+ss      2     15    0.3191       -4.79         37.9           0           9.38        59.3
+ff      14    7     0.3425       -6.07         44.0           2           9.63        62.7
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
 checks: every channel from cold, a reference of 100 and 450 MHz flagged as
 failed, a write during calibration, writes after lock inside and outside the
-band's reach, loss of lock at the pump's clamp (vctrl at 0.039 V, lol 81
+band's reach, loss of lock at the pump's clamp (vctrl at 0.039 V, lol 83
 reference cycles after the step), trim at 3.1 and 6 GHz/V with N of 28 and 32
-(loop gain 4.8 to 13.6% above nominal), and a target between bands and in the
+(loop gain 7.3 to 16.3% above nominal), and a target between bands and in the
 upper half of code 0. The Icarus reset test found no unknown output.
 
 The controller goes through the kit's stock OpenROAD flow (``flow/ctrl.mk``,
@@ -229,10 +230,10 @@ The table gives its figures (flow bench, controller layout).
 Figure                              Limit          Value
 ==================================  =============  ==========
 Routing violations                  0              0
-Worst slack, slow corner (ps)       ≥ 0            43.6
-Worst slack, fast corner (ps)       ≥ 0            22.0
-Standard-cell area (µm²)                           451
-Cells                                              4214
+Worst slack, slow corner (ps)       ≥ 0            51.7
+Worst slack, fast corner (ps)       ≥ 0            23.3
+Standard-cell area (µm²)                           446
+Cells                                              4151
 ==================================  =============  ==========
 
 A channel write in lock is taken whole. The divider write bench
@@ -252,7 +253,7 @@ so it is an upper estimate for the rates in lock.
 ==========================  ==========  ========  ========
 Power (mW)                  tt          ss        ff
 ==========================  ==========  ========  ========
-Analog blocks, in lock      1.27        0.85      1.85
+Analog blocks, in lock      1.25        0.83      1.83
 Controller (flow, slow)                 0.33
 ==========================  ==========  ========  ========
 
@@ -271,15 +272,15 @@ linear loop at the corner's measured Kvco and detector gain, and the output
 is integrated from 10 kHz to 100 MHz. The method is in
 ``doc/notes/noise-budget.md``.
 
-The budget by source is given below (``signoff sim signoff/mazclk.toml noise``
-on commit 356d7eb, model on schematic block runs; the CI run gives the ss
-column again).
+The budget by source is given below (model on schematic block runs; the tt
+and ff columns from ``signoff sim signoff/mazclk.toml noise --corner tt,ff``
+on commit db58144, the ss column from its CI run).
 
 =============================================  ========  ========  ========
 Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
 =============================================  ========  ========  ========
 Ring devices                                   1.11      1.21      0.86
-Pump and bias                                  0.33      0.35      0.27
+Pump and bias                                  0.33      0.34      0.27
 R1                                             0.66      0.66      0.58
 R3                                             0.92      0.94      0.79
 Reference buffer and divider (estimate)        0.11      0.12      0.12
@@ -416,8 +417,9 @@ predicted ones. The sweeps ran on the sources of commit f348e83
 11. Plots
 =========
 
-The plots are from the same CI run, except the tuning curves, which come from
-``make plots`` (vco bench at tt, schematic).
+The plots are from the same CI run. The tuning curves were drawn by
+``model/plot_tuning.py`` (the second step of ``make plots``) from that run's
+vco bench at tt (schematic).
 
 ==============================  ==================================================
 File                            Content

@@ -31,7 +31,7 @@ The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
 current sources, except the jitter at tt and ff, which CI does not run (its
-row holds at ss), from `signoff sim signoff/mazclk.toml noise`. Schematic figures are transistor-level ngspice (no layout is
+row holds at ss), from `signoff sim signoff/mazclk.toml noise` on the same commit. Schematic figures are transistor-level ngspice (no layout is
 drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
 with the controller in d_cosim (model, logic), both fitted at each corner from
 block runs of the same bench.
@@ -40,21 +40,21 @@ block runs of the same bench.
 |---|---|---|---|---|---|---|---|
 | band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.25 | 9.00 | 15.12 | vco | schematic | met |
 | band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.53 | vco | schematic | met |
-| band_overlap | ≥ 1/3 | 0.602 | 0.520 | 0.647 | vco | schematic | met |
+| band_overlap | ≥ 1/3 | 0.602 | 0.519 | 0.647 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
-| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.33 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 2.68 | 1.58 | 3.51 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 1.97 | 0.71 | 1.87 | loop | schematic | met |
-| reference_spur (dBc) | ≤ -35 | -70.7 | -71.5 | -63.6 | loop | schematic | met |
-| power, analog blocks (mW) | ≤ 20 at tt | 1.27 | 0.85 | 1.85 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 21.8 | 15.8 | 34.0 | loop | model against schematic | unmet at tt and ff |
+| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.12 | | | cp_mismatch | schematic | met |
+| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 3.00 | 2.84 | 3.59 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 2.16 | 1.67 | 1.89 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -69.8 | -68.5 | -63.5 | loop | schematic | met |
+| power, analog blocks (mW) | ≤ 20 at tt | 1.25 | 0.83 | 1.83 | loop | schematic | met |
+| model_agreement, worse model (%) | ≤ 20 | 18.8 | 27.3 | 34.0 | loop | model against schematic | unmet at ss and ff |
 | phase_margin, least over every channel (deg) | ≥ 55 | 61.8 | 57.2 | 62.1 | pm | model | met |
 | relock, one channel in a band (ns) | ≤ 1000 | 493 | 617 | 373 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.63 | 2.36 | model | model | met |
-| duty cycle at the serializer load, stretch (%) | 48 to 52 | 48.3 | 49.2 | 48.7 | outbuf | schematic | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.49 | 2.62 | 2.33 | model | model | met |
+| duty cycle at the serializer load, stretch (%) | 48 to 52 | 50.1 | 50.1 | 50.1 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
 | jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.71 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
-| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 43.6 ps, 22.0 ps | | | flow | controller layout from the stock flow | met |
+| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.7 ps, 23.3 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
@@ -65,32 +65,36 @@ measured gain.
 
 | Corner | Band | Trim code | Preset vctrl (V) | Kvco (GHz/V) | Icp DC, in the loop (uA) | Ring offset at the preset (ppm) | Crossover (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | 3 | 0.3050 | -5.55 | 28.4, 32.7 | 1 | 8.07 | 63.9 |
-| ss | 2 | 11 | 0.3191 | -4.80 | 31.8, 37.9 | 1 | 9.39 | 59.3 |
-| ff | 14 | 3 | 0.3424 | -6.07 | 37.4, 44.0 | -15 | 9.62 | 62.7 |
+| tt | 7 | 7 | 0.3051 | -5.55 | 28.4, 32.7 | -2 | 8.07 | 63.9 |
+| ss | 2 | 15 | 0.3191 | -4.79 | 31.7, 37.9 | 0 | 9.38 | 59.3 |
+| ff | 14 | 7 | 0.3425 | -6.07 | 37.4, 44.0 | 2 | 9.63 | 62.7 |
 
 The detector and the pump carry twice the estimated wire load (0.30 fF a
 net), which stands in for layout on a kit with no analog layout, and every
 figure above is from that state; the margins before and after are in the
-datasheet. Model agreement is unmet at tt and ff: the pulse-by-pulse linear
-loop disagrees with the transistors by 21.8%, 15.8% and 24.7% at tt, ss and
-ff, and the behavioural loop by 19.7%, 15.8% and 34.0%, because both settle
-faster than the transistors. Three attempts and what was ruled out are in
-doc/notes/loop-model-agreement.md. The ring pushes 17 to 18 MHz per mV of
-supply, so 35 µV of supply ripple near the crossover costs 1 ps; the jitter
-figure holds no supply term (doc/notes/noise-budget.md). At the crossings of
-the ranges (datasheet section 9) the pump's mismatch at ss with low passives
-was mended, while the phase margin at ff with high passives (54.1°), the trim
-reach at ss and 0 °C and the duty cycle stay open. These, model agreement and
-the quarter-rate output are listed in `signoff/pending`, so the run ends
-`SIGNOFF OPEN` and is not signed off. The four planted faults were caught
-(bandsearch_farther_neighbour by the logic bench with 37 failures,
-filter_c1_decade by phase_margin at 14.1 to 23.5 degrees, replica_resistor_value
-by cp_mismatch at 7.5 to 8.3%, ctrl_route_single_pass by flow_violations with
-65 violations). The lock transient at tt is
-`doc/plots/lock_tt.png`, the cold lock at tt `doc/plots/cold_lock_tt.png`,
-the phase noise by source at ss `doc/plots/phase_noise_ss.png` and the tuning
-curves `doc/plots/vco_tuning.png`.
+datasheet. Model agreement is unmet at ss and ff: the pulse-by-pulse linear
+loop disagrees with the transistors by 18.8%, 8.6% and 24.8% at tt, ss and
+ff, and the behavioural loop by 17.2%, 27.3% and 34.0%. Three attempts and
+what was ruled out are in doc/notes/loop-model-agreement.md. The ring pushes
+17 to 18 MHz per mV of supply at the lock point, so 35 µV of supply ripple near the crossover
+costs 1 ps; the jitter figure holds no supply term (doc/notes/noise-budget.md).
+At the crossings of the ranges (datasheet section 9) four cases bit and were
+mended: the pump's mismatch at ss with low passives, the bias start-up that
+stayed half on at ff with high passives (margin 54.1° before, 57.3° after),
+the trim that asked for a code below 0 at ss and 0 °C (the pump's trim base
+is now 12 units) and the duty cycle at both (the output buffer is now
+AC-coupled into a self-biased first stage). Each is a row of
+`signoff/crossings.toml`, which ends `SIGNOFF PASS`. Model agreement and the
+quarter-rate output are listed in `signoff/pending`, so the run of
+`signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The four
+planted faults were caught (bandsearch_farther_neighbour by the logic bench
+with 37 failures, filter_c1_decade by phase_margin at 14.1 to 23.5 degrees,
+replica_resistor_value by cp_mismatch at 7.3 to 8.2%, ctrl_route_single_pass
+by flow_violations with 45 violations). The figures are from the CI run of
+commit db58144. The lock transient at tt is `doc/plots/lock_tt.png`, the cold
+lock at tt `doc/plots/cold_lock_tt.png`, the phase noise by source at ss
+`doc/plots/phase_noise_ss.png` and the tuning curves
+`doc/plots/vco_tuning.png`.
 
 ## 3. Benches
 

@@ -1,64 +1,76 @@
 # CI time
 
-The CPU time of every bench and of the faults' reruns is kept under 180
-minutes, so that CI on a two-core machine finishes within about 100 minutes.
-The table gives the CPU minutes of the CI run of `bash .ci/run` on a fresh
-clone of commit fa8616a with an empty HOME on an eight-core machine with
-nothing else running: exit 0, 2096 s of wall time, SIGNOFF OPEN for both
-configurations (mazclk with 19 of 20 spec items and all four faults caught,
-crossings with 1 of 2). Command benches print their own CPU seconds (cpu_s,
-or one figure a case for the logic bench); for the decks, which print none,
-the time from the run folder's first file to its log's last write is given,
-which is the CPU time of a single-threaded run plus any wait for a core. The
-faults' reruns ran four at a time.
+The CPU time of every bench and of the faults' reruns is meant to stay under
+180 minutes, so that CI on a two-core machine finishes within about 100
+minutes. The table gives the CPU minutes of the CI run of `bash .ci/run` on a
+fresh clone of commit db58144 with an empty HOME on an eight-core machine with
+nothing else running: exit 0, 2337 s of wall time, SIGNOFF PASS for crossings
+and SIGNOFF OPEN for mazclk (19 of 20 spec items, all four faults caught).
+Command benches print their own CPU seconds (cpu_s, or cpu_logic_s for the
+logic bench); for the decks and for cp_mismatch, which print none, the time
+from the run folder's first file to its last write is given, which is the
+CPU time of a single-threaded run plus any wait for a core. The faults'
+reruns ran four at a time.
 
 | Bench | tt | ss | ff | Minutes |
 |---|---|---|---|---|
-| vco (deck, step by band, measured by `signoff sim`, not in a CI run) | 3.9 | 5.0 | 4.2 | 13.1 |
-| cp (deck) | 0.0 | 0.0 | 0.0 | 0.1 |
-| cp_mismatch (30 seeds, tt) | 0.8 | | | 0.8 |
-| outbuf (deck) | 1.5 | 1.3 | 1.4 | 4.2 |
-| pm | 2.0 | 2.3 | 2.7 | 7.0 |
-| model | 8.5 | 9.2 | 7.6 | 25.4 |
-| loop | 19.4 | 19.0 | 19.5 | 57.8 |
-| noise (ss only, its row's corner) | | 3.6 | | 3.6 |
-| logic (no corner) | 7.7 | | | 7.7 |
-| flow (no corner) | 17.6 | | | 17.6 |
-| crossings: cp at ss_passive_low, pm at ff_passive_high | | | | 2.5 |
+| vco (deck, step by band) | 3.8 | 4.6 | 4.3 | 12.7 |
+| cp (deck) | 0.1 | 0.0 | 0.1 | 0.1 |
+| cp_mismatch (30 seeds, tt) | 1.5 | | | 1.5 |
+| outbuf (deck) | 1.7 | 1.7 | 1.3 | 4.7 |
+| pm | 2.5 | 2.3 | 3.6 | 8.4 |
+| model | 10.3 | 10.3 | 9.6 | 30.3 |
+| loop | 23.3 | 22.6 | 24.3 | 70.1 |
+| noise (ss only, its row's corner) | | 4.9 | | 4.9 |
+| logic (no corner) | 8.6 | | | 8.6 |
+| flow (no corner) | 17.4 | | | 17.4 |
+| crossings: cp at ss_passive_low, outbuf and pm at ss_cold and ff_passive_high | | | | 8.5 |
 | fault bandsearch_farther_neighbour (logic rerun) | 9.8 | | | 9.8 |
-| fault filter_c1_decade (pm rerun at three corners) | 3.3 | 2.8 | 3.6 | 9.7 |
-| fault replica_resistor_value (cp rerun at three corners) | 0.0 | 0.0 | 0.0 | 0.1 |
-| fault ctrl_route_single_pass (flow rerun) | 14.3 | | | 14.3 |
-| Sum | | | | 176 |
+| fault filter_c1_decade (pm rerun at three corners) | 3.4 | 3.4 | 3.3 | 10.0 |
+| fault replica_resistor_value (cp rerun at three corners) | 0.0 | 0.0 | 0.1 | 0.1 |
+| fault ctrl_route_single_pass (flow rerun) | 16.3 | | | 16.3 |
+| Sum | | | | 203.5 |
 
-The previous CI run, of commit 8ad21cd, shared the machine with three other
-jobs, and its decks' times held waiting for a core (the vco deck took 9.5,
-15.1 and 9.2 minutes there against 4.3, 6.7 and 3.9 here). The margin to 180
-minutes is small: the flow and its fault's rerun take a fifth of the sum, and
-the next cut is the vco deck's step by band, once its retry path is mended
-(vco-bench-step-by-band.md).
+The sum is 23.5 minutes over the aim. The crossings added 6 minutes since
+the previous recorded run (fa8616a, 176 minutes), with the pm bench at ss_cold
+and the outbuf bench at both crossings, and the vco bench saved about 2. The
+rest is slower runs of the same work: every run of the loop bench at tt took
+more CPU than in the run of fa8616a, from 15% more (the lock run) to more
+than twice (the shortest block runs), including a run whose circuit barely
+changed (section 2), while the flow, which is not ngspice, took the same.
 
-The noise bench runs at ss only, the one corner of its row, and the
-crossings run in CI only where they bit (signoff/crossings.toml); the whole set
-of crossings (bench/crossings.toml, about 65 minutes) runs outside CI, as do
-the sweeps (`make sweep-channels`, about 50 minutes, and `make sweep-bands`,
-about 33). The transistor loop is a third of the sum. Its lock run is 200 ns
-at a 2.5 ps step, about 4.6 s of CPU per simulated ns (loop-cpu-time.md), and
-the block runs before it take about 4 minutes a corner (band search, trim and
-slope points of the ring, pump, detector charge deck, input capacitance, two
-ring reads in the loop with the operating point recorded, compliance, divider
-delay) and the behavioural run under a minute. The model bench's fit takes 5
-to 6 minutes a corner (model-fit.md), then the behavioural cold lock and the
-two relocks about 4.
+## 2. Machine speed
 
-Four design benches with no row (pfd, divider, cp_pulse and divider_write, in
-`bench/design.toml`) are left out of CI, because they would add about 54
-minutes (1.0, 6.2, 3.6 and 7.0 minutes a corner at tt).
+The loop bench's detector deck is the same circuit in both runs except for
+the pump's trim arrays, which carry the same current. In the CI run of
+fa8616a it took 41.6 s of CPU at tt, and in this run 70.6 s. After this run,
+on the idle machine, the deck of fa8616a (taken from that run's folder)
+took 54.4 s alone and 55.8 s beside the deck of this run, which took 57.9 s.
+So the machine ran the same ngspice work about 30% slower around this run
+than in the run of fa8616a, the circuit changes cost about 4%, and the
+load of CI added the rest. The noise bench at tt and ff, run alone after CI,
+took 4.3 minutes a corner, against 3.6 at ss in the earlier CI run. The
+table is the measured time, and no figure in it is scaled.
 
-## 1. Main job on a fresh clone
+## 3. What to cut
 
-`make sim` was run on a fresh clone with an empty HOME after this CI run. Its
-first run ran the loop at tt to the end and printed every figure, then stopped
+At the earlier run's speed the sum would lie near the aim, but a CI machine
+can be as slow as this one, so work is still to be cut. The largest items
+are the transistor loop (a third of the sum: a 200 ns lock run at a 2.5 ps
+step, about 5.5 s of CPU per simulated ns here, and about 4 minutes a corner
+of block runs before it), the flow and its fault's rerun (a sixth, of which
+the detailed router takes more than half), and the model bench's fit (5 to 6
+minutes a corner, then the cold lock and two relocks). The noise bench runs
+at ss only, the one corner of its row, and the crossings run in CI only where
+they bit. The whole set of crossings (bench/crossings.toml, about 65 minutes)
+runs outside CI, as do the sweeps (50 to 58 and 33 to 38 minutes) and four
+design benches with no row (pfd, divider, cp_pulse and divider_write in
+`bench/design.toml`, about 54 minutes at tt).
+
+## 4. Main job on a fresh clone
+
+`make sim` was run on a fresh clone with an empty HOME after an earlier CI
+run, before the crossings were mended. Its first run ran the loop at tt to the end and printed every figure, then stopped
 with exit 2, because the delivery step looked for a deck's `run.log` where a
 command bench leaves `command.log`, so the plot was not copied (review finding
 L6 again). flow/deliver.tcl now reads either log. The run after the fix is

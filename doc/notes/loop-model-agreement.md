@@ -45,3 +45,25 @@ ideal source while the loop lets it move, and it drives both detector inputs
 from kit inverters while the loop drives fb from the counters, so the next
 measurement is the charge a cycle in the loop itself, from the pump's current
 in the lock run against the phase error of the same cycle.
+
+## Later figures
+
+After the pump's trim base went to 12 units, the bias start-up was mended and
+the output buffer was AC-coupled, the CI run of commit db58144 gave the
+figures below (loop bench, schematic against both models). The pump carries
+the same current at each corner as before, on other arrays (code 15 at ss
+for the former code 11).
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| linear, pulse by pulse | 18.8 | 8.6 | 24.8 |
+| behavioural | 17.2 | 27.3 | 34.0 |
+
+The row is met at tt for the first time and missed at ss and ff. At ss the
+transistor loop itself moved: its static phase error went from 0.71 to
+1.67 ps and its lock error from 1.58 to 2.84 ps, while the linear model came
+closer and the behavioural loop, which carries the detector's offset charge
+from its own fit, moved away. This was not analysed further, and no fourth
+attempt was made. The best figures of the row are 18.8% at tt (this run),
+8.6% (linear) and 15.8% (behavioural, attempt 3) at ss, and 24.8% (linear,
+this run) and 31.2% (behavioural, attempt 3) at ff.
