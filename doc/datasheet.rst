@@ -337,9 +337,11 @@ Reference spur (≤ -35 dBc)           tt      -70.3     -70.7    35.7 dB
 
 Lock held at every corner with the same band, trim and preset. The DC
 mismatch cannot move, because the wire capacitance carries no current with
-the switches held. Static phase error fell at every corner. The replica mend
-of section 9 came after this comparison, and the rows of section 6 are from
-the signed-off state with it.
+the switches held. Static phase error fell at every corner. The mends of
+section 9 came after this comparison, and the rows of section 6 are from the
+signed-off state with them. On the 12-unit trim base the pulse bench reads
+-0.33, 2.08 and -1.39 ps at tt, ss and ff for the same 24 units (code 12,
+``signoff sim bench/design.toml cp_pulse`` on commit 2b27313).
 
 9. Crossings
 ============
@@ -387,8 +389,9 @@ missed its stretch row at ss_cold and ff_passive_high because the first stage
 sliced the ring at a fixed level; o1 is now AC-coupled into a self-biased
 first stage (``doc/notes/outbuf-duty-crossings.md``). Every case is a row of
 ``signoff/crossings.toml``, run in CI, and the pm bench fails when
-calibration would flag any channel. The vco, pfd and divider benches were not
-run again at the crossings after these mends.
+calibration would flag any channel. The vco bench ran again at two crossings
+only to try its new step, and the pfd and divider benches were not run again
+at the crossings after these mends.
 
 10. Sweeps
 ===========

@@ -210,5 +210,6 @@ high on those in the lower half (pm logs at tt, ss_cold and ff_passive_high),
 which the margin at every corner and crossing absorbs. The figures after are from
 `signoff sim bench/crossings.toml pm --corner ss_cold,ff_passive_high` and
 `signoff sim bench/crossings.toml outbuf --corner ...` at the four crossings.
-The other benches of section 2 were not run again at the crossings after
-these mends.
+The vco bench ran again at ss_cold and ff_passive_high only to try its new
+step and retry (vco-bench-step-by-band.md); the pfd and divider benches were
+not run again at the crossings after these mends.
