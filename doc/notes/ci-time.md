@@ -85,3 +85,10 @@ row missed at tt, and copied doc/plots/lock_tt.png. `make model CORNER=ss` on
 another fresh clone exited 0, printed coldlock_us 2.633 and relock_ns 605,
 said that every row of the model bench was met at ss, and copied
 doc/plots/cold_lock_ss.png (607 s of CPU).
+
+After the CI run of db58144, `make sim` on a fresh clone of the documents'
+commit with an empty HOME ran the loop bench at tt alone, printed the same
+figures as CI (lock 3.00 ps, static phase error 2.16 ps, spur -69.8 dBc,
+power 1.25 mW, model agreement 18.8%, every row of the bench met at tt),
+copied doc/plots/lock_tt.png and exited 0 (1261 s of CPU, against 1396 s in CI). `make model` was
+not run again.
