@@ -50,12 +50,17 @@ So the machine ran the same ngspice work about 30% slower around this run
 than in the run of fa8616a, the circuit changes cost about 4%, and the
 load of CI added the rest. The noise bench at tt and ff, run alone after CI,
 took 4.3 minutes a corner, against 3.6 at ss in the earlier CI run. The
-table is the measured time, and no figure in it is scaled.
+lock run took 5.5, 5.1 and 5.8 s of CPU per simulated ns at tt, ss and ff
+here, against 4.8, 4.2 and 4.9 in the run of fa8616a and 5.1 to 5.4 in the
+CI run before the crossings (loop-cpu-time.md), so the run of fa8616a was
+the fast one. The table is the measured time, and no figure in it is
+scaled.
 
 ## 3. What to cut
 
-At the earlier run's speed the sum would lie near the aim, but a CI machine
-can be as slow as this one, so work is still to be cut. The largest items
+At the speed of the run of fa8616a the sum would lie near the aim, but that
+run was fast and a CI machine can be as slow as this one, so about 30
+minutes of work are still to be cut. The largest items
 are the transistor loop (a third of the sum: a 200 ns lock run at a 2.5 ps
 step, about 5.5 s of CPU per simulated ns here, and about 4 minutes a corner
 of block runs before it), the flow and its fault's rerun (a sixth, of which
