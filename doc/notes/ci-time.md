@@ -72,6 +72,15 @@ runs outside CI, as do the sweeps (50 to 58 and 33 to 38 minutes) and four
 design benches with no row (pfd, divider, cp_pulse and divider_write in
 `bench/design.toml`, about 54 minutes at tt).
 
+One cut that keeps every figure was measured: the first 20 ns of the loop
+bench's lock deck at tt (an earlier run's deck, in build/work/klu) took 75.3 s
+of CPU with `.option klu` against 86.6 s with the default solver, run side by
+side, with the same 8063 time points and vctrl equal within 0.1 µV at the
+end. That is 13% of the lock run, about 7 minutes over the three corners, and
+more if the block runs gain as much. The noise bench fails on KLU (its
+`.noise` runs), so the option would go into the transient decks and not into
+signoff's header. It is not applied yet.
+
 ## 4. Main job on a fresh clone
 
 `make sim` was run on a fresh clone with an empty HOME after an earlier CI
