@@ -79,7 +79,11 @@ side, with the same 8063 time points and vctrl equal within 0.1 µV at the
 end. That is 13% of the lock run, about 7 minutes over the three corners, and
 more if the block runs gain as much. The noise bench fails on KLU (its
 `.noise` runs), so the option would go into the transient decks and not into
-signoff's header. It is not applied yet.
+signoff's header. Tried through the header on a scratch clone, the first
+DC deck of the pm and loop benches (the calibration ladder) failed at tt on
+KLU's "singular matrix" warning at a pump device node, which the bench
+library treats as an error, so KLU needs its own check deck by deck. It is
+not applied yet.
 
 ## 4. Main job on a fresh clone
 
