@@ -128,7 +128,9 @@ inverter each, and these edges are mirror images in the detector.
 
 The figures below are schematic, from the pump bench (``bench/cp.sp``) and the
 mismatch run (``bench/cp_mismatch.tcl``), run as
-``signoff sim signoff/mazclk.toml BENCH --corner CORNER``.
+``signoff sim signoff/mazclk.toml BENCH --corner CORNER`` on the sources of
+commit 2b27313 (the 12-unit trim base); the CI run of db58144 gave the same
+figures.
 
 ===================================  ==========  ==========  ==========  ===========
 Figure                               tt          ss          ff          Limit
