@@ -120,11 +120,25 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The transistor loop of mazclk.toml sets CI's wall time, so the smaller
+# configurations run beside it on two cores, each into its own log.
+MAIN_CONFIG := signoff/mazclk.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: setup netlist osdi
-	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	@test -f "$(MAIN_CONFIG)" || { echo "no $(MAIN_CONFIG)"; exit 1; }
+	@mkdir -p build/log
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    log=build/log/$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!:$$config:$$log"; \
+	done; \
+	echo "== $(SIGNOFF) run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	for entry in $$pids; do \
+	    pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+	    wait $$pid || status=1; \
+	    echo "== $(SIGNOFF) run $$config -j 2"; cat $$log; \
 	done; exit $$status
 
 clean:

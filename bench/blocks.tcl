@@ -25,7 +25,7 @@ namespace eval blocks {
     variable slope_step 0.015
 
     # detector and pump
-    variable offsets_ps {-20 -10 -5 0 5 10 20}
+    variable offsets_ps {-40 -20 -10 0 10 20 40}
     variable ref_cycles 2
     variable pump_step  5e-12
 
@@ -808,41 +808,30 @@ proc blocks::pump_state {code vctrl} {
 # Detector and pump together
 # ============================================================================
 # Every offset is one copy of pfd, cp and cpbias, driven through kit-inverter
-# buffers, with its output held at the lock vctrl by its own source. The
-# offset is the delay of the feedback edge after the reference edge, so a
-# positive offset asserts UP, which sinks and lowers vctrl. Every node of
-# every copy starts where one copy stands after its own initial operating
-# point (detector reset, pump at its idle point), because the operating point
-# of all seven from a partial .ic took 60 s of gmin stepping at tt. The last
-# reference cycle is read. Steps above 5 ps stop the run at the first edge
-# with a time step too small inside the kit inverter.
-proc blocks::detector {code vctrl} {
-    variable offsets_ps
-    variable ref_cycles
-    variable pump_step
-    variable state
-    set period [expr {1.0 / $blocks::fref}]
+# buffers, with its output free on the lpf and the vco input capacitance, as
+# the loop has it. The charge of the last reference cycle is read from the
+# voltages of the filter's capacitors, wire loads included. The offset is the
+# delay of the feedback edge after the reference edge, so a positive offset
+# asserts UP, which sinks and lowers vctrl.
+#
+# With held set, each offset also gets a copy whose output is held at vctrl by
+# an ideal source, whose charge is the source's. The held output keeps the
+# switch-side node of the on current source still, so it reads about a fifth
+# more charge than the filter takes (doc/notes/cp-switch-node-charge.md). Only
+# the free slope is the loop's gain.
+#
+# Every node of every copy starts where one copy stands after its own initial
+# operating point (detector reset, pump at its idle point), because the
+# operating point of all copies from a partial .ic took 60 s of gmin stepping
+# at tt. Steps above 5 ps stop the run at the first edge with a time step too
+# small inside the kit inverter.
+proc blocks::detector_copy {index offset vctrl cin held} {
+    variable fref
+    set period [expr {1.0 / $fref}]
     set first 0.5e-9
-    set stop [expr {$first + ($ref_cycles - 0.5) * $period}]
-    set from [expr {$stop - $period}]
-    set last_edge [expr {$first + ($ref_cycles - 1) * $period}]
     set width [expr {$period / 2 - 20e-12}]
-    set trims [bits $code 5]
-
-    set body "
-vsupply vdd    0 {vdd}
-vbench  vbench 0 {vdd}
-vtrim4  trim4  0 [lindex $trims 0]
-vtrim3  trim3  0 [lindex $trims 1]
-vtrim2  trim2  0 [lindex $trims 2]
-vtrim1  trim1  0 [lindex $trims 3]
-vtrim0  trim0  0 [lindex $trims 4]
-"
-    set copies {}
-    set index 0
-    foreach offset $offsets_ps {
-        set delay [expr {$first + $offset * 1e-12}]
-        append copies "
+    set delay [expr {$first + $offset * 1e-12}]
+    set text "
 vref$index refsrc$index 0 pulse(0 {vdd} $first 20p 20p $width $period)
 xrefa$index 0 vbench refsrc$index refb$index INVx2_ASAP7_75t_R
 xrefb$index 0 vbench refb$index ref$index INVx2_ASAP7_75t_R
@@ -854,16 +843,82 @@ xbias$index vdd iref$index lo$index mid$index hi$index vdd 0 cpbias
 xcp$index up$index upb$index dn$index dnb$index trim4 trim3 trim2 trim1 trim0 0 0
 + iref$index lo$index mid$index hi$index out$index c1$index vdd 0 cp cwire=0.30f
 xlpf$index out$index c1$index filt$index 0 lpf
-vhold$index out$index 0 $vctrl
 "
+    if {$held} {
+        append text "vhold$index out$index 0 $vctrl\n"
+    } else {
+        append text "cvco$index filt$index 0 [format %.6g $cin]\n"
+    }
+    return $text
+}
+
+# least-squares slope of charge against offset, and the charge at zero offset
+proc blocks::charge_slope {offsets charges} {
+    set count [llength $offsets]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set zero ""
+    foreach offset $offsets y $charges {
+        set x [expr {$offset * 1e-12}]
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+        if {$offset == 0} { set zero $y }
+    }
+    if {$zero eq ""} { error "the detector offsets hold no zero" }
+    return [list [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}] $zero]
+}
+
+# slope of the chord between the charges at +span and -span
+proc blocks::chord_slope {offsets charges span} {
+    set plus [lsearch -exact $offsets $span]
+    set minus [lsearch -exact $offsets [expr {-$span}]]
+    if {$plus < 0 || $minus < 0} { error "the detector offsets hold no pair at +/-$span ps" }
+    return [expr {([lindex $charges $plus] - [lindex $charges $minus]) / (2 * $span * 1e-12)}]
+}
+
+proc blocks::detector {code vctrl cin {held 0}} {
+    variable offsets_ps
+    variable ref_cycles
+    variable pump_step
+    variable state
+    if {!($cin > 0 && $cin < 1e-12)} { error "vco input capacitance $cin F is not between 0 and 1 pF" }
+    set period [expr {1.0 / $blocks::fref}]
+    set first 0.5e-9
+    set stop [expr {$first + ($ref_cycles - 0.5) * $period}]
+    set from [expr {$stop - $period}]
+    set last_edge [expr {$first + ($ref_cycles - 1) * $period}]
+    set trims [bits $code 5]
+    set filter [filter]
+    set count [llength $offsets_ps]
+
+    set body "
+vsupply vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+vtrim4  trim4  0 [lindex $trims 0]
+vtrim3  trim3  0 [lindex $trims 1]
+vtrim2  trim2  0 [lindex $trims 2]
+vtrim1  trim1  0 [lindex $trims 3]
+vtrim0  trim0  0 [lindex $trims 4]
+"
+    # free copies take 0 to count-1, held copies count to 2 count-1
+    set copies ""
+    set index 0
+    foreach offset $offsets_ps {
+        append copies [detector_copy $index $offset $vctrl $cin 0]
         if {$index == 0} { set single "$body$copies" }
         incr index
     }
+    if {$held} {
+        foreach offset $offsets_ps {
+            append copies [detector_copy $index $offset $vctrl $cin 1]
+            incr index
+        }
+    }
     append body $copies
 
-    # The state of one copy just after its initial operating point, with the
-    # detector reset and the pump at its own operating point, is the start of
-    # every copy, so that the run's own operating point holds every node.
+    # The state of one free copy just after its initial operating point, with
+    # the detector reset, the pump at its own operating point and the filter
+    # at vctrl, is the start of every copy, so that the run's own operating
+    # point holds every node.
     set guess {}
     foreach node {up_x up_y dn_x dn_y} { lappend guess "v(xpfd0.$node)={vdd}" }
     foreach node {up_a dn_a rst} { lappend guess "v(xpfd0.$node)=0" }
@@ -873,7 +928,7 @@ vhold$index out$index 0 $vctrl
                 set parts [split $node .]
                 set node [join [lreplace $parts 0 0 "[lindex $parts 0]0"] .]
             }
-            iref - c1 { set node ${node}0 }
+            iref - c1 - out { set node ${node}0 }
             vcal_lo  { set node lo0 }
             vcal_mid { set node mid0 }
             vcal_hi  { set node hi0 }
@@ -900,56 +955,109 @@ vhold$index out$index 0 $vctrl
         lappend nodes [string range $top 0 end-1] [string range $node [string length $top] end] [number $value "detector_nodes.ic"]
     }
     if {[llength $nodes] < 3 * 100} { error "the detector operating point gave only [expr {[llength $nodes] / 3}] nodes" }
-    set ic {}
-    for {set index 0} {$index < [llength $offsets_ps]} {incr index} {
-        foreach {base rest value} $nodes { lappend ic "v($base$index$rest)=$value" }
-    }
     set lines {}
-    foreach chunk $ic {
-        lappend lines "+ $chunk"
+    for {set index 0} {$index < ($held ? 2 : 1) * $count} {incr index} {
+        foreach {base rest value} $nodes { lappend lines "+ v($base$index$rest)=$value" }
     }
     append body ".ic\n[join $lines \n]\n"
     append body ".option method=trap rshunt=1e10\n.control\ntran 1p $stop 0 $pump_step\n[reached $stop]\n"
-    set index 0
-    foreach offset $offsets_ps {
-        append body "meas tran charge$index integ i(vhold$index) from=$from to=$stop\necho \"@ charge_$index = \$&charge$index\"\n"
-        if {$offset == 0} {
-            foreach signal {up dn} {
-                foreach edge {rise fall} {
-                    append body "meas tran $signal$edge when v($signal$index)=$half $edge=1 from=$from
-echo \"@ ${signal}_$edge = \$&$signal$edge\"\n"
-                }
+
+    # The loop's phase error is read between the ref and fdiv nodes at half
+    # the supply, so each free copy's offset is read there too. The pfd's two
+    # inputs load their buffers unequally, which puts the fb node a few ps
+    # late at a zero offset of the sources.
+    for {set index 0} {$index < $count} {incr index} {
+        foreach signal {ref fb} {
+            append body "meas tran t$signal$index when v($signal$index)=$half rise=1 from=[expr {$from - 100e-12}]
+echo \"@ t${signal}_$index = \$&t$signal$index\"\n"
+        }
+    }
+
+    # free copies: capacitor voltages at both ends of the cycle
+    for {set index 0} {$index < $count} {incr index} {
+        foreach node {out c1 filt} {
+            foreach {end at} [list from $from stop $stop] {
+                append body "meas tran $node${index}_$end find v($node$index) at=$at\necho \"@ ${node}_${index}_$end = \$&$node${index}_$end\"\n"
             }
         }
-        incr index
+    }
+    if {$held} {
+        for {set index $count} {$index < 2 * $count} {incr index} {
+            append body "meas tran charge$index integ i(vhold$index) from=$from to=$stop\necho \"@ charge_$index = \$&charge$index\"\n"
+        }
+    }
+    set zero [lsearch -exact $offsets_ps 0]
+    foreach signal {up dn} {
+        foreach edge {rise fall} {
+            append body "meas tran $signal$edge when v($signal$zero)=$half $edge=1 from=$from
+echo \"@ ${signal}_$edge = \$&$signal$edge\"\n"
+        }
     }
     append body "[complete]\n.endc\n"
     set found [run_deck detector $body]
 
-    # least-squares slope of the charge against the offset
+    # charge into the filter: C2 on the pump output, C1, C3 with the vco input
+    set c2 [dict get $filter c2]
+    set c1 [dict get $filter c1]
+    set c3 [expr {[dict get $filter c3] + $cin}]
     set charges {}
-    set count [llength $offsets_ps]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    set index 0
-    foreach offset $offsets_ps {
-        set x [expr {$offset * 1e-12}]
-        set y [need $found charge_$index]
-        lappend charges $y
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-        if {$offset == 0} { set zero $y }
-        incr index
+    set nodes_ps {}
+    for {set index 0} {$index < $count} {incr index} {
+        set charge 0.0
+        foreach node {out c1 filt} capacitance [list $c2 $c1 $c3] {
+            set change [expr {[need $found ${node}_${index}_stop] - [need $found ${node}_${index}_from]}]
+            set charge [expr {$charge + $capacitance * $change}]
+        }
+        lappend charges $charge
+        set skew [expr {([need $found tfb_$index] - [need $found tref_$index]) * 1e12}]
+        if {abs($skew - [lindex $offsets_ps $index]) > 10} {
+            error "detector copy $index: the fb node lags the ref node by $skew ps for a set offset of [lindex $offsets_ps $index] ps"
+        }
+        lappend nodes_ps $skew
     }
-    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    lassign [charge_slope $offsets_ps $charges] slope -
+
+    # charge at a zero phase error between the nodes, from the zero copy
+    # along the chord of the nearest offsets
+    set zero [lsearch -exact $offsets_ps 0]
+    set skew [lindex $nodes_ps $zero]
+    set offset [expr {[lindex $charges $zero] - [chord_slope $offsets_ps $charges 10] * $skew * 1e-12}]
     set reset [expr {min([need $found up_fall], [need $found dn_fall]) - max([need $found up_rise], [need $found dn_rise])}]
     foreach edge {up_rise up_fall dn_rise dn_fall} {
         if {[need $found $edge] < $last_edge} { error "detector $edge at [need $found $edge] s precedes the last reference edge" }
     }
     if {$reset <= 0} { error "detector reset overlap is not positive ($reset s)" }
-    say "detector and pump at code $code, $vctrl V: charge [join [lmap q $charges {format %.4g $q}] " "] C at $offsets_ps ps"
-    say [format "detector slope %.4g A (charge per second of offset), offset charge %.4g C, reset %.3g ps" \
-             $slope $zero [expr {$reset * 1e12}]]
-    return [dict create slope $slope offset $zero reset $reset charges $charges]
+    if {$slope >= 0} { error "the free detector slope $slope A is not negative: UP does not sink" }
+    set result [dict create slope $slope offset $offset reset $reset charges $charges offsets $offsets_ps cin $cin \
+                    skew [expr {$skew * 1e-12}] charge_zero [lindex $charges $zero]]
+    set spans {}
+    foreach span $offsets_ps {
+        if {$span > 0 && [lsearch -exact $offsets_ps [expr {-$span}]] >= 0} { lappend spans $span }
+    }
+    foreach span $spans { dict set result chord_$span [chord_slope $offsets_ps $charges $span] }
+    say "detector and pump at code $code, $vctrl V, free on the filter with [format %.4g [expr {$cin * 1e15}]] fF of vco input: charge [join [lmap q $charges {format %.4g $q}] " "] C at $offsets_ps ps"
+    say "fb node after the ref node: [join [lmap x $nodes_ps {format %.2f $x}] " "] ps"
+    say [format "detector slope %.4g A (charge per second of offset), offset charge %.4g C at equal nodes (%.4g C at equal sources, fb %.2f ps late), reset %.3g ps" \
+             $slope $offset [lindex $charges $zero] $skew [expr {$reset * 1e12}]]
+    if {$held} {
+        set charges {}
+        for {set index $count} {$index < 2 * $count} {incr index} { lappend charges [need $found charge_$index] }
+        lassign [charge_slope $offsets_ps $charges] slope_held -
+        set offset_held [expr {[lindex $charges $zero] - [chord_slope $offsets_ps $charges 10] * $skew * 1e-12}]
+        dict set result slope_held $slope_held
+        dict set result offset_held $offset_held
+        dict set result charges_held $charges
+        foreach span $spans { dict set result chord_held_$span [chord_slope $offsets_ps $charges $span] }
+        say "held output: charge [join [lmap q $charges {format %.4g $q}] " "] C at $offsets_ps ps"
+        say [format "held slope %.4g A, offset charge %.4g C, free over held %.3f" $slope_held $offset_held \
+                 [expr {$slope / $slope_held}]]
+    }
+    foreach span $spans {
+        set text [format "chord at +/-%d ps: free %.4g uA" $span [expr {-[dict get $result chord_$span] * 1e6}]]
+        if {$held} { append text [format ", held %.4g uA" [expr {-[dict get $result chord_held_$span] * 1e6}]] }
+        say $text
+    }
+    return $result
 }
 
 # ============================================================================
@@ -1284,8 +1392,11 @@ proc blocks::fit {} {
     }
     dict set fit ring $ring
 
-    # detector, divider, filter and input
-    set detector [detector $code $vlock]
+    # vco input, detector, divider and filter
+    set cin [input_capacitance $band $vlock]
+    dict set fit cin $cin
+    fit_lap input
+    set detector [detector $code $vlock $cin]
     set dc [dict get $pump [list $code $vlock] icp]
     dict set fit pd_gain [expr {-[dict get $detector slope] / $dc}]
     dict set fit pd_code $code
@@ -1296,8 +1407,6 @@ proc blocks::fit {} {
     fit_lap divider
     set filter [filter]
     foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
-    dict set fit cin [input_capacitance $band $vlock]
-    fit_lap input
     say "fit at $state(corner): [dict remove $fit ring]"
     dict for {part seconds} $fit_cpu { say [format "fit CPU, %s: %.1f s" $part $seconds] }
     return $fit

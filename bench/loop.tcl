@@ -92,12 +92,13 @@ proc pump_state {} {
 }
 set pump_ic [pump_state]
 
-# Detector and pump together: the charge slope is the loop's pump gain
-set detector [blocks::detector $trim $preset]
+# Detector and pump together: the charge slope into the filter is the loop's
+# pump gain, and the held output's slope is printed beside it
+set cin [blocks::input_capacitance $band $preset]
+set detector [blocks::detector $trim $preset $cin 1]
 set pd_gain  [expr {-[dict get $detector slope] / $icp_dc}]
 if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
 set icp [expr {$pd_gain * $icp_dc}]
-set cin [blocks::input_capacitance $band $preset]
 
 # ============================================================================
 # Linear model at the lock point
@@ -262,6 +263,22 @@ set offset  [dict get $second offset]
 set refdelay [dict get $second refdelay]
 set fb_edge  [dict get $second fb_edge]
 
+# The first-edge decks read the ring over its first 2.6 ns, before it has
+# settled, and the ring moves by 100 to 200 ppm after that. The models take
+# the ring's offset at the preset from a settled ring run (two windows after
+# 5 ns) at the lock run's own 2.5 ps step, because the block runs' 2 ps step
+# reads the ring 300 to 400 ppm faster. That reading stays out of the table
+# of ring points that the behavioural fit is drawn from.
+set key [blocks::ring_key $band $preset]
+if {[dict exists $blocks::rings $key]} { error "the ring at band $band, $preset V was already read at the block runs' step" }
+set block_step $blocks::max_step
+set blocks::max_step 2.5e-12
+set settled [lindex [blocks::ring settled [list [list $band $preset]]] 0]
+set blocks::max_step $block_step
+dict unset blocks::rings $key
+set offset_settled [expr {$settled / $f_target - 1}]
+blocks::say [format "settled ring at the preset: %.6g GHz, offset %.0f ppm" [expr {$settled / 1e9}] [expr {$offset_settled * 1e6}]]
+
 # the source crosses mid-rail half its 20 ps edge after its delay
 set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
 if {$ref_start < 50e-12} { error "the first feedback edge at $fb_edge s is too early for the reference to lead it" }
@@ -271,10 +288,14 @@ blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffe
 # ============================================================================
 # Lock run
 # ============================================================================
+# The sparse solver KLU gave the same time points and vctrl within 2 nV over
+# the first 15 to 20 ns at each corner, for 6 to 13% less CPU. It is kept to
+# this deck, because it breaks .noise and stopped the ladder's DC deck on a
+# singular-matrix warning (doc/notes/ci-time.md).
 proc lock_deck {} {
     global ref_start stop_ns nodeset
     set stop [format %.6g [expr {$stop_ns * 1e-9}]]
-    return "[lock_body $ref_start $stop ".save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)\n$nodeset"]
+    return "[lock_body $ref_start $stop ".save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)\n.option klu\n$nodeset"]
 .control
 tran 1p $stop 0 2.5p
 [blocks::reached $stop]
@@ -295,9 +316,9 @@ blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$s
 # ============================================================================
 # The controller's words are held at the lock point, the filter starts at the
 # preset, and the reference leads the first feedback edge by the step. The
-# model's tuning curve is shifted so that at the preset it runs where the ring
-# in the loop ran, because its cubic through the measured points lies up to a
-# few hundred ppm off the chord that the preset was placed on.
+# model's tuning curve is shifted so that at the preset it runs where the
+# settled ring runs, because its cubic through the measured points lies up to
+# a few hundred ppm off the chord that the preset was placed on.
 set compliance [blocks::compliance $trim]
 set neighbour [expr {$trim < 31 ? $trim + 1 : $trim - 1}]
 set pump [blocks::pump pump_codes [lsort -index 0 -integer [list [list $trim $preset] [list $neighbour $preset]]]]
@@ -320,7 +341,7 @@ foreach point [lsort -real -index 0 $ring] {
     if {!$near} { lappend kept [list $vctrl $frequency] }
 }
 set ring $kept
-set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref \
+set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref vcal [blocks::ladder] \
              ring [dict create $band [lsort -real -index 0 $ring]] \
              vrail_lo [dict get $compliance vrail_lo] vrail_hi [dict get $compliance vrail_hi] \
              icp $icp_codes \
@@ -330,9 +351,10 @@ set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref \
              cin $cin f_offset 0.0]
 foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
 set f_model [behave::ring_frequency $fit $band $preset]
-dict set fit f_offset [expr {$f_target * (1 + $offset) - $f_model}]
+dict set fit f_offset [expr {$f_target * (1 + $offset_settled) - $f_model}]
 blocks::say [format "behavioural ring at the preset %.6g GHz before its offset of %.4g MHz" \
                  [expr {$f_model / 1e9}] [expr {[dict get $fit f_offset] / 1e6}]]
+blocks::write_fit $fit [file join $dir behaviour_fit.tcl] "bench/loop.tcl at $blocks::state(corner)"
 set behaviour [behave::run $fit [dict create name behaviour controller held \
                    words [dict create band $band trim $trim s $channel force 0] \
                    vctrl $preset ref_phase [expr {$step_ps * 1e-12}] stop [expr {$stop_ns * 1e-9}]] \
@@ -345,7 +367,8 @@ blocks::say "behavioural run: $behave::last_cpu s of CPU"
 set corner $blocks::state(corner)
 set report [exec $blocks::state(python) -m mazclk.lockrun [file join $dir lock.dat] --vdd $vdd --fref $blocks::fref \
                 --step-ps $step_ps --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide {*}$filter_args \
-                --offset-ppm [expr {$offset * 1e6}] --behavioural $behaviour \
+                --offset-ppm [expr {$offset_settled * 1e6}] --offset-charge [dict get $detector offset] \
+                --behavioural $behaviour \
                 --plot [file join $dir lock.png] --title "loop bench, $corner, schematic transistors against both models" \
                 2>@ $blocks::state(log)]
 set found [blocks::values $report]
@@ -354,12 +377,22 @@ foreach name {lock_error_ps spe_ps spur_dbc power_mw model_error_pct model_error
 }
 blocks::figure offset_found_ppm [expr {$offset_found * 1e6}]
 blocks::figure offset_ppm      [expr {$offset * 1e6}]
+blocks::figure offset_settled_ppm [expr {$offset_settled * 1e6}]
 blocks::figure crossover_mhz   [expr {$crossover / 1e6}]
 blocks::figure pm_deg          $margin
 blocks::figure kvco_ghz_per_v  [expr {$kvco / 1e9}]
 blocks::figure icp_dc_ua       [expr {$icp_dc * 1e6}]
 blocks::figure icp_ua          [expr {$icp * 1e6}]
 blocks::figure pd_gain         $pd_gain
+blocks::figure pd_slope_free_ua [expr {-[dict get $detector slope] * 1e6}]
+blocks::figure pd_slope_held_ua [expr {-[dict get $detector slope_held] * 1e6}]
+blocks::figure pd_free_over_held [expr {[dict get $detector slope] / [dict get $detector slope_held]}]
+foreach span {10 20 40} {
+    blocks::figure pd_chord_free_${span}_ua [expr {-[dict get $detector chord_$span] * 1e6}]
+    blocks::figure pd_chord_held_${span}_ua [expr {-[dict get $detector chord_held_$span] * 1e6}]
+}
+blocks::figure pd_offset_free_ac [expr {[dict get $detector offset] * 1e18}]
+blocks::figure pd_offset_held_ac [expr {[dict get $detector offset_held] * 1e18}]
 blocks::figure band            $band
 blocks::figure trim            $trim
 blocks::figure count_mid       [dict get $lock count_mid]

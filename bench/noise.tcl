@@ -62,12 +62,12 @@ if {![dict get $lock trim_ok]} { error "trim flags failure at channel $channel: 
 
 set pump     [dict get [blocks::pump pump [list [list $trim $vlock]]] [list $trim $vlock]]
 set icp_dc   [dict get $pump icp]
-set detector [blocks::detector $trim $vlock]
+set cin      [blocks::input_capacitance $band $vlock]
+set detector [blocks::detector $trim $vlock $cin]
 set pd_gain  [expr {-[dict get $detector slope] / $icp_dc}]
 if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
 set icp      [expr {$pd_gain * $icp_dc}]
 set reset    [dict get $detector reset]
-set cin      [blocks::input_capacitance $band $vlock]
 
 # ============================================================================
 # Ring with its supply node brought out

@@ -1,66 +1,231 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# pm.tcl  phase margin of every channel after trim, linear model
+# pm.tcl  phase margin of every band at every channel in reach
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] blocks.tcl]
+
+# ============================================================================
+# Lock points and margins
+# ============================================================================
+# Lock vctrl and Kvco of {band channel} pairs, placed as blocks::lock_points
+# places them, with every pair of a round in one ring run
+proc pair_locks {pairs} {
+    set step $blocks::slope_step
+    set vdd $blocks::state(vdd)
+    set result {}
+    set open $pairs
+    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
+        set centres {}
+        set points {}
+        foreach pair $open {
+            lassign $pair band channel
+            set centre [blocks::interpolate $band [blocks::target $channel]]
+            set centre [expr {round($centre / 0.0005) * 0.0005}]
+            set centre [expr {min(max($centre, $step + 0.01), $vdd - $step - 0.01)}]
+            dict set centres $pair $centre
+            lappend points [list $band [expr {$centre - $step}]] [list $band [expr {$centre + $step}]]
+        }
+        blocks::ring reach$round $points
+
+        set still {}
+        foreach pair $open {
+            lassign $pair band channel
+            set centre [dict get $centres $pair]
+            set v0 [expr {$centre - $step}]
+            set v1 [expr {$centre + $step}]
+            set f0 [blocks::frequency $band $v0]
+            set f1 [blocks::frequency $band $v1]
+            set f [blocks::target $channel]
+            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $pair; continue }
+            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
+            if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
+            set vlock [expr {$v0 + ($f - $f0) / $kvco}]
+            dict set result $pair [dict create vlock $vlock kvco $kvco]
+            blocks::say [format "band %d at channel %d: lock vctrl %.4f V, Kvco %.4g GHz/V" \
+                             $band $channel $vlock [expr {$kvco / 1e9}]]
+        }
+        set open $still
+    }
+    if {[llength $open]} { error "no lock point found for band and channel [join $open {, }]" }
+    return $result
+}
+
+# Margins of all points from one Python process, because importing the loop
+# model costs about 3 s of CPU a call. Each request is the argument list of
+# `mazclk.cli pm`, and its figures come back numbered in request order.
+proc margins {requests} {
+    set script {
+import contextlib, io, shlex, sys
+from mazclk import cli
+for index, line in enumerate(sys.stdin):
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        status = cli.main(["pm"] + shlex.split(line))
+    if status:
+        sys.exit(status)
+    for row in text.getvalue().splitlines():
+        name, value = row.split(" = ")
+        print(f"{name}_{index} = {value}")
+}
+    return [blocks::python -c $script << [join $requests \n]]
+}
 
 blocks::init pm
 set channels {0 1 2 3 4}
 set reference 2
 
 # ============================================================================
-# Block runs
+# Cold calibration
 # ============================================================================
 set filter [blocks::filter]
 set calibration [blocks::calibrate $channels]
 
+# points keyed by {band channel code}
 set points {}
 foreach channel $channels {
-    lappend points [list [dict get $calibration $channel code] [dict get $calibration $channel vlock]]
+    set entry [dict get $calibration $channel]
+    dict set points [list [dict get $entry band] $channel [dict get $entry code]] [dict create written 0 from {}]
 }
-set pump [blocks::pump pump $points]
-
-# detector gain and vco input at the lock point of the middle channel
-set lock [dict get $calibration $reference]
-set lock_point [list [dict get $lock code] [dict get $lock vlock]]
-set detector [blocks::detector {*}$lock_point]
-set pd_gain [expr {-[dict get $detector slope] / [dict get $pump $lock_point icp]}]
-if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
-set cin [blocks::input_capacitance [dict get $lock band] [dict get $lock vlock]]
 
 # ============================================================================
-# Linear loop of each channel
+# Channel writes
+# ============================================================================
+# A write keeps the band while the target lies in the reach of the kept
+# counts scaled to the new divide ratio, and sets the law's code on them,
+# clamped. A flagged channel is never released, so no write starts from it.
+set writes {}
+set requests {}
+foreach channel $channels {
+    set entry [dict get $calibration $channel]
+    if {![dict get $entry trim_ok]} continue
+    foreach other $channels {
+        if {$other == $channel} continue
+        lappend writes [list [dict get $entry band] $channel $other]
+        lappend requests [join [list [expr {28 + $channel}] [expr {28 + $other}] \
+                                    [dict get $entry count_lo] [dict get $entry count_hi]] :]
+    }
+}
+set found {}
+if {[llength $requests]} {
+    set found [blocks::python -m mazclk.calib --fref $blocks::fref rescale {*}$requests]
+}
+
+set index 0
+foreach write $writes {
+    lassign $write band source destination
+    set kept [expr {int([blocks::need $found kept_$index])}]
+    set code [expr {int([blocks::need $found code_$index])}]
+    set raw [expr {[dict exists $found code_raw_$index] ? int([dict get $found code_raw_$index]) : "none"}]
+    blocks::say [format "write on band %d from channel %d to %d: counts %d and %d, code %d (law %s), reach %d to %d, %s" \
+                     $band $source $destination [expr {int([blocks::need $found count_lo_$index])}] \
+                     [expr {int([blocks::need $found count_hi_$index])}] $code $raw \
+                     [expr {int([blocks::need $found reach_lo_$index])}] \
+                     [expr {int([blocks::need $found reach_hi_$index])}] \
+                     [expr {$kept ? "band kept" : "calibration restarts"}]]
+    if {$kept} {
+        set key [list $band $destination $code]
+        if {![dict exists $points $key]} { dict set points $key [dict create written 1 from {}] }
+        dict set points $key from [concat [dict get $points $key from] $source]
+    }
+    incr index
+}
+
+# ============================================================================
+# Block runs
+# ============================================================================
+# written pairs that no cold channel shares
+set cold_pairs {}
+foreach channel $channels {
+    dict set cold_pairs [list [dict get $calibration $channel band] $channel] $channel
+}
+set pairs {}
+foreach key [dict keys $points] {
+    set pair [lrange $key 0 1]
+    if {![dict exists $cold_pairs $pair] && $pair ni $pairs} { lappend pairs $pair }
+}
+set locks [pair_locks $pairs]
+dict for {pair channel} $cold_pairs {
+    dict set locks $pair [dict create vlock [dict get $calibration $channel vlock] kvco [dict get $calibration $channel kvco]]
+}
+
+set pump_points {}
+foreach key [lsort -dictionary [dict keys $points]] {
+    lassign $key band channel code
+    set point [list $code [dict get $locks [list $band $channel] vlock]]
+    if {$point ni $pump_points} { lappend pump_points $point }
+}
+set pump [blocks::pump pump $pump_points]
+
+# vco input and detector gain at the lock point of the middle channel
+set lock [dict get $calibration $reference]
+set lock_point [list [dict get $lock code] [dict get $lock vlock]]
+set cin [blocks::input_capacitance [dict get $lock band] [dict get $lock vlock]]
+set detector [blocks::detector {*}$lock_point $cin]
+set pd_gain [expr {-[dict get $detector slope] / [dict get $pump $lock_point icp]}]
+if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
+
+# ============================================================================
+# Linear loop at every point
 # ============================================================================
 set filter_args {}
 foreach key {r1 c1 c2 r3} { lappend filter_args --$key [dict get $filter $key] }
 lappend filter_args --c3 [expr {[dict get $filter c3] + $cin}] --rscale 1 --cscale 1
 
+set keys [lsort -dictionary [dict keys $points]]
+set requests {}
+foreach key $keys {
+    lassign $key band channel code
+    set lock [dict get $locks [list $band $channel]]
+    set icp [expr {$pd_gain * [dict get $pump [list $code [dict get $lock vlock]] icp]}]
+    dict set points $key vlock [dict get $lock vlock]
+    dict set points $key kvco [dict get $lock kvco]
+    dict set points $key icp $icp
+    lappend requests [list --icp $icp --kvco [expr {abs([dict get $lock kvco])}] --n [expr {28 + $channel}] \
+                          --fref $blocks::fref {*}$filter_args]
+}
+set found [margins $requests]
+
 set worst {}
+set written 0
+set index 0
+foreach key $keys {
+    lassign $key band channel code
+    set margin [blocks::need $found pm_deg_$index]
+    dict set points $key pm_deg $margin
+    dict set points $key crossover [blocks::need $found crossover_hz_$index]
+    set entry [dict get $points $key]
+    if {[dict get $entry written]} {
+        incr written
+        set kind "written from channel [join [dict get $entry from] {, }]"
+    } else {
+        set kind cold
+        if {[llength [dict get $entry from]]} { append kind ", also written from channel [join [dict get $entry from] {, }]" }
+    }
+    blocks::say [format "band %d, channel %d, trim %d (%s): vlock %.4f V, Kvco %.4g GHz/V, Icp %.4g uA, crossover %.4g MHz, margin %.4g deg" \
+                     $band $channel $code $kind [dict get $entry vlock] [expr {[dict get $entry kvco] / 1e9}] \
+                     [expr {[dict get $entry icp] * 1e6}] [expr {[dict get $entry crossover] / 1e6}] $margin]
+    if {$worst eq "" || $margin < [lindex $worst 0]} { set worst [list $margin $key] }
+    incr index
+}
+
 foreach channel $channels {
     set entry [dict get $calibration $channel]
-    set point [list [dict get $entry code] [dict get $entry vlock]]
-    set icp [expr {$pd_gain * [dict get $pump $point icp]}]
-    set kvco [dict get $entry kvco]
-    set found [blocks::python -m mazclk.cli pm --icp $icp --kvco [expr {abs($kvco)}] \
-                   --n [expr {28 + $channel}] --fref $blocks::fref {*}$filter_args]
-    set margin [blocks::need $found pm_deg]
-    dict set calibration $channel pm_deg $margin
-    dict set calibration $channel crossover [blocks::need $found crossover_hz]
-    dict set calibration $channel icp $icp
-    blocks::say [format "channel %d: band %d, trim %d, Icp %.4g uA, Kvco %.4g GHz/V, crossover %.4g MHz, margin %.4g deg" \
-                     $channel [dict get $entry band] [dict get $entry code] [expr {$icp * 1e6}] \
-                     [expr {$kvco / 1e9}] [expr {[dict get $calibration $channel crossover] / 1e6}] $margin]
-    if {$worst eq "" || $margin < [lindex $worst 0]} { set worst [list $margin $channel] }
+    set key [list [dict get $entry band] $channel [dict get $entry code]]
+    foreach name {pm_deg crossover icp} { dict set calibration $channel $name [dict get $points $key $name] }
 }
 
 # ============================================================================
 # Figures
 # ============================================================================
-lassign $worst margin channel
-blocks::figure pm_min_deg $margin
-blocks::figure pm_band    [dict get $calibration $channel band]
-blocks::figure pm_channel $channel
+lassign $worst margin key
+lassign $key band channel code
+blocks::figure pm_min_deg        $margin
+blocks::figure pm_band           $band
+blocks::figure pm_channel        $channel
+blocks::figure pm_written        [dict get $points $key written]
+blocks::figure pm_points         [llength $keys]
+blocks::figure pm_written_points $written
 
 foreach channel $channels {
     set entry [dict get $calibration $channel]

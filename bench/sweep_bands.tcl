@@ -216,10 +216,10 @@ proc sweep {} {
     set points [list $reference_point]
     dict for {band lock} $locks { lappend points [list [dict get $rows $band trim] [format %.4f [lindex $lock 0]]] }
     set pump [blocks::pump pump [lsort -unique $points]]
-    set detector [blocks::detector {*}$reference_point]
+    set cin [blocks::input_capacitance $reference_band $reference_vlock]
+    set detector [blocks::detector {*}$reference_point $cin]
     set pd_gain [expr {-[dict get $detector slope] / [dict get $pump $reference_point icp]}]
     if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
-    set cin [blocks::input_capacitance $reference_band $reference_vlock]
     set summary(pd_gain) [format %.4g $pd_gain]
     set summary(cin_ff) [format %.4g [expr {$cin * 1e15}]]
 

@@ -299,58 +299,82 @@ alter @vtune[pwl] = [ 0 0.325 1n 0.325 ]
 let lower = supply - 0.01
 let upper = supply + 0.01
 let reads = ceil(window / bound[1])
-let hold = wait[0] + (2 * reads + 2) * bound[1]
-let holde = hold + edge
-let stop = 2 * hold + edge
 let pushed = vector(2)
-alter @vsupply[pwl] = [ 0 $&lower $&hold $&lower $&holde $&upper ]
+let spread = 0
 let stepping[0] = finest
 let stepping[1] = 0
-let last = 0
-while last < stop * 0.999
-  let maxstep = stepping[0]
-  tran 0.5p $&stop 0 $&maxstep uic
-  let last = time[length(time) - 1]
-  if last < stop * 0.999
-    if stepping[1] >= refine
-      echo "Error: supply pushing transient stopped at $&last s of $&stop s, also with a $&maxstep s step"
+
+* A level whose windows disagree is run again with the wait doubled, at most
+* twice, as a band is. The lower level starts from uic, and at 105 C its off
+* plates were still settling after the 3 ns that the bands needed.
+let wait[2] = 0
+let wait[3] = 0
+while wait[2] = 0
+  let hold = wait[0] + (2 * reads + 2) * bound[1]
+  let holde = hold + edge
+  let stop = 2 * hold + edge
+  alter @vsupply[pwl] = [ 0 $&lower $&hold $&lower $&holde $&upper ]
+  let last = 0
+  while last < stop * 0.999
+    let maxstep = stepping[0]
+    tran 0.5p $&stop 0 $&maxstep uic
+    let last = time[length(time) - 1]
+    if last < stop * 0.999
+      if stepping[1] >= refine
+        echo "Error: supply pushing transient stopped at $&last s of $&stop s, also with a $&maxstep s step"
+        quit 1
+      end
+      let stepping[0] = stepping[0] / 2
+      let stepping[1] = stepping[1] + 1
+      let maxstep = stepping[0]
+      echo "supply pushing: transient stopped at $&last s, run again with a $&maxstep s step"
+      destroy all
+    end
+  end
+
+  let wait[2] = 1
+  let spread = 0
+  let j = 0
+  while j < 2
+    let opens = wait[0] + j * holde
+    let first = -1
+    let middle = -1
+    let final = -1
+    meas tran first when v(o1)=$&half rise=1 td=$&opens
+    let count = reads + 1
+    meas tran middle when v(o1)=$&half rise=$&count td=$&opens
+    let count = 2 * reads + 1
+    meas tran final when v(o1)=$&half rise=$&count td=$&opens
+    if first <= 0 | middle <= first | final <= middle | final > (j + 1) * hold + j * edge
+      echo "Error: supply pushing windows at level $&j do not fit their hold"
       quit 1
     end
-    let stepping[0] = stepping[0] / 2
-    let stepping[1] = stepping[1] + 1
-    let maxstep = stepping[0]
-    echo "supply pushing: transient stopped at $&last s, run again with a $&maxstep s step"
-    destroy all
+    let early = reads / (middle - first)
+    let late = reads / (final - middle)
+    let drift = abs(early / late - 1)
+    if drift > tolerance
+      if wait[3] >= 2
+        echo "Error: supply pushing level $&j not settled, windows differ by $&drift (limit $&tolerance)"
+        quit 1
+      end
+      echo "supply pushing level $&j: windows differ by $&drift, run again with a longer wait"
+      let wait[0] = 2 * wait[0]
+      let wait[3] = wait[3] + 1
+      let wait[2] = 0
+      break
+    end
+    if drift > spread
+      let spread = drift
+    end
+    let pushed[j] = late
+    let j = j + 1
   end
+  destroy all
 end
-let j = 0
-while j < 2
-  let opens = wait[0] + j * holde
-  let first = -1
-  let middle = -1
-  let final = -1
-  meas tran first when v(o1)=$&half rise=1 td=$&opens
-  let count = reads + 1
-  meas tran middle when v(o1)=$&half rise=$&count td=$&opens
-  let count = 2 * reads + 1
-  meas tran final when v(o1)=$&half rise=$&count td=$&opens
-  if first <= 0 | middle <= first | final <= middle | final > (j + 1) * hold + j * edge
-    echo "Error: supply pushing windows at level $&j do not fit their hold"
-    quit 1
-  end
-  let early = reads / (middle - first)
-  let late = reads / (final - middle)
-  let drift = abs(early / late - 1)
-  if drift > tolerance
-    echo "Error: supply pushing level $&j not settled, windows differ by $&drift (limit $&tolerance)"
-    quit 1
-  end
-  let pushed[j] = late
-  let j = j + 1
-end
-destroy all
 let pushing = (pushed[1] - pushed[0]) / 0.02 / 1e9
-echo "supply pushing at code $&pick: $&pushing MHz/mV"
+let spread = spread * 100
+let settle = wait[0] * 1e9
+echo "supply pushing at code $&pick: $&pushing MHz/mV, windows agree within $&spread % after $&settle ns"
 
 echo "band_high_ghz = $&high"
 echo "band_low_ghz = $&low"

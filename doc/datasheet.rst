@@ -151,9 +151,11 @@ asserted when the running difference of reference and fdiv cycles since lock
 reaches ±2.
 
 A channel write is taken by the swallow counter at the next program-counter
-reload. After calibration the kept counts are scaled by Nold/Nnew, the trim
-code is derived again from the scaled difference, and calibration restarts
-only when the target leaves the band's reach. A write during calibration
+reload. After calibration the calibration's own counts are scaled by
+Ncal/Nnew, where Ncal is the divide ratio they were counted at, the trim code
+is derived again from the scaled difference, and calibration restarts only
+when the target leaves the band's reach. The calibration's counts are kept,
+so a sequence of writes sets the code that one write would. A write during calibration
 restarts it.
 
 The release falls 512 reference cycles (2.05 µs) after bias_en rises.

@@ -16,7 +16,8 @@ the longest run). Each fault below was recomputed before the plan was fixed,
 and no limit of the specification was eased. A second reading of the fixed
 plan added R1 to R3, and a review of the first loop on transistors added L1
 to L9. The crossings of the ranges, run once outside CI, added X1 to X4,
-which are mended and held as rows. A fault whose cover is a part not built
+which are mended and held as rows. A review of the signed-off state added M1
+and M2. A fault whose cover is a part not built
 yet, or which is not mended yet, is listed in ``signoff/pending``.
 
 2. Faults and their cover
@@ -290,3 +291,32 @@ failing case that was found, measured from those waveforms or recomputed.
        the plan's plain tapered chain.
      - signoff/crossings.toml row duty_cycle at ss_cold and ff_passive_high,
        in CI; the duty_cycle row at every corner.
+   * - M1
+     - Model agreement missed at ss and ff (27.3 and 34.0%) and barely met at
+       tt (18.8%), because both models took the detector gain from a deck
+       that held the pump output with an ideal source. Into the real filter
+       the detector and pump deliver 0.78 to 0.83 of that charge.
+     - high
+     - The switch-side node of the on current source, with its arrays' drain
+       capacitance, follows the output during a pulse and keeps the charge
+       (an ideal cascode there gave 0.97). A cascode has no headroom at
+       0.7 V, so the node is kept and modelled. The charge deck drives the
+       real lpf with the vco input capacitance, reads the charge from the
+       capacitor voltages over offsets of -40 to +40 ps, and every model
+       takes that free slope (doc/notes/cp-switch-node-charge.md).
+     - loop bench model_agreement at tt, ss and ff, with the free and held
+       slopes both printed; pm, model and noise benches on the free slope.
+   * - M2
+     - The pm bench judged each band only at the channels that cold band
+       search gives it, but after a channel write the controller keeps the
+       band while the target stays in its reach. At ss channel 0 can stay
+       on band 2, locking near 0.42 V where Kvco is about 5.8 GHz/V.
+     - medium
+     - The pm bench judges every band at every channel in its reach, with
+       the code that the trim law gives on the scaled counts. Building that
+       cover showed that repeated writes walked the code, because the
+       controller kept the rounded, scaled counts; it now scales from the
+       calibration's own counts on every write
+       (doc/notes/pm-every-band-in-reach.md, doc/notes/trim-write-counts.md).
+     - pm bench phase_margin at tt, ss and ff over every band and channel in
+       reach; controller bench case of a sequence of writes.

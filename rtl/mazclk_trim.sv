@@ -29,9 +29,13 @@ module mazclk_trim #(
     state_t           state;
     logic [WIDTH-1:0] count_lo;
     logic [WIDTH-1:0] count_hi;
+    logic [WIDTH-1:0] write_lo;
+    logic [WIDTH-1:0] write_hi;
+    logic             written;
+    logic [WIDTH-1:0] law_lo;
+    logic [WIDTH-1:0] law_hi;
     logic [5:0]       n_now;
     logic [5:0]       n_counts;
-    logic [5:0]       n_target;
     logic [4:0]       law_code;
     logic             delta_bad;
     logic             code_bad;
@@ -44,9 +48,13 @@ module mazclk_trim #(
     assign n_now = 6'd28 + {3'd0, channel};
     assign busy  = (state != IDLE);
 
+    // Law on the calibration counts, or on their scaled pair after a write
+    assign law_lo = written ? write_lo : count_lo;
+    assign law_hi = written ? write_hi : count_hi;
+
     mazclk_trimlaw #(.WIDTH(WIDTH), .TRIM_M(TRIM_M), .TARGET(TARGET)) law (
-        .count_lo  (count_lo),
-        .count_hi  (count_hi),
+        .count_lo  (law_lo),
+        .count_hi  (law_hi),
         .code      (law_code),
         .delta_bad (delta_bad),
         .code_bad  (code_bad),
@@ -54,7 +62,7 @@ module mazclk_trim #(
     );
 
     // ========================================================================
-    // Channel change: kept counts scaled by Nold/Nnew
+    // Channel change: calibration counts scaled by Ncal/Nnew
     // ========================================================================
     mazclk_rescale #(.WIDTH(WIDTH)) scale_lo (
         .clk    (clk),
@@ -86,8 +94,10 @@ module mazclk_trim #(
             state           <= IDLE;
             count_lo        <= '0;
             count_hi        <= '0;
+            write_lo        <= '0;
+            write_hi        <= '0;
+            written         <= 1'b0;
             n_counts        <= 6'd30;
-            n_target        <= 6'd30;
             fail            <= 1'b0;
             rescale_done    <= 1'b0;
             rescale_restart <= 1'b0;
@@ -99,6 +109,7 @@ module mazclk_trim #(
             if (calibration_begin) begin
                 state    <= IDLE;
                 n_counts <= n_now;
+                written  <= 1'b0;
                 fail     <= 1'b0;
             end else if (capture_lo) begin
                 count_lo <= count;
@@ -106,8 +117,7 @@ module mazclk_trim #(
                 count_hi <= count;
                 state    <= LAW;
             end else if (rescale_start) begin
-                n_target <= n_now;
-                state    <= SCALE;
+                state <= SCALE;
             end else begin
                 case (state)
                     LAW: begin
@@ -116,11 +126,13 @@ module mazclk_trim #(
                         state <= IDLE;
                     end
 
+                    // Calibration counts and n_counts stay as taken, so every write
+                    // is scaled once from them and rounding does not add up over writes.
                     SCALE: begin
                         if (!scale_lo_busy && !scale_hi_busy) begin
-                            count_lo <= scaled_lo;
-                            count_hi <= scaled_hi;
-                            n_counts <= n_target;
+                            write_lo <= scaled_lo;
+                            write_hi <= scaled_hi;
+                            written  <= 1'b1;
                             state    <= SCALE_LAW;
                         end
                     end

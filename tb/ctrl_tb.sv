@@ -225,6 +225,41 @@ module ctrl_tb;
         return TRIM_UNIT * (TRIM_BASE + code) * magnitude(kvco) / n / nominal - 1.0;
     endfunction
 
+    // ========================================================================
+    // Channel writes against the calibration's own counts
+    // ========================================================================
+    localparam int COUNT_TOP   = 4095;
+    localparam int LONG_TARGET = 448;
+
+    int cal_lo = 0;
+    int cal_hi = 0;
+    int cal_n  = 30;
+
+    // Taken on the same edges as the trim takes them
+    always @(posedge clk_ref) begin
+        if (dut.trim_begin)      cal_n  = 28 + int'(dut.channel);
+        if (dut.trim_capture_lo) cal_lo = int'(dut.count);
+        if (dut.trim_capture_hi) cal_hi = int'(dut.count);
+    end
+
+    function automatic int scaled_count(input int value, input int from, input int to);
+        int result;
+        result = (value * from + to / 2) / to;
+        return (result > COUNT_TOP) ? COUNT_TOP : result;
+    endfunction
+
+    // One write from the calibration to N: the law's code and whether it restarts
+    task automatic single_write(input int n, output int code, output logic restart);
+        int lo, hi, delta, rounded;
+        lo      = scaled_count(cal_lo, cal_n, n);
+        hi      = scaled_count(cal_hi, cal_n, n);
+        delta   = lo - hi;
+        restart = (delta <= 0) || (3 * hi - delta > 3 * LONG_TARGET) ||
+                  (3 * lo + delta < 3 * LONG_TARGET);
+        rounded = (delta > 0) ? (2 * TRIM_M + delta) / (2 * delta) - TRIM_BASE : 0;
+        code    = (rounded < 0) ? 0 : (rounded > 31) ? 31 : rounded;
+    endtask
+
     // s must move only on a falling reference edge
     int s_changes       = 0;
     int s_rising_launch = 0;
@@ -457,6 +492,53 @@ module ctrl_tb;
                                             100.0 * gain_error(trim, 31), vctrl));
     endtask
 
+    // Every write of a chain must match one write from the calibration, and a
+    // write to channel 4 leaves the reach, so the chain goes on from N = 32
+    task automatic case_write_chain();
+        int start_cycle, release_cycle, lock_cycle;
+        int channels [11] = '{0, 3, 2, 3, 0, 1, 2, 4, 2, 3, 4};
+        int expected_code;
+        logic expected_restart, restarted, dropped;
+        string figures;
+        configure(250e6, 11.3e9, -4.0e9);
+        cold_lock(2, start_cycle, release_cycle, lock_cycle);
+        figures = $sformatf("N 30 (%0d, %0d) trim %0d", cal_lo, cal_hi, trim);
+
+        foreach (channels[i]) begin
+            single_write(28 + channels[i], expected_code, expected_restart);
+            write_reg(3'd0, 8'(channels[i]));
+
+            restarted = 1'b0;
+            repeat (40) begin
+                @(negedge clk_ref);
+                if (force_level != 2'b00 || !cal_done) restarted = 1'b1;
+            end
+            expect_true(restarted == expected_restart,
+                        $sformatf("write %0d to N = %0d %s", i + 1, 28 + channels[i],
+                                  restarted ? "restarted" : "kept the band"));
+
+            if (restarted) begin
+                wait_release(COLD_CYCLES + 20, release_cycle);
+                wait_lock(1000, lock_cycle);
+                expect_true(lock_cycle > 0 && !cal_fail, $sformatf("no lock after write %0d", i + 1));
+                figures = {figures, $sformatf(", N %0d restart (%0d, %0d) trim %0d",
+                                              28 + channels[i], cal_lo, cal_hi, trim)};
+            end else begin
+                expect_true(trim == expected_code,
+                            $sformatf("write %0d to N = %0d: trim %0d, one write gives %0d",
+                                      i + 1, 28 + channels[i], trim, expected_code));
+                dropped = 1'b0;
+                repeat (200) begin
+                    @(negedge clk_ref);
+                    if (!lock || lol || force_level != 2'b00) dropped = 1'b1;
+                end
+                expect_true(!dropped, $sformatf("lock dropped after write %0d", i + 1));
+                figures = {figures, $sformatf(", N %0d trim %0d", 28 + channels[i], trim)};
+            end
+        end
+        finish_case("write_chain", figures);
+    endtask
+
     task automatic case_write_outside_reach();
         int start_cycle, release_cycle, lock_cycle, write_cycle;
         int band_before;
@@ -623,6 +705,7 @@ module ctrl_tb;
         case_write_during_trim();
         case_write_inside_reach();
         case_two_writes();
+        case_write_chain();
         case_write_outside_reach();
         case_loss_of_lock();
         case_loss_after_write();

@@ -161,6 +161,55 @@ def test_trim_rejects_garbled_counts():
 
 
 # ----------------------------------------------------------------------------
+# Channel write
+# ----------------------------------------------------------------------------
+
+def test_rescale_known_answer():
+    # band 3 at ss, kept from N = 28 and written to N = 29
+    result = calib.rescale(465, 423, 28, 29)
+    assert (result["count_lo"], result["count_hi"]) == (449, 408)   # 449.4, 408.9
+    assert result["delta"] == 41 and result["code"] == 13
+    assert (result["reach_lo"], result["reach_hi"]) == (395, 462)
+    assert result["kept"]
+
+
+def test_rescale_rounds_half_up():
+    # 435 * 29 / 30 = 420.5, which rounds to 421 and not to the even 420
+    assert calib.scale(435, 29, 30) == 421
+    # with N = 29 below, a remainder of 14 rounds down and 15 rounds up
+    assert calib.scale(44, 28, 29) == 42          # 42.48
+    assert calib.scale(43, 28, 29) == 42          # 41.52
+    assert calib.scale(480, 30, 30) == 480
+
+
+def test_rescale_out_of_reach_restarts():
+    # scaled reach 351 to 437 misses 448
+    result = calib.rescale(480, 420, 28, 32)
+    assert (result["count_lo"], result["count_hi"]) == (420, 368)
+    assert not result["in_reach"] and not result["kept"]
+
+
+def test_rescale_keeps_a_clamped_code():
+    # 473 and 453 after the write: the law gives 40, clamped to 31, in reach
+    result = calib.rescale(458, 438, 31, 30)
+    assert result["code_raw"] == 40 and result["code"] == 31
+    assert result["kept"] and not result["ok"]
+
+
+def test_rescale_rejects_garbled_input():
+    for value in (465.0, "465", None, -1, True):
+        with pytest.raises(ValueError):
+            calib.rescale(value, 423, 28, 29)
+        with pytest.raises(ValueError):
+            calib.rescale(465, value, 28, 29)
+    for n in (27, 33, 29.0, "29", True):
+        with pytest.raises(ValueError):
+            calib.rescale(465, 423, n, 29)
+        with pytest.raises(ValueError):
+            calib.rescale(465, 423, 28, n)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -174,6 +223,30 @@ def test_command_line_trim(capsys):
     assert lines["code_30"] == "12" and lines["trim_ok_30"] == "1"
     assert lines["count_lo_30"] == "473" and lines["count_hi_30"] == "430"
     assert lines["trim_ok_28"] == "0" and "code_raw_28" not in lines
+
+
+def test_command_line_rescale(capsys):
+    assert calib.main(["rescale", "28:29:465:423", "28:32:480:420", "31:30:458:438"]) == 0
+    lines = printed(capsys)
+    assert lines["count_lo_0"] == "449" and lines["count_hi_0"] == "408"
+    assert lines["code_0"] == "13" and lines["kept_0"] == "1"
+    assert lines["kept_1"] == "0"
+    assert lines["code_2"] == "31" and lines["code_raw_2"] == "40" and lines["kept_2"] == "1"
+
+
+def test_command_line_rescale_fails_on_garbled_input(capsys):
+    for argv in (["rescale"],
+                 ["rescale", "28:29:465"],
+                 ["rescale", "28:29:465:423:1"],
+                 ["rescale", "28:29:465.0:423"],
+                 ["rescale", "28:29:465:x"]):
+        with pytest.raises(SystemExit) as stop:
+            calib.main(argv)
+        assert stop.value.code != 0
+    assert calib.main(["rescale", "28:33:465:423"]) == 1
+    assert calib.main(["rescale", "27:29:465:423"]) == 1
+    assert calib.main(["rescale", "28:29:-465:423"]) == 1
+    assert "Error" in capsys.readouterr().err
 
 
 def test_command_line_counts(capsys):

@@ -106,6 +106,21 @@ def test_predict_rescale_flags_a_target_outside_the_reach():
     assert outside and all(row[3] == "1" and row[5] == "1" for row in outside)
 
 
+def test_predict_rescale_known_answers():
+    # counts 470 to 471 and 415 to 416 at N = 30 scale once to 455 to 456 and
+    # 402 to 403 at N = 31 (codes 7 and 8), and to 504 to 505 and 445 to 446
+    # at N = 28 (codes 5 and 6), all inside the reach
+    mids = [130.5 - 3 * b for b in range(16)]
+    lo = [470.5] * 16
+    hi = [415.5] * 16
+    for n_new, kept in ((31, "7,8"), (28, "5,6")):
+        rows = [row for row in lines_of(logic.predict(F_REF, 30, n_new, table(mids, lo, hi)), "rescale")
+                if row[0] == "6"]
+        assert len(rows) == 1
+        _, before, _, restart, codes, restarts = rows[0]
+        assert (before, restart, codes, restarts) == ("7", "0", kept, "0")
+
+
 def test_predict_rejects_a_short_table():
     with pytest.raises(ValueError):
         logic.predict(F_REF, 30, 0, table([112.5] * 16)[:15])

@@ -72,3 +72,24 @@ def test_a_fast_ring_pulls_the_feedback_early(offset):
 def test_a_wild_offset_fails():
     with pytest.raises(ValueError, match="offset"):
         sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 0.0, 10, offset=0.2)
+
+
+@pytest.mark.parametrize("charge", [30e-18, -30e-18])
+def test_offset_charge_sets_where_the_loop_settles(charge):
+    # the pulses cancel the charge at an error of charge / icp, of its sign
+    errors = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 400, offset_charge=charge)
+    assert errors[-1] == pytest.approx(charge / ICP, rel=0.05)
+    assert np.sign(errors[-1]) == np.sign(charge)
+
+
+def test_offset_charge_leaves_the_first_edge_alone():
+    plain = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 5)
+    charged = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 5, offset_charge=30e-18)
+    assert charged[0] == pytest.approx(plain[0], abs=1e-16)
+    assert charged[2] != pytest.approx(plain[2], abs=1e-14)
+
+
+@pytest.mark.parametrize("charge", [float("nan"), 1e-13])
+def test_a_garbled_offset_charge_fails(charge):
+    with pytest.raises(ValueError, match="offset charge"):
+        sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 10, offset_charge=charge)

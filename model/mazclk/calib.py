@@ -141,6 +141,33 @@ def trim_from_frequencies(f_lo, f_hi, n, f_ref=F_REF, m=TRIM_M):
 
 
 # ----------------------------------------------------------------------------
+# Channel write
+# ----------------------------------------------------------------------------
+
+def scale(value, n_old, n_new):
+    """Kept count scaled by n_old/n_new, rounded half up as the rescaler does."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ValueError(f"count must be a whole number, got {value!r}")
+    _divide_ratio(n_old)
+    _divide_ratio(n_new)
+    return (value * n_old + n_new // 2) // n_new
+
+
+def rescale(count_lo, count_hi, n_old, n_new, m=TRIM_M):
+    """Trim law on the kept counts after a write from n_old to n_new.
+
+    The band is kept when the target lies in the scaled reach. The code is
+    the clamped code of the law, because after a write only the reach
+    decides a restart.
+    """
+    scaled_lo = scale(count_lo, n_old, n_new)
+    scaled_hi = scale(count_hi, n_old, n_new)
+    result = trim(scaled_lo, scaled_hi, m)
+    result.update(count_lo=scaled_lo, count_hi=scaled_hi, kept=result["in_reach"])
+    return result
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -178,6 +205,10 @@ def _trim_request(text):
     return _integer(n), _number(f_lo), _number(f_hi)
 
 
+def _write_request(text):
+    return tuple(_integer(field) for field in _fields(text, 4, "a write"))
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python -m mazclk.calib",
@@ -199,6 +230,11 @@ def build_parser():
     law = commands.add_parser("trim", help="counts, code and range check of each band")
     law.add_argument("request", type=_trim_request, nargs="+",
                      help="N:HZ_AT_VCAL_LO:HZ_AT_VCAL_HI")
+
+    write = commands.add_parser(
+        "rescale", help="scaled counts, code and whether the band is kept, for each write")
+    write.add_argument("write", type=_write_request, nargs="+",
+                       help="NOLD:NNEW:COUNT_LO:COUNT_HI, numbered from 0 in the output")
     return parser
 
 
@@ -236,6 +272,15 @@ def _run_trim(args):
         print(f"trim_ok_{n} = {int(result['ok'])}")
 
 
+def _run_rescale(args):
+    for index, (n_old, n_new, count_lo, count_hi) in enumerate(args.write):
+        result = rescale(count_lo, count_hi, n_old, n_new)
+        for name in ("count_lo", "count_hi", "delta", "code", "code_raw", "reach_lo", "reach_hi"):
+            if result[name] is not None:
+                print(f"{name}_{index} = {result[name]}")
+        print(f"kept_{index} = {int(result['kept'])}")
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
@@ -244,6 +289,8 @@ def main(argv=None):
                 print(f"count_{index} = {count(frequency, args.n, args.cycles, args.fref)}")
         elif args.command == "search":
             _run_search(args)
+        elif args.command == "rescale":
+            _run_rescale(args)
         else:
             _run_trim(args)
     except ValueError as error:

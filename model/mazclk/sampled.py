@@ -39,12 +39,15 @@ def _matrix(icp_signed, kvco, n, lpf, f_ref, offset=0.0):
     return a
 
 
-def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0):
+def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offset_charge=0.0):
     """Feedback edge less reference edge for `cycles` cycles after a phase step.
 
     A positive step_s makes the feedback lag, as in loop.phase_step_response.
     UP (reference first) sinks icp and DN sources it. offset is the ring's
     frequency offset at the lock point, as a fraction of N fref.
+    offset_charge is the charge that the detector and pump put into the
+    filter in a cycle with no phase error (positive raises vctrl); it enters
+    C2 at each reference edge, so the loop settles where the pulses cancel it.
     """
     for value, name in ((icp, "icp"), (kvco, "kvco"), (f_ref, "f_ref")):
         if not (math.isfinite(value) and value != 0):
@@ -53,12 +56,15 @@ def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0):
         raise ValueError(f"pump current must be positive, got {icp}")
     if not (math.isfinite(offset) and abs(offset) < 0.05):
         raise ValueError(f"frequency offset {offset} is not finite or over 5%")
+    if not (math.isfinite(offset_charge) and abs(offset_charge) < icp * 0.25 / f_ref):
+        raise ValueError(f"offset charge {offset_charge} C is not finite or over a quarter period of pump current")
     if n <= 0 or cycles < 1:
         raise ValueError(f"n {n} and cycles {cycles} must be positive")
     period = 1 / f_ref
     if not abs(step_s) < period / 2:
         raise ValueError(f"step {step_s} s is not within half a reference period")
 
+    kick = offset_charge / lpf.values()[2]
     idle = _matrix(0.0, kvco, n, lpf, f_ref, offset)
     sink = _matrix(-icp, kvco, n, lpf, f_ref, offset)
     source = _matrix(icp, kvco, n, lpf, f_ref, offset)
@@ -86,9 +92,11 @@ def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0):
             state = advance(idle, state, early)
             errors.append(now + early - ref)
             state = advance(source, state, ref - now - early)
+            state[0] += kick
             now = ref
         else:
             state = advance(idle, state, ref - now)
+            state[0] += kick
             late = edge_after(sink, state, target, period / 2)
             if late is None:
                 raise ValueError(f"cycle {cycle}: no feedback edge within half a period")

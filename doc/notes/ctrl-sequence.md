@@ -18,7 +18,7 @@ The table gives each module and its function.
 | mazclk_bandsearch | 4-bit binary search from code 8 and the neighbour window |
 | mazclk_trim | vcal_lo and vcal_hi counts, trim code, fail flag, scaling of the counts on a channel write |
 | mazclk_trimlaw | trim law and band reach from two counts (combinational) |
-| mazclk_rescale | count·Nold/Nnew, one quotient bit a cycle |
+| mazclk_rescale | count·Ncal/Nnew, one quotient bit a cycle |
 | mazclk_lockdet | lock on four equal windows, loss of lock on the running difference |
 | mazclk_regs | register map, override multiplexers, s launched on the falling edge |
 | mazclk_calcount | cal_clk window counter with its stop-and-read handshake |
@@ -73,10 +73,12 @@ counts extended outward by Δ/3, which is tested exactly as
 ## 5. Channel writes
 
 A channel write launches s on the next falling reference edge. During
-calibration it restarts calibration. After a successful calibration both kept
-counts are scaled to (c·Nold + ⌊Nnew/2⌋)/Nnew, which is rounded to nearest
-with halves up, and the trim code is derived again from the scaled Δ by the same
-law. Calibration restarts only when the target leaves the scaled, extended
+calibration it restarts calibration. After a successful calibration both
+counts of the calibration are scaled to (c·Ncal + ⌊Nnew/2⌋)/Nnew, where Ncal
+is the divide ratio at which they were counted, rounded to nearest with halves
+up, and the trim code is derived again from the scaled Δ by the same law. The
+calibration's counts and Ncal are kept, so every write scales from them and a
+sequence of writes gives the code of one write (trim-write-counts.md). Calibration restarts only when the target leaves the scaled, extended
 reach (or the scaled Δ is not positive), and otherwise the clamped code is
 applied with lock and its running difference left untouched. The scaling takes
 about 20 cycles. A write that arrives during the scaling is scaled in turn once
