@@ -265,19 +265,56 @@ set fb_edge  [dict get $second fb_edge]
 
 # The first-edge decks read the ring over its first 2.6 ns, before it has
 # settled, and the ring moves by 100 to 200 ppm after that. The models take
-# the ring's offset at the preset from a settled ring run (two windows after
-# 5 ns) at the lock run's own 2.5 ps step, because the block runs' 2 ps step
-# reads the ring 300 to 400 ppm faster. That reading stays out of the table
-# of ring points that the behavioural fit is drawn from.
-set key [blocks::ring_key $band $preset]
-if {[dict exists $blocks::rings $key]} { error "the ring at band $band, $preset V was already read at the block runs' step" }
-set block_step $blocks::max_step
-set blocks::max_step 2.5e-12
-set settled [lindex [blocks::ring settled [list [list $band $preset]]] 0]
-set blocks::max_step $block_step
-dict unset blocks::rings $key
+# the ring's offset at the preset from the loop itself with the detector left
+# out and the pump idle, read in two windows after 6 ns at the lock run's own
+# step. The ring's block runs serve less well here: their 2 ps step reads the
+# ring 300 to 400 ppm faster, and their stiff vctrl source hides the ring's
+# own kickback into R3 and C3.
+proc open_loop_deck {} {
+    global vdd preset pump_ic band channel trim
+    set top [blocks::read_text [file join $blocks::state(root) spice mazclk.sp]]
+    if {![regsub {\.subckt mazclk } $top {.subckt mazclk_open } top]} { error "no mazclk subcircuit in spice/mazclk.sp" }
+    if {![regsub -line {^xpfd .*$} $top "vupi up vss 0\nvupbi upb vdd 0\nvdni dn vss 0\nvdnbi dnb vdd 0" top]} {
+        error "no detector instance in spice/mazclk.sp"
+    }
+    set stop 12.5e-9
+    set half [expr {$vdd / 2}]
+    set text "$top
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 clk_out fdiv cal_clk vctrl vdd 0 mazclk_open
+xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
+cload clk_out 0 8f
+.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
++ v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
++ v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
+$pump_ic
+.option method=trap rshunt=1e10
+.control
+tran 1p $stop 0 2.5p
+[blocks::reached $stop]
+meas tran first when v(xdut.o1)=$half rise=1 td=6n
+meas tran middle when v(xdut.o1)=$half rise=23 td=6n
+meas tran last when v(xdut.o1)=$half rise=45 td=6n
+let early = 22 / (middle - first)
+let late = 22 / (last - middle)
+echo \"@ early = \$&early\"
+echo \"@ late = \$&late\"
+[blocks::complete]
+.endc
+"
+    return $text
+}
+set found [blocks::run_deck open_loop [open_loop_deck] {^warning: singular matrix}]
+set early [blocks::need $found early]
+set settled [blocks::need $found late]
+if {abs($settled / $early - 1) > $agree} {
+    error [format "the ring with the detector left out has not settled: %.6g and %.6g GHz in two windows" \
+               [expr {$early / 1e9}] [expr {$settled / 1e9}]]
+}
 set offset_settled [expr {$settled / $f_target - 1}]
-blocks::say [format "settled ring at the preset: %.6g GHz, offset %.0f ppm" [expr {$settled / 1e9}] [expr {$offset_settled * 1e6}]]
+blocks::say [format "ring at the preset with the pump idle: %.6g and %.6g GHz, offset %.0f ppm" \
+                 [expr {$early / 1e9}] [expr {$settled / 1e9}] [expr {$offset_settled * 1e6}]]
 
 # the source crosses mid-rail half its 20 ps edge after its delay
 set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
@@ -350,6 +387,19 @@ set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref v
              divider_s [blocks::divider $band [list $preset [expr {$preset + 0.05}]] $channel] \
              cin $cin f_offset 0.0]
 foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
+# The behavioural pump is linear, so it takes the constant current whose
+# phase-step response on the linear loop is nearest that of the measured
+# charge curve, found from the block runs alone.
+set curve [join [lmap offset [dict get $detector offsets] charge [dict get $detector charges] {
+    format "%g:%.6g" $offset $charge
+}] ,]
+set found [blocks::python -m mazclk.cli equivalent --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
+               --fref $blocks::fref {*}$filter_args --charge-curve=$curve --step-ps $step_ps \
+               --offset-ppm=[expr {$offset_settled * 1e6}]]
+set icp_equivalent [blocks::need $found icp_equivalent]
+dict set fit pd_gain [expr {$icp_equivalent / $icp_dc}]
+blocks::say [format "behavioural pump: %.4g uA stands in for the charge curve (slope %.4g uA)" \
+                 [expr {$icp_equivalent * 1e6}] [expr {$icp * 1e6}]]
 set f_model [behave::ring_frequency $fit $band $preset]
 dict set fit f_offset [expr {$f_target * (1 + $offset_settled) - $f_model}]
 blocks::say [format "behavioural ring at the preset %.6g GHz before its offset of %.4g MHz" \
@@ -367,7 +417,7 @@ blocks::say "behavioural run: $behave::last_cpu s of CPU"
 set corner $blocks::state(corner)
 set report [exec $blocks::state(python) -m mazclk.lockrun [file join $dir lock.dat] --vdd $vdd --fref $blocks::fref \
                 --step-ps $step_ps --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide {*}$filter_args \
-                --offset-ppm [expr {$offset_settled * 1e6}] --offset-charge [dict get $detector offset] \
+                --offset-ppm=[expr {$offset_settled * 1e6}] --charge-curve=$curve \
                 --behavioural $behaviour \
                 --plot [file join $dir lock.png] --title "loop bench, $corner, schematic transistors against both models" \
                 2>@ $blocks::state(log)]
@@ -391,6 +441,7 @@ foreach span {10 20 40} {
     blocks::figure pd_chord_free_${span}_ua [expr {-[dict get $detector chord_$span] * 1e6}]
     blocks::figure pd_chord_held_${span}_ua [expr {-[dict get $detector chord_held_$span] * 1e6}]
 }
+blocks::figure icp_equivalent_ua [expr {$icp_equivalent * 1e6}]
 blocks::figure pd_offset_free_ac [expr {[dict get $detector offset] * 1e18}]
 blocks::figure pd_offset_held_ac [expr {[dict get $detector offset_held] * 1e18}]
 blocks::figure band            $band

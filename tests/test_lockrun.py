@@ -142,3 +142,12 @@ def test_truncated_behavioural_run_fails():
     run = synthetic_run()
     with pytest.raises(ValueError):
         compare(run, behavioural_of(synthetic_run(cycles=30)))
+
+
+def test_charge_curve_moves_the_linear_model():
+    run = synthetic_run(fb_offset=10e-12)
+    plain = compare(run, None)["model_error_linear_pct"]
+    steep = [(x * 1e-12, -80e-6 * x * 1e-12) for x in (-40, -20, 0, 20, 40)]
+    curved = lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER,
+                             charge_curve=steep)[0]["model_error_linear_pct"]
+    assert curved != pytest.approx(plain, rel=1e-3)

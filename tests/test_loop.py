@@ -274,3 +274,20 @@ def test_offset_response_refuses_bad_input():
         loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, float("nan"), np.array([0.0, 1e-9]))
     with pytest.raises(ValueError):
         loop.offset_response(ICP, KVCO, N, DESIGN, F_REF, 0.0, 1e-3, np.array([-1e-9, 1e-9]))
+
+
+def test_cli_equivalent_of_a_straight_curve(capsys):
+    from mazclk import cli
+    curve = ",".join(f"{x}:{-40e-6 * x * 1e-12:.6g}" for x in (-40, -20, -10, 0, 10, 20, 40))
+    assert cli.main(["equivalent", "--icp", "35e-6", "--kvco=-4.8e9", "--n", "30", "--step-ps", "40",
+                     f"--charge-curve={curve}"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["icp_equivalent"]) == pytest.approx(40e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("text", ["-40:1e-15,0", "-40:1e-15,0:x,40:-1e-15", ""])
+def test_cli_garbled_charge_curve_fails(text):
+    from mazclk import cli
+    with pytest.raises(SystemExit):
+        cli.main(["equivalent", "--icp", "35e-6", "--kvco=-4.8e9", "--n", "30", "--step-ps", "40",
+                  f"--charge-curve={text}"])

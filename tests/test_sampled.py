@@ -93,3 +93,44 @@ def test_offset_charge_leaves_the_first_edge_alone():
 def test_a_garbled_offset_charge_fails(charge):
     with pytest.raises(ValueError, match="offset charge"):
         sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 10, offset_charge=charge)
+
+
+def _line(current, charge=0.0):
+    return [(x * 1e-12, charge - current * x * 1e-12) for x in (-40, -20, 0, 20, 40)]
+
+
+def test_a_straight_charge_curve_is_the_linear_pump():
+    plain = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 60, offset_charge=20e-18)
+    curved = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 60, charge_curve=_line(ICP, 20e-18))
+    assert np.allclose(plain, curved, atol=0.05e-12)
+
+
+def test_a_steeper_charge_curve_is_seen():
+    plain = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 60)
+    steep = sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 60, charge_curve=_line(1.5 * ICP))
+    times = np.arange(60) * 4e-9
+    assert measure.model_error_pct(times, steep, times, plain) > 15
+
+
+@pytest.mark.parametrize("factor", [0.8, 1.25])
+def test_the_equivalent_current_of_a_straight_curve_is_its_slope(factor):
+    current = sampled.equivalent_current(_line(factor * ICP), ICP, KVCO, 30, LPF, 250e6, 40e-12, 50)
+    assert current == pytest.approx(factor * ICP, rel=0.01)
+
+
+@pytest.mark.parametrize("curve, message", [
+    ([(-40e-12, 1e-15), (40e-12, -1e-15)], "three"),
+    ([(-40e-12, 1e-15), (0.0, 0.0), (-20e-12, -1e-15)], "rise"),
+    ([(10e-12, 1e-15), (20e-12, 0.0), (40e-12, -1e-15)], "both signs"),
+    ([(-40e-12, -1e-15), (0.0, 0.0), (40e-12, 1e-15)], "slope"),
+    ([(-40e-12, float("nan")), (0.0, 0.0), (40e-12, -1e-15)], "finite"),
+])
+def test_a_garbled_charge_curve_fails(curve, message):
+    with pytest.raises(ValueError, match=message):
+        sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 10, charge_curve=curve)
+
+
+def test_a_curve_and_an_offset_charge_together_fail():
+    with pytest.raises(ValueError, match="already holds"):
+        sampled.phase_step_errors(ICP, KVCO, 30, LPF, 250e6, 40e-12, 10, offset_charge=1e-17,
+                                  charge_curve=_line(ICP))

@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import loop, measure
+from . import loop, measure, sampled
 
 DESCRIPTION = """\
 Loop figures for the benches, printed as `name = value` lines.
@@ -52,6 +52,25 @@ def _add_edges(parser):
                         help="ignore edges before this time in s (default 0)")
 
 
+def charge_curve(text):
+    """(error in s, charge in C) pairs from 'ps:C,ps:C,...'."""
+    points = []
+    for item in text.split(","):
+        parts = item.split(":")
+        if len(parts) != 2:
+            raise argparse.ArgumentTypeError(f"charge curve point '{item}' is not ps:C")
+        try:
+            points.append((float(parts[0]) * 1e-12, float(parts[1])))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"charge curve point '{item}' is not two numbers") from None
+    return points
+
+
+def _add_curve(parser, required=True):
+    parser.add_argument("--charge-curve", type=charge_curve, required=required, metavar="PS:C,...",
+                        help="charge into the filter a cycle at each phase error, from the charge deck")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python -m mazclk.cli", description=DESCRIPTION,
@@ -68,6 +87,14 @@ def build_parser():
     _add_edges(phase)
     phase.add_argument("--last", type=int, default=25,
                        help="reference cycles judged at the end (default 25)")
+
+    equivalent = commands.add_parser(
+        "equivalent", help="icp_equivalent, the constant pump current that stands in for a charge curve")
+    _add_loop(equivalent)
+    _add_curve(equivalent)
+    equivalent.add_argument("--step-ps", type=float, required=True, help="phase step in ps")
+    equivalent.add_argument("--cycles", type=int, default=50, help="reference cycles compared (default 50)")
+    equivalent.add_argument("--offset-ppm", type=float, default=0.0, help="ring offset at the lock point")
 
     spur = commands.add_parser("spur", help="spur_dbc from the output waveform")
     _add_waveform(spur, "out", "output clock waveform")
@@ -113,12 +140,19 @@ def run_phase(args):
     _print("spe_ps", abs(measure.static_phase_error(errors, args.last)) * 1e12)
 
 
+def run_equivalent(args):
+    lpf = _filter(args)
+    current = sampled.equivalent_current(args.charge_curve, args.icp, args.kvco, args.n, lpf, args.fref,
+                                         args.step_ps * 1e-12, args.cycles, args.offset_ppm * 1e-6)
+    _print("icp_equivalent", current)
+
+
 def run_spur(args):
     out = _edges(args.out, args.level, args.start)
     _print("spur_dbc", measure.spur_dbc(out, args.fref))
 
 
-COMMANDS = {"pm": run_pm, "phase": run_phase, "spur": run_spur}
+COMMANDS = {"pm": run_pm, "phase": run_phase, "spur": run_spur, "equivalent": run_equivalent}
 
 
 def main(argv=None):

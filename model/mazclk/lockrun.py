@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from . import behave, loop, measure, sampled
+from . import behave, cli, loop, measure, sampled
 
 COLUMNS = ("time", "ref", "fdiv", "clk_out", "vctrl", "isupply")
 SETTLED_CYCLES = 25
@@ -47,13 +47,14 @@ def cycle_errors(run, level):
 
 
 def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES, offset=0.0, behavioural=None,
-            offset_charge=0.0):
+            offset_charge=0.0, charge_curve=None):
     """Figures of a lock run, and the traces of the plot.
 
     offset is the ring's frequency offset at the preset as a fraction of the
     target, measured in the loop deck, which the linear model is given with
     the phase step, with the detector's charge at zero phase error,
-    offset_charge. behavioural is the behavioural loop's run on the same
+    offset_charge, or the detector's whole charge curve, charge_curve
+    (sampled.phase_step_errors). behavioural is the behavioural loop's run on the same
     stimulus (time, ref, fdiv, vctrl); both models are compared cycle by cycle
     with the transistors, and model_error_pct is the worse of the two.
     """
@@ -72,7 +73,7 @@ def figures(run, vdd, f_ref, icp, kvco, n, lpf, last=SETTLED_CYCLES, offset=0.0,
     # a Tref/2 delay runs about three quarters of a period late cycle by cycle.
     model_time = ref_times - ref_times[0]
     model_errors = sampled.phase_step_errors(icp, kvco, n, lpf, f_ref, errors[0], errors.size, offset,
-                                             offset_charge)
+                                             offset_charge, charge_curve)
     linear_pct = measure.model_error_pct(model_time, model_errors, model_time, errors)
 
     # behavioural loop, cycle by cycle from its own first compared edge
@@ -146,6 +147,9 @@ def main(argv=None):
                         help="ring frequency offset at the preset, measured in the loop deck")
     parser.add_argument("--offset-charge", type=float, default=0.0,
                         help="detector and pump charge into the filter at zero phase error (C)")
+    parser.add_argument("--charge-curve", type=cli.charge_curve, metavar="PS:C,...",
+                        help="detector and pump charge into the filter at each phase error, in place of "
+                             "--offset-charge")
     parser.add_argument("--behavioural", help="wrdata file of the behavioural run on the same stimulus")
     parser.add_argument("--plot", help="PNG of the phase error and vctrl")
     parser.add_argument("--title", help="title of the plot")
@@ -156,7 +160,7 @@ def main(argv=None):
     behavioural = load_behavioural(args.behavioural) if args.behavioural else None
     result, traces = figures(run, args.vdd, args.fref, args.icp, args.kvco, args.n, lpf,
                              offset=args.offset_ppm * 1e-6, behavioural=behavioural,
-                             offset_charge=args.offset_charge)
+                             offset_charge=args.offset_charge, charge_curve=args.charge_curve)
     if abs(result["initial_error_ps"] - args.step_ps) > 0.5 * args.step_ps:
         print(f"initial phase error {result['initial_error_ps']:.3g} ps, {args.step_ps:.3g} ps was set",
               file=sys.stderr)

@@ -39,7 +39,24 @@ def _matrix(icp_signed, kvco, n, lpf, f_ref, offset=0.0):
     return a
 
 
-def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offset_charge=0.0):
+def _curve(charge_curve, icp):
+    """Offsets (s) and charges (C) of a measured charge curve, checked."""
+    offsets = np.asarray([point[0] for point in charge_curve], dtype=float)
+    charges = np.asarray([point[1] for point in charge_curve], dtype=float)
+    if offsets.size < 3 or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("a charge curve needs at least three finite points")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("the charge curve's offsets must rise")
+    if not offsets[0] < 0 < offsets[-1]:
+        raise ValueError("the charge curve must span both signs of the offset")
+    slope = (charges[-1] - charges[0]) / (offsets[-1] - offsets[0])
+    if not (slope < 0 and 0.3 < -slope / icp < 3):
+        raise ValueError(f"the charge curve's slope {slope:.4g} A does not go with a pump current of {icp:.4g} A")
+    return offsets, charges
+
+
+def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offset_charge=0.0,
+                      charge_curve=None):
     """Feedback edge less reference edge for `cycles` cycles after a phase step.
 
     A positive step_s makes the feedback lag, as in loop.phase_step_response.
@@ -48,6 +65,11 @@ def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offs
     offset_charge is the charge that the detector and pump put into the
     filter in a cycle with no phase error (positive raises vctrl); it enters
     C2 at each reference edge, so the loop settles where the pulses cancel it.
+
+    charge_curve, a list of (phase error in s, charge in C) from the charge
+    deck, replaces both the pump current's linear charge and offset_charge:
+    the pulse runs at icp, and the rest of the cycle's charge, as the curve
+    gives it at that cycle's error, enters C2 when the pulse ends.
     """
     for value, name in ((icp, "icp"), (kvco, "kvco"), (f_ref, "f_ref")):
         if not (math.isfinite(value) and value != 0):
@@ -64,7 +86,11 @@ def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offs
     if not abs(step_s) < period / 2:
         raise ValueError(f"step {step_s} s is not within half a reference period")
 
-    kick = offset_charge / lpf.values()[2]
+    if charge_curve is not None and offset_charge:
+        raise ValueError("a charge curve already holds the offset charge")
+    curve = _curve(charge_curve, icp) if charge_curve is not None else None
+    c2 = lpf.values()[2]
+    kick = offset_charge / c2
     idle = _matrix(0.0, kvco, n, lpf, f_ref, offset)
     sink = _matrix(-icp, kvco, n, lpf, f_ref, offset)
     source = _matrix(icp, kvco, n, lpf, f_ref, offset)
@@ -103,4 +129,33 @@ def phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0, offs
             state = advance(sink, state, late)
             errors.append(late)
             now = ref + late
+        if curve is not None:
+            # the pulse carried -icp times the error; the curve says the rest
+            error = errors[-1]
+            state[0] += (np.interp(error, *curve) + icp * error) / c2
     return np.array(errors)
+
+
+def equivalent_current(charge_curve, icp, kvco, n, lpf, f_ref, step_s, cycles, offset=0.0):
+    """Constant pump current whose phase-step response is nearest the curve's.
+
+    The response of the loop on the measured charge curve is computed first,
+    and the constant current that, with the curve's charge at zero error,
+    gives the least RMS difference from it over the same cycles is returned,
+    so that a model with a linear pump can stand in for the curve.
+    """
+    from scipy.optimize import minimize_scalar
+
+    offsets, charges = _curve(charge_curve, icp)
+    reference = phase_step_errors(icp, kvco, n, lpf, f_ref, step_s, cycles, offset, charge_curve=charge_curve)
+    zero = float(np.interp(0.0, offsets, charges))
+
+    def distance(current):
+        trial = phase_step_errors(current, kvco, n, lpf, f_ref, step_s, cycles, offset, offset_charge=zero)
+        return float(np.sqrt(np.mean((trial - reference) ** 2)))
+
+    found = minimize_scalar(distance, bounds=(0.5 * icp, 2.0 * icp), method="bounded",
+                            options={"xatol": 1e-3 * icp})
+    if not found.success:
+        raise ValueError("no equivalent pump current was found")
+    return float(found.x)

@@ -7,7 +7,7 @@ loop with the controller's words held (bench/behave.tcl). Each is given the
 measured filter, Kvco at the preset, the pump current at the trim code times
 the detector gain of the charge deck, the 40 ps phase step and the ring's
 offset in the loop. model_error_pct is the worse of the two, against a limit
-of 20%. Three attempts are recorded below, each from the loop bench at tt, ss
+of 20%. The attempts are recorded below, each from the loop bench at tt, ss
 and ff on the schematic.
 
 | Attempt | Change | tt | ss | ff |
@@ -67,3 +67,59 @@ from its own fit, moved away. This was not analysed further, and no fourth
 attempt was made. The best figures of the row are 18.8% at tt (this run),
 8.6% (linear) and 15.8% (behavioural, attempt 3) at ss, and 24.8% (linear,
 this run) and 31.2% (behavioural, attempt 3) at ff.
+
+## Fourth attempt: the charge that the filter takes
+
+The common gain error was found in the pump. The charge deck held the pump
+output with an ideal source, which keeps the switch-side nodes of the current
+sources still, while in the loop those nodes follow the output during a pulse
+and keep a fifth of its charge (cp-switch-node-charge.md). The deck now drives
+the real lpf with the vco input capacitance and reads the charge from the
+filter's capacitor voltages, at offsets of -40, -20, -10, 0, 10, 20 and 40 ps,
+so that it spans the 40 ps step. The held copies run beside the free ones in
+the loop bench only, so that both slopes are printed.
+
+Two more causes of disagreement were found on the way, both in what the models
+were given rather than in the models.
+
+1. The ring's offset. The first-edge decks read the ring over its first
+   2.6 ns, before it has settled, and it then moves by 100 to 200 ppm, which
+   the loop must pull in and the models never saw. The mean vctrl of the
+   settled lock run lay 0.21 mV below, 0.13 mV above and 0.25 mV below the
+   preset at tt, ss and ff, which puts the settled ring at -155, +86 and -199 ppm. The loop bench
+   now reads the ring at the preset in the loop with the detector left out
+   and the pump idle, in two windows after 6 ns at the lock run's own step,
+   and gives the models that offset (-165, +88 and -193 ppm, the windows
+   within 16 ppm). The ring block runs could not serve: at their 2 ps step
+   they read the ring 300 to 400 ppm faster than the lock run's 2.5 ps step
+   does.
+2. The gain falls with the offset (29.9 µA at ±10 ps, 25.2 µA at ±40 ps at
+   tt), and the step's response is spent mostly at small errors, so the
+   least-squares slope over ±40 ps leaves the models slow. The pulse-by-pulse
+   model now takes the deck's whole charge curve (the pulse runs at the slope,
+   and the rest of the cycle's charge as the curve gives it at that cycle's
+   error enters C2 when the pulse ends), which also carries the charge at zero
+   error. The behavioural pump is linear, so it takes the constant current
+   whose response on the pulse-by-pulse loop is nearest the curve's over the
+   same 50 cycles, found from the block runs alone (27.4, 32.1 and 35.5 µA
+   against slopes of 25.8, 30.1 and 32.7 µA).
+
+The offset charge alone was tried first, as a fixed charge at each reference
+edge. The deck's charge at zero error (-16, +51 and -12 aC at tt, ss and ff,
+read at equal ref and fb nodes, which the deck's sources give within 0.01 ps)
+moved the linear figures to 13.4, 26.0 and 12.2% with the settled offsets,
+against 16.0, 16.7 and 13.1% without it, so at ss it points the wrong way on
+its own and only the whole curve serves.
+
+The figures below come from the loop bench's code after the lock run, run on
+the lock runs of the CI run of db58144, whose transistor deck is unchanged
+(one-off runs, scratch copies of the bench that take the earlier lock.dat; the
+CI run of this state is recorded in ci-time.md).
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| linear, least-squares free slope, ring offset of the first-edge deck | 13.9 | 15.4 | 15.5 |
+| linear, free slope and offset charge, settled ring offset | 12.7 | 13.9 | 10.9 |
+| behavioural, free slope and offset charge, settled ring offset | 11.2 | 26.6 | 8.7 |
+| linear, charge curve, settled ring offset | 7.0 | 8.6 | 4.4 |
+| behavioural, equivalent current, settled ring offset | see ci-time.md | 21.3 | see ci-time.md |

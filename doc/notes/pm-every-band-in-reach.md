@@ -10,10 +10,11 @@ the trim law read. The pm bench (`bench/pm.tcl`) therefore judges the linear
 loop at every band that cold calibration picks, at every channel that a write
 can bring onto it, with the trim code that the controller sets on that write.
 
-On a write from divide ratio Nold to Nnew the controller scales both kept
-128-cycle counts (`rtl/mazclk_rescale.sv`), rounding half up:
+On a write to divide ratio Nnew the controller scales both 128-cycle counts
+of the calibration, which were taken at Ncal (`rtl/mazclk_rescale.sv`),
+rounding half up:
 
-    scaled = (count · Nold + floor(Nnew / 2)) div Nnew
+    scaled = (count · Ncal + floor(Nnew / 2)) div Nnew
 
 It then applies the trim law to the scaled counts (`rtl/mazclk_trim.sv`). The
 band is kept when the scaled counts fall (Δ > 0) and 448 lies in the scaled
@@ -26,7 +27,7 @@ The same rule is `rescale` in `model/mazclk/calib.py`, which the bench calls as
 The points judged at a corner are these:
 
 1. Every channel 0 to 4 at its cold band and code, as before.
-2. For each channel c that cold calibration passes, on its band B with Nold =
+2. For each channel c that cold calibration passes, on its band B with Ncal =
    28 + c, every other channel c' whose scaled counts keep B, at the code of the
    law on the scaled counts, with n = 28 + c'.
 
@@ -171,8 +172,8 @@ sets this cost, with 7, 4 and 13 written pairs at tt, ss and ff.
 
 ## 5. Repeated writes
 
-The rule of section 1 covers one write from a calibration. After it the
-controller stores the scaled counts and the new divide ratio in place of the
+The rule of section 1 covers one write from a calibration. The controller as
+first built stored the scaled counts and the new divide ratio in place of the
 calibration's, so a second write scales counts that were already rounded once.
 The rounding of each write then accumulates, and a sequence of writes walks Δ
 away from its calibrated value. At ss, for example, writes from channel 2 to
@@ -180,7 +181,7 @@ channel 0 and then to channel 4 take band 2 from 468 and 429 to 501 and 460,
 then to 438 and 403, and set code 18 at channel 4, where a single write from
 channel 2 sets 16.
 
-Over every sequence of writes, the codes that the built controller can set
+Over every sequence of writes, the codes that that controller could set
 were worked out with `calib.rescale` on the cold counts of section 3. They are
 listed in the table below.
 
@@ -194,7 +195,8 @@ These states are beyond the bench. An estimate from the linear model, with Icp
 scaled by (12 + code) from the measured point, puts band 14 at channel 4 at ff
 at 54.1 deg with code 3 and at 53.0 deg with code 2, which 33 and 41
 chosen writes reach. At every corner two writes are enough to set a code that
-no single write sets. The walk is removed when the controller keeps the calibration's own
-counts and divide ratio and scales from them on every write, so that any
-sequence of writes sets the code of one write from the calibration and the
-points of section 3 are all the points there are.
+no single write sets. The controller now keeps the calibration's own counts
+and divide ratio and scales from them on every write (trim-write-counts.md),
+so any sequence of writes sets the code of one write from the calibration and
+the points of section 3 are all the points there are. The sequences above
+were worked out on the first controller and not again.
