@@ -41,7 +41,7 @@ set logs    [file join $work logs asap7 mazclk_ctrl base]
 
 if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} { error "FLOW_HOME is not the stock flow's folder" }
 if {![file exists $config]} { error "run from the project root: no $config" }
-foreach tool {make yosys openroad klayout} {
+foreach tool {make yosys openroad} {
     if {[auto_execok $tool] eq ""} { error "$tool is not on the path" }
 }
 
@@ -57,9 +57,23 @@ proc read_text {path} {
 # tracks, so every run starts from an empty folder.
 file delete -force $work
 file mkdir $work
-set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2]
-if {[catch {exec {*}$make >& [file join $work flow.log]}]} {
-    error "the stock flow failed; see [file join $work flow.log]"
+set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work]
+
+# Stages and their threads
+# Placement and the clock tree run no faster on more threads at this size, so
+# they get one, and routing gets four. The layout is the same at 1, 2 and 4
+# threads, but the count is fixed so that no machine can change it.
+# SKIP_REPORT_METRICS drops the stock timing report after each stage, which
+# nothing reads. The final report (power) is asked for by its log, which also
+# leaves out the GDS merge that the default goal ends with.
+set stages [list \
+    [list NUM_CORES=1 SKIP_REPORT_METRICS=1 cts] \
+    [list NUM_CORES=4 SKIP_REPORT_METRICS=1 route] \
+    [list NUM_CORES=1 [file join $logs 6_report.log]]]
+foreach stage $stages {
+    if {[catch {exec {*}$make {*}$stage >>& [file join $work flow.log]}]} {
+        error "the stock flow failed; see [file join $work flow.log]"
+    }
 }
 
 # ============================================================================
@@ -93,7 +107,10 @@ dict set figures power_uw [expr {$power * 1e6}]
 # ============================================================================
 # Routed timing, one corner a session
 # ============================================================================
-foreach corner {WC BC} name {slack_slow_ps slack_fast_ps} {
+# Both sessions run at once. Each is opened as a pipe only so that close can
+# wait for it and report its exit status.
+set sessions [dict create]
+foreach corner {WC BC} {
     set printed [exec make -s --no-print-directory -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work print-${corner}_LIB_FILES]
     if {![regexp -line "^${corner}_LIB_FILES: (.+)\$" $printed -> libraries]} { error "the flow gives no $corner Liberty" }
 
@@ -102,7 +119,12 @@ foreach corner {WC BC} name {slack_slow_ps slack_fast_ps} {
     set env(CTRL_RESULTS)       $results
     set env(CTRL_SDC)           $sdc
     set report [file join $work timing_$corner.rpt]
-    if {[catch {exec openroad -no_init -exit -threads 1 [info script] >& $report}]} {
+    dict set sessions $corner [open |[list openroad -no_init -exit -threads 1 [info script] >& $report] w]
+}
+
+foreach corner {WC BC} name {slack_slow_ps slack_fast_ps} {
+    set report [file join $work timing_$corner.rpt]
+    if {[catch {close [dict get $sessions $corner]}]} {
         error "timing at $corner failed; see $report"
     }
     # Known warnings: the kit's Liberty has timing groups on output ports, and

@@ -108,18 +108,19 @@ its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 | cp | bench/cp.sp | pump mismatch over 0.20 to 0.45 V | schematic |
 | cp_mismatch | bench/cp_mismatch.tcl | mismatch over 30 fixed seeds (tt) | schematic |
 | outbuf | bench/outbuf.sp | duty cycle at the serializer load | schematic |
-| pm | bench/pm.tcl | phase margin of every channel after trim | model on schematic block runs |
+| pm | bench/pm.tcl | phase margin of every band at every channel in its reach, after trim | model on schematic block runs |
 | model | bench/model.tcl | cold lock, relock, cold_lock.png | model on schematic block runs |
 | noise | bench/noise.tcl | jitter by source, ring phase noise, supply ripple for 1 ps, phase_noise.png | model on simulated sensitivities and device noise |
-| loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, lock.png | schematic, and both models |
+| loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, detector gain free and held, lock.png | schematic, and both models |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
 | flow | bench/flow.tcl | routing violations, slack at the slow and fast corners, area, power | controller layout from the stock OpenROAD flow |
 
 The block runs that pm, model, loop and noise share are in `bench/blocks.tcl`, and
 the behavioural loop is written by `bench/behave.tcl`. Benches share no
-results, so each pays for its own block runs. `bench/design.toml` holds four
-design benches with no row (pfd, divider, cp_pulse, and divider_write, the
-divider with channel writes in lock), which CI leaves out to stay within its
+results, so each pays for its own block runs. `bench/design.toml` holds five
+design benches with no row (pfd, divider, cp_pulse, divider_write, the
+divider with channel writes in lock, and cp_node, the capacitance that each
+pump switch hangs on the output), which CI leaves out to stay within its
 CPU budget and which run with `make design BENCH=divider CORNER=ss`. `bench/crossings.toml` runs each block's shortest bench at the
 crossings of the ranges (`make crossings`, about 65 CPU minutes, outside CI),
 and `signoff/crossings.toml` keeps the crossings that bit as rows in CI.

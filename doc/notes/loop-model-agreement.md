@@ -122,4 +122,22 @@ CI run of this state is recorded in ci-time.md).
 | linear, free slope and offset charge, settled ring offset | 12.7 | 13.9 | 10.9 |
 | behavioural, free slope and offset charge, settled ring offset | 11.2 | 26.6 | 8.7 |
 | linear, charge curve, settled ring offset | 7.0 | 8.6 | 4.4 |
-| behavioural, equivalent current, settled ring offset | see ci-time.md | 21.3 | see ci-time.md |
+| behavioural, equivalent current, settled ring offset | 7.1 | 21.3 | 14.0 |
+
+The row now misses at ss alone, on the behavioural loop. The linear loop taken
+pulse by pulse on the equivalent current (9.7% at ss, 5.6% at ff) shows that
+the equivalent current serves, and the behavioural deck itself is what lags.
+On identical parameters at ss (32.1 µA, 4.80 GHz/V, the same filter, offset
+charge and ring offset) the behavioural loop answers as the pulse-by-pulse
+loop does with 0.84 to 0.85 of the pump current (best fit, 3.0% apart without
+the offset charge and 5.1% with it). Its time step is not the cause: a maximum
+step of 2 or 5 ps gave 21.5 and 21.3%. The divider delay is not either (21.3%
+at 10 ps). The cause inside the behavioural deck is not traced yet. The
+model bench's own phase-step check already showed the behavioural loop apart
+from the pulse-by-pulse loop (model-behavioural-loop.md, section 5), so the same fault may move the
+relock and cold-lock rows, which have 40% and 12% of margin at ss.
+
+Attempts 4 and 5 are the two tables above: the free slope with the offset
+charge, then the charge curve with the settled ring offset. The best figures
+of the row are 7.6, 21.3 and 14.0% (worse model) at tt, ss and ff, from the CI
+run recorded in ci-time.md.
