@@ -390,8 +390,8 @@ foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
 # The behavioural pump is linear, so it takes the constant current whose
 # phase-step response on the linear loop is nearest that of the measured
 # charge curve, found from the block runs alone.
-set curve [join [lmap offset [dict get $detector offsets] charge [dict get $detector charges] {
-    format "%g:%.6g" $offset $charge
+set curve [join [lmap phase [dict get $detector offsets] charge [dict get $detector charges] {
+    format "%g:%.6g" $phase $charge
 }] ,]
 set found [blocks::python -m mazclk.cli equivalent --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
                --fref $blocks::fref {*}$filter_args --charge-curve=$curve --step-ps $step_ps \

@@ -164,9 +164,10 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit db58144, SIGNOFF OPEN), except
+(``bash .ci/run`` on a fresh clone of commit b43c1d2, SIGNOFF OPEN), except
 the jitter at tt and ff, which CI does not run because the row holds at ss,
-from ``signoff sim signoff/mazclk.toml noise`` on the same commit (section 7). Schematic figures are
+from ``signoff sim signoff/mazclk.toml noise`` on commit db58144, not run
+again (section 7). Schematic figures are
 transistor-level ngspice with no layout. Model figures are the pm bench's
 linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives
@@ -184,32 +185,58 @@ Lock error, last 25 cycles (ps)        ≤ 10        3.00        2.84      3.59 
 Static phase error (ps)                ≤ 5         2.16        1.67      1.89      loop         schematic
 Reference spur (dBc)                   ≤ -35       -69.8       -68.5     -63.5     loop         schematic
 Power, analog blocks (mW)              ≤ 20 (tt)   1.25        0.83      1.83      loop         schematic
-Model agreement, worse model (%)       ≤ 20        18.8        27.3      34.0      loop         model
-Phase margin, every channel (deg)      ≥ 55        61.8        57.2      62.1      pm           model
-Relock, one channel (ns)               ≤ 1000      493         617       373       model        model
-Cold lock, stretch (us)                ≤ 3         2.49        2.62      2.33      model        model
+Model agreement, worse model (%)       ≤ 20        7.6         21.3      14.0      loop         model
+Phase margin, every reach (deg)        ≥ 55        63.7        60.2      57.3      pm           model
+Relock, one channel (ns)               ≤ 1000      509         601       389       model        model
+Cold lock, stretch (us)                ≤ 3         2.51        2.64      2.36      model        model
 Duty cycle, stretch (%)                48 to 52    50.1        50.1      50.1      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.71      1.34      noise        model
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.85      1.34      noise        model
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
-Model agreement is missed at ss and ff. The pulse-by-pulse linear loop
-differs from the transistor loop by 18.8, 8.6 and 24.8% and the behavioural
-loop by 17.2, 27.3 and 34.0%. Both models settle faster than the transistors,
-as if the pump's gain in the loop were 0.80 to 0.90 of the gain that the
-detector and pump show in their charge deck. The row stays in
-``signoff/pending`` with the three attempts and the best figures recorded
+The phase margin is the least over every band that cold calibration picks,
+at every channel that a write can bring onto it, with the code that the trim
+law gives on the calibration's counts scaled to the new divide ratio (12, 13
+and 19 points at tt, ss and ff). The least is at a written point at every
+corner (band 6 at channel 1, band 2 at channel 0, band 15 at channel 3).
+
+Model agreement is missed at ss. The pulse-by-pulse linear loop, on the
+detector's measured charge curve, differs from the transistor loop by 7.6,
+8.6 and 4.4%, and the behavioural loop, on the constant pump current that
+stands in for that curve, by 7.1, 21.3 and 14.0%. On identical parameters the
+behavioural deck answers at ss as the pulse-by-pulse loop does with 0.85 of
+its pump current, which is not traced yet. The row stays in
+``signoff/pending`` with the five attempts and the best figures recorded
 (``doc/notes/loop-model-agreement.md``).
 
+The detector and pump were measured in one deck at offsets of -40 to +40 ps,
+with the output free on the real lpf and the vco input capacitance, and with
+it held by an ideal source (loop bench, schematic). The held output reads
+about a fifth more charge, because in the loop the switch-side node of the on
+current source follows the output and keeps part of each pulse
+(``doc/notes/cp-switch-node-charge.md``). Every model takes the slope into
+the filter. The table gives the least-squares slopes and the chords.
+
+======  ===========  ===========  =====  ========================
+Corner  Filter (uA)  Held (uA)    Ratio  Filter chord at ±10, ±20,
+                                         ±40 ps (uA)
+======  ===========  ===========  =====  ========================
+tt      25.7         32.0         0.805  29.9, 27.0, 25.2
+ss      30.1         36.3         0.828  33.6, 31.9, 29.4
+ff      32.7         41.9         0.780  40.1, 34.7, 31.7
+======  ===========  ===========  =====  ========================
+
 The loop runs at the point that calibration sets, given below for channel 2
-(7.5 GHz). Crossover and phase margin are the linear model's at that point.
+(7.5 GHz). Crossover and phase margin are the linear model's at that point on
+the slope into the filter. The offset is the settled ring's at the preset,
+read in the loop with the detector left out and the pump idle.
 
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
                                                (uA)           (ppm)       (MHz)       (deg)
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-tt      7     7     0.3051       -5.55         32.7           -2          8.07        63.9
-ss      2     15    0.3191       -4.79         37.9           0           9.38        59.3
-ff      14    7     0.3425       -6.07         44.0           2           9.63        62.7
+tt      7     7     0.3051       -5.55         25.7           -165        6.43        65.2
+ss      2     15    0.3191       -4.79         30.1           88          7.56        62.8
+ff      14    7     0.3425       -6.07         32.7           -193        7.29        62.9
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
@@ -232,10 +259,10 @@ The table gives its figures (flow bench, controller layout).
 Figure                              Limit          Value
 ==================================  =============  ==========
 Routing violations                  0              0
-Worst slack, slow corner (ps)       ≥ 0            51.7
-Worst slack, fast corner (ps)       ≥ 0            23.3
-Standard-cell area (µm²)                           446
-Cells                                              4151
+Worst slack, slow corner (ps)       ≥ 0            47.5
+Worst slack, fast corner (ps)       ≥ 0            27.2
+Standard-cell area (µm²)                           460
+Cells                                              4252
 ==================================  =============  ==========
 
 A channel write in lock is taken whole. The divider write bench
@@ -256,7 +283,7 @@ so it is an upper estimate for the rates in lock.
 Power (mW)                  tt          ss        ff
 ==========================  ==========  ========  ========
 Analog blocks, in lock      1.25        0.83      1.83
-Controller (flow, slow)                 0.33
+Controller (flow, slow)                 0.31
 ==========================  ==========  ========  ========
 
 7. Noise
@@ -274,19 +301,21 @@ linear loop at the corner's measured Kvco and detector gain, and the output
 is integrated from 10 kHz to 100 MHz. The method is in
 ``doc/notes/noise-budget.md``.
 
-The budget by source is given below (model on schematic block runs; the tt
-and ff columns from ``signoff sim signoff/mazclk.toml noise --corner tt,ff``
-on commit db58144, the ss column from its CI run).
+The budget by source is given below (model on schematic block runs). The ss
+column is from the CI run of commit b43c1d2, with the detector gain measured
+into the real filter. The tt and ff columns are from ``signoff sim
+signoff/mazclk.toml noise --corner tt,ff`` on commit db58144, on the gain of
+the held output, and were not run again.
 
 =============================================  ========  ========  ========
 Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
 =============================================  ========  ========  ========
-Ring devices                                   1.11      1.21      0.86
-Pump and bias                                  0.33      0.34      0.27
-R1                                             0.66      0.66      0.58
-R3                                             0.92      0.94      0.79
-Reference buffer and divider (estimate)        0.11      0.12      0.12
-Total                                          1.63      1.71      1.34
+Ring devices                                   1.11      1.31      0.86
+Pump and bias                                  0.33      0.38      0.27
+R1                                             0.66      0.72      0.58
+R3                                             0.92      1.03      0.79
+Reference buffer and divider (estimate)        0.11      0.11      0.12
+Total                                          1.63      1.85      1.34
 Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5
 Flicker corner of the ring (MHz)               0.25      0.20      0.23
 =============================================  ========  ========  ========
@@ -302,9 +331,9 @@ Supply                                         tt        ss        ff
 =============================================  ========  ========  ========
 Pushing at the lock point (MHz/mV)             18.4      17.1      17.4
 Ripple at 250 MHz for 1 ps rms (mV)            0.91      0.97      0.97
-Worst sinusoid in band for 1 ps rms (µV)       27        35        34
-  at (MHz)                                     4.0       5.6       5.2
-Flat noise for 1 ps rms (nV/√Hz)               5.0       5.5       5.8
+Worst sinusoid in band for 1 ps rms (µV)       27        28        34
+  at (MHz)                                     4.0       3.7       5.2
+Flat noise for 1 ps rms (nV/√Hz)               5.0       5.1       5.8
 =============================================  ========  ========  ========
 
 8. Wire loads and margins
@@ -375,6 +404,7 @@ Prescaler top frequency (GHz, no row)        divider   12         18          12
 Least phase margin (≥ 55 deg), before        pm        57.7       61.8        62.3        **54.1**
 Trim passes on every channel, before         pm        **ch0**    yes         yes         yes
 Least phase margin (≥ 55 deg), after         pm        58.1                               57.3
+Least margin, every reach, slope into filter  pm        61.7                               61.3
 Trim passes on every channel, after          pm        yes                                yes
 ===========================================  ========  =========  ==========  ==========  ==========
 
@@ -393,14 +423,18 @@ first stage (``doc/notes/outbuf-duty-crossings.md``). Every case is a row of
 ``signoff/crossings.toml``, run in CI, and the pm bench fails when
 calibration would flag any channel. The vco bench ran again at two crossings
 only to try its new step, and the pfd and divider benches were not run again
-at the crossings after these mends.
+at the crossings after these mends. The last phase-margin line is the CI run
+of commit b43c1d2, whose pm bench judges every band at every channel in its
+reach on the detector's slope into the filter.
 
 10. Sweeps
 ===========
 
 Every channel and every band are swept outside CI (``make sweep-channels``,
 ``make sweep-bands``, results in ``doc/sweeps/channels.md`` and
-``doc/sweeps/bands.md``, model on schematic block runs). The table gives the
+``doc/sweeps/bands.md``, model on schematic block runs). The sweeps ran
+before the detector gain was measured into the real filter and were not run
+again, so their margins and lock times are on the held output's gain. The table gives the
 worst figures at each corner. No channel raised cal_fail, and no band whose
 trim code clamps carries a channel.
 

@@ -30,8 +30,9 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
-current sources, except the jitter at tt and ff, which CI does not run (its
-row holds at ss), from `signoff sim signoff/mazclk.toml noise` on the same commit. Schematic figures are transistor-level ngspice (no layout is
+sources of commit b43c1d2, except the jitter at tt and ff, which CI does not
+run (its row holds at ss) and which were not run again, from `signoff sim
+signoff/mazclk.toml noise` on commit db58144. Schematic figures are transistor-level ngspice (no layout is
 drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
 with the controller in d_cosim (model, logic), both fitted at each corner from
 block runs of the same bench.
@@ -47,35 +48,51 @@ block runs of the same bench.
 | static_phase_error (ps) | ≤ 5 | 2.16 | 1.67 | 1.89 | loop | schematic | met |
 | reference_spur (dBc) | ≤ -35 | -69.8 | -68.5 | -63.5 | loop | schematic | met |
 | power, analog blocks (mW) | ≤ 20 at tt | 1.25 | 0.83 | 1.83 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 18.8 | 27.3 | 34.0 | loop | model against schematic | unmet at ss and ff |
-| phase_margin, least over every channel (deg) | ≥ 55 | 61.8 | 57.2 | 62.1 | pm | model | met |
-| relock, one channel in a band (ns) | ≤ 1000 | 493 | 617 | 373 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.49 | 2.62 | 2.33 | model | model | met |
+| model_agreement, worse model (%) | ≤ 20 | 7.6 | 21.3 | 14.0 | loop | model against schematic | unmet at ss |
+| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 60.2 | 57.3 | pm | model | met |
+| relock, one channel in a band (ns) | ≤ 1000 | 509 | 601 | 389 | model | model | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.64 | 2.36 | model | model | met |
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 50.1 | 50.1 | 50.1 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
-| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.71 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
-| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.7 ps, 23.3 ps | | | flow | controller layout from the stock flow | met |
+| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.85 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
+| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 47.5 ps, 27.2 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
 calibration ladder's voltages, and the preset read again from the ring in the
 loop. These are the points of the same run, and the crossover and phase
-margin are the linear model's on the measured Kvco and the detector and pump's
-measured gain.
+margin are the linear model's on the measured Kvco and the gain that the
+detector and pump show into the real filter. The ring offset is that of the
+settled ring at the preset in the loop with the detector left out, which the
+models are given.
 
 | Corner | Band | Trim code | Preset vctrl (V) | Kvco (GHz/V) | Icp DC, in the loop (uA) | Ring offset at the preset (ppm) | Crossover (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | 7 | 0.3051 | -5.55 | 28.4, 32.7 | -2 | 8.07 | 63.9 |
-| ss | 2 | 15 | 0.3191 | -4.79 | 31.7, 37.9 | 0 | 9.38 | 59.3 |
-| ff | 14 | 7 | 0.3425 | -6.07 | 37.4, 44.0 | 2 | 9.63 | 62.7 |
+| tt | 7 | 7 | 0.3051 | -5.55 | 28.4, 25.7 | -165 | 6.43 | 65.2 |
+| ss | 2 | 15 | 0.3191 | -4.79 | 31.7, 30.1 | 88 | 7.56 | 62.8 |
+| ff | 14 | 7 | 0.3425 | -6.07 | 37.4, 32.7 | -193 | 7.29 | 62.9 |
+
+The detector and pump deliver 0.78 to 0.83 of the charge into the real
+filter that they deliver into an output held by an ideal source, because the
+switch-side node of the on current source follows the output during a pulse
+and keeps part of the charge (doc/notes/cp-switch-node-charge.md). The loop
+bench prints both slopes, least squares over -40 to +40 ps (schematic).
+
+| Corner | Into the filter (uA) | Held output (uA) | Ratio | Filter, chord at ±10 / ±20 / ±40 ps (uA) |
+|---|---|---|---|---|
+| tt | 25.7 | 32.0 | 0.805 | 29.9 / 27.0 / 25.2 |
+| ss | 30.1 | 36.3 | 0.828 | 33.6 / 31.9 / 29.4 |
+| ff | 32.7 | 41.9 | 0.780 | 40.1 / 34.7 / 31.7 |
 
 The detector and the pump carry twice the estimated wire load (0.30 fF a
 net), which stands in for layout on a kit with no analog layout, and every
 figure above is from that state; the margins before and after are in the
-datasheet. Model agreement is unmet at ss and ff: the pulse-by-pulse linear
-loop disagrees with the transistors by 18.8%, 8.6% and 24.8% at tt, ss and
-ff, and the behavioural loop by 17.2%, 27.3% and 34.0%. Three attempts and
-what was ruled out are in doc/notes/loop-model-agreement.md. The ring pushes
+datasheet. Model agreement is unmet at ss alone: the pulse-by-pulse linear
+loop on the measured charge curve differs from the transistors by 7.6%, 8.6%
+and 4.4% at tt, ss and ff, and the behavioural loop by 7.1%, 21.3% and 14.0%.
+On identical parameters the behavioural deck lags the pulse-by-pulse loop at
+ss and ff, which is not traced yet. The five attempts are in
+doc/notes/loop-model-agreement.md. The ring pushes
 17 to 18 MHz per mV of supply at the lock point, so 35 µV of supply ripple near the crossover
 costs 1 ps; the jitter figure holds no supply term (doc/notes/noise-budget.md).
 At the crossings of the ranges (datasheet section 9) four cases bit and were
@@ -84,14 +101,16 @@ stayed half on at ff with high passives (margin 54.1° before, 57.3° after),
 the trim that asked for a code below 0 at ss and 0 °C (the pump's trim base
 is now 12 units) and the duty cycle at both (the output buffer is now
 AC-coupled into a self-biased first stage). Each is a row of
-`signoff/crossings.toml`, which ends `SIGNOFF PASS`. Model agreement and the
-quarter-rate output are listed in `signoff/pending`, so the run of
+`signoff/crossings.toml`, which ends `SIGNOFF PASS`. Model agreement at ss,
+the quarter-rate output and the temperature tracking, with their rows, are
+listed in `signoff/pending`, so the run of
 `signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The four
 planted faults were caught (bandsearch_farther_neighbour by the logic bench
-with 37 failures, filter_c1_decade by phase_margin at 14.1 to 23.5 degrees,
+with 37 failures, filter_c1_decade by phase_margin at 9.9 to 19.8 degrees,
 replica_resistor_value by cp_mismatch at 7.3 to 8.2%, ctrl_route_single_pass
-by flow_violations with 45 violations). The figures are from the CI run of
-commit db58144. The lock transient at tt is `doc/plots/lock_tt.png`, the cold
+by flow_violations with 52 violations). The figures are from the CI run of
+commit b43c1d2, and the lock plot and the cold lock plot are from that run's
+loop and model benches at tt. The lock transient at tt is `doc/plots/lock_tt.png`, the cold
 lock at tt `doc/plots/cold_lock_tt.png`, the phase noise by source at ss
 `doc/plots/phase_noise_ss.png` and the tuning curves
 `doc/plots/vco_tuning.png`.
