@@ -60,12 +60,12 @@ file mkdir $work
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work]
 
 # Stages and their threads
-# Placement and the clock tree run no faster on more threads at this size, so
-# they get one, and routing gets four. The layout is the same at 1, 2 and 4
-# threads, but the count is fixed so that no machine can change it.
-# SKIP_REPORT_METRICS drops the stock timing report after each stage, which
-# nothing reads. The final report (power) is asked for by its log, which also
-# leaves out the GDS merge that the default goal ends with.
+# Placement and the clock tree gain nothing from more threads at this size,
+# while routing runs about three times faster on four. The counts are fixed
+# rather than taken from the machine, although 1, 2 and 4 threads gave the
+# same layout. The stock timing report after each stage is skipped because
+# nothing reads it, and the last goal is the final report's log, which leaves
+# out the GDS merge of the default goal.
 set stages [list \
     [list NUM_CORES=1 SKIP_REPORT_METRICS=1 cts] \
     [list NUM_CORES=4 SKIP_REPORT_METRICS=1 route] \

@@ -4,9 +4,10 @@ The controller `mazclk_ctrl` (rtl/*.sv) is taken through the kit's stock
 OpenROAD flow (ORFS under `$FLOW_HOME`, platform asap7) by
 `flow/ctrl_flow.tcl`, with `flow/ctrl.mk` as its design configuration and
 `flow/mazclk_ctrl.sdc` as its constraints. The script empties
-`build/flow/ctrl`, runs the whole flow there from RTL to the final layout
-(`make -C $FLOW_HOME DESIGN_CONFIG=flow/ctrl.mk WORK_HOME=build/flow/ctrl
-NUM_CORES=2`), and then times the routed layout once for each corner. The
+`build/flow/ctrl`, runs the flow there from RTL to the final report in three
+goals (through the clock tree on one thread, routing on four, the final
+report on one; flow-cpu.md), and then times the routed layout once for each
+corner. The
 flow bench `bench/flow.tcl` (signoff bench `flow`, no corners) runs the script
 and prints its figures. Nothing is written outside `build/`.
 
@@ -62,7 +63,7 @@ listed in the table below.
 | ASAP7_USE_VT | RVT LVT | low-threshold cells for the cal_clk counter (ctrl-flow-calcount-setup.md) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 20 ps | hold is repaired with room at the fast corner |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | 676 violations after the first routing pass, none after the fifth |
-| NUM_CORES | 2 | one flow run on two cores |
+| NUM_CORES | 1, 4 for routing | set by the script for each goal (flow-cpu.md) |
 
 Of the 3918 cells of the final netlist without taps and fill, 198 are LVT and
 the rest RVT.
@@ -135,7 +136,7 @@ were still met (43.4 and 22.0 ps). The rerun took 993 CPU seconds.
 ## 8. What was run and what was not
 
 The flow runs synthesis, floorplan, placement, clock-tree synthesis, global
-and detailed routing, fill and the final report, including the GDS merge in
-KLayout. The flow's `make lvs` fails as installed and is not run, and neither
+and detailed routing, fill and the final report. The GDS merge in KLayout is
+left out, because nothing reads the GDS. The flow's `make lvs` fails as installed and is not run, and neither
 KLayout DRC on the GDS nor signoff's own timing check (the controller has no
 configuration of kind block) was run.
