@@ -155,7 +155,7 @@ and with the same count.
 ## 5. Runs
 
 Every run is listed in the table below. Each was `signoff sim
-signoff/mazclk.toml flow --out build/work/flow_runN`, alone among flow runs
+signoff/mazclk.toml flow` with a run folder of its own under build/work, alone among flow runs
 but beside other jobs on the eight-core machine, whose load average is given
 as read at the start and end (for run 1, at the start and during routing). CPU
 is the bench's `cpu_s` and wall the time of the whole command.
