@@ -200,3 +200,14 @@ and divide ratio and scales from them on every write (trim-write-counts.md),
 so any sequence of writes sets the code of one write from the calibration and
 the points of section 3 are all the points there are. The sequences above
 were worked out on the first controller and not again.
+
+## 6. Small-signal gain
+
+The bench takes the detector's least-squares slope over -40 to +40 ps, while
+a loop in lock works at errors of a few ps, where the chord at ±10 ps is 16,
+12 and 23% steeper at tt, ss and ff (loop bench of the CI run of b43c1d2). The
+points of section 3 were recomputed with the linear model on that chord
+(one-off Python run on the tables above, not a bench): the least margin is
+62.2 deg at tt (band 6, channel 1), 58.2 deg at ss (band 2, channel 0) and
+59.8 deg at ff (band 15, channel 3), so every point meets 55 deg on either
+gain. The bench itself still judges the slope.
