@@ -117,7 +117,7 @@ plots: setup netlist
 # ============================================================================
 test: pytest signoff
 
-pytest: setup
+pytest: setup osdi
 	$(PYTHON) -m pytest -q tests
 
 # The transistor loop of mazclk.toml sets CI's wall time, so the smaller

@@ -533,6 +533,16 @@ adac_pump \[up dn\] \[up_a dn_a\] pump_dac
 "
 }
 
+# Model card of an OSDI module, each parameter on its own continuation
+# line. ngspice loses the first parameter of an OSDI card written as
+# "type(name=value ...)": the lpf's r1 kept its default of 8.6 kOhm at ss and
+# ff while every other value took the corner's (doc/notes/osdi-model-card.md).
+proc behave::model_card {name type parameters} {
+    set lines [list ".model $name $type"]
+    foreach parameter $parameters { lappend lines "+ $parameter" }
+    return [join $lines \n]
+}
+
 proc behave::filter_text {fit vctrl} {
     variable wrail
     variable rforce
@@ -551,7 +561,7 @@ proc behave::filter_text {fit vctrl} {
 * filter and pump output stage
 [icp_source $fit]
 nlpf pump top vctrl up_a dn_a icp bias_en_a force1_a force0_a lpf_model
-.model lpf_model lpf([join $parameters { }])
+[model_card lpf_model lpf $parameters]
 .ic v(pump)=$vctrl v(top)=$vctrl v(vctrl)=$vctrl
 "
 }
@@ -566,7 +576,7 @@ proc behave::ring_text {fit} {
 * ring
 [tune_source $fit]
 nring tune ring ring_model
-.model ring_model ring(fscale=1e9 vdd=$vdd sharp=$sharpness steps=$ring_steps phase0=-0.25)
+[model_card ring_model ring [list fscale=1e9 vdd=$vdd sharp=$sharpness steps=$ring_steps phase0=-0.25]]
 aadc_ring \[ring\] \[ck\] ring_adc
 .model ring_adc adc_bridge(in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=$g fall_delay=$g)
 "
@@ -800,7 +810,7 @@ vvctrl vctrl 0 0.325
     append text "bband band_code 0 v = 8*v(band3_a)+4*v(band2_a)+2*v(band1_a)+v(band0_a)
 [tune_source $fit]
 nring tune ring ring_model
-.model ring_model ring(fscale=1e9 vdd=$vdd sharp=$sharpness steps=$ring_steps phase0=-0.25)
+[model_card ring_model ring [list fscale=1e9 vdd=$vdd sharp=$sharpness steps=$ring_steps phase0=-0.25]]
 .control
 set num_threads=1
 pre_osdi [file join $behave::root build osdi ring.osdi]

@@ -117,13 +117,9 @@ proc blocks::reached {stop} {
 end"
 }
 
-# A deck that starts from a DC operating point with a shunt on every node
-# passes tolerate = {^warning: singular matrix}, because gmin stepping warns on
-# the way to the source stepping that converges; a failed transient still shows
-# as a step too small or a run that stopped short.
-proc blocks::run_deck {name body {tolerate {}}} {
+# The deck of a block run, in the run folder
+proc blocks::write_deck {name body} {
     variable state
-    variable runs
     set deck [file join $state(dir) $name.sp]
     set handle [open $deck w]
     puts $handle "* mazclk block run $name"
@@ -133,18 +129,15 @@ proc blocks::run_deck {name body {tolerate {}}} {
     puts $handle $body
     puts $handle ".end"
     close $handle
+    return $deck
+}
 
+# The log of a finished run: every error line fails it, and its control
+# script must have reached its last line.
+proc blocks::check_deck {name tolerate} {
+    variable state
     set log [file join $state(dir) $name.log]
-    set started [cpu_seconds]
-    set here [pwd]
-    cd $state(dir)
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set seconds [expr {[cpu_seconds] - $started}]
-    lappend runs $name $seconds
-    say [format "run %s: %.1f s of CPU" $name $seconds]
     set text [read_text $log]
-    if {$status} { error "ngspice $name failed ($message); see $log" }
     foreach line [split $text \n] {
         if {$tolerate ne "" && [regexp -nocase $tolerate $line]} continue
         if {[regexp -nocase {^\s*error|fatal|aborted|timestep too small|non-existent node|upper limit|lower limit|singular matrix} $line]} {
@@ -154,6 +147,120 @@ proc blocks::run_deck {name body {tolerate {}}} {
     set found [values $text "@ "]
     if {[need $found deck_complete] != 1} { error "ngspice $name did not finish its control script; see $log" }
     return $found
+}
+
+# A deck that starts from a DC operating point with a shunt on every node
+# passes tolerate = {^warning: singular matrix}, because gmin stepping warns on
+# the way to the source stepping that converges; a failed transient still shows
+# as a step too small or a run that stopped short.
+proc blocks::run_deck {name body {tolerate {}}} {
+    variable state
+    variable runs
+    set deck [write_deck $name $body]
+    set log [file join $state(dir) $name.log]
+    if {[info coroutine] ne ""} {
+        set seconds [run_beside $name $deck $log]
+    } else {
+        set started [cpu_seconds]
+        set here [pwd]
+        cd $state(dir)
+        set status [catch {exec ngspice -b $deck >& $log} message]
+        cd $here
+        set seconds [expr {[cpu_seconds] - $started}]
+        if {$status} { set seconds "failed ($message)" }
+    }
+    if {![string is double -strict $seconds]} { error "ngspice $name $seconds; see $log" }
+    lappend runs $name $seconds
+    say [format "run %s: %.1f s of CPU" $name $seconds]
+    return [check_deck $name $tolerate]
+}
+
+# ============================================================================
+# Runs side by side
+# ============================================================================
+# blocks::parallel runs each of its scripts at the global level in a
+# coroutine of its own. A block run inside one starts ngspice and yields until
+# the run ends, so the scripts' runs go side by side, one ngspice process (and
+# one core) each, while Python and Tcl work in between stays in turn. The
+# scripts must not depend on each other's results. The first error stops every
+# run still going and is raised once all scripts have ended.
+namespace eval blocks {
+    variable tasks 0
+    variable failure {}
+    variable running {}
+}
+
+proc blocks::parallel {args} {
+    variable tasks
+    variable failure
+    variable running
+    if {[info coroutine] ne ""} { error "blocks::parallel cannot be nested" }
+    set failure {}
+    set index 0
+    foreach script $args {
+        incr tasks
+        coroutine [namespace current]::task[incr index] [namespace current]::task_body $script
+    }
+    while {$tasks > 0} { vwait [namespace current]::tasks }
+    if {[llength $failure]} {
+        lassign $failure message options
+        return -options $options $message
+    }
+}
+
+proc blocks::task_body {script} {
+    variable tasks
+    variable failure
+    variable running
+    set status [catch {uplevel #0 $script} message options]
+    if {$status == 1 && ![llength $failure]} {
+        set failure [list $message $options]
+        dict for {process -} $running { catch {exec kill $process} }
+    }
+    incr tasks -1
+}
+
+# One run inside a task: its CPU seconds, from the ended process's own /proc
+# entry before it is reaped, since other runs end in between; or a reason.
+proc blocks::run_beside {name deck log} {
+    variable state
+    variable running
+    variable failure
+    if {[llength $failure]} { return "not started: another run failed" }
+    set here [pwd]
+    cd $state(dir)
+    set status [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+    cd $here
+    if {$status} { return "did not start: $channel" }
+    set process [pid $channel]
+    dict set running $process $name
+    set output [open $log w]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [info coroutine]]
+    while {1} {
+        yield
+        puts -nonewline $output [read $channel]
+        if {[eof $channel]} break
+    }
+    fileevent $channel readable {}
+    close $output
+    while {[set seconds [ended_cpu $process]] eq ""} { after 20 }
+    dict unset running $process
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} { return "failed ($message)" }
+    return $seconds
+}
+
+# CPU seconds of a child that has ended and is not yet reaped, or "" while
+# it still runs
+proc blocks::ended_cpu {process} {
+    set path /proc/$process/stat
+    if {[catch {open $path} handle]} { error "no process $process to wait for" }
+    set text [read $handle]
+    close $handle
+    set fields [split [lindex [split $text ")"] end]]
+    if {[lindex $fields 1] ne "Z"} { return "" }
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
 }
 
 # "name = value" lines, all of them (Python) or those behind a prefix (ngspice)

@@ -92,26 +92,6 @@ proc pump_state {} {
 }
 set pump_ic [pump_state]
 
-# Detector and pump together: the charge slope into the filter is the loop's
-# pump gain, and the held output's slope is printed beside it
-set cin [blocks::input_capacitance $band $preset]
-set detector [blocks::detector $trim $preset $cin 1]
-set pd_gain  [expr {-[dict get $detector slope] / $icp_dc}]
-if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
-set icp [expr {$pd_gain * $icp_dc}]
-
-# ============================================================================
-# Linear model at the lock point
-# ============================================================================
-set filter_args {}
-foreach key {r1 c1 c2 r3} { lappend filter_args --$key [dict get $filter $key] }
-lappend filter_args --c3 [expr {[dict get $filter c3] + $cin}] --rscale 1 --cscale 1
-set found [blocks::python -m mazclk.cli pm --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
-               --fref $blocks::fref {*}$filter_args]
-set crossover [blocks::need $found crossover_hz]
-set margin    [blocks::need $found pm_deg]
-blocks::say [format "model: crossover %.4g MHz, phase margin %.3g deg" [expr {$crossover / 1e6}] $margin]
-
 # ============================================================================
 # First feedback edge and the ring at the preset
 # ============================================================================
@@ -263,13 +243,14 @@ set offset  [dict get $second offset]
 set refdelay [dict get $second refdelay]
 set fb_edge  [dict get $second fb_edge]
 
-# The first-edge decks read the ring over its first 2.6 ns, before it has
-# settled, and the ring moves by 100 to 200 ppm after that. The models take
-# the ring's offset at the preset from the loop itself with the detector left
-# out and the pump idle, read in two windows after 6 ns at the lock run's own
-# step. The ring's block runs serve less well here: their 2 ps step reads the
-# ring 300 to 400 ppm faster, and their stiff vctrl source hides the ring's
-# own kickback into R3 and C3.
+# the source crosses mid-rail half its 20 ps edge after its delay
+set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
+if {$ref_start < 50e-12} { error "the first feedback edge at $fb_edge s is too early for the reference to lead it" }
+blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffer %.3g ps, source delay %.5g ns" \
+                 $preset [expr {$fb_edge * 1e9}] [expr {$refdelay * 1e12}] [expr {$ref_start * 1e9}]]
+
+# The ring at the preset with the detector left out and the pump idle, for
+# the models (below)
 proc open_loop_deck {} {
     global vdd preset pump_ic band channel trim
     set top [blocks::read_text [file join $blocks::state(root) spice mazclk.sp]]
@@ -305,26 +286,14 @@ echo \"@ late = \$&late\"
 "
     return $text
 }
-set found [blocks::run_deck open_loop [open_loop_deck] {^warning: singular matrix}]
-set early [blocks::need $found early]
-set settled [blocks::need $found late]
-if {abs($settled / $early - 1) > $agree} {
-    error [format "the ring with the detector left out has not settled: %.6g and %.6g GHz in two windows" \
-               [expr {$early / 1e9}] [expr {$settled / 1e9}]]
-}
-set offset_settled [expr {$settled / $f_target - 1}]
-blocks::say [format "ring at the preset with the pump idle: %.6g and %.6g GHz, offset %.0f ppm" \
-                 [expr {$early / 1e9}] [expr {$settled / 1e9}] [expr {$offset_settled * 1e6}]]
-
-# the source crosses mid-rail half its 20 ps edge after its delay
-set ref_start [expr {$fb_edge - $step_ps * 1e-12 - $refdelay - 10e-12}]
-if {$ref_start < 50e-12} { error "the first feedback edge at $fb_edge s is too early for the reference to lead it" }
-blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffer %.3g ps, source delay %.5g ns" \
-                 $preset [expr {$fb_edge * 1e9}] [expr {$refdelay * 1e12}] [expr {$ref_start * 1e9}]]
 
 # ============================================================================
 # Lock run
 # ============================================================================
+# The lock deck runs beside the block runs and the behavioural loop that the
+# models need, which do not depend on it, so the bench takes about the lock
+# deck's time, and one core more while they run. A failure of either side
+# stops the other (blocks::parallel).
 # The sparse solver KLU gave the same time points and vctrl within 2 nV over
 # the first 15 to 20 ns at each corner, for 6 to 13% less CPU. It is kept to
 # this deck, because it breaks .noise and stopped the ladder's DC deck on a
@@ -343,73 +312,115 @@ wrdata lock.dat v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)
 .endc
 "
 }
-set started [cpu_seconds]
-blocks::run_deck lock [lock_deck] {^warning: singular matrix}
-set seconds [expr {[cpu_seconds] - $started}]
-blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$seconds / $stop_ns}]] s per simulated ns"
+blocks::parallel {
+    blocks::run_deck lock [lock_deck] {^warning: singular matrix}
+} {
+    # Detector and pump together: the charge slope into the filter is the loop's
+    # pump gain, and the held output's slope is printed beside it
+    set cin [blocks::input_capacitance $band $preset]
+    set detector [blocks::detector $trim $preset $cin 1]
+    set pd_gain  [expr {-[dict get $detector slope] / $icp_dc}]
+    if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
+    set icp [expr {$pd_gain * $icp_dc}]
 
-# ============================================================================
-# Behavioural loop on the same stimulus
-# ============================================================================
-# The controller's words are held at the lock point, the filter starts at the
-# preset, and the reference leads the first feedback edge by the step. The
-# model's tuning curve is shifted so that at the preset it runs where the
-# settled ring runs, because its cubic through the measured points lies up to
-# a few hundred ppm off the chord that the preset was placed on.
-set compliance [blocks::compliance $trim]
-set neighbour [expr {$trim < 31 ? $trim + 1 : $trim - 1}]
-set pump [blocks::pump pump_codes [lsort -index 0 -integer [list [list $trim $preset] [list $neighbour $preset]]]]
-set icp_codes {}
-dict for {point entry} $pump { lappend icp_codes [list [lindex $point 0] [dict get $entry icp]] }
-# The model's cubic takes its slopes from neighbouring points, so a point
-# within 10 mV of another (band search's vcal_mid next to a slope point) would
-# turn the read-out spread of the ring into a wrong Kvco. The points that
-# lie nearest the preset are kept first.
-set ring {}
-dict for {key frequency} $blocks::rings {
-    lassign $key code vctrl
-    if {$code == $band} { lappend ring [list [expr {abs($vctrl - $preset)}] $vctrl $frequency] }
+    # ========================================================================
+    # Linear model at the lock point
+    # ========================================================================
+    set filter_args {}
+    foreach key {r1 c1 c2 r3} { lappend filter_args --$key [dict get $filter $key] }
+    lappend filter_args --c3 [expr {[dict get $filter c3] + $cin}] --rscale 1 --cscale 1
+    set found [blocks::python -m mazclk.cli pm --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
+                   --fref $blocks::fref {*}$filter_args]
+    set crossover [blocks::need $found crossover_hz]
+    set margin    [blocks::need $found pm_deg]
+    blocks::say [format "model: crossover %.4g MHz, phase margin %.3g deg" [expr {$crossover / 1e6}] $margin]
+
+    # ========================================================================
+    # Ring at the preset with the detector left out
+    # ========================================================================
+    # The first-edge decks read the ring over its first 2.6 ns, before it has
+    # settled, and the ring moves by 100 to 200 ppm after that. The models take
+    # the ring's offset at the preset from the loop itself with the detector left
+    # out and the pump idle, read in two windows after 6 ns at the lock run's own
+    # step. The ring's block runs serve less well here: their 2 ps step reads the
+    # ring 300 to 400 ppm faster, and their stiff vctrl source hides the ring's
+    # own kickback into R3 and C3.
+    set found [blocks::run_deck open_loop [open_loop_deck] {^warning: singular matrix}]
+    set early [blocks::need $found early]
+    set settled [blocks::need $found late]
+    if {abs($settled / $early - 1) > $agree} {
+        error [format "the ring with the detector left out has not settled: %.6g and %.6g GHz in two windows" \
+                   [expr {$early / 1e9}] [expr {$settled / 1e9}]]
+    }
+    set offset_settled [expr {$settled / $f_target - 1}]
+    blocks::say [format "ring at the preset with the pump idle: %.6g and %.6g GHz, offset %.0f ppm" \
+                     [expr {$early / 1e9}] [expr {$settled / 1e9}] [expr {$offset_settled * 1e6}]]
+
+    # ========================================================================
+    # Behavioural loop on the same stimulus
+    # ========================================================================
+    # The controller's words are held at the lock point, the filter starts at the
+    # preset, and the reference leads the first feedback edge by the step. The
+    # model's tuning curve is shifted so that at the preset it runs where the
+    # settled ring runs, because its cubic through the measured points lies up to
+    # a few hundred ppm off the chord that the preset was placed on.
+    set compliance [blocks::compliance $trim]
+    set neighbour [expr {$trim < 31 ? $trim + 1 : $trim - 1}]
+    set pump [blocks::pump pump_codes [lsort -index 0 -integer [list [list $trim $preset] [list $neighbour $preset]]]]
+    set icp_codes {}
+    dict for {point entry} $pump { lappend icp_codes [list [lindex $point 0] [dict get $entry icp]] }
+    # The model's cubic takes its slopes from neighbouring points, so a point
+    # within 10 mV of another (band search's vcal_mid next to a slope point) would
+    # turn the read-out spread of the ring into a wrong Kvco. The points that
+    # lie nearest the preset are kept first.
+    set ring {}
+    dict for {key frequency} $blocks::rings {
+        lassign $key code vctrl
+        if {$code == $band} { lappend ring [list [expr {abs($vctrl - $preset)}] $vctrl $frequency] }
+    }
+    set kept {}
+    foreach point [lsort -real -index 0 $ring] {
+        lassign $point - vctrl frequency
+        set near 0
+        foreach other $kept { if {abs([lindex $other 0] - $vctrl) < 0.010} { set near 1 } }
+        if {!$near} { lappend kept [list $vctrl $frequency] }
+    }
+    set ring $kept
+    set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref vcal [blocks::ladder] \
+                 ring [dict create $band [lsort -real -index 0 $ring]] \
+                 vrail_lo [dict get $compliance vrail_lo] vrail_hi [dict get $compliance vrail_hi] \
+                 icp $icp_codes \
+                 pd_gain $pd_gain pd_code $trim pd_offset [dict get $detector offset] \
+                 reset_s [dict get $detector reset] \
+                 divider_s [blocks::divider $band [list $preset [expr {$preset + 0.05}]] $channel] \
+                 cin $cin f_offset 0.0]
+    foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
+    # The behavioural pump is linear, so it takes the constant current whose
+    # phase-step response on the linear loop is nearest that of the measured
+    # charge curve, found from the block runs alone.
+    set curve [join [lmap phase [dict get $detector offsets] charge [dict get $detector charges] {
+        format "%g:%.6g" $phase $charge
+    }] ,]
+    set found [blocks::python -m mazclk.cli equivalent --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
+                   --fref $blocks::fref {*}$filter_args --charge-curve=$curve --step-ps $step_ps \
+                   --offset-ppm=[expr {$offset_settled * 1e6}]]
+    set icp_equivalent [blocks::need $found icp_equivalent]
+    dict set fit pd_gain [expr {$icp_equivalent / $icp_dc}]
+    blocks::say [format "behavioural pump: %.4g uA stands in for the charge curve (slope %.4g uA)" \
+                     [expr {$icp_equivalent * 1e6}] [expr {$icp * 1e6}]]
+    set f_model [behave::ring_frequency $fit $band $preset]
+    dict set fit f_offset [expr {$f_target * (1 + $offset_settled) - $f_model}]
+    blocks::say [format "behavioural ring at the preset %.6g GHz before its offset of %.4g MHz" \
+                     [expr {$f_model / 1e9}] [expr {[dict get $fit f_offset] / 1e6}]]
+    blocks::write_fit $fit [file join $dir behaviour_fit.tcl] "bench/loop.tcl at $blocks::state(corner)"
+    set behaviour [behave::run $fit [dict create name behaviour controller held \
+                       words [dict create band $band trim $trim s $channel force 0] \
+                       vctrl $preset ref_phase [expr {$step_ps * 1e-12}] stop [expr {$stop_ns * 1e-9}]] \
+                       [file join $dir behaviour]]
+    blocks::say "behavioural run: $behave::last_cpu s of CPU"
 }
-set kept {}
-foreach point [lsort -real -index 0 $ring] {
-    lassign $point - vctrl frequency
-    set near 0
-    foreach other $kept { if {abs([lindex $other 0] - $vctrl) < 0.010} { set near 1 } }
-    if {!$near} { lappend kept [list $vctrl $frequency] }
-}
-set ring $kept
-set fit [dict create corner $blocks::state(corner) vdd $vdd fref $blocks::fref vcal [blocks::ladder] \
-             ring [dict create $band [lsort -real -index 0 $ring]] \
-             vrail_lo [dict get $compliance vrail_lo] vrail_hi [dict get $compliance vrail_hi] \
-             icp $icp_codes \
-             pd_gain $pd_gain pd_code $trim pd_offset [dict get $detector offset] \
-             reset_s [dict get $detector reset] \
-             divider_s [blocks::divider $band [list $preset [expr {$preset + 0.05}]] $channel] \
-             cin $cin f_offset 0.0]
-foreach key {r1 c1 c2 r3 c3} { dict set fit $key [dict get $filter $key] }
-# The behavioural pump is linear, so it takes the constant current whose
-# phase-step response on the linear loop is nearest that of the measured
-# charge curve, found from the block runs alone.
-set curve [join [lmap phase [dict get $detector offsets] charge [dict get $detector charges] {
-    format "%g:%.6g" $phase $charge
-}] ,]
-set found [blocks::python -m mazclk.cli equivalent --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide \
-               --fref $blocks::fref {*}$filter_args --charge-curve=$curve --step-ps $step_ps \
-               --offset-ppm=[expr {$offset_settled * 1e6}]]
-set icp_equivalent [blocks::need $found icp_equivalent]
-dict set fit pd_gain [expr {$icp_equivalent / $icp_dc}]
-blocks::say [format "behavioural pump: %.4g uA stands in for the charge curve (slope %.4g uA)" \
-                 [expr {$icp_equivalent * 1e6}] [expr {$icp * 1e6}]]
-set f_model [behave::ring_frequency $fit $band $preset]
-dict set fit f_offset [expr {$f_target * (1 + $offset_settled) - $f_model}]
-blocks::say [format "behavioural ring at the preset %.6g GHz before its offset of %.4g MHz" \
-                 [expr {$f_model / 1e9}] [expr {[dict get $fit f_offset] / 1e6}]]
-blocks::write_fit $fit [file join $dir behaviour_fit.tcl] "bench/loop.tcl at $blocks::state(corner)"
-set behaviour [behave::run $fit [dict create name behaviour controller held \
-                   words [dict create band $band trim $trim s $channel force 0] \
-                   vctrl $preset ref_phase [expr {$step_ps * 1e-12}] stop [expr {$stop_ns * 1e-9}]] \
-                   [file join $dir behaviour]]
-blocks::say "behavioural run: $behave::last_cpu s of CPU"
+set seconds [dict get $blocks::runs lock]
+blocks::say "lock run: $seconds s of CPU for $stop_ns ns, [format %.3g [expr {$seconds / $stop_ns}]] s per simulated ns"
 
 # ============================================================================
 # Figures

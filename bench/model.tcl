@@ -123,7 +123,8 @@ say [format "linear model: Icp %.4g uA, |Kvco| %.4g GHz/V, N %d" [expr {$icp * 1
 set found [blocks::python -m mazclk.behave step $data --icp $icp --kvco $kvco --n $n \
                --fref [dict get $fit fref] --r1 [dict get $fit r1] --c1 [dict get $fit c1] \
                --c2 [dict get $fit c2] --r3 [dict get $fit r3] \
-               --c3 [expr {[dict get $fit c3] + [dict get $fit cin]}]]
+               --c3 [expr {[dict get $fit c3] + [dict get $fit cin]}] \
+               --offset-charge=[dict get $fit pd_offset]]
 figure step_model_error_pct [blocks::need $found model_error_pct]
 figure step_sampled_error_pct [blocks::need $found sampled_error_pct]
 figure step_initial_ps [blocks::need $found initial_error_ps]

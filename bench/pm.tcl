@@ -144,24 +144,28 @@ foreach key [dict keys $points] {
     set pair [lrange $key 0 1]
     if {![dict exists $cold_pairs $pair] && $pair ni $pairs} { lappend pairs $pair }
 }
-set locks [pair_locks $pairs]
-dict for {pair channel} $cold_pairs {
-    dict set locks $pair [dict create vlock [dict get $calibration $channel vlock] kvco [dict get $calibration $channel kvco]]
-}
-
-set pump_points {}
-foreach key [lsort -dictionary [dict keys $points]] {
-    lassign $key band channel code
-    set point [list $code [dict get $locks [list $band $channel] vlock]]
-    if {$point ni $pump_points} { lappend pump_points $point }
-}
-set pump [blocks::pump pump $pump_points]
-
-# vco input and detector gain at the lock point of the middle channel
+# The written points' lock vctrl and the pump at every point run on one side,
+# the detector at the middle channel on the other (blocks::parallel).
 set lock [dict get $calibration $reference]
 set lock_point [list [dict get $lock code] [dict get $lock vlock]]
-set cin [blocks::input_capacitance [dict get $lock band] [dict get $lock vlock]]
-set detector [blocks::detector {*}$lock_point $cin]
+blocks::parallel {
+    set locks [pair_locks $pairs]
+    dict for {pair channel} $cold_pairs {
+        dict set locks $pair [dict create vlock [dict get $calibration $channel vlock] \
+                                  kvco [dict get $calibration $channel kvco]]
+    }
+    set pump_points {}
+    foreach key [lsort -dictionary [dict keys $points]] {
+        lassign $key band channel code
+        set point [list $code [dict get $locks [list $band $channel] vlock]]
+        if {$point ni $pump_points} { lappend pump_points $point }
+    }
+    set pump [blocks::pump pump $pump_points]
+} {
+    # vco input and detector gain at the lock point of the middle channel
+    set cin [blocks::input_capacitance [dict get $lock band] [dict get $lock vlock]]
+    set detector [blocks::detector {*}$lock_point $cin]
+}
 set pd_gain [expr {-[dict get $detector slope] / [dict get $pump $lock_point icp]}]
 if {$pd_gain <= 0} { error "detector gain $pd_gain is not positive: the pump works against the loop" }
 

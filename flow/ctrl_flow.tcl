@@ -61,14 +61,16 @@ set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$config WORK_HOME=$work]
 
 # Stages and their threads
 # Placement and the clock tree gain nothing from more threads at this size,
-# while routing runs about three times faster on four. The counts are fixed
-# rather than taken from the machine, although 1, 2 and 4 threads gave the
-# same layout. The stock timing report after each stage is skipped because
+# while routing runs about three times faster on four at almost the same CPU
+# (doc/notes/flow-cpu.md). Routing takes eight, the cores of the CI machine,
+# because the flow's fault rerun routes while few other runs are left. The
+# counts are fixed rather than taken from the machine, although 1, 2 and 4
+# threads gave the same layout. The stock timing report after each stage is skipped because
 # nothing reads it, and the last goal is the final report's log, which leaves
 # out the GDS merge of the default goal.
 set stages [list \
     [list NUM_CORES=1 SKIP_REPORT_METRICS=1 cts] \
-    [list NUM_CORES=4 SKIP_REPORT_METRICS=1 route] \
+    [list NUM_CORES=8 SKIP_REPORT_METRICS=1 route] \
     [list NUM_CORES=1 [file join $logs 6_report.log]]]
 foreach stage $stages {
     if {[catch {exec {*}$make {*}$stage >>& [file join $work flow.log]}]} {

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mazclk import behave, loop
+from mazclk import behave, loop, sampled
 from synthetic import levels
 
 PERIOD = 4e-9
@@ -186,6 +186,18 @@ def test_step_tells_a_factor_of_two_and_a_wrong_sign():
     run, _ = make_run(80e-12 - model)
     result, _ = behave.step_figures(run, 35.76e-6, 4.8e9, 30, lpf, 250e6)
     assert result["model_error_pct"] > 100
+
+
+def test_step_carries_the_offset_charge():
+    # the behavioural filter adds the detector's charge at zero error every
+    # cycle; the pulse-by-pulse loop must be given it to agree
+    lpf = loop.DESIGN_FILTER
+    errors = sampled.phase_step_errors(30e-6, 4.8e9, 30, lpf, 250e6, 40e-12, 120, offset_charge=50e-18)
+    run, _ = make_run(errors)
+    result, _ = behave.step_figures(run, 30e-6, 4.8e9, 30, lpf, 250e6, offset_charge=50e-18)
+    assert result["sampled_error_pct"] < 0.5
+    result, _ = behave.step_figures(run, 30e-6, 4.8e9, 30, lpf, 250e6)
+    assert result["sampled_error_pct"] > 10
 
 
 # ----------------------------------------------------------------------------

@@ -154,11 +154,13 @@ def lock_figures(run, release, writes, stop, limit=LIMIT, hold=HOLD):
 # Phase step against the linear model
 # ----------------------------------------------------------------------------
 
-def step_figures(run, icp, kvco, n, lpf, f_ref, shift=0.0):
+def step_figures(run, icp, kvco, n, lpf, f_ref, shift=0.0, offset_charge=0.0):
     """Behavioural phase-step response against loop.phase_step_response.
 
     shift moves the linear model's time by that many reference periods. The
-    pulse-by-pulse loop of sampled.py on the same parameters is compared too.
+    pulse-by-pulse loop of sampled.py on the same parameters is compared too,
+    with offset_charge, the detector's charge a cycle at zero error that the
+    behavioural filter puts in (the continuous model has no place for it).
     """
     ref_edges, fb_edges = detector_edges(run)
     ref_times, errors = measure.phase_error(ref_edges, fb_edges)
@@ -167,7 +169,8 @@ def step_figures(run, icp, kvco, n, lpf, f_ref, shift=0.0):
     model_time = ref_times - ref_times[0]
     model = loop.phase_step_response(icp, kvco, n, lpf, f_ref, errors[0],
                                      model_time + shift / f_ref)
-    pulses = sampled.phase_step_errors(icp, kvco, n, lpf, f_ref, errors[0], errors.size)
+    pulses = sampled.phase_step_errors(icp, kvco, n, lpf, f_ref, errors[0], errors.size,
+                                       offset_charge=offset_charge)
     return {
         "model_error_pct": measure.model_error_pct(model_time, model, model_time, errors),
         "sampled_error_pct": measure.model_error_pct(model_time, pulses, model_time, errors),
@@ -236,7 +239,8 @@ def run_lock(args):
 
 def run_step(args):
     lpf = loop.Filter(args.r1, args.c1, args.c2, args.r3, args.c3)
-    result, _ = step_figures(load(args.run), args.icp, args.kvco, args.n, lpf, args.fref, args.shift)
+    result, _ = step_figures(load(args.run), args.icp, args.kvco, args.n, lpf, args.fref, args.shift,
+                             args.offset_charge)
     for name, value in result.items():
         _print(name, value)
 
@@ -262,6 +266,9 @@ def build_parser():
     step.add_argument("--n", type=int, required=True)
     step.add_argument("--fref", type=float, default=loop.F_REF)
     step.add_argument("--shift", type=float, default=0.0, help="model time shift (reference periods)")
+    step.add_argument("--offset-charge", type=float, default=0.0,
+                      help="detector charge a cycle at zero error (C), for the pulse-by-pulse loop; "
+                           "give a negative value as --offset-charge=VALUE")
     for name in ("r1", "c1", "c2", "r3", "c3"):
         step.add_argument(f"--{name}", type=float, required=True)
     return parser

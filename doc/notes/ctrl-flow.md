@@ -5,7 +5,7 @@ OpenROAD flow (ORFS under `$FLOW_HOME`, platform asap7) by
 `flow/ctrl_flow.tcl`, with `flow/ctrl.mk` as its design configuration and
 `flow/mazclk_ctrl.sdc` as its constraints. The script empties
 `build/flow/ctrl`, runs the flow there from RTL to the final report in three
-goals (through the clock tree on one thread, routing on four, the final
+goals (through the clock tree on one thread, routing on eight, the final
 report on one; flow-cpu.md), and then times the routed layout once for each
 corner. The
 flow bench `bench/flow.tcl` (signoff bench `flow`, no corners) runs the script

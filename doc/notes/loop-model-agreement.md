@@ -141,3 +141,25 @@ Attempts 4 and 5 are the two tables above: the free slope with the offset
 charge, then the charge curve with the settled ring offset. The best figures
 of the row are 7.6, 21.3 and 14.0% (worse model) at tt, ss and ff, from the CI
 run recorded in ci-time.md.
+
+## Attempt 6: the behavioural filter's R1
+
+The behavioural deck's lag at ss and ff was the deck's filter running with
+lpf.va's default R1 (8.6 kΩ, the tt value) at every corner, because ngspice
+loses the first parameter of an OSDI model card written as
+"type(name=value ...)". The trace and the fix are in osdi-model-card.md:
+bench/behave.tcl now writes each parameter on its own continuation line, and
+tests/test_behave_deck.py compares the deck's filter with its equations.
+
+On the fits and lock runs of the CI run of b43c1d2, rerun with the fixed deck
+and scored as the loop bench scores them (one-off scratch runs), the row
+reads:
+
+| Model | tt | ss | ff |
+|---|---|---|---|
+| linear, charge curve, settled ring offset | 7.6 | 8.6 | 4.4 |
+| behavioural, equivalent current, settled ring offset, R1 of the corner | 7.1 | 10.1 | 5.0 |
+| worse of the two | 7.6 | 10.1 | 5.0 |
+
+The row is met at every corner on these reruns. The CI figures are in
+ci-time.md and the datasheet, from the CI run after this change.
