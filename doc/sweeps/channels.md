@@ -23,48 +23,48 @@ The worst figures of each corner are given in the table below. A channel with a 
 
 | Corner | Slowest cold lock (µs) | Channel | Least margin (deg) | Channel | cal_fail raised | Channels with a failure | CPU (min) | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.549 | 1 | 61.2 | 3 | 0 | 0 | 19.4 | ran |
-| ss | 2.645 | 4 | 58.0 | 4 | 0 | 0 | 19.5 | ran |
-| ff | 2.461 | 4 | 61.7 | 0 | 0 | 0 | 19.4 | ran |
+| tt | 2.573 | 1 | 63.8 | 3 | 0 | 0 | 24.7 | ran |
+| ss | 2.757 | 4 | 61.9 | 4 | 0 | 0 | 24.7 | ran |
+| ff | 2.385 | 4 | 62.9 | 1 | 0 | 0 | 24.6 | ran |
 
 ## 2. Corner tt (0.7 V, 25 °C, rscale 1.0, cscale 1.0)
 
-The calibration ladder reads 0.2498, 0.3248 and 0.3997 V. The fit takes the detector's gain 1.153 at trim code 7 and a vco input of 4.267 fF.
+The calibration ladder reads 0.2498, 0.3248 and 0.3997 V. The fit takes the detector's gain 0.9075 at trim code 7 and a vco input of 4.267 fF.
 
 The table gives every channel at tt.
 
 | Channel | N | Band | Trim | cal_fail | Cold lock (µs) | Lock vctrl (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Phase margin (deg) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 28 | 8 (8) | 8 (8) | 0 | 2.197 | 0.3216 | -5.846 | 34.41 | 9.50 | 62.3 |  |
-| 1 | 29 | 7 (7) | 7 (7) | 0 | 2.549 | 0.3461 | -6.600 | 32.70 | 9.82 | 61.8 |  |
-| 2 | 30 | 7 (7) | 7 (7) | 0 | 2.489 | 0.3053 | -5.631 | 32.70 | 8.18 | 63.8 |  |
-| 3 | 31 | 6 (6) | 8 (8) | 0 | 2.445 | 0.3474 | -7.033 | 34.41 | 10.28 | 61.2 |  |
-| 4 | 32 | 6 (6) | 9 (9) | 0 | 2.425 | 0.3050 | -5.944 | 36.12 | 8.90 | 63.0 |  |
+| 0 | 28 | 8 (8) | 8 (8) | 0 | 2.205 | 0.3216 | -5.846 | 27.08 | 7.56 | 64.4 |  |
+| 1 | 29 | 7 (7) | 7 (7) | 0 | 2.573 | 0.3461 | -6.600 | 25.73 | 7.82 | 64.2 |  |
+| 2 | 30 | 7 (7) | 7 (7) | 0 | 2.513 | 0.3053 | -5.631 | 25.73 | 6.51 | 65.1 |  |
+| 3 | 31 | 6 (6) | 8 (8) | 0 | 2.473 | 0.3474 | -7.033 | 27.08 | 8.19 | 63.8 |  |
+| 4 | 32 | 6 (6) | 9 (9) | 0 | 2.425 | 0.3050 | -5.944 | 28.42 | 7.09 | 64.8 |  |
 
 ## 3. Corner ss (0.665 V, 105 °C, rscale 1.2, cscale 1.2)
 
-The calibration ladder reads 0.2373, 0.3085 and 0.3797 V. The fit takes the detector's gain 1.194 at trim code 15 and a vco input of 3.727 fF.
+The calibration ladder reads 0.2373, 0.3085 and 0.3797 V. The fit takes the detector's gain 0.948 at trim code 15 and a vco input of 3.727 fF.
 
 The table gives every channel at ss.
 
 | Channel | N | Band | Trim | cal_fail | Cold lock (µs) | Lock vctrl (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Phase margin (deg) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 28 | 3 (3) | 13 (13) | 0 | 2.593 | 0.3050 | -4.613 | 35.09 | 9.00 | 60.1 |  |
-| 1 | 29 | 3 (2) | 14 (13) | 0 | 2.577 | 0.2435 | -3.597 | 36.48 | 7.15 | 63.5 |  |
-| 2 | 30 | 2 (2) | 14 (15) | 0 | 2.617 | 0.3199 | -4.851 | 36.48 | 9.17 | 59.7 |  |
-| 3 | 31 | 2 (2) | 16 (16) | 0 | 2.537 | 0.2616 | -3.820 | 39.26 | 7.62 | 62.7 |  |
-| 4 | 32 | 1 (1) | 19 (19) | 0 | 2.645 | 0.3293 | -4.790 | 43.39 | 10.02 | 58.0 |  |
+| 0 | 28 | 3 (3) | 13 (13) | 0 | 2.681 | 0.3050 | -4.613 | 27.87 | 7.25 | 63.4 |  |
+| 1 | 29 | 3 (2) | 14 (13) | 0 | 2.733 | 0.2435 | -3.597 | 28.97 | 5.75 | 65.6 |  |
+| 2 | 30 | 2 (2) | 14 (15) | 0 | 2.725 | 0.3199 | -4.851 | 28.97 | 7.39 | 63.1 |  |
+| 3 | 31 | 2 (2) | 16 (16) | 0 | 2.505 | 0.2616 | -3.820 | 31.18 | 6.12 | 65.1 |  |
+| 4 | 32 | 1 (1) | 19 (19) | 0 | 2.757 | 0.3293 | -4.790 | 34.46 | 8.09 | 61.9 |  |
 
 ## 4. Corner ff (0.735 V, 0 °C, rscale 0.8, cscale 0.8)
 
-The calibration ladder reads 0.2623, 0.341 and 0.4197 V. The fit takes the detector's gain 1.175 at trim code 7 and a vco input of 4.311 fF.
+The calibration ladder reads 0.2623, 0.341 and 0.4197 V. The fit takes the detector's gain 0.874 at trim code 7 and a vco input of 4.311 fF.
 
 The table gives every channel at ff.
 
 | Channel | N | Band | Trim | cal_fail | Cold lock (µs) | Lock vctrl (V) | Kvco (GHz/V) | Icp (µA) | Crossover (MHz) | Phase margin (deg) | Note |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 28 | 15 (15) | 7 (7) | 0 | 2.381 | 0.3808 | -6.691 | 43.96 | 11.27 | 61.7 |  |
-| 1 | 29 | 15 (15) | 7 (7) | 0 | 2.217 | 0.3399 | -5.758 | 43.96 | 9.45 | 62.8 |  |
-| 2 | 30 | 14 (14) | 7 (7) | 0 | 2.333 | 0.3427 | -6.074 | 43.96 | 9.63 | 62.7 |  |
-| 3 | 31 | 13 (13) | 7 (7) | 0 | 2.393 | 0.3577 | -6.715 | 43.96 | 10.27 | 62.4 |  |
-| 4 | 32 | 12 (12) | 7 (7) | 0 | 2.461 | 0.3640 | -7.171 | 43.96 | 10.60 | 62.2 |  |
+| 0 | 28 | 15 (15) | 7 (7) | 0 | 2.305 | 0.3808 | -6.691 | 32.69 | 8.52 | 63.0 |  |
+| 1 | 29 | 15 (15) | 7 (7) | 0 | 2.269 | 0.3399 | -5.758 | 32.69 | 7.16 | 62.9 |  |
+| 2 | 30 | 14 (14) | 7 (7) | 0 | 2.321 | 0.3427 | -6.074 | 32.69 | 7.29 | 62.9 |  |
+| 3 | 31 | 13 (13) | 8 (7) | 0 | 2.345 | 0.3577 | -6.715 | 34.40 | 8.15 | 63.1 |  |
+| 4 | 32 | 12 (12) | 7 (7) | 0 | 2.385 | 0.3640 | -7.171 | 32.69 | 8.02 | 63.1 |  |
