@@ -367,8 +367,10 @@ add_run code0_upper code0_upper [dict create stop $cold_stop] \
     [list [expr {$cold_stop - 0.75 * $period}]] [list 7 $cold_stop]
 
 # ============================================================================
-# Queue: two runs at a time, longest first
+# Queue: four runs at a time, longest first
 # ============================================================================
+# Four, because the bench's rerun for its planted fault runs in signoff's
+# faults phase beside the flow's, which is the longest (doc/notes/ci-time.md).
 set queue [lsort -command {apply {{a b} {
     global plan
     expr {[dict get $plan($b) run stop] > [dict get $plan($a) run stop] ? 1 : -1}
@@ -379,7 +381,7 @@ file mkdir [file join $dir runs]
 
 proc launch {} {
     global queue active plan sets dir root output
-    while {$active < 2 && [llength $queue]} {
+    while {$active < 4 && [llength $queue]} {
         set queue [lassign $queue name]
         set spec [file join $dir runs $name.tcl]
         set handle [open $spec w]

@@ -117,6 +117,18 @@ reference ten times faster the sampled loop and the linear model agree within
 model therefore reads about 16% even on an exact loop, and the loop bench's
 model agreement (42% at tt in the first loop) carries the same offset.
 
+Later runs showed the pulse-by-pulse check apart from the behavioural loop at
+ss and ff (9.1, 28.7 and 17.8% at tt, ss and ff in the CI run of b43c1d2).
+Two causes were found. The behavioural filter ran with lpf.va's default R1 at
+every corner, because ngspice lost the first parameter of the OSDI card
+(osdi-model-card.md). And the check gave the pulse-by-pulse loop no offset
+charge, while the behavioural filter adds the fit's pd_offset in every cycle
+(+51 aC at ss, where the loop settles 1.6 ps from zero). With the card fixed
+the check still read 28.0% at ss (model bench at ss, `signoff sim`); the same
+run given the offset charge reads 1.9% (`python -m mazclk.behave step` on its
+step.dat). The model bench now passes `--offset-charge`, and
+tests/test_behave.py holds a case that tells the two apart.
+
 ## 6. Cold lock and relock
 
 From reset on channel 2, the controller searches the band at vcal_mid

@@ -41,21 +41,36 @@ bands 0 to 8 at ff (asking −1 or −2); with the 12-unit base no band clamps
 at ff, and band 11 at ss joins the clamped ones, because code 31 now gives 43
 units instead of 47 (trim-base-cold.md).
 
+The channel sweep was run again on the sources of commit 82e6e55, with the
+pump gain measured into the real filter (cp-switch-node-charge.md) and the
+behavioural filter's R1 at its corner's value (osdi-model-card.md). Its worst
+figures are given in the table below; the band columns above are still those
+of f348e83, on the held output's gain.
+
+| Corner | Slowest cold lock (µs) | Least margin over channels (deg) |
+|---|---|---|
+| tt | 2.573, channel 1 | 63.8, channel 3 |
+| ss | 2.757, channel 4 | 61.9, channel 4 |
+| ff | 2.385, channel 4 | 62.9, channel 1 |
+
 ## 2. Controller against prediction
 
 Band search and the trim law on the fitted ring predict the controller's band
-and trim code for 13 of the 15 channels. The departures are listed below.
+and trim code for 13 of the 15 channels in the run of f348e83 and 12 in the
+run of 82e6e55. The departures are listed below, with the margins of the
+later run.
 
 | Corner | Channel | Band, controller (predicted) | Trim, controller (predicted) | Margin (deg) |
 |---|---|---|---|---|
-| ss | 1 | 3 (2) | 14 (13) | 63.5 |
-| ss | 2 | 2 (2) | 14 (15) | 59.7 |
+| ss | 1 | 3 (2) | 14 (13) | 65.6 |
+| ss | 2 | 2 (2) | 14 (15) | 63.1 |
+| ff | 3 | 13 (13) | 8 (7) | 63.1 |
 
 A count window's phase against cal_clk moves a count by one
 (logic-bench.md, section 4), and a count near a floor boundary then moves the
 code or the kept band. At ss the controller kept band 3 for channel 1 where
 the prediction keeps band 2, and channel 1 then locks at 0.244 V, low on
-band 3, with a margin of 63.5°. The pm bench judges the phase_margin row at
+band 3, with a margin of 65.6° (63.5° before). The pm bench judges the phase_margin row at
 the predicted band and code.
 
 ## 3. Channel 2 against the CI benches
