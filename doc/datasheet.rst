@@ -164,10 +164,10 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit b43c1d2, SIGNOFF OPEN), except
+(``bash .ci/run`` on a fresh clone of commit 13d4877, SIGNOFF OPEN), except
 the jitter at tt and ff, which CI does not run because the row holds at ss,
-from ``signoff sim signoff/mazclk.toml noise`` on commit db58144, not run
-again (section 7). Schematic figures are
+from ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on the same
+commit (section 7). Schematic figures are
 transistor-level ngspice with no layout. Model figures are the pm bench's
 linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives
@@ -185,12 +185,12 @@ Lock error, last 25 cycles (ps)        ≤ 10        3.00        2.84      3.59 
 Static phase error (ps)                ≤ 5         2.16        1.67      1.89      loop         schematic
 Reference spur (dBc)                   ≤ -35       -69.8       -68.5     -63.5     loop         schematic
 Power, analog blocks (mW)              ≤ 20 (tt)   1.25        0.83      1.83      loop         schematic
-Model agreement, worse model (%)       ≤ 20        7.6         21.3      14.0      loop         model
+Model agreement, worse model (%)       ≤ 20        7.6         10.2      5.0       loop         model
 Phase margin, every reach (deg)        ≥ 55        63.7        60.2      57.3      pm           model
-Relock, one channel (ns)               ≤ 1000      509         601       389       model        model
-Cold lock, stretch (us)                ≤ 3         2.51        2.64      2.36      model        model
+Relock, one channel (ns)               ≤ 1000      509         741       293       model        model
+Cold lock, stretch (us)                ≤ 3         2.51        2.73      2.32      model        model
 Duty cycle, stretch (%)                48 to 52    50.1        50.1      50.1      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.63        1.85      1.34      noise        model
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.80        1.85      1.52      noise        model
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 The phase margin is the least over every band that cold calibration picks,
@@ -199,14 +199,16 @@ law gives on the calibration's counts scaled to the new divide ratio (12, 13
 and 19 points at tt, ss and ff). The least is at a written point at every
 corner (band 6 at channel 1, band 2 at channel 0, band 15 at channel 3).
 
-Model agreement is missed at ss. The pulse-by-pulse linear loop, on the
-detector's measured charge curve, differs from the transistor loop by 7.6,
-8.6 and 4.4%, and the behavioural loop, on the constant pump current that
-stands in for that curve, by 7.1, 21.3 and 14.0%. On identical parameters the
-behavioural deck answers at ss as the pulse-by-pulse loop does with 0.85 of
-its pump current, which is not traced yet. The row stays in
-``signoff/pending`` with the five attempts and the best figures recorded
-(``doc/notes/loop-model-agreement.md``).
+Model agreement is met at every corner. The pulse-by-pulse linear loop, on
+the detector's measured charge curve, differs from the transistor loop by
+7.6, 8.6 and 4.4%, and the behavioural loop, on the constant pump current
+that stands in for that curve, by 6.9, 10.2 and 5.0%. Until this run the
+behavioural filter kept the tt value of R1 at every corner, because ngspice
+drops the first parameter of an OSDI model card written in parentheses, and
+the behavioural loop missed at ss and ff (21.3 and 14.0%). The cards are now
+written one parameter a line (``doc/notes/osdi-model-card.md``), which also
+moved the model bench's relock at ss from 601 to 741 ns and at ff from 389
+to 293 ns.
 
 The detector and pump were measured in one deck at offsets of -40 to +40 ps,
 with the output free on the real lpf and the vco input capacitance, and with
@@ -302,20 +304,19 @@ is integrated from 10 kHz to 100 MHz. The method is in
 ``doc/notes/noise-budget.md``.
 
 The budget by source is given below (model on schematic block runs). The ss
-column is from the CI run of commit b43c1d2, with the detector gain measured
-into the real filter. The tt and ff columns are from ``signoff sim
-signoff/mazclk.toml noise --corner tt,ff`` on commit db58144, on the gain of
-the held output, and were not run again.
+column is from the CI run of commit 13d4877, and the tt and ff columns from
+``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on the same commit,
+all with the detector gain measured into the real filter.
 
 =============================================  ========  ========  ========
 Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
 =============================================  ========  ========  ========
-Ring devices                                   1.11      1.31      0.86
-Pump and bias                                  0.33      0.38      0.27
-R1                                             0.66      0.72      0.58
-R3                                             0.92      1.03      0.79
-Reference buffer and divider (estimate)        0.11      0.11      0.12
-Total                                          1.63      1.85      1.34
+Ring devices                                   1.23      1.31      0.97
+Pump and bias                                  0.37      0.38      0.32
+R1                                             0.74      0.72      0.66
+R3                                             1.02      1.03      0.90
+Reference buffer and divider (estimate)        0.10      0.11      0.11
+Total                                          1.80      1.85      1.52
 Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5
 Flicker corner of the ring (MHz)               0.25      0.20      0.23
 =============================================  ========  ========  ========
@@ -424,7 +425,7 @@ first stage (``doc/notes/outbuf-duty-crossings.md``). Every case is a row of
 calibration would flag any channel. The vco bench ran again at two crossings
 only to try its new step, and the pfd and divider benches were not run again
 at the crossings after these mends. The last phase-margin line is the CI run
-of commit b43c1d2, whose pm bench judges every band at every channel in its
+of commit 13d4877, whose pm bench judges every band at every channel in its
 reach on the detector's slope into the filter.
 
 10. Sweeps
@@ -432,9 +433,10 @@ reach on the detector's slope into the filter.
 
 Every channel and every band are swept outside CI (``make sweep-channels``,
 ``make sweep-bands``, results in ``doc/sweeps/channels.md`` and
-``doc/sweeps/bands.md``, model on schematic block runs). The sweeps ran
-before the detector gain was measured into the real filter and were not run
-again, so their margins and lock times are on the held output's gain. The table gives the
+``doc/sweeps/bands.md``, model on schematic block runs). Both ran on the
+detector's gain into the real filter: the channel sweep on the sources of
+commit 82e6e55, with the behavioural filter's R1 mended, and the band sweep
+on those of commit 13d4877. The table gives the
 worst figures at each corner. No channel raised cal_fail, and no band whose
 trim code clamps carries a channel.
 
@@ -442,16 +444,15 @@ trim code clamps carries a channel.
 Corner  Slowest cold lock   Least margin,          Least margin,       Bands whose trim clamps
         (µs)                channels (deg)         bands (deg)
 ======  ==================  =====================  ==================  ===========================
-tt      2.55 (ch 1)         61.2 (ch 3)            62.6 (band 2)       none
-ss      2.65 (ch 4)         58.0 (ch 4)            58.6 (band 1)       11 to 15, at code 31
-ff      2.46 (ch 4)         61.7 (ch 0)            62.2 (band 12)      none
+tt      2.57 (ch 1)         63.8 (ch 3)            64.6 (band 2)       none
+ss      2.76 (ch 4)         61.9 (ch 4)            62.4 (band 1)       11 to 15, at code 31
+ff      2.39 (ch 4)         62.9 (ch 1)            62.8 (band 6)       none
 ======  ==================  =====================  ==================  ===========================
 
 The channel sweep takes the band and trim code that the controller chose on
-the behavioural loop, which differ from the prediction on 2 of 15
-channel-corners (channels 1 and 2 at ss), while the pm bench takes the
-predicted ones. The sweeps ran on the sources of commit f348e83
-(``doc/notes/sweeps.md``).
+the behavioural loop, which differ from the prediction on 3 of 15
+channel-corners (channels 1 and 2 at ss, channel 3 at ff), while the pm bench
+takes the predicted ones (``doc/notes/sweeps.md``).
 
 11. Plots
 =========

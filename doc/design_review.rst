@@ -303,9 +303,14 @@ failing case that was found, measured from those waveforms or recomputed.
        0.7 V, so the node is kept and modelled. The charge deck drives the
        real lpf with the vco input capacitance, reads the charge from the
        capacitor voltages over offsets of -40 to +40 ps, and every model
-       takes that free slope (doc/notes/cp-switch-node-charge.md).
+       takes that free slope (doc/notes/cp-switch-node-charge.md). The
+       behavioural loop also needed its filter's model card written one
+       parameter a line, since ngspice had dropped its R1
+       (doc/notes/osdi-model-card.md).
      - loop bench model_agreement at tt, ss and ff, with the free and held
-       slopes both printed; pm, model and noise benches on the free slope.
+       slopes both printed (7.6, 10.2 and 5.0% in the CI run of 13d4877);
+       pm, model and noise benches on the free slope; tests/test_behave_deck.py
+       for the filter card.
    * - M2
      - The pm bench judged each band only at the channels that cold band
        search gives it, but after a channel write the controller keeps the

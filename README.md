@@ -30,9 +30,9 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
-sources of commit b43c1d2, except the jitter at tt and ff, which CI does not
-run (its row holds at ss) and which were not run again, from `signoff sim
-signoff/mazclk.toml noise` on commit db58144. Schematic figures are transistor-level ngspice (no layout is
+sources of commit 13d4877, except the jitter at tt and ff, which CI does not
+run (its row holds at ss), from `signoff sim signoff/mazclk.toml noise
+--corner tt,ff` on the same commit. Schematic figures are transistor-level ngspice (no layout is
 drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
 with the controller in d_cosim (model, logic), both fitted at each corner from
 block runs of the same bench.
@@ -48,13 +48,13 @@ block runs of the same bench.
 | static_phase_error (ps) | ≤ 5 | 2.16 | 1.67 | 1.89 | loop | schematic | met |
 | reference_spur (dBc) | ≤ -35 | -69.8 | -68.5 | -63.5 | loop | schematic | met |
 | power, analog blocks (mW) | ≤ 20 at tt | 1.25 | 0.83 | 1.83 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 7.6 | 21.3 | 14.0 | loop | model against schematic | unmet at ss |
+| model_agreement, worse model (%) | ≤ 20 | 7.6 | 10.2 | 5.0 | loop | model against schematic | met |
 | phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 60.2 | 57.3 | pm | model | met |
-| relock, one channel in a band (ns) | ≤ 1000 | 509 | 601 | 389 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.64 | 2.36 | model | model | met |
+| relock, one channel in a band (ns) | ≤ 1000 | 509 | 741 | 293 | model | model | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.73 | 2.32 | model | model | met |
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 50.1 | 50.1 | 50.1 | outbuf | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
-| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.63 | 1.85 | 1.34 | noise | model estimate from simulated sensitivities and device noise | met |
+| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.80 | 1.85 | 1.52 | noise | model estimate from simulated sensitivities and device noise | met |
 | flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 47.5 ps, 27.2 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
@@ -87,11 +87,12 @@ bench prints both slopes, least squares over -40 to +40 ps (schematic).
 The detector and the pump carry twice the estimated wire load (0.30 fF a
 net), which stands in for layout on a kit with no analog layout, and every
 figure above is from that state; the margins before and after are in the
-datasheet. Model agreement is unmet at ss alone: the pulse-by-pulse linear
+datasheet. Model agreement is met at every corner: the pulse-by-pulse linear
 loop on the measured charge curve differs from the transistors by 7.6%, 8.6%
-and 4.4% at tt, ss and ff, and the behavioural loop by 7.1%, 21.3% and 14.0%.
-On identical parameters the behavioural deck lags the pulse-by-pulse loop at
-ss and ff, which is not traced yet. The five attempts are in
+and 4.4% at tt, ss and ff, and the behavioural loop by 6.9%, 10.2% and 5.0%.
+The behavioural loop had missed at ss and ff because ngspice dropped the
+first parameter of its filter's model card, so R1 kept its tt value at every
+corner (doc/notes/osdi-model-card.md); the six attempts are in
 doc/notes/loop-model-agreement.md. The ring pushes
 17 to 18 MHz per mV of supply at the lock point, so 35 µV of supply ripple near the crossover
 costs 1 ps; the jitter figure holds no supply term (doc/notes/noise-budget.md).
@@ -101,15 +102,15 @@ stayed half on at ff with high passives (margin 54.1° before, 57.3° after),
 the trim that asked for a code below 0 at ss and 0 °C (the pump's trim base
 is now 12 units) and the duty cycle at both (the output buffer is now
 AC-coupled into a self-biased first stage). Each is a row of
-`signoff/crossings.toml`, which ends `SIGNOFF PASS`. Model agreement at ss,
-the quarter-rate output and the temperature tracking, with their rows, are
-listed in `signoff/pending`, so the run of
+`signoff/crossings.toml`, which ends `SIGNOFF PASS`. The quarter-rate
+output and the temperature tracking, with their rows, are listed in
+`signoff/pending`, so the run of
 `signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The four
 planted faults were caught (bandsearch_farther_neighbour by the logic bench
 with 37 failures, filter_c1_decade by phase_margin at 9.9 to 19.8 degrees,
 replica_resistor_value by cp_mismatch at 7.3 to 8.2%, ctrl_route_single_pass
 by flow_violations with 52 violations). The figures are from the CI run of
-commit b43c1d2, and the lock plot and the cold lock plot are from that run's
+commit 13d4877, and the lock plot and the cold lock plot are from that run's
 loop and model benches at tt. The lock transient at tt is `doc/plots/lock_tt.png`, the cold
 lock at tt `doc/plots/cold_lock_tt.png`, the phase noise by source at ss
 `doc/plots/phase_noise_ss.png` and the tuning curves

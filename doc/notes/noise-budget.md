@@ -60,8 +60,26 @@ noise is integrated from 10 kHz to 100 MHz.
 
 ## 2. Figures
 
-Runs: `signoff sim signoff/mazclk.toml noise --corner ss` and
-`--corner tt,ff` on commit 356d7eb (doubled wire loads in place). Model
+On the detector's gain into the real filter (cp-switch-node-charge.md) the
+loop is slower and its jitter higher. The ss figures below are from the CI
+run of commit 13d4877, and those at tt and ff from `signoff sim
+signoff/mazclk.toml noise --corner tt,ff` on the same commit.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 1.80 | 1.85 | 1.52 |
+| Ring devices (ps) | 1.23 | 1.31 | 0.97 |
+| Pump and bias (ps) | 0.37 | 0.38 | 0.32 |
+| R1 (ps) | 0.74 | 0.72 | 0.66 |
+| R3 (ps) | 1.02 | 1.03 | 0.90 |
+| Reference buffer and divider, estimate (ps) | 0.10 | 0.11 | 0.11 |
+| Crossover (MHz) | 6.43 | 7.56 | 7.29 |
+| Supply pushing at the lock point (MHz/mV) | 18.4 | 17.1 | 17.4 |
+| Supply ripple at fref for 1 ps rms (mV) | 0.91 | 0.97 | 0.96 |
+
+The figures below were read on the held output's gain, in runs of
+`signoff sim signoff/mazclk.toml noise --corner ss` and `--corner tt,ff` on
+commit 356d7eb (doubled wire loads in place). Model
 estimate from simulated sensitivities and device noise on the schematic.
 
 | Figure | tt | ss | ff |

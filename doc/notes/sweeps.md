@@ -44,14 +44,15 @@ units instead of 47 (trim-base-cold.md).
 The channel sweep was run again on the sources of commit 82e6e55, with the
 pump gain measured into the real filter (cp-switch-node-charge.md) and the
 behavioural filter's R1 at its corner's value (osdi-model-card.md). Its worst
-figures are given in the table below; the band columns above are still those
-of f348e83, on the held output's gain.
+figures are given in the table below, with those of the band sweep run
+again on the sources of commit 13d4877 on the same gain. The trim clamps at
+the same bands as before.
 
-| Corner | Slowest cold lock (µs) | Least margin over channels (deg) |
-|---|---|---|
-| tt | 2.573, channel 1 | 63.8, channel 3 |
-| ss | 2.757, channel 4 | 61.9, channel 4 |
-| ff | 2.385, channel 4 | 62.9, channel 1 |
+| Corner | Slowest cold lock (µs) | Least margin over channels (deg) | Least margin over bands (deg) |
+|---|---|---|---|
+| tt | 2.573, channel 1 | 63.8, channel 3 | 64.6, band 2 |
+| ss | 2.757, channel 4 | 61.9, channel 4 | 62.4, band 1 |
+| ff | 2.385, channel 4 | 62.9, channel 1 | 62.8, band 6 |
 
 ## 2. Controller against prediction
 
