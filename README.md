@@ -145,8 +145,8 @@ CPU budget and which run with `make design BENCH=divider CORNER=ss`. `bench/cros
 crossings of the ranges (`make crossings`, about 65 CPU minutes, outside CI),
 and `signoff/crossings.toml` keeps the crossings that bit as rows in CI.
 `make sweep-channels` (every channel from cold on the behavioural loop: band,
-trim, lock time, phase margin; 50 to 58 CPU minutes) and `make sweep-bands`
-(every band: tuning, Kvco, phase margin after trim; 33 to 38) run outside CI
+trim, lock time, phase margin; 74 CPU minutes in its last run) and `make sweep-bands`
+(every band: tuning, Kvco, phase margin after trim; 49) run outside CI
 and write `doc/sweeps/channels.md` and `doc/sweeps/bands.md`. The
 CPU time of every bench is in `doc/notes/ci-time.md`.
 
