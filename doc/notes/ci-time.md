@@ -101,6 +101,6 @@ calibration and first-edge decks before it, and its slowing under load.
 After this run only documents, plots copied from it, the notes and the two
 sweep tables changed. `make sim` then ran on a fresh clone of commit 71dbbc6
 with an empty HOME: exit 0, every row of the loop bench met at tt with the
-figures of the CI run, and doc/plots/lock_tt.png delivered, in about 27
-minutes of wall time with nothing else on the machine (lock deck 7.4 s of
+figures of the CI run, and doc/plots/lock_tt.png delivered, in about 31
+minutes of wall time from set-up, with nothing else on the machine (lock deck 7.4 s of
 CPU per simulated ns).
