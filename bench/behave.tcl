@@ -323,6 +323,9 @@ proc behave::settle_run {fit run} {
     }
     dict set run writes [lsort -real -index 0 $writes]
 
+    # taken into writes, so that settling a settled run adds nothing
+    dict set run channel_writes {}
+
     foreach key {phase_step freq_step} {
         set step [dict get $run $key]
         if {[llength $step] && [llength $step] != 2} { error "$key needs a time and a size: '$step'" }
@@ -585,7 +588,7 @@ aadc_ring \[ring\] \[ck\] ring_adc
 # Controller outputs, MSB first as the cosimulation wrapper packs them
 proc behave::word_nodes {} {
     return {bias_en band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 s2 s1 s0 force1 force0
-            lock lol cal_done cal_fail}
+            lock lol cal_done cal_fail qen}
 }
 
 proc behave::input_nodes {} {

@@ -14,10 +14,53 @@ set behave::ring_steps 10
 # ============================================================================
 # Worker: one behavioural run, started by the queue below
 # ============================================================================
+# One match of pattern in text, replaced
+proc splice {text pattern replacement} {
+    if {[regexp -all -- $pattern $text] != 1} { error "the loop deck holds no single match of '$pattern'" }
+    regsub -- $pattern $text $replacement text
+    return $text
+}
+
+# The loop deck records neither qen, s nor bias_en, so a run that needs them
+# gets a bridge and a second table, NAME.words.dat, on the same time points.
+proc words_run {fit run folder} {
+    behave::require_osdi
+    set name [dict get $run name]
+    set vectors {v(qen_a) v(s_code) v(bias_en_a)}
+    set text [behave::deck $fit $run]
+    set text [splice $text {\n\.control\n} "
+* words of the logic bench
+adac_bench_words \[qen s2 s1 s0\] \[qen_a s2_a s1_a s0_a\] word_dac
+bs_code s_code 0 v = 4*v(s2_a)+2*v(s1_a)+v(s0_a)
+
+.control
+"]
+    set text [splice $text {\nsave ([^\n]*)\n} "\nsave \\1 [join $vectors]\n"]
+    set text [splice $text {\n(wrdata [^\n]*)\n} "\n\\1\nwrdata $name.words.dat [join $vectors]\n"]
+
+    file mkdir $folder
+    foreach table [list $name.dat $name.words.dat] { file delete -force [file join $folder $table] }
+    set handle [open [file join $folder $name.sp] w]
+    puts $handle $text
+    close $handle
+    behave::compile_controller $folder
+    behave::ngspice $folder $name
+    foreach table [list $name.dat $name.words.dat] {
+        set path [file join $folder $table]
+        if {![file exists $path] || [file size $path] == 0} { error "ngspice $name wrote no $table" }
+    }
+    return [list [file join $folder $name.dat] [file join $folder $name.words.dat]]
+}
+
 if {[lindex $argv 0] eq "-run"} {
     source [lindex $argv 1]
     set started [cpu_seconds]
-    set data [behave::run $fit $run $folder]
+    if {$words} {
+        lassign [words_run $fit $run $folder] data table
+        puts "words $table"
+    } else {
+        set data [behave::run $fit $run $folder]
+    }
     puts "data $data"
     puts "cpu [expr {[cpu_seconds] - $started}]"
     exit 0
@@ -260,7 +303,8 @@ prepare {{far_low 30 0} {far_high 30 0} {k3.1_ch0 28 0} {k3.1_ch4 32 0} {k6.0_ch
 # ============================================================================
 # The reset controller's reference starts at 1 ns, reset is released at 11 ns
 # and bias_en rises on edge 5. A write placed 1.5 ns after edge k is strobed
-# from the falling edge after it and restarts calibration on edge k + 2.
+# from the falling edge after it, is taken by the registers on edge k + 1 and
+# restarts calibration on edge k + 2.
 proc edge {k {T 0}} {
     global period
     if {$T == 0} { set T $period }
@@ -278,11 +322,11 @@ set short_stop [edge [expr {$early_edge + 2 + $release_cycles + 16}]]
 # Runs
 # ============================================================================
 # Each entry: parameter set, behave run, the ends of its settled stretches
-# (where the phase error and vctrl are read), and the end of the stretch of
-# each case that it serves. Every write and step is read too, with the edge
-# a write restarts on.
+# (where the phase error and vctrl are read), the end of the stretch of each
+# case that it serves, and whether it records qen, s and bias_en. Every write
+# and step is read too, with the edge a channel write restarts on.
 set runs {}
-proc add_run {name set run ends cases} {
+proc add_run {name set run ends cases {words 0}} {
     global runs plan
     lappend runs $name
     set marks $ends
@@ -290,6 +334,10 @@ proc add_run {name set run ends cases} {
     foreach write [expr {[dict exists $run channel_writes] ? [dict get $run channel_writes] : {}}] {
         lappend events [lindex $write 0]
         lappend marks [lindex $write 0] [restart_time [lindex $write 0]]
+    }
+    foreach write [expr {[dict exists $run writes] ? [dict get $run writes] : {}}] {
+        lappend events [lindex $write 0]
+        lappend marks [lindex $write 0]
     }
     if {[dict exists $run freq_step]} {
         lappend events [lindex [dict get $run freq_step] 0]
@@ -299,12 +347,13 @@ proc add_run {name set run ends cases} {
     dict set run controller reset
     dict set run vctrl 0.0
     set plan($name) [dict create set $set run $run marks [lsort -real -unique $marks] \
-                         ends $ends events $events cases $cases]
+                         ends $ends events $events cases $cases words $words]
 }
 
-# 1 and 4: cold lock on every channel; channel 1 then moves inside its band's
-# reach, channel 0 outside it, and channel 2 takes the reference step of 5,
-# which is repeated on the saturated band
+# 1, 4, 5 and 9: cold lock on every channel; channel 1 then moves inside its
+# band's reach, channel 0 outside it, channel 2 takes the reference step of 5,
+# which is repeated on the saturated band, and channel 3 sets QEN and clears
+# it again, each held for the cycles that lol may take
 set early         [write_at $early_edge]
 set inside_write  [write_at [expr {$cold_edge + 2}]]
 set inside_stop   [expr {$inside_write + $relock_wait * $period}]
@@ -331,10 +380,15 @@ set short_stop_5  [expr {$step_time + ($lol_limit + 32) * $short_period}]
 add_run rail_short saturated [dict create stop $short_stop_5 \
     freq_step [list $step_time [expr {$short_fref - $fref}]]] \
     [list $step_time] [list 5 $short_stop_5]
-foreach channel {3 4} {
-    add_run cold_ch$channel typical [dict create stop $write_stop channel_writes [list [list $early $channel]]] \
-        [list [expr {$write_stop - 0.75 * $period}]] [list 1 $write_stop]
-}
+set qen_on   [write_at [expr {$cold_edge + 2}]]
+set qen_off  [write_at [expr {$cold_edge + 2 + $lol_limit}]]
+set qen_stop [edge [expr {$cold_edge + 2 + 2 * $lol_limit}]]
+add_run cold_ch3 typical [dict create stop $qen_stop channel_writes [list [list $early 3]] \
+    writes [list [list $qen_on 5 1] [list $qen_off 5 0]]] \
+    [list [expr {$write_stop - 0.75 * $period}] $qen_off [expr {$qen_stop - 0.75 * $period}]] \
+    [list 1 $write_stop 9 $qen_stop] 1
+add_run cold_ch4 typical [dict create stop $write_stop channel_writes [list [list $early 4]]] \
+    [list [expr {$write_stop - 0.75 * $period}]] [list 1 $write_stop]
 
 # 2: references far outside the range, run until 32 cycles after cal_fail
 foreach name {far_low far_high} {
@@ -388,6 +442,7 @@ proc launch {} {
         puts $handle [list set fit $sets([dict get $plan($name) set])]
         puts $handle [list set run [dict get $plan($name) run]]
         puts $handle [list set folder [file join $dir runs $name]]
+        puts $handle [list set words [dict get $plan($name) words]]
         close $handle
         set pipe [open |[list [info nameofexecutable] [file join $root bench logic.tcl] -run $spec 2>@1] r]
         fconfigure $pipe -blocking 0
@@ -399,13 +454,15 @@ proc launch {} {
 }
 
 proc collect {name pipe} {
-    global active output failed_runs data cpu done
+    global active output failed_runs data words cpu done plan
     append output($name) [read $pipe]
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe} message]
+    set words($name) -
     if {$status || ![regexp -line {^data (\S+)$} $output($name) -> data($name)]
-        || ![regexp -line {^cpu (\S+)$} $output($name) -> cpu($name)]} {
+        || ![regexp -line {^cpu (\S+)$} $output($name) -> cpu($name)]
+        || ([dict get $plan($name) words] && ![regexp -line {^words (\S+)$} $output($name) -> words($name)])} {
         lappend failed_runs $name
         say "run $name failed:\n[string trim $output($name)]\n$message"
     } else {
@@ -420,8 +477,12 @@ if {$reuse} {
     say "runs reused from $dir, not simulated"
     foreach name $runs {
         set data($name) [file join $dir runs $name $name.dat]
+        set words($name) -
+        if {[dict get $plan($name) words]} { set words($name) [file join $dir runs $name $name.words.dat] }
         set cpu($name) 0.0
-        if {![file exists $data($name)]} { error "no run $name to reuse" }
+        foreach path [list $data($name) $words($name)] {
+            if {$path ne "-" && ![file exists $path]} { error "no run $name to reuse" }
+        }
     }
 } else {
     launch
@@ -439,7 +500,7 @@ set clamp [dict get $typical vrail_lo]
 set analysis_started [cpu_seconds]
 set jobs {}
 foreach name $runs {
-    set fields [list $name $data($name) [file join $dir $name.png] \
+    set fields [list $name $data($name) $words($name) [file join $dir $name.png] \
                     "logic bench, $name, $fit_label, behavioural model" $clamp]
     foreach key {marks events} {
         set times [dict get $plan($name) $key]
@@ -467,7 +528,9 @@ foreach name $runs {
             default { error "unparsed line of $name: '$line'" }
         }
     }
-    foreach column {band trim force lock lol cal_done cal_fail} {
+    set columns {band trim force lock lol cal_done cal_fail}
+    if {[dict get $plan($name) words]} { lappend columns qen s bias_en }
+    foreach column $columns {
         if {![dict exists $changes($name) $column]} { error "the analysis of $name gave no $column" }
     }
     if {![info exists end_time($name)]} { error "the analysis of $name gave no end" }
@@ -767,8 +830,45 @@ cd $here
 say $message
 if {$status} { error "the reset test did not run: $message" }
 if {![regexp -line {^reset_unknowns = (\d+)$} $message -> unknowns]} { error "the reset test printed no reset_unknowns" }
+if {![regexp -line {^reset_values_wrong = (\d+)$} $message -> wrong]} { error "the reset test printed no reset_values_wrong" }
 check 8 "reset_test unknowns" [expr {$unknowns == 0}] "$unknowns output bits unknown after reset"
+check 8 "reset_test qen and OUTPUT" [expr {$wrong == 0}] "$wrong cycles with qen high or OUTPUT not 0 after reset"
 set reset_cpu [expr {[cpu_seconds] - $reset_started}]
+
+# ---------------------------------------------------------------------------- 9
+say "\ncase 9: QEN set and cleared in lock"
+set name cold_ch3
+check 9 "locked before QEN" [expr {[value_at $name lock $qen_on] == 1}] "lock [value_at $name lock $qen_on]"
+check 9 "qen low from reset" [expr {[changes_in $name qen 0 $qen_on] eq "" && [value_at $name qen $qen_on] == 0}] \
+    "qen [value_at $name qen $qen_on] at the write"
+set qen_phase 0.0
+foreach write [list $qen_on $qen_off] setting {1 0} until [list $qen_off $qen_stop] \
+        phase_mark [lrange [dict get $plan($name) ends] 1 2] {
+    set label "QEN = $setting"
+    set taken [expr {[mark_of $name $write cycle] + 1}]
+    set moved {}
+    foreach change [changes_in $name qen $write $until] {
+        lassign $change when cycle level
+        lappend moved "to $level on cycle $cycle"
+    }
+    set followed [expr {[llength $moved] == 1 && [lindex $moved 0] eq "to $setting on cycle $taken"}]
+    check 9 "$label qen" $followed \
+        "qen [expr {[llength $moved] ? [join $moved {, then }] : "unchanged"}], write taken on cycle $taken"
+    set dropped [first_change $name lock 0 $write $until]
+    check 9 "$label lock" [expr {$dropped eq "" && [value_at $name lock $until] == 1}] \
+        [expr {$dropped eq "" ? "lock held $lol_limit cycles" : "lock dropped on cycle [lindex $dropped 1]"}]
+    set others {}
+    foreach column {band trim s force bias_en cal_done cal_fail lol} {
+        if {[changes_in $name $column $write $until] ne ""} { lappend others $column }
+    }
+    check 9 "$label other outputs" [expr {$others eq ""}] \
+        [expr {$others eq "" ? "band, trim, s, force, bias_en, cal_done, cal_fail and lol unchanged" : "[join $others {, }] moved"}]
+    set phase [mark_of $name $phase_mark phase]
+    check 9 "$label phase error" [expr {$phase <= $phase_limit * 1e12}] \
+        [format "%.3g ps over the last 25 cycles, vctrl %.4f V" $phase [mark_of $name $phase_mark vmean]]
+    set qen_phase [expr {max($qen_phase, $phase)}]
+}
+figure qen_phase_ps $qen_phase
 
 # ============================================================================
 # Results
@@ -790,7 +890,7 @@ foreach item $failed_cases {
 
 # CPU of each case; a run shared by two cases is split at the event that
 # starts the second one, by simulated time
-foreach case {1 2 3 4 5 6 7} { set case_cpu($case) 0.0 }
+foreach case {1 2 3 4 5 6 7 9} { set case_cpu($case) 0.0 }
 foreach name $runs {
     set from 0.0
     foreach {case until} [dict get $plan($name) cases] {
@@ -801,6 +901,7 @@ foreach name $runs {
 }
 foreach case {1 2 3 4 5 6 7} { figure cpu_case${case}_s $case_cpu($case) }
 figure cpu_case8_s $reset_cpu
+figure cpu_case9_s $case_cpu(9)
 figure cpu_analysis_s $analysis_cpu
 
 figure failures $failures

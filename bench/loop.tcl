@@ -30,6 +30,10 @@ set step_ps  40.0
 set rshunt   1e10
 set agree    5e-4
 
+# qen rises 22 reference cycles before the end, inside the last 25 that lock,
+# static phase error and power are judged on
+set qen_at [format %.6g [expr {($stop_ns - 22 * 4.0 - 2.0) * 1e-9}]]
+
 # ============================================================================
 # Lock point as calibration sets it
 # ============================================================================
@@ -116,17 +120,30 @@ set pump_ic [pump_state]
 # reference buffer's delay, and the ring's frequency in the loop at the preset
 # before the detector has acted. The lock deck then places the reference to
 # lead the feedback edge by the set step.
+# the 4:1 serializer's clock inputs
+proc serializer_loads {} {
+    set lines {}
+    foreach phase {q0 q90 q180 q270} {
+        lappend lines "xload_$phase 0 vbench $phase load_$phase INVx4_ASAP7_75t_R" "cload_$phase $phase 0 4f"
+    }
+    return [join $lines \n]
+}
+
 proc lock_body {ref_delay stop extra} {
-    global band channel trim rshunt pump_ic preset
+    global band channel trim rshunt pump_ic preset qen_at
+    set qen_edge [expr {$qen_at + 20e-12}]
     return "
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vref refsrc 0 pulse(0 {vdd} $ref_delay 20p 20p 1.98n 4n)
+vqen qen 0 pwl(0 0 $qen_at 0 $qen_edge {vdd})
 xref1 0 vbench refsrc refb INVx2_ASAP7_75t_R
 xref2 0 vbench refb ref INVx2_ASAP7_75t_R
-xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 clk_out fdiv cal_clk vctrl vdd 0 mazclk
+xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 qen
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd 0 mazclk
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
+[serializer_loads]
 .ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
@@ -263,9 +280,11 @@ proc open_loop_deck {} {
     set text "$top
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 clk_out fdiv cal_clk vctrl vdd 0 mazclk_open
+xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 0
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd 0 mazclk_open
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
+[serializer_loads]
 .ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
@@ -301,13 +320,13 @@ echo \"@ late = \$&late\"
 proc lock_deck {} {
     global ref_start stop_ns nodeset
     set stop [format %.6g [expr {$stop_ns * 1e-9}]]
-    return "[lock_body $ref_start $stop ".save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)\n.option klu\n$nodeset"]
+    return "[lock_body $ref_start $stop ".save v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply) v(qen) v(q0)\n.option klu\n$nodeset"]
 .control
 tran 1p $stop 0 2.5p
 [blocks::reached $stop]
 set wr_singlescale
 option numdgt=12
-wrdata lock.dat v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply)
+wrdata lock.dat v(ref) v(fdiv) v(clk_out) v(vctrl) i(vsupply) v(qen) v(q0)
 [blocks::complete]
 .endc
 "
@@ -429,13 +448,15 @@ set corner $blocks::state(corner)
 set report [exec $blocks::state(python) -m mazclk.lockrun [file join $dir lock.dat] --vdd $vdd --fref $blocks::fref \
                 --step-ps $step_ps --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide {*}$filter_args \
                 --offset-ppm=[expr {$offset_settled * 1e6}] --charge-curve=$curve \
-                --behavioural $behaviour \
+                --behavioural $behaviour --qen-at $qen_at \
                 --plot [file join $dir lock.png] --title "loop bench, $corner, schematic transistors against both models" \
                 2>@ $blocks::state(log)]
 set found [blocks::values $report]
-foreach name {lock_error_ps spe_ps spur_dbc power_mw model_error_pct model_error_linear_pct model_error_behavioural_pct} {
+foreach name {lock_error_ps spe_ps spur_dbc power_mw power_half_mw quarter_ghz quarter_ratio
+              model_error_pct model_error_linear_pct model_error_behavioural_pct} {
     blocks::figure $name [blocks::need $found $name]
 }
+blocks::figure qen_at_ns       [expr {$qen_at * 1e9}]
 blocks::figure offset_found_ppm [expr {$offset_found * 1e6}]
 blocks::figure offset_ppm      [expr {$offset * 1e6}]
 blocks::figure offset_settled_ppm [expr {$offset_settled * 1e6}]

@@ -27,6 +27,18 @@ xbuf     o1 clk vddbuf 0 outbuf
 xserial  0 vdd clk serial INVx8_ASAP7_75t_R
 cserial  clk 0 8f
 
+* quarter-rate output, held, since its clocks load clk in both modes
+xqclk    clk ck ckb vdd 0 qclk
+xqdiv    ck ckb 0 q0 q90 q180 q270 vdd 0 qdiv
+xload0   0 vdd q0   load0   INVx4_ASAP7_75t_R
+xload90  0 vdd q90  load90  INVx4_ASAP7_75t_R
+xload180 0 vdd q180 load180 INVx4_ASAP7_75t_R
+xload270 0 vdd q270 load270 INVx4_ASAP7_75t_R
+cload0   q0   0 4f
+cload90  q90  0 4f
+cload180 q180 0 4f
+cload270 q270 0 4f
+
 * prescaler input stage
 Npre_p   pre o2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
 Npre_n   pre o2 0   0   nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7

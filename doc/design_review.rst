@@ -17,7 +17,8 @@ and no limit of the specification was eased. A second reading of the fixed
 plan added R1 to R3, and a review of the first loop on transistors added L1
 to L9. The crossings of the ranges, run once outside CI, added X1 to X4,
 which are mended and held as rows. A review of the signed-off state added M1
-and M2. A fault whose cover is a part not built
+and M2, and a review of the plan of the quarter-rate output added Q1 to Q5. A
+fault whose cover is a part not built
 yet, or which is not mended yet, is listed in ``signoff/pending``.
 
 2. Faults and their cover
@@ -325,3 +326,77 @@ failing case that was found, measured from those waveforms or recomputed.
        (doc/notes/pm-every-band-in-reach.md, doc/notes/trim-write-counts.md).
      - pm bench phase_margin at tt, ss and ff over every band and channel in
        reach; controller bench case of a sequence of writes.
+
+4. Review of the quarter-rate output
+====================================
+
+The plan of the quarter-rate output was read against the built output buffer,
+detector and register block by a reviewer who had only the specification and
+the plan. Each case was recomputed before the plan was fixed. The table gives
+each failing case, its fix as built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - With a single-ended latch the complement is the true output through one
+       more inverter, so the spacings are T/4, T/4 − d, T/4 and T/4 + d, and
+       the quadrature error is the inverter delay, 10 to 16 ps. A pass-gate
+       complement still leaves 1.0 to 2.1 ps of true/complement skew.
+     - high
+     - qdiv's latches drive the true and the complement node each from its
+       own clocked stage, with weak cross-coupled keepers. The skew is
+       printed for each latch, and the budget holds a term for it.
+     - qdiv bench quarter_phase_error at tt, ss and ff, with skew_master and
+       skew_slave printed at 7.0 and 8.0 GHz.
+   * - Q2
+     - Feeding the slave's complement back to the master loads q0 and q270 with
+       a latch input that q90 and q180 do not carry, 1.6 ps at tt and 2.6 ps
+       at ss.
+     - high
+     - Differential data inputs, so each of the four latch nodes drives one
+       latch input, one keeper and one output buffer, and carries the same
+       reset devices.
+     - qdiv bench quarter_phase_error at tt, ss and ff.
+   * - Q3
+     - An enable gate ahead of the true/complement split adds its rise/fall
+       difference to the high time of ck, 0.8 to 3 ps, which the
+       cross-coupled inverters cannot remove.
+     - medium
+     - qclk is not gated and draws about 20 µW with the latches held. qen
+       cuts each latch's clocked stages from the supply through matched
+       header and footer devices and holds its nodes through matched reset
+       devices, so the outputs stop while the clocks run.
+     - qdiv bench, with qclk_duty (ck rising to ckb rising less the high time
+       of clk_out) and held_power printed.
+   * - Q4
+     - The mismatch row had no σ budget, and the output buffer's 2-fin slicer
+       was expected to give about 0.9 ps σ of half-rate high time alone.
+     - medium
+     - A σ budget of 1.2 ps with a nominal error of at most 1.0 ps at tt. The
+       slicer was run alone first over 30 seeds and gave 1.12 ps σ, so the
+       buffer was enlarged (slicer 12 fins, second stage 24, coupling
+       capacitor 12 fF) to about 0.45 ps σ, and the vco and outbuf benches
+       ran again (doc/notes/qdiv-mismatch-budget.md).
+     - qdiv_mismatch bench quarter_phase_error_run at tt, with the σ of the
+       q0-to-q90 spacing and of the half-rate high time printed.
+   * - Q5
+     - CI cost of the new benches and of about 90 more devices in the lock
+       run, and a mode change in lock never exercised. Setting the mode in
+       CTRL would rewrite enable and start and drop lock.
+     - medium
+     - The qdiv bench reads codes once for both targets and the seeds reuse
+       the nominal run's band and vctrl, each from settled plates; the loop
+       bench steps qen high 22 reference cycles before the end of its run,
+       inside the window of lock, static phase error and power; the mode
+       bit lives in OUTPUT (address 5, bit 0 QEN, reset 0).
+     - loop bench lock and lock_tt with the qen step, and its power row with
+       the quarter-rate output running; logic bench case of QEN written in
+       lock; CI time table (doc/notes/ci-time.md).
+

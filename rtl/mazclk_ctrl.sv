@@ -22,7 +22,8 @@ module mazclk_ctrl #(
     output logic       lock,
     output logic       lol,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       qen
 );
 
     localparam int COUNT_WIDTH  = 12;
@@ -70,7 +71,8 @@ module mazclk_ctrl #(
         .start         (start),
         .band          (band),
         .trim          (trim),
-        .s             (s)
+        .s             (s),
+        .qen           (qen)
     );
 
     // ========================================================================

@@ -27,7 +27,11 @@ module mazclk_regs (
     output logic       start,
     output logic [3:0] band,
     output logic [4:0] trim,
-    output logic [2:0] s
+    output logic [2:0] s,
+
+    // Straight from its flip-flop with no gate after it, because the
+    // quarter-rate latches are held in reset while it is low
+    output logic       qen
 );
 
     // ========================================================================
@@ -38,6 +42,7 @@ module mazclk_regs (
     localparam logic [2:0] BAND    = 3'd2;
     localparam logic [2:0] TRIM    = 3'd3;
     localparam logic [2:0] STATUS  = 3'd4;
+    localparam logic [2:0] OUTPUT  = 3'd5;
 
     localparam logic [2:0] CHANNEL_RESET = 3'd2;
     localparam logic [7:0] CHANNEL_LAST  = 8'd4;
@@ -62,6 +67,7 @@ module mazclk_regs (
             trim_override <= 1'b0;
             band_value    <= BAND_RESET;
             trim_value    <= TRIM_RESET;
+            qen           <= 1'b0;
         end else begin
             channel_write <= 1'b0;
             start         <= 1'b0;
@@ -81,6 +87,7 @@ module mazclk_regs (
                     end
                     BAND:    band_value <= wdata[3:0];
                     TRIM:    trim_value <= wdata[4:0];
+                    OUTPUT:  qen        <= wdata[0];
                     default: ;
                 endcase
             end
@@ -109,6 +116,7 @@ module mazclk_regs (
             BAND:    rdata = {4'd0, band};
             TRIM:    rdata = {3'd0, trim};
             STATUS:  rdata = {4'd0, cal_fail, cal_done, lol, lock};
+            OUTPUT:  rdata = {7'd0, qen};
             default: rdata = 8'd0;
         endcase
     end

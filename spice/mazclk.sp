@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt mazclk ref en s2 s1 s0 band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 force1 force0
-+ clk_out fdiv cal_clk vctrl vdd vss
++ trim4 trim3 trim2 trim1 trim0 force1 force0 qen
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd vss
 
 * detector and pump; their local nets carry twice the estimated wire load
 * (cwire 0.30 fF), the layout step of this IP on a kit with no analog layout
@@ -17,6 +17,10 @@ xlpf     cpout c1 vctrl vss                                      lpf
 * oscillator and output
 xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd vss          vco
 xoutbuf  o1 clk_out vdd vss                                      outbuf
+
+* quarter-rate output; the clocks run in both modes and qen holds the latches
+xqclk    clk_out ck ckb vdd vss                                  qclk
+xqdiv    ck ckb qen q0 q90 q180 q270 vdd vss                     qdiv
 
 * feedback divider
 xpre     o2 mc pre_out vdd vss                                   prescaler

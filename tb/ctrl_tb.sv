@@ -54,6 +54,7 @@ module ctrl_tb;
     logic       lol;
     logic       cal_done;
     logic       cal_fail;
+    logic       qen;
 
     mazclk_ctrl dut (
         .clk_ref     (clk_ref),
@@ -72,7 +73,8 @@ module ctrl_tb;
         .lock        (lock),
         .lol         (lol),
         .cal_done    (cal_done),
-        .cal_fail    (cal_fail)
+        .cal_fail    (cal_fail),
+        .qen         (qen)
     );
 
     // ========================================================================
@@ -656,6 +658,14 @@ module ctrl_tb;
         configure(250e6, 11.3e9, -4.0e9);
         cold_lock(2, start_cycle, release_cycle, lock_cycle);
 
+        // QEN set first, so that every write below must leave it alone
+        expect_true(qen === 1'b0, "qen not low after reset");
+        read_reg(3'd5, value);
+        expect_true(value === 8'h00, $sformatf("OUTPUT %b after reset", value));
+        write_reg(3'd5, 8'hff);
+        read_reg(3'd5, value);
+        expect_true(value === 8'h01 && qen === 1'b1, $sformatf("OUTPUT %b, unused bits must read 0", value));
+
         write_reg(3'd0, 8'd5);
         read_reg(3'd0, value);
         expect_true(value == 8'd2 && s == 3'd2, "channel write above 4 taken");
@@ -682,7 +692,50 @@ module ctrl_tb;
         read_reg(3'd1, value);
         expect_true(value == 8'h0c, "CTRL");
         expect_true(!bias_en && force_level == 2'b00, "disable");
-        finish_case("registers", "override, channel limit, status, start");
+        read_reg(3'd5, value);
+        expect_true(value === 8'h01 && qen === 1'b1, "QEN moved by a write of another register");
+        finish_case("registers", "override, channel limit, status, start, output");
+    endtask
+
+    // QEN set in lock and cleared again. qen must follow each write on the
+    // edge that takes it, lock must hold through both, and no other output moves.
+    task automatic case_output_mode();
+        int start_cycle, release_cycle, lock_cycle;
+        logic [7:0]  value;
+        logic [17:0] others;
+        logic        dropped, moved, followed;
+        configure(250e6, 11.3e9, -4.0e9);
+        cold_lock(3, start_cycle, release_cycle, lock_cycle);
+        expect_true(qen === 1'b0, "qen not low after reset");
+        others = {band, trim, s, force_level, bias_en, cal_done, cal_fail, lol};
+
+        for (int setting = 1; setting >= 0; setting--) begin
+            @(negedge clk_ref);
+            reg_write   = 1'b1;
+            reg_address = 3'd5;
+            reg_wdata   = 8'(setting);
+            followed    = (qen === 1'(1 - setting));
+            @(negedge clk_ref);
+            reg_write   = 1'b0;
+            followed    = followed && (qen === 1'(setting));
+            expect_true(followed, $sformatf("qen did not follow the write of %0d on its edge", setting));
+
+            dropped = 1'b0;
+            moved   = 1'b0;
+            repeat (LOSS_LIMIT) begin
+                @(negedge clk_ref);
+                if (lock !== 1'b1 || lol !== 1'b0) dropped = 1'b1;
+                if ({band, trim, s, force_level, bias_en, cal_done, cal_fail, lol} !== others ||
+                    qen !== 1'(setting))
+                    moved = 1'b1;
+            end
+            expect_true(!dropped, $sformatf("lock dropped after QEN = %0d", setting));
+            expect_true(!moved, $sformatf("an output moved after QEN = %0d", setting));
+            read_reg(3'd5, value);
+            expect_true(value === 8'(setting), $sformatf("OUTPUT reads %0d after QEN = %0d", value, setting));
+        end
+        finish_case("output_mode", $sformatf("band %0d, trim %0d, s %0d, lock held %0d cycles at each QEN, vctrl %.3f V",
+                                             band, trim, s, LOSS_LIMIT, vctrl));
     endtask
 
     task automatic case_channel_launch();
@@ -716,6 +769,7 @@ module ctrl_tb;
         case_band_boundary("band_boundary_above", 0.02);
         case_band_boundary("band_boundary_below", -0.02);
         case_code0_upper_half();
+        case_output_mode();
         case_registers();
         case_channel_launch();
         $display("%0d passed, %0d failed", passed, failed);

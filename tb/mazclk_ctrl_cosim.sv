@@ -7,7 +7,7 @@
 // The first node of each list on the d_cosim instance is the most significant bit
 module mazclk_ctrl_cosim (
     input  logic [15:0] in,
-    output logic [18:0] out
+    output logic [19:0] out
 );
 
     logic [3:0] band;
@@ -19,6 +19,7 @@ module mazclk_ctrl_cosim (
     logic       lol;
     logic       cal_done;
     logic       cal_fail;
+    logic       qen;
     logic [7:0] reg_rdata;
 
     mazclk_ctrl ctrl (
@@ -38,9 +39,10 @@ module mazclk_ctrl_cosim (
         .lock        (lock),
         .lol         (lol),
         .cal_done    (cal_done),
-        .cal_fail    (cal_fail)
+        .cal_fail    (cal_fail),
+        .qen         (qen)
     );
 
-    assign out = {bias_en, band, trim, s, force_level, lock, lol, cal_done, cal_fail};
+    assign out = {bias_en, band, trim, s, force_level, lock, lol, cal_done, cal_fail, qen};
 
 endmodule

@@ -151,3 +151,49 @@ def test_charge_curve_moves_the_linear_model():
     curved = lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER,
                              charge_curve=steep)[0]["model_error_linear_pct"]
     assert curved != pytest.approx(plain, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Quarter-rate output stepped on in lock
+# ----------------------------------------------------------------------------
+
+def with_quarter_rate(run, qen_at, toggles_early=False, current_after=-2e-3):
+    """The run with qen stepped at qen_at and q0 at half the output rate after it."""
+    time = run["time"]
+    rises = 1e-9 + (T_REF / N) * np.arange(int((time[-1] - 1e-9) * F_REF * N))
+    start = qen_at if not toggles_early else qen_at - 30e-9
+    q0_rises = rises[rises > start + 0.2e-9][::2]
+    knots, volts = pulse_knots(q0_rises, T_REF / N)
+    grid = np.unique(np.concatenate([time, knots]))
+    quarter = {name: np.interp(grid, time, values) for name, values in run.items() if name != "time"}
+    quarter["time"] = grid
+    quarter["q0"] = np.interp(grid, knots, volts, left=0.0, right=0.0)
+    quarter["qen"] = np.where(grid >= qen_at, VDD, 0.0)
+    quarter["isupply"] = np.where(grid >= qen_at, current_after, quarter["isupply"])
+    return quarter
+
+
+def quarter_figures(run, qen_at):
+    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER, qen_at=qen_at)[0]
+
+
+def test_quarter_rate_in_the_settled_window():
+    qen_at = 1e-9 + 40 * T_REF + 1e-9
+    result = quarter_figures(with_quarter_rate(synthetic_run(), qen_at), qen_at)
+    assert result["quarter_ratio"] == pytest.approx(2.0, rel=1e-3)
+    assert result["quarter_ghz"] == pytest.approx(F_REF * N / 2 / 1e9, rel=1e-3)
+    assert result["power_half_mw"] == pytest.approx(0.7, rel=1e-2)
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert result["spe_ps"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_q0_toggling_before_qen_fails():
+    qen_at = 1e-9 + 40 * T_REF + 1e-9
+    with pytest.raises(ValueError, match="toggles"):
+        quarter_figures(with_quarter_rate(synthetic_run(), qen_at, toggles_early=True), qen_at)
+
+
+def test_qen_outside_the_settled_window_fails():
+    qen_at = 1e-9 + 20 * T_REF
+    with pytest.raises(ValueError, match="outside the settled window"):
+        quarter_figures(with_quarter_rate(synthetic_run(), qen_at), qen_at)

@@ -197,6 +197,70 @@ def test_analyse_lowest_vctrl_up_to_the_nearest_force_change():
     assert [row[3] for row in changes if row[0] == "force"] == ["2", "0", "1"]
 
 
+def write_table(path, columns):
+    """A wrdata table, one row a time point."""
+    path.write_text("".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in zip(*columns)))
+
+
+def test_words_give_the_changes_of_qen_s_and_bias_en(tmp_path):
+    # qen rises at 20 ns and falls at 60 ns, s steps from 2 to 3 at 40 ns,
+    # bias_en stays high, and a one-sample glitch of qen at 80 ns is skipped
+    run, _ = synthetic_run([0.0] * 40)
+    time = run["time"]
+    qen = ((time >= 20e-9) & (time < 60e-9)).astype(float)
+    qen[np.searchsorted(time, 80e-9)] = 1.0
+    s = np.where(time < 40e-9, 2.0, 3.0)
+    path = tmp_path / "run.words.dat"
+    write_table(path, [time, qen, s, np.ones_like(time)])
+    logic.load_words(str(path), run)
+    changes = [line.split()[1:] for line in logic.analyse(run, 0.08, [], 25) if line.startswith("change")]
+    assert [(row[1], row[3]) for row in changes if row[0] == "qen"] == \
+        [(f"{time[0]:.9e}", "0"), (f"{time[np.searchsorted(time, 20e-9)]:.9e}", "1"),
+         (f"{time[np.searchsorted(time, 60e-9)]:.9e}", "0")]
+    assert [row[3] for row in changes if row[0] == "s"] == ["2", "3"]
+    assert [row[3] for row in changes if row[0] == "bias_en"] == ["1"]
+
+
+def test_words_without_their_table_are_not_read():
+    run, _ = synthetic_run([0.0] * 40)
+    columns = {line.split()[1] for line in logic.analyse(run, 0.08, [], 25) if line.startswith("change")}
+    assert columns == {"band", "trim", "force", "lock", "lol", "cal_done", "cal_fail"}
+
+
+def test_words_on_other_time_points_or_garbled_fail(tmp_path):
+    run, _ = synthetic_run([0.0] * 40)
+    time = run["time"]
+    ones = np.ones_like(time)
+    shifted = tmp_path / "shifted.dat"
+    write_table(shifted, [time + 1e-12, ones, ones, ones])
+    short = tmp_path / "short.dat"
+    write_table(short, [time[:-1], ones[:-1], ones[:-1], ones[:-1]])
+    narrow = tmp_path / "narrow.dat"
+    write_table(narrow, [time, ones, ones])
+    for path in (shifted, short, narrow, tmp_path / "none.dat"):
+        with pytest.raises(ValueError):
+            logic.load_words(str(path), dict(run))
+
+
+def test_analyse_job_takes_the_words_table_in_its_third_field(tmp_path):
+    run, _ = synthetic_run([0.0] * 40)
+    time = run["time"]
+    ones = np.ones_like(time)
+    loop_table = tmp_path / "run.dat"
+    write_table(loop_table, [run[name] for name in behave.COLUMNS])
+    words = tmp_path / "run.words.dat"
+    write_table(words, [time, ones, 3 * ones, ones])
+    fields = ["run", str(loop_table), str(words), "-", "title", "0.08", "-", "-"]
+    name, lines = logic.analyse_job("\t".join(fields), 25)
+    assert name == "run"
+    assert [line.split()[1] for line in lines if line.startswith("change")][-3:] == ["qen", "s", "bias_en"]
+    fields[2] = "-"
+    _, lines = logic.analyse_job("\t".join(fields), 25)
+    assert not any(line.split()[1] in ("qen", "s", "bias_en") for line in lines if line.startswith("change"))
+    with pytest.raises(ValueError):
+        logic.analyse_job("\t".join(fields[:2] + fields[3:]), 25)
+
+
 def test_analyse_without_enough_cycles_reads_infinite():
     run, edges = synthetic_run([1e-12] * 40)
     _, _, phase, vmean, _, _ = lines_of(logic.analyse(run, 0.08, [edges[10]], 25), "mark")[0]
@@ -229,7 +293,7 @@ def test_main_fails_on_missing_and_garbled_input(tmp_path, capsys):
     empty.write_text("\n")
     assert logic.main(["predict", str(empty)]) == 1
     job = tmp_path / "analyse.jobs"
-    job.write_text("\t".join(["cold", str(tmp_path / "none.dat"), "-", "title", "0.08", "-", "-"]) + "\n")
+    job.write_text("\t".join(["cold", str(tmp_path / "none.dat"), "-", "-", "title", "0.08", "-", "-"]) + "\n")
     assert logic.main(["analyse", str(job)]) == 1
     job.write_text("cold only three\n")
     assert logic.main(["analyse", str(job)]) == 1

@@ -74,11 +74,12 @@ def test_trim_law_and_scaling(tmp_path):
     assert failed == 0 and passed > 30000, output
 
 
-def test_reset_leaves_no_unknown_output(tmp_path):
+def test_reset_leaves_outputs_known_and_qen_low(tmp_path):
     output = simulate(ROOT / "tb" / "reset_test.sv", tmp_path)
-    found = re.findall(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)
-    assert len(found) == 1, f"no single reset_unknowns line\n{output}"
-    assert int(found[0]) == 0, output
+    for name in ("reset_unknowns", "reset_values_wrong"):
+        found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+        assert len(found) == 1, f"no single {name} line\n{output}"
+        assert int(found[0]) == 0, output
 
 
 def test_cosim_wrapper_compiles(tmp_path):
@@ -86,6 +87,21 @@ def test_cosim_wrapper_compiles(tmp_path):
     run([tool("iverilog"), "-g2012", "-s", "mazclk_ctrl_cosim", "-o", image,
          ROOT / "tb" / "mazclk_ctrl_cosim.sv", *RTL], tmp_path)
     assert image.is_file()
+
+
+def test_cosim_wrapper_matches_the_loop_deck(tmp_path):
+    # the d_cosim instance of bench/behave.tcl lists one node a bit of each vector
+    wrapper = (ROOT / "tb" / "mazclk_ctrl_cosim.sv").read_text()
+    widths = {name: int(top) + 1 for top, name in
+              re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]\s+(in|out)\b", wrapper)}
+    assert sorted(widths) == ["in", "out"], f"no single in and out vector in the wrapper: {widths}"
+    script = tmp_path / "nodes.tcl"
+    script.write_text(f"source {ROOT / 'bench' / 'behave.tcl'}\n"
+                      "puts \"in [llength [behave::input_nodes]]\"\n"
+                      "puts \"out [llength [behave::word_nodes]]\"\n")
+    output = run([tool("tclsh"), script], tmp_path)
+    nodes = dict(line.split() for line in output.splitlines())
+    assert {name: int(count) for name, count in nodes.items()} == widths, output
 
 
 # ----------------------------------------------------------------------------

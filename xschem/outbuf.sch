@@ -9,51 +9,51 @@ C {opin.sym} -300 -260 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=vss}
 T {Input coupling} -100 -600 0 0 0.3 0.3 {}
-C {asap7/cap.sym} 0 -480 0 0 {name=C1 value=2f scale=cscale}
+C {asap7/cap.sym} 0 -480 0 0 {name=C1 value=12f scale=cscale}
 C {lab_pin.sym} 0 -510 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 -450 0 0 {name=l2 lab=a}
-T {blocks the ring's level, passes 85% of its swing} 40 -490 0 0 0.2 0.2 {}
-C {asap7/res.sym} 420 -480 0 0 {name=R1 value=200k scale=rscale}
+T {blocks the ring's level, passes 85% of its swing into the larger slicer} 40 -490 0 0 0.2 0.2 {}
+C {asap7/res.sym} 420 -480 0 0 {name=R1 value=33k scale=rscale}
 C {lab_pin.sym} 420 -510 0 0 {name=l3 lab=x1}
 C {lab_pin.sym} 420 -450 0 0 {name=l4 lab=a}
-T {holds a at the stage's own trip, settled 1.5 ns after a uic start} 460 -490 0 0 0.2 0.2 {}
+T {holds a at the stage's own trip, time constant 0.4 ns} 460 -490 0 0 0.2 0.2 {}
 T {Inverter chain} -100 -380 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 0 -260 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
+C {asap7/pfet.sym} 0 -260 0 0 {name=N1 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 -290 2 1 {name=l5 lab=x1}
 C {lab_pin.sym} -20 -260 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 -230 2 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -260 2 1 {name=l8 lab=vdd}
-T {self-biased slicer, load on o1 as the former fixed stage} 60 -270 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 -140 0 0 {name=N2 model=nmos_rvt l=20n nfin=2}
+T {self-biased slicer, 12 fins hold the high time to 0.45 ps sigma} 60 -270 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 -140 0 0 {name=N2 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 -170 2 1 {name=l9 lab=x1}
 C {lab_pin.sym} -20 -140 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 20 -110 2 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -140 2 1 {name=l12 lab=vss}
-T {self-biased slicer, load on o1 as the former fixed stage} 60 -150 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 300 -260 0 0 {name=N3 model=pmos_slvt l=20n nfin=4}
+T {self-biased slicer, 12 fins hold the high time to 0.45 ps sigma} 60 -150 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 300 -260 0 0 {name=N3 model=pmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 320 -290 2 1 {name=l13 lab=x2}
 C {lab_pin.sym} 280 -260 0 0 {name=l14 lab=x1}
 C {lab_pin.sym} 320 -230 2 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 320 -260 2 1 {name=l16 lab=vdd}
-T {balanced, taper of two} 360 -270 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 300 -140 0 0 {name=N4 model=nmos_slvt l=20n nfin=4}
+T {balanced, sets the trip that x1 is sliced at} 360 -270 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 300 -140 0 0 {name=N4 model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 320 -170 2 1 {name=l17 lab=x2}
 C {lab_pin.sym} 280 -140 0 0 {name=l18 lab=x1}
 C {lab_pin.sym} 320 -110 2 1 {name=l19 lab=vss}
 C {lab_pin.sym} 320 -140 2 1 {name=l20 lab=vss}
-T {balanced, taper of two} 360 -150 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 600 -260 0 0 {name=N5 model=pmos_slvt l=20n nfin=12}
+T {balanced, sets the trip that x1 is sliced at} 360 -150 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 600 -260 0 0 {name=N5 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 620 -290 2 1 {name=l21 lab=x3}
 C {lab_pin.sym} 580 -260 0 0 {name=l22 lab=x2}
 C {lab_pin.sym} 620 -230 2 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 620 -260 2 1 {name=l24 lab=vdd}
-T {balanced, taper of three} 660 -270 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 600 -140 0 0 {name=N6 model=nmos_slvt l=20n nfin=12}
+T {balanced, taper into the output stage} 660 -270 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 600 -140 0 0 {name=N6 model=nmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 620 -170 2 1 {name=l25 lab=x3}
 C {lab_pin.sym} 580 -140 0 0 {name=l26 lab=x2}
 C {lab_pin.sym} 620 -110 2 1 {name=l27 lab=vss}
 C {lab_pin.sym} 620 -140 2 1 {name=l28 lab=vss}
-T {balanced, taper of three} 660 -150 0 0 0.2 0.2 {}
+T {balanced, taper into the output stage} 660 -150 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 900 -260 0 0 {name=N7 model=pmos_slvt l=20n nfin=48}
 C {lab_pin.sym} 920 -290 2 1 {name=l29 lab=out}
 C {lab_pin.sym} 880 -260 0 0 {name=l30 lab=x3}

@@ -13,9 +13,13 @@ import sys
 
 import numpy as np
 
-from . import behave, calib
+from . import behave, calib, measure
 
 BANDS = calib.BAND_CODES
+
+# second table of a run that records the words the loop leaves out
+WORDS = ("time", "qen", "s", "bias_en")
+CODES = ("band", "trim", "force", "s")
 
 # 0.15 count for vctrl still settling from the force step when a trim
 # window starts
@@ -127,15 +131,29 @@ def predict(fref, n, n_new, table):
 # Readings of a run
 # ----------------------------------------------------------------------------
 
+def load_words(path, run):
+    """Adds qen, s and bias_en from a words table on the run's own time points."""
+    table = measure.read_wrdata(path, len(WORDS))
+    time = run["time"]
+    if table.shape[0] != time.size or np.any(np.abs(table[:, 0] - time) > 1e-15):
+        raise ValueError(f"{path} is not on the time points of its run")
+    for index, name in enumerate(WORDS[1:], start=1):
+        run[name] = table[:, index]
+    return run
+
+
 def changes(run, cycle):
     """(column, time, cycle, value) of every settled change of each word and flag.
 
-    A value seen in one sample only is a word in transition and is skipped.
+    qen, s and bias_en are read when the run holds them. A value seen in one
+    sample only is a word in transition and is skipped.
     """
     time = run["time"]
     found = []
-    for column in ("band", "trim", "force", "lock", "lol", "cal_done", "cal_fail"):
-        if column in ("band", "trim", "force"):
+    columns = ["band", "trim", "force", "lock", "lol", "cal_done", "cal_fail"]
+    columns += [name for name in WORDS[1:] if name in run]
+    for column in columns:
+        if column in CODES:
             values = np.rint(run[column]).astype(int)
         else:
             values = (run[column] > behave.LEVEL).astype(int)
@@ -237,12 +255,14 @@ def predict_job(line):
 
 
 def analyse_job(line, hold):
-    """NAME, run file, plot, title, clamp, marks and events, tab-separated."""
+    """NAME, run file, words file or -, plot, title, clamp, marks and events, tab-separated."""
     fields = line.split("\t")
-    if len(fields) != 7:
-        raise ValueError(f"an analysis job needs 7 tab-separated fields, got {len(fields)}: {line[:60]!r}")
-    name, path, plot, title, clamp, marks, events = fields
+    if len(fields) != 8:
+        raise ValueError(f"an analysis job needs 8 tab-separated fields, got {len(fields)}: {line[:60]!r}")
+    name, path, words, plot, title, clamp, marks, events = fields
     run = behave.load(path)
+    if words != "-":
+        load_words(words, run)
     lines = analyse(run, _number(clamp, "the clamp"), _times(marks), hold)
     if plot != "-":
         behave.plot(plot, run, title, _times(events))

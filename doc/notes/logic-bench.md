@@ -18,7 +18,7 @@ run leaves a plot of vctrl, band, trim and phase error (`NAME.png`).
 
 | Figure | Meaning | Row |
 |---|---|---|
-| failures | failed checks of cases 1 to 8, 0 to pass | logic_bench |
+| failures | failed checks of cases 1 to 9, 0 to pass | logic_bench |
 | bad_reference_flagged | 1 when both far references end in cal_fail and the loop is never released | logic_bad_reference |
 | reset_unknowns | controller output bits unknown after reset in Icarus | logic_reset |
 | coldlock_chN_us | calibration start to lock, channel N | |
@@ -26,6 +26,7 @@ run leaves a plot of vctrl, band, trim and phase error (`NAME.png`).
 | lol_vctrl_v | lowest vctrl between the step and recalibration | |
 | gain_kK_nN_pct | loop gain Icp·\|Kvco\|/N against nominal (case 6) | |
 | code0_lock_vctrl_v | lock vctrl in the upper half of code 0 | |
+| qen_phase_ps | largest phase error over the last 25 cycles of each QEN stretch (case 9) | |
 | cpu_caseN_s, cpu_analysis_s, cpu_logic_s | CPU time of each case, of the analysis, and in all | |
 
 A failed check is counted and named in the log and on stderr, and the bench
@@ -71,7 +72,8 @@ table below.
 | 5 loss of lock at the rail | cold_ch2 then the reference step; rail_short | lock before the step, vctrl down to the clamp (vrail_lo) before lol, lol within 300 cycles of the step, recalibration at the new reference as case 1 |
 | 6 trim against \|Kvco\| and N | trim_k3.1_n28, trim_k3.1_n32, trim_k6.0_n28, trim_k6.0_n32, to 16 cycles after release | release, band and trim of the law, cal_fail low, Icp·\|Kvco\|/N within ±20% of 35.7 µA × 4.8 GHz/V / 30 |
 | 7 band boundary and code 0 | boundary_above, boundary_below (to the end of the band search); code0_upper | the law keeps the nearer band, and the controller keeps it once the search is over (force at vcal_lo); code 0 as case 1 |
-| 8 reset test | Icarus, `tb/reset_test.sv` | reset_unknowns = 0 |
+| 8 reset test | Icarus, `tb/reset_test.sv` | reset_unknowns = 0, qen low and OUTPUT reading 0 after reset |
+| 9 output mode in lock | cold_ch3, then QEN written 1 and, 300 cycles later, 0 | qen follows each write on the edge that takes it, lock held, band, trim, s, force, bias_en, cal_done, cal_fail and lol unchanged, phase error ≤ 10 ps over the last 25 cycles of each stretch |
 
 On the typical set the step of case 5 is large (12% for band 7 from 0.305 V
 to the 0.044 V rail), so the loop slips cycles while it slews and lol says
@@ -103,7 +105,7 @@ checked against that narrower set.
 
 The figures below are from `signoff sim signoff/mazclk.toml logic` on the
 recorded tt fit (behavioural model on parameters measured on the schematic).
-All 110 checks passed, so failures = 0, bad_reference_flagged = 1 and
+All 121 checks passed, so failures = 0, bad_reference_flagged = 1 and
 reset_unknowns = 0.
 
 The calibrations that end in lock are given in the table below. The band
@@ -140,6 +142,7 @@ The other cases gave the figures below.
 | 6 | trim_k6.0_n32 | band 6, trim 3 (law 3), +4.8% loop gain |
 | 7 | boundary_above, boundary_below | band 6 and band 7 kept, as the law gives |
 | 8 | reset test | reset_unknowns = 0 |
+| 9 | cold_ch3, QEN 1 then 0 | qen rose on cycle 713 and fell on cycle 1013, lock held, nothing else moved, 0.31 ps at both writes |
 
 The loop gains of case 6 include the measured detector gain of 1.126, which
 the typed set took as 1.
@@ -175,6 +178,10 @@ cases is split between them by simulated time at the write or step.
 The earlier runs of the bench on the typed set took 526 to 627 s of CPU on
 this machine, as the other work on it changed, and 5 to 7 minutes of wall
 time with two runs at once.
+
+Case 9 came later. In its first run (signoff sim, with four cases at a time)
+it took 38 s of CPU (cpu_case9_s), and the bench 814 s in all (cpu_logic_s)
+and 4 min 50 s of wall time.
 
 ## 7. Use
 
