@@ -32,6 +32,7 @@ namespace eval blocks {
     variable state
     array set state {}
     variable rings {}
+    variable couplings {}
     variable runs {}
 }
 
@@ -395,7 +396,7 @@ cpre    pre_out 0 1f
         append body "let $name = 0\n"
     }
     for {set j 0} {$j < $most} {incr j} { append body "let ramp_$j = 0\nlet hold_$j = 0\n" }
-    for {set j 0} {$j < $index} {incr j} { append body "let freq_$j = 0\nlet spread_$j = 0\n" }
+    for {set j 0} {$j < $index} {incr j} { append body "let freq_$j = 0\nlet spread_$j = 0\nlet coupling_$j = 0\n" }
     foreach code [lsort -integer [dict keys $bands]] {
         set group [lsort -real -index 0 [dict get $bands $code]]
         set count [llength $group]
@@ -493,6 +494,9 @@ $schedule  let stop = closing\[[expr {$count - 1}]\]
     let fa = $window / (tb1 - ta1)
     let freq_$index = $window / (tb2 - tb1)
     let spread_$index = abs(fa - freq_$index) / freq_$index
+    meas tran mean_a avg v(xoutbuf.a) from=\$&tb1 to=\$&tb2
+    meas tran mean_o1 avg v(o1) from=\$&tb1 to=\$&tb2
+    let coupling_$index = mean_a - mean_o1
     if spread_$index > $agree
       let unsettled = 1
     end
@@ -518,6 +522,7 @@ let scale = newscale
         foreach entry $group {
             set index [lindex $entry 2]
             append body "echo \"@ freq_$index = \$&freq_$index\"\necho \"@ spread_$index = \$&spread_$index\"\n"
+            append body "echo \"@ coupling_$index = \$&coupling_$index\"\n"
             append body "echo \"@ wait_$index = \$&wait_step\"\necho \"@ stop_$index = \$&stop\"\n"
         }
     }
@@ -528,6 +533,7 @@ let scale = newscale
 # already known are not run again.
 proc blocks::ring {name points} {
     variable rings
+    variable couplings
     variable state
     set wanted {}
     set seen {}
@@ -552,6 +558,7 @@ proc blocks::ring {name points} {
             set frequency [need $found freq_$index]
             if {$frequency <= 0} { error "ring at code $code, vctrl $vctrl V gave $frequency Hz" }
             dict set rings [ring_key $code $vctrl] $frequency
+            dict set couplings [ring_key $code $vctrl] [need $found coupling_$index]
             say [format "ring code %2d at %.4f V: %.6g GHz (windows %.2g apart, %.3g ns wait, %.3g ns run)" \
                      $code $vctrl [expr {$frequency / 1e9}] [need $found spread_$index] \
                      [expr {[need $found wait_$index] * 1e9}] [expr {[need $found stop_$index] * 1e9}]]
@@ -564,6 +571,22 @@ proc blocks::ring {name points} {
         lappend result [dict get $rings [ring_key $code $vctrl]]
     }
     return $result
+}
+
+# Mean voltage across the output buffer's coupling capacitor (its slicer node
+# less o1) at the measured point of the band nearest vctrl, so that a deck
+# can start the capacitor at its running charge
+proc blocks::coupling {code vctrl} {
+    variable couplings
+    set best {}
+    dict for {key value} $couplings {
+        lassign $key known_code known_vctrl
+        if {$known_code != $code} continue
+        set distance [expr {abs($known_vctrl - $vctrl)}]
+        if {$best eq "" || $distance < [lindex $best 0]} { set best [list $distance $value] }
+    }
+    if {$best eq ""} { error "no ring run on band $code gave the buffer's coupling" }
+    return [lindex $best 1]
 }
 
 proc blocks::frequency {code vctrl} {

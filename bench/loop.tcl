@@ -99,6 +99,21 @@ set pump_ic [pump_state]
 # ============================================================================
 # First feedback edge and the ring at the preset
 # ============================================================================
+# the 4:1 serializer's clock inputs
+proc serializer_loads {} {
+    set lines {}
+    foreach phase {q0 q90 q180 q270} {
+        lappend lines "xload_$phase 0 vbench $phase load_$phase INVx4_ASAP7_75t_R" "cload_$phase $phase 0 4f"
+    }
+    return [join $lines \n]
+}
+
+# The output buffer's coupling capacitor starts at its running charge, read
+# from the ring runs of calibration, because from the operating point it
+# takes a nanosecond and more to recharge, and the slicer's load on o1 moves
+# the ring by 5e-4 meanwhile at ss.
+set coupling [format %.4f [blocks::coupling $band $preset]]
+
 # The detector and the dividers find a DC solution only with a shunt on every
 # node and the pump held at its own idle operating point, so the lock deck
 # runs with rshunt and those initial conditions. The shunt's 70 pA at most on
@@ -120,17 +135,8 @@ set pump_ic [pump_state]
 # reference buffer's delay, and the ring's frequency in the loop at the preset
 # before the detector has acted. The lock deck then places the reference to
 # lead the feedback edge by the set step.
-# the 4:1 serializer's clock inputs
-proc serializer_loads {} {
-    set lines {}
-    foreach phase {q0 q90 q180 q270} {
-        lappend lines "xload_$phase 0 vbench $phase load_$phase INVx4_ASAP7_75t_R" "cload_$phase $phase 0 4f"
-    }
-    return [join $lines \n]
-}
-
 proc lock_body {ref_delay stop extra} {
-    global band channel trim rshunt pump_ic preset qen_at
+    global band channel trim rshunt pump_ic preset qen_at coupling
     set qen_edge [expr {$qen_at + 20e-12}]
     return "
 vsupply vdd 0 {vdd}
@@ -144,7 +150,7 @@ xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]
-.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
+.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0 v(xdut.xoutbuf.a)=$coupling
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 + v(xdut.xpfd.up_x)={vdd} v(xdut.xpfd.up_y)={vdd} v(xdut.xpfd.up_a)=0
@@ -269,7 +275,7 @@ blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffe
 # The ring at the preset with the detector left out and the pump idle, for
 # the models (below)
 proc open_loop_deck {} {
-    global vdd preset pump_ic band channel trim
+    global vdd preset pump_ic band channel trim coupling
     set top [blocks::read_text [file join $blocks::state(root) spice mazclk.sp]]
     if {![regsub {\.subckt mazclk } $top {.subckt mazclk_open } top]} { error "no mazclk subcircuit in spice/mazclk.sp" }
     if {![regsub -line {^xpfd .*$} $top "vupi up vss 0\nvupbi upb vdd 0\nvdni dn vss 0\nvdnbi dnb vdd 0" top]} {
@@ -285,7 +291,7 @@ xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $tr
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]
-.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
+.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0 v(xdut.xoutbuf.a)=$coupling
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 $pump_ic
@@ -482,6 +488,7 @@ blocks::figure count_mid       [dict get $lock count_mid]
 blocks::figure count_lo        [dict get $lock count_lo]
 blocks::figure count_hi        [dict get $lock count_hi]
 blocks::figure preset_v        $preset
+blocks::figure coupling_v      $coupling
 blocks::figure cin_ff          [expr {$cin * 1e15}]
 blocks::figure cpu_s_per_ns    [expr {$seconds / $stop_ns}]
 blocks::figure cpu_s           [cpu_seconds]
