@@ -114,6 +114,13 @@ proc serializer_loads {} {
 # the ring by 5e-4 meanwhile at ss.
 set coupling [format %.4f [blocks::coupling $band $preset]]
 
+# The chain after the slicer starts at the levels that the slicer node gives,
+# since the operating point at tt failed with the slicer node held alone.
+proc buffer_start {} {
+    global coupling
+    return "v(xdut.xoutbuf.a)=$coupling v(xdut.xoutbuf.x1)={vdd} v(xdut.xoutbuf.x2)=0 v(xdut.xoutbuf.x3)={vdd}"
+}
+
 # The detector and the dividers find a DC solution only with a shunt on every
 # node and the pump held at its own idle operating point, so the lock deck
 # runs with rshunt and those initial conditions. The shunt's 70 pA at most on
@@ -150,7 +157,8 @@ xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]
-.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0 v(xdut.xoutbuf.a)=$coupling
+.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
++ [buffer_start]
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 + v(xdut.xpfd.up_x)={vdd} v(xdut.xpfd.up_y)={vdd} v(xdut.xpfd.up_a)=0
@@ -291,7 +299,8 @@ xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $tr
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]
-.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0 v(xdut.xoutbuf.a)=$coupling
+.ic v(xdut.o1)=0 v(xdut.o2)={vdd} v(xdut.o3)=0
++ [buffer_start]
 + v(vctrl)=$preset v(xdut.cpout)=$preset v(xdut.c1)=$preset v(fdiv)={vdd}
 + v(xdut.pre_out)={vdd} v(xdut.xcount.ck)={vdd}
 $pump_ic

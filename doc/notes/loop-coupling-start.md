@@ -27,3 +27,11 @@ decks of the loop bench start the slicer node at that value from the point
 nearest the preset (`coupling_v`, printed). The first-edge decks at ss then
 read 7.49748 and 7.49961 GHz, and 7.49866 and 7.50078 GHz after the preset's
 correction, 2.8e-4 apart.
+
+With the slicer node held alone, the first-edge deck's operating point failed
+at tt (gmin and source stepping) in the CI run of commit bcca915, while ss
+and ff passed. The inverters after the slicer now start at the levels that
+the held node gives (x1 high, x2 low, x3 high). Run by hand on that run's
+decks, the first-edge deck then found its operating point at tt, ss and ff,
+and its windows agreed within 1.2e-4, 2.8e-4 and 2.2e-4.
+
