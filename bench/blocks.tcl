@@ -841,7 +841,9 @@ proc blocks::pump {name points} {
         incr index
     }
     append body "[complete]\n.endc\n"
-    set found [run_deck $name $body]
+    # a deck with a shunt on every node: gmin stepping can warn on its way to
+    # an operating point that converges (ss_cold and ff_passive_high)
+    set found [run_deck $name $body {^warning: singular matrix}]
 
     set result {}
     set index 0

@@ -23,9 +23,16 @@ of 16 bands of the ring by a binary search on counts of the divided clock,
 trims the pump current of that band so that the loop gain Icp·\|Kvco\|/N holds,
 releases the loop and reports lock. The ring is tuned by a PMOS header, so
 Kvco is negative and UP (reference leads) enables the pump's sink. The output
-buffer couples ring node o1 through 2 fF into a self-biased inverter, which
+buffer couples ring node o1 through 12 fF into a self-biased inverter, which
 slices it at its own trip point, and drives the serializer through three
 inverters, so the duty cycle does not follow the ring's swing.
+
+For a 4:1 serializer mazclk also delivers four quarter-rate clocks, q0, q90,
+q180 and q270, at 3.5 to 4.0 GHz (section 12). qclk makes the complementary
+clocks ck and ckb from clk_out, and qdiv divides them by two in a
+master-slave pair of pseudo-differential latches. The outputs run while qen
+is high, and qen comes from the controller's OUTPUT register, so the mode can
+change in lock.
 
 Every figure below is either from the schematic (transistor-level ngspice on
 the ASAP7 models, with 0.15 fF of wire on every local net, doubled to 0.30 fF
@@ -49,6 +56,7 @@ Junction temperature       0          25              105        °C
 Reference                             250                        MHz
 Output                     7.0                        8.0        GHz
 Serializer load                       INVx8 and 8 fF
+Quarter-rate load, each               INVx4 and 4 fF
 Passive spread             -20                        +20        %
 =========================  =========  ==============  =========  ====
 
@@ -67,7 +75,9 @@ s2 s1 s0           in     swallow count, N = 28 + s
 band3 to band0     in     ring band, a higher code is a lower band
 trim4 to trim0     in     pump current, Icp = unit · (12 + code)
 force1 force0      in     00 released, 01 vcal_lo, 10 vcal_mid, 11 vcal_hi
+qen                in     quarter-rate output enable; low holds q0 to q270
 clk_out            out    half-rate clock to the serializer
+q0 q90 q180 q270   out    quarter-rate clocks to a 4:1 serializer, 90° apart
 fdiv               out    divided clock to the detector and the controller
 cal_clk            out    prescaler output divided by 2, fvco·7/(2N)
 vctrl              out    control voltage, for test
@@ -98,6 +108,7 @@ lock               out    1      lock
 lol                out    1      loss of lock, held until the next lock
 cal_done           out    1      calibration ended, pass or fail
 cal_fail           out    1      calibration failed
+qen                out    1      to qen, from OUTPUT bit 0
 =================  =====  =====  =============================================
 
 4. Registers
@@ -117,7 +128,15 @@ Address  Name     Bits   Reset   Function
 2        BAND     3:0    8       band override value; reads the band in use
 3        TRIM     4:0    16      trim override value; reads the code in use
 4        STATUS   3:0    0       read only: cal_fail, cal_done, lol, lock (bit 3 to 0)
+5        OUTPUT   0      0       QEN: quarter-rate output enable, drives qen; bits 7:1 read 0
 =======  =======  =====  ======  ==========================================================
+
+qen comes straight from a flip-flop of the reference domain, so it never
+glitches, and it is low during and after reset. A write of OUTPUT is taken on
+the next rising reference edge and changes no other register and no state of
+the sequencer, so the output mode can change in lock. The mode bit has a
+register of its own because every write of CTRL also rewrites enable and
+start.
 
 5. Calibration
 ==============
@@ -164,10 +183,10 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit 13d4877, SIGNOFF OPEN), except
+(``bash .ci/run`` on a fresh clone of commit 451bc2f, SIGNOFF OPEN), except
 the jitter at tt and ff, which CI does not run because the row holds at ss,
-from ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on the same
-commit (section 7). Schematic figures are
+from ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on commit
+13d4877, before the output buffer was enlarged (section 7). Schematic figures are
 transistor-level ngspice with no layout. Model figures are the pm bench's
 linear loop or the model and logic benches' behavioural loop, fitted at each
 corner from block runs on the schematic in the same bench. The table gives
@@ -176,21 +195,24 @@ each row with its limit.
 =====================================  ==========  ==========  ========  ========  ===========  =========
 Row                                    Limit       tt          ss        ff        Bench        Kind
 =====================================  ==========  ==========  ========  ========  ===========  =========
-Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.25       9.00      15.12     vco          schematic
-Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.53      vco          schematic
+Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.23       8.99      15.09     vco          schematic
+Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.52      vco          schematic
 Least band overlap                     ≥ 0.333     0.602       0.519     0.647     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
 Pump mismatch, 30 seeds (%)            ≤ 4         3.12                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        3.00        2.84      3.59      loop         schematic
-Static phase error (ps)                ≤ 5         2.16        1.67      1.89      loop         schematic
-Reference spur (dBc)                   ≤ -35       -69.8       -68.5     -63.5     loop         schematic
-Power, analog blocks (mW)              ≤ 20 (tt)   1.25        0.83      1.83      loop         schematic
-Model agreement, worse model (%)       ≤ 20        7.6         10.2      5.0       loop         model
-Phase margin, every reach (deg)        ≥ 55        63.7        60.2      57.3      pm           model
+Lock error, last 25 cycles (ps)        ≤ 10        2.94        2.72      3.62      loop         schematic
+Static phase error (ps)                ≤ 5         2.14        1.59      1.88      loop         schematic
+Reference spur (dBc)                   ≤ -35       -70.0       -68.7     -63.6     loop         schematic
+Power, quarter-rate output on (mW)     ≤ 20 (tt)   1.44        0.99      2.05      loop         schematic
+Model agreement, worse model (%)       ≤ 20        8.6         10.2      5.2       loop         model
+Phase margin, every reach (deg)        ≥ 55        63.6        60.2      57.2      pm           model
 Relock, one channel (ns)               ≤ 1000      509         741       293       model        model
-Cold lock, stretch (us)                ≤ 3         2.51        2.73      2.32      model        model
-Duty cycle, stretch (%)                48 to 52    50.1        50.1      50.1      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.80        1.85      1.52      noise        model
+Cold lock, stretch (us)                ≤ 3         2.48        2.71      2.38      model        model
+Duty cycle, stretch (%)                48 to 52    49.9        49.7      50.0      outbuf       schematic
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.80        1.86      1.52      noise        model
+Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.15        0.28      0.33      qdiv         schematic
+Quadrature duty error (%)              ≤ 2.0       0.60        0.36      0.68      qdiv         schematic
+Quadrature error, 30 seeds (ps)        ≤ 4.0       2.47                            qdiv_mism.   schematic
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 The phase margin is the least over every band that cold calibration picks,
@@ -201,8 +223,8 @@ corner (band 6 at channel 1, band 2 at channel 0, band 15 at channel 3).
 
 Model agreement is met at every corner. The pulse-by-pulse linear loop, on
 the detector's measured charge curve, differs from the transistor loop by
-7.6, 8.6 and 4.4%, and the behavioural loop, on the constant pump current
-that stands in for that curve, by 6.9, 10.2 and 5.0%. Until this run the
+7.7, 8.9 and 4.4%, and the behavioural loop, on the constant pump current
+that stands in for that curve, by 8.6, 10.2 and 5.2%. Until commit 13d4877 the
 behavioural filter kept the tt value of R1 at every corner, because ngspice
 drops the first parameter of an OSDI model card written in parentheses, and
 the behavioural loop missed at ss and ff (21.3 and 14.0%). The cards are now
@@ -222,9 +244,9 @@ the filter. The table gives the least-squares slopes and the chords.
 Corner  Filter (uA)  Held (uA)    Ratio  Filter chord at ±10, ±20,
                                          ±40 ps (uA)
 ======  ===========  ===========  =====  ========================
-tt      25.7         32.0         0.805  29.9, 27.0, 25.2
+tt      25.9         32.0         0.809  29.8, 27.0, 25.3
 ss      30.1         36.3         0.828  33.6, 31.9, 29.4
-ff      32.7         41.9         0.780  40.1, 34.7, 31.7
+ff      32.7         41.9         0.780  40.2, 34.7, 31.7
 ======  ===========  ===========  =====  ========================
 
 The loop runs at the point that calibration sets, given below for channel 2
@@ -236,9 +258,9 @@ read in the loop with the detector left out and the pump idle.
 Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
                                                (uA)           (ppm)       (MHz)       (deg)
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-tt      7     7     0.3051       -5.55         25.7           -165        6.43        65.2
-ss      2     15    0.3191       -4.79         30.1           88          7.56        62.8
-ff      14    7     0.3425       -6.07         32.7           -193        7.29        62.9
+tt      7     7     0.3045       -5.54         25.9           -175        6.44        65.2
+ss      2     15    0.3189       -4.78         30.1           75          7.54        62.9
+ff      14    7     0.3416       -6.04         32.7           -199        7.26        62.9
 ======  ====  ====  ===========  ============  =============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
@@ -306,7 +328,10 @@ is integrated from 10 kHz to 100 MHz. The method is in
 The budget by source is given below (model on schematic block runs). The ss
 column is from the CI run of commit 13d4877, and the tt and ff columns from
 ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on the same commit,
-all with the detector gain measured into the real filter.
+all with the detector gain measured into the real filter. Those runs came
+before the output buffer's slicer was enlarged for the quarter-rate output.
+The CI run of commit 451bc2f gave a total of 1.86 ps at ss, and the budget
+by source was not copied from it.
 
 =============================================  ========  ========  ========
 Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
@@ -399,13 +424,14 @@ Pump mismatch (≤ 2%), before the mend        cp        0.22       0.88        
 Pump mismatch (≤ 2%), after the mend         cp        0.21       0.47        1.14        0.19
 Duty cycle, stretch (48 to 52%), before      outbuf    **44.8**   48.1        49.4        **47.4**
 Duty cycle, stretch (48 to 52%), after       outbuf    50.3       49.9        50.0        50.2
+Duty cycle, 12-fin slicer (48 to 52%)        outbuf    49.9                                 50.0
 Reset overlap (ps, no row)                   pfd       64.9       47.2        69.5        37.6
 Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
 Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
 Least phase margin (≥ 55 deg), before        pm        57.7       61.8        62.3        **54.1**
 Trim passes on every channel, before         pm        **ch0**    yes         yes         yes
 Least phase margin (≥ 55 deg), after         pm        58.1                               57.3
-Least margin, every reach, slope into filter  pm        61.7                               61.3
+Least margin, every reach, slope into filter  pm        61.6                               61.3
 Trim passes on every channel, after          pm        yes                                yes
 ===========================================  ========  =========  ==========  ==========  ==========
 
@@ -420,12 +446,17 @@ former base of 16, so calibration would have flagged it; the base is now 12
 units with the matching law (``doc/notes/trim-base-cold.md``). The duty cycle
 missed its stretch row at ss_cold and ff_passive_high because the first stage
 sliced the ring at a fixed level; o1 is now AC-coupled into a self-biased
-first stage (``doc/notes/outbuf-duty-crossings.md``). Every case is a row of
+first stage (``doc/notes/outbuf-duty-crossings.md``). The slicer was later
+enlarged for the quarter-rate output's mismatch budget (section 12), and
+``signoff sim signoff/crossings.toml outbuf --corner ss_cold,ff_passive_high``
+gave 49.94 and 49.98% with it. Every case is a row of
 ``signoff/crossings.toml``, run in CI, and the pm bench fails when
 calibration would flag any channel. The vco bench ran again at two crossings
 only to try its new step, and the pfd and divider benches were not run again
-at the crossings after these mends. The last phase-margin line is the CI run
-of commit 13d4877, whose pm bench judges every band at every channel in its
+at the crossings after these mends. The last phase-margin line is from
+``signoff sim signoff/crossings.toml pm --corner ss_cold,ff_passive_high``
+after the pump deck's mend (doc/notes/pm-pump-op-cells.md), with the
+enlarged output buffer. That bench judges every band at every channel in its
 reach on the detector's slope into the filter.
 
 10. Sweeps
@@ -449,6 +480,9 @@ ss      2.76 (ch 4)         61.9 (ch 4)            62.4 (band 1)       11 to 15,
 ff      2.39 (ch 4)         62.9 (ch 1)            62.8 (band 6)       none
 ======  ==================  =====================  ==================  ===========================
 
+Both sweeps ran before the output buffer's slicer was enlarged (section 12),
+which moved the ring by 0.05% at tt, and were not run again.
+
 The channel sweep takes the band and trim code that the controller chose on
 the behavioural loop, which differ from the prediction on 3 of 15
 channel-corners (channels 1 and 2 at ss, channel 3 at ff), while the pm bench
@@ -457,15 +491,116 @@ takes the predicted ones (``doc/notes/sweeps.md``).
 11. Plots
 =========
 
-The plots are from the same CI run. The tuning curves were drawn by
-``model/plot_tuning.py`` (the second step of ``make plots``) from that run's
-vco bench at tt (schematic).
+The lock and cold lock plots are from the CI run of commit 451bc2f. The
+phase noise plot and the tuning curves are from the CI run of commit 13d4877,
+before the output buffer was enlarged, which moved the ring by 0.05%; the
+tuning curves were drawn by ``model/plot_tuning.py`` (the second step of
+``make plots``) from that run's vco bench at tt (schematic).
 
 ==============================  ==================================================
 File                            Content
 ==============================  ==================================================
 doc/plots/vco_tuning.png        every band from 0.20 to 0.45 V, tt, schematic
-doc/plots/lock_tt.png           transistor loop after a 40 ps step at tt, with both models
+doc/plots/lock_tt.png           transistor loop after a 40 ps step at tt, both models, qen step
 doc/plots/cold_lock_tt.png      cold lock and two relocks at tt, behavioural model
 doc/plots/phase_noise_ss.png    phase noise by source at ss, noise bench, model
 ==============================  ==================================================
+
+12. Quarter-rate output
+=======================
+
+qclk makes ck from clk_out through two inverters and ckb through a pass gate
+and one inverter, the pass gate sized to the first inverter's delay, and weak
+cross-coupled inverters between the two paths pull their crossings together.
+It is never gated, so the enable adds nothing to the high time of ck. qdiv holds two identical latches, the master
+open while ck is high and the slave open while ckb is high, with the slave's
+outputs fed back crossed to the master. Each latch drives its true and its
+complement node from a clocked stage of its own, with 1-fin keepers between
+them, and takes both data inputs, so each of the four nodes drives one latch
+input, one keeper and one output buffer. The master's nodes give q0 and q180
+and the slave's give q90 and q270. Each phase drives one INVx4 and 4 fF
+through two inverters.
+
+The modes are given in the table below.
+
+=====  ==========================================  =================================
+qen    Outputs                                     Supply of qclk and qdiv, tt
+=====  ==========================================  =================================
+0      q0 and q90 low, q180 and q270 high, static  18 to 19 µW
+1      four phases at fout/2, 90° apart            0.11 to 0.12 mW
+=====  ==========================================  =================================
+
+While qen is low, header and footer devices cut each latch's clocked stages
+from the supply and matched reset devices hold every node, and only qclk
+toggles. The phase order q0, q90, q180, q270 is fixed by the divider's
+feedback. Which
+edge comes first after qen rises is not defined, and the serializer's own
+reset handles it.
+
+A spacing of adjacent phases is the high or the low time of clk_out plus the
+difference of the two paths from clk_out to the falling edges of ck and ckb
+that open the latches. The table gives the budget of the 2.0 ps row at every
+corner and the figures of the qdiv bench against each term.
+
+==============================================  ======  ======  ======  ======
+Term (ps)                                       Budget  tt      ss      ff
+==============================================  ======  ======  ======  ======
+Half-rate high time less T/2                    0.4     -0.32   -0.58   -0.11
+ck rising to ckb rising less clk_out high       0.4     0.20    -0.09   0.27
+q0-to-q90 spacing less the half-rate term       0.8     0.30    0.32    0.25
+True/complement skew of each latch              0.4     -0.61   -0.30   -0.77
+Quadrature error (row, 2.0 ps)                  1.6     0.15    0.28    0.33
+==============================================  ======  ======  ======  ======
+
+Each figure is the larger of the two frequencies. The third line holds the
+qclk path difference and the latch delay difference together, which the
+bench does not separate, against their two terms. The half-rate term exceeds
+its share at ss, where the buffer's duty cycle is 49.7%, and the skew exceeds
+its share at tt and ff. The skew lies between a rising and a falling node,
+and every spacing runs from one rising edge to the next, so the skew moves
+the duty cycles more than the spacings (doc/notes/qdiv-sizing.md). The
+quadrature error stays within 0.33 ps.
+
+The table gives the qdiv bench's figures at the band and vctrl of each corner
+that give 7.0 and 8.0 GHz (the CI run of commit 451bc2f, schematic).
+
+======  ======  ====  =========  =======  ===========  ==========  ==============  ==========
+Corner  Target  Band  vctrl (V)  f (GHz)  Phase error  Duty error  Skew, master    Power of
+        (GHz)                             (ps)         (%)         and slave (ps)  qclk, qdiv
+                                                                                   (mW)
+======  ======  ====  =========  =======  ===========  ==========  ==============  ==========
+tt      7.0     7     0.3814     7.009    0.09         0.52        -0.60, -0.61    0.109
+tt      8.0     5     0.3835     8.013    0.15         0.60        -0.61, -0.61    0.124
+ss      7.0     2     0.4124     7.004    0.28         0.31        -0.29, -0.05    0.097
+ss      8.0     1     0.3290     8.006    0.09         0.36        -0.30, -0.07    0.110
+ff      7.0     15    0.3783     7.010    0.18         0.60        -0.68, -0.77    0.128
+ff      8.0     12    0.3623     8.011    0.33         0.68        -0.68, -0.77    0.146
+======  ======  ====  =========  =======  ===========  ==========  ==============  ==========
+
+With qen low, qclk and the held latches draw 18.0 and 19.4 µW at tt at 7.0
+and 8.0 GHz, 16.5 to 23.2 µW over the corners.
+
+The mismatch row is budgeted as a nominal error at tt of at most 1.0 ps plus
+2.3 σ, so the σ of a spacing must stay under 1.2 ps. The output buffer's
+slicer alone gave 1.12 ps σ of the half-rate high time over 30 seeds as first
+built, so it was enlarged (doc/notes/qdiv-mismatch-budget.md). The
+qdiv_mismatch bench runs 30 seeds at 8.0 GHz and tt with 20 mV over the root
+of the fin count on every device of outbuf, qclk and qdiv (the CI run of
+commit 451bc2f, schematic). The table gives its figures.
+
+==========================================  ==========
+Figure                                      tt
+==========================================  ==========
+Worst quadrature error, 30 seeds (≤ 4.0)    2.47 ps (seed 26)
+Nominal quadrature error                    0.15 ps
+σ of the q0-to-q90 spacing                  0.87 ps
+σ of the half-rate high time (outbuf)       0.45 ps
+Worst duty error                            1.47%
+==========================================  ==========
+
+The loop bench raises qen 22 reference cycles before the end of its lock run
+at every corner, inside the window of its lock, static phase error and power
+rows. Lock held through the step at every corner, and the power row is read
+with the quarter-rate output running (the CI run of commit 451bc2f, schematic).
+The analog blocks draw 1.34, 0.91 and 1.93 mW at tt, ss and ff over the
+reference cycles before the step, and 1.44, 0.99 and 2.05 mW after it.

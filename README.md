@@ -9,14 +9,19 @@ the main and replica current sources equal, and a unity-gain buffer holds the
 idle node at the control voltage, so the loop can run wide without paying for
 it in reference spur. The controller `mazclk_ctrl` calibrates the loop from
 reset: it searches the band, trims the pump for that band and reports lock.
+For a 4:1 serializer it also delivers four quarter-rate clocks, 90° apart at
+3.5 to 4.0 GHz, from a master-slave divider of the half-rate clock, enabled
+by the controller's OUTPUT register.
 
 ## 1. Block diagram
 
 ```
-ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco ─┬─► outbuf ─► clk_out (serializer)
- 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)      │
-                           │   cpbias (Iref, vcal taps) ├─► prescaler ÷4/5 ─► counters P=7, S ─┬─► fdiv ─► pfd
-                    mazclk_ctrl (band, trim, S, force, lock) ◄── ref, fdiv, cal_clk ◄───────────┘
+ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco ─┬─► outbuf ─► clk_out (2:1 serializer)
+ 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)      │               │
+                           │   cpbias (Iref, vcal)     │               └─► qclk ─► ck, ckb ─► qdiv ÷2 ─► q0 q90 q180 q270
+                           │                           │                                        ▲ qen (4:1 serializer on the four phases)
+                           │                           ├─► prescaler ÷4/5 ─► counters P=7, S ─┬─► fdiv ─► pfd
+                    mazclk_ctrl (band, trim, S, force, lock, qen) ◄── ref, fdiv, cal_clk ◄────┘
 ```
 
 The ring is tuned by a PMOS header whose gate is vctrl, so Kvco is negative and
@@ -30,32 +35,35 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
-sources of commit 13d4877, except the jitter at tt and ff, which CI does not
+sources of commit 451bc2f, except the jitter at tt and ff, which CI does not
 run (its row holds at ss), from `signoff sim signoff/mazclk.toml noise
---corner tt,ff` on the same commit. Schematic figures are transistor-level ngspice (no layout is
+--corner tt,ff` on commit 13d4877, before the output buffer was enlarged. Schematic figures are transistor-level ngspice (no layout is
 drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
 with the controller in d_cosim (model, logic), both fitted at each corner from
 block runs of the same bench.
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.25 | 9.00 | 15.12 | vco | schematic | met |
-| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.53 | vco | schematic | met |
+| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.23 | 8.99 | 15.09 | vco | schematic | met |
+| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.52 | vco | schematic | met |
 | band_overlap | ≥ 1/3 | 0.602 | 0.519 | 0.647 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
 | cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.12 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles (ps) | ≤ 10 | 3.00 | 2.84 | 3.59 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 2.16 | 1.67 | 1.89 | loop | schematic | met |
-| reference_spur (dBc) | ≤ -35 | -69.8 | -68.5 | -63.5 | loop | schematic | met |
-| power, analog blocks (mW) | ≤ 20 at tt | 1.25 | 0.83 | 1.83 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 7.6 | 10.2 | 5.0 | loop | model against schematic | met |
-| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 60.2 | 57.3 | pm | model | met |
+| lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 2.94 | 2.72 | 3.62 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 2.14 | 1.59 | 1.88 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -70.0 | -68.7 | -63.6 | loop | schematic | met |
+| power, analog blocks with the quarter-rate output running (mW) | ≤ 20 at tt | 1.44 | 0.99 | 2.05 | loop | schematic | met |
+| model_agreement, worse model (%) | ≤ 20 | 8.6 | 10.2 | 5.2 | loop | model against schematic | met |
+| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.6 | 60.2 | 57.2 | pm | model | met |
 | relock, one channel in a band (ns) | ≤ 1000 | 509 | 741 | 293 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.51 | 2.73 | 2.32 | model | model | met |
-| duty cycle at the serializer load, stretch (%) | 48 to 52 | 50.1 | 50.1 | 50.1 | outbuf | schematic | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.48 | 2.71 | 2.38 | model | model | met |
+| duty cycle at the serializer load, stretch (%) | 48 to 52 | 49.9 | 49.7 | 50.0 | outbuf | schematic | met |
+| quarter_phase_error, 7.0 and 8.0 GHz (ps) | ≤ 2.0 | 0.15 | 0.28 | 0.33 | qdiv | schematic | met |
+| quarter_duty, 7.0 and 8.0 GHz (%) | ≤ 2.0 | 0.60 | 0.36 | 0.68 | qdiv | schematic | met |
+| quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.47 | | | qdiv_mismatch | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
-| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.80 | 1.85 | 1.52 | noise | model estimate from simulated sensitivities and device noise | met |
-| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 47.5 ps, 27.2 ps | | | flow | controller layout from the stock flow | met |
+| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.80 | 1.86 | 1.52 | noise | model estimate from simulated sensitivities and device noise | met |
+| flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.4 ps, 23.1 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
@@ -68,9 +76,9 @@ models are given.
 
 | Corner | Band | Trim code | Preset vctrl (V) | Kvco (GHz/V) | Icp DC, in the loop (uA) | Ring offset at the preset (ppm) | Crossover (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7 | 7 | 0.3051 | -5.55 | 28.4, 25.7 | -165 | 6.43 | 65.2 |
-| ss | 2 | 15 | 0.3191 | -4.79 | 31.7, 30.1 | 88 | 7.56 | 62.8 |
-| ff | 14 | 7 | 0.3425 | -6.07 | 37.4, 32.7 | -193 | 7.29 | 62.9 |
+| tt | 7 | 7 | 0.3045 | -5.54 | 28.4, 25.9 | -175 | 6.44 | 65.2 |
+| ss | 2 | 15 | 0.3189 | -4.78 | 31.7, 30.1 | 75 | 7.54 | 62.9 |
+| ff | 14 | 7 | 0.3416 | -6.04 | 37.4, 32.7 | -199 | 7.26 | 62.9 |
 
 The detector and pump deliver 0.78 to 0.83 of the charge into the real
 filter that they deliver into an output held by an ideal source, because the
@@ -80,16 +88,16 @@ bench prints both slopes, least squares over -40 to +40 ps (schematic).
 
 | Corner | Into the filter (uA) | Held output (uA) | Ratio | Filter, chord at ±10 / ±20 / ±40 ps (uA) |
 |---|---|---|---|---|
-| tt | 25.7 | 32.0 | 0.805 | 29.9 / 27.0 / 25.2 |
+| tt | 25.9 | 32.0 | 0.809 | 29.8 / 27.0 / 25.3 |
 | ss | 30.1 | 36.3 | 0.828 | 33.6 / 31.9 / 29.4 |
-| ff | 32.7 | 41.9 | 0.780 | 40.1 / 34.7 / 31.7 |
+| ff | 32.7 | 41.9 | 0.780 | 40.2 / 34.7 / 31.7 |
 
 The detector and the pump carry twice the estimated wire load (0.30 fF a
 net), which stands in for layout on a kit with no analog layout, and every
 figure above is from that state; the margins before and after are in the
 datasheet. Model agreement is met at every corner: the pulse-by-pulse linear
-loop on the measured charge curve differs from the transistors by 7.6%, 8.6%
-and 4.4% at tt, ss and ff, and the behavioural loop by 6.9%, 10.2% and 5.0%.
+loop on the measured charge curve differs from the transistors by 7.7%, 8.9%
+and 4.4% at tt, ss and ff, and the behavioural loop by 8.6%, 10.2% and 5.2%.
 The behavioural loop had missed at ss and ff because ngspice dropped the
 first parameter of its filter's model card, so R1 kept its tt value at every
 corner (doc/notes/osdi-model-card.md); the six attempts are in
@@ -102,19 +110,38 @@ stayed half on at ff with high passives (margin 54.1° before, 57.3° after),
 the trim that asked for a code below 0 at ss and 0 °C (the pump's trim base
 is now 12 units) and the duty cycle at both (the output buffer is now
 AC-coupled into a self-biased first stage). Each is a row of
-`signoff/crossings.toml`, which ends `SIGNOFF PASS`. The quarter-rate
-output and the temperature tracking, with their rows, are listed in
-`signoff/pending`, so the run of
-`signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The four
+`signoff/crossings.toml`. In the CI run of commit 451bc2f that configuration
+ended `SIGNOFF FAIL`: its pm bench stopped at ss_cold and ff_passive_high on a
+singular-matrix warning during an operating point of its pump deck, which
+then converged. The pump deck now passes that warning, as the other decks
+with a shunt on every node do, and `signoff sim signoff/crossings.toml pm`
+at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees; the whole CI was not run again
+(doc/notes/pm-pump-op-cells.md). The temperature
+tracking, with its rows, is listed in `signoff/pending`, so the run of
+`signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The five
 planted faults were caught (bandsearch_farther_neighbour by the logic bench
 with 37 failures, filter_c1_decade by phase_margin at 9.9 to 19.8 degrees,
 replica_resistor_value by cp_mismatch at 7.3 to 8.2%, ctrl_route_single_pass
-by flow_violations with 52 violations). The figures are from the CI run of
-commit 13d4877, and the lock plot and the cold lock plot are from that run's
-loop and model benches at tt. The lock transient at tt is `doc/plots/lock_tt.png`, the cold
-lock at tt `doc/plots/cold_lock_tt.png`, the phase noise by source at ss
-`doc/plots/phase_noise_ss.png` and the tuning curves
-`doc/plots/vco_tuning.png`.
+by flow_violations with 26 violations, qdiv_buffer_half_drive by
+quarter_phase_error at 3.8 to 7.2 ps). The figures are from the CI run of
+commit 451bc2f, and the lock plot and the cold lock plot are from that run's
+loop and model benches at tt.
+
+The quarter-rate output (datasheet section 12) holds its quadrature error to
+0.33 ps and its duty error to 0.68% at every corner at 7.0 and 8.0 GHz, and
+to 2.47 ps over 30 mismatch seeds, 0.87 ps σ of a spacing. The output
+buffer's slicer took 1.12 ps σ of the half-rate high time as first built, so
+it and the stage after it were enlarged (12 and 24 fins, 12 fF of coupling)
+to 0.45 ps σ (doc/notes/qdiv-mismatch-budget.md). qclk and the held latches
+draw 18 to 19 µW at tt with qen low, and the running output 0.11 to 0.12 mW.
+The loop bench raises qen 22 reference cycles before the end of its lock run,
+and lock holds through it at every corner.
+
+The lock transient at tt is `doc/plots/lock_tt.png`, with the qen step
+marked, and the cold lock at tt `doc/plots/cold_lock_tt.png`. The phase noise
+by source at ss (`doc/plots/phase_noise_ss.png`) and the tuning curves
+(`doc/plots/vco_tuning.png`) are from the CI run of commit 13d4877, before
+the output buffer was enlarged.
 
 ## 3. Benches
 
@@ -128,10 +155,12 @@ its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 | cp | bench/cp.sp | pump mismatch over 0.20 to 0.45 V | schematic |
 | cp_mismatch | bench/cp_mismatch.tcl | mismatch over 30 fixed seeds (tt) | schematic |
 | outbuf | bench/outbuf.sp | duty cycle at the serializer load | schematic |
+| qdiv | bench/qdiv.sp | quadrature error, duty, latch skews and the qclk term at 7.0 and 8.0 GHz | schematic |
+| qdiv_mismatch | bench/qdiv_mismatch.tcl | quadrature error over 30 fixed seeds at 8.0 GHz (tt), σ of a spacing and of the half-rate high time | schematic |
 | pm | bench/pm.tcl | phase margin of every band at every channel in its reach, after trim | model on schematic block runs |
 | model | bench/model.tcl | cold lock, relock, cold_lock.png | model on schematic block runs |
 | noise | bench/noise.tcl | jitter by source, ring phase noise, supply ripple for 1 ps, phase_noise.png | model on simulated sensitivities and device noise |
-| loop | bench/loop.tcl | lock, static phase error, spur, power, model agreement, detector gain free and held, lock.png | schematic, and both models |
+| loop | bench/loop.tcl | lock, static phase error, spur, power with the quarter-rate output stepped on in lock, model agreement, detector gain free and held, lock.png | schematic, and both models |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
 | flow | bench/flow.tcl | routing violations, slack at the slow and fast corners, area, power | controller layout from the stock OpenROAD flow |
 
@@ -147,7 +176,9 @@ and `signoff/crossings.toml` keeps the crossings that bit as rows in CI.
 `make sweep-channels` (every channel from cold on the behavioural loop: band,
 trim, lock time, phase margin; 74 CPU minutes in its last run) and `make sweep-bands`
 (every band: tuning, Kvco, phase margin after trim; 49) run outside CI
-and write `doc/sweeps/channels.md` and `doc/sweeps/bands.md`. The
+and write `doc/sweeps/channels.md` and `doc/sweeps/bands.md`. Both ran
+before the output buffer's slicer was enlarged for the quarter-rate output,
+which moved the ring by 0.05%, and were not run again. The
 CPU time of every bench is in `doc/notes/ci-time.md`.
 
 ## 4. Use

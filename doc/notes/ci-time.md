@@ -17,65 +17,81 @@ first-edge decks that it depends on.
 
 ## 1. The run
 
-`bash .ci/run` ran on a fresh clone of commit 13d4877 with an empty HOME and
-`CI=true` on the eight-core machine, with nothing else running: exit 0,
-SIGNOFF OPEN for mazclk (20 of 31 spec items, the open ones all in
-`signoff/pending`, all four faults caught) and SIGNOFF PASS for crossings.
-The wall times are given in the table below.
+`bash .ci/run` ran on a fresh clone of commit 451bc2f with an empty HOME and
+`CI=true` on the eight-core machine, with nothing else running, and exited
+with 2. mazclk ended SIGNOFF OPEN (23 of 31 spec items, the open ones all in
+`signoff/pending`, all five faults caught), and crossings ended SIGNOFF FAIL,
+because its pm bench stopped on a singular-matrix warning in its pump deck at
+ss_cold and ff_passive_high (doc/notes/pm-pump-op-cells.md). The pump deck was
+mended after this run, and CI was not run again. The wall times are given in
+the table below.
 
 | Part | Wall time |
 |---|---|
-| whole run, from set-up to the pending list | 3192 s (53.2 min) |
-| spec phase of mazclk | 2380 s (39.7 min) |
-| faults phase of mazclk | 726 s (12.1 min) |
-| spec phase of crossings, beside it | 768 s |
-| longest loop bench (ff) | 39.6 min |
-| longest lock deck (ff), within it | 35.7 min |
+| whole run, from set-up to the pending list | 3904 s (65.1 min) |
+| spec phase of mazclk | 2935 s (48.9 min) |
+| faults phase of mazclk | 906 s (15.1 min) |
+| spec phase of crossings, beside it | 1082 s |
+| longest loop bench (ss) | 48.9 min |
+| lock decks at tt, ss and ff, within the loop benches | 33.3, 32.5 and 35.2 CPU min |
 
-The run exceeds its longest loop bench by 13.6 minutes, within the aim of 15,
-and its longest lock deck by 17.5 minutes. The faults phase is the flow's
-rerun for ctrl_route_single_pass (11.6 minutes), beside the pm rerun for
-filter_c1_decade, whose ff corner waits for a slot and ends 0.4 minutes
-after it, and the logic rerun (6.6 minutes).
+The run exceeds its longest loop bench by 16.2 minutes, 1.2 over the aim of
+15. The faults phase ended with the pm rerun of filter_c1_decade at ff, which
+waited 4 minutes for a slot behind the new qdiv reruns of
+qdiv_buffer_half_drive, and ran 11 minutes beside them and the flow's rerun.
+The lock deck grew with the quarter-rate output (qclk, qdiv and four INVx4
+loads, each the kit cell's netlist): 9.98, 9.75 and 10.56 s of CPU
+per simulated ns at tt, ss and ff, against 8.1, 7.7 and 8.8 in the run of
+commit 13d4877, so the loop benches took 47.6 to 48.9 minutes against 39.6.
+The other benches of the spec phase all ended by 44.2 minutes, off the
+critical path.
 
 ## 2. CPU time
 
 Command benches print their own CPU seconds (cpu_s, or cpu_logic_s for the
-logic bench). For the decks (vco, cp, outbuf) and for cp_mismatch, which
-print none, the time from the run folder's first file to its last write is
-given, which is the CPU time of a single-threaded run plus any wait for a
-core. The table gives the CPU minutes of every bench and rerun of this run.
+logic bench). For the decks (vco, cp, outbuf, qdiv) the time from the run
+folder's first file to its last write is given, which is the CPU time of a
+single-threaded run plus any wait for a core. The table gives the CPU
+minutes of every bench and rerun of this run.
 
 | Bench | tt | ss | ff | Minutes |
 |---|---|---|---|---|
-| vco (deck) | 7.5 | 10.0 | 9.0 | 26.5 |
-| cp (deck) | 0.1 | 0.1 | 0.1 | 0.3 |
-| cp_mismatch (30 seeds, tt) | 2.2 | | | 2.2 |
-| outbuf (deck) | 2.1 | 2.3 | 2.7 | 7.1 |
-| pm | 5.8 | 5.1 | 7.1 | 18.0 |
-| model | 14.8 | 15.2 | 13.8 | 43.8 |
-| loop | 37.4 | 37.4 | 39.6 | 114.4 |
-| noise (ss only, its row's corner) | | 6.1 | | 6.1 |
-| logic (no corner) | 11.8 | | | 11.8 |
-| flow (no corner) | 32.5 | | | 32.5 |
-| crossings: cp at ss_passive_low, outbuf and pm at ss_cold and ff_passive_high | | | | 20.9 |
-| fault bandsearch_farther_neighbour (logic rerun) | 14.3 | | | 14.3 |
-| fault filter_c1_decade (pm rerun at three corners) | 6.5 | 5.9 | 8.1 | 20.5 |
-| fault replica_resistor_value (cp rerun at three corners) | 0.1 | 0.1 | 0.1 | 0.3 |
-| fault ctrl_route_single_pass (flow rerun) | 28.8 | | | 28.8 |
-| Sum | | | | 347.5 |
+| vco (deck) | 5.9 | 8.4 | 7.0 | 21.3 |
+| cp (deck) | 0.1 | 0.0 | 0.1 | 0.2 |
+| cp_mismatch (30 seeds, tt) | 1.9 | | | 1.9 |
+| outbuf (deck) | 6.8 | 6.5 | 7.2 | 20.5 |
+| qdiv (deck) | 6.3 | 5.8 | 6.7 | 18.9 |
+| qdiv_mismatch (30 seeds, tt, three at a time) | 28.1 | | | 28.1 |
+| pm | 5.8 | 5.2 | 6.8 | 17.7 |
+| model | 14.3 | 14.6 | 13.8 | 42.8 |
+| loop | 43.6 | 45.9 | 45.4 | 134.9 |
+| noise (ss only, its row's corner) | | 5.5 | | 5.5 |
+| logic (no corner) | 12.6 | | | 12.6 |
+| flow (no corner) | 30.9 | | | 30.9 |
+| crossings: outbuf and pm at ss_cold and ff_passive_high (pm stopped early) | | | | 32.9 |
+| fault bandsearch_farther_neighbour (logic rerun) | 13.3 | | | 13.3 |
+| fault filter_c1_decade (pm rerun at three corners) | 5.7 | 5.0 | 7.6 | 18.4 |
+| fault replica_resistor_value (cp rerun at three corners) | 0.1 | 0.0 | 0.1 | 0.2 |
+| fault ctrl_route_single_pass (flow rerun) | 27.0 | | | 27.0 |
+| fault qdiv_buffer_half_drive (qdiv rerun at three corners) | 4.5 | 9.3 | 9.7 | 23.6 |
+| Sum | | | | 450.7 |
 
-The sum is 347 minutes against the aim of 180, and much of the excess is the
-machine's slowing under load. The lock deck at tt took 5.8 s of CPU per
-simulated ns in a `signoff sim signoff/mazclk.toml loop --corner tt` run
-earlier the same day, with fewer runs on the machine (a model bench, the flow
-bench and a channel sweep for part of it), and 8.1, 7.7 and 8.8 s at tt, ss
-and ff in this run, where every core was busy. A run's CPU time grows by
-about 1.4 to 1.5 times when all eight cores are loaded, so the CPU minutes of
-a run depend on the load as much as on the work. That loop bench at tt took
-28.7 CPU minutes and 23.8 wall minutes, against 37.4 and 37.4 here.
+The sum is 451 minutes against the aim of 180. The quarter-rate output added
+about 100 of them: the qdiv and qdiv_mismatch benches (47), its fault (24)
+and the lock decks' growth (about 28 over the three corners). A run's CPU
+time grew by 1.4 to 1.5 times with all eight cores loaded in the run of
+commit 13d4877, and the sum above is of a loaded machine.
 
-## 3. Cuts and costs
+The quarter-rate benches were cut before they went in: the qdiv deck reads
+each band code once for both targets and reads the quarter-rate run at a
+1 ps step (within 0.01 ps of a 0.5 ps step, at 0.56 of its CPU in a scratch
+run of seed 26), and the mismatch seeds start from the nominal run's band
+and vctrl with settled plates, so each seed is one 7.75 ns transient. What
+would pay for the rest is open. A fault reruns its row at every corner, and
+the lock deck's growth was not broken down between qclk, the held latches
+and the four kit INVx4 loads.
+
+## 3. Cuts and costs of the previous run
 
 These changes went in with the run above. The run of commit ccb3768 (the
 first four rows without the last) is given for comparison: 3563 s of wall,

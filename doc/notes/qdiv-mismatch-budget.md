@@ -42,10 +42,10 @@ q0-to-q90 spacing to about 0.9 ps in scratch runs.
 
 ## 3. Result
 
-The qdiv_mismatch bench (signoff sim, tt, 30 seeds, every device of outbuf,
-qclk and qdiv varied) gives a worst quadrature error of 2.46 ps (seed 26), a
-nominal error of 0.14 ps, 0.87 ps σ of the q0-to-q90 spacing and 0.45 ps σ
-of the half-rate high time, which is the buffer's own 30-seed figure. The
-worst duty error over the seeds is 1.47%. The seeds' phase errors are the
+In the CI run of commit 451bc2f the qdiv_mismatch bench (tt, 30 seeds, every
+device of outbuf, qclk and qdiv varied) gave a worst quadrature error of
+2.47 ps (seed 26), a nominal error of 0.15 ps, 0.87 ps σ of the q0-to-q90
+spacing and 0.45 ps σ of the half-rate high time, which is the buffer's own
+30-seed figure. The worst duty error over the seeds is 1.47%. The seeds' phase errors are the
 largest of four spacings, so the worst of 30 lies near 2.8 σ rather than
 2.3 σ.
