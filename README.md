@@ -115,7 +115,7 @@ ended `SIGNOFF FAIL`: its pm bench stopped at ss_cold and ff_passive_high on a
 singular-matrix warning during an operating point of its pump deck, which
 then converged. The pump deck now passes that warning, as the other decks
 with a shunt on every node do, and `signoff sim signoff/crossings.toml pm`
-at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees; the whole CI was not run again
+at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees, and `signoff run signoff/crossings.toml` on commit 736fcc7 ended `SIGNOFF PASS`; the whole CI was not run again
 (doc/notes/pm-pump-op-cells.md). The temperature
 tracking, with its rows, is listed in `signoff/pending`, so the run of
 `signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The five
