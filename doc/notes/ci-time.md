@@ -44,7 +44,9 @@ loads, each the kit cell's netlist): 9.98, 9.75 and 10.56 s of CPU
 per simulated ns at tt, ss and ff, against 8.1, 7.7 and 8.8 in the run of
 commit 13d4877, so the loop benches took 47.6 to 48.9 minutes against 39.6.
 The other benches of the spec phase all ended by 44.2 minutes, off the
-critical path.
+critical path. Each lock deck ran on a core of its own, so its wall time is
+about its CPU time: the run exceeds its longest lock deck (ff, about 35
+minutes) by about 30 minutes.
 
 ## 2. CPU time
 
@@ -113,6 +115,9 @@ rerun. What is left above the lock deck is also the four minutes of
 calibration and first-edge decks before it, and its slowing under load.
 
 ## 4. Main job
+
+`make sim` was not run again after the quarter-rate output went in; the
+paragraph below is of commit 71dbbc6.
 
 After this run only documents, plots copied from it, the notes and the two
 sweep tables changed. `make sim` then ran on a fresh clone of commit 71dbbc6
