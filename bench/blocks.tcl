@@ -368,7 +368,7 @@ vband3  band3  0 0
 vband2  band2  0 0
 vband1  band1  0 0
 vband0  band0  0 0
-xvco    vctrl band3 band2 band1 band0 o1 o2 o3 vdd 0 vco
+xvco    vctrl band3 band2 band1 band0 o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f
@@ -1209,7 +1209,7 @@ proc blocks::divider {band vctrls channel} {
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
 vtune   vctrl  0 [lindex $vctrls 0]
-xvco    vctrl [rails $band 4] o1 o2 o3 vdd 0 vco
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f
@@ -1387,7 +1387,7 @@ proc blocks::input_capacitance {band vctrl} {
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
 vtune   vctrl  0 pwl(0 $vctrl $at $vctrl [expr {$at + 20e-12}] [expr {$vctrl + $step}])
-xvco    vctrl [rails $band 4] o1 o2 o3 vdd 0 vco
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f

@@ -153,7 +153,7 @@ vqen qen 0 pwl(0 0 $qen_at 0 $qen_edge {vdd})
 xref1 0 vbench refsrc refb INVx2_ASAP7_75t_R
 xref2 0 vbench refb ref INVx2_ASAP7_75t_R
 xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 qen
-+ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd 0 mazclk
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd vdd 0 mazclk
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]
@@ -295,7 +295,7 @@ proc open_loop_deck {} {
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 0
-+ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd 0 mazclk_open
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd vdd 0 mazclk_open
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
 [serializer_loads]

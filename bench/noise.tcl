@@ -167,7 +167,7 @@ proc isf_deck {} {
 $ring_text
 vsupply vdd    0 pwl(0 {vdd} $kicks_end {vdd} $low_start $low $low_stop $low $high_start $high)
 vtune   vctrl  0 $vlock
-xvco    vctrl [blocks::rails $band 4] o1 o2 o3 vdd 0 vring vco_open
+xvco    vctrl [blocks::rails $band 4] o1 o2 o3 vdd vdd 0 vring vco_open
 [join $sources \n]
 
 * loads as in the oscillator bench, the serializer gate beyond outbuf left out

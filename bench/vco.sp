@@ -24,7 +24,7 @@ rindex   index  0      {1k*rscale}
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
-xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vddvco 0 vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vddvco vddvco 0 vco
 
 * serializer load
 xbuf     o1 clk vdd 0 outbuf

@@ -4,7 +4,7 @@
 
 .subckt mazclk ref en s2 s1 s0 band3 band2 band1 band0
 + trim4 trim3 trim2 trim1 trim0 force1 force0 qen
-+ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vdd vss
++ clk_out q0 q90 q180 q270 fdiv cal_clk vctrl vddr vdd vss
 
 * detector and pump; their local nets carry twice the estimated wire load
 * (cwire 0.30 fF), the layout step of this IP on a kit with no analog layout
@@ -15,7 +15,7 @@ xcp      up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0
 xlpf     cpout c1 vctrl vss                                      lpf
 
 * oscillator and output
-xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd vss          vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vddr vdd vss     vco
 xoutbuf  o1 clk_out vdd vss                                      outbuf
 
 * quarter-rate output; the clocks run in both modes and qen holds the latches

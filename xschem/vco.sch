@@ -12,20 +12,21 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=band0}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=o1}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=o2}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=o3}
+C {iopin.sym} -400 0 0 0 {name=p11 lab=vddr}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
 T {Supply headers} -200 -480 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} -160 -380 0 0 {name=N1 model=pmos_slvt l=20n nfin=42}
 C {lab_pin.sym} -140 -410 2 1 {name=l1 lab=vring}
 C {lab_pin.sym} -180 -380 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vdd}
-C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vdd}
+C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vddr}
+C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vddr}
 T {always on, carries most of the ring current} -100 -390 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=70}
 C {lab_pin.sym} -140 -290 2 1 {name=l5 lab=vring}
 C {lab_pin.sym} -180 -260 0 0 {name=l6 lab=vctrl}
-C {lab_pin.sym} -140 -230 2 1 {name=l7 lab=vdd}
-C {lab_pin.sym} -140 -260 2 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -140 -230 2 1 {name=l7 lab=vddr}
+C {lab_pin.sym} -140 -260 2 1 {name=l8 lab=vddr}
 T {vctrl header, fine range of 12 percent or more} -100 -270 0 0 0.2 0.2 {}
 T {Ring} 300 -480 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 340 -380 0 0 {name=N3 model=pmos_slvt l=72n nfin=144}
@@ -292,71 +293,71 @@ C {asap7/pfet.sym} 1440 860 0 0 {name=N23 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1460 830 2 1 {name=l157 lab=o1_c0}
 C {lab_pin.sym} 1420 860 0 0 {name=l158 lab=band0}
 C {lab_pin.sym} 1460 890 2 1 {name=l159 lab=vring}
-C {lab_pin.sym} 1460 860 2 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1460 860 2 1 {name=l160 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1500 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 860 0 0 {name=N24 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1780 830 2 1 {name=l161 lab=o1_c1}
 C {lab_pin.sym} 1740 860 0 0 {name=l162 lab=band1}
 C {lab_pin.sym} 1780 890 2 1 {name=l163 lab=vring}
-C {lab_pin.sym} 1780 860 2 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 1780 860 2 1 {name=l164 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1820 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 860 0 0 {name=N25 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2100 830 2 1 {name=l165 lab=o1_c2}
 C {lab_pin.sym} 2060 860 0 0 {name=l166 lab=band2}
 C {lab_pin.sym} 2100 890 2 1 {name=l167 lab=vring}
-C {lab_pin.sym} 2100 860 2 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 2100 860 2 1 {name=l168 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2140 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 860 0 0 {name=N26 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2420 830 2 1 {name=l169 lab=o1_c3}
 C {lab_pin.sym} 2380 860 0 0 {name=l170 lab=band3}
 C {lab_pin.sym} 2420 890 2 1 {name=l171 lab=vring}
-C {lab_pin.sym} 2420 860 2 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 2420 860 2 1 {name=l172 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2460 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1440 1000 0 0 {name=N27 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1460 970 2 1 {name=l173 lab=o2_c0}
 C {lab_pin.sym} 1420 1000 0 0 {name=l174 lab=band0}
 C {lab_pin.sym} 1460 1030 2 1 {name=l175 lab=vring}
-C {lab_pin.sym} 1460 1000 2 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 1460 1000 2 1 {name=l176 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1500 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 1000 0 0 {name=N28 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1780 970 2 1 {name=l177 lab=o2_c1}
 C {lab_pin.sym} 1740 1000 0 0 {name=l178 lab=band1}
 C {lab_pin.sym} 1780 1030 2 1 {name=l179 lab=vring}
-C {lab_pin.sym} 1780 1000 2 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 1780 1000 2 1 {name=l180 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1820 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 1000 0 0 {name=N29 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2100 970 2 1 {name=l181 lab=o2_c2}
 C {lab_pin.sym} 2060 1000 0 0 {name=l182 lab=band2}
 C {lab_pin.sym} 2100 1030 2 1 {name=l183 lab=vring}
-C {lab_pin.sym} 2100 1000 2 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 2100 1000 2 1 {name=l184 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2140 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 1000 0 0 {name=N30 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2420 970 2 1 {name=l185 lab=o2_c3}
 C {lab_pin.sym} 2380 1000 0 0 {name=l186 lab=band3}
 C {lab_pin.sym} 2420 1030 2 1 {name=l187 lab=vring}
-C {lab_pin.sym} 2420 1000 2 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 2420 1000 2 1 {name=l188 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2460 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1440 1140 0 0 {name=N31 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1460 1110 2 1 {name=l189 lab=o3_c0}
 C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=band0}
 C {lab_pin.sym} 1460 1170 2 1 {name=l191 lab=vring}
-C {lab_pin.sym} 1460 1140 2 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 1460 1140 2 1 {name=l192 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1500 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 1140 0 0 {name=N32 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1780 1110 2 1 {name=l193 lab=o3_c1}
 C {lab_pin.sym} 1740 1140 0 0 {name=l194 lab=band1}
 C {lab_pin.sym} 1780 1170 2 1 {name=l195 lab=vring}
-C {lab_pin.sym} 1780 1140 2 1 {name=l196 lab=vdd}
+C {lab_pin.sym} 1780 1140 2 1 {name=l196 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 1820 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 1140 0 0 {name=N33 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2100 1110 2 1 {name=l197 lab=o3_c2}
 C {lab_pin.sym} 2060 1140 0 0 {name=l198 lab=band2}
 C {lab_pin.sym} 2100 1170 2 1 {name=l199 lab=vring}
-C {lab_pin.sym} 2100 1140 2 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 2100 1140 2 1 {name=l200 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2140 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 1140 0 0 {name=N34 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2420 1110 2 1 {name=l201 lab=o3_c3}
 C {lab_pin.sym} 2380 1140 0 0 {name=l202 lab=band3}
 C {lab_pin.sym} 2420 1170 2 1 {name=l203 lab=vring}
-C {lab_pin.sym} 2420 1140 2 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 2420 1140 2 1 {name=l204 lab=vddr}
 T {holds the off plate at vring, 1 fin for a light load} 2460 1130 0 0 0.2 0.2 {}
