@@ -81,8 +81,14 @@ q0 q90 q180 q270   out    quarter-rate clocks to a 4:1 serializer, 90° apart
 fdiv               out    divided clock to the detector and the controller
 cal_clk            out    prescaler output divided by 2, fvco·7/(2N)
 vctrl              out    control voltage, for test
+vddr               power  ring supply, the two headers and the plate-bias wells
 vdd vss            power  supply and ground
 =================  =====  ==========================================================
+
+The ring pushes 17 to 18 MHz per mV of its supply at the lock point, so vddr
+is brought out on a pin of its own and must be fed from a quiet rail. Every
+testbench ties it to vdd. The rail noise and ripple that vddr may carry are
+not measured yet and stand in ``signoff/pending``.
 
 The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
 All but the calibration counter and the fdiv counter are clocked by the

@@ -63,6 +63,7 @@ block runs of the same bench.
 | quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.47 | | | qdiv_mismatch | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
 | jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.80 | 1.86 | 1.52 | noise | model estimate from simulated sensitivities and device noise | met |
+| jitter_low, worst lock point, 10 kHz to 100 MHz (ps rms) | ≤ 1.0 at every corner | | | | noise | model estimate | not built, in `signoff/pending` |
 | flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.4 ps, 23.1 ps | | | flow | controller layout from the stock flow | met |
 
 The transistor loop runs at the lock point that calibration sets: band search
@@ -116,7 +117,10 @@ singular-matrix warning during an operating point of its pump deck, which
 then converged. The pump deck now passes that warning, as the other decks
 with a shunt on every node do, and `signoff sim signoff/crossings.toml pm`
 at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees, and `signoff run signoff/crossings.toml` on commit 736fcc7 ended `SIGNOFF PASS`; the whole CI was not run again
-(doc/notes/pm-pump-op-cells.md). The temperature
+(doc/notes/pm-pump-op-cells.md). The row jitter_low (at most 1.0 ps
+at the worst lock point at every corner) waits for the loop core's scaling
+in impedance and for the noise bench's worst-point reading, and the ring has
+its own supply pin vddr, which every bench ties to vdd. The temperature
 tracking, with its rows, is listed in `signoff/pending`, so the run of
 `signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The five
 planted faults were caught (bandsearch_farther_neighbour by the logic bench
