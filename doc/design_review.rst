@@ -400,3 +400,92 @@ each failing case, its fix as built and the run that covers it.
        the quarter-rate output running; logic bench case of QEN written in
        lock; CI time table (doc/notes/ci-time.md).
 
+
+5. Review of the ring supply and of the jitter plan
+===================================================
+
+Two plans were read by reviewers who had only the specification and the plan:
+one to reject the supply inside the ring, and one to scale the loop core in
+impedance for the row jitter_low. The supply plan was set aside. Of the
+jitter plan only the ring's own supply pin is built so far, so every case
+below that needs the scaled core or the noise bench's new figures is still
+open and listed in ``signoff/pending`` (loop_core_scaling, supply_figures and
+the row jitter_low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A header run as a current source keeps only 0.165 to 0.215 V of drain
+       voltage at ss and 105 °C, where it pushes 1.9 to 5.9 MHz/mV, so 20 dB
+       of supply rejection inside the ring is out of reach.
+     - fatal
+     - The plan was set aside. The ring has its own supply pin vddr (headers
+       and plate-bias wells), which every testbench ties to vdd.
+     - Not covered yet: the supply figures of the noise bench are not built.
+   * - S2
+     - A saturated header leaves too little tuning above vcal_mid for a
+       one-channel write, and its Kvco falls to about half.
+     - serious
+     - Set aside with S1. The header is unchanged.
+     - None needed, the header is unchanged.
+   * - S3
+     - The supply transfer down to 10 kHz cannot be read from transients of a
+       7.5 GHz ring, and a filter returned to vdd opens an unmeasured path
+       through the idle buffer.
+     - serious
+     - Supply figures are to come from short static decks and ``.ac`` runs
+       of each block's netlist with vdd as the source. The filter stays on
+       vss.
+     - Not covered yet (supply_figures in ``signoff/pending``).
+   * - S4
+     - A header in saturation puts its whole drain noise into the ring.
+     - minor
+     - Set aside with S1.
+     - None needed.
+   * - S5
+     - With the filter on vdd, c1 follows the supply while the ladder follows
+       0.464 of it, about 35 tracking steps over ±5%.
+     - minor
+     - Set aside with S1. The tracking taps are to be checked against a slow
+       supply drift in the track bench.
+     - Not covered yet: the track bench is not built.
+   * - J1
+     - Scaling only the filter resistors and Rb would put 228 to 240 mV across
+       the pump's degeneration, out of its headroom.
+     - fatal
+     - Every element of the core scales, degeneration, bias branches and
+       compensation included.
+     - Not covered yet: the core is not scaled.
+   * - J2
+     - Supply pushing does not scale, so the rail must be stated for 0.5 ps,
+       not 1 ps.
+     - serious
+     - jitter_low is device noise only, and the datasheet is to give the rail
+       noise and ripple that add 0.5 ps, with the rail current.
+     - Not covered yet (supply_figures in ``signoff/pending``).
+   * - J3
+     - Channel 2 from cold is not the worst lock point, and a fixed kick is a
+       quarter of its size on nodes four times larger.
+     - serious
+     - jitter_worst_ps over every pm point, the ring at the two extreme lock
+       points, the kick scaled with the nodes.
+     - Not covered yet: jitter_low is in ``signoff/pending``.
+   * - J4
+     - R3 at an eighth with C3 at eight times but C2 at four lowers the ss
+       margin to 58.4°.
+     - minor
+     - C3 with the vco input at six times.
+     - Not covered yet: the filter is not scaled.
+   * - J5
+     - Plate-bias devices and force switches left unscaled settle four times
+       slower than the bench and controller waits allow.
+     - minor
+     - They scale with the core, and the waits are to be checked at ss.
+     - Not covered yet: the core is not scaled.
