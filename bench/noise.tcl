@@ -235,7 +235,7 @@ proc bias_table {} {
 }
 
 proc isf_node {node} {
-    if {$node in {vdd vss}} { return rail }
+    if {$node in {vdd vddr vss}} { return rail }
     if {$node in {o1 o2 o3 vring}} { return $node }
     if {[regexp {^(o[123])_c[0-3]$} $node -> ring]} { return $ring }
     return ""
@@ -244,7 +244,7 @@ proc isf_node {node} {
 proc noise_deck {} {
     global ring_devices recorded vdd vlock band noise_points
     set rows [bias_table]
-    set levels [dict create vdd $vdd vss 0 vctrl $vlock]
+    set levels [dict create vdd $vdd vddr $vdd vss 0 vctrl $vlock]
     foreach level [blocks::bits $band 4] bit {3 2 1 0} { dict set levels band$bit $level }
 
     set netlist ""
