@@ -125,3 +125,21 @@ with an empty HOME: exit 0, every row of the loop bench met at tt with the
 figures of the CI run, and doc/plots/lock_tt.png delivered, in about 31
 minutes of wall time from set-up, with nothing else on the machine (lock deck 7.4 s of
 CPU per simulated ns).
+
+## 4. The run of commit ae101bf
+
+`bash .ci/run` ran on a fresh clone of commit ae101bf with an empty HOME and
+`CI=true`, with nothing else running, and exited with 0 after 1602 s of wall
+time (spec phase of mazclk 1193 s, faults phase 382 s, crossings 461 s
+beside it). mazclk ended SIGNOFF OPEN (23 of 32 spec items, the open ones all
+in `signoff/pending`, all five faults caught) and crossings SIGNOFF PASS. The
+machine ran the lock decks much faster than in the run of 451bc2f: the loop
+benches took 18.6, 19.2 and 19.2 CPU minutes at tt, ss and ff, so the run
+exceeds its longest loop bench by about 7 minutes. The noise bench now runs
+at every corner, because jitter_low is judged at tt, ss and ff, for 2.5 CPU
+minutes a corner. The command benches printed these CPU minutes in all:
+loop 57.1, model 20.1, qdiv_mismatch 11.9, flow 11.2, pm 7.7, noise 7.6,
+logic 7.1. The decks (vco, cp, outbuf, qdiv) and cp_mismatch print no CPU
+time, and their run folders were not timed in this run. An earlier run of
+commit b26e0ae ended SIGNOFF FAIL in 1569 s, because the noise bench found no
+voltage for the ring's new supply node vddr.
