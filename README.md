@@ -117,7 +117,12 @@ singular-matrix warning during an operating point of its pump deck, which
 then converged. The pump deck now passes that warning, as the other decks
 with a shunt on every node do, and `signoff sim signoff/crossings.toml pm`
 at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees, and `signoff run signoff/crossings.toml` on commit 736fcc7 ended `SIGNOFF PASS`; the whole CI was not run again
-(doc/notes/pm-pump-op-cells.md). The row jitter_low (at most 1.0 ps
+(doc/notes/pm-pump-op-cells.md). The CI run of commit ae101bf, after the
+ring's supply pin was brought out, ended SIGNOFF OPEN for mazclk with only the
+rows of `signoff/pending` open and all five faults caught (of its figures,
+only the loop's static phase error, spur and power and the jitter at ss were
+read against the table, and they agree), and SIGNOFF PASS for crossings; its noise bench at tt read a
+kick sign spread of 39% (doc/notes/noise-tt-isf-spread.md). The row jitter_low (at most 1.0 ps
 at the worst lock point at every corner) waits for the loop core's scaling
 in impedance and for the noise bench's worst-point reading, and the ring has
 its own supply pin vddr, which every bench ties to vdd. The temperature
