@@ -143,3 +143,11 @@ logic 7.1. The decks (vco, cp, outbuf, qdiv) and cp_mismatch print no CPU
 time, and their run folders were not timed in this run. An earlier run of
 commit b26e0ae ended SIGNOFF FAIL in 1569 s, because the noise bench found no
 voltage for the ring's new supply node vddr.
+
+The lock decks inside the loop benches took 870, 781 and 826 s of CPU at ff,
+ss and tt, so the run's 1602 s exceed its longest lock deck (ff, 14.5
+minutes) by about 12 minutes. The faults' reruns printed these CPU minutes:
+bandsearch_farther_neighbour (logic) 6.5, ctrl_route_single_pass (flow)
+10.1, filter_c1_decade (pm) 2.5, 2.2 and 3.3 at tt, ss and ff. The reruns of
+replica_resistor_value (cp deck) and qdiv_buffer_half_drive (qdiv deck) print
+no CPU time and were not timed.
