@@ -56,6 +56,16 @@ def test_shift_at_reads_a_step_between_two_lines():
     assert noise.shift_at(before, after, 10.3 * PERIOD) == pytest.approx(0.2e-12)
 
 
+@pytest.mark.parametrize("shift", [-0.2e-12, 0.2e-12])
+def test_shift_at_a_kick_just_before_an_edge(shift):
+    # the kick falls 0.1 ps before the edge; an edge moved by 0.2 ps either way
+    # must read as 0.2 ps, not as a period less or more
+    before = (PERIOD, 0.0, None)
+    after = (PERIOD, shift, None)
+    for instant in (10 * PERIOD - 0.1e-12, 10 * PERIOD + 0.1e-12):
+        assert noise.shift_at(before, after, instant) == pytest.approx(shift)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_sensitivity_recovers_a_known_isf(sign):
     def isf(phase):
@@ -76,6 +86,32 @@ def test_sensitivity_fails_without_edges_after_a_kick():
     t, v = square_wave(edges, edges[-1])
     with pytest.raises(ValueError):
         noise.sensitivity(t, v, LEVEL, [(edges[-2] + 0.1 * PERIOD, 1e-15, edges[-1])], 2.0)
+
+
+def kicked_ring_files(tmp_path, gain_positive, gain_negative):
+    """Files of a one-node kicked ring whose kicks move edges by gain x sin."""
+    kicks = [(2e-9 + k * 5.1 * PERIOD, 0.5e-15 * (-1) ** k) for k in range(24)]
+    gains = {True: gain_positive, False: gain_negative}
+    moves = [(instant, charge * gains[charge > 0]) for instant, charge in kicks]
+    edges = shifted_edges(moves, 200, lambda phase: math.sin(2 * math.pi * phase))
+    t, v = square_wave(edges, edges[-1])
+    np.savetxt(tmp_path / "wave.dat", np.column_stack((t, v)))
+    (tmp_path / "columns.txt").write_text("o1\n")
+    (tmp_path / "kicks.txt").write_text("".join(f"o1 {instant:.12g} {charge:.6g}\n" for instant, charge in kicks))
+    return ["isf", "--wave", str(tmp_path / "wave.dat"), "--columns", str(tmp_path / "columns.txt"),
+            "--kicks", str(tmp_path / "kicks.txt"), f"--kicks-end={kicks[-1][0] + 5 * PERIOD:.12g}",
+            "--level", str(LEVEL), "--out", str(tmp_path / "isf.dat"), "--bias", str(tmp_path / "bias.dat")]
+
+
+def test_isf_reads_linear_kicks(tmp_path, capsys):
+    assert noise.main(kicked_ring_files(tmp_path, 1000.0, 1000.0)) == 0
+    assert "isf_sign_spread_pct" in capsys.readouterr().out
+
+
+def test_isf_fails_on_kicks_that_differ_by_sign(tmp_path, capsys):
+    # a ring that answers a negative kick at half the gain of a positive one
+    assert noise.main(kicked_ring_files(tmp_path, 1000.0, 500.0)) == 1
+    assert "not linear" in capsys.readouterr().err
 
 
 def test_periodic_interp_wraps():

@@ -73,12 +73,19 @@ def edge_line(edges, start, stop, least=3):
 
 
 def shift_at(line_before, line_after, instant):
-    """Delay of the first edge after instant, after the kick less before it."""
-    times = []
-    for period, origin, _ in (line_before, line_after):
-        count = math.ceil((instant - origin) / period)
-        times.append(origin + count * period)
-    return times[1] - times[0]
+    """Delay of the first edge after instant, after the kick less before it.
+
+    The two lines are read at the same edge: the after line's edge nearest
+    the before line's first edge after instant. Reading each line's own first
+    edge after instant would count one period too many or too few when a kick
+    falls within its own delay of an edge.
+    """
+    period, origin, _ = line_before
+    count = math.ceil((instant - origin) / period)
+    before = origin + count * period
+    period_after, origin_after, _ = line_after
+    after = origin_after + round((before - origin_after) / period_after) * period_after
+    return after - before
 
 
 # ----------------------------------------------------------------------------
@@ -195,6 +202,10 @@ def run_isf(args):
     print(f"period_s = {period:.9g}")
     print(f"kicks = {len(schedule)}")
     print(f"isf_sign_spread_pct = {100 * max(spreads):.6g}")
+    if 100 * max(spreads) > args.spread_limit:
+        worst = kicked[int(np.argmax(spreads))]
+        raise ValueError(f"the kicks of {worst} differ by {100 * max(spreads):.3g}% between their signs, "
+                         f"above {args.spread_limit:g}%: the ring's response is not linear in the kick")
     periods = found[:, 2]
     print(f"period_spread_ppm = {1e6 * (periods.max() - periods.min()) / periods.mean():.6g}")
 
@@ -481,6 +492,8 @@ def build_parser():
     isf.add_argument("--pushing", type=float, nargs=5, metavar=("LOW_START", "LOW_STOP",
                      "HIGH_START", "HIGH_STOP", "DELTA"), help="supply steps after the kicks")
     isf.add_argument("--agree", type=float, default=5e-4, help="two windows' agreement")
+    isf.add_argument("--spread-limit", type=float, default=10.0,
+                     help="largest kick sign spread in percent that is read as linear")
 
     budget = commands.add_parser("budget", help="jitter of the loop by source")
     budget.add_argument("--isf", required=True)
