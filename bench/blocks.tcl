@@ -761,6 +761,131 @@ proc blocks::calibrate {channels} {
 # ============================================================================
 # Pump
 # ============================================================================
+# ============================================================================
+# Lock points in reach
+# ============================================================================
+# Every {band channel code} that calibration or a channel write can set. A
+# write keeps the band while the target lies in the reach of the kept counts
+# scaled to the new divide ratio, and sets the law's code on them, clamped. A
+# flagged channel is never released, so no write starts from it. Each point
+# holds written (1 if no cold calibration sets it) and from (the channels
+# whose writes reach it).
+proc blocks::reach {calibration channels} {
+    variable fref
+    set points {}
+    foreach channel $channels {
+        set entry [dict get $calibration $channel]
+        dict set points [list [dict get $entry band] $channel [dict get $entry code]] [dict create written 0 from {}]
+    }
+    set writes {}
+    set requests {}
+    foreach channel $channels {
+        set entry [dict get $calibration $channel]
+        if {![dict get $entry trim_ok]} continue
+        foreach other $channels {
+            if {$other == $channel} continue
+            lappend writes [list [dict get $entry band] $channel $other]
+            lappend requests [join [list [expr {28 + $channel}] [expr {28 + $other}] \
+                                        [dict get $entry count_lo] [dict get $entry count_hi]] :]
+        }
+    }
+    set found {}
+    if {[llength $requests]} {
+        set found [python -m mazclk.calib --fref $fref rescale {*}$requests]
+    }
+    set index 0
+    foreach write $writes {
+        lassign $write band source destination
+        set kept [expr {int([need $found kept_$index])}]
+        set code [expr {int([need $found code_$index])}]
+        set raw [expr {[dict exists $found code_raw_$index] ? int([dict get $found code_raw_$index]) : "none"}]
+        say [format "write on band %d from channel %d to %d: counts %d and %d, code %d (law %s), reach %d to %d, %s" \
+                 $band $source $destination [expr {int([need $found count_lo_$index])}] \
+                 [expr {int([need $found count_hi_$index])}] $code $raw \
+                 [expr {int([need $found reach_lo_$index])}] \
+                 [expr {int([need $found reach_hi_$index])}] \
+                 [expr {$kept ? "band kept" : "calibration restarts"}]]
+        if {$kept} {
+            set key [list $band $destination $code]
+            if {![dict exists $points $key]} { dict set points $key [dict create written 1 from {}] }
+            dict set points $key from [concat [dict get $points $key from] $source]
+        }
+        incr index
+    }
+    return $points
+}
+
+# {band channel} pairs of the points that no cold channel shares
+proc blocks::written_pairs {points calibration channels} {
+    set cold {}
+    foreach channel $channels {
+        dict set cold [list [dict get $calibration $channel band] $channel] $channel
+    }
+    set pairs {}
+    foreach key [dict keys $points] {
+        set pair [lrange $key 0 1]
+        if {![dict exists $cold $pair] && $pair ni $pairs} { lappend pairs $pair }
+    }
+    return $pairs
+}
+
+# Lock vctrl and Kvco of {band channel} pairs, placed as lock_points places
+# them, with every pair of a round in one ring run
+proc blocks::pair_locks {pairs} {
+    variable slope_step
+    variable state
+    set step $slope_step
+    set vdd $state(vdd)
+    set result {}
+    set open $pairs
+    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
+        set centres {}
+        set points {}
+        foreach pair $open {
+            lassign $pair band channel
+            set centre [interpolate $band [target $channel]]
+            set centre [expr {round($centre / 0.0005) * 0.0005}]
+            set centre [expr {min(max($centre, $step + 0.01), $vdd - $step - 0.01)}]
+            dict set centres $pair $centre
+            lappend points [list $band [expr {$centre - $step}]] [list $band [expr {$centre + $step}]]
+        }
+        ring reach$round $points
+
+        set still {}
+        foreach pair $open {
+            lassign $pair band channel
+            set centre [dict get $centres $pair]
+            set v0 [expr {$centre - $step}]
+            set v1 [expr {$centre + $step}]
+            set f0 [frequency $band $v0]
+            set f1 [frequency $band $v1]
+            set f [target $channel]
+            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $pair; continue }
+            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
+            if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
+            set vlock [expr {$v0 + ($f - $f0) / $kvco}]
+            dict set result $pair [dict create vlock $vlock kvco $kvco]
+            say [format "band %d at channel %d: lock vctrl %.4f V, Kvco %.4g GHz/V" \
+                     $band $channel $vlock [expr {$kvco / 1e9}]]
+        }
+        set open $still
+    }
+    if {[llength $open]} { error "no lock point found for band and channel [join $open {, }]" }
+    return $result
+}
+
+# Lock vctrl and Kvco of every {band channel} pair of the points: the cold
+# channels' from calibration, the written pairs' from their own ring runs
+proc blocks::reach_locks {points calibration channels} {
+    set locks [pair_locks [written_pairs $points $calibration $channels]]
+    foreach channel $channels {
+        set entry [dict get $calibration $channel]
+        dict set locks [list [dict get $entry band] $channel] \
+            [dict create vlock [dict get $entry vlock] kvco [dict get $entry kvco]]
+    }
+    return $locks
+}
+
 proc blocks::pump_body {} {
     return "
 vsupply vdd 0 {vdd}

@@ -2,6 +2,12 @@
 # ----------------------------------------------------------------------------
 # noise.tcl  noise budget of the locked loop at one corner
 # ----------------------------------------------------------------------------
+# The budget at the lock point of channel 2 (row jitter), and at every point
+# that calibration or a channel write can set, with the worst of them printed
+# as jitter_worst_ps (row jitter_low). The ring is read at three points: the
+# channel-2 point and the corner's lowest and highest lock vctrl. At the
+# channel-2 point the bench also gives the supply ripple and flat noise on
+# vddr that add 0.5 ps rms to the loop's own jitter (vddr_*).
 # Run by signoff from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set. Only "name = value" lines go to stdout; everything else is
 # logged in SIGNOFF_DIR.
@@ -16,14 +22,19 @@ set dir $blocks::state(dir)
 # Settings
 # ============================================================================
 set channel      2
+set channels     {0 1 2 3 4}
 set n_divide     [expr {28 + $channel}]
-set f_target     [blocks::target $channel]
-set period       [expr {1.0 / $f_target}]
 set kicked       {o1 o2 o3 vring}
-set kicks        30
-set kick_charge  0.5e-15
+# kicks a node: 30 phases of the cycle, each kicked once of either sign
+set kicks        60
+# 0.5 fC was linear on the ring of 144-fin stages; the kick scales with the
+# ring's node charge, read from the width of its first stage (N3)
+set kick_at_fins 0.5e-15
+set kick_fins    144
 set kick_width   2e-12
-set kick_spacing 5
+# periods from kick to kick: 2 to settle, then edges for the line after one
+# kick and before the next, which ends where the next kick's current starts
+set kick_spacing 6
 set settle       5e-9
 set steps        200
 set supply_step  0.010
@@ -49,10 +60,12 @@ proc temperature {} {
 set temp [temperature]
 
 # ============================================================================
-# Lock point as calibration sets it
+# Lock points as calibration and channel writes set them
 # ============================================================================
+# The channel-2 point keeps the row jitter; every point in reach is judged
+# for jitter_low, as the pm bench places them (blocks::reach).
 set filter      [blocks::filter]
-set calibration [blocks::calibrate [list $channel]]
+set calibration [blocks::calibrate $channels]
 set lock        [dict get $calibration $channel]
 set band        [dict get $lock band]
 set trim        [dict get $lock code]
@@ -60,8 +73,35 @@ set vlock       [dict get $lock vlock]
 set kvco        [dict get $lock kvco]
 if {![dict get $lock trim_ok]} { error "trim flags failure at channel $channel: there is no lock point" }
 
-set pump     [dict get [blocks::pump pump [list [list $trim $vlock]]] [list $trim $vlock]]
-set icp_dc   [dict get $pump icp]
+set points [blocks::reach $calibration $channels]
+set locks  [blocks::reach_locks $points $calibration $channels]
+set keys   [lsort -dictionary [dict keys $points]]
+set reach_pump {}
+foreach key $keys {
+    lassign $key point_band point_channel point_code
+    set point [list $point_code [dict get $locks [list $point_band $point_channel] vlock]]
+    if {$point ni $reach_pump} { lappend reach_pump $point }
+}
+set pump_all [blocks::pump pump $reach_pump]
+
+# the lowest and highest lock vctrl of the corner, where the ring is read
+set extremes {}
+foreach key $keys {
+    lassign $key point_band point_channel
+    set point_vlock [dict get $locks [list $point_band $point_channel] vlock]
+    if {![dict exists $extremes low] || $point_vlock < [lindex [dict get $extremes low] 1]} {
+        dict set extremes low [list $point_band $point_vlock $point_channel]
+    }
+    if {![dict exists $extremes high] || $point_vlock > [lindex [dict get $extremes high] 1]} {
+        dict set extremes high [list $point_band $point_vlock $point_channel]
+    }
+}
+foreach side {low high} {
+    lassign [dict get $extremes $side] point_band point_vlock point_channel
+    blocks::say [format "ring read at the %s lock vctrl: band %d, channel %d, %.4f V" $side $point_band $point_channel $point_vlock]
+}
+
+set icp_dc   [dict get $pump_all [list $trim $vlock] icp]
 set cin      [blocks::input_capacitance $band $vlock]
 set detector [blocks::detector $trim $vlock $cin]
 set pd_gain  [expr {-[dict get $detector slope] / $icp_dc}]
@@ -104,6 +144,10 @@ proc ring_cell {} {
     return [list $text $devices]
 }
 lassign [ring_cell] ring_text ring_devices
+set first_stage [lsearch -inline -index 0 -nocase $ring_devices N3]
+if {![regexp {nfin=(\d+)} [lindex $first_stage 6] -> stage_fins]} { error "vco: no nfin on the first stage N3" }
+set kick_charge [expr {$kick_at_fins * $stage_fins / $kick_fins}]
+blocks::say [format "kick charge %.3g fC for a first stage of %d fins" [expr {$kick_charge * 1e15}] $stage_fins]
 
 set plates {}
 foreach node {o1 o2 o3} {
@@ -114,46 +158,56 @@ set recorded [concat {o1 o2 o3 vring dummy} $plates]
 # ============================================================================
 # Kicks, then two supply levels
 # ============================================================================
-# Every node gets its kicks in turn, each a 2 ps triangle of 0.5 fC, with
-# signs alternating so that a kick too large to be linear shows as a spread
-# between the two signs. Kicks fall (spacing + 1/kicks) periods apart, so
-# they step through the cycle. The supply then holds 10 mV below and above
-# vdd for the pushing.
-set schedule {}
-set sources {}
-set at $settle
-set gap [expr {($kick_spacing + 1.0 / $kicks) * $period}]
-set peak [expr {2 * $kick_charge / $kick_width}]
-foreach node $kicked {
-    set points "0 0"
-    for {set k 0} {$k < $kicks} {incr k} {
-        set sign [expr {$k % 2 ? -1 : 1}]
-        set centre [expr {$at + $kick_width / 2}]
-        lappend schedule [format "%s %.12g %.6g" $node $centre [expr {$sign * $kick_charge}]]
-        append points [format " %.12g 0 %.12g %.6g %.12g 0" $at $centre [expr {$sign * $peak}] \
-                           [expr {$at + $kick_width}]]
-        set at [expr {$at + $gap}]
+# Every node gets its kicks in turn, each a 2 ps triangle of the kick charge.
+# They come in pairs of opposite sign, spacing periods of the ring at its
+# target apart, so that both kicks of a pair meet the cycle at one phase and a
+# kick too large to be linear shows as a spread within the pairs even where
+# the sensitivity is steep; from one pair to the next the kicks step
+# 1/(kicks/2) of a period through the cycle. The supply then holds 10 mV below
+# and above vdd for the pushing. The plan of one reading is kept in the array
+# plan($name,...).
+proc kick_plan {name period} {
+    global kicked kicks kick_charge kick_width kick_spacing settle supply_step supply_hold vdd dir recorded plan
+    set schedule {}
+    set sources {}
+    set at $settle
+    set pair_gap [expr {$kick_spacing * $period}]
+    set step_gap [expr {($kick_spacing + 2.0 / $kicks) * $period}]
+    set peak [expr {2 * $kick_charge / $kick_width}]
+    foreach node $kicked {
+        set points "0 0"
+        for {set k 0} {$k < $kicks} {incr k} {
+            set sign [expr {$k % 2 ? -1 : 1}]
+            set centre [expr {$at + $kick_width / 2}]
+            lappend schedule [format "%s %.12g %.6g" $node $centre [expr {$sign * $kick_charge}]]
+            append points [format " %.12g 0 %.12g %.6g %.12g 0" $at $centre [expr {$sign * $peak}] \
+                               [expr {$at + $kick_width}]]
+            set at [expr {$at + ($k % 2 ? $step_gap : $pair_gap)}]
+        }
+        lappend sources "ikick_$node 0 $node pwl($points)"
     }
-    lappend sources "ikick_$node 0 $node pwl($points)"
+    set plan($name,period)     $period
+    set plan($name,sources)    $sources
+    set plan($name,kicks_end)  [expr {$at - $step_gap + $kick_spacing * $period}]
+    set plan($name,low_start)  [expr {$plan($name,kicks_end) + 50e-12}]
+    set plan($name,low_stop)   [expr {$plan($name,low_start) + $supply_hold}]
+    set plan($name,high_start) [expr {$plan($name,low_stop) + 50e-12}]
+    set plan($name,stop)       [expr {$plan($name,high_start) + $supply_hold}]
+
+    set handle [open [file join $dir ${name}_kicks.txt] w]
+    puts $handle [join $schedule \n]
+    close $handle
+    set handle [open [file join $dir ${name}_columns.txt] w]
+    puts $handle $recorded
+    close $handle
 }
-set kicks_end [expr {$at - $gap + $kick_spacing * $period}]
-set low_start  [expr {$kicks_end + 50e-12}]
-set low_stop   [expr {$low_start + $supply_hold}]
-set high_start [expr {$low_stop + 50e-12}]
-set stop       [expr {$high_start + $supply_hold}]
-set low  [expr {$vdd - $supply_step}]
-set high [expr {$vdd + $supply_step}]
 
-set handle [open [file join $dir kicks.txt] w]
-puts $handle [join $schedule \n]
-close $handle
-set handle [open [file join $dir columns.txt] w]
-puts $handle $recorded
-close $handle
-
-proc isf_deck {} {
-    global ring_text band vlock sources recorded stop steps period
-    global kicks_end low_start low_stop high_start low high vdd
+proc isf_deck {name ring_band ring_vlock} {
+    global ring_text recorded steps vdd supply_step plan
+    set period $plan($name,period)
+    set stop $plan($name,stop)
+    set low  [expr {$vdd - $supply_step}]
+    set high [expr {$vdd + $supply_step}]
     set ic [list "v(o1)=0" "v(o2)={vdd}" "v(o3)=0"]
     foreach node {o1 o2 o3} level [list 0 $vdd 0] {
         foreach bit {0 1 2 3} { lappend ic "v(xvco.${node}_c$bit)=[blocks::plate_level $level]" }
@@ -165,10 +219,10 @@ proc isf_deck {} {
     set maxstep [format %.6g [expr {$period / $steps}]]
     return "
 $ring_text
-vsupply vdd    0 pwl(0 {vdd} $kicks_end {vdd} $low_start $low $low_stop $low $high_start $high)
-vtune   vctrl  0 $vlock
-xvco    vctrl [blocks::rails $band 4] o1 o2 o3 vdd vdd 0 vring vco_open
-[join $sources \n]
+vsupply vdd    0 pwl(0 {vdd} $plan($name,kicks_end) {vdd} $plan($name,low_start) $low $plan($name,low_stop) $low $plan($name,high_start) $high)
+vtune   vctrl  0 $ring_vlock
+xvco    vctrl [blocks::rails $ring_band 4] o1 o2 o3 vdd vdd 0 vring vco_open
+[join $plan($name,sources) \n]
 
 * loads as in the oscillator bench, the serializer gate beyond outbuf left out
 xoutbuf o1 clk_out vdd 0 outbuf
@@ -184,26 +238,24 @@ tran [format %.6g [expr {$maxstep / 2}]] $stop 0 $maxstep uic
 [blocks::reached $stop]
 set wr_singlescale
 option numdgt=12
-wrdata wave.dat [join $vectors]
+wrdata ${name}_wave.dat [join $vectors]
 [blocks::complete]
 .endc
 "
 }
-set started [cpu_seconds]
-blocks::run_deck isf [isf_deck]
-blocks::say "kicked ring: [expr {[cpu_seconds] - $started}] s of CPU for [format %.4g [expr {$stop * 1e9}]] ns"
 
-set isf_found [blocks::values [exec $blocks::state(python) -m mazclk.noise isf \
-    --wave [file join $dir wave.dat] --columns [file join $dir columns.txt] \
-    --kicks [file join $dir kicks.txt] --kicks-end $kicks_end --level [expr {$vdd / 2}] \
-    --settle 2 --phases $kicks --out [file join $dir isf.dat] --bias [file join $dir bias.dat] \
-    --pushing [expr {$low_start + $supply_wait}] $low_stop \
-              [expr {$high_start + $supply_wait}] $stop $supply_step \
-    2>@ $blocks::state(log)]]
-set pushing [blocks::need $isf_found pushing_hz_per_v]
-foreach node $kicked {
-    blocks::say [format "isf of %s: peak %.4g s/C, mean %.4g s/C" $node \
-                     [blocks::need $isf_found isf_${node}_peak] [blocks::need $isf_found isf_${node}_mean]]
+# The kicked ring of one reading and its sensitivities; the figures of
+# mazclk.noise isf
+proc read_isf {name ring_band ring_vlock} {
+    global dir kicks vdd supply_wait supply_step plan kick_width
+    blocks::run_deck ${name}_isf [isf_deck $name $ring_band $ring_vlock]
+    return [blocks::values [exec $blocks::state(python) -m mazclk.noise isf \
+        --wave [file join $dir ${name}_wave.dat] --columns [file join $dir ${name}_columns.txt] \
+        --kicks [file join $dir ${name}_kicks.txt] --kicks-end $plan($name,kicks_end) --level [expr {$vdd / 2}] \
+        --settle 2 --kick-width $kick_width --phases $kicks --out [file join $dir ${name}_isf.dat] --bias [file join $dir ${name}_bias.dat] \
+        --pushing [expr {$plan($name,low_start) + $supply_wait}] $plan($name,low_stop) \
+                  [expr {$plan($name,high_start) + $supply_wait}] $plan($name,stop) $supply_step \
+        2>@ $blocks::state(log)]]
 }
 
 # ============================================================================
@@ -222,15 +274,15 @@ proc sparse_only {name} {
     }
 }
 
-proc bias_table {} {
+proc bias_table {name} {
     global dir recorded kicks
     set rows {}
-    foreach line [split [blocks::read_text [file join $dir bias.dat]] \n] {
+    foreach line [split [blocks::read_text [file join $dir ${name}_bias.dat]] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != [llength $recorded] + 1} { error "bias.dat: garbled line '$line'" }
+        if {[llength $line] != [llength $recorded] + 1} { error "${name}_bias.dat: garbled line '$line'" }
         lappend rows $line
     }
-    if {[llength $rows] != $kicks} { error "bias.dat has [llength $rows] phases, not $kicks" }
+    if {[llength $rows] != $kicks} { error "${name}_bias.dat has [llength $rows] phases, not $kicks" }
     return $rows
 }
 
@@ -241,30 +293,32 @@ proc isf_node {node} {
     return ""
 }
 
-proc noise_deck {} {
-    global ring_devices recorded vdd vlock band noise_points
-    set rows [bias_table]
-    set levels [dict create vdd $vdd vddr $vdd vss 0 vctrl $vlock]
-    foreach level [blocks::bits $band 4] bit {3 2 1 0} { dict set levels band$bit $level }
+proc noise_deck {name ring_band ring_vlock} {
+    global ring_devices recorded vdd noise_points
+    set rows [bias_table $name]
+    set levels [dict create vdd $vdd vddr $vdd vss 0 vctrl $ring_vlock]
+    foreach level [blocks::bits $ring_band 4] bit {3 2 1 0} { dict set levels band$bit $level }
 
     set netlist ""
     set names {}
     set list ""
     foreach device $ring_devices {
-        lassign $device name drain gate source bulk model rest
-        set name [string tolower $name]
+        lassign $device device_name drain gate source bulk model rest
+        set device_name [string tolower $device_name]
         set drain_isf [isf_node $drain]
         set source_isf [isf_node $source]
         if {$drain_isf eq "" || $source_isf eq ""} {
-            blocks::say "noise: $name ($drain to $source) drives no ring node and is left out"
+            blocks::say "noise: $device_name ($drain to $source) drives no ring node and is left out"
             continue
         }
-        lappend names [list $name $drain $gate $source $bulk]
-        append list "$name $drain_isf $source_isf\n"
-        append netlist "vd_$name d_$name 0 0\nvg_$name g_$name 0 0 ac 1\nvs_$name s_$name 0 0\nvb_$name b_$name 0 0\n"
-        append netlist "$name d_$name g_$name s_$name b_$name $model $rest\nh_$name sense_$name 0 vd_$name 1\n"
+        lappend names [list $device_name $drain $gate $source $bulk]
+        append list "$device_name $drain_isf $source_isf\n"
+        append netlist "vd_$device_name d_$device_name 0 0\nvg_$device_name g_$device_name 0 0 ac 1\n"
+        append netlist "vs_$device_name s_$device_name 0 0\nvb_$device_name b_$device_name 0 0\n"
+        append netlist "$device_name d_$device_name g_$device_name s_$device_name b_$device_name $model $rest\n"
+        append netlist "h_$device_name sense_$device_name 0 vd_$device_name 1\n"
     }
-    set handle [open [file join $blocks::state(dir) devices.txt] w]
+    set handle [open [file join $blocks::state(dir) ${name}_devices.txt] w]
     puts -nonewline $handle $list
     close $handle
 
@@ -273,42 +327,74 @@ proc noise_deck {} {
         set voltage $levels
         foreach node $recorded value [lrange $row 1 end] { dict set voltage $node $value }
         foreach device $names {
-            lassign $device name drain gate source bulk
+            lassign $device device_name drain gate source bulk
             foreach terminal {d g s b} node [list $drain $gate $source $bulk] {
-                if {![dict exists $voltage $node]} { error "noise: no voltage for node $node of $name" }
-                append control "alter v${terminal}_$name dc = [format %.6g [dict get $voltage $node]]\n"
+                if {![dict exists $voltage $node]} { error "noise: no voltage for node $node of $device_name" }
+                append control "alter v${terminal}_$device_name dc = [format %.6g [dict get $voltage $node]]\n"
             }
         }
         foreach device $names {
-            set name [lindex $device 0]
-            append control "noise v(sense_$name) vg_$name dec 1 1e3 1e10\nsetplot noise1\nwrdata spectra.dat onoise_spectrum\ndestroy all\n"
+            set device_name [lindex $device 0]
+            append control "noise v(sense_$device_name) vg_$device_name dec 1 1e3 1e10\nsetplot noise1\n"
+            append control "wrdata ${name}_spectra.dat onoise_spectrum\ndestroy all\n"
         }
     }
     return "$netlist.control\n$control[blocks::complete]\n.endc\n"
 }
-file delete [file join $dir spectra.dat]
-set started [cpu_seconds]
-blocks::run_deck device_noise [noise_deck]
-sparse_only device_noise
-blocks::say "device noise: [expr {[cpu_seconds] - $started}] s of CPU"
+
+# ============================================================================
+# Three ring readings side by side
+# ============================================================================
+# The ring at the channel-2 lock point (mid), which the row jitter keeps, and
+# at the corner's lowest and highest lock vctrl (low, high), which bound the
+# ring's noise at every point in reach for jitter_low
+set readings [dict create mid [list $band $vlock $channel] \
+                          low [dict get $extremes low] high [dict get $extremes high]]
+proc ring_reading {name} {
+    global readings isf_found
+    lassign [dict get $readings $name] ring_band ring_vlock ring_channel
+    kick_plan $name [expr {1.0 / [blocks::target $ring_channel]}]
+    set found [read_isf $name $ring_band $ring_vlock]
+    file delete [file join $blocks::state(dir) ${name}_spectra.dat]
+    blocks::run_deck ${name}_noise [noise_deck $name $ring_band $ring_vlock]
+    sparse_only ${name}_noise
+    set isf_found($name) $found
+}
+blocks::parallel {ring_reading mid} {ring_reading low} {ring_reading high}
+
+set pushing [blocks::need $isf_found(mid) pushing_hz_per_v]
+foreach node $kicked {
+    blocks::say [format "isf of %s: peak %.4g s/C, mean %.4g s/C" $node \
+                     [blocks::need $isf_found(mid) isf_${node}_peak] [blocks::need $isf_found(mid) isf_${node}_mean]]
+}
+set spread 0
+set period_spread 0
+foreach name {mid low high} {
+    set spread [expr {max($spread, [blocks::need $isf_found($name) isf_sign_spread_pct])}]
+    set period_spread [expr {max($period_spread, [blocks::need $isf_found($name) period_spread_ppm])}]
+    blocks::say [format "ring reading %s: pushing %.4g MHz/mV, kick sign spread %.3g%%" $name \
+                     [expr {[blocks::need $isf_found($name) pushing_hz_per_v] / 1e9}] \
+                     [blocks::need $isf_found($name) isf_sign_spread_pct]]
+}
 
 # ============================================================================
 # Pump and bias noise in and out of the reset pulse
 # ============================================================================
 # The pump's output and C1's node are held at the lock vctrl, so the filter's
 # own resistors are out of the reading and enter the budget on their own.
-proc pump_noise_deck {} {
-    global trim vlock vdd
+proc pump_noise_deck {file points} {
+    global vdd
+    lassign [lindex $points 0] code vctrl
     set body "
 vsupply vdd 0 {vdd} ac 1
-vpump   out 0 $vlock
-vc1     c1  0 $vlock
+vpump   out 0 $vctrl
+vc1     c1  0 $vctrl
 vup     up  0 0
 vupb    upb 0 {vdd}
 vdn     dn  0 0
 vdnb    dnb 0 {vdd}
 "
-    foreach level [blocks::bits $trim 5] bit {4 3 2 1 0} { append body "vtrim$bit trim$bit 0 $level\n" }
+    foreach level [blocks::bits $code 5] bit {4 3 2 1 0} { append body "vtrim$bit trim$bit 0 $level\n" }
     append body "xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
 xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 hsense  sense 0 vpump 1
@@ -317,31 +403,41 @@ hsense  sense 0 vpump 1
 .control
 set sqrnoise
 set appendwrite
-noise v(sense) vsupply dec 5 1e3 1e11
-setplot noise1
-wrdata pump_spectra.dat onoise_spectrum
-destroy all
 "
-    foreach source {vup vupb vdn vdnb} level [list $vdd 0 $vdd 0] { append body "alter $source dc = $level\n" }
-    append body "noise v(sense) vsupply dec 5 1e3 1e11
-setplot noise1
-wrdata pump_spectra.dat onoise_spectrum
-[blocks::complete]
-.endc
-"
+    foreach point $points {
+        lassign $point code vctrl
+        foreach level [blocks::bits $code 5] bit {4 3 2 1 0} { append body "alter vtrim$bit dc = $level\n" }
+        append body "alter vpump dc = $vctrl\nalter vc1 dc = $vctrl\n"
+        foreach mode {idle both} levels [list [list 0 $vdd 0 $vdd] [list $vdd 0 $vdd 0]] {
+            foreach source {vup vupb vdn vdnb} level $levels { append body "alter $source dc = $level\n" }
+            append body "noise v(sense) vsupply dec 5 1e3 1e11\nsetplot noise1\nwrdata $file onoise_spectrum\ndestroy all\n"
+        }
+    }
+    append body "[blocks::complete]\n.endc\n"
     return $body
 }
-file delete [file join $dir pump_spectra.dat]
-blocks::run_deck pump_noise [pump_noise_deck]
-sparse_only pump_noise
+# the channel-2 point, and every point in reach in the order of its keys
+set reach_points {}
+foreach key $keys {
+    lassign $key point_band point_channel point_code
+    lappend reach_points [list $point_code [dict get $locks [list $point_band $point_channel] vlock]]
+}
+file delete [file join $dir pump_spectra.dat] [file join $dir reach_pump_spectra.dat]
+blocks::parallel {
+    blocks::run_deck pump_noise [pump_noise_deck pump_spectra.dat [list [list $trim $vlock]]]
+    sparse_only pump_noise
+} {
+    blocks::run_deck reach_pump_noise [pump_noise_deck reach_pump_spectra.dat $reach_points]
+    sparse_only reach_pump_noise
+}
 
 # ============================================================================
 # Budget
 # ============================================================================
 set c3 [expr {[dict get $filter c3] + $cin}]
 set report [exec $blocks::state(python) -m mazclk.noise budget \
-    --isf [file join $dir isf.dat] --devices [file join $dir devices.txt] \
-    --spectra [file join $dir spectra.dat] --points $noise_points \
+    --isf [file join $dir mid_isf.dat] --devices [file join $dir mid_devices.txt] \
+    --spectra [file join $dir mid_spectra.dat] --points $noise_points \
     --pump [file join $dir pump_spectra.dat] --pump-points $pump_points --reset $reset \
     --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide --fref $blocks::fref \
     --r1 [dict get $filter r1] --c1 [dict get $filter c1] --c2 [dict get $filter c2] \
@@ -354,16 +450,59 @@ foreach name {jitter_ps jitter_ring_ps jitter_pump_ps jitter_r1_ps jitter_r3_ps 
               share_ring_pct share_pump_pct share_r1_pct share_r3_pct share_divider_pct
               flicker_corner_mhz ring_pn_1mhz_dbc ring_pn_10mhz_dbc pn_1mhz_dbc crossover_mhz
               pump_duty supply_ripple_fref_mv supply_ripple_band_mv supply_ripple_band_at_mhz
-              supply_noise_nv_rthz} {
+              supply_noise_nv_rthz vddr_added_ps vddr_ripple_fref_mv vddr_ripple_band_mv
+              vddr_ripple_band_at_mhz vddr_noise_nv_rthz} {
     blocks::figure $name [blocks::need $found $name]
 }
 blocks::figure pushing_mhz_per_mv [expr {$pushing / 1e9}]
-blocks::figure isf_sign_spread_pct [blocks::need $isf_found isf_sign_spread_pct]
-blocks::figure period_spread_ppm [blocks::need $isf_found period_spread_ppm]
+blocks::figure isf_sign_spread_pct $spread
+blocks::figure period_spread_ppm $period_spread
 blocks::figure band     $band
 blocks::figure trim     $trim
 blocks::figure vlock_v  $vlock
 blocks::figure kvco_ghz_per_v [expr {$kvco / 1e9}]
 blocks::figure icp_ua   [expr {$icp * 1e6}]
 blocks::figure pd_gain  $pd_gain
+
+# ============================================================================
+# Every point in reach, and the worst (jitter_low)
+# ============================================================================
+# Each point with its own Icp (the detector gain of channel 2 times its pump
+# current), Kvco, N and pump noise; the ring's noise from the largest of the
+# three readings (mid, low, high)
+set lines {}
+foreach key $keys {
+    lassign $key point_band point_channel point_code
+    set point_lock [dict get $locks [list $point_band $point_channel]]
+    set point_vlock [dict get $point_lock vlock]
+    set point_icp [expr {$pd_gain * [dict get $pump_all [list $point_code $point_vlock] icp]}]
+    lappend lines [format "%d %d %d %d %.6g %.6g %.6g" $point_band $point_channel $point_code \
+                       [expr {28 + $point_channel}] $point_icp [dict get $point_lock kvco] $point_vlock]
+}
+set handle [open [file join $dir reach_points.txt] w]
+puts $handle "# band channel code n icp kvco vlock, one point in reach a line"
+puts $handle [join $lines \n]
+close $handle
+set rings {}
+foreach name {mid low high} {
+    lappend rings --ring [file join $dir ${name}_isf.dat] [file join $dir ${name}_devices.txt] \
+        [file join $dir ${name}_spectra.dat]
+}
+set worst [blocks::values [exec $blocks::state(python) -m mazclk.noise worst \
+    --points-file [file join $dir reach_points.txt] {*}$rings --points $noise_points \
+    --pump [file join $dir reach_pump_spectra.dat] --pump-points $pump_points --reset $reset \
+    --fref $blocks::fref --r1 [dict get $filter r1] --c1 [dict get $filter c1] --c2 [dict get $filter c2] \
+    --r3 [dict get $filter r3] --c3 $c3 --temp $temp --edge-jitter $edge_jitter \
+    2>@ $blocks::state(log)]]
+foreach name {jitter_worst_ps worst_band worst_channel worst_code worst_vlock_v worst_ring_ps
+              worst_pump_ps worst_r1_ps worst_r3_ps worst_divider_ps worst_points} {
+    blocks::figure $name [blocks::need $worst $name]
+}
+foreach side {low high} {
+    lassign [dict get $extremes $side] point_band point_vlock point_channel
+    blocks::figure ring_${side}_vlock_v $point_vlock
+    blocks::figure ring_${side}_band $point_band
+    blocks::figure ring_${side}_pushing_mhz_per_mv [expr {[blocks::need $isf_found($side) pushing_hz_per_v] / 1e9}]
+}
+blocks::figure kick_fc  [expr {$kick_charge * 1e15}]
 blocks::figure cpu_s    [cpu_seconds]

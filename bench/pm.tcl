@@ -6,51 +6,8 @@
 source [file join [file dirname [info script]] blocks.tcl]
 
 # ============================================================================
-# Lock points and margins
+# Margins
 # ============================================================================
-# Lock vctrl and Kvco of {band channel} pairs, placed as blocks::lock_points
-# places them, with every pair of a round in one ring run
-proc pair_locks {pairs} {
-    set step $blocks::slope_step
-    set vdd $blocks::state(vdd)
-    set result {}
-    set open $pairs
-    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
-        set centres {}
-        set points {}
-        foreach pair $open {
-            lassign $pair band channel
-            set centre [blocks::interpolate $band [blocks::target $channel]]
-            set centre [expr {round($centre / 0.0005) * 0.0005}]
-            set centre [expr {min(max($centre, $step + 0.01), $vdd - $step - 0.01)}]
-            dict set centres $pair $centre
-            lappend points [list $band [expr {$centre - $step}]] [list $band [expr {$centre + $step}]]
-        }
-        blocks::ring reach$round $points
-
-        set still {}
-        foreach pair $open {
-            lassign $pair band channel
-            set centre [dict get $centres $pair]
-            set v0 [expr {$centre - $step}]
-            set v1 [expr {$centre + $step}]
-            set f0 [blocks::frequency $band $v0]
-            set f1 [blocks::frequency $band $v1]
-            set f [blocks::target $channel]
-            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $pair; continue }
-            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
-            if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
-            set vlock [expr {$v0 + ($f - $f0) / $kvco}]
-            dict set result $pair [dict create vlock $vlock kvco $kvco]
-            blocks::say [format "band %d at channel %d: lock vctrl %.4f V, Kvco %.4g GHz/V" \
-                             $band $channel $vlock [expr {$kvco / 1e9}]]
-        }
-        set open $still
-    }
-    if {[llength $open]} { error "no lock point found for band and channel [join $open {, }]" }
-    return $result
-}
-
 # Margins of all points from one Python process, because importing the loop
 # model costs about 3 s of CPU a call. Each request is the argument list of
 # `mazclk.cli pm`, and its figures come back numbered in request order.
@@ -81,79 +38,21 @@ set reference 2
 set filter [blocks::filter]
 set calibration [blocks::calibrate $channels]
 
-# points keyed by {band channel code}
-set points {}
-foreach channel $channels {
-    set entry [dict get $calibration $channel]
-    dict set points [list [dict get $entry band] $channel [dict get $entry code]] [dict create written 0 from {}]
-}
-
 # ============================================================================
 # Channel writes
 # ============================================================================
-# A write keeps the band while the target lies in the reach of the kept
-# counts scaled to the new divide ratio, and sets the law's code on them,
-# clamped. A flagged channel is never released, so no write starts from it.
-set writes {}
-set requests {}
-foreach channel $channels {
-    set entry [dict get $calibration $channel]
-    if {![dict get $entry trim_ok]} continue
-    foreach other $channels {
-        if {$other == $channel} continue
-        lappend writes [list [dict get $entry band] $channel $other]
-        lappend requests [join [list [expr {28 + $channel}] [expr {28 + $other}] \
-                                    [dict get $entry count_lo] [dict get $entry count_hi]] :]
-    }
-}
-set found {}
-if {[llength $requests]} {
-    set found [blocks::python -m mazclk.calib --fref $blocks::fref rescale {*}$requests]
-}
-
-set index 0
-foreach write $writes {
-    lassign $write band source destination
-    set kept [expr {int([blocks::need $found kept_$index])}]
-    set code [expr {int([blocks::need $found code_$index])}]
-    set raw [expr {[dict exists $found code_raw_$index] ? int([dict get $found code_raw_$index]) : "none"}]
-    blocks::say [format "write on band %d from channel %d to %d: counts %d and %d, code %d (law %s), reach %d to %d, %s" \
-                     $band $source $destination [expr {int([blocks::need $found count_lo_$index])}] \
-                     [expr {int([blocks::need $found count_hi_$index])}] $code $raw \
-                     [expr {int([blocks::need $found reach_lo_$index])}] \
-                     [expr {int([blocks::need $found reach_hi_$index])}] \
-                     [expr {$kept ? "band kept" : "calibration restarts"}]]
-    if {$kept} {
-        set key [list $band $destination $code]
-        if {![dict exists $points $key]} { dict set points $key [dict create written 1 from {}] }
-        dict set points $key from [concat [dict get $points $key from] $source]
-    }
-    incr index
-}
+# points keyed by {band channel code}, as blocks::reach finds them
+set points [blocks::reach $calibration $channels]
 
 # ============================================================================
 # Block runs
 # ============================================================================
-# written pairs that no cold channel shares
-set cold_pairs {}
-foreach channel $channels {
-    dict set cold_pairs [list [dict get $calibration $channel band] $channel] $channel
-}
-set pairs {}
-foreach key [dict keys $points] {
-    set pair [lrange $key 0 1]
-    if {![dict exists $cold_pairs $pair] && $pair ni $pairs} { lappend pairs $pair }
-}
 # The written points' lock vctrl and the pump at every point run on one side,
 # the detector at the middle channel on the other (blocks::parallel).
 set lock [dict get $calibration $reference]
 set lock_point [list [dict get $lock code] [dict get $lock vlock]]
 blocks::parallel {
-    set locks [pair_locks $pairs]
-    dict for {pair channel} $cold_pairs {
-        dict set locks $pair [dict create vlock [dict get $calibration $channel vlock] \
-                                  kvco [dict get $calibration $channel kvco]]
-    }
+    set locks [blocks::reach_locks $points $calibration $channels]
     set pump_points {}
     foreach key [lsort -dictionary [dict keys $points]] {
         lassign $key band channel code

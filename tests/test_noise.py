@@ -76,21 +76,40 @@ def test_sensitivity_recovers_a_known_isf(sign):
     t, v = square_wave(edges, edges[-1])
     windows = [(instant, charge, kicks[k + 1][0] if k + 1 < len(kicks) else instant + 5 * PERIOD)
                for k, (instant, charge) in enumerate(kicks)]
-    found = noise.sensitivity(t, v, LEVEL, windows, 2.0)
+    found = noise.sensitivity(t, v, LEVEL, windows, 2.0, 2e-12)
     expected = np.array([isf(phase) for phase in found[:, 0]])
     assert found[:, 1] == pytest.approx(expected, abs=20.0)
+
+
+@pytest.mark.parametrize("after_edge", [0.3e-12, 0.9e-12])
+def test_sensitivity_leaves_out_an_edge_that_the_kick_reached(after_edge):
+    # a 2 ps kick centred just after an edge has begun before it and moved it
+    # by its whole 0.2 ps, so the moved edge still falls before the kick's
+    # centre: the line before the kick ends where its current starts
+    instant = 40 * PERIOD + after_edge
+    edges = np.arange(80) * PERIOD
+    edges[edges > instant - 1e-12] += 0.2e-12
+    t, v = square_wave(edges, edges[-1])
+    found = noise.sensitivity(t, v, LEVEL, [(instant, 0.2e-15, instant + 6 * PERIOD)], 2.0, 2e-12)
+    assert found[0, 1] == pytest.approx(1000.0, rel=0.02)
+    assert found[0, 0] == pytest.approx(after_edge / PERIOD, abs=0.01)
 
 
 def test_sensitivity_fails_without_edges_after_a_kick():
     edges = np.arange(60) * PERIOD
     t, v = square_wave(edges, edges[-1])
     with pytest.raises(ValueError):
-        noise.sensitivity(t, v, LEVEL, [(edges[-2] + 0.1 * PERIOD, 1e-15, edges[-1])], 2.0)
+        noise.sensitivity(t, v, LEVEL, [(edges[-2] + 0.1 * PERIOD, 1e-15, edges[-1])], 2.0, 2e-12)
 
 
-def kicked_ring_files(tmp_path, gain_positive, gain_negative):
+def paired_kicks(count):
+    """Kicks in pairs of opposite sign six periods apart, 1/12 period on per pair."""
+    return [(2e-9 + k * 6 * PERIOD + (k // 2) * PERIOD / 12, 0.5e-15 * (-1) ** k) for k in range(count)]
+
+
+def kicked_ring_files(tmp_path, gain_positive, gain_negative, kicks=None):
     """Files of a one-node kicked ring whose kicks move edges by gain x sin."""
-    kicks = [(2e-9 + k * 5.1 * PERIOD, 0.5e-15 * (-1) ** k) for k in range(24)]
+    kicks = paired_kicks(24) if kicks is None else kicks
     gains = {True: gain_positive, False: gain_negative}
     moves = [(instant, charge * gains[charge > 0]) for instant, charge in kicks]
     edges = shifted_edges(moves, 200, lambda phase: math.sin(2 * math.pi * phase))
@@ -99,8 +118,9 @@ def kicked_ring_files(tmp_path, gain_positive, gain_negative):
     (tmp_path / "columns.txt").write_text("o1\n")
     (tmp_path / "kicks.txt").write_text("".join(f"o1 {instant:.12g} {charge:.6g}\n" for instant, charge in kicks))
     return ["isf", "--wave", str(tmp_path / "wave.dat"), "--columns", str(tmp_path / "columns.txt"),
-            "--kicks", str(tmp_path / "kicks.txt"), f"--kicks-end={kicks[-1][0] + 5 * PERIOD:.12g}",
-            "--level", str(LEVEL), "--out", str(tmp_path / "isf.dat"), "--bias", str(tmp_path / "bias.dat")]
+            "--kicks", str(tmp_path / "kicks.txt"), f"--kicks-end={kicks[-1][0] + 6 * PERIOD:.12g}",
+            "--level", str(LEVEL), "--out", str(tmp_path / "isf.dat"), "--bias", str(tmp_path / "bias.dat"),
+            "--kick-width=2e-12"]
 
 
 def test_isf_reads_linear_kicks(tmp_path, capsys):
@@ -112,6 +132,55 @@ def test_isf_fails_on_kicks_that_differ_by_sign(tmp_path, capsys):
     # a ring that answers a negative kick at half the gain of a positive one
     assert noise.main(kicked_ring_files(tmp_path, 1000.0, 500.0)) == 1
     assert "not linear" in capsys.readouterr().err
+
+
+def test_isf_fails_on_kicks_not_paired_in_phase(tmp_path, capsys):
+    # alternate signs stepping 0.1 period a kick: no negative kick meets a
+    # positive one's phase
+    kicks = [(2e-9 + k * 5.1 * PERIOD, 0.5e-15 * (-1) ** k) for k in range(24)]
+    assert noise.main(kicked_ring_files(tmp_path, 1000.0, 1000.0, kicks)) == 1
+    assert "not paired in phase" in capsys.readouterr().err
+
+
+def test_sign_pairs_takes_out_the_phase_step_within_a_pair():
+    # the second kick of a pair lands 1% of a period later on a steep linear
+    # response, and the pairs step 0.0369 of a period, so the last ones pass
+    # the first: no spread
+    up = (np.arange(30) * 0.0369) % 1.0
+    phases = np.column_stack((up, up + 0.01)).ravel()
+    values = 1000 * np.sin(2 * np.pi * phases)
+    charges = np.tile([1e-15, -1e-15], 30)
+    at, mean, spread = noise.sign_pairs("o1", phases, values, charges)
+    assert spread < 0.01 * np.max(np.abs(mean))
+
+
+def test_sign_pairs_fails_on_a_kick_without_its_own_partner():
+    # every negative kick half a period from the positive one before it
+    up = np.arange(30) / 30
+    phases = np.column_stack((up, (up + 0.5) % 1.0)).ravel()
+    charges = np.tile([1e-15, -1e-15], 30)
+    with pytest.raises(ValueError, match="not paired in phase"):
+        noise.sign_pairs("o1", phases, np.ones(60), charges)
+
+
+def test_sign_pairs_fails_on_a_pair_of_one_sign():
+    phases = np.repeat(np.arange(30) / 30, 2)
+    charges = np.tile([1e-15, -1e-15], 30)
+    charges[5] = 1e-15
+    with pytest.raises(ValueError, match="not of opposite sign"):
+        noise.sign_pairs("o1", phases, np.ones(60), charges)
+
+
+def test_sign_pairs_reads_a_steep_peak_alike_for_both_signs():
+    # a narrow peak that only one sign would sample if the signs alternated
+    # along the cycle gives no spread when both signs meet each phase
+    phases = np.repeat(np.arange(30) / 30, 2)
+    values = 100 + 300 * np.exp(-((phases - 0.5) / 0.02) ** 2)
+    charges = np.tile([1e-15, -1e-15], 30)
+    at, mean, spread = noise.sign_pairs("o1", phases, values, charges)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+    assert np.max(mean) == pytest.approx(400.0)
+    assert at.size == 30
 
 
 def test_periodic_interp_wraps():
@@ -167,3 +236,114 @@ def test_r3_noise_at_low_frequency():
     # a current across R3 divides between R3 and the capacitors on its two sides
     expected = 18e3 * (17e-12 + 0.36e-12) / (17e-12 + 0.36e-12 + 75e-15)
     assert abs(to_vctrl - from_vctrl)[0] == pytest.approx(expected, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Worst lock point
+# ----------------------------------------------------------------------------
+
+FILTER_ARGS = ["--r1", "1.72e3", "--c1", "73e-12", "--c2", "1.5e-12", "--r3", "1.5e3",
+               "--c3", "450e-15", "--temp", "105", "--edge-jitter", "0.3e-12", "--reset", "50e-12"]
+SPECTRUM = np.logspace(3, 11, 9)
+
+
+def ring_files(tmp_path, name, white):
+    """A ring of one device from vring to a rail, with a flat sensitivity."""
+    isf = tmp_path / f"{name}_isf.dat"
+    np.savetxt(isf, np.column_stack(((np.arange(4) + 0.5) / 4, np.full(4, 500.0))), header="phase vring")
+    devices = tmp_path / f"{name}_devices.txt"
+    devices.write_text("n1 rail vring\n")
+    spectra = tmp_path / f"{name}_spectra.dat"
+    density = white * (1 + 1e5 / SPECTRUM)
+    np.savetxt(spectra, np.column_stack((np.tile(SPECTRUM, 4), np.tile(density, 4))))
+    return [str(isf), str(devices), str(spectra)]
+
+
+def worst_args(tmp_path, lines):
+    points = tmp_path / "points.txt"
+    points.write_text("".join(line + "\n" for line in lines))
+    pump = tmp_path / "pump.dat"
+    rows = 2 * len(lines)
+    np.savetxt(pump, np.column_stack((np.tile(SPECTRUM, rows), np.full(rows * SPECTRUM.size, 1e-24))))
+    return (["worst", "--points-file", str(points), "--ring", *ring_files(tmp_path, "low", 1e-22),
+             "--ring", *ring_files(tmp_path, "high", 4e-22), "--points", str(SPECTRUM.size),
+             "--pump", str(pump), "--pump-points", str(SPECTRUM.size)] + FILTER_ARGS)
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+# two points with unequal gains and divide ratios
+STEEP = "2 0 20 28 200e-6 -5.7e9 0.30"
+GENTLE = "7 4 12 32 200e-6 -3.0e9 0.33"
+
+
+def test_worst_point_is_the_larger_in_either_order(tmp_path, capsys):
+    alone = {}
+    for line in (STEEP, GENTLE):
+        assert noise.main(worst_args(tmp_path, [line])) == 0
+        alone[line.split()[0]] = float(printed(capsys)["jitter_worst_ps"])
+    assert alone["2"] != pytest.approx(alone["7"], rel=1e-3)
+    larger = max(alone, key=alone.get)
+    for order in ((STEEP, GENTLE), (GENTLE, STEEP)):
+        assert noise.main(worst_args(tmp_path, list(order))) == 0
+        found = printed(capsys)
+        assert found["worst_band"] == larger
+        assert float(found["jitter_worst_ps"]) == pytest.approx(alone[larger], rel=1e-9)
+        assert found["worst_points"] == "2"
+
+
+def test_worst_point_takes_the_noisier_ring(tmp_path, capsys):
+    assert noise.main(worst_args(tmp_path, [STEEP])) == 0
+    found = printed(capsys)
+    args = worst_args(tmp_path, [STEEP])
+    quiet = args.index("--ring", args.index("--ring") + 1)
+    del args[quiet:quiet + 4]
+    assert noise.main(args) == 0
+    alone = printed(capsys)
+    assert float(found["worst_ring_ps"]) > float(alone["worst_ring_ps"])
+
+
+def test_worst_point_selection():
+    assert noise.worst_point([0.7e-12, 0.9e-12]) == 1
+    assert noise.worst_point([0.9e-12, 0.7e-12]) == 0
+    with pytest.raises(ValueError):
+        noise.worst_point([0.7e-12, float("nan")])
+    with pytest.raises(ValueError):
+        noise.worst_point([])
+
+
+@pytest.mark.parametrize("line", ["2 0 20 28 200e-6 -5.7e9", "2 0 20 28 200e-6 -5.7e9 0.30 9",
+                                  "2 0 x 28 200e-6 -5.7e9 0.30", "2 0 20 28 0 -5.7e9 0.30"])
+def test_worst_fails_on_a_garbled_point(tmp_path, capsys, line):
+    assert noise.main(worst_args(tmp_path, [STEEP, line])) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_worst_fails_on_a_missing_input(tmp_path, capsys):
+    args = worst_args(tmp_path, [STEEP, GENTLE])
+    (tmp_path / "pump.dat").unlink()
+    assert noise.main(args) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_worst_fails_when_pump_spectra_are_short(tmp_path, capsys):
+    args = worst_args(tmp_path, [STEEP, GENTLE])
+    np.savetxt(tmp_path / "pump.dat", np.column_stack((np.tile(SPECTRUM, 3), np.full(3 * SPECTRUM.size, 1e-24))))
+    assert noise.main(args) == 1
+
+
+# ----------------------------------------------------------------------------
+# Supply
+# ----------------------------------------------------------------------------
+
+def test_added_jitter_lifts_the_total_by_the_rise():
+    added = noise.added_jitter(0.8e-12, 0.5e-12)
+    assert math.hypot(0.8e-12, added) == pytest.approx(1.3e-12)
+    assert noise.added_jitter(0.0, 0.5e-12) == pytest.approx(0.5e-12)
+
+
+def test_added_jitter_fails_on_a_negative_input():
+    with pytest.raises(ValueError):
+        noise.added_jitter(-1e-12, 0.5e-12)

@@ -17,6 +17,7 @@ Noise of the locked loop from simulated sensitivities and device noise.
 
   isf     impulse sensitivity of each kicked ring node from one transient
   budget  every source through the linear loop, integrated to jitter
+  worst   the budget at every lock point in reach, and the worst of them
 
 Figures are printed as `name = value` lines. Every error goes to stderr
 with exit code 1, so the bench that calls this fails with it.
@@ -101,13 +102,62 @@ def periodic_interp(phase, x, y):
     return np.interp(np.mod(phase, 1.0), xs, ys)
 
 
-def sensitivity(t, reference, level, kicks, settle_periods):
+def added_jitter(jitter, rise):
+    """rms jitter of an uncorrelated source that lifts jitter by rise."""
+    if jitter < 0 or rise <= 0:
+        raise ValueError(f"jitter {jitter!r} and its rise {rise!r} must be positive")
+    return math.sqrt((jitter + rise) ** 2 - jitter ** 2)
+
+
+def sign_pairs(node, phase, value, charges):
+    """A node's kicks, in the order given, as pairs of opposite sign at one phase.
+
+    The two kicks of a pair follow each other, whole periods of the ring's
+    target apart, so they meet the cycle at nearly one phase; the ring's own
+    period and the first kick's shift move the second by up to about 1% of a
+    period. Their difference, less the slope of the pairs' mean times that
+    phase step, shows a response that is not linear in the kick even where
+    the sensitivity is steep. Returns the phase and mean of every pair and the
+    rms of those differences. The kicks of each pair must have opposite signs
+    and fall within half the spacing of the pairs of each other.
+    """
+    phase, value = np.asarray(phase, float), np.asarray(value, float)
+    charges = np.asarray(charges, float)
+    if charges.size % 2:
+        raise ValueError(f"node {node} has {charges.size} kicks, not a whole number of pairs")
+    pairs = charges.size // 2
+    first, second = slice(0, None, 2), slice(1, None, 2)
+    if np.any(np.sign(charges[first]) * np.sign(charges[second]) >= 0):
+        raise ValueError(f"node {node} has a pair of kicks that are not of opposite sign")
+    apart = (phase[second] - phase[first] + 0.5) % 1.0 - 0.5
+    if np.max(np.abs(apart)) > 0.5 / pairs:
+        raise ValueError(f"the kicks of node {node} are not paired in phase: the two kicks of a pair "
+                         f"fall {np.max(np.abs(apart)):.3g} of a period apart, more than {0.5 / pairs:.3g}")
+    positive = charges[first] > 0
+    up_value = np.where(positive, value[first], value[second])
+    down_value = np.where(positive, value[second], value[first])
+    step = np.where(positive, apart, -apart)        # phase of the negative kick less the positive's
+    at = (phase[first] + apart / 2) % 1.0
+    mean = (up_value + down_value) / 2
+
+    # slope of the pairs' mean across one spacing of the pairs either side
+    span = 1.0 / pairs
+    slope = (periodic_interp(at + span, at, mean) - periodic_interp(at - span, at, mean)) / (2 * span)
+    difference = up_value - down_value + slope * step
+    return at, mean, np.sqrt(np.mean(difference ** 2))
+
+
+def sensitivity(t, reference, level, kicks, settle_periods, width):
     """Edge delay per charge of every kick, and its phase in the cycle.
 
     Each kick is read from a line through the edges of reference before it
     and one after it, both evaluated at the kick, so a slow drift of the
-    ring cancels. The phase is the kick's centre after the last rising edge,
-    in periods of the line after it.
+    ring cancels. The line before it ends where the kick's current starts,
+    width/2 before its centre, and a hundredth of a period earlier for the
+    interpolation of the crossings: an edge after that may already carry the
+    kick, and one of either sign would bend the line its own way. The phase
+    is the kick's centre after the last edge before that, in periods of the
+    line after it.
     """
     edges = rising_edges(t, reference, level)
     if edges.size < 10:
@@ -115,13 +165,14 @@ def sensitivity(t, reference, level, kicks, settle_periods):
     results = []
     for index, (instant, charge, ends) in enumerate(kicks):
         period_guess = np.median(np.diff(edges[edges < instant][-4:]))
-        before = edge_line(edges, instant - (settle_periods + 4) * period_guess, instant)
+        start = instant - width / 2 - 0.01 * period_guess
+        before = edge_line(edges, start - (settle_periods + 4) * period_guess, start)
         if index > 0:
             earlier = kicks[index - 1][0]
-            before = edge_line(edges, earlier + settle_periods * period_guess, instant)
+            before = edge_line(edges, earlier + settle_periods * period_guess, start)
         after = edge_line(edges, instant + settle_periods * period_guess, ends)
         delay = shift_at(before, after, instant)
-        last = edges[edges < instant][-1]
+        last = edges[edges < start][-1]
         phase = ((instant - last) / after[0]) % 1.0
         results.append((phase, delay / charge, after[0]))
     return np.array(results)
@@ -168,7 +219,7 @@ def run_isf(args):
     for index, (node, instant, charge) in enumerate(schedule):
         ends = schedule[index + 1][1] if index + 1 < len(schedule) else args.kicks_end
         kicks.append((instant, charge, ends))
-    found = sensitivity(t, reference, args.level, kicks, args.settle)
+    found = sensitivity(t, reference, args.level, kicks, args.settle, args.kick_width)
 
     grid = (np.arange(args.phases) + 0.5) / args.phases
     kicked = []
@@ -176,16 +227,12 @@ def run_isf(args):
     spreads = []
     for node in dict.fromkeys(name for name, _, _ in schedule):
         rows = np.array([index for index, (name, _, _) in enumerate(schedule) if name == node])
-        phase, value = found[rows, 0], found[rows, 1]
         if rows.size < 20:
             raise ValueError(f"node {node} has {rows.size} kicks, fewer than 20")
+        phase, value, pair_spread = sign_pairs(node, found[rows, 0], found[rows, 1],
+                                               [schedule[index][2] for index in rows])
         curve = periodic_interp(grid, phase, value)
-        signs = np.array([schedule[index][2] > 0 for index in rows])
-        if signs.all() or not signs.any():
-            raise ValueError(f"node {node} has kicks of one sign only")
-        positive = periodic_interp(grid, phase[signs], value[signs])
-        negative = periodic_interp(grid, phase[~signs], value[~signs])
-        spread = np.sqrt(np.mean((positive - negative) ** 2)) / max(np.max(np.abs(curve)), 1e-30)
+        spread = pair_spread / max(np.max(np.abs(curve)), 1e-30)
         spreads.append(spread)
         kicked.append(node)
         table.append(curve)
@@ -349,41 +396,39 @@ def integrate(f, density):
     return float(np.trapezoid(density, f)) if hasattr(np, "trapezoid") else float(np.trapz(density, f))
 
 
-def run_budget(args):
-    f0 = args.n * args.fref
-    f = np.logspace(math.log10(args.f_low), math.log10(args.f_high), 2001)
-    s = 2j * np.pi * f
-    kelvin = args.temp + 273.15
+def loop_sources(f, icp, kvco, n, fref, lpf, white, flicker, pump, reset, temp, edge_jitter):
+    """Time-noise density of every source at the loop's output, in s^2/Hz.
 
-    # loop
-    lpf = loop.Filter(r1=args.r1, c1=args.c1, c2=args.c2, r3=args.r3, c3=args.c3)
-    gain = loop.open_loop(s, args.icp, args.kvco, args.n, lpf, args.fref, delay=True)
+    pump is (frequency, [idle spectrum, both-on spectrum]) of the pump's
+    output noise current; white and flicker are the ring's coefficients.
+    """
+    s = 2j * np.pi * f
+    f0 = n * fref
+    kelvin = temp + 273.15
+    r1, c1, c2, r3, c3 = lpf.values()
+    gain = loop.open_loop(s, icp, kvco, n, lpf, fref, delay=True)
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(gain / (1 + gain)) ** 2
-    crossover = loop.crossover_hz(args.icp, args.kvco, args.n, lpf, args.fref)
 
-    # ring, free running
-    white, flicker, shares = ring_noise(args.isf, args.devices, args.spectra, args.points)
     ring_free = (white + flicker / f) / (2 * np.pi * f) ** 2
-    corner = flicker / white if white > 0 else float("inf")
 
     # pump in and out of the reset pulse
-    pump_f, pump_s = read_spectra(args.pump, 2, args.pump_points)
-    duty = args.reset * args.fref
+    pump_f, pump_s = pump
+    duty = reset * fref
     if not 0 < duty < 0.5:
-        raise ValueError(f"reset pulse of {args.reset} s is {duty:.3g} of the reference cycle")
+        raise ValueError(f"reset pulse of {reset} s is {duty:.3g} of the reference cycle")
     pump_current = np.zeros_like(f)
     folded = {}
     for name, spectrum, share in (("idle", pump_s[0], 1 - duty), ("both", pump_s[1], duty)):
-        pump_current += share ** 2 * log_interp(f, pump_f[0], spectrum)
-        pump_current += share * (1 - share) * band_mean(pump_f[0], spectrum, args.fref, 1 / args.reset)
-        folded[name] = band_mean(pump_f[0], spectrum, args.fref, 1 / args.reset)
+        pump_current += share ** 2 * log_interp(f, pump_f, spectrum)
+        pump_current += share * (1 - share) * band_mean(pump_f, spectrum, fref, 1 / reset)
+        folded[name] = band_mean(pump_f, spectrum, fref, 1 / reset)
 
     # filter resistors, ideal and at the corner's temperature
-    to_vctrl, from_c1, from_vctrl = filter_nodes(s, args.r1, args.c1, args.c2, args.r3, args.c3)
-    vctrl_to_time = (abs(args.kvco) / (2 * np.pi * f * f0)) ** 2
-    r1_voltage = 4 * K_BOLTZMANN * kelvin / args.r1 * np.abs(to_vctrl - from_c1) ** 2
-    r3_voltage = 4 * K_BOLTZMANN * kelvin / args.r3 * np.abs(to_vctrl - from_vctrl) ** 2
+    to_vctrl, from_c1, from_vctrl = filter_nodes(s, r1, c1, c2, r3, c3)
+    vctrl_to_time = (abs(kvco) / (2 * np.pi * f * f0)) ** 2
+    r1_voltage = 4 * K_BOLTZMANN * kelvin / r1 * np.abs(to_vctrl - from_c1) ** 2
+    r3_voltage = 4 * K_BOLTZMANN * kelvin / r3 * np.abs(to_vctrl - from_vctrl) ** 2
     pump_voltage = pump_current * np.abs(to_vctrl) ** 2
 
     sources = {
@@ -391,8 +436,23 @@ def run_budget(args):
         "pump":    pump_voltage * vctrl_to_time * high_pass,
         "r1":      r1_voltage * vctrl_to_time * high_pass,
         "r3":      r3_voltage * vctrl_to_time * high_pass,
-        "divider": 2 * args.edge_jitter ** 2 / args.fref * low_pass,
+        "divider": 2 * edge_jitter ** 2 / fref * low_pass,
     }
+    return sources, {"gain": gain, "ring_free": ring_free, "folded": folded, "duty": duty}
+
+
+def run_budget(args):
+    f0 = args.n * args.fref
+    f = np.logspace(math.log10(args.f_low), math.log10(args.f_high), 2001)
+
+    lpf = loop.Filter(r1=args.r1, c1=args.c1, c2=args.c2, r3=args.r3, c3=args.c3)
+    crossover = loop.crossover_hz(args.icp, args.kvco, args.n, lpf, args.fref)
+    white, flicker, shares = ring_noise(args.isf, args.devices, args.spectra, args.points)
+    corner = flicker / white if white > 0 else float("inf")
+    pump_f, pump_s = read_spectra(args.pump, 2, args.pump_points)
+    sources, extra = loop_sources(f, args.icp, args.kvco, args.n, args.fref, lpf, white, flicker,
+                                  (pump_f[0], pump_s), args.reset, args.temp, args.edge_jitter)
+    gain, ring_free, folded, duty = extra["gain"], extra["ring_free"], extra["folded"], extra["duty"]
     total = sum(sources.values())
     variance = integrate(f, total)
     jitter = math.sqrt(variance)
@@ -435,9 +495,103 @@ def run_budget(args):
         print(f"supply_ripple_band_at_mhz = {f[np.argmin(amplitude)] / 1e6:.6g}")
         print(f"supply_noise_nv_rthz = {math.sqrt(1e-24 / flat) * 1e9:.6g}")
 
+        # on vddr, the ring's own pin: what adds 0.5 ps rms to the loop's jitter
+        added = added_jitter(jitter, 0.5e-12)
+        print(f"vddr_added_ps = {added * 1e12:.6g}")
+        print(f"vddr_ripple_fref_mv = {ref_amplitude * added / 1e-12 * 1e3:.6g}")
+        print(f"vddr_ripple_band_mv = {np.min(amplitude) * added / 1e-12 * 1e3:.6g}")
+        print(f"vddr_ripple_band_at_mhz = {f[np.argmin(amplitude)] / 1e6:.6g}")
+        print(f"vddr_noise_nv_rthz = {math.sqrt(added ** 2 / flat) * 1e9:.6g}")
+
     if args.plot:
         plot(args.plot, f, {LABELS[name]: dbc(density) for name, density in sources.items()},
              dbc(total), dbc(ring_free), args.title, jitter)
+
+
+# ----------------------------------------------------------------------------
+# Worst lock point
+# ----------------------------------------------------------------------------
+# Every point that calibration or a channel write can set is judged with its
+# own pump current, Kvco and divide ratio, its own pump noise, and the ring's
+# noise read at the corner's two extreme lock points. The ring's noise in
+# time units grows with neither Kvco nor N, and each point takes the larger
+# of the two readings, which bounds it where the ring's noise is monotonic in
+# vctrl between them.
+
+POINT_FIELDS = ("band", "channel", "code", "n", "icp", "kvco", "vlock")
+
+
+def read_points(path):
+    """Lock points, one 'band channel code n icp kvco vlock' line each."""
+    points = []
+    with open(path) as handle:
+        for line in handle:
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != len(POINT_FIELDS):
+                raise ValueError(f"{path}: garbled line '{line.strip()}'")
+            try:
+                values = [int(fields[0]), int(fields[1]), int(fields[2]), int(fields[3]),
+                          float(fields[4]), float(fields[5]), float(fields[6])]
+            except ValueError:
+                raise ValueError(f"{path}: garbled line '{line.strip()}'") from None
+            if not (values[4] > 0 and values[5] != 0 and values[3] > 0):
+                raise ValueError(f"{path}: a point needs positive Icp and N and a Kvco: '{line.strip()}'")
+            points.append(dict(zip(POINT_FIELDS, values)))
+    if not points:
+        raise ValueError(f"{path}: no lock points")
+    return points
+
+
+def worst_point(jitters):
+    """Index of the largest jitter; the first of equals."""
+    jitters = np.asarray(jitters, dtype=float)
+    if jitters.size == 0 or not np.all(np.isfinite(jitters)):
+        raise ValueError("the jitter of every point must be a finite number")
+    return int(np.argmax(jitters))
+
+
+def run_worst(args):
+    points = read_points(args.points_file)
+    rings = []
+    for isf_path, devices_path, spectra_path in args.ring:
+        white, flicker, _ = ring_noise(isf_path, devices_path, spectra_path, args.points)
+        rings.append((white, flicker))
+    pump_f, pump_s = read_spectra(args.pump, 2 * len(points), args.pump_points)
+    lpf = loop.Filter(r1=args.r1, c1=args.c1, c2=args.c2, r3=args.r3, c3=args.c3)
+    f = np.logspace(math.log10(args.f_low), math.log10(args.f_high), 2001)
+
+    jitters = []
+    terms = []
+    for index, point in enumerate(points):
+        pump = (pump_f[2 * index], pump_s[2 * index:2 * index + 2])
+        readings = []
+        for white, flicker in rings:
+            sources, _ = loop_sources(f, point["icp"], abs(point["kvco"]), point["n"], args.fref, lpf,
+                                      white, flicker, pump, args.reset, args.temp, args.edge_jitter)
+            parts = {name: integrate(f, density) for name, density in sources.items()}
+            readings.append((math.sqrt(sum(parts.values())), parts))
+        jitter, parts = max(readings, key=lambda reading: reading[0])
+        jitters.append(jitter)
+        terms.append(parts)
+        print(f"point_{index} = band {point['band']} channel {point['channel']} code {point['code']} "
+              f"jitter {jitter * 1e12:.4g} ps", file=sys.stderr)
+
+    index = worst_point(jitters)
+    point = points[index]
+    print(f"jitter_worst_ps = {jitters[index] * 1e12:.6g}")
+    print(f"worst_band = {point['band']}")
+    print(f"worst_channel = {point['channel']}")
+    print(f"worst_code = {point['code']}")
+    print(f"worst_vlock_v = {point['vlock']:.6g}")
+    for name, part in terms[index].items():
+        print(f"worst_{name}_ps = {math.sqrt(part) * 1e12:.6g}")
+    print(f"worst_points = {len(points)}")
+    for number, (white, flicker) in enumerate(rings):
+        print(f"ring{number}_white = {white:.6g}")
+        print(f"ring{number}_flicker = {flicker:.6g}")
 
 
 LABELS = {
@@ -486,6 +640,7 @@ def build_parser():
     isf.add_argument("--reference", default="o1", help="node whose rising edges are read")
     isf.add_argument("--level", type=float, required=True, help="crossing level in V")
     isf.add_argument("--settle", type=float, default=2.0, help="periods after a kick before reading")
+    isf.add_argument("--kick-width", type=float, required=True, help="time over which a kick's charge flows, in s")
     isf.add_argument("--phases", type=int, default=30, help="points of the cycle in the tables")
     isf.add_argument("--out", required=True, help="sensitivity table to write")
     isf.add_argument("--bias", required=True, help="node voltages through a cycle, to write")
@@ -520,6 +675,26 @@ def build_parser():
     budget.add_argument("--f-high", type=float, default=1e8)
     budget.add_argument("--plot", help="PNG of phase noise by source")
     budget.add_argument("--title", default="")
+
+    worst = commands.add_parser("worst", help="jitter at every lock point in reach, and the worst")
+    worst.add_argument("--points-file", required=True,
+                       help="'band channel code n icp kvco vlock' lines, icp with the detector gain")
+    worst.add_argument("--ring", nargs=3, action="append", required=True,
+                       metavar=("ISF", "DEVICES", "SPECTRA"), help="a ring reading; give one or more")
+    worst.add_argument("--points", type=int, required=True, help="frequencies in each device spectrum")
+    worst.add_argument("--pump", required=True, help="pump spectra, idle then both on, a pair a point")
+    worst.add_argument("--pump-points", type=int, required=True)
+    worst.add_argument("--reset", type=float, required=True, help="reset pulse width in s")
+    worst.add_argument("--fref", type=float, default=loop.F_REF)
+    worst.add_argument("--r1", type=float, required=True)
+    worst.add_argument("--c1", type=float, required=True)
+    worst.add_argument("--c2", type=float, required=True)
+    worst.add_argument("--r3", type=float, required=True)
+    worst.add_argument("--c3", type=float, required=True, help="C3 with the vco input")
+    worst.add_argument("--temp", type=float, required=True, help="degrees C")
+    worst.add_argument("--edge-jitter", type=float, required=True)
+    worst.add_argument("--f-low", type=float, default=1e4)
+    worst.add_argument("--f-high", type=float, default=1e8)
     return parser
 
 
@@ -528,9 +703,11 @@ def main(argv=None):
     try:
         if args.command == "isf":
             run_isf(args)
-        else:
+        elif args.command == "budget":
             run_budget(args)
-    except (ValueError, np.linalg.LinAlgError) as error:
+        else:
+            run_worst(args)
+    except (ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
