@@ -23,7 +23,7 @@ namespace eval behave {
     variable sharpness  4.0
     variable table_step 0.01
     variable wrail      0.015
-    variable rforce     1e3
+    variable rforce     200
     variable vcal       {0.25 0.325 0.40}
 
     # controller wrapper and its sources

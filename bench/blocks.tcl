@@ -1197,7 +1197,9 @@ vtrim0  trim0  0 [lindex $trims 4]
     set half [expr {$state(vdd) / 2.0}]
     append single ".ic [join $guess]\n.option method=trap rshunt=1e10\n.control\ntran 0.01p 0.02p\nwrnodev detector_nodes.ic\n"
     append single "let level = v(up0)\[0\]\necho \"@ up = \$&level\"\nlet level = v(dn0)\[0\]\necho \"@ dn = \$&level\"\n[complete]\n.endc\n"
-    set found [run_deck detector_state $single]
+    # rshunt's gmin stepping can warn of a singular matrix on its way to an
+    # operating point that converges (doc/notes/pfd-output-drivers.md)
+    set found [run_deck detector_state $single {^warning: singular matrix}]
     if {[need $found up] > $half || [need $found dn] > $half} { error "the detector's operating point is not reset" }
 
     # every node of every copy starts there

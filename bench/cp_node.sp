@@ -23,7 +23,7 @@ vfrc0  force0 0  0
 xbias  vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
 xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0 iref
 +      vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
-cc1    c1     0  14.6p
+cc1    c1     0  73p
 vout   out    0  dc 0.305 ac 1
 
 .nodeset v(iref)=0.3 v(xbias.ag)=0.45

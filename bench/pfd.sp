@@ -25,10 +25,14 @@ xrb2   0 vdd rsb  ref  INVx2_ASAP7_75t_R
 xfb1   0 vdd fs   fsb  INVx2_ASAP7_75t_R
 xfb2   0 vdd fsb  fb   INVx2_ASAP7_75t_R
 xdut   ref fb up upb dn dnb vdd 0 pfd cwire=0.30f
-cup    up   0  1f
-cupb   upb  0  1f
-cdn    dn   0  1f
-cdnb   dnb  0  1f
+* the pump's switch-driver inputs: charge over the supply of each input of
+* the cp cell, stepped alone at tt with the pump biased at code 21, measured
+* as 4.8 and 2.4 fF on the core scaled by four and taken here at 5/4 of that
+* for the core scaled by five, whose switch drivers are 5/4 as wide
+cup    up   0  6.0f
+cupb   upb  0  6.0f
+cdn    dn   0  3.0f
+cdnb   dnb  0  3.0f
 .ends
 
 x0     rs fs0 up0 upb0 dn0 dnb0 vdd detector
@@ -82,12 +86,33 @@ let diff_lag20_ps = width2
 let diff_lead20_ps = width3
 let up_skew_ps = skewup2
 let dn_skew_ps = skewdn3
+
+* Edge times from 20 to 80 percent of the supply, of the aligned detector's
+* outputs into their loads after the second reference edge
+let lo = 0.2 * v(vdd)[0]
+let hi = 0.8 * v(vdd)[0]
+meas tran ur20 when v(up0)=$&lo rise=1 from=4.5n
+meas tran ur80 when v(up0)=$&hi rise=1 from=4.5n
+meas tran dr20 when v(dn0)=$&lo rise=1 from=4.5n
+meas tran dr80 when v(dn0)=$&hi rise=1 from=4.5n
+meas tran ubf80 when v(upb0)=$&hi fall=1 from=4.5n
+meas tran ubf20 when v(upb0)=$&lo fall=1 from=4.5n
+meas tran dbf80 when v(dnb0)=$&hi fall=1 from=4.5n
+meas tran dbf20 when v(dnb0)=$&lo fall=1 from=4.5n
+let up_rise_ps = (ur80 - ur20) * 1e12
+let dn_rise_ps = (dr80 - dr20) * 1e12
+let upb_fall_ps = (ubf20 - ubf80) * 1e12
+let dnb_fall_ps = (dbf20 - dbf80) * 1e12
 echo "reset_ps = $&reset_ps"
 echo "diff_lag5_ps = $&diff_lag5_ps"
 echo "diff_lag20_ps = $&diff_lag20_ps"
 echo "diff_lead20_ps = $&diff_lead20_ps"
 echo "up_skew_ps = $&up_skew_ps"
 echo "dn_skew_ps = $&dn_skew_ps"
+echo "up_rise_ps = $&up_rise_ps"
+echo "dn_rise_ps = $&dn_rise_ps"
+echo "upb_fall_ps = $&upb_fall_ps"
+echo "dnb_fall_ps = $&dnb_fall_ps"
 quit 0
 .endc
 

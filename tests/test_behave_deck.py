@@ -25,7 +25,7 @@ OSDI = ROOT / "build" / "osdi" / "lpf.osdi"
 START = 0.55
 STOP = 10e-9
 
-# every value away from lpf.va's defaults (8.6k, 14.6p, 0.30p, 15k, 56.15f, 4f)
+# every value away from lpf.va's defaults (1.72k, 73p, 1.5p, 1.5k, 431.15f, 19.3f)
 FILTER = {"r1": 11.9e3, "c1": 12.1e-12, "c2": 0.41e-12, "r3": 21.5e3, "c3": 47.0e-15, "cin": 6.5e-15}
 
 TCL = r"""

@@ -49,7 +49,7 @@ def synthetic_run(fb_offset=10e-12, beta=0.01, current=-1e-3, cycles=60):
 
 
 def run_figures(run):
-    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER)[0]
+    return lockrun.figures(run, VDD, F_REF, 250e-6, 3.5e9, N, loop.DESIGN_FILTER)[0]
 
 
 def test_known_offset_ripple_and_power():
@@ -107,7 +107,7 @@ def behavioural_of(run):
 
 
 def compare(run, behavioural, offset=0.0):
-    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER,
+    return lockrun.figures(run, VDD, F_REF, 250e-6, 3.5e9, N, loop.DESIGN_FILTER,
                            offset=offset, behavioural=behavioural)[0]
 
 
@@ -148,7 +148,7 @@ def test_charge_curve_moves_the_linear_model():
     run = synthetic_run(fb_offset=10e-12)
     plain = compare(run, None)["model_error_linear_pct"]
     steep = [(x * 1e-12, -80e-6 * x * 1e-12) for x in (-40, -20, 0, 20, 40)]
-    curved = lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER,
+    curved = lockrun.figures(run, VDD, F_REF, 250e-6, 3.5e9, N, loop.DESIGN_FILTER,
                              charge_curve=steep)[0]["model_error_linear_pct"]
     assert curved != pytest.approx(plain, rel=1e-3)
 
@@ -174,7 +174,7 @@ def with_quarter_rate(run, qen_at, toggles_early=False, current_after=-2e-3):
 
 
 def quarter_figures(run, qen_at):
-    return lockrun.figures(run, VDD, F_REF, 50e-6, 3.5e9, N, loop.DESIGN_FILTER, qen_at=qen_at)[0]
+    return lockrun.figures(run, VDD, F_REF, 250e-6, 3.5e9, N, loop.DESIGN_FILTER, qen_at=qen_at)[0]
 
 
 def test_quarter_rate_in_the_settled_window():

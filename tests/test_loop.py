@@ -11,13 +11,13 @@ from scipy import signal
 from mazclk import loop
 
 F_REF  = 250e6
-ICP    = 50e-6
+ICP    = 250e-6
 KVCO   = 3.5e9
 N      = 30
 DESIGN = loop.DESIGN_FILTER
 
 
-def second_order(r1=8.6e3, c1=14.6e-12):
+def second_order(r1=1.72e3, c1=73e-12):
     return loop.Filter(r1=r1, c1=c1, c2=0.0, r3=15e3, c3=0.0)
 
 
@@ -36,14 +36,14 @@ def type_two_figures(icp, kvco, n, r1, c1):
 
 def test_filter_low_frequency_is_total_capacitance():
     s = 2j * math.pi * 1e3
-    total = 14.6e-12 + 0.30e-12 + 60e-15
+    total = DESIGN.c1 + DESIGN.c2 + DESIGN.c3
     z = DESIGN.impedance(s)
     assert z.imag == pytest.approx((1 / (s * total)).imag, rel=1e-6)
-    assert z.real == pytest.approx(8.6e3 * (14.6e-12 / total) ** 2, rel=1e-3)
+    assert z.real == pytest.approx(DESIGN.r1 * (DESIGN.c1 / total) ** 2, rel=1e-3)
 
 
 def test_filter_third_pole():
-    pole = 1 / (2 * math.pi * 15e3 * 60e-15)
+    pole = 1 / (2 * math.pi * DESIGN.r3 * DESIGN.c3)
     assert abs(DESIGN.transfer(2j * math.pi * pole)) == pytest.approx(1 / math.sqrt(2))
     assert abs(DESIGN.transfer(0j)) == 1
 
@@ -137,7 +137,7 @@ def test_step_response_follows_sign_of_step():
 
 def test_step_response_of_type_two_loop():
     # underdamped type II: e(t) = exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t)
-    r1, c1 = 3e3, 14.6e-12
+    r1, c1 = 0.6e3, 73e-12
     wn = math.sqrt(ICP * KVCO / (N * c1))
     zeta = r1 * c1 * wn / 2
     wd = wn * math.sqrt(1 - zeta ** 2)
@@ -232,10 +232,10 @@ def test_trim_refuses_zero_gain():
 
 def test_cli_pm_at_slow_corner(capsys):
     from mazclk import cli
-    assert cli.main(["pm", "--icp", "50e-6", "--kvco=-3.5e9", "--n", "28",
+    assert cli.main(["pm", "--icp", "250e-6", "--kvco=-3.5e9", "--n", "28",
                      "--rscale", "1.2", "--cscale", "1.2"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    slow = loop.Filter(8.6e3, 14.6e-12, 0.30e-12, 15e3, 60e-15, rscale=1.2, cscale=1.2)
+    slow = loop.Filter(DESIGN.r1, DESIGN.c1, DESIGN.c2, DESIGN.r3, DESIGN.c3, rscale=1.2, cscale=1.2)
     assert float(lines["crossover_hz"]) == pytest.approx(
         loop.crossover_hz(ICP, KVCO, 28, slow, F_REF), rel=1e-5)
     assert float(lines["pm_deg"]) == pytest.approx(

@@ -26,64 +26,64 @@ C {lab_pin.sym} 280 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 100 0 0 {name=l8 lab=vss}
 T {enable inverter} 200 145 0 0 0.2 0.2 {}
 T {calibration ladder} -60 240 0 0 0.4 0.4 {}
-C {asap7/pfet.sym} 0 320 0 0 {name=N3 model=pmos_slvt l=20n nfin=16}
+C {asap7/pfet.sym} 0 320 0 0 {name=N3 model=pmos_slvt l=20n nfin=80}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=ltop}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 20 350 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=vdd}
-T {ladder header, under 1 mV at 1 uA} -60 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 260 320 0 0 {name=R1 value=300k scale=rscale}
+T {ladder header, under 1 mV at 5 uA} -60 365 0 0 0.2 0.2 {}
+C {asap7/res.sym} 260 320 0 0 {name=R1 value=60k scale=rscale}
 C {lab_pin.sym} 260 290 0 0 {name=l13 lab=ltop}
 C {lab_pin.sym} 260 350 0 0 {name=l14 lab=vcal_hi}
 T {12 of 28 parts} 200 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 520 320 0 0 {name=R2 value=75k scale=rscale}
+C {asap7/res.sym} 520 320 0 0 {name=R2 value=15k scale=rscale}
 C {lab_pin.sym} 520 290 0 0 {name=l15 lab=vcal_hi}
 C {lab_pin.sym} 520 350 0 0 {name=l16 lab=vcal_mid}
 T {3 of 28 parts} 460 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 780 320 0 0 {name=R3 value=75k scale=rscale}
+C {asap7/res.sym} 780 320 0 0 {name=R3 value=15k scale=rscale}
 C {lab_pin.sym} 780 290 0 0 {name=l17 lab=vcal_mid}
 C {lab_pin.sym} 780 350 0 0 {name=l18 lab=vcal_lo}
 T {3 of 28 parts} 720 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 1040 320 0 0 {name=R4 value=250k scale=rscale}
+C {asap7/res.sym} 1040 320 0 0 {name=R4 value=50k scale=rscale}
 C {lab_pin.sym} 1040 290 0 0 {name=l19 lab=vcal_lo}
 C {lab_pin.sym} 1040 350 0 0 {name=l20 lab=vss}
-T {10 of 28 parts, 1 uA ladder} 980 365 0 0 0.2 0.2 {}
+T {10 of 28 parts, 5 uA ladder} 980 365 0 0 0.2 0.2 {}
 T {voltage to current} -60 460 0 0 0.4 0.4 {}
-C {asap7/nfet.sym} 0 540 0 0 {name=N4 model=nmos_slvt l=40n nfin=16}
+C {asap7/nfet.sym} 0 540 0 0 {name=N4 model=nmos_slvt l=40n nfin=80}
 C {lab_pin.sym} 20 510 0 0 {name=l21 lab=ay1}
 C {lab_pin.sym} -20 540 0 0 {name=l22 lab=vsense}
 C {lab_pin.sym} 20 570 0 0 {name=l23 lab=atail}
 C {lab_pin.sym} 20 540 0 0 {name=l24 lab=vss}
 T {input pair at 0.325 V} -60 585 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 260 540 0 0 {name=N5 model=nmos_slvt l=40n nfin=16}
+C {asap7/nfet.sym} 260 540 0 0 {name=N5 model=nmos_slvt l=40n nfin=80}
 C {lab_pin.sym} 280 510 0 0 {name=l25 lab=ag}
 C {lab_pin.sym} 240 540 0 0 {name=l26 lab=vcal_mid}
 C {lab_pin.sym} 280 570 0 0 {name=l27 lab=atail}
 C {lab_pin.sym} 280 540 0 0 {name=l28 lab=vss}
 T {input pair at 0.325 V} 200 585 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 540 0 0 {name=N6 model=pmos_rvt l=40n nfin=8}
+C {asap7/pfet.sym} 520 540 0 0 {name=N6 model=pmos_rvt l=40n nfin=40}
 C {lab_pin.sym} 540 510 0 0 {name=l29 lab=ay1}
 C {lab_pin.sym} 500 540 0 0 {name=l30 lab=ay1}
 C {lab_pin.sym} 540 570 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 540 540 0 0 {name=l32 lab=vdd}
 T {mirror load} 460 585 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 780 540 0 0 {name=N7 model=pmos_rvt l=40n nfin=8}
+C {asap7/pfet.sym} 780 540 0 0 {name=N7 model=pmos_rvt l=40n nfin=40}
 C {lab_pin.sym} 800 510 0 0 {name=l33 lab=ag}
 C {lab_pin.sym} 760 540 0 0 {name=l34 lab=ay1}
 C {lab_pin.sym} 800 570 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 800 540 0 0 {name=l36 lab=vdd}
 T {mirror load} 720 585 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 540 0 0 {name=N8 model=nmos_rvt l=100n nfin=4}
+C {asap7/nfet.sym} 1040 540 0 0 {name=N8 model=nmos_rvt l=100n nfin=20}
 C {lab_pin.sym} 1060 510 0 0 {name=l37 lab=atail}
 C {lab_pin.sym} 1020 540 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 1060 570 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 540 0 0 {name=l40 lab=vss}
 T {tail, a quarter of iref} 980 585 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 1300 540 0 0 {name=C1 value=0.5p scale=cscale}
+C {asap7/cap.sym} 1300 540 0 0 {name=C1 value=2.5p scale=cscale}
 C {lab_pin.sym} 1300 510 0 0 {name=l41 lab=ag}
 C {lab_pin.sym} 1300 570 0 0 {name=l42 lab=vdd}
 T {dominant pole} 1240 585 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 540 0 0 {name=N9 model=pmos_rvt l=100n nfin=16}
+C {asap7/pfet.sym} 1560 540 0 0 {name=N9 model=pmos_rvt l=100n nfin=80}
 C {lab_pin.sym} 1580 510 0 0 {name=l43 lab=vsense}
 C {lab_pin.sym} 1540 540 0 0 {name=l44 lab=ag}
 C {lab_pin.sym} 1580 570 0 0 {name=l45 lab=vdd}
@@ -93,32 +93,32 @@ C {asap7/res.sym} 1820 540 0 0 {name=R5 value=Rb scale=rscale}
 C {lab_pin.sym} 1820 510 0 0 {name=l47 lab=vsense}
 C {lab_pin.sym} 1820 570 0 0 {name=l48 lab=vss}
 T {iref = vcal_mid / rb} 1760 585 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 760 0 0 {name=N10 model=pmos_rvt l=100n nfin=16}
+C {asap7/pfet.sym} 0 760 0 0 {name=N10 model=pmos_rvt l=100n nfin=80}
 C {lab_pin.sym} 20 730 0 0 {name=l49 lab=iref}
 C {lab_pin.sym} -20 760 0 0 {name=l50 lab=ag}
 C {lab_pin.sym} 20 790 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 760 0 0 {name=l52 lab=vdd}
 T {sources iref into the pump} -60 805 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 260 760 0 0 {name=N11 model=pmos_rvt l=100n nfin=4}
+C {asap7/pfet.sym} 260 760 0 0 {name=N11 model=pmos_rvt l=100n nfin=20}
 C {lab_pin.sym} 280 730 0 0 {name=l53 lab=nb}
 C {lab_pin.sym} 240 760 0 0 {name=l54 lab=ag}
 C {lab_pin.sym} 280 790 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 280 760 0 0 {name=l56 lab=vdd}
 T {tail bias, a quarter of iref} 200 805 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 520 760 0 0 {name=N12 model=nmos_rvt l=100n nfin=4}
+C {asap7/nfet.sym} 520 760 0 0 {name=N12 model=nmos_rvt l=100n nfin=20}
 C {lab_pin.sym} 540 730 0 0 {name=l57 lab=nb}
 C {lab_pin.sym} 500 760 0 0 {name=l58 lab=nb}
 C {lab_pin.sym} 540 790 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 540 760 0 0 {name=l60 lab=vss}
 T {tail bias diode} 460 805 0 0 0.2 0.2 {}
 T {start-up and disable} -60 900 0 0 0.4 0.4 {}
-C {asap7/pfet.sym} 0 980 0 0 {name=N13 model=pmos_rvt l=100n nfin=8}
+C {asap7/pfet.sym} 0 980 0 0 {name=N13 model=pmos_rvt l=100n nfin=40}
 C {lab_pin.sym} 20 950 0 0 {name=l61 lab=sense}
 C {lab_pin.sym} -20 980 0 0 {name=l62 lab=ag}
 C {lab_pin.sym} 20 1010 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 20 980 0 0 {name=l64 lab=vdd}
 T {senses half the bias current, 1.7x the pull-down at ff, 0 C, +20% R} -60 1025 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 260 980 0 0 {name=N14 model=nmos_rvt l=1u nfin=1}
+C {asap7/nfet.sym} 260 980 0 0 {name=N14 model=nmos_rvt l=1u nfin=5}
 C {lab_pin.sym} 280 950 0 0 {name=l65 lab=sense}
 C {lab_pin.sym} 240 980 0 0 {name=l66 lab=en}
 C {lab_pin.sym} 280 1010 0 0 {name=l67 lab=vss}
@@ -136,13 +136,13 @@ C {lab_pin.sym} 760 980 0 0 {name=l74 lab=sense}
 C {lab_pin.sym} 800 1010 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 800 980 0 0 {name=l76 lab=vss}
 T {start inverter} 720 1025 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 980 0 0 {name=N17 model=nmos_rvt l=20n nfin=2}
+C {asap7/nfet.sym} 1040 980 0 0 {name=N17 model=nmos_rvt l=20n nfin=10}
 C {lab_pin.sym} 1060 950 0 0 {name=l77 lab=ag}
 C {lab_pin.sym} 1020 980 0 0 {name=l78 lab=kick}
 C {lab_pin.sym} 1060 1010 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1060 980 0 0 {name=l80 lab=vss}
 T {pulls ag down until current flows} 980 1025 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1300 980 0 0 {name=N18 model=pmos_slvt l=20n nfin=4}
+C {asap7/pfet.sym} 1300 980 0 0 {name=N18 model=pmos_slvt l=20n nfin=20}
 C {lab_pin.sym} 1320 950 0 0 {name=l81 lab=ag}
 C {lab_pin.sym} 1280 980 0 0 {name=l82 lab=en}
 C {lab_pin.sym} 1320 1010 0 0 {name=l83 lab=vdd}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {type=subcircuit format="@name @pinlist @symname cwire=@cwire Rb=@Rb" template="name=x1 cwire=0.15f Rb=27.1k"}
+K {type=subcircuit format="@name @pinlist @symname cwire=@cwire Rb=@Rb" template="name=x1 cwire=0.15f Rb=5.42k"}
 V {}
 S {}
 E {}

@@ -10,26 +10,26 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=c1}
 C {opin.sym} -300 80 0 0 {name=p3 lab=out}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
 T {filter} -60 20 0 0 0.4 0.4 {}
-C {asap7/res.sym} 0 100 0 0 {name=R1 value=8.6k scale=rscale}
+C {asap7/res.sym} 0 100 0 0 {name=R1 value=1.72k scale=rscale}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=c1}
-T {zero with c1} -60 145 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 260 100 0 0 {name=C1 value=14.6p scale=cscale}
+T {zero at 1.3 MHz with C1, 1.72k keeps R1 noise low for jitter_low} -60 145 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 260 100 0 0 {name=C1 value=73p scale=cscale}
 C {lab_pin.sym} 260 70 0 0 {name=l3 lab=c1}
 C {lab_pin.sym} 260 130 0 0 {name=l4 lab=vss}
-T {integrating capacitor} 200 145 0 0 0.2 0.2 {}
-C {asap7/cap.sym} 520 100 0 0 {name=C2 value=0.30p scale=cscale}
+T {integrating capacitor, 73 pF for the zero with 1.72k} 200 145 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 520 100 0 0 {name=C2 value=1.5p scale=cscale}
 C {lab_pin.sym} 520 70 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 520 130 0 0 {name=l6 lab=vss}
-T {ripple pole} 460 145 0 0 0.2 0.2 {}
-C {asap7/res.sym} 780 100 0 0 {name=R3 value=15k scale=rscale}
+T {ripple pole, 1.5 pF with R1 and C1} 460 145 0 0 0.2 0.2 {}
+C {asap7/res.sym} 780 100 0 0 {name=R3 value=1.5k scale=rscale}
 C {lab_pin.sym} 780 70 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 780 130 0 0 {name=l8 lab=out}
-T {third pole, 56 fF here and 4 fF of vco input make 60 fF} 720 145 0 0 0.2 0.2 {}
+T {third pole, 1.5k keeps R3 noise low for jitter_low} 720 145 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1040 100 0 0 {name=C3 value=c3 scale=cscale}
 C {lab_pin.sym} 1040 70 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 1040 130 0 0 {name=l10 lab=vss}
-T {60 fF with the vco input} 980 145 0 0 0.2 0.2 {}
+T {450 fF with the 19 fF vco input, C3/C2 0.3} 980 145 0 0 0.2 0.2 {}
 T {wire loads} -60 240 0 0 0.4 0.4 {}
 C {asap7/cap.sym} 0 320 0 0 {name=Cw1 value=cwire scale=1}
 C {lab_pin.sym} 0 290 0 0 {name=l11 lab=in}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {type=subcircuit format="@name @pinlist @symname cwire=@cwire c3=@c3" template="name=x1 cwire=0.15f c3=56f"}
+K {type=subcircuit format="@name @pinlist @symname cwire=@cwire c3=@c3" template="name=x1 cwire=0.15f c3=431f"}
 V {}
 S {}
 E {}

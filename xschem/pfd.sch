@@ -49,66 +49,66 @@ C {lab_pin.sym} 1280 100 0 0 {name=l22 lab=up_x}
 C {lab_pin.sym} 1320 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 100 0 0 {name=l24 lab=vss}
 T {evaluate enabled by precharge} 1240 145 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 100 0 0 {name=N7 model=pmos_rvt l=20n nfin=3}
+C {asap7/pfet.sym} 1560 100 0 0 {name=N7 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1580 70 0 0 {name=l25 lab=up_a}
 C {lab_pin.sym} 1540 100 0 0 {name=l26 lab=up_y}
 C {lab_pin.sym} 1580 130 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1580 100 0 0 {name=l28 lab=vdd}
-T {isolates dynamic node} 1500 145 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1820 100 0 0 {name=N8 model=nmos_rvt l=20n nfin=2}
+T {isolates dynamic node, 4 fins drive both output paths and hold the reset width} 1500 145 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1820 100 0 0 {name=N8 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1840 70 0 0 {name=l29 lab=up_a}
 C {lab_pin.sym} 1800 100 0 0 {name=l30 lab=up_y}
 C {lab_pin.sym} 1840 130 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1840 100 0 0 {name=l32 lab=vss}
-T {isolates dynamic node} 1760 145 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 300 0 0 {name=N9 model=pmos_rvt l=20n nfin=2}
+T {isolates dynamic node, 4 fins drive both output paths and hold the reset width} 1760 145 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 300 0 0 {name=N9 model=pmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=up_b}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=up_a}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=vdd}
-T {true output first stage} -60 345 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 260 300 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
+T {true output first stage, 6 fins into the 12-fin driver} -60 345 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 260 300 0 0 {name=N10 model=nmos_rvt l=20n nfin=6}
 C {lab_pin.sym} 280 270 0 0 {name=l37 lab=up_b}
 C {lab_pin.sym} 240 300 0 0 {name=l38 lab=up_a}
 C {lab_pin.sym} 280 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 280 300 0 0 {name=l40 lab=vss}
-T {true output first stage} 200 345 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 300 0 0 {name=N11 model=pmos_rvt l=20n nfin=2}
+T {true output first stage, 6 fins into the 12-fin driver} 200 345 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 520 300 0 0 {name=N11 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 540 270 0 0 {name=l41 lab=up}
 C {lab_pin.sym} 500 300 0 0 {name=l42 lab=up_b}
 C {lab_pin.sym} 540 330 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 540 300 0 0 {name=l44 lab=vdd}
-T {drives 1 fF switch gate} 460 345 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 780 300 0 0 {name=N12 model=nmos_rvt l=20n nfin=2}
+T {12 fins on the 6 fF up input, sized with dn for a static offset under 1 ps} 460 345 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 780 300 0 0 {name=N12 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 800 270 0 0 {name=l45 lab=up}
 C {lab_pin.sym} 760 300 0 0 {name=l46 lab=up_b}
 C {lab_pin.sym} 800 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 800 300 0 0 {name=l48 lab=vss}
-T {drives 1 fF switch gate} 720 345 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1040 300 0 0 {name=N13 model=pmos_rvt l=20n nfin=2}
+T {12 fins on the 6 fF up input, sized with dn for a static offset under 1 ps} 720 345 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1040 300 0 0 {name=N13 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1060 270 0 0 {name=l49 lab=up_c}
 C {lab_pin.sym} 1020 300 0 0 {name=l50 lab=up_a}
 C {lab_pin.sym} 1060 330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1060 300 0 0 {name=l52 lab=vdd}
-T {complement output stage} 980 345 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1300 300 0 0 {name=N14 model=nmos_rvt l=20n nfin=2}
+T {complement output stage, 12 fins as the true driver} 980 345 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1300 300 0 0 {name=N14 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1320 270 0 0 {name=l53 lab=up_c}
 C {lab_pin.sym} 1280 300 0 0 {name=l54 lab=up_a}
 C {lab_pin.sym} 1320 330 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1320 300 0 0 {name=l56 lab=vss}
-T {complement output stage} 1240 345 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 300 0 0 {name=N15 model=nmos_rvt l=20n nfin=2}
+T {complement output stage, 12 fins as the true driver} 1240 345 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1560 300 0 0 {name=N15 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1580 270 0 0 {name=l57 lab=upb}
 C {lab_pin.sym} 1540 300 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 1580 330 0 0 {name=l59 lab=up_c}
 C {lab_pin.sym} 1580 300 0 0 {name=l60 lab=vss}
-T {pass gate matches inverter delay} 1500 345 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1820 300 0 0 {name=N16 model=pmos_rvt l=20n nfin=2}
+T {pass gate matches inverter delay, 12 fins in series with the driver} 1500 345 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1820 300 0 0 {name=N16 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 1840 270 0 0 {name=l61 lab=upb}
 C {lab_pin.sym} 1800 300 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1840 330 0 0 {name=l63 lab=up_c}
 C {lab_pin.sym} 1840 300 0 0 {name=l64 lab=vdd}
-T {pass gate matches inverter delay} 1760 345 0 0 0.2 0.2 {}
+T {pass gate matches inverter delay, 12 fins in series with the driver} 1760 345 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 500 0 0 {name=N17 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=dn_m1}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=rst}
@@ -145,66 +145,66 @@ C {lab_pin.sym} 1280 500 0 0 {name=l86 lab=dn_x}
 C {lab_pin.sym} 1320 530 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 500 0 0 {name=l88 lab=vss}
 T {evaluate enabled by precharge} 1240 545 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1560 500 0 0 {name=N23 model=pmos_rvt l=20n nfin=3}
+C {asap7/pfet.sym} 1560 500 0 0 {name=N23 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1580 470 0 0 {name=l89 lab=dn_a}
 C {lab_pin.sym} 1540 500 0 0 {name=l90 lab=dn_y}
 C {lab_pin.sym} 1580 530 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 1580 500 0 0 {name=l92 lab=vdd}
-T {isolates dynamic node} 1500 545 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1820 500 0 0 {name=N24 model=nmos_rvt l=20n nfin=2}
+T {isolates dynamic node, 4 fins drive both output paths and hold the reset width} 1500 545 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1820 500 0 0 {name=N24 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1840 470 0 0 {name=l93 lab=dn_a}
 C {lab_pin.sym} 1800 500 0 0 {name=l94 lab=dn_y}
 C {lab_pin.sym} 1840 530 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1840 500 0 0 {name=l96 lab=vss}
-T {isolates dynamic node} 1760 545 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 700 0 0 {name=N25 model=pmos_rvt l=20n nfin=2}
+T {isolates dynamic node, 4 fins drive both output paths and hold the reset width} 1760 545 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 700 0 0 {name=N25 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 670 0 0 {name=l97 lab=dn_b}
 C {lab_pin.sym} -20 700 0 0 {name=l98 lab=dn_a}
 C {lab_pin.sym} 20 730 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 700 0 0 {name=l100 lab=vdd}
-T {true output first stage} -60 745 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 260 700 0 0 {name=N26 model=nmos_rvt l=20n nfin=2}
+T {true output first stage, 3 fins into the 5-fin driver} -60 745 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 260 700 0 0 {name=N26 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 280 670 0 0 {name=l101 lab=dn_b}
 C {lab_pin.sym} 240 700 0 0 {name=l102 lab=dn_a}
 C {lab_pin.sym} 280 730 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 280 700 0 0 {name=l104 lab=vss}
-T {true output first stage} 200 745 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 520 700 0 0 {name=N27 model=pmos_rvt l=20n nfin=2}
+T {true output first stage, 3 fins into the 5-fin driver} 200 745 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 520 700 0 0 {name=N27 model=pmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 540 670 0 0 {name=l105 lab=dn}
 C {lab_pin.sym} 500 700 0 0 {name=l106 lab=dn_b}
 C {lab_pin.sym} 540 730 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 540 700 0 0 {name=l108 lab=vdd}
-T {drives 1 fF switch gate} 460 745 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 780 700 0 0 {name=N28 model=nmos_rvt l=20n nfin=2}
+T {5 fins on the 3 fF dn input, half the up load} 460 745 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 780 700 0 0 {name=N28 model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 800 670 0 0 {name=l109 lab=dn}
 C {lab_pin.sym} 760 700 0 0 {name=l110 lab=dn_b}
 C {lab_pin.sym} 800 730 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 800 700 0 0 {name=l112 lab=vss}
-T {drives 1 fF switch gate} 720 745 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1040 700 0 0 {name=N29 model=pmos_rvt l=20n nfin=2}
+T {5 fins on the 3 fF dn input, half the up load} 720 745 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1040 700 0 0 {name=N29 model=pmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1060 670 0 0 {name=l113 lab=dn_c}
 C {lab_pin.sym} 1020 700 0 0 {name=l114 lab=dn_a}
 C {lab_pin.sym} 1060 730 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1060 700 0 0 {name=l116 lab=vdd}
-T {complement output stage} 980 745 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1300 700 0 0 {name=N30 model=nmos_rvt l=20n nfin=2}
+T {complement output stage, 5 fins as the true driver} 980 745 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1300 700 0 0 {name=N30 model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1320 670 0 0 {name=l117 lab=dn_c}
 C {lab_pin.sym} 1280 700 0 0 {name=l118 lab=dn_a}
 C {lab_pin.sym} 1320 730 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1320 700 0 0 {name=l120 lab=vss}
-T {complement output stage} 1240 745 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1560 700 0 0 {name=N31 model=nmos_rvt l=20n nfin=2}
+T {complement output stage, 5 fins as the true driver} 1240 745 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1560 700 0 0 {name=N31 model=nmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1580 670 0 0 {name=l121 lab=dnb}
 C {lab_pin.sym} 1540 700 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 1580 730 0 0 {name=l123 lab=dn_c}
 C {lab_pin.sym} 1580 700 0 0 {name=l124 lab=vss}
-T {pass gate matches inverter delay} 1500 745 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1820 700 0 0 {name=N32 model=pmos_rvt l=20n nfin=2}
+T {pass gate matches inverter delay, 5 fins in series with the driver} 1500 745 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1820 700 0 0 {name=N32 model=pmos_rvt l=20n nfin=5}
 C {lab_pin.sym} 1840 670 0 0 {name=l125 lab=dnb}
 C {lab_pin.sym} 1800 700 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1840 730 0 0 {name=l127 lab=dn_c}
 C {lab_pin.sym} 1840 700 0 0 {name=l128 lab=vdd}
-T {pass gate matches inverter delay} 1760 745 0 0 0.2 0.2 {}
+T {pass gate matches inverter delay, 5 fins in series with the driver} 1760 745 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 900 0 0 {name=N33 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 870 0 0 {name=l129 lab=rst_0}
 C {lab_pin.sym} -20 900 0 0 {name=l130 lab=up_a}

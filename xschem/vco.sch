@@ -16,50 +16,50 @@ C {iopin.sym} -400 0 0 0 {name=p11 lab=vddr}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
 T {Supply headers} -200 -480 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} -160 -380 0 0 {name=N1 model=pmos_slvt l=20n nfin=42}
+C {asap7/pfet.sym} -160 -380 0 0 {name=N1 model=pmos_slvt l=20n nfin=210}
 C {lab_pin.sym} -140 -410 2 1 {name=l1 lab=vring}
 C {lab_pin.sym} -180 -380 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vddr}
 C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vddr}
-T {always on, carries most of the ring current} -100 -390 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=70}
+T {always on, carries most of the 5 to 7.5 mA ring current} -100 -390 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=350}
 C {lab_pin.sym} -140 -290 2 1 {name=l5 lab=vring}
 C {lab_pin.sym} -180 -260 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} -140 -230 2 1 {name=l7 lab=vddr}
 C {lab_pin.sym} -140 -260 2 1 {name=l8 lab=vddr}
-T {vctrl header, fine range of 12 percent or more} -100 -270 0 0 0.2 0.2 {}
+T {vctrl header, fine range of 12 percent or more at the ring current of jitter_low} -100 -270 0 0 0.2 0.2 {}
 T {Ring} 300 -480 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 340 -380 0 0 {name=N3 model=pmos_slvt l=72n nfin=144}
+C {asap7/pfet.sym} 340 -380 0 0 {name=N3 model=pmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 360 -410 2 1 {name=l9 lab=o1}
 C {lab_pin.sym} 320 -380 0 0 {name=l10 lab=o3}
 C {lab_pin.sym} 360 -350 2 1 {name=l11 lab=vring}
 C {lab_pin.sym} 360 -380 2 1 {name=l12 lab=vring}
-T {sets the 11.9 GHz top band} 400 -390 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 340 -260 0 0 {name=N4 model=nmos_slvt l=72n nfin=144}
+T {720 fins: charge per swing for jitter_low, sets the top band} 400 -390 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 340 -260 0 0 {name=N4 model=nmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 360 -290 2 1 {name=l13 lab=o1}
 C {lab_pin.sym} 320 -260 0 0 {name=l14 lab=o3}
 C {lab_pin.sym} 360 -230 2 1 {name=l15 lab=vss}
 C {lab_pin.sym} 360 -260 2 1 {name=l16 lab=vss}
 T {long channel against flicker noise} 400 -270 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 660 -380 0 0 {name=N5 model=pmos_slvt l=72n nfin=144}
+C {asap7/pfet.sym} 660 -380 0 0 {name=N5 model=pmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 680 -410 2 1 {name=l17 lab=o2}
 C {lab_pin.sym} 640 -380 0 0 {name=l18 lab=o1}
 C {lab_pin.sym} 680 -350 2 1 {name=l19 lab=vring}
 C {lab_pin.sym} 680 -380 2 1 {name=l20 lab=vring}
-T {sets the 11.9 GHz top band} 720 -390 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 660 -260 0 0 {name=N6 model=nmos_slvt l=72n nfin=144}
+T {720 fins: charge per swing for jitter_low, sets the top band} 720 -390 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 660 -260 0 0 {name=N6 model=nmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 680 -290 2 1 {name=l21 lab=o2}
 C {lab_pin.sym} 640 -260 0 0 {name=l22 lab=o1}
 C {lab_pin.sym} 680 -230 2 1 {name=l23 lab=vss}
 C {lab_pin.sym} 680 -260 2 1 {name=l24 lab=vss}
 T {long channel against flicker noise} 720 -270 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 980 -380 0 0 {name=N7 model=pmos_slvt l=72n nfin=144}
+C {asap7/pfet.sym} 980 -380 0 0 {name=N7 model=pmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 1000 -410 2 1 {name=l25 lab=o3}
 C {lab_pin.sym} 960 -380 0 0 {name=l26 lab=o2}
 C {lab_pin.sym} 1000 -350 2 1 {name=l27 lab=vring}
 C {lab_pin.sym} 1000 -380 2 1 {name=l28 lab=vring}
-T {sets the 11.9 GHz top band} 1040 -390 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 980 -260 0 0 {name=N8 model=nmos_slvt l=72n nfin=144}
+T {720 fins: charge per swing for jitter_low, sets the top band} 1040 -390 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 980 -260 0 0 {name=N8 model=nmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 1000 -290 2 1 {name=l29 lab=o3}
 C {lab_pin.sym} 960 -260 0 0 {name=l30 lab=o2}
 C {lab_pin.sym} 1000 -230 2 1 {name=l31 lab=vss}
@@ -70,122 +70,122 @@ C {asap7/cap.sym} 340 -20 0 0 {name=C1 value=cu*1 scale=cscale}
 C {lab_pin.sym} 340 -50 0 0 {name=l33 lab=o1}
 C {lab_pin.sym} 340 10 0 0 {name=l34 lab=o1_c0}
 T {band step of weight 1} 380 -10 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 320 90 0 0 {name=N9 model=nmos_rvt l=20n nfin=6}
+C {asap7/nfet.sym} 320 90 0 0 {name=N9 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 60 2 1 {name=l35 lab=o1_c0}
 C {lab_pin.sym} 300 90 0 0 {name=l36 lab=band0}
 C {lab_pin.sym} 340 120 2 1 {name=l37 lab=vss}
 C {lab_pin.sym} 340 90 2 1 {name=l38 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 380 80 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 80 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 580 -20 0 0 {name=C2 value=cu*2 scale=cscale}
 C {lab_pin.sym} 580 -50 0 0 {name=l39 lab=o1}
 C {lab_pin.sym} 580 10 0 0 {name=l40 lab=o1_c1}
 T {band step of weight 2} 620 -10 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 560 90 0 0 {name=N10 model=nmos_rvt l=20n nfin=12}
+C {asap7/nfet.sym} 560 90 0 0 {name=N10 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 60 2 1 {name=l41 lab=o1_c1}
 C {lab_pin.sym} 540 90 0 0 {name=l42 lab=band1}
 C {lab_pin.sym} 580 120 2 1 {name=l43 lab=vss}
 C {lab_pin.sym} 580 90 2 1 {name=l44 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 620 80 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 80 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 820 -20 0 0 {name=C3 value=cu*4 scale=cscale}
 C {lab_pin.sym} 820 -50 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 820 10 0 0 {name=l46 lab=o1_c2}
 T {band step of weight 4} 860 -10 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 90 0 0 {name=N11 model=nmos_rvt l=20n nfin=24}
+C {asap7/nfet.sym} 800 90 0 0 {name=N11 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 60 2 1 {name=l47 lab=o1_c2}
 C {lab_pin.sym} 780 90 0 0 {name=l48 lab=band2}
 C {lab_pin.sym} 820 120 2 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 90 2 1 {name=l50 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 860 80 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 80 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1060 -20 0 0 {name=C4 value=cu*8 scale=cscale}
 C {lab_pin.sym} 1060 -50 0 0 {name=l51 lab=o1}
 C {lab_pin.sym} 1060 10 0 0 {name=l52 lab=o1_c3}
 T {band step of weight 8} 1100 -10 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 90 0 0 {name=N12 model=nmos_rvt l=20n nfin=48}
+C {asap7/nfet.sym} 1040 90 0 0 {name=N12 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 60 2 1 {name=l53 lab=o1_c3}
 C {lab_pin.sym} 1020 90 0 0 {name=l54 lab=band3}
 C {lab_pin.sym} 1060 120 2 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1060 90 2 1 {name=l56 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 1100 80 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 80 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 340 220 0 0 {name=C5 value=cu*1 scale=cscale}
 C {lab_pin.sym} 340 190 0 0 {name=l57 lab=o2}
 C {lab_pin.sym} 340 250 0 0 {name=l58 lab=o2_c0}
 T {band step of weight 1} 380 230 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 320 330 0 0 {name=N13 model=nmos_rvt l=20n nfin=6}
+C {asap7/nfet.sym} 320 330 0 0 {name=N13 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 300 2 1 {name=l59 lab=o2_c0}
 C {lab_pin.sym} 300 330 0 0 {name=l60 lab=band0}
 C {lab_pin.sym} 340 360 2 1 {name=l61 lab=vss}
 C {lab_pin.sym} 340 330 2 1 {name=l62 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 380 320 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 320 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 580 220 0 0 {name=C6 value=cu*2 scale=cscale}
 C {lab_pin.sym} 580 190 0 0 {name=l63 lab=o2}
 C {lab_pin.sym} 580 250 0 0 {name=l64 lab=o2_c1}
 T {band step of weight 2} 620 230 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 560 330 0 0 {name=N14 model=nmos_rvt l=20n nfin=12}
+C {asap7/nfet.sym} 560 330 0 0 {name=N14 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 300 2 1 {name=l65 lab=o2_c1}
 C {lab_pin.sym} 540 330 0 0 {name=l66 lab=band1}
 C {lab_pin.sym} 580 360 2 1 {name=l67 lab=vss}
 C {lab_pin.sym} 580 330 2 1 {name=l68 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 620 320 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 320 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 820 220 0 0 {name=C7 value=cu*4 scale=cscale}
 C {lab_pin.sym} 820 190 0 0 {name=l69 lab=o2}
 C {lab_pin.sym} 820 250 0 0 {name=l70 lab=o2_c2}
 T {band step of weight 4} 860 230 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 330 0 0 {name=N15 model=nmos_rvt l=20n nfin=24}
+C {asap7/nfet.sym} 800 330 0 0 {name=N15 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 300 2 1 {name=l71 lab=o2_c2}
 C {lab_pin.sym} 780 330 0 0 {name=l72 lab=band2}
 C {lab_pin.sym} 820 360 2 1 {name=l73 lab=vss}
 C {lab_pin.sym} 820 330 2 1 {name=l74 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 860 320 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 320 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1060 220 0 0 {name=C8 value=cu*8 scale=cscale}
 C {lab_pin.sym} 1060 190 0 0 {name=l75 lab=o2}
 C {lab_pin.sym} 1060 250 0 0 {name=l76 lab=o2_c3}
 T {band step of weight 8} 1100 230 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 330 0 0 {name=N16 model=nmos_rvt l=20n nfin=48}
+C {asap7/nfet.sym} 1040 330 0 0 {name=N16 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 300 2 1 {name=l77 lab=o2_c3}
 C {lab_pin.sym} 1020 330 0 0 {name=l78 lab=band3}
 C {lab_pin.sym} 1060 360 2 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1060 330 2 1 {name=l80 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 1100 320 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 320 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 340 460 0 0 {name=C9 value=cu*1 scale=cscale}
 C {lab_pin.sym} 340 430 0 0 {name=l81 lab=o3}
 C {lab_pin.sym} 340 490 0 0 {name=l82 lab=o3_c0}
 T {band step of weight 1} 380 470 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 320 570 0 0 {name=N17 model=nmos_rvt l=20n nfin=6}
+C {asap7/nfet.sym} 320 570 0 0 {name=N17 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 540 2 1 {name=l83 lab=o3_c0}
 C {lab_pin.sym} 300 570 0 0 {name=l84 lab=band0}
 C {lab_pin.sym} 340 600 2 1 {name=l85 lab=vss}
 C {lab_pin.sym} 340 570 2 1 {name=l86 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 380 560 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 560 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 580 460 0 0 {name=C10 value=cu*2 scale=cscale}
 C {lab_pin.sym} 580 430 0 0 {name=l87 lab=o3}
 C {lab_pin.sym} 580 490 0 0 {name=l88 lab=o3_c1}
 T {band step of weight 2} 620 470 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 560 570 0 0 {name=N18 model=nmos_rvt l=20n nfin=12}
+C {asap7/nfet.sym} 560 570 0 0 {name=N18 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 540 2 1 {name=l89 lab=o3_c1}
 C {lab_pin.sym} 540 570 0 0 {name=l90 lab=band1}
 C {lab_pin.sym} 580 600 2 1 {name=l91 lab=vss}
 C {lab_pin.sym} 580 570 2 1 {name=l92 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 620 560 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 560 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 820 460 0 0 {name=C11 value=cu*4 scale=cscale}
 C {lab_pin.sym} 820 430 0 0 {name=l93 lab=o3}
 C {lab_pin.sym} 820 490 0 0 {name=l94 lab=o3_c2}
 T {band step of weight 4} 860 470 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 800 570 0 0 {name=N19 model=nmos_rvt l=20n nfin=24}
+C {asap7/nfet.sym} 800 570 0 0 {name=N19 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 540 2 1 {name=l95 lab=o3_c2}
 C {lab_pin.sym} 780 570 0 0 {name=l96 lab=band2}
 C {lab_pin.sym} 820 600 2 1 {name=l97 lab=vss}
 C {lab_pin.sym} 820 570 2 1 {name=l98 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 860 560 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 560 0 0 0.2 0.2 {}
 C {asap7/cap.sym} 1060 460 0 0 {name=C12 value=cu*8 scale=cscale}
 C {lab_pin.sym} 1060 430 0 0 {name=l99 lab=o3}
 C {lab_pin.sym} 1060 490 0 0 {name=l100 lab=o3_c3}
 T {band step of weight 8} 1100 470 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1040 570 0 0 {name=N20 model=nmos_rvt l=20n nfin=48}
+C {asap7/nfet.sym} 1040 570 0 0 {name=N20 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 540 2 1 {name=l101 lab=o3_c3}
 C {lab_pin.sym} 1020 570 0 0 {name=l102 lab=band3}
 C {lab_pin.sym} 1060 600 2 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1060 570 2 1 {name=l104 lab=vss}
-T {6 fins a unit, resistance narrows the step at ss} 1100 560 0 0 0.2 0.2 {}
+T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 560 0 0 0.2 0.2 {}
 T {Dummy load on o3} 1400 -120 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1440 -20 0 0 {name=N21 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1460 -50 2 1 {name=l105 lab=dummy}
@@ -289,75 +289,75 @@ C {lab_pin.sym} 1840 590 0 0 {name=l155 lab=o3_c3}
 C {lab_pin.sym} 1840 650 0 0 {name=l156 lab=vss}
 T {wire load} 1880 630 0 0 0.2 0.2 {}
 T {Plate bias} 1400 760 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1440 860 0 0 {name=N23 model=pmos_slvt l=20n nfin=1}
+C {asap7/pfet.sym} 1440 860 0 0 {name=N23 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 830 2 1 {name=l157 lab=o1_c0}
 C {lab_pin.sym} 1420 860 0 0 {name=l158 lab=band0}
 C {lab_pin.sym} 1460 890 2 1 {name=l159 lab=vring}
 C {lab_pin.sym} 1460 860 2 1 {name=l160 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1500 850 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1760 860 0 0 {name=N24 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 860 0 0 {name=N24 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 830 2 1 {name=l161 lab=o1_c1}
 C {lab_pin.sym} 1740 860 0 0 {name=l162 lab=band1}
 C {lab_pin.sym} 1780 890 2 1 {name=l163 lab=vring}
 C {lab_pin.sym} 1780 860 2 1 {name=l164 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1820 850 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2080 860 0 0 {name=N25 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 860 0 0 {name=N25 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 830 2 1 {name=l165 lab=o1_c2}
 C {lab_pin.sym} 2060 860 0 0 {name=l166 lab=band2}
 C {lab_pin.sym} 2100 890 2 1 {name=l167 lab=vring}
 C {lab_pin.sym} 2100 860 2 1 {name=l168 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2140 850 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2400 860 0 0 {name=N26 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 860 0 0 {name=N26 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 830 2 1 {name=l169 lab=o1_c3}
 C {lab_pin.sym} 2380 860 0 0 {name=l170 lab=band3}
 C {lab_pin.sym} 2420 890 2 1 {name=l171 lab=vring}
 C {lab_pin.sym} 2420 860 2 1 {name=l172 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2460 850 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1440 1000 0 0 {name=N27 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 850 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1440 1000 0 0 {name=N27 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 970 2 1 {name=l173 lab=o2_c0}
 C {lab_pin.sym} 1420 1000 0 0 {name=l174 lab=band0}
 C {lab_pin.sym} 1460 1030 2 1 {name=l175 lab=vring}
 C {lab_pin.sym} 1460 1000 2 1 {name=l176 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1500 990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1760 1000 0 0 {name=N28 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 1000 0 0 {name=N28 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 970 2 1 {name=l177 lab=o2_c1}
 C {lab_pin.sym} 1740 1000 0 0 {name=l178 lab=band1}
 C {lab_pin.sym} 1780 1030 2 1 {name=l179 lab=vring}
 C {lab_pin.sym} 1780 1000 2 1 {name=l180 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1820 990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2080 1000 0 0 {name=N29 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 1000 0 0 {name=N29 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 970 2 1 {name=l181 lab=o2_c2}
 C {lab_pin.sym} 2060 1000 0 0 {name=l182 lab=band2}
 C {lab_pin.sym} 2100 1030 2 1 {name=l183 lab=vring}
 C {lab_pin.sym} 2100 1000 2 1 {name=l184 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2140 990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2400 1000 0 0 {name=N30 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 1000 0 0 {name=N30 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 970 2 1 {name=l185 lab=o2_c3}
 C {lab_pin.sym} 2380 1000 0 0 {name=l186 lab=band3}
 C {lab_pin.sym} 2420 1030 2 1 {name=l187 lab=vring}
 C {lab_pin.sym} 2420 1000 2 1 {name=l188 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2460 990 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1440 1140 0 0 {name=N31 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 990 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1440 1140 0 0 {name=N31 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 1110 2 1 {name=l189 lab=o3_c0}
 C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=band0}
 C {lab_pin.sym} 1460 1170 2 1 {name=l191 lab=vring}
 C {lab_pin.sym} 1460 1140 2 1 {name=l192 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1500 1130 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1760 1140 0 0 {name=N32 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1760 1140 0 0 {name=N32 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 1110 2 1 {name=l193 lab=o3_c1}
 C {lab_pin.sym} 1740 1140 0 0 {name=l194 lab=band1}
 C {lab_pin.sym} 1780 1170 2 1 {name=l195 lab=vring}
 C {lab_pin.sym} 1780 1140 2 1 {name=l196 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 1820 1130 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2080 1140 0 0 {name=N33 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2080 1140 0 0 {name=N33 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 1110 2 1 {name=l197 lab=o3_c2}
 C {lab_pin.sym} 2060 1140 0 0 {name=l198 lab=band2}
 C {lab_pin.sym} 2100 1170 2 1 {name=l199 lab=vring}
 C {lab_pin.sym} 2100 1140 2 1 {name=l200 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2140 1130 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2400 1140 0 0 {name=N34 model=pmos_slvt l=20n nfin=1}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 1130 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2400 1140 0 0 {name=N34 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 1110 2 1 {name=l201 lab=o3_c3}
 C {lab_pin.sym} 2380 1140 0 0 {name=l202 lab=band3}
 C {lab_pin.sym} 2420 1170 2 1 {name=l203 lab=vring}
 C {lab_pin.sym} 2420 1140 2 1 {name=l204 lab=vddr}
-T {holds the off plate at vring, 1 fin for a light load} 2460 1130 0 0 0.2 0.2 {}
+T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 1130 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {type=subcircuit format="@name @pinlist @symname cwire=@cwire cu=@cu" template="name=x1 cwire=0.15f cu=7.8f"}
+K {type=subcircuit format="@name @pinlist @symname cwire=@cwire cu=@cu" template="name=x1 cwire=0.15f cu=39f"}
 V {}
 S {}
 E {}

@@ -11,12 +11,12 @@ module lpf(pump, top, vctrl, up, dn, icp, en, force1, force0);
     electrical pump, top, vctrl, up, dn, icp, en, force1, force0;
 
     // filter, as in the lpf cell; c3 holds the wire capacitance of out
-    parameter real r1       = 8.6e3     from (0:inf);
-    parameter real c1       = 14.6e-12  from (0:inf);
-    parameter real c2       = 0.30e-12  from (0:inf);
-    parameter real r3       = 15e3      from (0:inf);
-    parameter real c3       = 56.15e-15 from (0:inf);
-    parameter real cin      = 4e-15     from [0:inf);
+    parameter real r1       = 1.72e3    from (0:inf);
+    parameter real c1       = 73e-12    from (0:inf);
+    parameter real c2       = 1.5e-12   from (0:inf);
+    parameter real r3       = 1.5e3     from (0:inf);
+    parameter real c3       = 431.15e-15 from (0:inf);
+    parameter real cin      = 19.3e-15  from [0:inf);
 
     // pump: icp in amperes per volt, up, dn, en and force levels in 0 to 1
     parameter real iunit    = 1e-6      from (0:inf);
@@ -26,11 +26,12 @@ module lpf(pump, top, vctrl, up, dn, icp, en, force1, force0);
     parameter real vrail_hi = 0.62;
     parameter real wrail    = 0.015     from (0:inf);
 
-    // force buffer through its switches
+    // force buffer through its switches; rforce scales with C1, so the force
+    // moves C1 with the time constant of the unscaled filter (14.6 ns)
     parameter real vcal_lo  = 0.25;
     parameter real vcal_mid = 0.325;
     parameter real vcal_hi  = 0.40;
-    parameter real rforce   = 1e3       from (0:inf);
+    parameter real rforce   = 200       from (0:inf);
 
     real current, source, sink, offset, enable, bit1, bit0, lo_on, mid_on, hi_on, released;
 
