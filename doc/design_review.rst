@@ -406,11 +406,13 @@ each failing case, its fix as built and the run that covers it.
 
 Two plans were read by reviewers who had only the specification and the plan:
 one to reject the supply inside the ring, and one to scale the loop core in
-impedance for the row jitter_low. The supply plan was set aside. Of the
-jitter plan only the ring's own supply pin is built so far, so every case
-below that needs the scaled core or the noise bench's new figures is still
-open and listed in ``signoff/pending`` (loop_core_scaling, supply_figures and
-the row jitter_low).
+impedance for the row jitter_low. The supply plan was set aside and the ring
+got its own supply pin, vddr. The jitter plan is built with k = 5, because
+the noise bench's worst point at k = 4 was 0.954 ps at tt, above the 0.9 ps
+that J3 set for taking k = 5 (doc/notes/loop-core-scaling.md). The supply
+figures of vdd for the pump and bias, the ladder, the dividers and the output
+buffer are not built, so S3 and J2 are covered only for vddr and stay listed
+in ``signoff/pending`` (supply_figures).
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +430,10 @@ the row jitter_low).
      - fatal
      - The plan was set aside. The ring has its own supply pin vddr (headers
        and plate-bias wells), which every testbench ties to vdd.
-     - Not covered yet: the supply figures of the noise bench are not built.
+     - The noise bench at every corner gives the ring's pushing at the
+       channel-2 point and at the corner's two extreme lock points, and the
+       ripple and flat noise on vddr that add 0.5 ps rms (vddr_* figures);
+       the vco bench gives the ring's rail current.
    * - S2
      - A saturated header leaves too little tuning above vcal_mid for a
        one-channel write, and its Kvco falls to about half.
@@ -443,7 +448,9 @@ the row jitter_low).
      - Supply figures are to come from short static decks and ``.ac`` runs
        of each block's netlist with vdd as the source. The filter stays on
        vss.
-     - Not covered yet (supply_figures in ``signoff/pending``).
+     - For vddr, the noise bench's static supply steps and the linear loop.
+       The decks for vdd of the other blocks are not built
+       (supply_figures in ``signoff/pending``).
    * - S4
      - A header in saturation puts its whole drain noise into the ring.
      - minor
@@ -462,30 +469,44 @@ the row jitter_low).
      - fatal
      - Every element of the core scales, degeneration, bias branches and
        compensation included.
-     - Not covered yet: the core is not scaled.
+     - cp bench and cp_mismatch run (pump mismatch and its 30 seeds), loop
+       bench (lock, spur, power) at every corner in CI, on the core scaled
+       by five.
    * - J2
      - Supply pushing does not scale, so the rail must be stated for 0.5 ps,
        not 1 ps.
      - serious
      - jitter_low is device noise only, and the datasheet is to give the rail
        noise and ripple that add 0.5 ps, with the rail current.
-     - Not covered yet (supply_figures in ``signoff/pending``).
+     - vddr: noise bench at every corner (vddr_added_ps and the ripple and
+       flat noise that give it). vdd of the other blocks: not built
+       (supply_figures in ``signoff/pending``).
    * - J3
      - Channel 2 from cold is not the worst lock point, and a fixed kick is a
        quarter of its size on nodes four times larger.
      - serious
      - jitter_worst_ps over every pm point, the ring at the two extreme lock
        points, the kick scaled with the nodes.
-     - Not covered yet: jitter_low is in ``signoff/pending``.
+     - noise bench at every corner in CI: jitter_worst_ps over every point
+       that the pm bench judges, the ring read at the corner's lowest and
+       highest lock vctrl with a 2.5 fC kick on the 720-fin stages, and the
+       kicks in pairs of opposite sign that stop the run when not linear
+       (doc/notes/noise-isf-sign-pairs.md).
    * - J4
      - R3 at an eighth with C3 at eight times but C2 at four lowers the ss
        margin to 58.4°.
      - minor
      - C3 with the vco input at six times.
-     - Not covered yet: the filter is not scaled.
+     - R3 1.5 kOhm and C3 431 fF with the 19 fF vco input at k = 5; pm bench
+       (phase margin over every point in reach) and loop bench at every
+       corner in CI.
    * - J5
      - Plate-bias devices and force switches left unscaled settle four times
        slower than the bench and controller waits allow.
      - minor
      - They scale with the core, and the waits are to be checked at ss.
-     - Not covered yet: the core is not scaled.
+     - Plate-bias devices 5 fins: the vco bench's two windows that must
+       agree at every corner in CI. Force path: the force_settle design bench
+       at ss (doc/notes/force-settling.md); the count window's mean error is
+       0.04% of the trim's slope, so the 8-cycle waits stand; the logic and
+       model benches run the calibration at every corner in CI.
