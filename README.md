@@ -17,7 +17,7 @@ by the controller's OUTPUT register.
 
 ```
 ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco ─┬─► outbuf ─► clk_out (2:1 serializer)
- 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)      │               │
+ 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)  vddr┤               │
                            │   cpbias (Iref, vcal)     │               └─► qclk ─► ck, ckb ─► qdiv ÷2 ─► q0 q90 q180 q270
                            │                           │                                        ▲ qen (4:1 serializer on the four phases)
                            │                           ├─► prescaler ÷4/5 ─► counters P=7, S ─┬─► fdiv ─► pfd
