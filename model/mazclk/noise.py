@@ -627,6 +627,19 @@ def plot(path, f, curves, total, free, title, jitter):
 # Command line
 # ----------------------------------------------------------------------------
 
+def add_loop_arguments(command):
+    """The filter, reference, temperature and band arguments of budget and worst."""
+    command.add_argument("--fref", type=float, default=loop.F_REF)
+    for name in ("r1", "c1", "c2", "r3"):
+        command.add_argument(f"--{name}", type=float, required=True)
+    command.add_argument("--c3", type=float, required=True, help="C3 with the vco input")
+    command.add_argument("--temp", type=float, required=True, help="degrees C")
+    command.add_argument("--edge-jitter", type=float, required=True,
+                         help="rms time noise of each edge at the detector from the reference buffer and divider")
+    command.add_argument("--f-low", type=float, default=1e4)
+    command.add_argument("--f-high", type=float, default=1e8)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="python -m mazclk.noise", description=DESCRIPTION,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -661,18 +674,8 @@ def build_parser():
     budget.add_argument("--icp", type=float, required=True, help="pump gain in A, detector included")
     budget.add_argument("--kvco", type=float, required=True, help="Hz/V, sign ignored")
     budget.add_argument("--n", type=int, required=True)
-    budget.add_argument("--fref", type=float, default=loop.F_REF)
-    budget.add_argument("--r1", type=float, required=True)
-    budget.add_argument("--c1", type=float, required=True)
-    budget.add_argument("--c2", type=float, required=True)
-    budget.add_argument("--r3", type=float, required=True)
-    budget.add_argument("--c3", type=float, required=True, help="C3 with the vco input")
-    budget.add_argument("--temp", type=float, required=True, help="degrees C")
-    budget.add_argument("--edge-jitter", type=float, required=True,
-                        help="rms time noise of each edge at the detector from the reference buffer and divider")
+    add_loop_arguments(budget)
     budget.add_argument("--pushing", type=float, help="supply pushing in Hz/V")
-    budget.add_argument("--f-low", type=float, default=1e4)
-    budget.add_argument("--f-high", type=float, default=1e8)
     budget.add_argument("--plot", help="PNG of phase noise by source")
     budget.add_argument("--title", default="")
 
@@ -685,16 +688,7 @@ def build_parser():
     worst.add_argument("--pump", required=True, help="pump spectra, idle then both on, a pair a point")
     worst.add_argument("--pump-points", type=int, required=True)
     worst.add_argument("--reset", type=float, required=True, help="reset pulse width in s")
-    worst.add_argument("--fref", type=float, default=loop.F_REF)
-    worst.add_argument("--r1", type=float, required=True)
-    worst.add_argument("--c1", type=float, required=True)
-    worst.add_argument("--c2", type=float, required=True)
-    worst.add_argument("--r3", type=float, required=True)
-    worst.add_argument("--c3", type=float, required=True, help="C3 with the vco input")
-    worst.add_argument("--temp", type=float, required=True, help="degrees C")
-    worst.add_argument("--edge-jitter", type=float, required=True)
-    worst.add_argument("--f-low", type=float, default=1e4)
-    worst.add_argument("--f-high", type=float, default=1e8)
+    add_loop_arguments(worst)
     return parser
 
 
