@@ -13,6 +13,7 @@ from its default in lpf.va, the pump sinks its current from a held start for
 fails, and does not skip, without them.
 """
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -25,8 +26,9 @@ OSDI = ROOT / "build" / "osdi" / "lpf.osdi"
 START = 0.55
 STOP = 10e-9
 
-# every value away from lpf.va's defaults (1.72k, 73p, 1.5p, 1.5k, 431.15f, 19.3f)
-FILTER = {"r1": 11.9e3, "c1": 12.1e-12, "c2": 0.41e-12, "r3": 21.5e3, "c3": 47.0e-15, "cin": 6.5e-15}
+# every value away from lpf.va's defaults (1.72k, 73p, 1.5p, 1.5k, 431.15f, 19.3f),
+# scaled like the core so that the fit's pump current stays off the rails
+FILTER = {"r1": 2.38e3, "c1": 60.5e-12, "c2": 2.05e-12, "r3": 4.3e3, "c3": 235e-15, "cin": 32.5e-15}
 
 TCL = r"""
 source [file join {root} bench behave.tcl]
@@ -66,6 +68,16 @@ quit 0
 """
 
 
+def fit_pump_current():
+    """pd_gain times the pump current at pd_code, as the recorded tt fit gives them."""
+    text = (ROOT / "tests" / "cases" / "fit_tt.tcl").read_text()
+    gain = float(re.search(r"^dict set fit pd_gain (\S+)$", text, re.M).group(1))
+    code = re.search(r"^dict set fit pd_code (\S+)$", text, re.M).group(1)
+    table = re.search(r"^dict set fit icp \{(.*)\}$", text, re.M).group(1)
+    currents = dict(re.findall(r"\{(\S+) (\S+)\}", table))
+    return gain * float(currents[code])
+
+
 def equations(current, times):
     r1, c1, c2, r3, c3 = (FILTER[key] for key in ("r1", "c1", "c2", "r3", "c3"))
     c3 += FILTER["cin"]
@@ -85,7 +97,7 @@ def test_filter_follows_its_equations(tmp_path):
         assert shutil.which(tool), f"{tool} is not on the path"
     assert OSDI.is_file(), f"no {OSDI}; run make osdi"
     text = filter_text()
-    assert "+ r1=11900" in text, f"the filter card does not carry r1:\n{text}"
+    assert "+ r1=2380" in text, f"the filter card does not carry r1:\n{text}"
     data = tmp_path / "filter.dat"
     (tmp_path / "filter.sp").write_text(deck(text, data))
     result = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -93,7 +105,7 @@ def test_filter_follows_its_equations(tmp_path):
     time, pump, top, vctrl, icp = np.loadtxt(data, unpack=True)
     assert time[-1] > STOP * 0.9999, "the transient stopped short"
     current = icp[0] * 1e-6
-    assert abs(current - 1.1533152920812875 * 2.835565e-5) < 1e-9
+    assert abs(current - fit_pump_current()) < 1e-9
     times = np.array([2e-9, 5e-9, 10e-9])
     want = equations(current, times)
     for index, value in enumerate(times):
