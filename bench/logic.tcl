@@ -109,8 +109,9 @@ set gain_tolerance 0.20
 set beyond_rail    0.008
 set early_edge     5
 
-# design point of the loop (tt, band 7, channel 2)
-set icp_nominal    35.7e-6
+# design point of the loop (tt, band 7, channel 2); the pump's current is five
+# times the 35.7 uA of the unscaled core, as the trim law holds Icp·|Kvco|/N
+set icp_nominal    178.5e-6
 set kvco_nominal   4.8e9
 set n_nominal      30
 
