@@ -85,10 +85,10 @@ vddr               power  ring supply, the two headers and the plate-bias wells
 vdd vss            power  supply and ground
 =================  =====  ==========================================================
 
-The ring pushes 17 to 18 MHz per mV of its supply at the lock point, so vddr
+The ring pushes 17 to 19 MHz per mV of its supply at the lock point, so vddr
 is brought out on a pin of its own and must be fed from a quiet rail. Every
-testbench ties it to vdd. The rail noise and ripple that vddr may carry are
-not measured yet and stand in ``signoff/pending``.
+testbench ties it to vdd. The ripple and flat noise that vddr may carry are
+given in section 7 (Ring supply).
 
 The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
 All but the calibration counter and the fdiv counter are clocked by the
@@ -189,43 +189,48 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit 451bc2f, SIGNOFF OPEN), except
-the jitter at tt and ff, which CI does not run because the row holds at ss,
-from ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on commit
-13d4877, before the output buffer was enlarged (section 7). Schematic figures are
-transistor-level ngspice with no layout. Model figures are the pm bench's
-linear loop or the model and logic benches' behavioural loop, fitted at each
-corner from block runs on the schematic in the same bench. The table gives
-each row with its limit.
+(``bash .ci/run`` on a fresh clone of commit ed8b1f2, the first with the
+loop core scaled in impedance by five). Schematic figures are
+transistor-level ngspice with no layout. Model figures are the pm and noise
+benches' linear loop or the model and logic benches' behavioural loop,
+fitted at each corner from block runs on the schematic in the same bench.
+The table gives each row with its limit. Relock and cold lock have no ss
+figure, because the model bench at ss stopped in its bands deck, and the
+logic bench had 5 failures, 4 of them mended since
+(``doc/notes/ci-run-ed8b1f2.md``); both rows stand in ``signoff/pending``.
 
 =====================================  ==========  ==========  ========  ========  ===========  =========
 Row                                    Limit       tt          ss        ff        Bench        Kind
 =====================================  ==========  ==========  ========  ========  ===========  =========
-Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.23       8.99      15.09     vco          schematic
-Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.21        2.63      6.52      vco          schematic
-Least band overlap                     ≥ 0.333     0.602       0.519     0.647     vco          schematic
+Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.38       9.11      15.26     vco          schematic
+Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.22        2.63      6.54      vco          schematic
+Least band overlap                     ≥ 0.333     0.591       0.508     0.635     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
-Pump mismatch, 30 seeds (%)            ≤ 4         3.12                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        2.94        2.72      3.62      loop         schematic
-Static phase error (ps)                ≤ 5         2.14        1.59      1.88      loop         schematic
-Reference spur (dBc)                   ≤ -35       -70.0       -68.7     -63.6     loop         schematic
-Power, quarter-rate output on (mW)     ≤ 20 (tt)   1.44        0.99      2.05      loop         schematic
-Model agreement, worse model (%)       ≤ 20        8.6         10.2      5.2       loop         model
-Phase margin, every reach (deg)        ≥ 55        63.6        60.2      57.2      pm           model
-Relock, one channel (ns)               ≤ 1000      509         741       293       model        model
-Cold lock, stretch (us)                ≤ 3         2.48        2.71      2.38      model        model
-Duty cycle, stretch (%)                48 to 52    49.9        49.7      50.0      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    1.80        1.86      1.52      noise        model
-Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.15        0.28      0.33      qdiv         schematic
+Pump mismatch, 30 seeds (%)            ≤ 4         1.56                            cp_mismatch  schematic
+Lock error, last 25 cycles (ps)        ≤ 10        3.67        3.52      5.01      loop         schematic
+Static phase error (ps)                ≤ 5         2.57        2.21      2.96      loop         schematic
+Reference spur (dBc)                   ≤ -35       -66.8       -67.3     -61.9     loop         schematic
+Power, quarter-rate output on (mW)     ≤ 20 (tt)   5.76        3.68      8.54      loop         schematic
+Model agreement, worse model (%)       ≤ 20        10.8        8.9       6.5       loop         model
+Phase margin, every reach (deg)        ≥ 55        63.7        61.1      57.0      pm           model
+Relock, one channel (ns)               ≤ 1000      493         -         289       model        model
+Cold lock, stretch (us)                ≤ 3         2.50        -         2.30      model        model
+Duty cycle, stretch (%)                48 to 52    49.9        49.6      49.9      outbuf       schematic
+Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    0.76        0.81      0.64      noise        model
+Jitter, worst lock point (ps)          ≤ 1.0       0.85        0.91      0.75      noise        model
+Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.22        0.31      0.25      qdiv         schematic
 Quadrature duty error (%)              ≤ 2.0       0.60        0.36      0.68      qdiv         schematic
-Quadrature error, 30 seeds (ps)        ≤ 4.0       2.47                            qdiv_mism.   schematic
+Quadrature error, 30 seeds (ps)        ≤ 4.0       2.44                            qdiv_mism.   schematic
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 The phase margin is the least over every band that cold calibration picks,
 at every channel that a write can bring onto it, with the code that the trim
-law gives on the calibration's counts scaled to the new divide ratio (12, 13
-and 19 points at tt, ss and ff). The least is at a written point at every
-corner (band 6 at channel 1, band 2 at channel 0, band 15 at channel 3).
+law gives on the calibration's counts scaled to the new divide ratio (13, 10
+and 18 points at tt, ss and ff). The least is at band 7 channel 4, band 1
+channel 3 and band 15 channel 3. The paragraphs and tables after this one
+that give the detector's gains and the model's
+agreement in detail are from the CI run of commit 451bc2f, before the core
+was scaled, and were not made again.
 
 Model agreement is met at every corner. The pulse-by-pulse linear loop, on
 the detector's measured charge curve, differs from the transistor loop by
@@ -312,61 +317,116 @@ so it is an upper estimate for the rates in lock.
 ==========================  ==========  ========  ========
 Power (mW)                  tt          ss        ff
 ==========================  ==========  ========  ========
-Analog blocks, in lock      1.25        0.83      1.83
+Analog, quarter-rate on     5.76        3.68      8.54
+Analog, quarter-rate off    5.66        3.60      8.42
 Controller (flow, slow)                 0.31
 ==========================  ==========  ========  ========
+
+The analog figures are the loop bench's in lock (CI run of commit ed8b1f2,
+schematic), with the quarter-rate output running (power_mw) and before qen
+rises (power_half_mw). The ring's rail vddr carries 6.4 to 6.5 mA at tt,
+4.1 to 4.2 at ss and 9.8 to 9.9 at ff (vco bench, every band at vcal_mid).
+
+The filter's C1 is 73 pF. At a MOS capacitance density of 10 fF/µm², a
+planning figure for a thin-oxide MOS capacitor taken here, not a figure of
+the kit (ASAP7 has no capacitor device), it takes about 7300 µm²; C2 and C3
+add about 190 µm², and the pump's compensation capacitors (10, 10 and 5 pF)
+about 2500 µm².
 
 7. Noise
 ========
 
 The jitter is a model estimate from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis and its devices are silent in
-a transient. The noise bench measures the ring's impulse sensitivity at the
-lock point of channel 2 with 30 charge kicks on each of o1, o2, o3 and vring,
-takes every ring device's drain noise from ``.noise`` at 30 bias points of the
-cycle, and the pump and bias noise from ``.noise`` in and out of the reset
-pulse. R1 and R3 add 4kTR, and the reference buffer and divider are a stated
-estimate of 0.3 ps rms on each reference edge. Every source goes through the
-linear loop at the corner's measured Kvco and detector gain, and the output
-is integrated from 10 kHz to 100 MHz. The method is in
-``doc/notes/noise-budget.md``.
+a transient. The noise bench measures the ring's impulse sensitivity with 60
+charge kicks on each of o1, o2, o3 and vring, in pairs of opposite sign at
+one phase of the cycle (2.5 fC on the 720-fin stages, scaled with the
+nodes), takes every ring device's drain noise from ``.noise`` at 30 bias
+points of the cycle, and the pump and bias noise from ``.noise`` in and out
+of the reset pulse. R1 and R3 add 4kTR, and the reference buffer and divider
+are a stated estimate of 0.3 ps rms on each reference edge. Every source goes
+through the linear loop at the measured Kvco and detector gain, and the
+output is integrated from 10 kHz to 100 MHz. The method is in
+``doc/notes/noise-budget.md``, the kick pairs in
+``doc/notes/noise-isf-sign-pairs.md``.
 
-The budget by source is given below (model on schematic block runs). The ss
-column is from the CI run of commit 13d4877, and the tt and ff columns from
-``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on the same commit,
-all with the detector gain measured into the real filter. Those runs came
-before the output buffer's slicer was enlarged for the quarter-rate output.
-The CI run of commit 451bc2f gave a total of 1.86 ps at ss, and the budget
-by source was not copied from it.
+The ring is read at three lock points of each corner: that of channel 2,
+which the row jitter keeps, and the lowest and highest lock vctrl over every
+point that calibration or a channel write can set (the pm bench's points).
+jitter_worst_ps is the largest total over those points, each with its own
+Kvco, divide ratio, trim code and pump spectra, and the noisier of the two
+extreme ring readings, so the ring term there is an upper bound.
+
+The loop core is scaled in impedance by five for the row jitter_low
+(``doc/notes/loop-core-scaling.md``). The budget by source is given below
+(model on schematic block runs), before the scaling (CI run of commit
+13d4877 at ss, ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on
+the same commit) and after it (CI run of commit ed8b1f2).
+
+=============================================  ========  ========  ========  ========  ========  ========
+Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff        tt        ss        ff
+                                               before    before    before    after     after     after
+=============================================  ========  ========  ========  ========  ========  ========
+Ring devices                                   1.23      1.31      0.97      0.56      0.60      0.45
+Pump and bias                                  0.37      0.38      0.32      0.18      0.19      0.15
+R1                                             0.74      0.72      0.66      0.34      0.35      0.30
+R3                                             1.02      1.03      0.90      0.34      0.35      0.29
+Reference buffer and divider (estimate)        0.10      0.11      0.11      0.10      0.11      0.11
+Total, channel 2                               1.80      1.85      1.52      0.76      0.81      0.64
+Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5     -88.9     -88.1     -90.3
+Flicker corner of the ring (MHz)               0.25      0.20      0.23      0.25      0.21      0.23
+=============================================  ========  ========  ========  ========  ========  ========
+
+The worst lock point and its terms are below (same run). At every corner it
+lies at the corner's lowest lock vctrl, where the ring is read noisiest, and
+the ring term there is an upper bound, since every point takes the noisier of
+the two extreme readings. The row jitter_low holds it to 1.0 ps.
 
 =============================================  ========  ========  ========
-Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff
+Worst lock point (ps rms)                      tt        ss        ff
 =============================================  ========  ========  ========
-Ring devices                                   1.23      1.31      0.97
-Pump and bias                                  0.37      0.38      0.32
-R1                                             0.74      0.72      0.66
-R3                                             1.02      1.03      0.90
-Reference buffer and divider (estimate)        0.10      0.11      0.11
-Total                                          1.80      1.85      1.52
-Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5
-Flicker corner of the ring (MHz)               0.25      0.20      0.23
+jitter_worst_ps (limit 1.0)                    0.85      0.91      0.75
+  band                                         7         3         15
+  channel                                      4         2         3
+  trim code                                    8         14        8
+  lock vctrl (V)                               0.201     0.190     0.228
+  ring devices (upper bound)                   0.75      0.81      0.68
+  pump and bias                                0.14      0.16      0.11
+  R1                                           0.25      0.26      0.21
+  R3                                           0.24      0.26      0.20
+  reference and divider                        0.08      0.08      0.08
+points judged                                  13        10        18
 =============================================  ========  ========  ========
+
+Ring supply
+-----------
 
 The ring has no supply regulation, so supply noise enters its frequency
-directly (review finding L4), and the budget above holds no supply term. The
-table gives the pushing and the supply noise that costs 1 ps rms of jitter
-on its own (same runs; the vco bench gives the pushing again at vctrl 0.325 V,
-20.7 MHz/mV at tt).
+directly (review findings L4 and S1), and the budgets above hold no supply
+term. The ring's supply vddr is an integration requirement of the IP: it is
+brought out on a pin of its own and must be fed from a quiet rail. The table
+gives, at the channel-2 lock point, the pushing (from two static supply steps
+of 10 mV after the kicks), and the ripple and flat noise on vddr that add
+0.5 ps rms to the loop's own jitter there, through the linear loop (CI run of commit ed8b1f2).
+The ring's rail current is the vco bench's, over every band at vcal_mid.
 
 =============================================  ========  ========  ========
-Supply                                         tt        ss        ff
+vddr                                           tt        ss        ff
 =============================================  ========  ========  ========
-Pushing at the lock point (MHz/mV)             18.4      17.1      17.4
-Ripple at 250 MHz for 1 ps rms (mV)            0.91      0.97      0.97
-Worst sinusoid in band for 1 ps rms (µV)       27        28        34
-  at (MHz)                                     4.0       3.7       5.2
-Flat noise for 1 ps rms (nV/√Hz)               5.0       5.1       5.8
+Pushing at the lock point (MHz/mV)             18.6      17.5      17.5
+Loop jitter at the lock point (ps rms)         0.76      0.81      0.64
+Added by the supply on its own (ps rms)        1.01      1.03      0.95
+Ripple at 250 MHz (mV)                         0.90      0.98      0.90
+Worst sinusoid in band (µV)                    21        27        23
+  at (MHz)                                     3.3       3.5       4.1
+Flat noise, 10 kHz to 100 MHz (nV/√Hz)         4.5       5.1       4.7
+Ring rail current, every band (mA)             6.4-6.5   4.1-4.2   9.8-9.9 
 =============================================  ========  ========  ========
+
+The same figures for vdd of the pump and bias, the calibration ladder, the
+dividers and the output buffer are not built yet and stand in
+``signoff/pending`` (supply_figures).
+
 
 8. Wire loads and margins
 =========================
@@ -425,7 +485,7 @@ Figure (limit)                               Bench     ss_cold    ff_hot_low  ss
 ===========================================  ========  =========  ==========  ==========  ==========
 Highest band (≥ 8.0 GHz)                     vco       10.38      11.70       8.99        15.14
 Lowest band (≤ 7.0 GHz)                      vco       2.79       5.06        3.37        5.24
-Least band overlap (≥ 0.333)                 vco       0.622      0.599       0.540       0.632
+Least band overlap                     ≥ 0.333     0.591       0.508     0.635     vco          schematic
 Pump mismatch (≤ 2%), before the mend        cp        0.22       0.88        **2.21**    0.20
 Pump mismatch (≤ 2%), after the mend         cp        0.21       0.47        1.14        0.19
 Duty cycle, stretch (48 to 52%), before      outbuf    **44.8**   48.1        49.4        **47.4**
@@ -497,11 +557,11 @@ takes the predicted ones (``doc/notes/sweeps.md``).
 11. Plots
 =========
 
-The lock and cold lock plots are from the CI run of commit 451bc2f. The
-phase noise plot and the tuning curves are from the CI run of commit 13d4877,
-before the output buffer was enlarged, which moved the ring by 0.05%; the
-tuning curves were drawn by ``model/plot_tuning.py`` (the second step of
-``make plots``) from that run's vco bench at tt (schematic).
+The plots are from the CI run of commit ed8b1f2: the lock plot from its loop
+bench at tt, the cold lock plot from its model bench at tt, the phase noise
+plot from its noise bench at ss, and the tuning curves drawn by
+``model/plot_tuning.py`` (the second step of ``make plots``) from its vco
+bench at tt (schematic).
 
 ==============================  ==================================================
 File                            Content

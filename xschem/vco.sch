@@ -21,7 +21,7 @@ C {lab_pin.sym} -140 -410 2 1 {name=l1 lab=vring}
 C {lab_pin.sym} -180 -380 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vddr}
 C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vddr}
-T {always on, carries most of the 5 to 7.5 mA ring current} -100 -390 0 0 0.2 0.2 {}
+T {always on, carries most of the 4 to 10 mA ring current (ss to ff)} -100 -390 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=350}
 C {lab_pin.sym} -140 -290 2 1 {name=l5 lab=vring}
 C {lab_pin.sym} -180 -260 0 0 {name=l6 lab=vctrl}

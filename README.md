@@ -35,38 +35,39 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 The table gives the figures at the three corners (tt: 0.70 V, 25 °C; ss:
 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%). Every
 figure comes from the CI run of `signoff run signoff/mazclk.toml` on the
-sources of commit 451bc2f, except the jitter at tt and ff, which CI does not
-run (its row holds at ss), from `signoff sim signoff/mazclk.toml noise
---corner tt,ff` on commit 13d4877, before the output buffer was enlarged. Schematic figures are transistor-level ngspice (no layout is
-drawn); model figures are the linear loop (pm) or the behavioural ngspice loop
-with the controller in d_cosim (model, logic), both fitted at each corner from
-block runs of the same bench.
+sources of commit ed8b1f2, the first with the loop core scaled in impedance
+by five for jitter_low (doc/notes/loop-core-scaling.md). Schematic figures
+are transistor-level ngspice (no layout is drawn); model figures are the
+linear loop (pm, noise) or the behavioural ngspice loop with the controller
+in d_cosim (model, logic), both fitted at each corner from block runs of the
+same bench.
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.23 | 8.99 | 15.09 | vco | schematic | met |
-| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.21 | 2.63 | 6.52 | vco | schematic | met |
-| band_overlap | ≥ 1/3 | 0.602 | 0.519 | 0.647 | vco | schematic | met |
+| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.38 | 9.11 | 15.26 | vco | schematic | met |
+| band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.22 | 2.63 | 6.54 | vco | schematic | met |
+| band_overlap | ≥ 1/3 | 0.591 | 0.508 | 0.635 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
-| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 3.12 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 2.94 | 2.72 | 3.62 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 2.14 | 1.59 | 1.88 | loop | schematic | met |
-| reference_spur (dBc) | ≤ -35 | -70.0 | -68.7 | -63.6 | loop | schematic | met |
-| power, analog blocks with the quarter-rate output running (mW) | ≤ 20 at tt | 1.44 | 0.99 | 2.05 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 8.6 | 10.2 | 5.2 | loop | model against schematic | met |
-| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.6 | 60.2 | 57.2 | pm | model | met |
-| relock, one channel in a band (ns) | ≤ 1000 | 509 | 741 | 293 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.48 | 2.71 | 2.38 | model | model | met |
-| duty cycle at the serializer load, stretch (%) | 48 to 52 | 49.9 | 49.7 | 50.0 | outbuf | schematic | met |
-| quarter_phase_error, 7.0 and 8.0 GHz (ps) | ≤ 2.0 | 0.15 | 0.28 | 0.33 | qdiv | schematic | met |
+| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 1.56 | | | cp_mismatch | schematic | met |
+| lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 3.67 | 3.52 | 5.01 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 2.57 | 2.21 | 2.96 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -66.8 | -67.3 | -61.9 | loop | schematic | met |
+| power, analog blocks with the quarter-rate output running (mW) | ≤ 20 at tt | 5.76 | 3.68 | 8.54 | loop | schematic | met |
+| model_agreement, worse model (%) | ≤ 20 | 10.8 | 8.9 | 6.5 | loop | model against schematic | met |
+| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 61.1 | 57.0 | pm | model | met |
+| relock, one channel in a band (ns) | ≤ 1000 | 493 | not measured | 289 | model | model | open, in `signoff/pending` (the model bench at ss stopped in its bands deck) |
+| cold_lock, stretch (us) | ≤ 3 | 2.50 | not measured | 2.30 | model | model | not measured at ss (stretch) |
+| duty cycle at the serializer load, stretch (%) | 48 to 52 | 49.9 | 49.6 | 49.9 | outbuf | schematic | met |
+| quarter_phase_error, 7.0 and 8.0 GHz (ps) | ≤ 2.0 | 0.22 | 0.31 | 0.25 | qdiv | schematic | met |
 | quarter_duty, 7.0 and 8.0 GHz (%) | ≤ 2.0 | 0.60 | 0.36 | 0.68 | qdiv | schematic | met |
-| quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.47 | | | qdiv_mismatch | schematic | met |
-| logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met |
-| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 1.80 | 1.86 | 1.52 | noise | model estimate from simulated sensitivities and device noise | met |
-| jitter_low, worst lock point, 10 kHz to 100 MHz (ps rms) | ≤ 1.0 at every corner | | | | noise | model estimate | not built, in `signoff/pending` |
+| quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.44 | | | qdiv_mismatch | schematic | met |
+| logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 5, 1, 0 | | | logic | model | logic_bench open, in `signoff/pending` (1 failure after the fix of doc/notes/ci-run-ed8b1f2.md) |
+| jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 0.76 | 0.81 | 0.64 | noise | model estimate from simulated sensitivities and device noise | met |
+| jitter_low, worst lock point, 10 kHz to 100 MHz (ps rms) | ≤ 1.0 at every corner | 0.85 | 0.91 | 0.75 | noise | model estimate | met |
 | flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.4 ps, 23.1 ps | | | flow | controller layout from the stock flow | met |
 
-The transistor loop runs at the lock point that calibration sets: band search
+The two tables below are from the CI run of commit 451bc2f, before the core
+was scaled, and were not made again from the run of ed8b1f2. The transistor loop runs at the lock point that calibration sets: band search
 and the trim law on the counts that its settled ring predicts at the
 calibration ladder's voltages, and the preset read again from the ring in the
 loop. These are the points of the same run, and the crossover and phase
@@ -117,24 +118,19 @@ singular-matrix warning during an operating point of its pump deck, which
 then converged. The pump deck now passes that warning, as the other decks
 with a shunt on every node do, and `signoff sim signoff/crossings.toml pm`
 at both crossings afterwards gave the phase_margin row met at 61.6 and 61.3 degrees, and `signoff run signoff/crossings.toml` on commit 736fcc7 ended `SIGNOFF PASS`; the whole CI was not run again
-(doc/notes/pm-pump-op-cells.md). The CI run of commit ae101bf, after the
-ring's supply pin was brought out, ended SIGNOFF OPEN for mazclk with only the
-rows of `signoff/pending` open and all five faults caught (of its figures,
-only the loop's static phase error, spur and power and the jitter at ss were
-read against the table, and they agree), and SIGNOFF PASS for crossings; its noise bench at tt read a
-kick sign spread of 39% (doc/notes/noise-tt-isf-spread.md). The row jitter_low (at most 1.0 ps
-at the worst lock point at every corner) waits for the loop core's scaling
-in impedance and for the noise bench's worst-point reading, and the ring has
-its own supply pin vddr, which every bench ties to vdd. The temperature
-tracking, with its rows, is listed in `signoff/pending`, so the run of
-`signoff/mazclk.toml` ends `SIGNOFF OPEN` and is not signed off. The five
-planted faults were caught (bandsearch_farther_neighbour by the logic bench
-with 37 failures, filter_c1_decade by phase_margin at 9.9 to 19.8 degrees,
-replica_resistor_value by cp_mismatch at 7.3 to 8.2%, ctrl_route_single_pass
-by flow_violations with 26 violations, qdiv_buffer_half_drive by
-quarter_phase_error at 3.8 to 7.2 ps). The figures are from the CI run of
-commit 451bc2f, and the lock plot and the cold lock plot are from that run's
-loop and model benches at tt.
+(doc/notes/pm-pump-op-cells.md). The CI run of commit ed8b1f2, the first with the loop core scaled in
+impedance by five (datasheet section 7, doc/notes/loop-core-scaling.md), met
+jitter_low at every corner (0.85, 0.91 and 0.75 ps at the worst lock point)
+and every row that it measured except two, which stand in `signoff/pending`
+with the temperature tracking: logic_bench (5 failures: four from the bench's
+nominal pump current, not scaled, which is mended, and one in the
+loss-of-lock case, not traced) and relock, which had no ss figure because
+the model bench at ss stopped in its bands deck (doc/notes/ci-run-ed8b1f2.md).
+So the run of `signoff/mazclk.toml` is not signed off. The detector's output
+drivers were sized for the pump's unequal inputs, which brought the static
+phase error back to 2.2 to 3.0 ps (doc/notes/pfd-output-drivers.md). The lock
+plot and the cold lock plot are from that run's loop and model benches at
+tt.
 
 The quarter-rate output (datasheet section 12) holds its quadrature error to
 0.33 ps and its duty error to 0.68% at every corner at 7.0 and 8.0 GHz, and

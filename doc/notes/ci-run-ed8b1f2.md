@@ -36,5 +36,8 @@ Every other row of the lock was met at every corner, among them
 static_phase_error 2.57, 2.21 and 2.96 ps, lock error 3.67, 3.52 and
 5.01 ps, phase margin 63.7, 61.1 and 57.0 degrees, jitter 0.81 ps at ss and
 jitter_low 0.85, 0.91 and 0.75 ps at tt, ss and ff (worst lock points in the
-datasheet, section 7). The faults phase and the crossings configuration of
-this run are in ci-time.md.
+datasheet, section 7). The faults phase caught four of the five faults; bandsearch_farther_neighbour
+could not be judged, since logic_bench fails without it, and stands in
+`signoff/pending` until that row passes. The crossings configuration ended
+SIGNOFF PASS. mazclk ended SIGNOFF FAIL and `.ci/run` exited 2 after 3525 s
+(ci-time.md, section 5).

@@ -151,3 +151,22 @@ bandsearch_farther_neighbour (logic) 6.5, ctrl_route_single_pass (flow)
 10.1, filter_c1_decade (pm) 2.5, 2.2 and 3.3 at tt, ss and ff. The reruns of
 replica_resistor_value (cp deck) and qdiv_buffer_half_drive (qdiv deck) print
 no CPU time and were not timed.
+
+## 5. The run of commit ed8b1f2
+
+`bash .ci/run` ran on a fresh clone of commit ed8b1f2 (the loop core scaled
+by five) with an empty HOME and `CI=true`, with single-bench runs of this
+work beside it for part of the time (the logic bench at tt, about 10 CPU
+minutes). The spec phase of mazclk took 2684 s and ended FAIL (two rows
+open, doc/notes/ci-run-ed8b1f2.md). The faults phase took 795 s (four of five faults caught; bandsearch_farther_neighbour could not be judged, because logic_bench fails without it), crossings ended SIGNOFF PASS in 860 s beside it, and the run exited 2 after 3525 s of wall time, 59 minutes, against its longest loop bench of about 41 minutes of wall (38.9 CPU minutes under load) and the aim of 30 minutes. The command benches printed
+these CPU minutes: loop 38.1, 38.9 and 38.6 at tt, ss and ff (115.6), noise
+22.5, 22.0 and 22.5 (67.0), model 12.6 at tt and 12.5 at ff (the ss run
+stopped in its bands deck and printed none), qdiv_mismatch 23.5, pm 5.5,
+4.3 and 5.9 (15.8). The lock decks took 1774, 1593 and 1701 s of CPU at tt,
+ss and ff, against 826, 781 and 870 in the run of ae101bf: the scaled ring
+and pump take about twice the CPU per simulated nanosecond. The noise bench
+now reads three rings with 240 kicks each, nine times its CPU of the run of
+ae101bf. The sum of the benches that print their CPU is about 235 minutes
+with the logic bench (about 10) and the flow (about 11 in earlier runs, not
+read in this one), against the aim of 180; the noise bench's kick count
+(60 a node) and the lock decks are where it can be cut.
