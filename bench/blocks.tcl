@@ -709,44 +709,61 @@ proc blocks::estimate {band vctrl} {
     return [expr {$f0 + ($vctrl - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
 }
 
-# Lock vctrl and Kvco of each channel: the slope of a pair of points that
-# brackets the target, placed from the band's points known so far.
-proc blocks::lock_points {calibration} {
+# Lock vctrl and Kvco of {band channel} pairs: the slope of a pair of points
+# that brackets the target, placed from the band's points known so far, with
+# every pair of a round in one ring run named prefix0, prefix1 and so on
+proc blocks::slope_locks {pairs prefix} {
     variable slope_step
     variable state
-    set open [dict keys $calibration]
+    set step $slope_step
+    set result {}
+    set open $pairs
     for {set round 0} {$round < 3 && [llength $open]} {incr round} {
-        set points {}
         set centres {}
-        foreach channel $open {
-            set band [dict get $calibration $channel band]
+        set points {}
+        foreach pair $open {
+            lassign $pair band channel
             set centre [interpolate $band [target $channel]]
             set centre [expr {round($centre / 0.0005) * 0.0005}]
-            set centre [expr {min(max($centre, $slope_step + 0.01), $state(vdd) - $slope_step - 0.01)}]
-            dict set centres $channel $centre
-            lappend points [list $band [expr {$centre - $slope_step}]] [list $band [expr {$centre + $slope_step}]]
+            set centre [expr {min(max($centre, $step + 0.01), $state(vdd) - $step - 0.01)}]
+            dict set centres $pair $centre
+            lappend points [list $band [expr {$centre - $step}]] [list $band [expr {$centre + $step}]]
         }
-        ring slope$round $points
+        ring $prefix$round $points
+
         set still {}
-        foreach channel $open {
-            set band [dict get $calibration $channel band]
-            set centre [dict get $centres $channel]
-            set v0 [expr {$centre - $slope_step}]
-            set v1 [expr {$centre + $slope_step}]
+        foreach pair $open {
+            lassign $pair band channel
+            set centre [dict get $centres $pair]
+            set v0 [expr {$centre - $step}]
+            set v1 [expr {$centre + $step}]
             set f0 [frequency $band $v0]
             set f1 [frequency $band $v1]
             set f [target $channel]
-            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $channel; continue }
+            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $pair; continue }
             set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
             if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
-            dict set calibration $channel vlock [expr {$v0 + ($f - $f0) / $kvco}]
-            dict set calibration $channel kvco $kvco
-            say [format "channel %d: lock vctrl %.4f V on band %d, Kvco %.4g GHz/V" \
-                     $channel [dict get $calibration $channel vlock] $band [expr {$kvco / 1e9}]]
+            dict set result $pair [dict create vlock [expr {$v0 + ($f - $f0) / $kvco}] kvco $kvco]
         }
         set open $still
     }
-    if {[llength $open]} { error "no lock point found for channels $open" }
+    if {[llength $open]} { error "no lock point found for band and channel [join $open {, }]" }
+    return $result
+}
+
+# Lock vctrl and Kvco of each channel on its calibrated band
+proc blocks::lock_points {calibration} {
+    set pairs {}
+    dict for {channel entry} $calibration { lappend pairs [list [dict get $entry band] $channel] }
+    set found [slope_locks $pairs slope]
+    foreach pair $pairs {
+        lassign $pair band channel
+        set lock [dict get $found $pair]
+        dict set calibration $channel vlock [dict get $lock vlock]
+        dict set calibration $channel kvco [dict get $lock kvco]
+        say [format "channel %d: lock vctrl %.4f V on band %d, Kvco %.4g GHz/V" \
+                 $channel [dict get $lock vlock] $band [expr {[dict get $lock kvco] / 1e9}]]
+    }
     return $calibration
 }
 
@@ -829,48 +846,15 @@ proc blocks::written_pairs {points calibration channels} {
     return $pairs
 }
 
-# Lock vctrl and Kvco of {band channel} pairs, placed as lock_points places
-# them, with every pair of a round in one ring run
+# Lock vctrl and Kvco of written {band channel} pairs, from their own ring runs
 proc blocks::pair_locks {pairs} {
-    variable slope_step
-    variable state
-    set step $slope_step
-    set vdd $state(vdd)
-    set result {}
-    set open $pairs
-    for {set round 0} {$round < 3 && [llength $open]} {incr round} {
-        set centres {}
-        set points {}
-        foreach pair $open {
-            lassign $pair band channel
-            set centre [interpolate $band [target $channel]]
-            set centre [expr {round($centre / 0.0005) * 0.0005}]
-            set centre [expr {min(max($centre, $step + 0.01), $vdd - $step - 0.01)}]
-            dict set centres $pair $centre
-            lappend points [list $band [expr {$centre - $step}]] [list $band [expr {$centre + $step}]]
-        }
-        ring reach$round $points
-
-        set still {}
-        foreach pair $open {
-            lassign $pair band channel
-            set centre [dict get $centres $pair]
-            set v0 [expr {$centre - $step}]
-            set v1 [expr {$centre + $step}]
-            set f0 [frequency $band $v0]
-            set f1 [frequency $band $v1]
-            set f [target $channel]
-            if {($f0 - $f) * ($f1 - $f) > 0} { lappend still $pair; continue }
-            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
-            if {$kvco >= 0} { error "Kvco of band $band at $centre V is not negative ($kvco Hz/V)" }
-            set vlock [expr {$v0 + ($f - $f0) / $kvco}]
-            dict set result $pair [dict create vlock $vlock kvco $kvco]
-            say [format "band %d at channel %d: lock vctrl %.4f V, Kvco %.4g GHz/V" \
-                     $band $channel $vlock [expr {$kvco / 1e9}]]
-        }
-        set open $still
+    set result [slope_locks $pairs reach]
+    foreach pair $pairs {
+        lassign $pair band channel
+        set lock [dict get $result $pair]
+        say [format "band %d at channel %d: lock vctrl %.4f V, Kvco %.4g GHz/V" \
+                 $band $channel [dict get $lock vlock] [expr {[dict get $lock kvco] / 1e9}]]
     }
-    if {[llength $open]} { error "no lock point found for band and channel [join $open {, }]" }
     return $result
 }
 
