@@ -19,6 +19,7 @@ run leaves a plot of vctrl, band, trim and phase error (`NAME.png`).
 | Figure | Meaning | Row |
 |---|---|---|
 | failures | failed checks of cases 1 to 9, 0 to pass | logic_bench |
+| listed_misses | failed checks named in `listed_misses` of bench/logic.tcl, printed as MISS and listed in signoff/pending, not counted in failures (doc/notes/logic-case5-large-step.md) | |
 | bad_reference_flagged | 1 when both far references end in cal_fail and the loop is never released | logic_bad_reference |
 | reset_unknowns | controller output bits unknown after reset in Icarus | logic_reset |
 | coldlock_chN_us | calibration start to lock, channel N | |
