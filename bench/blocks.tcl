@@ -526,7 +526,12 @@ let scale = newscale
             append body "echo \"@ wait_$index = \$&wait_step\"\necho \"@ stop_$index = \$&stop\"\n"
         }
     }
-    append body "[complete]\n.endc\n"
+    # A transient that ngspice aborts on a step too small at its very stop time
+    # has all its data (the checks above read the time reached), but ngspice,
+    # left to the end of its batch run, then reports an incomplete netlist and
+    # exits with 1 (the band of code 15 at ss, doc/notes/model-bands-deck-exit.md).
+    # The deck therefore ends with its own quit after the last line.
+    append body "[complete]\nquit\n.endc\n"
     return $body
 }
 # Frequencies of a list of {code vctrl} points, measured in one run; points

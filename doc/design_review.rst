@@ -244,7 +244,10 @@ failing case that was found, measured from those waveforms or recomputed.
      - The block runs measure the pump's compliance and the ring down to that
        rail, and the behavioural filter clamps there. The logic case puts the
        target 0.8% beyond the ring at the rail and checks the clamp.
-     - logic bench loss-of-lock case, with the clamp voltage printed.
+     - logic bench loss-of-lock case, with the clamp voltage printed: the
+       run rail_short reaches the clamp before lol. The large-step run
+       cold_ch2 slips before the clamp on the fit of the scaled core, a
+       listed miss (doc/notes/logic-case5-large-step.md).
    * - L9
      - The filter values were typed into the model, so a slip in the lpf
        schematic moved no model row, and the vco input capacitance was never

@@ -41,3 +41,16 @@ could not be judged, since logic_bench fails without it, and stands in
 `signoff/pending` until that row passes. The crossings configuration ended
 SIGNOFF PASS. mazclk ended SIGNOFF FAIL and `.ci/run` exited 2 after 3525 s
 (ci-time.md, section 5).
+
+## 4. After the run
+
+- Case 5 of the logic bench was traced: the fit recorded on the scaled core
+  carries the detector gain into the real filter (0.861) where the fit
+  recorded before carried the held gain (1.153), so the behavioural loop
+  slips cycles on the 12.6% step and lol trips before vctrl reaches the
+  clamp. The check stays in as a listed miss, printed as MISS and listed in
+  `signoff/pending` (doc/notes/logic-case5-large-step.md). L8's own case,
+  rail_short, reaches the clamp 374 ns before lol.
+- The bands deck's abnormal exit was traced to ngspice's batch end after an
+  analysis aborted at its stop time; the ring deck now ends with `quit`
+  (doc/notes/model-bands-deck-exit.md).
