@@ -503,6 +503,21 @@ def run_budget(args):
         print(f"vddr_ripple_band_at_mhz = {f[np.argmin(amplitude)] / 1e6:.6g}")
         print(f"vddr_noise_nv_rthz = {math.sqrt(added ** 2 / flat) * 1e9:.6g}")
 
+    # on vdd of the other blocks: what adds 0.5 ps rms to the loop's jitter
+    from . import supply      # supply builds on this module's readers and filter
+
+    given = [args.supply_pump, args.supply_ladder, args.divider_delay, args.outbuf_delay]
+    if any(value is not None for value in given):
+        if any(value is None for value in given):
+            raise ValueError("the vdd figures need --supply-pump, --supply-ladder, --divider-delay "
+                             "and --outbuf-delay together")
+        figures = supply.block_figures(
+            f, lambda freq: loop.open_loop(2j * np.pi * freq, args.icp, args.kvco, args.n, lpf, args.fref),
+            args.fref, f0, args.kvco, duty, lpf.values(), supply.read_transfer(args.supply_pump),
+            supply.read_transfer(args.supply_ladder), args.divider_delay, args.outbuf_delay,
+            added_jitter(jitter, 0.5e-12))
+        supply.print_figures(figures)
+
     if args.plot:
         plot(args.plot, f, {LABELS[name]: dbc(density) for name, density in sources.items()},
              dbc(total), dbc(ring_free), args.title, jitter)
@@ -676,6 +691,10 @@ def build_parser():
     budget.add_argument("--n", type=int, required=True)
     add_loop_arguments(budget)
     budget.add_argument("--pushing", type=float, help="supply pushing in Hz/V")
+    budget.add_argument("--supply-pump", help=".ac of cp and cpbias from vdd: vctrl idle, currents both on")
+    budget.add_argument("--supply-ladder", help="the same from the ladder's own supply")
+    budget.add_argument("--divider-delay", type=float, help="fdiv edge delay per volt of vdd, in s/V")
+    budget.add_argument("--outbuf-delay", type=float, help="clk_out edge delay per volt of vdd, in s/V")
     budget.add_argument("--plot", help="PNG of phase noise by source")
     budget.add_argument("--title", default="")
 

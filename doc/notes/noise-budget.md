@@ -115,3 +115,29 @@ crossover cost 1 ps rms, and flat supply noise of 5 nV/√Hz over the band does
 the same. The ring needs a quiet supply of its own (a regulator or heavy
 filtering), which the specification does not ask for and which is not part of
 this IP. The budget above has no supply term.
+
+The supply figures that add 0.5 ps rms to the loop's jitter at the channel-2
+point are printed by the same bench for vddr (vddr_*) and for vdd of the
+pump and bias, the calibration ladder, the dividers and the output buffer
+(vdd_*). Their decks and reading are in supply-vdd-figures.md. The table
+below is from runs of `signoff sim signoff/mazclk.toml noise --corner X`
+for X = tt, ss and ff on 2026-12-22 (working tree of commit 30872f6),
+schematic, model estimate from simulated sensitivities.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vddr (ring): ripple at fref (mV) | 0.902 | 0.984 | 0.903 |
+| vddr (ring): least ripple in band (mV at MHz) | 0.0213 at 3.3 | 0.0274 at 3.53 | 0.0229 at 4.13 |
+| vddr (ring): flat noise (nV/√Hz) | 4.5 | 5.07 | 4.75 |
+| vdd, pump and bias: ripple at fref (mV) | 1.84 | 1.98 | 2.2 |
+| vdd, pump and bias: least ripple in band (mV at MHz) | 54.5 at 42.1 | 42 at 26.5 | 65.2 at 67 |
+| vdd, pump and bias: flat noise (nV/√Hz) | 4518 | 3944 | 5103 |
+| vdd, ladder: ripple at fref (mV) | 72.7 | 199 | 38.7 |
+| vdd, ladder: least ripple in band (mV at MHz) | 144 at 17.8 | 72.7 at 12.6 | 272 at 26.4 |
+| vdd, ladder: flat noise (nV/√Hz) | 17955 | 11467 | 27226 |
+| vdd, dividers: ripple at fref (mV) | 6.47 | 4.66 | 9.41 |
+| vdd, dividers: least ripple in band (mV at MHz) | 6.47 at 2.33 | 4.66 at 2.24 | 9.41 at 3.1 |
+| vdd, dividers: flat noise (nV/√Hz) | 1439 | 931 | 2031 |
+| vdd, output buffer: ripple at fref (mV) | 25.2 | 21 | 29.8 |
+| vdd, output buffer: least ripple in band (mV at MHz) | 25.2 at 0.01 | 21 at 0.01 | 29.8 at 0.01 |
+| vdd, output buffer: flat noise (nV/√Hz) | 1783 | 1482 | 2105 |
