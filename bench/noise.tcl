@@ -113,34 +113,44 @@ set reset    [dict get $detector reset]
 # ============================================================================
 # Ring with its supply node brought out
 # ============================================================================
-# The kicks must reach vring, which is internal to the vco cell, so the
-# corner's own vco subcircuit is copied under another name with vring added
-# to its ports. Its devices are read from the same text for the noise runs.
-proc ring_cell {} {
-    set text ""
+# The ports, parameters and lines of one subcircuit of the corner's netlist,
+# up to and without its .ends line
+proc subckt_lines {cell} {
     set inside 0
-    set devices {}
+    set lines {}
     foreach line [split [blocks::read_text $blocks::state(netlist)] \n] {
-        if {!$inside && [regexp -nocase {^\s*\.subckt\s+vco\s+(.*)$} $line -> rest]} {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
             set ports {}
             set parameters {}
             foreach word $rest {
                 if {[string first = $word] >= 0} { lappend parameters $word } else { lappend ports $word }
             }
             set inside 1
-            append text ".subckt vco_open $ports vring $parameters\n"
             continue
         }
         if {!$inside} continue
-        if {[regexp {^\s*\+} $line]} { error "vco: continuation lines are not read: '$line'" }
+        if {[regexp {^\s*\+} $line]} { error "$cell: continuation lines are not read: '$line'" }
+        if {[regexp -nocase {^\s*\.ends} $line]} { return [list $ports $parameters $lines] }
+        lappend lines $line
+    }
+    error "no complete $cell subcircuit in $blocks::state(netlist)"
+}
+
+# The kicks must reach vring, which is internal to the vco cell, so the
+# corner's own vco subcircuit is copied under another name with vring added
+# to its ports. Its devices are read from the same text for the noise runs.
+proc ring_cell {} {
+    lassign [subckt_lines vco] ports parameters lines
+    set text ".subckt vco_open $ports vring $parameters\n"
+    set devices {}
+    foreach line $lines {
         append text "$line\n"
-        if {[regexp -nocase {^\s*\.ends} $line]} { set inside 2; break }
         if {[regexp -nocase {^\s*(n\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> \
                  name drain gate source bulk model rest]} {
             lappend devices [list $name $drain $gate $source $bulk $model $rest]
         }
     }
-    if {$inside != 2} { error "no complete vco subcircuit in $blocks::state(netlist)" }
+    append text ".ends vco_open\n"
     if {[llength $devices] < 8} { error "the vco subcircuit has only [llength $devices] devices" }
     return [list $text $devices]
 }
@@ -445,29 +455,14 @@ blocks::parallel {
 # ISF run, repeated, at vdd 10 mV below and above; their loads and the
 # detector input stay on the nominal supply.
 proc cpbias_open {} {
-    set text ""
-    set inside 0
-    set devices {}
+    lassign [subckt_lines cpbias] ports parameters devices
+    if {$ports ne {en iref vcal_lo vcal_mid vcal_hi vdd vss}} { error "cpbias ports are '$ports'" }
+    set text ".subckt cpbias_open $ports vddl $parameters\n"
+    set ends ".ends cpbias_open"
     set resistors {}
-    foreach line [split [blocks::read_text $blocks::state(netlist)] \n] {
-        if {!$inside && [regexp -nocase {^\s*\.subckt\s+cpbias\s+(.*)$} $line -> rest]} {
-            set ports {}
-            set parameters {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} { lappend parameters $word } else { lappend ports $word }
-            }
-            if {$ports ne {en iref vcal_lo vcal_mid vcal_hi vdd vss}} { error "cpbias ports are '$ports'" }
-            set inside 1
-            append text ".subckt cpbias_open $ports vddl $parameters\n"
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp {^\s*\+} $line]} { error "cpbias: continuation lines are not read: '$line'" }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set inside 2; set ends $line; break }
-        lappend devices $line
+    foreach line $devices {
         if {[regexp -nocase {^\s*r\S*\s+(\S+)\s+(\S+)} $line -> a b]} { lappend resistors [list $a $b] }
     }
-    if {$inside != 2} { error "no complete cpbias subcircuit in $blocks::state(netlist)" }
 
     # the ladder's top: the node of the resistor from vcal_hi away from vcal_mid
     set top ""
