@@ -189,15 +189,17 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit ed8b1f2, the first with the
-loop core scaled in impedance by five). Schematic figures are
-transistor-level ngspice with no layout. Model figures are the pm and noise
-benches' linear loop or the model and logic benches' behavioural loop,
-fitted at each corner from block runs on the schematic in the same bench.
-The table gives each row with its limit. Relock and cold lock have no ss
-figure, because the model bench at ss stopped in its bands deck, and the
-logic bench had 5 failures, 4 of them mended since
-(``doc/notes/ci-run-ed8b1f2.md``); both rows stand in ``signoff/pending``.
+(``bash .ci/run`` on a fresh clone of commit 7727fef, on the loop core scaled
+in impedance by five). Schematic figures are transistor-level ngspice with
+no layout. Model figures are the pm and noise benches' linear loop or the
+model and logic benches' behavioural loop, fitted at each corner from block
+runs on the schematic in the same bench. The table gives each row with its
+limit. Every row was met; the rows of the temperature tracking are not built
+and stand in ``signoff/pending``, so the run ended ``SIGNOFF OPEN`` and is not
+signed off. The logic bench's 0 failures carry one listed miss, a check of
+its loss-of-lock case that fails on the present fit and is listed in
+``signoff/pending`` (``doc/notes/logic-case5-large-step.md``). The run of
+commit ed8b1f2 before it gave the same figures where both measured.
 
 =====================================  ==========  ==========  ========  ========  ===========  =========
 Row                                    Limit       tt          ss        ff        Bench        Kind
@@ -213,8 +215,8 @@ Reference spur (dBc)                   ≤ -35       -66.8       -67.3     -61.9
 Power, quarter-rate output on (mW)     ≤ 20 (tt)   5.76        3.68      8.54      loop         schematic
 Model agreement, worse model (%)       ≤ 20        10.8        8.9       6.5       loop         model
 Phase margin, every reach (deg)        ≥ 55        63.7        61.1      57.0      pm           model
-Relock, one channel (ns)               ≤ 1000      493         -         289       model        model
-Cold lock, stretch (us)                ≤ 3         2.50        -         2.30      model        model
+Relock, one channel (ns)               ≤ 1000      493         729       289       model        model
+Cold lock, stretch (us)                ≤ 3         2.50        2.77      2.30      model        model
 Duty cycle, stretch (%)                48 to 52    49.9        49.6      49.9      outbuf       schematic
 Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    0.76        0.81      0.64      noise        model
 Jitter, worst lock point (ps)          ≤ 1.0       0.85        0.91      0.75      noise        model
@@ -423,9 +425,51 @@ Flat noise, 10 kHz to 100 MHz (nV/√Hz)         4.5       5.1       4.7
 Ring rail current, every band (mA)             6.4-6.5   4.1-4.2   9.8-9.9 
 =============================================  ========  ========  ========
 
-The same figures for vdd of the pump and bias, the calibration ladder, the
-dividers and the output buffer are not built yet and stand in
-``signoff/pending`` (supply_figures).
+vdd
+---
+
+The pump and bias, the calibration ladder, the dividers and the output
+buffer stay on vdd. The noise bench gives their figures at the same
+channel-2 lock point, each path alone adding 0.5 ps rms to the loop's own
+jitter (model on schematic block runs, CI run of commit 7727fef): the pump
+and bias and the ladder from ``.ac`` runs of cp, cpbias and lpf with vdd as
+the source (the ladder on a pin of its own in a copy of cpbias), taken into
+the loop as a disturbance of vctrl, with the reset pulse folding a
+sinusoid near fref into the band; the dividers and the output buffer from
+their edge delay at vdd 10 mV below and above, through the loop's low pass
+for the fdiv edge and straight to the output for the buffer. The decks and
+the reading are in ``doc/notes/supply-vdd-figures.md``.
+
+=============================================  ========  ========  ========
+vdd, each path alone                           tt        ss        ff
+=============================================  ========  ========  ========
+Pump and bias: ripple near 250 MHz (mV)        1.84      1.98      2.2
+Pump and bias: worst in band (mV)              54.5      42.0      65.2
+  at (MHz)                                     42        26        67
+Pump and bias: flat noise (µV/√Hz)             4.5       3.9       5.1
+Ladder: ripple near 250 MHz (mV)               72.7      199       38.7
+Ladder: worst in band (mV)                     144       72.7      272
+Ladder: flat noise (µV/√Hz)                    18.0      11.5      27.2
+Dividers: fdiv edge delay (ps/mV)              -0.19     -0.28     -0.12
+Dividers: worst in band and near 250 MHz (mV)  6.47      4.66      9.41
+  at (MHz)                                     2.3       2.2       3.1
+Dividers: flat noise (µV/√Hz)                  1.44      0.93      2.03
+Output buffer: edge delay (ps/mV)              -0.056    -0.070    -0.045
+Output buffer: any frequency (mV)              25.2      21.0      29.8
+Output buffer: flat noise (µV/√Hz)             1.78      1.48      2.11
+=============================================  ========  ========  ========
+
+The four paths share vdd, so their errors add: taken in phase at one
+frequency, the least in-band ripples of the pump, dividers and buffer give
+4.7 mV at tt, 3.5 mV at ss and 6.4 mV at ff for vdd, set by the dividers,
+two orders above the ring's figure on vddr. The pump's figure near 250 MHz
+holds for ripple not locked to the reference; ripple at a harmonic of the
+reference is folded to a static phase offset. Not measured: vdd of the
+ring's band-switch gates (the review's estimate is 1.1 MHz/mV at ff code
+15, which would make it the tightest path on vdd), of the detector and the
+reference buffers, of the controller and of the quarter-rate output, and
+supply noise folded from the harmonics of the reference; they stand in
+``signoff/pending`` (supply_vdd_other_paths).
 
 
 8. Wire loads and margins

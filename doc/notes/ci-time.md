@@ -170,3 +170,78 @@ ae101bf. The sum of the benches that print their CPU is about 235 minutes
 with the logic bench (about 10) and the flow (about 11 in earlier runs, not
 read in this one), against the aim of 180; the noise bench's kick count
 (60 a node) and the lock decks are where it can be cut.
+
+## 6. The run of commit 7727fef
+
+`bash .ci/run` ran on a fresh clone of commit 7727fef (the loop core scaled
+by five, the ring deck's quit, the logic bench's listed miss and the vdd
+figures of the noise bench) with an empty HOME and `CI=true`, with nothing
+else running, and exited with 0. mazclk ended SIGNOFF OPEN: 24 of 32 spec
+items passed, the eight open ones are the tracking and drift rows in
+`signoff/pending`, and all five faults were caught. crossings ended SIGNOFF
+PASS beside it.
+
+| Part | Wall time |
+|---|---|
+| whole run, from set-up to the pending list | 3839 s (64.0 min) |
+| spec phase of mazclk | 3036 s (50.6 min) |
+| faults phase of mazclk | 749 s (12.5 min) |
+| spec phase of crossings, beside it | 819 s |
+| loop benches at tt, ss and ff (CPU, each on its own cores) | 40.7, 41.5 and 41.3 min |
+| lock decks at tt, ss and ff, within the loop benches | 1863, 1747 and 1939 s of CPU (31.1, 29.1 and 32.3 min; 9.31, 8.74 and 9.70 s a simulated ns) |
+
+The run exceeds its longest lock deck (ff, 32.3 minutes) by about 32
+minutes, and the aim of 30 minutes by 34. The three loop benches started
+first and took 46.8 to 47.2 minutes of wall from their first file to their
+last, for 41 CPU minutes each: the lock deck, the calibration and first-edge
+decks before it and the runs beside it, on a machine where every core was
+busy. The spec phase ended 3.4 minutes after them, and the faults phase
+followed, bounded by the pm rerun of filter_c1_decade (12.4 minutes of wall
+from its first file to its last) and the qdiv rerun of qdiv_buffer_half_drive
+(12.1).
+
+The lock deck alone, 10 ns of the tt deck of this run on an idle machine
+(`ngspice -b` by hand with the project's start-up file), took 77 s of CPU,
+7.7 s a simulated ns: 4033 time points, every step at the 2.5 ps limit, none
+rejected, 3.75 Newton iterations a point, and 90% of the time in loading the
+matrix (1972 equations, KLU). Gear integration in place of trap gave the
+same 80 s. The device count of every cell is that of the unscaled core (cp
+142, vco 34), so the scaling did not add devices; the same deck ran at 4.1 s
+a simulated ns in the run of ae101bf and at 8.1 to 10.6 in earlier runs on
+this machine, so much of the spread between runs is the machine's own.
+
+The CPU minutes of every bench and rerun of this run are given below.
+Command benches print their own CPU seconds; for the decks (vco, cp, outbuf,
+qdiv) and cp_mismatch the time from the run folder's first file to its last
+write is given.
+
+| Bench | tt | ss | ff | Minutes |
+|---|---|---|---|---|
+| vco (deck) | 5.9 | 8.2 | 7.0 | 21.1 |
+| cp (deck) | 0.1 | 0.0 | 0.1 | 0.2 |
+| cp_mismatch (30 seeds, tt) | 1.8 | | | 1.8 |
+| outbuf (deck) | 8.4 | 8.7 | 8.5 | 25.6 |
+| qdiv (deck) | 7.1 | 5.1 | 5.8 | 18.0 |
+| qdiv_mismatch (30 seeds, tt) | 24.4 | | | 24.4 |
+| pm | 4.7 | 3.7 | 6.1 | 14.5 |
+| model | 12.1 | 13.2 | 12.2 | 37.6 |
+| loop | 40.7 | 41.5 | 41.3 | 123.5 |
+| noise (three ring readings of 240 kicks, vdd decks 1.0 to 1.2 min) | 28.4 | 26.6 | 28.5 | 83.5 |
+| logic (no corner) | 11.1 | | | 11.1 |
+| flow (no corner) | 26.6 | | | 26.6 |
+| fault bandsearch_farther_neighbour (logic rerun) | 10.9 | | | 10.9 |
+| fault filter_c1_decade (pm rerun at three corners) | | | | 15.1 |
+| fault replica_resistor_value (cp rerun at three corners) | | | | 0.1 |
+| fault ctrl_route_single_pass (flow rerun) | 23.4 | | | 23.4 |
+| fault qdiv_buffer_half_drive (qdiv rerun at three corners) | | | | not printed, 12.1 of wall |
+| Sum, without the qdiv rerun and the crossings | | | | 437.4 |
+
+The sum is 437 minutes against the aim of 180, about what the run of
+451bc2f took (451). The loop benches (124) and the noise bench (84, of which
+its three ring readings take about 55) are most of it; the lock deck is
+where a cut would pay twice, in CPU and in the wall time that it sets.
+Nothing was cut in this change: the noise bench's kick count was set by the
+reading artefacts of doc/notes/noise-isf-sign-pairs.md, and a coarser step
+or shorter lock deck would move figures that are judged against limits
+(static phase error over the last 25 cycles, jitter_low 0.91 ps at ss against
+1.0).
