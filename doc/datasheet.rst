@@ -464,7 +464,9 @@ frequency, the least in-band ripples of the pump, dividers and buffer give
 4.7 mV at tt, 3.5 mV at ss and 6.4 mV at ff for vdd, set by the dividers,
 two orders above the ring's figure on vddr. The pump's figure near 250 MHz
 holds for ripple not locked to the reference; ripple at a harmonic of the
-reference is folded to a static phase offset. Not measured: vdd of the
+reference is folded to a static phase offset. It takes the pulse's current
+into nodes held at the lock vctrl, which carry more current than the filter
+(1.27 times for the detector's charge at tt), so it errs on the safe side. Not measured: vdd of the
 ring's band-switch gates (the review's estimate is 1.1 MHz/mV at ff code
 15, which would make it the tightest path on vdd), of the detector and the
 reference buffers, of the controller and of the quarter-rate output, and

@@ -140,9 +140,10 @@ every row met except the temperature tracking's, which are not built and
 stand in `signoff/pending`, and all five faults caught; crossings ended
 `SIGNOFF PASS`. The run of `signoff/mazclk.toml` is therefore not signed off.
 The noise bench of that run also gives the supply figures of vdd for the
-pump and bias, the ladder, the dividers and the output buffer, which allow
-4.7 to 9.4 mV of ripple in band each, against 21 to 27 µV on vddr (datasheet
-section 7). The detector's output
+pump and bias, the ladder, the dividers and the output buffer; the tightest
+in band, the dividers, allow 4.7 to 9.4 mV of ripple on their own, against 21
+to 27 µV on vddr, all at the channel-2 lock point (model on schematic block
+runs, datasheet section 7). The detector's output
 drivers were sized for the pump's unequal inputs, which brought the static
 phase error back to 2.2 to 3.0 ps (doc/notes/pfd-output-drivers.md). The lock
 plot and the cold lock plot are from the loop and model benches at tt of the

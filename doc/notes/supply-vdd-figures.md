@@ -191,6 +191,12 @@ times as long and moved its delay sensitivity by 0.8%.
 - The figures are for the channel-2 lock point. Other lock points in reach
   were not read, and the paths were not run with mismatch or on the
   extracted netlist.
+- The both-on currents are read into a pump node and a C1 node held by
+  ideal sources, not into the filter. Into a held output the detector and
+  pump put 1.27 times the charge that they put into the filter (pd_slope
+  held over free, loop bench at tt of the CI run of 7727fef), so the pump's
+  and ladder's figures near fref are likely low, that is on the safe side,
+  by up to about that ratio; the free reading was not made.
 - The pulse's current is the small-signal current of the both-on state held
   at DC, averaged over the pulse. The switching edges of the pulse itself
   were not simulated with a supply ripple.
