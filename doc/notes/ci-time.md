@@ -116,7 +116,13 @@ calibration and first-edge decks before it, and its slowing under load.
 
 ## 4. Main job
 
-`make sim` was not run again after the quarter-rate output went in; the
+`make sim` ran on a fresh clone of commit ce1034b (the sources of the CI run
+of 7727fef and its documents) with HOME set to an empty folder in the clone,
+with nothing else running: exit 0 after 1425 s of wall time from set-up,
+every row of the loop bench met at tt with the figures of the CI run
+(static phase error 2.57 ps, lock 3.67 ps, power 5.76 mW, model agreement
+10.8%), and doc/plots/lock_tt.png delivered, equal byte for byte to the
+committed plot. Its lock deck took 1249 s of CPU, 6.24 s a simulated ns. The
 paragraph below is of commit 71dbbc6.
 
 After this run only documents, plots copied from it, the notes and the two
