@@ -34,16 +34,18 @@ vout   out    0  0.325
 .option method=trap rshunt=1e12
 
 .control
-* UP on, DN off: the sink current (point 25 is 0.325 V)
-dc vout 0.2 0.45 0.005
-if length(v(out)) < 51
+* UP on, DN off: the sink current. The sweep runs past the row's window of
+* 0.20 to 0.45 V (points 10 to 60, 0.325 V is point 35), because a channel
+* write can lock the loop below 0.20 V.
+dc vout 0.15 0.50 0.005
+if length(v(out)) < 71
   echo "Error: up sweep stopped at $&v(out)[length(v(out))-1] V"
   quit 1
 end
 let iup = -i(vout)
 let iddup = -i(vdd)
-let iup_ua = iup[25] * 1e6
-let supply_ua = iddup[25] * 1e6
+let iup_ua = iup[35] * 1e6
+let supply_ua = iddup[35] * 1e6
 let vsupply = v(vdd)[0]
 
 * DN on, UP off: the source current
@@ -51,18 +53,29 @@ alter vup  dc=0
 alter vupb dc=$&vsupply
 alter vdn  dc=$&vsupply
 alter vdnb dc=0
-dc vout 0.2 0.45 0.005
-if length(v(out)) < 51
+dc vout 0.15 0.50 0.005
+if length(v(out)) < 71
   echo "Error: down sweep stopped at $&v(out)[length(v(out))-1] V"
   quit 1
 end
 let idn = i(vout)
-let idn_ua = idn[25] * 1e6
+let idn_ua = idn[35] * 1e6
 
-* Worst mismatch over the range
+* Worst mismatch over the row's window and over the whole sweep
 let mismatch = 100 * abs(dc1.iup - idn) / (0.5 * (dc1.iup + idn))
-let worst = vecmax(mismatch)
+let window = mismatch[10,60]
+let worst = vecmax(window)
+let wide = vecmax(mismatch)
+let at_015 = mismatch[0]
+let at_017 = mismatch[4]
+let at_019 = mismatch[8]
+let at_050 = mismatch[70]
 echo "mismatch_pct = $&worst"
+echo "mismatch_wide_pct = $&wide"
+echo "mismatch_015_pct = $&at_015"
+echo "mismatch_017_pct = $&at_017"
+echo "mismatch_019_pct = $&at_019"
+echo "mismatch_050_pct = $&at_050"
 echo "iup_ua = $&dc1.iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "supply_ua = $&dc1.supply_ua"
