@@ -209,9 +209,9 @@ def test_icp_for_gain_holds_gain():
 
 
 def test_trim_code_at_design_point():
-    # 50 uA is 33.3 units of 1.5 uA
+    # 250 uA is 33.3 units of 7.5 uA
     assert loop.trim_code(KVCO, N) == (21, False)
-    assert loop.trim_code(KVCO, N, unit=2e-6) == (13, False)
+    assert loop.trim_code(KVCO, N, unit=10e-6) == (13, False)
 
 
 def test_trim_code_clamps_both_ends():

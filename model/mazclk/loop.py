@@ -14,10 +14,10 @@ from scipy.optimize import brentq
 # ----------------------------------------------------------------------------
 
 F_REF      = 250e6
-ICP        = 50e-6
+ICP        = 250e-6
 KVCO       = 3.5e9
 N          = 30
-TRIM_UNIT  = 1.5e-6
+TRIM_UNIT  = 7.5e-6
 TRIM_M     = 1045
 TRIM_BASE  = 12
 TRIM_CODES = 32
