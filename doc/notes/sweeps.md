@@ -76,7 +76,21 @@ the predicted band and code.
 
 ## 3. Channel 2 against the CI benches
 
-SECTION3
+Channel 2 of the sweeps was compared with the model and pm benches on the
+same sources only for the first runs, made before the 12-unit trim base
+(`signoff sim signoff/mazclk.toml model --corner tt,ss,ff -j 1` and `pm`
+likewise). The table gives that comparison. The later runs were not compared.
+
+| Corner | Band, trim: sweep / model bench | Cold lock (µs): sweep / model bench | Margin (deg): channel sweep / bands sweep / pm bench |
+|---|---|---|---|
+| tt | 7, 3 / 7, 3 | 2.509 / 2.509 | 63.8 / 63.9 / 63.9 |
+| ss | 2, 12 / 2, 12 | 2.625 / 2.625 | 58.4 / 59.9 / 59.1 |
+| ff | 14, 3 / 14, 3 | 2.361 / 2.361 | 62.7 / 62.7 / 62.7 |
+
+The cold lock agreed exactly, since the channel sweep's window ends where
+the model bench's first write falls, and the margins at tt and ff within
+0.1°. At ss they followed the trim code: the channel sweep took the
+controller's 12, the pm bench the law's 11 and the bands sweep the law's 10.
 
 ## 4. CPU time
 
