@@ -58,9 +58,12 @@ build/osdi/%.osdi: model/va/%.va
 # Main runs: the transistor loop, the behavioural cold lock, the noise budget
 # ============================================================================
 # signoff sim exits non-zero on a missed row, so the plot and the figures are
-# delivered from the run folder whenever the simulation itself ran.
+# delivered from the run folder whenever the simulation itself ran. The lock
+# deck runs for minutes with nothing to print, so its progress is read from
+# its log every half minute.
 sim: setup netlist osdi
-	-$(SIGNOFF) sim signoff/mazclk.toml loop --corner $(CORNER)
+	-tclsh flow/progress.tcl build/signoff/mazclk.sim.loop/spec/loop/$(CORNER) 30 -- \
+	    $(SIGNOFF) sim signoff/mazclk.toml loop --corner $(CORNER)
 	tclsh flow/deliver.tcl loop $(CORNER) lock.png doc/plots/lock_$(CORNER).png
 
 model: setup netlist osdi
