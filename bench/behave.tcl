@@ -30,6 +30,12 @@ namespace eval behave {
     variable cosim_top  tb/mazclk_ctrl_cosim.sv
     variable rtl_glob   rtl/*.sv
 
+    # first reference edge of a run from reset, and the reference cycles from
+    # the last fdiv edge of the old ratio to the trim code of a channel write
+    # (the rescaler's 18 quotient steps and the handshakes around them)
+    variable first_ref      1e-9
+    variable rescale_cycles 21
+
     variable last_cpu   0
 }
 
@@ -404,6 +410,19 @@ proc behave::falling_after {edges time} {
     error "no reference edge after [format %.4g $time] s"
 }
 
+# Time from a channel write requested at `time` in a run from reset to the
+# last fdiv edge that counts the old ratio: the strobe starts at the next
+# falling reference edge, the register takes it on the rising edge after, s
+# follows on the next falling edge, and the divider loads s as it reloads,
+# at the rising edge after that.
+proc behave::write_lead {fit time} {
+    variable first_ref
+    set period [expr {1.0 / [dict get $fit fref]}]
+    set run [dict create stop [expr {$time + 4 * $period}] phase_step {} freq_step {}]
+    set fall [lindex [falling_after [reference_edges $fit $run $first_ref] $time] 0]
+    return [expr {$fall + 1.5 * $period - $time}]
+}
+
 # ============================================================================
 # Deck pieces
 # ============================================================================
@@ -723,7 +742,7 @@ proc behave::deck {fit run} {
         }
         set first_ref [expr {(1.25 + 4 * (6 - $start)) / $f0 + [dict get $fit divider_s] - [dict get $run ref_phase]}]
     } else {
-        set first_ref 1e-9
+        set first_ref $behave::first_ref
     }
     set edges [reference_edges $fit $run $first_ref]
 

@@ -136,17 +136,24 @@ def lock_figures(run, release, writes, stop, limit=LIMIT, hold=HOLD):
         result[f"{name}_flag_s"] = locked - begin
         result[f"{name}_residual_ps"] = float(np.max(np.abs(errors))) * 1e12
         settled.append(seconds)
+
+        # words and vctrl over the stretch's last 100 ns
+        tail = (time >= end - 100e-9) & (time < end)
+        if not np.any(tail):
+            raise ValueError(f"no samples before {end:.4g} s")
+        result[f"{name}_band"] = float(np.round(np.mean(run["band"][tail])))
+        result[f"{name}_trim"] = float(np.round(np.mean(run["trim"][tail])))
+        result[f"{name}_vctrl"] = float(np.mean(run["vctrl"][tail]))
+
+        # the trim code that a write sets arrives when the rescaling ends
+        if index > 0:
+            moved = np.nonzero(inside & (np.abs(run["trim"] - run["trim"][inside][0]) > LEVEL))[0]
+            if moved.size:
+                result[f"{name}_trim_delay_s"] = float(time[moved[0]]) - begin
     if writes:
         result["relock_s"] = max(settled[1:])
-
-    # words and vctrl over the last 100 ns before the first write
-    end = bounds[1]
-    tail = (time >= end - 100e-9) & (time < end)
-    if not np.any(tail):
-        raise ValueError(f"no samples before {end:.4g} s")
-    result["lock_band"] = float(np.round(np.mean(run["band"][tail])))
-    result["lock_trim"] = float(np.round(np.mean(run["trim"][tail])))
-    result["lock_vctrl"] = float(np.mean(run["vctrl"][tail]))
+    for word in ("band", "trim", "vctrl"):
+        result[f"lock_{word}"] = result[f"coldlock_{word}"]
     return result
 
 
@@ -235,6 +242,12 @@ def run_lock(args):
         _print("relock_ns", result["relock_s"] * 1e9)
     for name in ("lock_band", "lock_trim", "lock_vctrl"):
         _print(name, result[name])
+    for index in range(len(args.writes) + 1):
+        name = "coldlock" if index == 0 else f"relock{index}"
+        for word in ("band", "trim", "vctrl"):
+            _print(f"{name}_{word}", result[f"{name}_{word}"])
+        if f"{name}_trim_delay_s" in result:
+            _print(f"{name}_trim_delay_ns", result[f"{name}_trim_delay_s"] * 1e9)
 
 
 def run_step(args):

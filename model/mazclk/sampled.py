@@ -159,3 +159,206 @@ def equivalent_current(charge_curve, icp, kvco, n, lpf, f_ref, step_s, cycles, o
     if not found.success:
         raise ValueError("no equivalent pump current was found")
     return float(found.x)
+
+
+# ----------------------------------------------------------------------------
+# Channel write
+# ----------------------------------------------------------------------------
+
+class Tuning:
+    """Ring frequency of one band against vctrl, linear between table points.
+
+    The table is the one the behavioural deck evaluates, and vctrl is held at
+    its ends, as the deck clamps it to the pump's rails.
+    """
+
+    def __init__(self, volts, hertz):
+        self.volts = np.asarray(volts, dtype=float)
+        self.hertz = np.asarray(hertz, dtype=float)
+        if self.volts.ndim != 1 or self.volts.size < 2 or self.volts.shape != self.hertz.shape:
+            raise ValueError("a tuning table needs at least two points of vctrl and frequency")
+        if not (np.all(np.isfinite(self.volts)) and np.all(np.isfinite(self.hertz))):
+            raise ValueError("a tuning table holds a value that is not finite")
+        if np.any(np.diff(self.volts) <= 0):
+            raise ValueError("the tuning table's vctrl must rise")
+        if np.any(self.hertz <= 0) or np.any(np.diff(self.hertz) > 0):
+            raise ValueError("the tuning table's frequency must be positive and must not rise with vctrl")
+
+    def frequency(self, vctrl):
+        return float(np.interp(vctrl, self.volts, self.hertz))
+
+    def slope(self, vctrl):
+        """Slope (Hz/V) of the segment that holds vctrl, zero beyond the ends."""
+        if vctrl <= self.volts[0] or vctrl >= self.volts[-1]:
+            return 0.0
+        index = int(np.searchsorted(self.volts, vctrl, side="right")) - 1
+        return float((self.hertz[index + 1] - self.hertz[index]) / (self.volts[index + 1] - self.volts[index]))
+
+    def vctrl(self, frequency):
+        """vctrl at which the band runs at frequency; a ValueError outside the table."""
+        hertz = self.hertz[::-1]
+        if not hertz[0] < frequency < hertz[-1]:
+            raise ValueError(f"{frequency / 1e9:.6g} GHz lies outside the band's {hertz[0] / 1e9:.6g} "
+                             f"to {hertz[-1] / 1e9:.6g} GHz")
+        return float(np.interp(frequency, hertz, self.volts[::-1]))
+
+
+class _Modes:
+    """The filter in its eigenmodes, so that a stretch at constant pump current
+    is carried in closed form: one mode holds the total charge and the other
+    two decay. The filter's matrix is similar to a symmetric one, so its
+    eigenvalues are real."""
+
+    def __init__(self, lpf):
+        r1, c1, c2, r3, c3 = lpf.values()
+        matrix = np.array([[-1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2)],
+                           [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+                           [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
+        rates, vectors = np.linalg.eig(matrix)
+        rates, vectors = rates.real, vectors.real
+        order = np.argsort(np.abs(rates))
+        rates, vectors = rates[order], vectors[:, order]
+        if not (abs(rates[0]) < 1e-6 * abs(rates[1]) and rates[1] < 0 and rates[2] < 0):
+            raise ValueError(f"the filter's modes {rates} are not one integrator and two decays")
+        self.rates = [0.0, float(rates[1]), float(rates[2])]
+        self.vectors = vectors
+        inverse = np.linalg.inv(vectors)
+        self.inverse = inverse
+        self.drive = [float(value) / c2 for value in inverse[:, 0]]
+        self.row = [float(value) for value in vectors[2]]
+
+    def modes(self, volts):
+        return [float(value) for value in self.inverse @ np.asarray(volts, dtype=float)]
+
+    def kick(self, modes, charge_volts):
+        return [mode + float(value) * charge_volts for mode, value in zip(modes, self.inverse[:, 0])]
+
+    def advance(self, modes, current, dt):
+        moved = [modes[0] + self.drive[0] * current * dt]
+        for index in (1, 2):
+            rate = self.rates[index]
+            rest = -self.drive[index] * current / rate
+            moved.append(rest + (modes[index] - rest) * math.exp(rate * dt))
+        return moved
+
+    def vctrl(self, modes):
+        return sum(weight * mode for weight, mode in zip(self.row, modes))
+
+    def vctrl_integral(self, modes, current, dt):
+        """Integral of vctrl over the next dt seconds."""
+        total = self.row[0] * (modes[0] * dt + self.drive[0] * current * dt * dt / 2)
+        for index in (1, 2):
+            rate = self.rates[index]
+            rest = -self.drive[index] * current / rate
+            total += self.row[index] * (rest * dt + (modes[index] - rest) * math.expm1(rate * dt) / rate)
+        return total
+
+
+def _stretch(modes, filter_modes, tuning, current):
+    """Ring cycles gained over dt, with the ring linear about the stretch's first vctrl."""
+    start = filter_modes.vctrl(modes)
+    slope = tuning.slope(start)
+    base = tuning.frequency(start) - slope * start
+
+    def cycles(dt):
+        return base * dt + slope * filter_modes.vctrl_integral(modes, current, dt)
+
+    def rate(dt):
+        return base + slope * filter_modes.vctrl(filter_modes.advance(modes, current, dt))
+
+    return cycles, rate
+
+
+def _edge(cycles, rate, needed, horizon):
+    """Time within horizon at which the ring gains `needed` cycles, or None."""
+    if horizon <= 0 or cycles(horizon) < needed:
+        return None
+    low, high = 0.0, horizon
+    dt = min(max(needed / rate(0.0), 0.0), horizon)
+    for _ in range(60):
+        miss = cycles(dt) - needed
+        if abs(miss) < 1e-9:
+            return dt
+        if miss < 0:
+            low = dt
+        else:
+            high = dt
+        slope = rate(dt)
+        guess = dt - miss / slope if slope > 0 else -1.0
+        dt = guess if low < guess < high else (low + high) / 2
+    raise ValueError("the feedback edge search did not converge")
+
+
+def write_edges(tuning, n_before, n_after, icp_before, icp_after, lpf, f_ref, before, after,
+                trim_delay, offset_charge=0.0):
+    """Reference and feedback edges around a channel write, pulse by pulse.
+
+    The loop starts in lock at n_before (every filter node at the lock vctrl
+    of the tuning table, edges aligned) and runs `before` cycles. The edge
+    pair numbered `before` ends the last period at n_before; every later
+    period counts n_after. The pump runs at icp_before until the pair
+    numbered before + trim_delay, from which the new trim code's icp_after
+    drives it. The ring follows the tuning table, taken linear about vctrl
+    over each stretch between detector edges, and offset_charge enters C2 at
+    every reference edge, as in phase_step_errors.
+
+    Returns (reference edges, feedback edges, time of the pair numbered before).
+    """
+    for value, name in ((icp_before, "icp_before"), (icp_after, "icp_after"), (f_ref, "f_ref")):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be finite and positive, got {value}")
+    for value, name in ((n_before, "n_before"), (n_after, "n_after"), (before, "before"), (after, "after"),
+                        (trim_delay, "trim_delay")):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if n_before < 1 or n_after < 1 or after < 1:
+        raise ValueError("divide ratios and the cycles after the write must be positive")
+    if not (math.isfinite(offset_charge) and abs(offset_charge) < min(icp_before, icp_after) * 0.25 / f_ref):
+        raise ValueError(f"offset charge {offset_charge} C is not finite or over a quarter period of pump current")
+
+    period = 1 / f_ref
+    kick = offset_charge / lpf.values()[2]
+    filter_modes = _Modes(lpf)
+    start = tuning.vctrl(n_before * f_ref)
+    low, high = tuning.volts[0], tuning.volts[-1]
+    modes = filter_modes.modes([start, start, start])
+    ref_edges = [0.0]
+    fb_edges = [0.0]
+    now = 0.0
+    gained = 0.0
+    for cycle in range(1, before + after + 1):
+        ref = cycle * period
+        # ring cycles still needed for this feedback edge, counted from now
+        needed = (n_before if cycle <= before else n_after) - gained
+        icp = icp_before if cycle < before + trim_delay else icp_after
+        cycles, rate = _stretch(modes, filter_modes, tuning, 0.0)
+        early = _edge(cycles, rate, needed, ref - now)
+        if early is not None:
+            # feedback first: DN sources from the feedback edge to the reference edge
+            modes = filter_modes.advance(modes, 0.0, early)
+            fb = now + early
+            if ref - fb >= period / 2:
+                raise ValueError(f"cycle {cycle}: the feedback edge leads by half a period or more")
+            cycles, _ = _stretch(modes, filter_modes, tuning, icp)
+            gained = cycles(ref - fb)
+            modes = filter_modes.advance(modes, icp, ref - fb)
+            modes = filter_modes.kick(modes, kick)
+            now = ref
+        else:
+            needed -= cycles(ref - now)
+            modes = filter_modes.advance(modes, 0.0, ref - now)
+            modes = filter_modes.kick(modes, kick)
+            cycles, rate = _stretch(modes, filter_modes, tuning, -icp)
+            late = _edge(cycles, rate, needed, period / 2)
+            if late is None:
+                raise ValueError(f"cycle {cycle}: no feedback edge within half a period")
+            modes = filter_modes.advance(modes, -icp, late)
+            fb = ref + late
+            now = fb
+            gained = 0.0
+        vctrl = filter_modes.vctrl(modes)
+        if not low <= vctrl <= high:
+            raise ValueError(f"cycle {cycle}: vctrl {vctrl:.4f} V left the table's {low:.4f} to {high:.4f} V")
+        ref_edges.append(ref)
+        fb_edges.append(fb)
+    return np.array(ref_edges), np.array(fb_edges), before * period

@@ -84,6 +84,7 @@ block, one line a note.
 - [loop-model-agreement.md](loop-model-agreement.md): both models against the transistor loop, and six attempts.
 - [model-behavioural-loop.md](model-behavioural-loop.md): behavioural loop deck, its blocks and the controller in d_cosim.
 - [model-fit.md](model-fit.md): fit of the behavioural loop from block runs at a corner.
+- [model-relock-every-pair.md](model-relock-every-pair.md): relock of every one-channel write in a band, pulse by pulse, and the worst on the behavioural loop.
 - [model-ring-edge-jitter.md](model-ring-edge-jitter.md): behavioural ring edges jittered by one time step.
 - [model-ring-start-phase.md](model-ring-start-phase.md): behavioural ring's start phase, moved outside idt's initial condition.
 - [model-bands-deck-exit.md](model-bands-deck-exit.md): ring deck exit status at ss after a complete run, now quit.
