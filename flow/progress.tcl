@@ -5,10 +5,10 @@
 # tclsh flow/progress.tcl FOLDER SECONDS -- COMMAND ...
 #
 # Runs COMMAND with its output passed through, and every SECONDS of wall time
-# prints where the transistor lock deck in the run folder FOLDER stands, in
-# simulated ns of its stop time, read from ngspice's own progress lines in
-# lock.log. It reads the run folder and changes nothing in it. Exits with the
-# command's status.
+# prints where the transistor lock deck in the run folder FOLDER stands: in
+# simulated ns of its stop time where ngspice's own progress lines reach
+# lock.log, else the CPU time of the ngspice process running it. It reads the
+# run folder and changes nothing in it. Exits with the command's status.
 
 set split [lsearch -exact $argv --]
 if {$split != 2 || [llength $argv] < 4} {
@@ -47,6 +47,24 @@ proc stop_ns {deck} {
     return [expr {$stop * 1e9}]
 }
 
+# CPU seconds of the ngspice process that runs deck, or "" when none does.
+# signoff's start-up file for ngspice sets norefvalue, which a deck cannot
+# unset, so the simulator prints no simulated time and this is what is left.
+proc deck_cpu {deck} {
+    set deck [file normalize $deck]
+    foreach entry [glob -nocomplain -directory /proc -types d {[0-9]*}] {
+        if {[catch {open [file join $entry cmdline] rb} handle]} continue
+        set words [split [string trimright [read $handle] \0] \0]
+        close $handle
+        if {[file tail [lindex $words 0]] ne "ngspice" || [file normalize [lindex $words end]] ne $deck} continue
+        if {[catch {open [file join $entry stat]} handle]} continue
+        set fields [split [lindex [split [read $handle] ")"] end]]
+        close $handle
+        return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+    }
+    return ""
+}
+
 proc report {} {
     global folder started period
     set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
@@ -69,8 +87,11 @@ proc report {} {
             set ns [expr {$now * 1e9}]
             puts [format "progress: %s min, lock deck at %.1f of %.0f ns (%.0f%%)" \
                       $minutes $ns $stop [expr {100.0 * $ns / $stop}]]
+        } elseif {[set cpu [deck_cpu $deck]] ne ""} {
+            puts [format "progress: %s min, lock deck of %.0f ns running, %.1f min of CPU so far" \
+                      $minutes $stop [expr {$cpu / 60.0}]]
         } else {
-            puts "progress: $minutes min, lock deck at its operating point"
+            puts "progress: $minutes min, lock deck of [format %.0f $stop] ns, no ngspice process running it"
         }
     }
     flush stdout

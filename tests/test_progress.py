@@ -56,6 +56,35 @@ def test_progress_reads_the_deck_and_passes_the_output(tmp_path):
     assert any("lock deck ended at 200 of 200 ns" in line for line in lines), result.stdout
 
 
+# A stand-in for the loop bench under signoff's start-up file, whose ngspice
+# prints no simulated time: a process named ngspice runs the deck.
+SILENT = """
+import os, subprocess, sys, time
+from pathlib import Path
+folder = Path(sys.argv[1])
+folder.mkdir(exist_ok=True)
+deck = folder / "lock.sp"
+deck.write_text("* mazclk block run lock\\n.control\\ntran 1p 2e-07 0 2.5p\\n.endc\\n")
+(folder / "lock.log").write_text("Circuit: * mazclk block run lock\\n")
+ngspice = folder / "ngspice"
+os.symlink(sys.executable, ngspice)
+subprocess.run([str(ngspice), "-c", "import time; time.sleep(1.5)", str(deck)])
+time.sleep(0.6)
+"""
+
+
+def test_progress_without_simulated_time_gives_the_deck_cpu(tmp_path):
+    bench = tmp_path / "bench.py"
+    bench.write_text(SILENT)
+    folder = tmp_path / "run"
+    command = ["tclsh", str(SCRIPT), str(folder), "0.2", "--", sys.executable, str(bench), str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert any("lock deck of 200 ns running" in line and "min of CPU so far" in line
+               for line in result.stdout.splitlines()), result.stdout
+    assert any("no ngspice process running it" in line for line in result.stdout.splitlines()), result.stdout
+
+
 def test_progress_keeps_the_command_status(tmp_path):
     result = run(tmp_path, 3)
     assert result.returncode == 3, result.stdout + result.stderr

@@ -131,8 +131,9 @@ was enlarged for the quarter-rate output, and were not run again.
 ## 4. Use
 
 Two commands set up a fresh machine and run everything. The first runs the
-main job, the transistor loop at the typical corner, prints the lock deck's
-progress in simulated ns of its total at least once a minute, and delivers
+main job, the transistor loop at the typical corner, prints a progress line
+every half minute (the block runs, then the lock deck's CPU minutes, since
+signoff's ngspice set-up hides the simulated time), and delivers
 the lock plot (`doc/plots/lock_tt.png`) and the figures whenever the
 simulation ran, listing any row it missed. The second runs the tests of the
 measurement code, the model and the controller, and then `signoff run` on

@@ -80,6 +80,7 @@ block, one line a note.
 - [loop-ring-read-coupled-buffer.md](loop-ring-read-coupled-buffer.md): ring in the loop read from o1 behind the coupled buffer.
 - [loop-coupling-start.md](loop-coupling-start.md): output buffer's coupling capacitor started at its running charge.
 - [loop-lock-operating-point.md](loop-lock-operating-point.md): lock deck operating point seeded from the first-edge deck.
+- [make-sim-progress.md](make-sim-progress.md): the main job's progress line, and why it gives CPU minutes and not simulated ns.
 - [loop-cpu-time.md](loop-cpu-time.md): CPU time of the transistor loop per simulated ns.
 - [loop-model-agreement.md](loop-model-agreement.md): both models against the transistor loop, and six attempts.
 - [model-behavioural-loop.md](model-behavioural-loop.md): behavioural loop deck, its blocks and the controller in d_cosim.
