@@ -72,7 +72,7 @@ C {lab_pin.sym} 340 10 0 0 {name=l34 lab=o1_c0}
 T {band step of weight 1} 380 -10 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 320 90 0 0 {name=N9 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 60 2 1 {name=l35 lab=o1_c0}
-C {lab_pin.sym} 300 90 0 0 {name=l36 lab=band0}
+C {lab_pin.sym} 300 90 0 0 {name=l36 lab=band0_gate}
 C {lab_pin.sym} 340 120 2 1 {name=l37 lab=vss}
 C {lab_pin.sym} 340 90 2 1 {name=l38 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 80 0 0 0.2 0.2 {}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 580 10 0 0 {name=l40 lab=o1_c1}
 T {band step of weight 2} 620 -10 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 560 90 0 0 {name=N10 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 60 2 1 {name=l41 lab=o1_c1}
-C {lab_pin.sym} 540 90 0 0 {name=l42 lab=band1}
+C {lab_pin.sym} 540 90 0 0 {name=l42 lab=band1_gate}
 C {lab_pin.sym} 580 120 2 1 {name=l43 lab=vss}
 C {lab_pin.sym} 580 90 2 1 {name=l44 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 80 0 0 0.2 0.2 {}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 820 10 0 0 {name=l46 lab=o1_c2}
 T {band step of weight 4} 860 -10 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 800 90 0 0 {name=N11 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 60 2 1 {name=l47 lab=o1_c2}
-C {lab_pin.sym} 780 90 0 0 {name=l48 lab=band2}
+C {lab_pin.sym} 780 90 0 0 {name=l48 lab=band2_gate}
 C {lab_pin.sym} 820 120 2 1 {name=l49 lab=vss}
 C {lab_pin.sym} 820 90 2 1 {name=l50 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 80 0 0 0.2 0.2 {}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1060 10 0 0 {name=l52 lab=o1_c3}
 T {band step of weight 8} 1100 -10 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 90 0 0 {name=N12 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 60 2 1 {name=l53 lab=o1_c3}
-C {lab_pin.sym} 1020 90 0 0 {name=l54 lab=band3}
+C {lab_pin.sym} 1020 90 0 0 {name=l54 lab=band3_gate}
 C {lab_pin.sym} 1060 120 2 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1060 90 2 1 {name=l56 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 80 0 0 0.2 0.2 {}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 340 250 0 0 {name=l58 lab=o2_c0}
 T {band step of weight 1} 380 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 320 330 0 0 {name=N13 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 300 2 1 {name=l59 lab=o2_c0}
-C {lab_pin.sym} 300 330 0 0 {name=l60 lab=band0}
+C {lab_pin.sym} 300 330 0 0 {name=l60 lab=band0_gate}
 C {lab_pin.sym} 340 360 2 1 {name=l61 lab=vss}
 C {lab_pin.sym} 340 330 2 1 {name=l62 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 320 0 0 0.2 0.2 {}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 580 250 0 0 {name=l64 lab=o2_c1}
 T {band step of weight 2} 620 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 560 330 0 0 {name=N14 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 300 2 1 {name=l65 lab=o2_c1}
-C {lab_pin.sym} 540 330 0 0 {name=l66 lab=band1}
+C {lab_pin.sym} 540 330 0 0 {name=l66 lab=band1_gate}
 C {lab_pin.sym} 580 360 2 1 {name=l67 lab=vss}
 C {lab_pin.sym} 580 330 2 1 {name=l68 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 320 0 0 0.2 0.2 {}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 820 250 0 0 {name=l70 lab=o2_c2}
 T {band step of weight 4} 860 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 800 330 0 0 {name=N15 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 300 2 1 {name=l71 lab=o2_c2}
-C {lab_pin.sym} 780 330 0 0 {name=l72 lab=band2}
+C {lab_pin.sym} 780 330 0 0 {name=l72 lab=band2_gate}
 C {lab_pin.sym} 820 360 2 1 {name=l73 lab=vss}
 C {lab_pin.sym} 820 330 2 1 {name=l74 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 320 0 0 0.2 0.2 {}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1060 250 0 0 {name=l76 lab=o2_c3}
 T {band step of weight 8} 1100 230 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 330 0 0 {name=N16 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 300 2 1 {name=l77 lab=o2_c3}
-C {lab_pin.sym} 1020 330 0 0 {name=l78 lab=band3}
+C {lab_pin.sym} 1020 330 0 0 {name=l78 lab=band3_gate}
 C {lab_pin.sym} 1060 360 2 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1060 330 2 1 {name=l80 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 320 0 0 0.2 0.2 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 340 490 0 0 {name=l82 lab=o3_c0}
 T {band step of weight 1} 380 470 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 320 570 0 0 {name=N17 model=nmos_rvt l=20n nfin=30}
 C {lab_pin.sym} 340 540 2 1 {name=l83 lab=o3_c0}
-C {lab_pin.sym} 300 570 0 0 {name=l84 lab=band0}
+C {lab_pin.sym} 300 570 0 0 {name=l84 lab=band0_gate}
 C {lab_pin.sym} 340 600 2 1 {name=l85 lab=vss}
 C {lab_pin.sym} 340 570 2 1 {name=l86 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 380 560 0 0 0.2 0.2 {}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 580 490 0 0 {name=l88 lab=o3_c1}
 T {band step of weight 2} 620 470 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 560 570 0 0 {name=N18 model=nmos_rvt l=20n nfin=60}
 C {lab_pin.sym} 580 540 2 1 {name=l89 lab=o3_c1}
-C {lab_pin.sym} 540 570 0 0 {name=l90 lab=band1}
+C {lab_pin.sym} 540 570 0 0 {name=l90 lab=band1_gate}
 C {lab_pin.sym} 580 600 2 1 {name=l91 lab=vss}
 C {lab_pin.sym} 580 570 2 1 {name=l92 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 620 560 0 0 0.2 0.2 {}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 820 490 0 0 {name=l94 lab=o3_c2}
 T {band step of weight 4} 860 470 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 800 570 0 0 {name=N19 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 820 540 2 1 {name=l95 lab=o3_c2}
-C {lab_pin.sym} 780 570 0 0 {name=l96 lab=band2}
+C {lab_pin.sym} 780 570 0 0 {name=l96 lab=band2_gate}
 C {lab_pin.sym} 820 600 2 1 {name=l97 lab=vss}
 C {lab_pin.sym} 820 570 2 1 {name=l98 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 860 560 0 0 0.2 0.2 {}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1060 490 0 0 {name=l100 lab=o3_c3}
 T {band step of weight 8} 1100 470 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1040 570 0 0 {name=N20 model=nmos_rvt l=20n nfin=240}
 C {lab_pin.sym} 1060 540 2 1 {name=l101 lab=o3_c3}
-C {lab_pin.sym} 1020 570 0 0 {name=l102 lab=band3}
+C {lab_pin.sym} 1020 570 0 0 {name=l102 lab=band3_gate}
 C {lab_pin.sym} 1060 600 2 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1060 570 2 1 {name=l104 lab=vss}
 T {30 fins a unit, on resistance with the 39 fF unit narrows the step at ss} 1100 560 0 0 0.2 0.2 {}
@@ -291,73 +291,202 @@ T {wire load} 1880 630 0 0 0.2 0.2 {}
 T {Plate bias} 1400 760 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1440 860 0 0 {name=N23 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 830 2 1 {name=l157 lab=o1_c0}
-C {lab_pin.sym} 1420 860 0 0 {name=l158 lab=band0}
+C {lab_pin.sym} 1420 860 0 0 {name=l158 lab=band0_gate}
 C {lab_pin.sym} 1460 890 2 1 {name=l159 lab=vring}
 C {lab_pin.sym} 1460 860 2 1 {name=l160 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 860 0 0 {name=N24 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 830 2 1 {name=l161 lab=o1_c1}
-C {lab_pin.sym} 1740 860 0 0 {name=l162 lab=band1}
+C {lab_pin.sym} 1740 860 0 0 {name=l162 lab=band1_gate}
 C {lab_pin.sym} 1780 890 2 1 {name=l163 lab=vring}
 C {lab_pin.sym} 1780 860 2 1 {name=l164 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 860 0 0 {name=N25 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 830 2 1 {name=l165 lab=o1_c2}
-C {lab_pin.sym} 2060 860 0 0 {name=l166 lab=band2}
+C {lab_pin.sym} 2060 860 0 0 {name=l166 lab=band2_gate}
 C {lab_pin.sym} 2100 890 2 1 {name=l167 lab=vring}
 C {lab_pin.sym} 2100 860 2 1 {name=l168 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 860 0 0 {name=N26 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 830 2 1 {name=l169 lab=o1_c3}
-C {lab_pin.sym} 2380 860 0 0 {name=l170 lab=band3}
+C {lab_pin.sym} 2380 860 0 0 {name=l170 lab=band3_gate}
 C {lab_pin.sym} 2420 890 2 1 {name=l171 lab=vring}
 C {lab_pin.sym} 2420 860 2 1 {name=l172 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 850 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1440 1000 0 0 {name=N27 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 970 2 1 {name=l173 lab=o2_c0}
-C {lab_pin.sym} 1420 1000 0 0 {name=l174 lab=band0}
+C {lab_pin.sym} 1420 1000 0 0 {name=l174 lab=band0_gate}
 C {lab_pin.sym} 1460 1030 2 1 {name=l175 lab=vring}
 C {lab_pin.sym} 1460 1000 2 1 {name=l176 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 1000 0 0 {name=N28 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 970 2 1 {name=l177 lab=o2_c1}
-C {lab_pin.sym} 1740 1000 0 0 {name=l178 lab=band1}
+C {lab_pin.sym} 1740 1000 0 0 {name=l178 lab=band1_gate}
 C {lab_pin.sym} 1780 1030 2 1 {name=l179 lab=vring}
 C {lab_pin.sym} 1780 1000 2 1 {name=l180 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 1000 0 0 {name=N29 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 970 2 1 {name=l181 lab=o2_c2}
-C {lab_pin.sym} 2060 1000 0 0 {name=l182 lab=band2}
+C {lab_pin.sym} 2060 1000 0 0 {name=l182 lab=band2_gate}
 C {lab_pin.sym} 2100 1030 2 1 {name=l183 lab=vring}
 C {lab_pin.sym} 2100 1000 2 1 {name=l184 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 1000 0 0 {name=N30 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 970 2 1 {name=l185 lab=o2_c3}
-C {lab_pin.sym} 2380 1000 0 0 {name=l186 lab=band3}
+C {lab_pin.sym} 2380 1000 0 0 {name=l186 lab=band3_gate}
 C {lab_pin.sym} 2420 1030 2 1 {name=l187 lab=vring}
 C {lab_pin.sym} 2420 1000 2 1 {name=l188 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 990 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1440 1140 0 0 {name=N31 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1460 1110 2 1 {name=l189 lab=o3_c0}
-C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=band0}
+C {lab_pin.sym} 1420 1140 0 0 {name=l190 lab=band0_gate}
 C {lab_pin.sym} 1460 1170 2 1 {name=l191 lab=vring}
 C {lab_pin.sym} 1460 1140 2 1 {name=l192 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1500 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1760 1140 0 0 {name=N32 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 1780 1110 2 1 {name=l193 lab=o3_c1}
-C {lab_pin.sym} 1740 1140 0 0 {name=l194 lab=band1}
+C {lab_pin.sym} 1740 1140 0 0 {name=l194 lab=band1_gate}
 C {lab_pin.sym} 1780 1170 2 1 {name=l195 lab=vring}
 C {lab_pin.sym} 1780 1140 2 1 {name=l196 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 1820 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2080 1140 0 0 {name=N33 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2100 1110 2 1 {name=l197 lab=o3_c2}
-C {lab_pin.sym} 2060 1140 0 0 {name=l198 lab=band2}
+C {lab_pin.sym} 2060 1140 0 0 {name=l198 lab=band2_gate}
 C {lab_pin.sym} 2100 1170 2 1 {name=l199 lab=vring}
 C {lab_pin.sym} 2100 1140 2 1 {name=l200 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2140 1130 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2400 1140 0 0 {name=N34 model=pmos_slvt l=20n nfin=5}
 C {lab_pin.sym} 2420 1110 2 1 {name=l201 lab=o3_c3}
-C {lab_pin.sym} 2380 1140 0 0 {name=l202 lab=band3}
+C {lab_pin.sym} 2380 1140 0 0 {name=l202 lab=band3_gate}
 C {lab_pin.sym} 2420 1170 2 1 {name=l203 lab=vring}
 C {lab_pin.sym} 2420 1140 2 1 {name=l204 lab=vddr}
 T {holds the off plate at vring, 5 fins settle the 39 fF units as 1 fin did 7.8 fF} 2460 1130 0 0 0.2 0.2 {}
+T {Band drivers} -1340 200 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} -1300 300 0 0 {name=N35 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 270 2 1 {name=l205 lab=band0b}
+C {lab_pin.sym} -1320 300 0 0 {name=l206 lab=band0}
+C {lab_pin.sym} -1280 330 2 1 {name=l207 lab=vddr}
+C {lab_pin.sym} -1280 300 2 1 {name=l208 lab=vddr}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 290 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -1300 420 0 0 {name=N36 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 390 2 1 {name=l209 lab=band0b}
+C {lab_pin.sym} -1320 420 0 0 {name=l210 lab=band0}
+C {lab_pin.sym} -1280 450 2 1 {name=l211 lab=vss}
+C {lab_pin.sym} -1280 420 2 1 {name=l212 lab=vss}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 410 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -800 300 0 0 {name=N37 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -780 270 2 1 {name=l213 lab=band0_gate}
+C {lab_pin.sym} -820 300 0 0 {name=l214 lab=band0b}
+C {lab_pin.sym} -780 330 2 1 {name=l215 lab=vddr}
+C {lab_pin.sym} -780 300 2 1 {name=l216 lab=vddr}
+T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 290 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -800 420 0 0 {name=N38 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -780 390 2 1 {name=l217 lab=band0_gate}
+C {lab_pin.sym} -820 420 0 0 {name=l218 lab=band0b}
+C {lab_pin.sym} -780 450 2 1 {name=l219 lab=vss}
+C {lab_pin.sym} -780 420 2 1 {name=l220 lab=vss}
+T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 410 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -1300 600 0 0 {name=N39 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 570 2 1 {name=l221 lab=band1b}
+C {lab_pin.sym} -1320 600 0 0 {name=l222 lab=band1}
+C {lab_pin.sym} -1280 630 2 1 {name=l223 lab=vddr}
+C {lab_pin.sym} -1280 600 2 1 {name=l224 lab=vddr}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 590 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -1300 720 0 0 {name=N40 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 690 2 1 {name=l225 lab=band1b}
+C {lab_pin.sym} -1320 720 0 0 {name=l226 lab=band1}
+C {lab_pin.sym} -1280 750 2 1 {name=l227 lab=vss}
+C {lab_pin.sym} -1280 720 2 1 {name=l228 lab=vss}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 710 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -800 600 0 0 {name=N41 model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} -780 570 2 1 {name=l229 lab=band1_gate}
+C {lab_pin.sym} -820 600 0 0 {name=l230 lab=band1b}
+C {lab_pin.sym} -780 630 2 1 {name=l231 lab=vddr}
+C {lab_pin.sym} -780 600 2 1 {name=l232 lab=vddr}
+T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 590 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -800 720 0 0 {name=N42 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} -780 690 2 1 {name=l233 lab=band1_gate}
+C {lab_pin.sym} -820 720 0 0 {name=l234 lab=band1b}
+C {lab_pin.sym} -780 750 2 1 {name=l235 lab=vss}
+C {lab_pin.sym} -780 720 2 1 {name=l236 lab=vss}
+T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 710 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -1300 900 0 0 {name=N43 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 870 2 1 {name=l237 lab=band2b}
+C {lab_pin.sym} -1320 900 0 0 {name=l238 lab=band2}
+C {lab_pin.sym} -1280 930 2 1 {name=l239 lab=vddr}
+C {lab_pin.sym} -1280 900 2 1 {name=l240 lab=vddr}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 890 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -1300 1020 0 0 {name=N44 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} -1280 990 2 1 {name=l241 lab=band2b}
+C {lab_pin.sym} -1320 1020 0 0 {name=l242 lab=band2}
+C {lab_pin.sym} -1280 1050 2 1 {name=l243 lab=vss}
+C {lab_pin.sym} -1280 1020 2 1 {name=l244 lab=vss}
+T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 1010 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -800 900 0 0 {name=N45 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} -780 870 2 1 {name=l245 lab=band2_gate}
+C {lab_pin.sym} -820 900 0 0 {name=l246 lab=band2b}
+C {lab_pin.sym} -780 930 2 1 {name=l247 lab=vddr}
+C {lab_pin.sym} -780 900 2 1 {name=l248 lab=vddr}
+T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 890 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -800 1020 0 0 {name=N46 model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} -780 990 2 1 {name=l249 lab=band2_gate}
+C {lab_pin.sym} -820 1020 0 0 {name=l250 lab=band2b}
+C {lab_pin.sym} -780 1050 2 1 {name=l251 lab=vss}
+C {lab_pin.sym} -780 1020 2 1 {name=l252 lab=vss}
+T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1010 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -1300 1200 0 0 {name=N47 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -1280 1170 2 1 {name=l253 lab=band3b}
+C {lab_pin.sym} -1320 1200 0 0 {name=l254 lab=band3}
+C {lab_pin.sym} -1280 1230 2 1 {name=l255 lab=vddr}
+C {lab_pin.sym} -1280 1200 2 1 {name=l256 lab=vddr}
+T {on vddr so vdd reaches only its gate, 4 fins for the 32-fin second stage, within 25 ps at ss} -1240 1190 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -1300 1320 0 0 {name=N48 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -1280 1290 2 1 {name=l257 lab=band3b}
+C {lab_pin.sym} -1320 1320 0 0 {name=l258 lab=band3}
+C {lab_pin.sym} -1280 1350 2 1 {name=l259 lab=vss}
+C {lab_pin.sym} -1280 1320 2 1 {name=l260 lab=vss}
+T {on vddr so vdd reaches only its gate, 4 fins for the 32-fin second stage, within 25 ps at ss} -1240 1310 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -800 1200 0 0 {name=N49 model=pmos_rvt l=20n nfin=32}
+C {lab_pin.sym} -780 1170 2 1 {name=l261 lab=band3_gate}
+C {lab_pin.sym} -820 1200 0 0 {name=l262 lab=band3b}
+C {lab_pin.sym} -780 1230 2 1 {name=l263 lab=vddr}
+C {lab_pin.sym} -780 1200 2 1 {name=l264 lab=vddr}
+T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1190 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -800 1320 0 0 {name=N50 model=nmos_rvt l=20n nfin=32}
+C {lab_pin.sym} -780 1290 2 1 {name=l265 lab=band3_gate}
+C {lab_pin.sym} -820 1320 0 0 {name=l266 lab=band3b}
+C {lab_pin.sym} -780 1350 2 1 {name=l267 lab=vss}
+C {lab_pin.sym} -780 1320 2 1 {name=l268 lab=vss}
+T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1310 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -1340 1560 0 0 {name=C35 value=cwire scale=1}
+C {lab_pin.sym} -1340 1530 0 0 {name=l269 lab=band0b}
+C {lab_pin.sym} -1340 1590 0 0 {name=l270 lab=vss}
+T {wire load} -1300 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -1180 1560 0 0 {name=C36 value=cwire scale=1}
+C {lab_pin.sym} -1180 1530 0 0 {name=l271 lab=band0_gate}
+C {lab_pin.sym} -1180 1590 0 0 {name=l272 lab=vss}
+T {wire load} -1140 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -1020 1560 0 0 {name=C37 value=cwire scale=1}
+C {lab_pin.sym} -1020 1530 0 0 {name=l273 lab=band1b}
+C {lab_pin.sym} -1020 1590 0 0 {name=l274 lab=vss}
+T {wire load} -980 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -860 1560 0 0 {name=C38 value=cwire scale=1}
+C {lab_pin.sym} -860 1530 0 0 {name=l275 lab=band1_gate}
+C {lab_pin.sym} -860 1590 0 0 {name=l276 lab=vss}
+T {wire load} -820 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -700 1560 0 0 {name=C39 value=cwire scale=1}
+C {lab_pin.sym} -700 1530 0 0 {name=l277 lab=band2b}
+C {lab_pin.sym} -700 1590 0 0 {name=l278 lab=vss}
+T {wire load} -660 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -540 1560 0 0 {name=C40 value=cwire scale=1}
+C {lab_pin.sym} -540 1530 0 0 {name=l279 lab=band2_gate}
+C {lab_pin.sym} -540 1590 0 0 {name=l280 lab=vss}
+T {wire load} -500 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -380 1560 0 0 {name=C41 value=cwire scale=1}
+C {lab_pin.sym} -380 1530 0 0 {name=l281 lab=band3b}
+C {lab_pin.sym} -380 1590 0 0 {name=l282 lab=vss}
+T {wire load} -340 1570 0 0 0.2 0.2 {}
+C {asap7/cap.sym} -220 1560 0 0 {name=C42 value=cwire scale=1}
+C {lab_pin.sym} -220 1530 0 0 {name=l283 lab=band3_gate}
+C {lab_pin.sym} -220 1590 0 0 {name=l284 lab=vss}
+T {wire load} -180 1570 0 0 0.2 0.2 {}
