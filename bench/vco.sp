@@ -68,6 +68,7 @@ let window = 0.6e-9
 let tolerance = 2e-4
 let edge = 100e-12
 let worst = vector(2) * 0
+let driven = vector(2) * 0
 
 * period bound for code 0, then from the band above with room for the step
 let bound = vector(3)
@@ -207,6 +208,30 @@ while k < 16
         let vtuning[row] = level
         let j = j + 1
       end
+
+      * band drivers from uic at code 15, each second stage lifting its
+      * switch gates from 0 V
+      if wait[2] = 1 & k = 15
+        let level = 0.9 * supply
+        let lifted = vector(4) * 0 - 1
+        let rise0 = -1
+        let rise1 = -1
+        let rise2 = -1
+        let rise3 = -1
+        meas tran rise0 when v(xvco.band0_gate)=$&level rise=1
+        meas tran rise1 when v(xvco.band1_gate)=$&level rise=1
+        meas tran rise2 when v(xvco.band2_gate)=$&level rise=1
+        meas tran rise3 when v(xvco.band3_gate)=$&level rise=1
+        let lifted[0] = rise0
+        let lifted[1] = rise1
+        let lifted[2] = rise2
+        let lifted[3] = rise3
+        if vecmin(lifted) <= 0
+          echo "Error: a band switch gate did not reach 90% of the supply at code 15"
+          quit 1
+        end
+        let driven[0] = vecmax(lifted)
+      end
     end
     destroy all
   end
@@ -255,6 +280,8 @@ end
 let worst = worst[0] * 100
 let settle = wait[0] * 1e9
 echo "windows agree within $&worst % at every point, last waits $&settle ns after the start"
+let driven = driven[0] * 1e12
+echo "band drivers lift every switch gate to 90% of the supply $&driven ps after the start at code 15"
 
 * band search for 7.5 GHz at vcal_mid, as the controller makes it
 let target = 7.5
