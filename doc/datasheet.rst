@@ -81,14 +81,20 @@ q0 q90 q180 q270   out    quarter-rate clocks to a 4:1 serializer, 90° apart
 fdiv               out    divided clock to the detector and the controller
 cal_clk            out    prescaler output divided by 2, fvco·7/(2N)
 vctrl              out    control voltage, for test
-vddr               power  ring supply, the two headers and the plate-bias wells
+vddr               power  ring supply, headers, plate-bias wells and band drivers
 vdd vss            power  supply and ground
 =================  =====  ==========================================================
 
 The ring pushes 17 to 19 MHz per mV of its supply at the lock point, so vddr
 is brought out on a pin of its own and must be fed from a quiet rail. Every
-testbench ties it to vdd. The ripple and flat noise that vddr may carry are
-given in section 7 (Ring supply).
+testbench ties it to vdd. The band bits pass two inverters a bit on vddr
+inside the vco cell (2 or 4 fins, then 4, 8, 16 and 32 fins from band0 to
+band3, rvt) before they reach the band switches and the plate-bias devices,
+so the controller's vdd reaches only the first inverters' gates. A step of
+that level moves the ring by less than 0.002 MHz/mV at ff on code 15, where
+the switch gates on vdd moved it by 0.78 MHz/mV (schematic, scratch decks of
+the note vco: band drivers on vddr). The ripple and flat noise that vddr may
+carry are given in section 7 (Ring supply).
 
 The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
 All but the calibration counter and the fdiv counter are clocked by the

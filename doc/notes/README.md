@@ -13,6 +13,7 @@ block, one line a note.
 - [vco-bench-control.md](vco-bench-control.md): vco bench's tuning table lost to wrdata and a vector name.
 - [vco-bench-step-by-band.md](vco-bench-step-by-band.md): vco bench steps each band by its period, with a halving retry.
 - [vco-pushing-settle.md](vco-pushing-settle.md): settling windows of the supply pushing run, retried with a doubled wait.
+- [vco-band-drivers.md](vco-band-drivers.md): band bits buffered on vddr inside the cell, sizes, bench before and after, driver path's sensitivity.
 
 ## 2. Pump and bias
 
