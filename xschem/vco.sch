@@ -374,18 +374,18 @@ C {lab_pin.sym} -1320 420 0 0 {name=l210 lab=band0}
 C {lab_pin.sym} -1280 450 2 1 {name=l211 lab=vss}
 C {lab_pin.sym} -1280 420 2 1 {name=l212 lab=vss}
 T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 410 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -800 300 0 0 {name=N37 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} -780 270 2 1 {name=l213 lab=band0_gate}
-C {lab_pin.sym} -820 300 0 0 {name=l214 lab=band0b}
-C {lab_pin.sym} -780 330 2 1 {name=l215 lab=vddr}
-C {lab_pin.sym} -780 300 2 1 {name=l216 lab=vddr}
-T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 290 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -800 420 0 0 {name=N38 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} -780 390 2 1 {name=l217 lab=band0_gate}
-C {lab_pin.sym} -820 420 0 0 {name=l218 lab=band0b}
-C {lab_pin.sym} -780 450 2 1 {name=l219 lab=vss}
-C {lab_pin.sym} -780 420 2 1 {name=l220 lab=vss}
-T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 410 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -640 300 0 0 {name=N37 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -620 270 2 1 {name=l213 lab=band0_gate}
+C {lab_pin.sym} -660 300 0 0 {name=l214 lab=band0b}
+C {lab_pin.sym} -620 330 2 1 {name=l215 lab=vddr}
+C {lab_pin.sym} -620 300 2 1 {name=l216 lab=vddr}
+T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 290 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -640 420 0 0 {name=N38 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} -620 390 2 1 {name=l217 lab=band0_gate}
+C {lab_pin.sym} -660 420 0 0 {name=l218 lab=band0b}
+C {lab_pin.sym} -620 450 2 1 {name=l219 lab=vss}
+C {lab_pin.sym} -620 420 2 1 {name=l220 lab=vss}
+T {4 fins for 90 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 410 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -1300 600 0 0 {name=N39 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} -1280 570 2 1 {name=l221 lab=band1b}
 C {lab_pin.sym} -1320 600 0 0 {name=l222 lab=band1}
@@ -398,18 +398,18 @@ C {lab_pin.sym} -1320 720 0 0 {name=l226 lab=band1}
 C {lab_pin.sym} -1280 750 2 1 {name=l227 lab=vss}
 C {lab_pin.sym} -1280 720 2 1 {name=l228 lab=vss}
 T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 710 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -800 600 0 0 {name=N41 model=pmos_rvt l=20n nfin=8}
-C {lab_pin.sym} -780 570 2 1 {name=l229 lab=band1_gate}
-C {lab_pin.sym} -820 600 0 0 {name=l230 lab=band1b}
-C {lab_pin.sym} -780 630 2 1 {name=l231 lab=vddr}
-C {lab_pin.sym} -780 600 2 1 {name=l232 lab=vddr}
-T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 590 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -800 720 0 0 {name=N42 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} -780 690 2 1 {name=l233 lab=band1_gate}
-C {lab_pin.sym} -820 720 0 0 {name=l234 lab=band1b}
-C {lab_pin.sym} -780 750 2 1 {name=l235 lab=vss}
-C {lab_pin.sym} -780 720 2 1 {name=l236 lab=vss}
-T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 710 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -640 600 0 0 {name=N41 model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} -620 570 2 1 {name=l229 lab=band1_gate}
+C {lab_pin.sym} -660 600 0 0 {name=l230 lab=band1b}
+C {lab_pin.sym} -620 630 2 1 {name=l231 lab=vddr}
+C {lab_pin.sym} -620 600 2 1 {name=l232 lab=vddr}
+T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 590 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -640 720 0 0 {name=N42 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} -620 690 2 1 {name=l233 lab=band1_gate}
+C {lab_pin.sym} -660 720 0 0 {name=l234 lab=band1b}
+C {lab_pin.sym} -620 750 2 1 {name=l235 lab=vss}
+C {lab_pin.sym} -620 720 2 1 {name=l236 lab=vss}
+T {8 fins for 180 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 710 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -1300 900 0 0 {name=N43 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} -1280 870 2 1 {name=l237 lab=band2b}
 C {lab_pin.sym} -1320 900 0 0 {name=l238 lab=band2}
@@ -422,18 +422,18 @@ C {lab_pin.sym} -1320 1020 0 0 {name=l242 lab=band2}
 C {lab_pin.sym} -1280 1050 2 1 {name=l243 lab=vss}
 C {lab_pin.sym} -1280 1020 2 1 {name=l244 lab=vss}
 T {on vddr so vdd reaches only its gate, 2 fins turn the second stage within 25 ps at ss} -1240 1010 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -800 900 0 0 {name=N45 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -780 870 2 1 {name=l245 lab=band2_gate}
-C {lab_pin.sym} -820 900 0 0 {name=l246 lab=band2b}
-C {lab_pin.sym} -780 930 2 1 {name=l247 lab=vddr}
-C {lab_pin.sym} -780 900 2 1 {name=l248 lab=vddr}
-T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 890 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -800 1020 0 0 {name=N46 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -780 990 2 1 {name=l249 lab=band2_gate}
-C {lab_pin.sym} -820 1020 0 0 {name=l250 lab=band2b}
-C {lab_pin.sym} -780 1050 2 1 {name=l251 lab=vss}
-C {lab_pin.sym} -780 1020 2 1 {name=l252 lab=vss}
-T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1010 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -640 900 0 0 {name=N45 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} -620 870 2 1 {name=l245 lab=band2_gate}
+C {lab_pin.sym} -660 900 0 0 {name=l246 lab=band2b}
+C {lab_pin.sym} -620 930 2 1 {name=l247 lab=vddr}
+C {lab_pin.sym} -620 900 2 1 {name=l248 lab=vddr}
+T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 890 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -640 1020 0 0 {name=N46 model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} -620 990 2 1 {name=l249 lab=band2_gate}
+C {lab_pin.sym} -660 1020 0 0 {name=l250 lab=band2b}
+C {lab_pin.sym} -620 1050 2 1 {name=l251 lab=vss}
+C {lab_pin.sym} -620 1020 2 1 {name=l252 lab=vss}
+T {16 fins for 360 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 1010 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -1300 1200 0 0 {name=N47 model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} -1280 1170 2 1 {name=l253 lab=band3b}
 C {lab_pin.sym} -1320 1200 0 0 {name=l254 lab=band3}
@@ -446,18 +446,18 @@ C {lab_pin.sym} -1320 1320 0 0 {name=l258 lab=band3}
 C {lab_pin.sym} -1280 1350 2 1 {name=l259 lab=vss}
 C {lab_pin.sym} -1280 1320 2 1 {name=l260 lab=vss}
 T {on vddr so vdd reaches only its gate, 4 fins for the 32-fin second stage, within 25 ps at ss} -1240 1310 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -800 1200 0 0 {name=N49 model=pmos_rvt l=20n nfin=32}
-C {lab_pin.sym} -780 1170 2 1 {name=l261 lab=band3_gate}
-C {lab_pin.sym} -820 1200 0 0 {name=l262 lab=band3b}
-C {lab_pin.sym} -780 1230 2 1 {name=l263 lab=vddr}
-C {lab_pin.sym} -780 1200 2 1 {name=l264 lab=vddr}
-T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1190 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -800 1320 0 0 {name=N50 model=nmos_rvt l=20n nfin=32}
-C {lab_pin.sym} -780 1290 2 1 {name=l265 lab=band3_gate}
-C {lab_pin.sym} -820 1320 0 0 {name=l266 lab=band3b}
-C {lab_pin.sym} -780 1350 2 1 {name=l267 lab=vss}
-C {lab_pin.sym} -780 1320 2 1 {name=l268 lab=vss}
-T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -740 1310 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -640 1200 0 0 {name=N49 model=pmos_rvt l=20n nfin=32}
+C {lab_pin.sym} -620 1170 2 1 {name=l261 lab=band3_gate}
+C {lab_pin.sym} -660 1200 0 0 {name=l262 lab=band3b}
+C {lab_pin.sym} -620 1230 2 1 {name=l263 lab=vddr}
+C {lab_pin.sym} -620 1200 2 1 {name=l264 lab=vddr}
+T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 1190 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} -640 1320 0 0 {name=N50 model=nmos_rvt l=20n nfin=32}
+C {lab_pin.sym} -620 1290 2 1 {name=l265 lab=band3_gate}
+C {lab_pin.sym} -660 1320 0 0 {name=l266 lab=band3b}
+C {lab_pin.sym} -620 1350 2 1 {name=l267 lab=vss}
+C {lab_pin.sym} -620 1320 2 1 {name=l268 lab=vss}
+T {32 fins for 720 switch and 15 plate-bias fins, edge within 65 ps at ss, plates settle as before} -580 1310 0 0 0.2 0.2 {}
 C {asap7/cap.sym} -1340 1560 0 0 {name=C35 value=cwire scale=1}
 C {lab_pin.sym} -1340 1530 0 0 {name=l269 lab=band0b}
 C {lab_pin.sym} -1340 1590 0 0 {name=l270 lab=vss}
