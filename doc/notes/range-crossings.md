@@ -213,3 +213,74 @@ which the margin at every corner and crossing absorbs. The figures after are fro
 The vco bench ran again at ss_cold and ff_passive_high only to try its new
 step and retry (vco-bench-step-by-band.md); the pfd and divider benches were
 not run again at the crossings after these mends.
+
+## 7. Run with the band drivers
+
+The whole set was run again with `make crossings` once the vco cell buffered
+its band bits on vddr (vco-band-drivers.md), on the netlists of commit
+e370ecd and the benches of commit b0a4bd8. The target runs each bench at the
+four crossings with -j 4. Every bench ran to its end at every crossing, and
+every row of these benches was met. The figures are given in the table below,
+all from the schematic except the phase margin (model on block runs of the
+same bench). The prescaler need is 1.15 times the highest ring frequency
+that band search visits for any channel, replayed with `model/mazclk/calib.py`
+on the vco bench's 0.325 V column of the same crossing, as in section 2.
+
+| Bench | Figure | Limit or need | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high | Status |
+|---|---|---|---|---|---|---|---|
+| vco | band_high_ghz | ≥ 8.0 | 10.51 | 11.82 | 9.10 | 15.28 | met |
+| vco | band_low_ghz | ≤ 7.0 | 2.80 | 5.07 | 3.38 | 5.25 | met |
+| vco | overlap_min | ≥ 1/3 | 0.613 | 0.585 | 0.522 | 0.622 | met |
+| vco | fine_min_pct, no row | ≥ 12 (band plan) | 16.51 | 11.98 | 12.51 | 12.70 | below the plan at ff_hot_low |
+| vco | switch gates at 90% at code 15 (ps), no row | | 44.8 | 41.2 | 52.9 | 33.2 | |
+| cp | mismatch_pct | ≤ 2 | 0.21 | 0.46 | 1.13 | 0.20 | met |
+| cp | mismatch_wide_pct (0.15 to 0.50 V), no row | | 0.32 | 1.94 | 5.57 | 0.20 | |
+| outbuf | duty_pct, stretch | 48 to 52 | 49.92 | 49.76 | 49.69 | 49.97 | met |
+| outbuf | band_code, frequency_ghz, no row | | 3, 7.78 | 8, 7.57 | 2, 7.64 | 10, 7.93 | |
+| pfd | reset_ps, no row | | 65.0 | 47.0 | 69.7 | 37.5 | |
+| pfd | diff_lag5_ps, diff_lag20_ps, diff_lead20_ps, no row | 5, 20, -20 | 4.09, 19.57, -21.24 | 4.15, 19.62, -21.23 | 3.74, 19.36, -21.72 | 4.54, 19.89, -20.80 | every edge found |
+| pfd | up_skew_ps, dn_skew_ps, no row | | 0.67, 0.45 | -0.20, -0.18 | 0.14, -0.33 | -0.16, -0.04 | |
+| divider | n_s0 to n_s4, no row | 28 to 32 | 28 to 32 | 28 to 32 | 28 to 32 | 28 to 32 | every count within 0.005 |
+| divider | fmax_ghz, no row | 1.15 × highest search visit | 12 (need 9.75) | 18 (need 10.56) | 12 (need 9.35) | 20, the top step (need 10.39) | met |
+| pm | pm_min_deg (model) | ≥ 55 | 62.9 | 57.5 | 60.4 | 61.9 | met |
+| pm | trim_ok_ch0 to trim_ok_ch4, no row | every channel passes | all pass | all pass | all pass | all pass | met |
+
+The vco bench's figures at the crossings were also read on the cell without
+drivers (commit ff071ee, `signoff sim bench/crossings.toml vco` from a copy
+of that commit, -j 2). The rows moved by less than 0.2%: band_high_ghz 10.50,
+11.82, 9.10 and 15.28, band_low_ghz 2.80, 5.07, 3.38 and 5.25, and
+overlap_min 0.613, 0.585, 0.523 and 0.623 before. fine_min_pct at
+ff_hot_low was 11.99 before and 11.98 after, so it lay below the 12% of the
+band plan before the drivers, at this crossing only. It has no row. The
+pushing figure fell from 26.90, 18.29, 17.80 and 20.47 MHz/mV to 23.43,
+17.09, 16.81 and 18.69, because the switch gates now follow vddr
+(vco-band-drivers.md, section 4).
+
+The cp mismatch over the wider sweep reaches 5.57% at ss_passive_low, at
+0.50 V (4.84% at 0.15 V), and 1.94% at ff_hot_low, at 0.15 V. The row holds
+0.20 to 0.45 V only, and the wider figure is printed beside it to set against
+the lock points in reach. The pfd widths and skews differ from those of
+section 2, which were read before the detector's output drivers were resized
+for the scaled pump. They have no row and were not compared with a run at the
+signed-off corners.
+
+The CPU time of the whole target was 46.3 minutes (user and system time of
+`make crossings`, taken by `time`), in 15.1 minutes of wall time while other
+worktrees shared the machine. The table gives the time of each run in minutes.
+For the decks it is the time from the start of the run to the last write of
+its log, which the run folder's file times give, so it is wall time with four
+runs at once. For pm it is the bench's own cpu_s. The vco runs on the cell
+without drivers took 9.1 CPU minutes more.
+
+| Bench | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high | Sum |
+|---|---|---|---|---|---|
+| vco | 5.1 | 4.1 | 4.7 | 4.4 | 18.3 |
+| cp | 0.03 | 0.03 | 0.03 | 0.05 | 0.1 |
+| outbuf | 3.4 | 3.4 | 3.4 | 3.4 | 13.5 |
+| pfd | 0.5 | 0.5 | 0.5 | 0.5 | 2.0 |
+| divider | 2.7 | 3.6 | 2.6 | 3.6 | 12.5 |
+| pm | 2.2 | 2.7 | 2.1 | 2.6 | 9.5 |
+| Sum | | | | | 56.0 |
+
+The sum of the runs' wall times is above the CPU time of the command because
+each run shared its core with the other worktrees' runs.

@@ -90,7 +90,8 @@ Every run below is `signoff sim signoff/mazclk.toml vco --corner CORNER` on
 the schematic, one corner a run, with its own `--out` folder. The runs
 before used the cell of commit ff071ee, without drivers, from a copy of that
 commit under build/work/before-tree, and the runs after used the cell of
-commit e370ecd with the bench of commit b0a4bd8. The folders are
+commit e370ecd (whose netlist later commits leave unchanged) with the bench
+of commit b0a4bd8. The folders are
 build/work/vco-before (tt), build/work/vco-before-ss, build/work/vco-before-ff,
 build/work/vco-after-tt, build/work/vco-after-ss and build/work/vco-after-ff,
 which `make clean` deletes. The figures are given in the table below, all from
@@ -183,6 +184,8 @@ whole command taken by `time`. Three other worktrees shared the machine.
 | vco bench, ff after | 2.73 |
 | Sizing decks, 12 band changes at three corners, and the edge decks at ss | about 3.5 |
 | Sensitivity decks, transients and `.op` with `.ac` | about 1.5 |
+| `make crossings`, every block's shortest bench at four crossings (range-crossings.md, section 7) | 46.3 |
+| vco bench at the four crossings, cell without drivers | 9.1 |
 
 ## 7. Failure on the way
 
