@@ -266,7 +266,7 @@ signed-off corners.
 
 The CPU time of the whole target was 46.3 minutes (user and system time of
 `make crossings`, taken by `time`), in 15.1 minutes of wall time while other
-worktrees shared the machine. The table gives the time of each run in minutes.
+jobs shared the machine. The table gives the time of each run in minutes.
 For the decks it is the time from the start of the run to the last write of
 its log, which the run folder's file times give, so it is wall time with four
 runs at once. For pm it is the bench's own cpu_s. The vco runs on the cell
@@ -283,4 +283,4 @@ without drivers took 9.1 CPU minutes more.
 | Sum | | | | | 56.0 |
 
 The sum of the runs' wall times is above the CPU time of the command because
-each run shared its core with the other worktrees' runs.
+each run shared its core with other jobs.

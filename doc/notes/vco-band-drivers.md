@@ -13,8 +13,8 @@ the devices of the ring (N1 to N34) keep their names.
 
 The driver devices are given in the table below. The second stage is sized
 with the gate load that it drives, three switches of 30 fins a unit and three
-plate-bias devices of 5 fins, so every bit sees the same load for each fin of
-its driver.
+plate-bias devices of 5 fins, so every bit sees 23 to 26 fins of load for
+each fin of its driver.
 
 | Bit | First stage, P and N (fins) | Second stage, P and N (fins) | Gate load (switch and plate-bias fins) | Devices |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ must lift the plates to vring, and code 0 to 15 turns every switch on.
 The settling is read one period at a time, so a difference of one or two
 periods (0.07 to 0.35 ns) is within its resolution. The plates therefore
 settle as they did, because the slowest part is the plate-bias devices
-lifting the off plates to vring in about 0.7 ns a time constant, and the
+lifting the off plates to vring with a time constant near 0.7 ns, and the
 drivers add a gate edge of 20 to 60 ps. At ss the first stage turns within
 11 to 21 ps of the input's midpoint and the second stage 22 to 32 ps after
 it, on every bit. The settled frequencies of the two cells differ by 0.01 to
@@ -121,8 +121,8 @@ The worst window difference at ff rose from 0.0025% to 0.0067%, inside the
 bench's 0.02%.
 
 The pushing figure fell by 2.0 MHz/mV at tt, 2.2 at ss and 0.8 at ff,
-which is no fault of the drivers. The bench steps the supply of the vco cell by ±10 mV while
-its band sources stay at the nominal level. Before, the switch gates stayed
+which is no fault of the drivers. The bench steps the supply of the vco cell
+by ±10 mV while its band sources stay at the nominal level. Before, the switch gates stayed
 at that level, and now the drivers on vddr move them with the step, so the
 gate path of section 2, which has the opposite sign, is now part of the
 ring's pushing on vddr. A scratch deck of the old cell at tt on code 7 read
@@ -164,14 +164,15 @@ take the band ports (band0 to band3 at the top) as the driver inputs and
 band0_gate to band3_gate as their outputs.
 
 The noise bench gives every device of the vco cell its terminal voltages by
-node name, from the band levels and the recorded ring nodes, and the switch
-and plate-bias gates are now band0_gate to band3_gate. The noise bench was
-not run with the new cell.
+node name, from the band levels and the recorded ring nodes. The switch and
+plate-bias gates are now band0_gate to band3_gate, so that bench needs their
+levels too (each equal to its bit's level, with vddr at vdd) before it can
+run on this cell. It was not changed and not run with the new cell.
 
 ## 6. CPU time
 
 The CPU time of each run is given below, as the user and system time of the
-whole command taken by `time`. Three other worktrees shared the machine.
+whole command taken by `time`. Other jobs shared the machine.
 
 | Run | CPU (min) |
 |---|---|
