@@ -129,6 +129,17 @@ ring's pushing on vddr. A scratch deck of the old cell at tt on code 7 read
 20.81 MHz/mV on vddr with the gates held and -1.96 MHz/mV on the gates
 alone, which add to the 18.89 MHz/mV that the bench reads after the change.
 
+Two other benches that hold the vco cell were run at tt on the new cell
+(`signoff sim signoff/mazclk.toml BENCH --corner tt`, folders
+build/work/pm-after-tt and build/work/qdiv-after-tt). pm gave a least margin
+of 63.68°, as in the last CI run (63.7°). qdiv, run again on the cell
+without drivers for comparison (build/work/qdiv-before-tt), met both rows
+before and after. Its quadrature error moved from 0.089 to 0.165 ps at
+7.0 GHz and from 0.224 to 0.151 ps at 8.0 GHz, and its duty error stayed at
+0.52 and 0.60%, with the same bands and the lock vctrl within 0.3 mV. The
+loop, model, noise, outbuf (except at the crossings), qdiv_mismatch and
+sweep benches were not run with the new cell.
+
 ## 5. Sensitivity of the driver path
 
 The driver path was read at ff on code 15, where every bit is high, with
@@ -187,6 +198,9 @@ whole command taken by `time`. Other jobs shared the machine.
 | Sensitivity decks, transients and `.op` with `.ac` | about 1.5 |
 | `make crossings`, every block's shortest bench at four crossings (range-crossings.md, section 7) | 46.3 |
 | vco bench at the four crossings, cell without drivers | 9.1 |
+| pm bench, tt after (its own cpu_s) | 2.48 |
+| qdiv bench, tt after | 2.22 |
+| qdiv bench, tt before | 2.02 |
 
 ## 7. Failure on the way
 
