@@ -308,7 +308,12 @@ proc noise_deck {name ring_band ring_vlock} {
     global ring_devices recorded vdd noise_points
     set rows [bias_table $name]
     set levels [dict create vdd $vdd vddr $vdd vss 0 vctrl $ring_vlock]
-    foreach level [blocks::bits $ring_band 4] bit {3 2 1 0} { dict set levels band$bit $level }
+    # the band drivers on vddr give the switch gates the bits' own levels
+    foreach level [blocks::bits $ring_band 4] bit {3 2 1 0} {
+        dict set levels band$bit $level
+        dict set levels band${bit}b [expr {$vdd - $level}]
+        dict set levels band${bit}_gate $level
+    }
 
     set netlist ""
     set names {}
