@@ -521,61 +521,50 @@ signed-off state with them. On the 12-unit trim base the pulse bench reads
 9. Crossings
 ============
 
-The shortest bench of each block ran once, outside CI, at the crossings that
-the ranges allow besides the three corners: ss at 0 °C (ss_cold), ff at 105 °C
+The shortest bench of each block runs outside CI at the crossings that the
+ranges allow besides the three corners: ss at 0 °C (ss_cold), ff at 105 °C
 and 0.665 V (ff_hot_low), and the passives against the transistors, ss with
--20% (ss_passive_low) and ff with +20% (ff_passive_high). The runs are
-``signoff sim bench/crossings.toml BENCH --corner
-ss_cold,ff_hot_low,ss_passive_low,ff_passive_high`` for each bench, and the
-cp, outbuf and pm benches again after the mends below, all on the signed-off
-wire loads (``doc/notes/range-crossings.md``). Figures are schematic except
-the phase margin (model on schematic block runs). The table gives each figure
-at each crossing, the misses before the mends in bold.
+-20% (ss_passive_low) and ff with +20% (ff_passive_high). The last run is
+``make crossings`` on the vco cell with its band drivers on vddr (netlists of
+commit e370ecd, benches of commit b0a4bd8, ``doc/notes/range-crossings.md``
+section 7). Figures are schematic except the phase margin (model on
+schematic block runs). The table gives each figure at each crossing.
 
 ===========================================  ========  =========  ==========  ==========  ==========
 Figure (limit)                               Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
 ===========================================  ========  =========  ==========  ==========  ==========
-Highest band (≥ 8.0 GHz)                     vco       10.38      11.70       8.99        15.14
-Lowest band (≤ 7.0 GHz)                      vco       2.79       5.06        3.37        5.24
-Least band overlap                     ≥ 0.333     0.591       0.508     0.635     vco          schematic
-Pump mismatch (≤ 2%), before the mend        cp        0.22       0.88        **2.21**    0.20
-Pump mismatch (≤ 2%), after the mend         cp        0.21       0.47        1.14        0.19
-Duty cycle, stretch (48 to 52%), before      outbuf    **44.8**   48.1        49.4        **47.4**
-Duty cycle, stretch (48 to 52%), after       outbuf    50.3       49.9        50.0        50.2
-Duty cycle, 12-fin slicer (48 to 52%)        outbuf    49.9                                 50.0
-Reset overlap (ps, no row)                   pfd       64.9       47.2        69.5        37.6
+Highest band (≥ 8.0 GHz)                     vco       10.51      11.82       9.10        15.28
+Lowest band (≤ 7.0 GHz)                      vco       2.80       5.07        3.38        5.25
+Least band overlap (≥ 0.333)                 vco       0.613      0.585       0.522       0.622
+Least fine range (%, no row, plan 12)        vco       16.51      11.98       12.51       12.70
+Pump mismatch, 0.20 to 0.45 V (≤ 2%)         cp        0.21       0.46        1.13        0.20
+Pump mismatch, 0.15 to 0.50 V (%, no row)    cp        0.32       1.94        5.57        0.20
+Duty cycle, stretch (48 to 52%)              outbuf    49.92      49.76       49.69       49.97
+Reset overlap (ps, no row)                   pfd       65.0       47.0        69.7        37.5
 Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
 Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
-Least phase margin (≥ 55 deg), before        pm        57.7       61.8        62.3        **54.1**
-Trim passes on every channel, before         pm        **ch0**    yes         yes         yes
-Least phase margin (≥ 55 deg), after         pm        58.1                               57.3
-Least margin, every reach, slope into filter  pm        61.6                               61.3
-Trim passes on every channel, after          pm        yes                                yes
+Least phase margin (≥ 55 deg)                pm        62.9       57.5        60.4        61.9
+Trim passes on every channel                 pm        yes        yes         yes         yes
 ===========================================  ========  =========  ==========  ==========  ==========
 
-The pump missed its mismatch row at ss_passive_low, at 0.20 V only, where the
-error amplifier of the replica left twice its error at the higher current.
-Halving the replica's regulating device (N63, 96 to 48 fins) mended it. At
-ff_passive_high the bias start-up stayed half on and raised Iref by 16%, so
-the least margin fell to 54.1°; the start-up's sense device now has eight
-fins and releases at every corner (``doc/notes/cp-bias-start-up-release.md``).
+Every row is met at every crossing. The prescaler's top frequency is above
+1.15 times the highest ring frequency that band search visits at each
+crossing (9.35 to 10.56 GHz). The least fine range at ff_hot_low lies 0.02
+points below the band plan's 12%, as it did before the band drivers (11.99%);
+it has no row. The pump's mismatch over the wider sweep reaches 5.57% at
+ss_passive_low at 0.50 V and 4.84% at 0.15 V, outside the row's window.
+
+The crossings bit four times when they were first run, and each mend is a
+row of ``signoff/crossings.toml``, run in CI. The pump missed its mismatch
+row at ss_passive_low at 0.20 V, mended by halving the replica's regulating
+device (N63, 96 to 48 fins). At ff_passive_high the bias start-up stayed half
+on and raised Iref by 16%, so the least margin fell to 54.1°; the start-up's
+sense device now has eight fins (``doc/notes/cp-bias-start-up-release.md``).
 At ss_cold the trim law asked for 15 units on channel 0, below the pump's
-former base of 16, so calibration would have flagged it; the base is now 12
-units with the matching law (``doc/notes/trim-base-cold.md``). The duty cycle
-missed its stretch row at ss_cold and ff_passive_high because the first stage
+former base of 16; the base is now 12 units (``doc/notes/trim-base-cold.md``).
+The duty cycle missed at ss_cold and ff_passive_high because the first stage
 sliced the ring at a fixed level; o1 is now AC-coupled into a self-biased
-first stage (``doc/notes/outbuf-duty-crossings.md``). The slicer was later
-enlarged for the quarter-rate output's mismatch budget (section 12), and
-``signoff sim signoff/crossings.toml outbuf --corner ss_cold,ff_passive_high``
-gave 49.94 and 49.98% with it. Every case is a row of
-``signoff/crossings.toml``, run in CI, and the pm bench fails when
-calibration would flag any channel. The vco bench ran again at two crossings
-only to try its new step, and the pfd and divider benches were not run again
-at the crossings after these mends. The last phase-margin line is from
-``signoff sim signoff/crossings.toml pm --corner ss_cold,ff_passive_high``
-after the pump deck's mend (doc/notes/pm-pump-op-cells.md), with the
-enlarged output buffer. That bench judges every band at every channel in its
-reach on the detector's slope into the filter.
+first stage (``doc/notes/outbuf-duty-crossings.md``).
 
 10. Sweeps
 ===========
