@@ -26,21 +26,28 @@ set channel      2
 set channels     {0 1 2 3 4}
 set n_divide     [expr {28 + $channel}]
 set kicked       {o1 o2 o3 vring}
-# kicks a node: 30 phases of the cycle, each kicked once of either sign
-set kicks        60
+set phases       60
+# Kick pairs a node, each pair once of either sign at one phase. The three
+# stages are alike, so vring's sensitivity repeats every third of a cycle and
+# is kicked through one third, and o2 and o3 are o1 delayed by 2/3 and 1/3 of
+# a cycle; one pair on each, at o1's phases 0.9 and 0.4, checks the copy.
+set kick_pairs   {o1 15 vring 10}
+set kick_repeats {o1 1 vring 3}
+set kick_copies  [list o2 [list o1 [expr {2.0 / 3}] 0.9] o3 [list o1 [expr {1.0 / 3}] 0.4]]
 # 0.5 fC was linear on the ring of 144-fin stages; the kick scales with the
 # ring's node charge, read from the width of its first stage (N3)
 set kick_at_fins 0.5e-15
 set kick_fins    144
 set kick_width   2e-12
-# periods from kick to kick: 2 to settle, then edges for the line after one
+# periods from kick to kick: 1.5 to settle, then edges for the line after one
 # kick and before the next, which ends where the next kick's current starts
-set kick_spacing 6
-set settle       5e-9
+set kick_spacing 5
+set kick_settle  1.5
+set settle       3e-9
 set steps        200
 set supply_step  0.010
-set supply_hold  4.6e-9
-set supply_wait  2.5e-9
+set supply_hold  3.6e-9
+set supply_wait  1.5e-9
 set noise_points 8
 set pump_points  41
 
@@ -169,37 +176,98 @@ set recorded [concat {o1 o2 o3 vring dummy} $plates]
 # ============================================================================
 # Kicks, then two supply levels
 # ============================================================================
-# Every node gets its kicks in turn, each a 2 ps triangle of the kick charge.
-# They come in pairs of opposite sign, spacing periods of the ring at its
-# target apart, so that both kicks of a pair meet the cycle at one phase and a
-# kick too large to be linear shows as a spread within the pairs even where
-# the sensitivity is steep; from one pair to the next the kicks step
-# 1/(kicks/2) of a period through the cycle. The supply then holds 10 mV below
-# and above vdd for the pushing. The plan of one reading is kept in the array
-# plan($name,...).
-proc kick_plan {name period} {
-    global kicked kicks kick_charge kick_width kick_spacing settle supply_step supply_hold vdd dir recorded plan
-    set schedule {}
-    set sources {}
-    set at $settle
-    set pair_gap [expr {$kick_spacing * $period}]
-    set step_gap [expr {($kick_spacing + 2.0 / $kicks) * $period}]
-    set peak [expr {2 * $kick_charge / $kick_width}]
-    foreach node $kicked {
-        set points "0 0"
-        for {set k 0} {$k < $kicks} {incr k} {
-            set sign [expr {$k % 2 ? -1 : 1}]
-            set centre [expr {$at + $kick_width / 2}]
-            lappend schedule [format "%s %.12g %.6g" $node $centre [expr {$sign * $kick_charge}]]
-            append points [format " %.12g 0 %.12g %.6g %.12g 0" $at $centre [expr {$sign * $peak}] \
-                               [expr {$at + $kick_width}]]
-            set at [expr {$at + ($k % 2 ? $step_gap : $pair_gap)}]
-        }
-        lappend sources "ikick_$node 0 $node pwl($points)"
+# The ring of one reading at its lock point runs first without kicks, for
+# its own period and the time of a rising edge of o1 near the end of the
+# settling time; its target period is 0.1% off, enough to bunch or part the
+# kicks over a reading. Every node then gets its kicks in turn, each a 2 ps
+# triangle of the kick charge, placed at a phase of that cycle. They come in
+# pairs of opposite sign, spacing periods apart, so that both kicks of a pair
+# meet the cycle at one phase and a kick too large to be linear shows as a
+# spread within the pairs even where the sensitivity is steep; from one pair
+# to the next the phase steps evenly through the part of the cycle that the
+# node is kicked over. The supply then holds 10 mV below and above vdd for
+# the pushing. The plan of one reading is kept in the array plan($name,...).
+proc ring_bench {ring_band ring_vlock supply sources} {
+    global ring_text vdd
+    set ic [list "v(o1)=0" "v(o2)={vdd}" "v(o3)=0"]
+    foreach node {o1 o2 o3} level [list 0 $vdd 0] {
+        foreach bit {0 1 2 3} { lappend ic "v(xvco.${node}_c$bit)=[blocks::plate_level $level]" }
     }
+    return "
+$ring_text
+vsupply vdd    0 $supply
+vtune   vctrl  0 $ring_vlock
+xvco    vctrl [blocks::rails $ring_band 4] o1 o2 o3 vdd vdd 0 vring vco_open
+[join $sources \n]
+
+* loads as in the oscillator bench, the serializer gate beyond outbuf left out
+xoutbuf o1 clk_out vdd 0 outbuf
+cload   clk_out 0 8f
+Npre_p  pre o2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
+Npre_n  pre o2 0   0   nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
+cpre    pre 0 0.15f
+
+.ic [join $ic]
+.option method=trap
+"
+}
+
+# ten periods up to the settling time, and the last of their edges
+proc period_deck {name ring_band ring_vlock target} {
+    global vdd settle plan
+    set from [expr {$settle - 10.5 * $target}]
+    set stop [format %.6g [expr {$settle + 2 * $target}]]
+    return "[ring_bench $ring_band $ring_vlock {{vdd}} {}]
+.control
+tran [format %.6g [expr {$plan($name,step) / 2}]] $stop 0 $plan($name,step) uic
+[blocks::reached $stop]
+let first = -1
+let last = -1
+meas tran first when v(o1)=[expr {$vdd / 2}] rise=1 td=$from
+meas tran last when v(o1)=[expr {$vdd / 2}] rise=11 td=$from
+if first < 0 | last <= first
+  echo \"Error: no ten periods of o1 before $stop s\"
+  quit 1
+end
+let period = (last - first) / 10
+echo \"@ period = \$&period\"
+echo \"@ edge = \$&last\"
+[blocks::complete]
+.endc
+"
+}
+
+proc kick_plan {name period edge} {
+    global kick_pairs kick_repeats kick_copies kick_charge kick_width kick_spacing settle supply_hold dir recorded plan
+    set order {}
+    foreach {node pairs} $kick_pairs {
+        set span [expr {1.0 / [dict get $kick_repeats $node]}]
+        for {set k 0} {$k < $pairs} {incr k} { lappend order $node [expr {($k + 0.5) * $span / $pairs}] }
+    }
+    foreach {node copy} $kick_copies {
+        lassign $copy source delay phase
+        lappend order $node [expr {fmod($phase + $delay, 1.0)}]
+    }
+
+    set schedule {}
+    set points {}
+    set peak [expr {2 * $kick_charge / $kick_width}]
+    set earliest $settle
+    foreach {node phase} $order {
+        foreach sign {1 -1} {
+            set cycle [expr {ceil(($earliest - $edge) / $period - $phase)}]
+            set centre [expr {$edge + ($cycle + $phase) * $period}]
+            lappend schedule [format "%s %.12g %.6g" $node $centre [expr {$sign * $kick_charge}]]
+            dict append points $node [format " %.12g 0 %.12g %.6g %.12g 0" [expr {$centre - $kick_width / 2}] \
+                                          $centre [expr {$sign * $peak}] [expr {$centre + $kick_width / 2}]]
+            set earliest [expr {$centre + $kick_spacing * $period}]
+        }
+    }
+    set sources {}
+    dict for {node text} $points { lappend sources "ikick_$node 0 $node pwl(0 0$text)" }
     set plan($name,period)     $period
     set plan($name,sources)    $sources
-    set plan($name,kicks_end)  [expr {$at - $step_gap + $kick_spacing * $period}]
+    set plan($name,kicks_end)  [expr {$earliest - $kick_width / 2}]
     set plan($name,low_start)  [expr {$plan($name,kicks_end) + 50e-12}]
     set plan($name,low_stop)   [expr {$plan($name,low_start) + $supply_hold}]
     set plan($name,high_start) [expr {$plan($name,low_stop) + 50e-12}]
@@ -214,38 +282,18 @@ proc kick_plan {name period} {
 }
 
 proc isf_deck {name ring_band ring_vlock} {
-    global ring_text recorded steps vdd supply_step plan
-    set period $plan($name,period)
+    global recorded vdd supply_step plan
     set stop $plan($name,stop)
     set low  [expr {$vdd - $supply_step}]
     set high [expr {$vdd + $supply_step}]
-    set ic [list "v(o1)=0" "v(o2)={vdd}" "v(o3)=0"]
-    foreach node {o1 o2 o3} level [list 0 $vdd 0] {
-        foreach bit {0 1 2 3} { lappend ic "v(xvco.${node}_c$bit)=[blocks::plate_level $level]" }
-    }
     set vectors {}
     foreach node $recorded {
         lappend vectors [expr {$node in {o1 o2 o3 vring} ? "v($node)" : "v(xvco.$node)"}]
     }
-    set maxstep [format %.6g [expr {$period / $steps}]]
-    return "
-$ring_text
-vsupply vdd    0 pwl(0 {vdd} $plan($name,kicks_end) {vdd} $plan($name,low_start) $low $plan($name,low_stop) $low $plan($name,high_start) $high)
-vtune   vctrl  0 $ring_vlock
-xvco    vctrl [blocks::rails $ring_band 4] o1 o2 o3 vdd vdd 0 vring vco_open
-[join $plan($name,sources) \n]
-
-* loads as in the oscillator bench, the serializer gate beyond outbuf left out
-xoutbuf o1 clk_out vdd 0 outbuf
-cload   clk_out 0 8f
-Npre_p  pre o2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
-Npre_n  pre o2 0   0   nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
-cpre    pre 0 0.15f
-
-.ic [join $ic]
-.option method=trap
+    set supply "pwl(0 {vdd} $plan($name,kicks_end) {vdd} $plan($name,low_start) $low $plan($name,low_stop) $low $plan($name,high_start) $high)"
+    return "[ring_bench $ring_band $ring_vlock $supply $plan($name,sources)]
 .control
-tran [format %.6g [expr {$maxstep / 2}]] $stop 0 $maxstep uic
+tran [format %.6g [expr {$plan($name,step) / 2}]] $stop 0 $plan($name,step) uic
 [blocks::reached $stop]
 set wr_singlescale
 option numdgt=12
@@ -258,12 +306,16 @@ wrdata ${name}_wave.dat [join $vectors]
 # The kicked ring of one reading and its sensitivities; the figures of
 # mazclk.noise isf
 proc read_isf {name ring_band ring_vlock} {
-    global dir kicks vdd supply_wait supply_step plan kick_width
+    global dir phases vdd supply_wait supply_step plan kick_width kick_settle kick_repeats kick_copies
     blocks::run_deck ${name}_isf [isf_deck $name $ring_band $ring_vlock]
+    set shapes {}
+    dict for {node count} $kick_repeats { lappend shapes --fold $node $count }
+    dict for {node copy} $kick_copies { lappend shapes --copy $node {*}[lrange $copy 0 1] }
     return [blocks::values [exec $blocks::state(python) -m mazclk.noise isf \
         --wave [file join $dir ${name}_wave.dat] --columns [file join $dir ${name}_columns.txt] \
         --kicks [file join $dir ${name}_kicks.txt] --kicks-end $plan($name,kicks_end) --level [expr {$vdd / 2}] \
-        --settle 2 --kick-width $kick_width --phases $kicks --out [file join $dir ${name}_isf.dat] --bias [file join $dir ${name}_bias.dat] \
+        --settle $kick_settle --kick-width $kick_width --phases $phases {*}$shapes \
+        --out [file join $dir ${name}_isf.dat] --bias [file join $dir ${name}_bias.dat] \
         --pushing [expr {$plan($name,low_start) + $supply_wait}] $plan($name,low_stop) \
                   [expr {$plan($name,high_start) + $supply_wait}] $plan($name,stop) $supply_step \
         2>@ $blocks::state(log)]]
@@ -286,14 +338,14 @@ proc sparse_only {name} {
 }
 
 proc bias_table {name} {
-    global dir recorded kicks
+    global dir recorded phases
     set rows {}
     foreach line [split [blocks::read_text [file join $dir ${name}_bias.dat]] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         if {[llength $line] != [llength $recorded] + 1} { error "${name}_bias.dat: garbled line '$line'" }
         lappend rows $line
     }
-    if {[llength $rows] != $kicks} { error "${name}_bias.dat has [llength $rows] phases, not $kicks" }
+    if {[llength $rows] != $phases} { error "${name}_bias.dat has [llength $rows] phases, not $phases" }
     return $rows
 }
 
@@ -362,9 +414,12 @@ proc noise_deck {name ring_band ring_vlock} {
 set readings [dict create mid [list $band $vlock $channel] \
                           low [dict get $extremes low] high [dict get $extremes high]]
 proc ring_reading {name} {
-    global readings isf_found
+    global readings isf_found plan steps
     lassign [dict get $readings $name] ring_band ring_vlock ring_channel
-    kick_plan $name [expr {1.0 / [blocks::target $ring_channel]}]
+    set target [expr {1.0 / [blocks::target $ring_channel]}]
+    set plan($name,step) [format %.6g [expr {$target / $steps}]]
+    set ring [blocks::run_deck ${name}_period [period_deck $name $ring_band $ring_vlock $target]]
+    kick_plan $name [blocks::need $ring period] [blocks::need $ring edge]
     set found [read_isf $name $ring_band $ring_vlock]
     file delete [file join $blocks::state(dir) ${name}_spectra.dat]
     blocks::run_deck ${name}_noise [noise_deck $name $ring_band $ring_vlock]
@@ -383,9 +438,10 @@ set period_spread 0
 foreach name {mid low high} {
     set spread [expr {max($spread, [blocks::need $isf_found($name) isf_sign_spread_pct])}]
     set period_spread [expr {max($period_spread, [blocks::need $isf_found($name) period_spread_ppm])}]
-    blocks::say [format "ring reading %s: pushing %.4g MHz/mV, kick sign spread %.3g%%" $name \
-                     [expr {[blocks::need $isf_found($name) pushing_hz_per_v] / 1e9}] \
-                     [blocks::need $isf_found($name) isf_sign_spread_pct]]
+    blocks::say [format "ring reading %s: pushing %.4g MHz/mV, kick sign spread %.3g%%, copies %.3g%% off their own kicks" \
+                     $name [expr {[blocks::need $isf_found($name) pushing_hz_per_v] / 1e9}] \
+                     [blocks::need $isf_found($name) isf_sign_spread_pct] \
+                     [blocks::need $isf_found($name) isf_copy_spread_pct]]
 }
 
 # ============================================================================

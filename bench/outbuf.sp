@@ -44,7 +44,15 @@ Npre_p   pre o2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2
 Npre_n   pre o2 0   0   nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=2.68e-7 pdej=2.68e-7
 cpre     pre 0 0.15f
 
-.ic v(o1)=0 v(o2)=0.6 v(o3)=0
+* Off band plates start at their running level (0.42 vdd above 0.95 of their
+* ring node) and the buffer's slicer node at its running charge (0.075 to 0.11 V
+* above o1 in the calibration's ring runs at every corner), so that the ring
+* has settled 2 ns after the start and the buffer 3 ns after it.
+.ic v(o1)=0 v(o2)={vdd} v(o3)=0
++ v(xvco.o1_c0)={0.42*vdd} v(xvco.o1_c1)={0.42*vdd} v(xvco.o1_c2)={0.42*vdd} v(xvco.o1_c3)={0.42*vdd}
++ v(xvco.o2_c0)={1.37*vdd} v(xvco.o2_c1)={1.37*vdd} v(xvco.o2_c2)={1.37*vdd} v(xvco.o2_c3)={1.37*vdd}
++ v(xvco.o3_c0)={0.42*vdd} v(xvco.o3_c1)={0.42*vdd} v(xvco.o3_c2)={0.42*vdd} v(xvco.o3_c3)={0.42*vdd}
++ v(xbuf.a)={0.12*vdd} v(xbuf.x1)={vdd/2}
 
 .control
 op
@@ -57,10 +65,10 @@ let target = 7.5
 * ----------------------------------------------------------------------------
 * Reading windows
 * ----------------------------------------------------------------------------
-* Each run starts from uic with the off band plates at 0 V, and they take about
-* 6 ns at ss to reach their bias, so every reading waits 6.5 ns and is taken
-* in two windows of 8 periods that must agree.
-let settle = 6.5e-9
+* Each search run waits 2 ns after its uic start and is read in two windows
+* of 8 periods that must agree. The duty-cycle run waits 3 ns.
+let settle = 2e-9
+let duty_wait = 3e-9
 let periods = 8
 let tolerance = 2e-4
 let bound = 1 / 3.5e9
@@ -132,7 +140,7 @@ let cycle = 1 / 5e9
 if codefreq[code] > 0
   let cycle = 1.1e-9 / codefreq[code]
 end
-let stop = settle + 26 * cycle
+let stop = duty_wait + 26 * cycle
 tran 0.25p $&stop 0 0.5p uic
 let last = time[length(time) - 1]
 if last < stop * 0.999
@@ -144,9 +152,9 @@ end
 let first = -1
 let middle = -1
 let final = -1
-meas tran first when v(o1)=$&half rise=1 td=$&settle
-meas tran middle when v(o1)=$&half rise=13 td=$&settle
-meas tran final when v(o1)=$&half rise=25 td=$&settle
+meas tran first when v(o1)=$&half rise=1 td=$&duty_wait
+meas tran middle when v(o1)=$&half rise=13 td=$&duty_wait
+meas tran final when v(o1)=$&half rise=25 td=$&duty_wait
 if first <= 0 | middle <= first | final <= middle
   echo "Error: no oscillation at code $&code"
   quit 1
@@ -161,7 +169,7 @@ end
 
 * 12 cycles at the serializer input after the settling time
 let first = -1
-meas tran first when v(clk)=$&half rise=1 td=$&settle
+meas tran first when v(clk)=$&half rise=1 td=$&duty_wait
 if first <= 0
   echo "Error: no edge at the serializer input"
   quit 1

@@ -107,12 +107,13 @@ def paired_kicks(count):
     return [(2e-9 + k * 6 * PERIOD + (k // 2) * PERIOD / 12, 0.5e-15 * (-1) ** k) for k in range(count)]
 
 
-def kicked_ring_files(tmp_path, gain_positive, gain_negative, kicks=None):
+def kicked_ring_files(tmp_path, gain_positive, gain_negative, kicks=None, shape=None):
     """Files of a one-node kicked ring whose kicks move edges by gain x sin."""
     kicks = paired_kicks(24) if kicks is None else kicks
+    shape = (lambda phase: math.sin(2 * math.pi * phase)) if shape is None else shape
     gains = {True: gain_positive, False: gain_negative}
     moves = [(instant, charge * gains[charge > 0]) for instant, charge in kicks]
-    edges = shifted_edges(moves, 200, lambda phase: math.sin(2 * math.pi * phase))
+    edges = shifted_edges(moves, 200, shape)
     t, v = square_wave(edges, edges[-1])
     np.savetxt(tmp_path / "wave.dat", np.column_stack((t, v)))
     (tmp_path / "columns.txt").write_text("o1\n")
@@ -132,6 +133,77 @@ def test_isf_fails_on_kicks_that_differ_by_sign(tmp_path, capsys):
     # a ring that answers a negative kick at half the gain of a positive one
     assert noise.main(kicked_ring_files(tmp_path, 1000.0, 500.0)) == 1
     assert "not linear" in capsys.readouterr().err
+
+
+def stage_ring_files(tmp_path, o2_gain, extra=()):
+    """Files of a ring kicked on o1 through the cycle and on o2 by one pair,
+    whose o2 answers as o1 delayed by 2/3 of a cycle, times o2_gain."""
+    def o1(phase):
+        return math.sin(2 * math.pi * phase) + 0.3 * math.cos(4 * math.pi * phase)
+
+    kicks = paired_kicks(24)
+    at = kicks[-1][0] + 6 * PERIOD + 0.37 * PERIOD
+    o2_kicks = [(at, 0.5e-15), (at + 6 * PERIOD, -0.5e-15)]
+    schedule = [("o1", instant, charge) for instant, charge in kicks] + [("o2", i, q) for i, q in o2_kicks]
+
+    # shifted_edges takes the kicks in time order, so each call is the next kick's
+    nodes = iter(node for node, _, _ in schedule)
+
+    def isf(phase):
+        return 1000.0 * (o1(phase) if next(nodes) == "o1" else o2_gain * o1(phase - 2 / 3))
+
+    edges = shifted_edges(kicks + o2_kicks, 200, isf)
+    t, v = square_wave(edges, edges[-1])
+    np.savetxt(tmp_path / "wave.dat", np.column_stack((t, v)))
+    (tmp_path / "columns.txt").write_text("o1\n")
+    (tmp_path / "kicks.txt").write_text("".join(f"{node} {instant:.12g} {charge:.6g}\n"
+                                                for node, instant, charge in schedule))
+    return ["isf", "--wave", str(tmp_path / "wave.dat"), "--columns", str(tmp_path / "columns.txt"),
+            "--kicks", str(tmp_path / "kicks.txt"), f"--kicks-end={o2_kicks[-1][0] + 6 * PERIOD:.12g}",
+            "--level", str(LEVEL), "--out", str(tmp_path / "isf.dat"), "--bias", str(tmp_path / "bias.dat"),
+            "--kick-width=2e-12", "--phases=60", *extra]
+
+
+def test_isf_copies_a_stage_and_checks_it(tmp_path, capsys):
+    assert noise.main(stage_ring_files(tmp_path, 1.0, ["--copy", "o2", "o1", str(2 / 3)])) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["isf_copy_spread_pct"]) < 2.0
+    table = np.loadtxt(tmp_path / "isf.dat")
+    grid = table[:, 0]
+    expected = 1000.0 * (np.sin(2 * np.pi * (grid - 2 / 3)) + 0.3 * np.cos(4 * np.pi * (grid - 2 / 3)))
+    assert table[:, 2] == pytest.approx(expected, abs=30.0)
+
+
+def test_isf_fails_on_a_stage_unlike_its_copy(tmp_path, capsys):
+    # o2 answers at half the gain that the copy of o1 gives it
+    assert noise.main(stage_ring_files(tmp_path, 0.5, ["--copy", "o2", "o1", str(2 / 3)])) == 1
+    assert "not alike" in capsys.readouterr().err
+
+
+def test_isf_fails_on_a_copy_of_a_node_without_kicks(tmp_path, capsys):
+    assert noise.main(stage_ring_files(tmp_path, 1.0, ["--copy", "o2", "o3", "0.5"])) == 1
+    assert "no kicks of its own" in capsys.readouterr().err
+
+
+def test_isf_fails_on_a_copy_without_kicks_to_check_it(tmp_path, capsys):
+    args = stage_ring_files(tmp_path, 1.0, ["--copy", "o2", "o1", str(2 / 3), "--copy", "o3", "o1", str(1 / 3)])
+    assert noise.main(args) == 1
+    assert "no kicks to check it" in capsys.readouterr().err
+
+
+def test_isf_folds_a_node_kicked_over_a_third(tmp_path, capsys):
+    # 12 pairs a 36th of a period apart, over the first third of a sensitivity
+    # that repeats three times a cycle
+    kicks = [(2e-9 + k * 6 * PERIOD + (k // 2) * PERIOD / 36, 0.5e-15 * (-1) ** k) for k in range(24)]
+    args = kicked_ring_files(tmp_path, 1000.0, 1000.0, kicks, lambda phase: math.sin(6 * math.pi * phase))
+    assert noise.main(args + ["--phases=60", "--fold", "o1", "3"]) == 0
+    table = np.loadtxt(tmp_path / "isf.dat")
+    assert table[:, 1] == pytest.approx(1000.0 * np.sin(6 * np.pi * table[:, 0]), abs=30.0)
+
+
+def test_isf_fails_on_a_fold_of_a_node_without_kicks(tmp_path, capsys):
+    assert noise.main(kicked_ring_files(tmp_path, 1000.0, 1000.0) + ["--fold", "vring", "3"]) == 1
+    assert "needs kicks of its own" in capsys.readouterr().err
 
 
 def test_isf_fails_on_kicks_not_paired_in_phase(tmp_path, capsys):
@@ -181,6 +253,27 @@ def test_sign_pairs_reads_a_steep_peak_alike_for_both_signs():
     assert spread == pytest.approx(0.0, abs=1e-9)
     assert np.max(mean) == pytest.approx(400.0)
     assert at.size == 30
+
+
+def test_periodic_spline_recovers_a_smooth_curve():
+    phases = (np.arange(15) + 0.5) / 15
+    curve = noise.periodic_spline(phases, np.sin(2 * np.pi * phases))
+    grid = (np.arange(60) + 0.5) / 60
+    assert curve(grid) == pytest.approx(np.sin(2 * np.pi * grid), abs=0.01)
+    assert curve(np.array([1.25, -0.75])) == pytest.approx([1.0, 1.0], abs=0.01)
+
+
+def test_periodic_spline_repeats_over_the_cycle():
+    # points within the first third of a curve that repeats three times a cycle
+    phases = (np.arange(10) + 0.5) / 30
+    curve = noise.periodic_spline(phases, np.cos(6 * np.pi * phases), 3)
+    grid = (np.arange(60) + 0.5) / 60
+    assert curve(grid) == pytest.approx(np.cos(6 * np.pi * grid), abs=0.01)
+
+
+def test_periodic_spline_fails_on_two_points_at_one_phase():
+    with pytest.raises(ValueError, match="one phase"):
+        noise.periodic_spline([0.1, 0.3, 0.5, 0.7, 1.1], np.arange(5.0))
 
 
 def test_periodic_interp_wraps():

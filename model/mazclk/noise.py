@@ -7,6 +7,7 @@ import math
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from . import loop
 
@@ -100,6 +101,23 @@ def periodic_interp(phase, x, y):
     xs = np.concatenate((x - 1, x, x + 1))
     ys = np.concatenate((y, y, y))
     return np.interp(np.mod(phase, 1.0), xs, ys)
+
+
+def periodic_spline(x, y, repeats=1):
+    """Periodic cubic spline through y(x), x in cycles, repeating `repeats` times a cycle.
+
+    The points are read at x modulo 1/repeats, so a sensitivity that comes
+    back with each of several identical stages is sampled over one of them.
+    """
+    folded = np.mod(np.asarray(x, float) * repeats, 1.0)
+    order = np.argsort(folded)
+    folded, y = folded[order], np.asarray(y, float)[order]
+    if folded.size < 4:
+        raise ValueError(f"{folded.size} points are too few for a periodic curve")
+    if np.min(np.diff(np.append(folded, folded[0] + 1.0))) < 1e-6:
+        raise ValueError("two points of a periodic curve fall at one phase")
+    spline = CubicSpline(np.append(folded, folded[0] + 1.0), np.append(y, y[0]), bc_type="periodic")
+    return lambda phase: spline(np.mod(np.asarray(phase, float) * repeats - folded[0], 1.0) + folded[0])
 
 
 def added_jitter(jitter, rise):
@@ -222,19 +240,46 @@ def run_isf(args):
     found = sensitivity(t, reference, args.level, kicks, args.settle, args.kick_width)
 
     grid = (np.arange(args.phases) + 0.5) / args.phases
-    kicked = []
-    table = [grid]
-    spreads = []
+    repeats = {node: int(count) for node, count in args.fold}
+    copies = {node: (source, float(delay)) for node, source, delay in args.copy}
+    for node, (source, _) in copies.items():
+        if source in copies or source not in {name for name, _, _ in schedule}:
+            raise ValueError(f"node {node} is a copy of {source}, which has no kicks of its own")
+    for node, count in repeats.items():
+        if count < 1 or node in copies or node not in {name for name, _, _ in schedule}:
+            raise ValueError(f"node {node} cannot repeat {count} times a cycle: it needs kicks of its own")
+
+    curves = {}
+    spreads = {}
+    checks = {}
     for node in dict.fromkeys(name for name, _, _ in schedule):
         rows = np.array([index for index, (name, _, _) in enumerate(schedule) if name == node])
-        if rows.size < 20:
-            raise ValueError(f"node {node} has {rows.size} kicks, fewer than 20")
         phase, value, pair_spread = sign_pairs(node, found[rows, 0], found[rows, 1],
                                                [schedule[index][2] for index in rows])
-        curve = periodic_interp(grid, phase, value)
-        spread = pair_spread / max(np.max(np.abs(curve)), 1e-30)
-        spreads.append(spread)
-        kicked.append(node)
+        spreads[node] = pair_spread
+        if node in copies:
+            checks[node] = (phase, value)
+            continue
+        if rows.size < 20:
+            raise ValueError(f"node {node} has {rows.size} kicks, fewer than 20")
+        curves[node] = periodic_spline(phase, value, repeats.get(node, 1))
+    for node, (source, delay) in copies.items():
+        curves[node] = lambda phase, source=source, delay=delay: curves[source](np.asarray(phase) - delay)
+    peaks = {node: max(np.max(np.abs(curve(grid))), 1e-30) for node, curve in curves.items()}
+    spreads = {node: spread / peaks[node] for node, spread in spreads.items()}
+
+    # a copied node's own kicks against its copy, over the copy's peak
+    copy_spread = 0.0
+    for node, (phase, value) in checks.items():
+        copy_spread = max(copy_spread, np.max(np.abs(value - curves[node](phase))) / peaks[node])
+    unchecked = sorted(set(copies) - set(checks))
+    if unchecked:
+        raise ValueError(f"node {unchecked[0]} is a copy with no kicks to check it")
+
+    kicked = [name for name in nodes if name in curves] + [name for name in curves if name not in nodes]
+    table = [grid]
+    for node in kicked:
+        curve = curves[node](grid)
         table.append(curve)
         print(f"isf_{node}_peak = {np.max(np.abs(curve)):.6g}")
         print(f"isf_{node}_mean = {np.mean(curve):.6g}")
@@ -248,11 +293,16 @@ def run_isf(args):
                header="phase " + " ".join(names))
     print(f"period_s = {period:.9g}")
     print(f"kicks = {len(schedule)}")
-    print(f"isf_sign_spread_pct = {100 * max(spreads):.6g}")
-    if 100 * max(spreads) > args.spread_limit:
-        worst = kicked[int(np.argmax(spreads))]
-        raise ValueError(f"the kicks of {worst} differ by {100 * max(spreads):.3g}% between their signs, "
+    worst = max(spreads, key=spreads.get)
+    print(f"isf_sign_spread_pct = {100 * spreads[worst]:.6g}")
+    if 100 * spreads[worst] > args.spread_limit:
+        raise ValueError(f"the kicks of {worst} differ by {100 * spreads[worst]:.3g}% between their signs, "
                          f"above {args.spread_limit:g}%: the ring's response is not linear in the kick")
+    if checks:
+        print(f"isf_copy_spread_pct = {100 * copy_spread:.6g}")
+        if 100 * copy_spread > args.copy_limit:
+            raise ValueError(f"a copied node's own kicks differ from its copy by {100 * copy_spread:.3g}% "
+                             f"of its peak, above {args.copy_limit:g}%: the stages are not alike")
     periods = found[:, 2]
     print(f"period_spread_ppm = {1e6 * (periods.max() - periods.min()) / periods.mean():.6g}")
 
@@ -670,6 +720,12 @@ def build_parser():
     isf.add_argument("--settle", type=float, default=2.0, help="periods after a kick before reading")
     isf.add_argument("--kick-width", type=float, required=True, help="time over which a kick's charge flows, in s")
     isf.add_argument("--phases", type=int, default=30, help="points of the cycle in the tables")
+    isf.add_argument("--fold", nargs=2, action="append", default=[], metavar=("NODE", "COUNT"),
+                     help="NODE's sensitivity repeats COUNT times a cycle and is read over one of them")
+    isf.add_argument("--copy", nargs=3, action="append", default=[], metavar=("NODE", "SOURCE", "DELAY"),
+                     help="NODE's sensitivity is SOURCE's delayed by DELAY of a cycle; NODE's own kicks check it")
+    isf.add_argument("--copy-limit", type=float, default=5.0,
+                     help="largest difference in percent of the peak between a copied node's kicks and its copy")
     isf.add_argument("--out", required=True, help="sensitivity table to write")
     isf.add_argument("--bias", required=True, help="node voltages through a cycle, to write")
     isf.add_argument("--pushing", type=float, nargs=5, metavar=("LOW_START", "LOW_STOP",
