@@ -123,8 +123,10 @@ below.
 The ring terms move by 0.2 to 0.4% and every other term is unchanged, since
 nothing outside the readings changed. The sign spread is lower because both
 kicks of a pair now meet the cycle at one phase. The check pairs read 0.29 to
-1.02% off their copies. The bench's other figures (supply ripple and noise,
-pushing) move by 0.3% or less. An earlier run of the same readings, with the
+1.02% off their copies. The bench's other figures move by 0.43% or less,
+except the ring's flicker corner (its flicker term over its white term),
+which moves from 0.2537, 0.2082 and 0.2325 MHz to 0.2518, 0.2054 and
+0.2321 MHz. An earlier run of the same readings, with the
 check pairs left out of the sign spread, gave the same figures in 334.3,
 303.7 and 353.8 s (44.7, 44.5 and 46.1%), and a first run of the unchanged
 bench at ss took 704 s by the command's user and system time. CPU time varies
