@@ -95,6 +95,20 @@ def test_sensitivity_leaves_out_an_edge_that_the_kick_reached(after_edge):
     assert found[0, 0] == pytest.approx(after_edge / PERIOD, abs=0.01)
 
 
+@pytest.mark.parametrize("before_next", [0.1e-12, 0.9e-12])
+def test_sensitivity_leaves_out_an_edge_that_the_next_kick_reached(before_next):
+    # the next kick is centred just after an edge and has moved it; the line
+    # after this kick ends where the next kick's current starts
+    instant = 40.3 * PERIOD
+    following = 46 * PERIOD + before_next
+    edges = np.arange(80) * PERIOD
+    edges[edges > instant] += 0.2e-12
+    edges[edges > following - 1e-12] -= 0.5e-12
+    t, v = square_wave(edges, edges[-1])
+    found = noise.sensitivity(t, v, LEVEL, [(instant, 0.2e-15, following)], 1.5, 2e-12)
+    assert found[0, 1] == pytest.approx(1000.0, rel=0.02)
+
+
 def test_sensitivity_fails_without_edges_after_a_kick():
     edges = np.arange(60) * PERIOD
     t, v = square_wave(edges, edges[-1])

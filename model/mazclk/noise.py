@@ -173,7 +173,9 @@ def sensitivity(t, reference, level, kicks, settle_periods, width):
     ring cancels. The line before it ends where the kick's current starts,
     width/2 before its centre, and a hundredth of a period earlier for the
     interpolation of the crossings: an edge after that may already carry the
-    kick, and one of either sign would bend the line its own way. The phase
+    kick, and one of either sign would bend the line its own way. For the
+    same reason the line after it ends that far before `ends`, the centre of
+    the next kick or the end of the kicks. The phase
     is the kick's centre after the last edge before that, in periods of the
     line after it.
     """
@@ -188,7 +190,8 @@ def sensitivity(t, reference, level, kicks, settle_periods, width):
         if index > 0:
             earlier = kicks[index - 1][0]
             before = edge_line(edges, earlier + settle_periods * period_guess, start)
-        after = edge_line(edges, instant + settle_periods * period_guess, ends)
+        after = edge_line(edges, instant + settle_periods * period_guess,
+                          ends - width / 2 - 0.01 * period_guess)
         delay = shift_at(before, after, instant)
         last = edges[edges < start][-1]
         phase = ((instant - last) / after[0]) % 1.0

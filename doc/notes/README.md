@@ -99,6 +99,7 @@ block, one line a note.
 
 - [noise-budget.md](noise-budget.md): noise budget method and figures before the core was scaled.
 - [noise-isf-sign-pairs.md](noise-isf-sign-pairs.md): ring kicks in sign pairs, and the line before a kick.
+- [noise-isf-next-kick.md](noise-isf-next-kick.md): the line after a kick ended inside the next kick, now where its current starts.
 - [noise-tt-isf-spread.md](noise-tt-isf-spread.md): kick sign spread at tt in the CI run of ae101bf.
 - [noise-bench-cpu.md](noise-bench-cpu.md): ring readings cut to 54 kicks from 240, and the output buffer deck from settled plates.
 - [supply-vdd-figures.md](supply-vdd-figures.md): supply figures of vdd paths from static decks and .ac runs.
