@@ -6,9 +6,9 @@
 # that calibration or a channel write can set, with the worst of them printed
 # as jitter_worst_ps (row jitter_low). The ring is read at three points: the
 # channel-2 point and the corner's lowest and highest lock vctrl. At the
-# channel-2 point the bench also gives the supply ripple and flat noise on
-# vddr that add 0.5 ps rms to the loop's own jitter (vddr_*), and the same
-# on vdd of the pump and bias, ladder, dividers and output buffer (vdd_*).
+# channel-2 point and at the worst point the bench also gives the supply
+# ripple and flat noise of every path whose own jitter is 0.5 ps rms, on
+# vddr (vddr_*) and on vdd (vdd_*), from the decks of supply.tcl.
 # Run by signoff from the project root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set. Only "name = value" lines go to stdout; everything else is
 # logged in SIGNOFF_DIR.
@@ -443,245 +443,6 @@ blocks::parallel {
 }
 
 # ============================================================================
-# vdd of the pump, ladder, dividers and output buffer
-# ============================================================================
-# Static decks and .ac runs at the channel-2 lock point. The pump and bias
-# are read twice from one .ac deck: with the switches idle on the free filter
-# and the vco input, whose DC is held at the lock vctrl through 1 GH, as the
-# loop holds it; and with both switches on (the reset pulse) into a held pump
-# node and C1 node. The ladder's top device is moved onto a supply of its own
-# (vddl), so the second .ac reads the ladder alone. The dividers and the
-# buffer are driven by one settled cycle of the ring's o2 and o1 from the
-# ISF run, repeated, at vdd 10 mV below and above; their loads and the
-# detector input stay on the nominal supply.
-proc cpbias_open {} {
-    lassign [subckt_lines cpbias] ports parameters devices
-    if {$ports ne {en iref vcal_lo vcal_mid vcal_hi vdd vss}} { error "cpbias ports are '$ports'" }
-    set text ".subckt cpbias_open $ports vddl $parameters\n"
-    set ends ".ends cpbias_open"
-    set resistors {}
-    foreach line $devices {
-        if {[regexp -nocase {^\s*r\S*\s+(\S+)\s+(\S+)} $line -> a b]} { lappend resistors [list $a $b] }
-    }
-
-    # the ladder's top: the node of the resistor from vcal_hi away from vcal_mid
-    set top ""
-    foreach pair $resistors {
-        lassign $pair a b
-        if {$a eq "vcal_hi" && $b ne "vcal_mid"} { lappend top $b }
-        if {$b eq "vcal_hi" && $a ne "vcal_mid"} { lappend top $a }
-    }
-    if {[llength $top] != 1} { error "cpbias: no single resistor above vcal_hi ($top)" }
-    set moved 0
-    foreach line $devices {
-        if {[regexp -nocase {^\s*(n\S+)\s+(\S+)\s+(\S+)\s+vdd\s+vdd\s+(.*)$} $line -> name drain gate rest]
-                && $drain eq $top} {
-            set line "$name $drain $gate vddl vddl $rest"
-            incr moved
-        }
-        append text "$line\n"
-    }
-    if {$moved != 1} { error "cpbias: $moved devices feed the ladder's top $top from vdd, not one" }
-    return "$text$ends\n"
-}
-
-proc supply_ac_deck {} {
-    global vdd trim vlock cin
-    set trims [blocks::rails $trim 5]
-    return "
-[cpbias_open]
-vsupply vdd  0 {vdd} ac 1
-vladder vddl 0 {vdd}
-xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 vddl cpbias_open
-xcp     0 vdd 0 vdd $trims 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
-xlpf    out c1 vctrl 0 lpf
-cvco    vctrl 0 [format %.6g $cin]
-lhold   vctrl hold 1e9
-vhold   hold 0 $vlock
-xbiasb  vdd irefb lob midb hib vdd 0 vddl cpbias_open
-xcpb    vdd 0 vdd 0 $trims 0 0 irefb lob midb hib outb c1b vdd 0 cp cwire=0.30f
-voutb   outb 0 $vlock
-vc1b    c1b  0 $vlock
-.nodeset v(iref)=0.3 v(xbias.ag)=0.45 v(irefb)=0.3 v(xbiasb.ag)=0.45
-.option rshunt=1e10
-.control
-set wr_singlescale
-option numdgt=10
-ac dec 20 1e3 1e9
-wrdata supply_pump.dat v(vctrl) i(voutb) i(vc1b)
-alter vsupply acmag = 0
-alter vladder acmag = 1
-ac dec 20 1e3 1e9
-wrdata supply_ladder.dat v(vctrl) i(voutb) i(vc1b)
-[blocks::complete]
-.endc
-"
-}
-
-# One settled cycle of a ring node from the ISF run, repeated, on every
-# other phase of the table: a breakpoint every 2 ps of a 7.5 GHz cycle
-# doubled the divider's run time for no change of its delay.
-proc ring_wave {node cycles} {
-    global dir plan
-    set period $plan(mid,period)
-    set rows {}
-    set column -1
-    foreach line [split [blocks::read_text [file join $dir mid_bias.dat]] \n] {
-        if {[string index $line 0] eq "#"} {
-            set column [lsearch -exact [lrange $line 1 end] $node]
-            continue
-        }
-        if {[string trim $line] eq ""} continue
-        if {$column < 0} { error "mid_bias.dat names no column $node" }
-        lappend rows [list [blocks::number [lindex $line 0] mid_bias.dat] [blocks::number [lindex $line $column] mid_bias.dat]]
-    }
-    if {[llength $rows] < 20} { error "mid_bias.dat holds only [llength $rows] phases" }
-    set points {}
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        foreach {row -} $rows {
-            lassign $row phase level
-            lappend points [format "%.9g %.6g" [expr {($cycle + $phase) * $period}] $level]
-        }
-    }
-    set text "pwl("
-    for {set index 0} {$index < [llength $points]} {incr index 8} {
-        append text "\n+ [join [lrange $points $index [expr {$index + 7}]]]"
-    }
-    return "$text)"
-}
-
-# echo gives six digits, so a time is printed as whole cycles and the rest
-proc split_time {vector name period} {
-    return "let cycles = floor($vector / $period)
-let rest = $vector - cycles * $period
-echo \"@ ${name}_cycles = \$&cycles\"
-echo \"@ ${name}_rest = \$&rest\"
-"
-}
-
-proc joined_time {found name period} {
-    return [expr {[blocks::need $found ${name}_cycles] * $period + [blocks::need $found ${name}_rest]}]
-}
-
-proc supply_levels {} {
-    global vdd supply_step
-    return [list low [expr {$vdd - $supply_step}] high [expr {$vdd + $supply_step}]]
-}
-
-proc divider_supply_deck {} {
-    global vdd channel plan
-    set half [expr {$vdd / 2.0}]
-    set period $plan(mid,period)
-    set cycles 24
-    set stop [format %.6g [expr {$cycles * $period}]]
-    set body "
-vsupply vdd    0 {vdd}
-vbench  vbench 0 {vdd}
-vring   o2     0 [ring_wave o2 $cycles]
-xpre    o2 mc pre_out vdd 0 prescaler
-xcount  pre_out [blocks::rails $channel 3] mc fdiv cal_clk vdd 0 counters
-xpfd    0 fdiv up upb dn dnb vbench 0 pfd cwire=0.30f
-.ic v(fdiv)={vdd} v(pre_out)={vdd} v(xcount.ck)={vdd}
-.option method=trap
-.control
-"
-    foreach {name level} [supply_levels] {
-        append body "alter vsupply dc = $level
-tran 1p $stop 0 2p uic
-[blocks::reached $stop]
-let edge = -1
-meas tran edge when v(fdiv)=$half rise=1
-if edge < 0
-  echo \"Error: no fdiv edge at vdd $level\"
-  quit 1
-end
-[split_time edge fdiv_$name $period]destroy all
-"
-    }
-    append body "[blocks::complete]\n.endc\n"
-    return $body
-}
-
-# edges after the 20th and the 33rd cycle; the buffer's self-biased input
-# must have settled, so both give one delay
-proc outbuf_supply_deck {} {
-    global vdd plan
-    set half [expr {$vdd / 2.0}]
-    set period $plan(mid,period)
-    set stop [format %.6g [expr {36 * $period}]]
-    set body "
-vsupply vdd    0 {vdd}
-vbench  vbench 0 {vdd}
-vring   o1     0 [ring_wave o1 36]
-xoutbuf o1 clk_out vdd 0 outbuf
-xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
-cload   clk_out 0 8f
-.option method=trap
-.control
-"
-    foreach {name level} [supply_levels] {
-        append body "alter vsupply dc = $level\ntran 0.5p $stop 0 1p\n[blocks::reached $stop]\n"
-        foreach cycle {20 33} {
-            foreach edge {rise fall} {
-                append body "let edge = -1
-meas tran edge when v(clk_out)=$half $edge=1 from=[format %.9g [expr {$cycle * $period}]]
-if edge < 0
-  echo \"Error: no clk_out $edge after cycle $cycle at vdd $level\"
-  quit 1
-end
-[split_time edge ${edge}_${cycle}_$name $period]"
-            }
-        }
-        append body "destroy all\n"
-    }
-    append body "[blocks::complete]\n.endc\n"
-    return $body
-}
-
-blocks::parallel {
-    set supply_found(divider) [blocks::run_deck supply_divider [divider_supply_deck]]
-} {
-    blocks::run_deck supply_ac [supply_ac_deck] {^warning: singular matrix}
-    set supply_found(outbuf) [blocks::run_deck supply_outbuf [outbuf_supply_deck]]
-}
-foreach file {supply_pump.dat supply_ladder.dat} {
-    if {![file exists [file join $dir $file]]} { error "the supply .ac run wrote no $file" }
-}
-
-# delay per volt between the two levels, the same edge in both runs
-proc supply_delay {what low high} {
-    global supply_step plan
-    if {abs($high - $low) > $plan(mid,period) / 4} {
-        error [format "%s: the edges at the two levels lie %.3g ps apart, not the same edge" $what \
-                   [expr {($high - $low) * 1e12}]]
-    }
-    return [expr {($high - $low) / (2 * $supply_step)}]
-}
-set period $plan(mid,period)
-set divider_delay [supply_delay "fdiv" [joined_time $supply_found(divider) fdiv_low $period] \
-                       [joined_time $supply_found(divider) fdiv_high $period]]
-set outbuf_delay 0.0
-foreach edge {rise fall} {
-    foreach name {low high} {
-        set early [joined_time $supply_found(outbuf) ${edge}_20_$name $period]
-        set late  [joined_time $supply_found(outbuf) ${edge}_33_$name $period]
-        set drift [expr {$late - $early - 13 * $period}]
-        if {abs($drift) > 0.02e-12} {
-            error [format "outbuf %s at vdd %s has not settled: %.3g ps from cycle 20 to 33" $edge $name [expr {$drift * 1e12}]]
-        }
-    }
-    set delay [supply_delay "clk_out $edge" [joined_time $supply_found(outbuf) ${edge}_33_low $period] \
-                   [joined_time $supply_found(outbuf) ${edge}_33_high $period]]
-    blocks::say [format "outbuf %s edge: %.4g ps/mV" $edge [expr {$delay * 1e9}]]
-    if {abs($delay) > abs($outbuf_delay)} { set outbuf_delay $delay }
-}
-blocks::say [format "fdiv edge: %.4g ps/mV" [expr {$divider_delay * 1e9}]]
-set supply_cpu 0.0
-foreach {name seconds} $blocks::runs {
-    if {$name in {supply_ac supply_divider supply_outbuf}} { set supply_cpu [expr {$supply_cpu + $seconds}] }
-}
-
-# ============================================================================
 # Budget
 # ============================================================================
 set c3 [expr {[dict get $filter c3] + $cin}]
@@ -692,8 +453,6 @@ set report [exec $blocks::state(python) -m mazclk.noise budget \
     --icp $icp --kvco [expr {abs($kvco)}] --n $n_divide --fref $blocks::fref \
     --r1 [dict get $filter r1] --c1 [dict get $filter c1] --c2 [dict get $filter c2] \
     --r3 [dict get $filter r3] --c3 $c3 --temp $temp --edge-jitter $edge_jitter --pushing $pushing \
-    --supply-pump [file join $dir supply_pump.dat] --supply-ladder [file join $dir supply_ladder.dat] \
-    --divider-delay=$divider_delay --outbuf-delay=$outbuf_delay \
     --plot [file join $dir phase_noise.png] \
     --title "noise budget, $blocks::state(corner), model from simulated sensitivities and device noise" \
     2>@ $blocks::state(log)]
@@ -702,20 +461,9 @@ foreach name {jitter_ps jitter_ring_ps jitter_pump_ps jitter_r1_ps jitter_r3_ps 
               share_ring_pct share_pump_pct share_r1_pct share_r3_pct share_divider_pct
               flicker_corner_mhz ring_pn_1mhz_dbc ring_pn_10mhz_dbc pn_1mhz_dbc crossover_mhz
               pump_duty supply_ripple_fref_mv supply_ripple_band_mv supply_ripple_band_at_mhz
-              supply_noise_nv_rthz vddr_added_ps vddr_ripple_fref_mv vddr_ripple_band_mv
-              vddr_ripple_band_at_mhz vddr_noise_nv_rthz} {
+              supply_noise_nv_rthz} {
     blocks::figure $name [blocks::need $found $name]
 }
-foreach block {pump ladder div outbuf} {
-    set names {ripple_fref_mv ripple_band_mv ripple_band_at_mhz noise_nv_rthz}
-    if {$block in {pump ladder}} {
-        lappend names vctrl_uv_per_mv vctrl_peak_at_mhz pushing_mhz_per_mv
-    } else {
-        lappend names delay_ps_per_mv
-    }
-    foreach name $names { blocks::figure vdd_${block}_$name [blocks::need $found vdd_${block}_$name] }
-}
-blocks::figure vdd_cpu_s $supply_cpu
 blocks::figure pushing_mhz_per_mv [expr {$pushing / 1e9}]
 blocks::figure isf_sign_spread_pct $spread
 blocks::figure period_spread_ppm $period_spread
@@ -767,4 +515,41 @@ foreach side {low high} {
     blocks::figure ring_${side}_pushing_mhz_per_mv [expr {[blocks::need $isf_found($side) pushing_hz_per_v] / 1e9}]
 }
 blocks::figure kick_fc  [expr {$kick_charge * 1e15}]
+
+# ============================================================================
+# Supply figures at the channel-2 point and the worst point
+# ============================================================================
+# Each path's ripple and flat noise whose own jitter is 0.5 ps rms, from the
+# decks of supply.tcl. The worst point takes the loop values of its own line
+# in reach_points.txt, the filter's C3 of the channel-2 point as the worst
+# budget does, and the pushing and waves of the ring reading whose noise it
+# took.
+set reading_names {mid low high}
+set worst_reading [lindex $reading_names [expr {int([blocks::need $worst worst_ring_reading])}]]
+set worst_line [lindex $lines [expr {int([blocks::need $worst worst_index])}]]
+lassign $worst_line worst_band worst_channel worst_code worst_n worst_icp worst_kvco worst_vlock
+if {$worst_band != [blocks::need $worst worst_band] || $worst_channel != [blocks::need $worst worst_channel]} {
+    error "the worst point's line '$worst_line' is not the point that noise.py named"
+}
+blocks::say "worst point takes the ring reading $worst_reading"
+set inputs [list corner $blocks::state(corner) vdd $vdd rscale $blocks::state(rscale) cscale $blocks::state(cscale) \
+    fref $blocks::fref reset $reset r1 [dict get $filter r1] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+    r3 [dict get $filter r3] c3 $c3 \
+    channel2_band $band channel2_channel $channel channel2_code $trim channel2_vlock $vlock \
+    channel2_kvco $kvco channel2_n $n_divide channel2_icp $icp channel2_cin $cin \
+    channel2_jitter [expr {[blocks::need $found jitter_ps] * 1e-12}] channel2_reading mid \
+    channel2_period $plan(mid,period) channel2_pushing $pushing \
+    worst_band $worst_band worst_channel $worst_channel worst_code $worst_code worst_vlock $worst_vlock \
+    worst_kvco $worst_kvco worst_n $worst_n worst_icp $worst_icp worst_cin $cin \
+    worst_jitter [expr {[blocks::need $worst jitter_worst_ps] * 1e-12}] worst_reading $worst_reading \
+    worst_period $plan($worst_reading,period) \
+    worst_pushing [blocks::need $isf_found($worst_reading) pushing_hz_per_v]]
+set handle [open [file join $dir supply_inputs.txt] w]
+foreach {name value} $inputs { puts $handle [format "%-18s %s" $name $value] }
+close $handle
+
+source [file join [file dirname [info script]] supply.tcl]
+dict for {name value} [supply::run $dir [file join $dir supply_inputs.txt]] {
+    blocks::figure $name $value
+}
 blocks::figure cpu_s    [cpu_seconds]

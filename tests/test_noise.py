@@ -305,6 +305,23 @@ def test_worst_point_takes_the_noisier_ring(tmp_path, capsys):
     assert float(found["worst_ring_ps"]) > float(alone["worst_ring_ps"])
 
 
+def test_worst_point_names_its_ring_reading_and_line_in_either_order(tmp_path, capsys):
+    assert noise.main(worst_args(tmp_path, [STEEP, GENTLE])) == 0
+    found = printed(capsys)
+    assert found["worst_ring_reading"] == "1"
+    assert found["worst_index"] == ("0" if found["worst_band"] == "2" else "1")
+
+    args = worst_args(tmp_path, [GENTLE, STEEP])
+    first = args.index("--ring")
+    second = args.index("--ring", first + 1)
+    args[first:second + 4] = args[second:second + 4] + args[first:second]
+    assert noise.main(args) == 0
+    swapped = printed(capsys)
+    assert swapped["worst_ring_reading"] == "0"
+    assert swapped["worst_index"] == ("1" if swapped["worst_band"] == "2" else "0")
+    assert float(swapped["jitter_worst_ps"]) == pytest.approx(float(found["jitter_worst_ps"]), rel=1e-9)
+
+
 def test_worst_point_selection():
     assert noise.worst_point([0.7e-12, 0.9e-12]) == 1
     assert noise.worst_point([0.9e-12, 0.7e-12]) == 0

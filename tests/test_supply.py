@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_supply.py  vdd figures of the other blocks on synthetic inputs
+# test_supply.py  supply figures of every path on synthetic inputs
 # ----------------------------------------------------------------------------
 
 import math
@@ -110,66 +110,114 @@ def test_transfer_must_cover_the_band(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Budget
+# Share and total
 # ----------------------------------------------------------------------------
 
-SPECTRUM = np.logspace(3, 11, 9)
+def test_total_adds_the_own_share_in_root_sum_square():
+    assert supply.OWN == pytest.approx(0.5e-12)
+    assert supply.total_jitter(1.2e-12) == pytest.approx(1.3e-12)
+    assert supply.total_jitter(0.0) == pytest.approx(0.5e-12)
 
 
-def budget_args(tmp_path, divider="-0.2e-9", outbuf="-0.05e-9"):
-    isf = tmp_path / "isf.dat"
-    np.savetxt(isf, np.column_stack(((np.arange(4) + 0.5) / 4, np.full(4, 500.0))), header="phase vring")
-    devices = tmp_path / "devices.txt"
-    devices.write_text("n1 rail vring\n")
-    spectra = tmp_path / "spectra.dat"
-    np.savetxt(spectra, np.column_stack((np.tile(SPECTRUM, 4), np.full(4 * SPECTRUM.size, 1e-22))))
-    pump = tmp_path / "pump.dat"
-    np.savetxt(pump, np.column_stack((np.tile(SPECTRUM, 2), np.full(2 * SPECTRUM.size, 1e-24))))
-    return ["budget", "--isf", str(isf), "--devices", str(devices), "--spectra", str(spectra),
-            "--points", str(SPECTRUM.size), "--pump", str(pump), "--pump-points", str(SPECTRUM.size),
-            "--reset", "60e-12", "--icp", "140e-6", "--kvco", "5.8e9", "--n", "30",
-            "--r1", "1.72e3", "--c1", "73e-12", "--c2", "1.5e-12", "--r3", "1.5e3", "--c3", "450e-15",
-            "--temp", "27", "--edge-jitter", "0.3e-12", "--pushing", "17e12",
+@pytest.mark.parametrize("jitter", [-0.1e-12, float("nan")])
+def test_total_fails_on_a_garbled_jitter(jitter):
+    with pytest.raises(ValueError):
+        supply.total_jitter(jitter)
+
+
+def test_figure_has_its_own_half_picosecond_whatever_the_loop():
+    # a flat 0.05 ps/mV: 0.5 ps rms needs sqrt(2) * 0.5 / 0.05 = 14.1 mV of amplitude
+    tau = np.full_like(F, 0.05e-12 / 1e-3)
+    found = supply.tolerance(F, tau, tau[0])
+    assert found["ripple_band"] == pytest.approx(14.142e-3, rel=1e-4)
+    own = found["ripple_band"] * tau[0] / math.sqrt(2)
+    assert own == pytest.approx(0.5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+DELAYS = {"div": "-0.2e-9", "pfd": "-0.008e-9", "refbuf": "-0.04e-9", "outbuf": "-0.05e-9",
+          "qclk": "0.02e-9", "qdiv": "-0.03e-9"}
+
+
+def command_args(tmp_path, suffix="", **delays):
+    values = dict(DELAYS, **delays)
+    args = ["--suffix", suffix, "--jitter", "1.2e-12", "--icp", "140e-6", "--kvco=-5.8e9", "--n", "30",
+            "--reset", "60e-12", "--r1", "1.72e3", "--c1", "73e-12", "--c2", "1.5e-12", "--r3", "1.5e3",
+            "--c3", "450e-15", "--pushing-vddr=17e9", "--pushing-ring=-2e9",
             "--supply-pump", str(transfer_file(tmp_path / "pump_ac.dat", 2e-4, 1e-7, 1e-12)),
-            "--supply-ladder", str(transfer_file(tmp_path / "ladder_ac.dat", 1e-5, 1e-9, 0.0)),
-            f"--divider-delay={divider}", f"--outbuf-delay={outbuf}"]
+            "--supply-ladder", str(transfer_file(tmp_path / "ladder_ac.dat", 1e-5, 1e-9, 0.0))]
+    for name, value in values.items():
+        args.append(f"--{name}-delay={value}")
+    return args
 
 
 def printed(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
-def test_budget_prints_every_vdd_figure(tmp_path, capsys):
-    assert noise.main(budget_args(tmp_path)) == 0
+def test_command_prints_every_path_with_its_suffix(tmp_path, capsys):
+    assert supply.main(command_args(tmp_path, "_worst")) == 0
     found = printed(capsys)
-    for block in supply.BLOCKS:
-        for name in ("ripple_fref_mv", "ripple_band_mv", "ripple_band_at_mhz", "noise_nv_rthz"):
-            assert float(found[f"vdd_{block}_{name}"]) > 0
-    assert float(found["vdd_div_delay_ps_per_mv"]) == pytest.approx(-0.2)
-    assert float(found["vdd_outbuf_ripple_fref_mv"]) == pytest.approx(float(found["vdd_outbuf_ripple_band_mv"]))
-    assert float(found["vdd_div_ripple_fref_mv"]) == pytest.approx(float(found["vdd_div_ripple_band_mv"]))
-    assert float(found["vdd_ladder_ripple_band_mv"]) > float(found["vdd_pump_ripple_band_mv"])
-
-    # the buffer's ripple against the added jitter, by hand
-    added = float(found["vddr_added_ps"]) * 1e-12
-    assert float(found["vdd_outbuf_ripple_band_mv"]) == pytest.approx(math.sqrt(2) * added / 0.05e-9 * 1e3, rel=1e-5)
+    for name, _, _ in supply.PATHS + (("all", "", ""),):
+        for figure in ("ripple_fref_mv", "ripple_band_mv", "ripple_band_at_mhz", "noise_nv_rthz"):
+            assert float(found[f"{supply.prefix(name)}_{figure}_worst"]) > 0
+    assert float(found["supply_total_ps_worst"]) == pytest.approx(1.3)
+    assert float(found["vdd_div_delay_ps_per_mv_worst"]) == pytest.approx(-0.2)
+    assert float(found["vdd_ring_pushing_mhz_per_mv_worst"]) == pytest.approx(-2.0)
+    assert not any(name.endswith("_mv") for name in found)
 
 
-def test_budget_fails_on_half_the_vdd_inputs(tmp_path, capsys):
-    args = budget_args(tmp_path)
-    at = args.index("--supply-ladder")
-    del args[at:at + 2]
-    assert noise.main(args) == 1
-    assert "together" in capsys.readouterr().err
+def test_edge_paths_in_and_past_the_loop(tmp_path, capsys):
+    assert supply.main(command_args(tmp_path)) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+
+    # past the loop: the same ripple at every frequency, 0.5 ps of its own
+    assert found["vdd_outbuf_ripple_band_mv"] == pytest.approx(math.sqrt(2) * 0.5e-12 / 0.05e-9 * 1e3, rel=1e-5)
+    assert found["vdd_outbuf_ripple_fref_mv"] == pytest.approx(found["vdd_outbuf_ripple_band_mv"])
+    assert found["vdd_qclk_ripple_band_mv"] == pytest.approx(2.5 * found["vdd_outbuf_ripple_band_mv"], rel=1e-5)
+
+    # at the detector: the loop's peaking makes the least ripple smaller than past the loop
+    assert found["vdd_div_ripple_band_mv"] < math.sqrt(2) * 0.5e-12 / 0.2e-9 * 1e3
+    assert found["vdd_div_ripple_fref_mv"] == pytest.approx(found["vdd_div_ripple_band_mv"])
+    assert found["vdd_pfd_ripple_band_mv"] == pytest.approx(25 * found["vdd_div_ripple_band_mv"], rel=1e-5)
+
+    # every vdd path at once allows less than the tightest alone
+    tightest = min(found[f"vdd_{name}_ripple_band_mv"] for name, _, _ in supply.PATHS if name != "vddr")
+    assert found["vdd_all_ripple_band_mv"] < tightest
+    assert found["vdd_ladder_ripple_band_mv"] > found["vdd_pump_ripple_band_mv"]
 
 
-def test_budget_fails_on_a_missing_transfer(tmp_path, capsys):
-    args = budget_args(tmp_path)
+def test_vddr_figure_halves_the_one_picosecond_figure(tmp_path, capsys):
+    assert supply.main(command_args(tmp_path)) == 0
+    found = {name: float(value) for name, value in printed(capsys).items()}
+    f0 = 30 * 250e6
+    lpf = loop.Filter(*FILTER)
+    gain = loop.open_loop(2j * np.pi * F, 140e-6, 5.8e9, 30, lpf, 250e6)
+    amplitude = math.sqrt(2) * 0.5e-12 * 2 * np.pi * F * f0 / (17e9 * np.abs(1 / (1 + gain)))
+    assert found["vddr_ripple_band_mv"] == pytest.approx(np.min(amplitude) * 1e3, rel=1e-4)
+    ring = found["vdd_ring_ripple_band_mv"] / found["vddr_ripple_band_mv"]
+    assert ring == pytest.approx(17 / 2, rel=1e-5)
+
+
+@pytest.mark.parametrize("missing", ["--supply-ladder", "--qdiv-delay", "--jitter", "--pushing-ring"])
+def test_command_fails_on_a_missing_input(tmp_path, capsys, missing):
+    args = [arg for arg in command_args(tmp_path) if not arg.startswith(missing + "=")]
+    if missing in args:
+        at = args.index(missing)
+        del args[at:at + 2]
+    assert supply.main(args) != 0
+
+
+def test_command_fails_on_a_missing_transfer(tmp_path, capsys):
+    args = command_args(tmp_path)
     (tmp_path / "pump_ac.dat").unlink()
-    assert noise.main(args) == 1
+    assert supply.main(args) == 1
     assert "error" in capsys.readouterr().err
 
 
-def test_budget_fails_on_a_zero_delay(tmp_path, capsys):
-    assert noise.main(budget_args(tmp_path, divider="0")) == 1
-    assert "measured nothing" in capsys.readouterr().err
+@pytest.mark.parametrize("name, value", [("div", "0"), ("qclk", "nan"), ("pfd", "x")])
+def test_command_fails_on_a_zero_or_garbled_delay(tmp_path, capsys, name, value):
+    assert supply.main(command_args(tmp_path, **{name: value})) != 0

@@ -482,7 +482,8 @@ def run_budget(args):
     for name, (device_white, device_flicker) in worst:
         print(f"ring_device_{name}_white_share_pct = {100 * device_white / white:.6g}")
 
-    # supply that costs 1 ps rms
+    # on vddr, the supply that costs 1 ps rms on its own; the figures whose
+    # own jitter is 0.5 ps, at every path, come from mazclk.supply
     if args.pushing:
         push = abs(args.pushing)
         response = np.abs(1 / (1 + gain))
@@ -494,29 +495,6 @@ def run_budget(args):
         print(f"supply_ripple_band_mv = {np.min(amplitude) * 1e3:.6g}")
         print(f"supply_ripple_band_at_mhz = {f[np.argmin(amplitude)] / 1e6:.6g}")
         print(f"supply_noise_nv_rthz = {math.sqrt(1e-24 / flat) * 1e9:.6g}")
-
-        # on vddr, the ring's own pin: what adds 0.5 ps rms to the loop's jitter
-        added = added_jitter(jitter, 0.5e-12)
-        print(f"vddr_added_ps = {added * 1e12:.6g}")
-        print(f"vddr_ripple_fref_mv = {ref_amplitude * added / 1e-12 * 1e3:.6g}")
-        print(f"vddr_ripple_band_mv = {np.min(amplitude) * added / 1e-12 * 1e3:.6g}")
-        print(f"vddr_ripple_band_at_mhz = {f[np.argmin(amplitude)] / 1e6:.6g}")
-        print(f"vddr_noise_nv_rthz = {math.sqrt(added ** 2 / flat) * 1e9:.6g}")
-
-    # on vdd of the other blocks: what adds 0.5 ps rms to the loop's jitter
-    from . import supply      # supply builds on this module's readers and filter
-
-    given = [args.supply_pump, args.supply_ladder, args.divider_delay, args.outbuf_delay]
-    if any(value is not None for value in given):
-        if any(value is None for value in given):
-            raise ValueError("the vdd figures need --supply-pump, --supply-ladder, --divider-delay "
-                             "and --outbuf-delay together")
-        figures = supply.block_figures(
-            f, lambda freq: loop.open_loop(2j * np.pi * freq, args.icp, args.kvco, args.n, lpf, args.fref),
-            args.fref, f0, args.kvco, duty, lpf.values(), supply.read_transfer(args.supply_pump),
-            supply.read_transfer(args.supply_ladder), args.divider_delay, args.outbuf_delay,
-            added_jitter(jitter, 0.5e-12))
-        supply.print_figures(figures)
 
     if args.plot:
         plot(args.plot, f, {LABELS[name]: dbc(density) for name, density in sources.items()},
@@ -580,6 +558,7 @@ def run_worst(args):
 
     jitters = []
     terms = []
+    taken = []
     for index, point in enumerate(points):
         pump = (pump_f[2 * index], pump_s[2 * index:2 * index + 2])
         readings = []
@@ -588,9 +567,11 @@ def run_worst(args):
                                       white, flicker, pump, args.reset, args.temp, args.edge_jitter)
             parts = {name: integrate(f, density) for name, density in sources.items()}
             readings.append((math.sqrt(sum(parts.values())), parts))
-        jitter, parts = max(readings, key=lambda reading: reading[0])
+        reading = max(range(len(readings)), key=lambda number: readings[number][0])
+        jitter, parts = readings[reading]
         jitters.append(jitter)
         terms.append(parts)
+        taken.append(reading)
         print(f"point_{index} = band {point['band']} channel {point['channel']} code {point['code']} "
               f"jitter {jitter * 1e12:.4g} ps", file=sys.stderr)
 
@@ -604,6 +585,8 @@ def run_worst(args):
     for name, part in terms[index].items():
         print(f"worst_{name}_ps = {math.sqrt(part) * 1e12:.6g}")
     print(f"worst_points = {len(points)}")
+    print(f"worst_index = {index}")
+    print(f"worst_ring_reading = {taken[index]}")
     for number, (white, flicker) in enumerate(rings):
         print(f"ring{number}_white = {white:.6g}")
         print(f"ring{number}_flicker = {flicker:.6g}")
@@ -691,10 +674,6 @@ def build_parser():
     budget.add_argument("--n", type=int, required=True)
     add_loop_arguments(budget)
     budget.add_argument("--pushing", type=float, help="supply pushing in Hz/V")
-    budget.add_argument("--supply-pump", help=".ac of cp and cpbias from vdd: vctrl idle, currents both on")
-    budget.add_argument("--supply-ladder", help="the same from the ladder's own supply")
-    budget.add_argument("--divider-delay", type=float, help="fdiv edge delay per volt of vdd, in s/V")
-    budget.add_argument("--outbuf-delay", type=float, help="clk_out edge delay per volt of vdd, in s/V")
     budget.add_argument("--plot", help="PNG of phase noise by source")
     budget.add_argument("--title", default="")
 
