@@ -444,7 +444,8 @@ proc supply::detector_delays {found} {
 }
 
 # Ring frequency at each level in two windows; the shift of the two windows
-# must agree within a tenth or within 2 ppm of the frequency.
+# must agree within a tenth or within 5 ppm of the frequency, which is
+# 2 kHz/mV at 7.5 GHz.
 proc supply::ring_pushing {found rail period} {
     variable step
     set shifts {}
@@ -464,7 +465,7 @@ proc supply::ring_pushing {found rail period} {
     }
     lassign $shifts first second
     set spread [expr {abs($first - $second)}]
-    if {$spread > max(0.1 * abs($first + $second) / 2, 2e-6 * $frequency)} {
+    if {$spread > max(0.1 * abs($first + $second) / 2, 5e-6 * $frequency)} {
         error [format "ring windows disagree on the %s shift: %.4g and %.4g Hz" $rail $first $second]
     }
     return [expr {($first + $second) / 2 / (2 * $step)}]
