@@ -444,8 +444,9 @@ proc supply::detector_delays {found} {
 }
 
 # Ring frequency at each level in two windows; the shift of the two windows
-# must agree within a tenth or within 5 ppm of the frequency, which is
-# 2 kHz/mV at 7.5 GHz.
+# must agree within a tenth or within 20 ppm of the frequency, which is
+# 8 kHz/mV at 7.5 GHz. The loads settle slowly, so with the band bits
+# buffered on vddr the two windows of the small shift differ by up to 10 ppm.
 proc supply::ring_pushing {found rail period} {
     variable step
     set shifts {}
@@ -465,7 +466,7 @@ proc supply::ring_pushing {found rail period} {
     }
     lassign $shifts first second
     set spread [expr {abs($first - $second)}]
-    if {$spread > max(0.1 * abs($first + $second) / 2, 5e-6 * $frequency)} {
+    if {$spread > max(0.1 * abs($first + $second) / 2, 20e-6 * $frequency)} {
         error [format "ring windows disagree on the %s shift: %.4g and %.4g Hz" $rail $first $second]
     }
     return [expr {($first + $second) / 2 / (2 * $step)}]
