@@ -97,7 +97,7 @@ block, one line a note.
 - [noise-budget.md](noise-budget.md): noise budget method and figures before the core was scaled.
 - [noise-isf-sign-pairs.md](noise-isf-sign-pairs.md): ring kicks in sign pairs, and the line before a kick.
 - [noise-tt-isf-spread.md](noise-tt-isf-spread.md): kick sign spread at tt in the CI run of ae101bf.
-- [supply-vdd-figures.md](supply-vdd-figures.md): supply figures of vdd paths from static decks and .ac runs.
+- [supply-vdd-figures.md](supply-vdd-figures.md): ripple and noise of 0.5 ps own jitter on every supply path, channel 2 and worst point.
 
 ## 10. Benches and CI
 

@@ -109,10 +109,13 @@ overstatement, as above), and its flicker 66% from the header, whose noise
 reaches the ring through vring with a mean sensitivity of nearly all of its
 peak.
 
-The supply is the weak side. The ring hangs on vdd through its header, so
-17 to 18 MHz/mV of pushing makes 35 µV of supply ripple near the loop's
-crossover cost 1 ps rms, and flat supply noise of 5 nV/√Hz over the band does
-the same. The ring needs a quiet supply of its own (a regulator or heavy
+The supply is the weak side. The ring hangs on its own rail, vddr, through
+its header, which pushes 15.9 to 20.6 MHz/mV alone at the lock points, so a
+supply sinusoid of 6.4 to 12 µV near the loop's crossover, or flat supply
+noise of 1.8 to 2.4 nV/√Hz over the band, has 0.5 ps rms of jitter of its own,
+added to the loop's in root sum square (noise bench at channel 2 and at the
+worst lock point of every corner, note "Supply figures of vddr and vdd",
+section 4). The ring needs a quiet supply of its own (a regulator or heavy
 filtering), which the specification does not ask for and which is not part of
 this IP. The budget above has no supply term.
 

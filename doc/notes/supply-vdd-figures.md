@@ -1,202 +1,253 @@
-# Supply figures of vdd: pump, ladder, dividers and output buffer
+# Supply figures of vddr and vdd
 
-The ring takes its supply from its own pin, vddr. Every other block of the
-IP hangs on vdd: the pump and its bias (cp, cpbias), the calibration ladder
-inside cpbias, the feedback dividers (prescaler, counters) and the output
-buffer (outbuf). The noise bench (bench/noise.tcl, model/mazclk/supply.py
-through `mazclk.noise budget`) gives for each of these paths, at the
-channel-2 lock point of every corner, the same figures as for vddr: the
-supply sinusoid at fref, the least sinusoid in the band with its frequency,
-and the flat supply noise over 10 kHz to 100 MHz that add 0.5 ps rms to the
-loop's own jitter. Each path is measured on the block's own netlist with
-short static decks and `.ac` runs, and no transient of microseconds is run.
+The ring takes its supply from its own pin, vddr, and every other block of
+the IP hangs on vdd. The noise bench gives, for every path by which a supply
+reaches the clock, the supply sinusoid at fref, the least sinusoid in the
+band (10 kHz to 100 MHz) with its frequency, and the flat supply noise over
+the band whose own jitter is 0.5 ps rms. A figure is a term of its own: it is
+added to the loop's own jitter J in root sum square, and the bench prints the
+total √(J² + 0.5²) beside the figures (supply_total_ps). Each figure is read
+at the channel-2 lock point and at the worst lock point of the corner, the
+point that the noise bench names for jitter_worst_ps. The figures come from
+short static decks and `.ac` runs of each block's own netlist at the lock
+point, and no transient of microseconds is run.
 
-## 1. Decks
+## 1. Points
 
-The three decks run at the channel-2 lock point of the corner (band, trim,
-lock vctrl and vco input capacitance as the bench finds them), after the
-ring readings and beside each other on two cores.
+The channel-2 point keeps the figure names that the datasheet and the review
+record cite (vddr_ripple_band_mv, vdd_div_noise_nv_rthz and so on). The worst
+point's figures carry the suffix `_worst` (vddr_ripple_band_mv_worst).
+
+| Point | Loop values | Ring waves for the edge decks | Pushing |
+|---|---|---|---|
+| channel 2 | the point's band, trim code, lock vctrl, Kvco and N, Icp with the detector gain, C3 with the vco input | the mid ring reading (the same point) | own ring deck at the point |
+| worst | the point's own line of reach_points.txt (band, code, N, Icp, Kvco, vctrl), C3 of the channel-2 point as the worst budget takes it | the ring reading whose noise the worst point takes (worst_ring_reading of `mazclk.noise worst`) | own ring deck at the point |
+
+The worst point takes its ring noise from the noisier of the three ring
+readings, which is not always the reading at its own vctrl. At every corner
+the worst point lies at the corner's lowest lock vctrl, which the low reading
+reads. At ss it took the low reading. At tt (band 7, channel 4, 0.201 V) and
+ff (band 15, channel 3, 0.228 V) it took the high reading (band 6 at 0.420 V
+and band 12 at 0.470 V, both channel 1), so its divider, buffer, qclk and
+qdiv decks ran on that reading's waves at 7.25 GHz. The pushing of vddr and
+of vdd into the ring is measured by the ring deck at the worst point's own
+band and vctrl, not taken from a reading.
+
+## 2. Decks
+
+The decks live in bench/supply.tcl, which noise.tcl sources after the worst
+point is known. They run on two cores side by side (one task a point), and the
+script also runs alone on a finished run folder (`tclsh bench/supply.tcl
+RUN_FOLDER`, from supply_inputs.txt, which the bench writes).
 
 | Deck | Circuit | Analysis | Read |
 |---|---|---|---|
-| supply_ac | cp, cpbias with its ladder on a pin of its own (vddl), lpf and the vco input on vctrl; a second cp and cpbias with the pump node and C1's node held at the lock vctrl | `.op`, then `.ac` from 1 kHz to 1 GHz (20 points a decade) with the source on vdd, then on vddl | vctrl of the first copy with the switches idle, the currents into the held nodes of the second with both switches on |
-| supply_divider | prescaler and counters at channel 2, fdiv loading the detector's fb input (pfd on the nominal supply) | two transients of 24 ring cycles, vdd 10 mV below and above nominal | the first fdiv edge at half the nominal supply |
-| supply_outbuf | outbuf into one kit INVx8_ASAP7_75t_R and 8 fF, as the ring bench loads it | two transients of 36 ring cycles, vdd 10 mV below and above nominal | rising and falling clk_out edges after cycles 20 and 33 at half the nominal supply |
+| supply_ac | cp, cpbias with its ladder's top on a pin of its own (vddl), lpf and the vco input on vctrl; a second cp and cpbias with the pump node and C1's node held at the lock vctrl | `.op`, then `.ac` from 1 kHz to 1 GHz from vdd, then from vddl | vctrl of the first copy with the switches idle; currents into the held nodes of the second with both switches on |
+| supply_ring | the vco cell at the point's band and vctrl, loaded by outbuf with the serializer gate and 8 fF on o1 and the prescaler on o2 | four transients of about 3.6 ns: vdd of the band inputs, the cell's vdd pin and the loads 10 mV below and above with vddr held, then vddr alone | ring frequency in two windows of 8 periods after 1.2 ns; the shift of both windows must agree within a tenth or 5 ppm of f |
+| supply_divider | prescaler and counters at the point's channel, fdiv into the detector's fb input on the nominal supply | two transients of 24 ring cycles at vdd −/+10 mV | the first fdiv edge |
+| supply_output | outbuf, qclk and qdiv, each on a supply of its own, loaded as the qdiv bench loads them | two transients of 36 cycles for outbuf, two of 19 for qclk and for qdiv | outbuf's clk_out edges after cycles 20 and 32 (one delay within 0.02 ps at each level); ck, ckb, q0 and q90 edges after cycles 10 and 16 (their change must agree) |
+| supply_detector | the pfd on the supply that moves with ref and fb through two kit INVx2 each on the nominal supply; a second pfd on the nominal supply whose reference inverters move | two transients of 5.4 ns | up, dn, upb and dnb edges after the second reference edge |
 
-**Pump and bias.** In lock the pump is idle except in the reset pulse, a
-fraction d of each cycle (d = reset width times fref, pump_duty). The idle
-copy sits on the free filter, as the loop has it. Its DC is held at the lock
-vctrl through 1 GH from vctrl, which stands for the loop's own correction of
-the idle leakage and is open above 1 kHz (0.16 pS at 1 kHz against 0.5 µS of
-C1). The held copy gives the current that the pulse would put into the
-filter. The switch drives, the trim bits and the bias enable follow vdd, as
-the detector and the controller on vdd drive them. Between 10 kHz and
-1 MHz vdd reaches vctrl through the idle pump at 2.4·10⁻⁴ V/V at tt, rising
-to 7·10⁻³ V/V at 100 MHz, where C1 is cut off behind R1.
+The divider and output decks are driven by one settled cycle of the ring's o2
+or o1 from the ISF run, repeated, so the blocks see the ring's own swing and
+slope. Each edge delay is the difference of one edge at the two levels. The
+largest of the rising and falling edges is used for outbuf, of ck and ckb for
+qclk and of q0 and q90 (one output of each latch) for qdiv.
 
-**Ladder.** The ladder's top device, whose drain feeds the resistor above
-vcal_hi, is moved onto vddl in a copy of the corner's cpbias netlist, so
-the second `.ac` reads the ladder alone. In lock its taps reach the filter
-through the off selection switches into the idle buffer's input, which
-follows the pump node. vcal_mid is also the reference of the bias loop, so
-the ladder's figure includes the pump currents that follow it in the pulse.
+**Detector.** A common delay of ref and fb moves no charge, so the detector
+is read as the time from the dn edge to the up edge (and from dnb to upb,
+the larger of the two taken). Its outputs carry the pump's switch-driver
+inputs as the pfd bench loads them (6, 6, 3 and 3 fF). The detector does not
+depend on the lock point and is run once a corner.
 
-**Dividers.** The divider is driven with one settled cycle of the ring's o2
-at the lock point, taken from the ISF run and repeated, so the prescaler
-sees the ring's own swing and slope. The ring's o2 is an ideal source here,
-so the two supply levels give the same edge and their difference is the
-change of the delay from o2 to fdiv. The detector and the load stay on the
-nominal supply, as they would if the divider had its own pin.
+**Reference buffer.** The IP has none. The reference enters every bench and
+the transistor loop through two kit INVx2_ASAP7_75t_R on vdd (section 2 of
+the architecture), which are the integrator's. The figure is that pair's, read
+as a delay of the ref edge against an fb edge that does not move, and stands
+for any reference buffer of similar size on vdd.
 
-**Output buffer.** The same is done with o1. The buffer's first stage is
-self-biased behind a coupling capacitor, so the deck checks that the edges
-after cycle 20 and after cycle 33 give one delay within 0.02 ps at each
-level. The larger of the rising and falling edges' sensitivities is used,
-since the serializer takes both edges.
+**Band inputs.** On this design the band bits drive the switch gates and the
+plate-bias gates directly, so their high level is vdd. The deck moves vdd of
+the band inputs, the cell's vdd pin (its dummy load) and the loads together,
+which is every vdd path into the ring frequency, while vddr stays put.
 
-## 2. From sensitivity to jitter
+**Pump and bias, ladder.** The idle copy's DC is held at the lock vctrl
+through 1 GH from vctrl, which stands for the loop's correction of the idle
+leakage and is open above 1 kHz. The switch drives, trim bits and the bias
+enable follow vdd, as the detector and controller on vdd drive them.
 
-Each path is reduced to τ(f), the output time error per volt of a supply
-sinusoid at f, times √2. The jitter that the figures allow is the same as
-for vddr: a = √((J + 0.5 ps)² − J²), with J the loop's jitter at the
-channel-2 point (vddr_added_ps). A sinusoid of amplitude A then adds
-A·τ(f)/√2, so the ripple is A(f) = √2·a/τ(f), and flat noise over the band
-adds √(S·∫τ² df), so the noise is a/√(∫τ² df).
+## 3. From sensitivity to jitter
+
+Each path is reduced to τ(f), the time error at the output per volt of a
+supply sinusoid at f, times √2. A sinusoid of amplitude A gives A·τ/√2 rms,
+so the ripple is A(f) = √2 · 0.5 ps / τ(f), and flat noise of density S gives
+√(S·∫τ² df), so the noise figure is 0.5 ps / √(∫τ² df).
 
 | Path | τ(f) |
 |---|---|
+| vddr, vdd into the ring | abs(pushing)/(2π·f·f0)·abs(1/(1 + G)) |
 | pump and bias, ladder | abs(Kvco)·abs(H(f))/(2π·f·f0)·abs(1/(1 + G)), with H = (1 − d)·H_idle + d·(Z_out·i_out + Z_c1·i_c1) |
-| dividers | k_div·abs(G/(1 + G)) |
-| output buffer | k_buf |
+| dividers, detector, reference buffer | k·abs(G/(1 + G)) |
+| output buffer, qclk, qdiv | k |
 
-G is the loop gain of the budget at the corner's Icp, Kvco and N with the
-sampling delay, Z_out and Z_c1 the filter's transimpedances to vctrl from the
-pump node and from C1's node, with the vco input on C3, and k_div and k_buf
-the delay sensitivities in s/V. In time units a detector edge reaches the
-output through G/(1 + G) alone, because the phase gain N is cancelled by the
-output period, N times shorter than the reference's.
+G is the open-loop gain at the point's Icp, Kvco and N with the Tref/2
+sampling delay, d the reset pulse as a fraction of the cycle, Z_out and Z_c1
+the filter's transimpedances to vctrl, and k the edge delay per volt. An edge
+at the detector reaches the output through G/(1 + G) alone in time units,
+because the phase gain N is cancelled by the output period.
 
-The detector samples once a cycle, which sets the figures at fref. A
-sinusoid at fref plus an offset moves every fdiv edge by a slowly turning
-amount and lands in the band at the offset, so the divider's figure at fref
-is its least in-band figure (exactly at fref it is a static phase offset).
-The reset pulse folds the pump's supply current the same way: a sinusoid
-near fref puts d·abs(i(fref)) into the filter at the offset. The fref figure
-of the pump and of the ladder is the smaller of the direct path at fref and
-this folded one at its worst offset in the band. The buffer is past the loop,
-so its figure is the same at every frequency, and the frequency printed with
-its least ripple is the band's lower end.
+The detector samples once a cycle, so a sinusoid at fref plus an offset moves
+each detector edge by a slowly turning amount and lands at the offset, in
+band. The fref figure of the dividers, detector and reference buffer is
+therefore their least in-band figure, and that of the pump and ladder is the
+smaller of the direct path at fref and the pulse's current folded to its
+worst offset. The paths past the loop have one figure at every frequency.
 
-## 3. Figures
+All vdd paths share one pin, so a ripple on vdd reaches them together. The
+bench also prints vdd_all, the figure of τ summed in magnitude over every vdd
+path, which bounds them falling in phase at one frequency.
 
-The figures below are schematic block runs, model estimates from simulated
-sensitivities, made by `signoff sim signoff/mazclk.toml noise --corner X`
-for X = tt, ss and ff on 2026-12-22, on the working tree of commit 30872f6
-with the decks above. Every figure is for one path alone and adds 0.5 ps rms
-to the loop's jitter at the channel-2 lock point.
+## 4. Figures
 
-The table gives the lock point's own figures first, then every path.
+The figures below are schematic block runs with model estimates from
+simulated sensitivities, made by `signoff sim signoff/mazclk.toml noise
+--corner X` for X = tt, ss and ff on 2026-12-23, one corner at a time, on
+the bench and model files of commit bf2ad62 (the ring deck's window floor was
+loosened from 5 to 20 ppm after these runs, and every window passed the
+tighter floor). Run folders: build/signoff/mazclk.sim.noise/spec/noise/X.
+The table gives each point's loop figures first, then every path.
 
-| Figure | tt | ss | ff |
+| Figure | tt, channel 2 | tt, worst | ss, channel 2 | ss, worst | ff, channel 2 | ff, worst |
+|---|---|---|---|---|---|---|
+| Lock point (band, channel, vctrl in V) | 7, 2, 0.312 | 7, 4, 0.201 | 2, 2, 0.336 | 3, 2, 0.190 | 14, 2, 0.346 | 15, 3, 0.228 |
+| Loop's own jitter J (ps rms) | 0.762 | 0.847 | 0.81 | 0.907 | 0.643 | 0.75 |
+| Total with one supply term (ps rms) | 0.911 | 0.984 | 0.952 | 1.04 | 0.815 | 0.901 |
+| vddr, ring rail alone: pushing (MHz/mV) | 20.6 | 19.8 | 19.5 | 18.9 | 18.3 | 15.9 |
+| vddr, ring rail alone: ripple at fref (mV) | 0.405 | 0.45 | 0.427 | 0.442 | 0.458 | 0.543 |
+| vddr, ring rail alone: least ripple in band (µV at MHz) | 9.56 at 3.3 | 6.36 at 2.36 | 11.9 at 3.53 | 6.95 at 2.17 | 11.6 at 4.13 | 7.22 at 2.81 |
+| vddr, ring rail alone: flat noise (nV/√Hz) | 2.02 | 1.8 | 2.2 | 1.82 | 2.41 | 2.15 |
+| vdd, band inputs and loads of the ring: pushing (MHz/mV) | -2.05 | -2.5 | -2.13 | -3.23 | -0.8 | -0.934 |
+| vdd, band inputs and loads of the ring: ripple at fref (mV) | 4.08 | 3.55 | 3.93 | 2.58 | 10.5 | 9.25 |
+| vdd, band inputs and loads of the ring: least ripple in band (µV at MHz) | 96.4 at 3.3 | 50.2 at 2.36 | 109 at 3.53 | 40.6 at 2.17 | 265 at 4.13 | 123 at 2.81 |
+| vdd, band inputs and loads of the ring: flat noise (nV/√Hz) | 20.4 | 14.2 | 20.3 | 10.6 | 55.1 | 36.6 |
+| vdd, pump and bias: ripple at fref (mV) | 0.917 | 1.05 | 0.962 | 1.05 | 1.16 | 1.21 |
+| vdd, pump and bias: least ripple in band (mV at MHz) | 27.1 at 42.1 | 41.2 at 45.9 | 20.4 at 26.5 | 29 at 26.2 | 34.5 at 67 | 60.3 at 74.1 |
+| vdd, pump and bias: flat noise (nV/√Hz) | 2246 | 3496 | 1915 | 2784 | 2700 | 4941 |
+| vdd, calibration ladder: ripple at fref (mV) | 36.1 | 35.3 | 96.7 | 92.3 | 20.5 | 18.8 |
+| vdd, calibration ladder: least ripple in band (mV at MHz) | 71.4 at 17.8 | 120 at 17.1 | 35.3 at 12.6 | 37.4 at 6.31 | 144 at 26.4 | 278 at 30.9 |
+| vdd, calibration ladder: flat noise (nV/√Hz) | 8926 | 14303 | 5568 | 6808 | 14404 | 25993 |
+| vdd, prescaler and counters: edge delay (ps/mV) | -0.19 | -0.188 | -0.282 | -0.287 | -0.117 | -0.105 |
+| vdd, prescaler and counters: ripple at fref (mV) | 3.22 | 3.06 | 2.26 | 2.12 | 4.98 | 5 |
+| vdd, prescaler and counters: least ripple in band (mV at MHz) | 3.22 at 2.33 | 3.06 at 1.8 | 2.26 at 2.24 | 2.12 at 1.53 | 4.98 at 3.1 | 5 at 2.29 |
+| vdd, prescaler and counters: flat noise (nV/√Hz) | 715 | 907 | 452 | 588 | 1075 | 1542 |
+| vdd, detector: edge delay (ps/mV) | -0.0082 | -0.0082 | -0.0121 | -0.0121 | -0.0054 | -0.0054 |
+| vdd, detector: ripple at fref (mV) | 74.5 | 70 | 52.9 | 50.4 | 108 | 97.4 |
+| vdd, detector: least ripple in band (mV at MHz) | 74.5 at 2.33 | 70 at 1.8 | 52.9 at 2.24 | 50.4 at 1.53 | 108 at 3.1 | 97.4 at 2.29 |
+| vdd, detector: flat noise (nV/√Hz) | 16568 | 20774 | 10556 | 13982 | 23272 | 30024 |
+| vdd, reference buffer: edge delay (ps/mV) | -0.042 | -0.042 | -0.0635 | -0.0635 | -0.0267 | -0.0267 |
+| vdd, reference buffer: ripple at fref (mV) | 14.5 | 13.7 | 10.1 | 9.6 | 21.8 | 19.7 |
+| vdd, reference buffer: least ripple in band (mV at MHz) | 14.5 at 2.33 | 13.7 at 1.8 | 10.1 at 2.24 | 9.6 at 1.53 | 21.8 at 3.1 | 19.7 at 2.29 |
+| vdd, reference buffer: flat noise (nV/√Hz) | 3235 | 4056 | 2011 | 2664 | 4707 | 6072 |
+| vdd, output buffer: edge delay (ps/mV) | -0.057 | -0.0597 | -0.0708 | -0.0703 | -0.0456 | -0.0481 |
+| vdd, output buffer: ripple at fref (mV) | 12.4 | 11.9 | 9.98 | 10.1 | 15.5 | 14.7 |
+| vdd, output buffer: least ripple in band (mV at MHz) | 12.4 at 0.01 | 11.9 at 0.01 | 9.98 at 0.01 | 10.1 at 0.01 | 15.5 at 0.01 | 14.7 at 0.01 |
+| vdd, output buffer: flat noise (nV/√Hz) | 877 | 838 | 706 | 712 | 1098 | 1040 |
+| vdd, qclk: edge delay (ps/mV) | -0.0244 | -0.0242 | -0.0336 | -0.0336 | -0.018 | -0.0177 |
+| vdd, qclk: ripple at fref (mV) | 29 | 29.3 | 21 | 21 | 39.4 | 39.8 |
+| vdd, qclk: least ripple in band (mV at MHz) | 29 at 0.01 | 29.3 at 0.01 | 21 at 0.01 | 21 at 0.01 | 39.4 at 0.01 | 39.8 at 0.01 |
+| vdd, qclk: flat noise (nV/√Hz) | 2049 | 2070 | 1488 | 1488 | 2786 | 2817 |
+| vdd, qdiv: edge delay (ps/mV) | -0.0457 | -0.0454 | -0.0703 | -0.0704 | -0.0301 | -0.0303 |
+| vdd, qdiv: ripple at fref (mV) | 15.5 | 15.6 | 10.1 | 10 | 23.5 | 23.3 |
+| vdd, qdiv: least ripple in band (mV at MHz) | 15.5 at 0.01 | 15.6 at 0.01 | 10.1 at 0.01 | 10 at 0.01 | 23.5 at 0.01 | 23.3 at 0.01 |
+| vdd, qdiv: flat noise (nV/√Hz) | 1095 | 1101 | 712 | 710 | 1658 | 1648 |
+| vdd, every path at once: ripple at fref (mV) | 0.516 | 0.538 | 0.474 | 0.456 | 0.718 | 0.721 |
+| vdd, every path at once: least ripple in band (µV at MHz) | 91.3 at 3.28 | 48.7 at 2.36 | 100 at 3.52 | 39.3 at 2.16 | 240 at 4.11 | 117 at 2.79 |
+| vdd, every path at once: flat noise (nV/√Hz) | 18.9 | 13.6 | 18.1 | 10.1 | 47.6 | 33.9 |
+
+The ring on vddr pushes 15.9 to 20.6 MHz/mV alone. The noise bench's ring
+readings step vddr, the band inputs and the loads together and read 15.7 to
+19.9 MHz/mV, because the band inputs push the other way (−0.8 to −3.2
+MHz/mV), so the vddr figures were read from that sum before, and were about
+10% loose.
+
+## 5. Band drivers on vddr
+
+A version of the vco that buffers each band bit with an inverter pair on
+vddr was read in one-off runs of the supply_ring deck (that vco's netlist
+with each corner's header, at the lock points of the runs above), which the
+bench does not repeat. vdd then reaches the ring at about −0.01 MHz/mV, near
+the deck's resolution of 8 kHz/mV, against −0.8 to −3.2 MHz/mV with the bits
+at the switch gates. vddr alone then carries the band gates too and pushes
+15.0 to 18.6 MHz/mV, about the sum of the two paths before.
+
+| Point, drivers on vddr | vdd into the ring (MHz/mV) | vddr alone (MHz/mV) |
+|---|---|---|
+| tt, channel 2 (band 7, 0.312 V) | −0.0125 | 18.61 |
+| tt, worst (band 7, 0.201 V) | −0.0120 | 17.28 |
+| ss, channel 2 (band 2, 0.337 V) | −0.0106 | 17.43 |
+| ss, worst (band 3, 0.190 V) | −0.0104 | 15.66 |
+| ff, channel 2 (band 14, 0.346 V) | −0.0083 | 17.51 |
+| ff, worst (band 15, 0.228 V) | −0.0098 | 14.98 |
+
+The noise bench does not run on that version, because its device-noise deck
+finds no voltage for the drivers' output nodes (band0_gate and the others)
+in the ring's recorded cycle, and stops. At ss and ff the two windows of the
+small vdd shift differed by up to 10 ppm of the ring frequency, which is why
+the deck's floor is 20 ppm.
+
+## 6. Reading the figures
+
+vdd into the ring through the band inputs is the tightest vdd path by an
+order of magnitude (41 to 265 µV in band against 2.1 to 5.0 mV for the
+dividers) and sets vdd_all. With the band drivers on vddr it falls by 95 to
+310 times, and the dividers set the in-band figure of vdd again. On vddr the
+worst point allows 6.4 to 7.2 µV in band against 9.6 to 11.9 µV at channel
+2, because the loop's peaking sits lower there (2.2 to 2.8 MHz against 3.3
+to 4.1 MHz), where a frequency error turns into more phase.
+
+The pump and bias allow 20 to 60 mV in band but only about 1 mV near fref,
+where the reset pulse takes the supply's current through the pump's current
+sources into the filter. Ripple that is itself a harmonic of fref is folded
+to a static phase offset and adds no jitter. The ladder allows about 19 mV or
+more everywhere. The detector allows 50 mV or more, because its two paths move
+nearly together, while a reference buffer of two INVx2 on vdd allows 10 to
+22 mV. Past the loop the output buffer, qclk and qdiv allow 10 to 40 mV, and
+on the quarter-rate outputs their three delays add.
+
+## 7. CPU
+
+The bench prints the CPU of the supply decks as vdd_cpu_s, which is part of
+the whole bench's cpu_s.
+
+| Deck, CPU s | tt | ss | ff |
 |---|---|---|---|
-| Loop jitter at the channel-2 point (ps rms) | 0.762 | 0.810 | 0.643 |
-| Jitter that each figure adds, a (ps rms) | 1.006 | 1.030 | 0.945 |
-| Reset pulse, fraction of the cycle | 0.0125 | 0.0176 | 0.0096 |
-| Pump and bias: ripple at fref (mV) | 1.84 | 1.98 | 2.2 |
-| Pump and bias: least ripple in band (mV at MHz) | 54.5 at 42.1 | 42 at 26.5 | 65.2 at 67 |
-| Pump and bias: flat noise (nV/√Hz) | 4518 | 3944 | 5103 |
-| Pump and bias: vctrl per vdd, in-band peak (µV/mV at MHz) | 14.6 at 100 | 14.4 at 79.4 | 14.2 at 100 |
-| Pump and bias: pushing through vctrl, in-band peak (MHz/mV) | 0.0847 | 0.0742 | 0.0878 |
-| Ladder: ripple at fref (mV) | 72.7 | 199 | 38.7 |
-| Ladder: least ripple in band (mV at MHz) | 144 at 17.8 | 72.7 at 12.6 | 272 at 26.4 |
-| Ladder: flat noise (nV/√Hz) | 17955 | 11467 | 27226 |
-| Ladder: vctrl per vdd, in-band peak (µV/mV at MHz) | 1.83 at 39.8 | 2.45 at 25.1 | 1.92 at 0.01 |
-| Ladder: pushing through vctrl, in-band peak (MHz/mV) | 0.0106 | 0.0127 | 0.0119 |
-| Dividers: ripple at fref (mV) | 6.47 | 4.66 | 9.41 |
-| Dividers: least ripple in band (mV at MHz) | 6.47 at 2.33 | 4.66 at 2.24 | 9.41 at 3.1 |
-| Dividers: flat noise (nV/√Hz) | 1439 | 931 | 2031 |
-| Dividers: edge delay (ps/mV) | -0.19 | -0.282 | -0.117 |
-| Output buffer: ripple at fref (mV) | 25.2 | 21 | 29.8 |
-| Output buffer: least ripple in band (mV at MHz) | 25.2 at 0.01 | 21 at 0.01 | 29.8 at 0.01 |
-| Output buffer: flat noise (nV/√Hz) | 1783 | 1482 | 2105 |
-| Output buffer: edge delay (ps/mV) | -0.0564 | -0.0695 | -0.0449 |
-| vddr for comparison: least ripple in band (mV at MHz) | 0.0213 at 3.3 | 0.0274 at 3.53 | 0.0229 at 4.13 |
-| vddr for comparison: flat noise (nV/√Hz) | 4.50 | 5.07 | 4.75 |
+| supply_ac, both points | 4.2 | 4.0 | 4.8 |
+| supply_ring, both points | 20.4 | 18.7 | 20.8 |
+| supply_divider, both points | 41.8 | 41.0 | 44.8 |
+| supply_output, both points | 110.5 | 97.9 | 111.0 |
+| supply_detector | 11.4 | 10.7 | 10.6 |
+| vdd_cpu_s, every supply deck | 188 | 172 | 192 |
+| Whole noise bench, cpu_s | 875 | 815 | 918 |
 
-## 4. Whether to separate
+The supply decks at channel 2 alone took 44 to 48 s a corner before, so the
+worst point and the new paths add 128 to 144 s a corner.
 
-**Pump and bias.** The path is set by the reset pulse. In band the pump
-allows 42 to 65 mV of ripple and 3.9 to 5.1 µV/√Hz, about two thousand times
-what vddr allows. Near fref it allows only 1.8 to 2.2 mV, because the pulse
-takes the supply's current through the pump's large current-source devices
-(about 1 pF from vdd at fref at tt) into the filter. At the harmonics of fref
-up to 1 GHz the folded current grows to 1.46 times the fundamental's at tt,
-which gives 1.3 mV near 4·fref. Ripple that is itself a harmonic of fref, as
-from logic clocked by the reference or by the PLL's own output, is folded to
-a static phase offset and adds no jitter. A separate pin would carry the same
-requirement, so the pump and bias stay on vdd, and the figure near fref is
-the integrator's requirement for ripple that is not locked to fref.
+The two output decks take more than half of it, most of it in the kit's
+extracted INVx4 and INVx8 loads.
 
-**Ladder.** It allows 39 mV or more near fref and 73 mV or more in band at
-every corner, so its supply needs no care and it stays inside cpbias on vdd.
-
-**Dividers.** The fdiv edge moves 0.12 to 0.28 ps per mV of vdd, and the
-loop passes it in band with its peaking, so the dividers allow 4.7 to 9.4 mV
-of ripple near 2 to 3 MHz (and near fref) and 0.9 to 2.0 µV/√Hz. This is the
-tightest figure of vdd in band. It is still two orders above vddr's and of
-the order of the pump's near fref, so the dividers stay on vdd and their
-figure sets the in-band requirement of vdd.
-
-**Output buffer.** Its edges move 0.045 to 0.070 ps per mV after the loop,
-which allows 21 to 30 mV at any frequency and 1.5 to 2.1 µV/√Hz over the
-band. It stays on vdd.
-
-The four paths share vdd, so a ripple on vdd reaches all of them at once and
-their errors add. Taking the least in-band ripple of the pump, dividers and
-buffer as if they fell at one frequency and in phase gives a bound for the
-shared vdd of 4.7 mV at tt, 3.5 mV at ss and 6.4 mV at ff, against the
-dividers' 6.5, 4.7 and 9.4 mV alone.
-
-## 5. CPU
-
-The bench prints the CPU of the three decks as vdd_cpu_s. The table gives
-it at each corner beside the whole bench's cpu_s, which includes it.
-
-| Deck | tt | ss | ff |
-|---|---|---|---|
-| supply_ac (CPU s) | 4.1 | 3.1 | 3.7 |
-| supply_divider (CPU s) | 33.8 | 32.9 | 37.0 |
-| supply_outbuf (CPU s) | 6.9 | 7.7 | 7.1 |
-| vdd_cpu_s, all three (CPU s) | 44.8 | 43.6 | 47.8 |
-| Whole noise bench, cpu_s (CPU s) | 1159 | 1202 | 1389 |
-
-The divider's transients take three quarters of it. The ring's cycle is
-written into the deck on every other phase of the ISF table: in a hand run
-at tt, a breakpoint at every phase made each cycle of the divider's run 1.7
-times as long and moved its delay sensitivity by 0.8%.
-
-## 6. Not measured
+## 8. Not measured
 
 - Supply noise near the harmonics of fref is folded into the band by the
-  pulse and by the divider. The noise figures are for noise within 10 kHz to
-  100 MHz, as for vddr, and the noise folded from around fref and its
-  harmonics is not included.
-- The detector (pfd), the reference buffers, the controller and the
-  quarter-rate clock (qclk, qdiv) are on vdd and were not measured. The
-  detector's delay and reset width move with vdd like the divider's edge.
-- The band-switch gates of the ring are driven from vdd by the controller.
-  The review estimated 1.1 MHz/mV of pushing through them at ff code 15
-  (part 5, S1), about a sixteenth of the ring's pushing on vddr, which would
-  make them the tightest path on vdd. No deck here measures it.
-- The figures are for the channel-2 lock point. Other lock points in reach
-  were not read, and the paths were not run with mismatch or on the
-  extracted netlist.
-- The both-on currents are read into a pump node and a C1 node held by
-  ideal sources, not into the filter. Into a held output the detector and
-  pump put 1.27 times the charge that they put into the filter (pd_slope
-  held over free, loop bench at tt of the CI run of 7727fef), so the pump's
-  and ladder's figures near fref are likely low, that is on the safe side,
-  by up to about that ratio; the free reading was not made.
-- The pulse's current is the small-signal current of the both-on state held
-  at DC, averaged over the pulse. The switching edges of the pulse itself
-  were not simulated with a supply ripple.
+  pulse and by the detector's sampling. The noise figures cover 10 kHz to
+  100 MHz, and the folded noise is not included.
+- The controller's own supply is not a path of its own. Its outputs are
+  static levels whose receivers are on the moving supply in the decks (band
+  inputs, trim bits, swallow count), and its switching currents were not
+  simulated.
+- The both-on currents are read into a held pump node and C1 node, not into
+  the filter, which puts about 1.27 times the charge into a held node, so the
+  pump's and ladder's figures near fref are likely on the safe side by up to
+  that ratio.
+- The pulse's own switching edges were not simulated with a supply ripple.
+- The paths were not run with mismatch or on an extracted netlist, and the
+  vco input capacitance of the worst point is the channel-2 point's.
