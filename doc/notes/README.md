@@ -13,6 +13,7 @@ block, one line a note.
 - [vco-bench-control.md](vco-bench-control.md): vco bench's tuning table lost to wrdata and a vector name.
 - [vco-bench-step-by-band.md](vco-bench-step-by-band.md): vco bench steps each band by its period, with a halving retry.
 - [vco-pushing-settle.md](vco-pushing-settle.md): settling windows of the supply pushing run, retried with a doubled wait.
+- [vco-band-drivers.md](vco-band-drivers.md): band bits buffered on vddr inside the cell, sizes, bench before and after, driver path's sensitivity.
 
 ## 2. Pump and bias
 
@@ -80,10 +81,12 @@ block, one line a note.
 - [loop-ring-read-coupled-buffer.md](loop-ring-read-coupled-buffer.md): ring in the loop read from o1 behind the coupled buffer.
 - [loop-coupling-start.md](loop-coupling-start.md): output buffer's coupling capacitor started at its running charge.
 - [loop-lock-operating-point.md](loop-lock-operating-point.md): lock deck operating point seeded from the first-edge deck.
+- [make-sim-progress.md](make-sim-progress.md): the main job's progress line, and why it gives CPU minutes and not simulated ns.
 - [loop-cpu-time.md](loop-cpu-time.md): CPU time of the transistor loop per simulated ns.
 - [loop-model-agreement.md](loop-model-agreement.md): both models against the transistor loop, and six attempts.
 - [model-behavioural-loop.md](model-behavioural-loop.md): behavioural loop deck, its blocks and the controller in d_cosim.
 - [model-fit.md](model-fit.md): fit of the behavioural loop from block runs at a corner.
+- [model-relock-every-pair.md](model-relock-every-pair.md): relock of every one-channel write in a band, pulse by pulse, and the worst on the behavioural loop.
 - [model-ring-edge-jitter.md](model-ring-edge-jitter.md): behavioural ring edges jittered by one time step.
 - [model-ring-start-phase.md](model-ring-start-phase.md): behavioural ring's start phase, moved outside idt's initial condition.
 - [model-bands-deck-exit.md](model-bands-deck-exit.md): ring deck exit status at ss after a complete run, now quit.
