@@ -17,9 +17,11 @@ and no limit of the specification was eased. A second reading of the fixed
 plan added R1 to R3, and a review of the first loop on transistors added L1
 to L9. The crossings of the ranges, run once outside CI, added X1 to X4,
 which are mended and held as rows. A review of the signed-off state added M1
-and M2, and a review of the plan of the quarter-rate output added Q1 to Q5. A
-fault whose cover is a part not built
-yet, or which is not mended yet, is listed in ``signoff/pending``.
+and M2, and a review of the plan of the quarter-rate output added Q1 to Q5.
+The plans of the ring supply and of the jitter (S1 to S5, J1 to J5) are in
+section 5, and the review of the core scaled by five (V1 to V6) in section 6.
+A fault whose cover is a part not built yet, or which is not mended yet, is
+listed in ``signoff/pending``.
 
 2. Faults and their cover
 =========================
@@ -413,9 +415,8 @@ impedance for the row jitter_low. The supply plan was set aside and the ring
 got its own supply pin, vddr. The jitter plan is built with k = 5, because
 the noise bench's worst point at k = 4 was 0.954 ps at tt, above the 0.9 ps
 that J3 set for taking k = 5 (doc/notes/loop-core-scaling.md). The supply
-figures of vdd for the pump and bias, the ladder, the dividers and the output
-buffer are not built, so S3 and J2 are covered only for vddr and stay listed
-in ``signoff/pending`` (supply_figures).
+figures of every path, on vddr and on vdd, are given by the noise bench
+(section 6, V1 and V2).
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +436,8 @@ in ``signoff/pending`` (supply_figures).
        and plate-bias wells), which every testbench ties to vdd.
      - The noise bench at every corner gives the ring's pushing at the
        channel-2 point and at the corner's two extreme lock points, and the
-       ripple and flat noise on vddr that add 0.5 ps rms (vddr_* figures);
+       ripple and flat noise on vddr whose own jitter is 0.5 ps rms
+       (vddr_* figures, section 6, V2);
        the vco bench gives the ring's rail current.
    * - S2
      - A saturated header leaves too little tuning above vcal_mid for a
@@ -451,9 +453,9 @@ in ``signoff/pending`` (supply_figures).
      - Supply figures are to come from short static decks and ``.ac`` runs
        of each block's netlist with vdd as the source. The filter stays on
        vss.
-     - For vddr, the noise bench's static supply steps and the linear loop.
-       The decks for vdd of the other blocks are not built
-       (supply_figures in ``signoff/pending``).
+     - The noise bench at every corner in CI: vddr and every vdd path from
+       short static decks and ``.ac`` runs of each block's netlist
+       (bench/supply.tcl, ``doc/notes/supply-vdd-figures.md``).
    * - S4
      - A header in saturation puts its whole drain noise into the ring.
      - minor
@@ -481,9 +483,10 @@ in ``signoff/pending`` (supply_figures).
      - serious
      - jitter_low is device noise only, and the datasheet is to give the rail
        noise and ripple that add 0.5 ps, with the rail current.
-     - vddr: noise bench at every corner (vddr_added_ps and the ripple and
-       flat noise that give it). vdd of the other blocks: not built
-       (supply_figures in ``signoff/pending``).
+     - The noise bench at every corner in CI: the ripple and flat noise on
+       vddr and on every vdd path whose own jitter is 0.5 ps rms, added in
+       root sum square (supply_total_ps), at channel 2 and at the worst lock
+       point (section 6, V2).
    * - J3
      - Channel 2 from cold is not the worst lock point, and a fixed kick is a
        quarter of its size on nodes four times larger.
@@ -513,3 +516,94 @@ in ``signoff/pending`` (supply_figures).
        at ss (doc/notes/force-settling.md); the count window's mean error is
        0.04% of the trim's slope, so the 8-cycle waits stand; the logic and
        model benches run the calibration at every corner in CI.
+
+
+6. Review of the scaled core
+============================
+
+The core scaled by five was reviewed once it met every row and jitter_low at
+every corner. The review ran CI again on a fresh clone, recomputed seven
+figures from the logs by independent means, and swept the cp deck at ss below
+its window. The recomputations agreed with the project, and the faults below
+are what the scaling left open. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - vdd reaches the ring through the gates of the band switches, which
+       the controller's outputs drive at vdd (about 1.1 MHz/mV at ff code 15
+       by estimate), and the detector, the reference buffer, qclk and qdiv
+       have no supply figure.
+     - serious
+     - The vco buffers its band bits on vddr inside the cell, so that vdd
+       reaches the ring only through its loads. The remaining vdd paths get
+       figures from short static decks and ``.ac`` runs.
+     - vco bench at every corner in CI (band plan, overlap, fine range and
+       the switch gates' rise at code 15 with the drivers); the noise bench's
+       supply_ring deck at every corner in CI (vdd into the ring through the
+       band inputs, and vddr with the drivers); ``make crossings`` with the
+       drivers (``doc/notes/vco-band-drivers.md``,
+       ``doc/notes/range-crossings.md`` section 7).
+   * - V2
+     - Each supply figure let the loop's total rise by 0.5 ps, so each was a
+       term of about 1 ps on its own, and each was read at channel 2 only,
+       while the pushing moves by 15% over the lock points at ss.
+     - serious
+     - Each figure is the ripple or noise whose own jitter is 0.5 ps rms,
+       added in root sum square to the loop's own jitter, with the total
+       stated, at channel 2 and at the worst lock point.
+     - noise bench at every corner in CI: every path's figures at channel 2
+       and with the suffix _worst at the worst lock point, with
+       supply_total_ps (bench/supply.tcl, model/mazclk/supply.py,
+       tests/test_supply.py, ``doc/notes/supply-vdd-figures.md``).
+   * - V3
+     - Relock was judged on channel 2 and its neighbour only, while the
+       phase margin that relock follows is least elsewhere (57.0° at ff).
+     - serious
+     - Every one-channel write between channels that share a band, both
+       ways, at every lock point that calibration or a write can set, on
+       the pulse-by-pulse model (``mazclk.relock``), and the worst pair on
+       the behavioural loop with the controller, which the relock row
+       judges.
+     - model bench at every corner in CI: relock_ns of the worst pair, named
+       by relock_from_channel, relock_to_channel, relock_band and
+       relock_calibration_channel (tests/test_relock.py,
+       ``doc/notes/model-relock-every-pair.md``).
+   * - V4
+     - A one-channel write locks the loop at 0.190 V at ss, below the 0.20 to
+       0.45 V window over which the cp bench swept.
+     - minor
+     - The cp bench also gives its mismatch over 0.15 to 0.50 V, set in the
+       datasheet beside the lowest and highest lock vctrl in reach. The
+       row keeps its window.
+     - cp bench at every corner in CI (mismatch_wide_pct and the mismatch at
+       0.15, 0.17, 0.19 and 0.50 V); the datasheet's section 6 sets them
+       beside the lowest and highest lock vctrl in reach.
+   * - V5
+     - The README held two tables of the run before the scaling and a
+       results section that read as a run history, the scaling note said
+       that every pole was kept, the model kept the unscaled pump current
+       and trim unit, and two documents said that 35 µV costs 1 ps.
+     - minor
+     - One results table made from the CI run of this change, the history
+       moved to ``doc/notes/run-history.md`` with an index of the notes by
+       block, the scaling note and the constants corrected.
+     - README and datasheet made from the CI run of this change;
+       ``doc/notes/loop-core-scaling.md``; model/mazclk/loop.py.
+   * - V6
+     - The noise bench took 84 of the 437 CPU minutes of CI, 55 of them in
+       three ring readings of 240 kicks.
+     - minor
+     - Ring readings of 54 kicks in place of 240: o1 is kicked through the
+       cycle and vring through a third, o2 and o3 are o1's copies, checked by
+       one pair each; the outbuf deck starts from settled plates.
+     - CI time table (``doc/notes/ci-time.md`` section 7) and
+       ``doc/notes/noise-bench-cpu.md``; the noise bench's jitter figures at
+       every corner in CI.
