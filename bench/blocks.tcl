@@ -296,6 +296,51 @@ proc blocks::python {args} {
     return [values $text]
 }
 
+# One Python process for many calls of a command of the model, because
+# importing the loop model costs about 3 s of CPU a call. Each request is the
+# argument list of `python -m mazclk.MODULE COMMAND`, and its figures come
+# back numbered in request order (name_0, name_1 and so on).
+proc blocks::numbered {module command requests} {
+    set script [string map [list @MODULE@ $module @COMMAND@ $command] {
+import contextlib, io, shlex, sys
+from mazclk import @MODULE@ as module
+for index, line in enumerate(sys.stdin):
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        status = module.main(["@COMMAND@"] + shlex.split(line))
+    if status:
+        sys.exit(status)
+    for row in text.getvalue().splitlines():
+        name, value = row.split(" = ")
+        print(f"{name}_{index} = {value}")
+}]
+    return [python -c $script << [join $requests \n]]
+}
+
+# The ports, parameters and lines of one subcircuit of the corner's netlist,
+# up to and without its .ends line
+proc blocks::subckt_lines {cell} {
+    variable state
+    set inside 0
+    set lines {}
+    foreach line [split [read_text $state(netlist)] \n] {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
+            set ports {}
+            set parameters {}
+            foreach word $rest {
+                if {[string first = $word] >= 0} { lappend parameters $word } else { lappend ports $word }
+            }
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^\s*\+} $line]} { error "$cell: continuation lines are not read: '$line'" }
+        if {[regexp -nocase {^\s*\.ends} $line]} { return [list $ports $parameters $lines] }
+        lappend lines $line
+    }
+    error "no complete $cell subcircuit in $state(netlist)"
+}
+
 # ============================================================================
 # Ring frequency
 # ============================================================================

@@ -161,31 +161,12 @@ proc sampled_request {fit band from code_from to code_to window} {
     return $request
 }
 
-# Relocks of all pairs from one Python process, because importing the loop
-# model costs about 3 s of CPU a call; figures come back numbered in order.
-proc sampled_relocks {requests} {
-    set script {
-import contextlib, io, shlex, sys
-from mazclk import relock
-for index, line in enumerate(sys.stdin):
-    text = io.StringIO()
-    with contextlib.redirect_stdout(text):
-        status = relock.main(["sampled"] + shlex.split(line))
-    if status:
-        sys.exit(status)
-    for row in text.getvalue().splitlines():
-        name, value = row.split(" = ")
-        print(f"{name}_{index} = {value}")
-}
-    return [blocks::python -c $script << [join $requests \n]]
-}
-
 set sampled_started [cpu_seconds]
 set requests {}
 foreach key $keys {
     lappend requests [sampled_request $fit {*}$key $sampled_window]
 }
-set found [sampled_relocks $requests]
+set found [blocks::numbered relock sampled $requests]
 set figures {}
 set index 0
 foreach key $keys {

@@ -120,34 +120,12 @@ set reset    [dict get $detector reset]
 # ============================================================================
 # Ring with its supply node brought out
 # ============================================================================
-# The ports, parameters and lines of one subcircuit of the corner's netlist,
-# up to and without its .ends line
-proc subckt_lines {cell} {
-    set inside 0
-    set lines {}
-    foreach line [split [blocks::read_text $blocks::state(netlist)] \n] {
-        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
-            set ports {}
-            set parameters {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} { lappend parameters $word } else { lappend ports $word }
-            }
-            set inside 1
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp {^\s*\+} $line]} { error "$cell: continuation lines are not read: '$line'" }
-        if {[regexp -nocase {^\s*\.ends} $line]} { return [list $ports $parameters $lines] }
-        lappend lines $line
-    }
-    error "no complete $cell subcircuit in $blocks::state(netlist)"
-}
 
 # The kicks must reach vring, which is internal to the vco cell, so the
 # corner's own vco subcircuit is copied under another name with vring added
 # to its ports. Its devices are read from the same text for the noise runs.
 proc ring_cell {} {
-    lassign [subckt_lines vco] ports parameters lines
+    lassign [blocks::subckt_lines vco] ports parameters lines
     set text ".subckt vco_open $ports vring $parameters\n"
     set devices {}
     foreach line $lines {

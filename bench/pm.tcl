@@ -5,29 +5,6 @@
 
 source [file join [file dirname [info script]] blocks.tcl]
 
-# ============================================================================
-# Margins
-# ============================================================================
-# Margins of all points from one Python process, because importing the loop
-# model costs about 3 s of CPU a call. Each request is the argument list of
-# `mazclk.cli pm`, and its figures come back numbered in request order.
-proc margins {requests} {
-    set script {
-import contextlib, io, shlex, sys
-from mazclk import cli
-for index, line in enumerate(sys.stdin):
-    text = io.StringIO()
-    with contextlib.redirect_stdout(text):
-        status = cli.main(["pm"] + shlex.split(line))
-    if status:
-        sys.exit(status)
-    for row in text.getvalue().splitlines():
-        name, value = row.split(" = ")
-        print(f"{name}_{index} = {value}")
-}
-    return [blocks::python -c $script << [join $requests \n]]
-}
-
 blocks::init pm
 set channels {0 1 2 3 4}
 set reference 2
@@ -87,7 +64,7 @@ foreach key $keys {
     lappend requests [list --icp $icp --kvco [expr {abs([dict get $lock kvco])}] --n [expr {28 + $channel}] \
                           --fref $blocks::fref {*}$filter_args]
 }
-set found [margins $requests]
+set found [blocks::numbered cli pm $requests]
 
 set worst {}
 set written 0

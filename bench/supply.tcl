@@ -45,31 +45,10 @@ proc supply::number {name} { return [blocks::number [get $name] $name] }
 # ============================================================================
 # Decks
 # ============================================================================
-# The ports, parameters and lines of one subcircuit of the corner's netlist
-proc supply::cell_lines {cell} {
-    set inside 0
-    set lines {}
-    foreach line [split [blocks::read_text $blocks::state(netlist)] \n] {
-        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
-            set ports {}
-            set parameters {}
-            foreach word $rest {
-                if {[string first = $word] >= 0} { lappend parameters $word } else { lappend ports $word }
-            }
-            set inside 1
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp {^\s*\+} $line]} { error "$cell: continuation lines are not read: '$line'" }
-        if {[regexp -nocase {^\s*\.ends} $line]} { return [list $ports $parameters $lines] }
-        lappend lines $line
-    }
-    error "no complete $cell subcircuit in $blocks::state(netlist)"
-}
 
 # cpbias with the ladder's top device on a supply of its own (vddl)
 proc supply::cpbias_open {} {
-    lassign [cell_lines cpbias] ports parameters devices
+    lassign [blocks::subckt_lines cpbias] ports parameters devices
     if {$ports ne {en iref vcal_lo vcal_mid vcal_hi vdd vss}} { error "cpbias ports are '$ports'" }
     set text ".subckt cpbias_open $ports vddl $parameters\n"
     set resistors {}

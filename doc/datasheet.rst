@@ -346,17 +346,21 @@ about 2500 µm².
 
 The jitter is a model estimate from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis and its devices are silent in
-a transient. The noise bench measures the ring's impulse sensitivity with 60
-charge kicks on each of o1, o2, o3 and vring, in pairs of opposite sign at
-one phase of the cycle (2.5 fC on the 720-fin stages, scaled with the
-nodes), takes every ring device's drain noise from ``.noise`` at 30 bias
+a transient. The noise bench measures the ring's impulse sensitivity with
+charge kicks in pairs of opposite sign at one phase of the cycle (2.5 fC on
+the 720-fin stages, scaled with the nodes): 15 pairs on o1 through the cycle
+and 10 on vring through a third of it, which repeats three times a cycle.
+o2 and o3 are o1's curve shifted by two thirds and one third of a cycle,
+checked by one pair on each, which must agree within 5% of the peak. The
+bench takes every ring device's drain noise from ``.noise`` at 60 bias
 points of the cycle, and the pump and bias noise from ``.noise`` in and out
 of the reset pulse. R1 and R3 add 4kTR, and the reference buffer and divider
 are a stated estimate of 0.3 ps rms on each reference edge. Every source goes
 through the linear loop at the measured Kvco and detector gain, and the
 output is integrated from 10 kHz to 100 MHz. The method is in
 ``doc/notes/noise-budget.md``, the kick pairs in
-``doc/notes/noise-isf-sign-pairs.md``.
+``doc/notes/noise-isf-sign-pairs.md`` and ``doc/notes/noise-isf-next-kick.md``,
+and the cut from 240 kicks a reading in ``doc/notes/noise-bench-cpu.md``.
 
 The ring is read at three lock points of each corner: that of channel 2,
 which the row jitter keeps, and the lowest and highest lock vctrl over every
@@ -369,7 +373,8 @@ The loop core is scaled in impedance by five for the row jitter_low
 (``doc/notes/loop-core-scaling.md``). The budget by source is given below
 (model on schematic block runs), before the scaling (CI run of commit
 13d4877 at ss, ``signoff sim signoff/mazclk.toml noise --corner tt,ff`` on
-the same commit) and after it (CI run of commit ed8b1f2).
+the same commit) and after it (CI run of commit 1b7cbd5, with the band
+drivers on vddr and the ring readings of 54 kicks).
 
 =============================================  ========  ========  ========  ========  ========  ========
 Source (ps rms, 10 kHz to 100 MHz)             tt        ss        ff        tt        ss        ff
@@ -379,10 +384,10 @@ Ring devices                                   1.23      1.31      0.97      0.5
 Pump and bias                                  0.37      0.38      0.32      0.18      0.19      0.15
 R1                                             0.74      0.72      0.66      0.34      0.35      0.30
 R3                                             1.02      1.03      0.90      0.34      0.35      0.29
-Reference buffer and divider (estimate)        0.10      0.11      0.11      0.10      0.11      0.11
+Reference buffer and divider (estimate)        0.10      0.11      0.11      0.10      0.10      0.11
 Total, channel 2                               1.80      1.85      1.52      0.76      0.81      0.64
-Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5     -88.9     -88.1     -90.3
-Flicker corner of the ring (MHz)               0.25      0.20      0.23      0.25      0.21      0.23
+Free-running ring at 1 MHz (dBc/Hz)            -82.0     -81.3     -83.5     -88.9     -88.1     -90.4
+Flicker corner of the ring (MHz)               0.25      0.20      0.23      0.25      0.20      0.23
 =============================================  ========  ========  ========  ========  ========  ========
 
 The worst lock point and its terms are below (same run). At every corner it
@@ -397,88 +402,105 @@ jitter_worst_ps (limit 1.0)                    0.85      0.91      0.75
   band                                         7         3         15
   channel                                      4         2         3
   trim code                                    8         14        8
-  lock vctrl (V)                               0.201     0.190     0.228
-  ring devices (upper bound)                   0.75      0.81      0.68
+  lock vctrl (V)                               0.201     0.189     0.228
+  ring devices (upper bound)                   0.76      0.81      0.68
   pump and bias                                0.14      0.16      0.11
   R1                                           0.25      0.26      0.21
   R3                                           0.24      0.26      0.20
   reference and divider                        0.08      0.08      0.08
-points judged                                  13        10        18
+points judged                                  13        10        17
 =============================================  ========  ========  ========
 
-Ring supply
------------
+Supply
+------
 
 The ring has no supply regulation, so supply noise enters its frequency
 directly (review findings L4 and S1), and the budgets above hold no supply
-term. The ring's supply vddr is an integration requirement of the IP: it is
-brought out on a pin of its own and must be fed from a quiet rail. The table
-gives, at the channel-2 lock point, the pushing (from two static supply steps
-of 10 mV after the kicks), and the ripple and flat noise on vddr that add
-0.5 ps rms to the loop's own jitter there, through the linear loop (CI run of commit ed8b1f2).
-The ring's rail current is the vco bench's, over every band at vcal_mid.
+term. The ring's supply vddr is brought out on a pin of its own and must be
+fed from a quiet rail. The band bits are buffered inside the vco on vddr, so
+vdd reaches the ring only through its loads. Every other block hangs on vdd.
 
-=============================================  ========  ========  ========
-vddr                                           tt        ss        ff
-=============================================  ========  ========  ========
-Pushing at the lock point (MHz/mV)             18.6      17.5      17.5
-Loop jitter at the lock point (ps rms)         0.76      0.81      0.64
-Added by the supply on its own (ps rms)        1.01      1.03      0.95
-Ripple at 250 MHz (mV)                         0.90      0.98      0.90
-Worst sinusoid in band (µV)                    21        27        23
-  at (MHz)                                     3.3       3.5       4.1
-Flat noise, 10 kHz to 100 MHz (nV/√Hz)         4.5       5.1       4.7
-Ring rail current, every band (mA)             6.4-6.5   4.1-4.2   9.8-9.9 
-=============================================  ========  ========  ========
+Each supply figure below is the ripple or flat noise whose own jitter is
+0.5 ps rms. It adds to the loop's own jitter J in root sum square, so one
+such term gives √(J² + 0.5²), which the table states. Every figure is read at
+the channel-2 lock point and at the corner's worst lock point (that of
+jitter_worst_ps), from short static decks and ``.ac`` runs of each block's
+own netlist at the point, taken through the linear loop (noise bench, CI run
+of commit 1b7cbd5, model on schematic block runs). The decks and the
+reading are in ``doc/notes/supply-vdd-figures.md``. The ripple is given at
+250 MHz and as the least sinusoid in the band with its frequency, and the
+flat noise over 10 kHz to 100 MHz. The table gives the lock points and vddr.
 
-vdd
----
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+vddr                                       tt ch 2      tt worst     ss ch 2      ss worst     ff ch 2      ff worst
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+Lock point: band, channel                  7, 2         7, 4         2, 2         3, 2         14, 2        15, 3
+Lock vctrl (V)                             0.312        0.201        0.336        0.189        0.346        0.228
+Loop's own jitter J (ps rms)               0.763        0.849        0.812        0.910        0.643        0.750
+J and one supply term (ps rms)             0.912        0.985        0.953        1.04         0.815        0.901
+Pushing (MHz/mV)                           18.6         17.3         17.4         15.7         17.5         15.0
+Ripple at 250 MHz (mV)                     0.449        0.515        0.479        0.533        0.479        0.577
+Least in band (µV)                         10.6         7.27         13.3         8.34         12.1         7.64
+  at (MHz)                                 3.30         2.36         3.53         2.16         4.13         2.79
+Flat noise (nV/√Hz)                        2.24         2.06         2.47         2.19         2.51         2.28
+Ring rail current, every band (mA)         6.4-6.5                   4.1-4.2                   9.8-9.9
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
 
-The pump and bias, the calibration ladder, the dividers and the output
-buffer stay on vdd. The noise bench gives their figures at the same
-channel-2 lock point, each path alone adding 0.5 ps rms to the loop's own
-jitter (model on schematic block runs, CI run of commit 7727fef): the pump
-and bias and the ladder from ``.ac`` runs of cp, cpbias and lpf with vdd as
-the source (the ladder on a pin of its own in a copy of cpbias), taken into
-the loop as a disturbance of vctrl, with the reset pulse folding a
-sinusoid near fref into the band; the dividers and the output buffer from
-their edge delay at vdd 10 mV below and above, through the loop's low pass
-for the fdiv edge and straight to the output for the buffer. The decks and
-the reading are in ``doc/notes/supply-vdd-figures.md``.
+The worst point allows less than channel 2 on vddr, because the loop's
+peaking sits lower there (2.2 to 2.8 MHz against 3.3 to 4.1 MHz), where a
+frequency error turns into more phase. The ring's rail current is the vco
+bench's, over every band at vcal_mid.
 
-=============================================  ========  ========  ========
-vdd, each path alone                           tt        ss        ff
-=============================================  ========  ========  ========
-Pump and bias: ripple near 250 MHz (mV)        1.84      1.98      2.2
-Pump and bias: worst in band (mV)              54.5      42.0      65.2
-  at (MHz)                                     42        26        67
-Pump and bias: flat noise (µV/√Hz)             4.5       3.9       5.1
-Ladder: ripple near 250 MHz (mV)               72.7      199       38.7
-Ladder: worst in band (mV)                     144       72.7      272
-Ladder: flat noise (µV/√Hz)                    18.0      11.5      27.2
-Dividers: fdiv edge delay (ps/mV)              -0.19     -0.28     -0.12
-Dividers: worst in band and near 250 MHz (mV)  6.47      4.66      9.41
-  at (MHz)                                     2.3       2.2       3.1
-Dividers: flat noise (µV/√Hz)                  1.44      0.93      2.03
-Output buffer: edge delay (ps/mV)              -0.056    -0.070    -0.045
-Output buffer: any frequency (mV)              25.2      21.0      29.8
-Output buffer: flat noise (µV/√Hz)             1.78      1.48      2.11
-=============================================  ========  ========  ========
+The vdd paths are given below at the same points, each alone. vdd into the
+ring (the band drivers' inputs, the cell's vdd pin and its loads, with vddr
+held) pushes -0.008 to -0.013 MHz/mV, so it allows more than 0.6 V at
+250 MHz and 10 mV or more in band, and is left out of the table.
 
-The four paths share vdd, so their errors add: taken in phase at one
-frequency, the least in-band ripples of the pump, dividers and buffer give
-4.7 mV at tt, 3.5 mV at ss and 6.4 mV at ff for vdd, set by the dividers,
-two orders above the ring's figure on vddr. The pump's figure near 250 MHz
-holds for ripple not locked to the reference; ripple at a harmonic of the
-reference is folded to a static phase offset. It takes the pulse's current
-into nodes held at the lock vctrl, which carry more current than the filter
-(1.27 times for the detector's charge at tt), so it errs on the safe side. Not measured: vdd of the
-ring's band-switch gates (the review's estimate is 1.1 MHz/mV at ff code
-15, which would make it the tightest path on vdd), of the detector and the
-reference buffers, of the controller and of the quarter-rate output, and
-supply noise folded from the harmonics of the reference; they stand in
-``signoff/pending`` (supply_vdd_other_paths).
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+vdd, each path alone                       tt ch 2      tt worst     ss ch 2      ss worst     ff ch 2      ff worst
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
+Pump and bias: at 250 MHz (mV)             0.917        1.05         0.962        1.05         1.16         1.20
+Pump and bias: least in band (mV)          27.1         41.3         20.4         29.2         34.5         60.4
+  at (MHz)                                 42.1         45.9         26.5         26.2         67.0         74.1
+Pump and bias: flat noise (µV/√Hz)         2.25         3.50         1.92         2.80         2.70         4.95
+Ladder: at 250 MHz (mV)                    36.1         35.3         96.7         92.2         20.4         18.7
+Ladder: least in band (mV)                 71.5         120          35.3         37.3         144          278
+Ladder: flat noise (µV/√Hz)                8.93         14.3         5.57         6.82         14.4         26.0
+Dividers: edge delay (ps/mV)               -0.190       -0.188       -0.283       -0.287       -0.117       -0.110
+Dividers: least in band (mV)               3.22         3.05         2.26         2.12         4.97         4.77
+  at (MHz)                                 2.33         1.79         2.24         1.53         3.10         2.29
+Dividers: flat noise (µV/√Hz)              0.715        0.907        0.452        0.590        1.08         1.47
+Detector: edge delay (ps/mV)               -0.0082      -0.0082      -0.0121      -0.0121      -0.0054      -0.0054
+Detector: least in band (mV)               74.5         70.0         52.9         50.3         108          97.3
+Reference buffer: edge delay (ps/mV)       -0.042       -0.042       -0.064       -0.064       -0.027       -0.027
+Reference buffer: least in band (mV)       14.5         13.7         10.1         9.59         21.8         19.7
+Output buffer: edge delay (ps/mV)          -0.057       -0.060       -0.071       -0.070       -0.045       -0.049
+Output buffer: any frequency (mV)          12.4         11.9         9.99         10.1         15.6         14.4
+qclk: any frequency (mV)                   29.0         29.3         21.1         21.0         39.4         39.7
+qdiv: any frequency (mV)                   15.6         15.6         10.1         10.0         23.4         24.2
+Every path at once: least in band (mV)     1.54         1.42         1.15         1.08         2.28         2.00
+Every path at once: at 250 MHz (mV)        0.591        0.634        0.538        0.554        0.768        0.773
+Every path at once: flat noise (µV/√Hz)    0.216        0.243        0.154        0.178        0.299        0.340
+=========================================  ===========  ===========  ===========  ===========  ===========  ===========
 
+The dividers, the detector and the reference buffer reach the output through
+the loop's low pass, so their least in-band figure is also their figure at
+250 MHz, where the detector's sampling folds a sinusoid into the band. The
+output buffer, qclk and qdiv are past the loop and have one figure at every
+frequency; on the quarter-rate outputs their delays add. The reference
+buffer is two kit INVx2_ASAP7_75t_R on vdd, which every bench puts in front
+of the detector and which stand for the integrator's buffer, since the IP has
+none. All paths share vdd, so the last rows sum every path's sensitivity in
+magnitude, which bounds them falling in phase at one frequency: 1.1 to
+2.3 mV in band and 0.54 to 0.77 mV at 250 MHz, set near 250 MHz by the pump's
+reset pulse, which takes the supply's current into the filter. Ripple that is
+itself a harmonic of the reference is folded to a static phase offset and
+adds no jitter. The pump's figure takes the pulse's current into nodes held
+at the lock vctrl, which carry more current than the filter (1.27 times for
+the detector's charge at tt), so it errs on the safe side. The
+controller's outputs are static in lock: its band bits reach the ring
+through the drivers on vddr, and its trim bits move with vdd in the pump's
+figure.
 
 8. Wire loads and margins
 =========================
