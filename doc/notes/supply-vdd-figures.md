@@ -176,41 +176,57 @@ MHz/mV), so the vddr figures were read from that sum before, and were about
 
 ## 5. Band drivers on vddr
 
-A version of the vco that buffers each band bit with an inverter pair on
-vddr was read in one-off runs of the supply_ring deck (that vco's netlist
-with each corner's header, at the lock points of the runs above), which the
-bench does not repeat. vdd then reaches the ring at about −0.01 MHz/mV, near
-the deck's resolution of 8 kHz/mV, against −0.8 to −3.2 MHz/mV with the bits
-at the switch gates. vddr alone then carries the band gates too and pushes
-15.0 to 18.6 MHz/mV, about the sum of the two paths before.
+The band drivers (each band bit through an inverter pair on vddr) were
+merged after the runs of section 4. With them the noise bench ran through at
+ss only (commit 4f61e9b, `signoff sim signoff/mazclk.toml noise --corner ss`
+on 2026-12-23, same run folder). It stopped before the supply decks at tt,
+where the kicks on vring of the low ring reading (band 7, channel 4, 0.201 V)
+differed by 12.1% between their signs, and at ff, where those of the mid
+reading differed by 11.1%, both above the ISF reading's 10% limit for a
+linear kick.
 
-| Point, drivers on vddr | vdd into the ring (MHz/mV) | vddr alone (MHz/mV) |
+At ss every path outside the ring agrees with section 4 within 1%. The ring
+paths move as the table below gives.
+
+| Figure at ss, drivers on vddr | channel 2 | worst |
+|---|---|---|
+| vddr alone: pushing (MHz/mV) | 17.4 | 15.7 |
+| vddr alone: ripple at fref (mV) | 0.479 | 0.533 |
+| vddr alone: least ripple in band (µV at MHz) | 13.3 at 3.53 | 8.34 at 2.16 |
+| vddr alone: flat noise (nV/√Hz) | 2.47 | 2.19 |
+| vdd into the ring: pushing (MHz/mV) | −0.0107 | −0.0097 |
+| vdd into the ring: least ripple in band (mV at MHz) | 21.6 at 3.53 | 13.5 at 2.16 |
+| vdd into the ring: flat noise (µV/√Hz) | 4.01 | 3.55 |
+| every vdd path at once: ripple at fref (mV) | 0.538 | 0.554 |
+| every vdd path at once: least ripple in band (mV at MHz) | 1.15 at 3.03 | 1.07 at 1.75 |
+| every vdd path at once: flat noise (nV/√Hz) | 154 | 178 |
+
+At tt and ff the ring deck was run alone on the vco with the drivers (its
+netlist with each corner's header, at the lock points of section 4), which
+the bench does not repeat. It gives the two pushing figures that set the
+ring paths.
+
+| Point, drivers on vddr, ring deck alone | vdd into the ring (MHz/mV) | vddr alone (MHz/mV) |
 |---|---|---|
 | tt, channel 2 (band 7, 0.312 V) | −0.0125 | 18.61 |
 | tt, worst (band 7, 0.201 V) | −0.0120 | 17.28 |
-| ss, channel 2 (band 2, 0.337 V) | −0.0106 | 17.43 |
-| ss, worst (band 3, 0.190 V) | −0.0104 | 15.66 |
 | ff, channel 2 (band 14, 0.346 V) | −0.0083 | 17.51 |
 | ff, worst (band 15, 0.228 V) | −0.0098 | 14.98 |
 
-At ss and ff the two windows of the small vdd shift differed by up to
-10 ppm of the ring frequency, which is why the deck's floor is 20 ppm. The
-other paths do not pass through the band bits, so their figures move only
-with the small shift of the lock points that the drivers' load brings, and
-the vddr figures scale with the pushing in the table (about 10% looser).
-
-The whole noise bench with the drivers in the vco (the design after the band
-drivers were merged) stopped at tt before the supply decks: the kicks on
-vring of the low ring reading (band 7, channel 4, 0.201 V) differed by 12.1%
-between their signs, above the ISF reading's 10% limit for a linear kick. That
-run is not in the table above.
+vdd then reaches the ring at about −0.01 MHz/mV, near the deck's resolution
+of 8 kHz/mV, against −0.8 to −3.2 MHz/mV with the bits at the switch gates.
+vddr alone then carries the band gates too and pushes 15.0 to 18.6 MHz/mV,
+about the sum of the two paths before, so the vddr figures are about 10%
+looser. At ss and ff the two windows of the small vdd shift differed by up to
+10 ppm of the ring frequency, which is why the deck's floor is 20 ppm.
 
 ## 6. Reading the figures
 
-vdd into the ring through the band inputs is the tightest vdd path by an
-order of magnitude (41 to 265 µV in band against 2.1 to 5.0 mV for the
-dividers) and sets vdd_all. With the band drivers on vddr it falls by 95 to
-310 times, and the dividers set the in-band figure of vdd again. On vddr the
+With the band bits at the switch gates, vdd into the ring is the tightest
+vdd path by an order of magnitude (41 to 265 µV in band against 2.1 to 5.0 mV
+for the dividers) and sets vdd_all. With the band drivers on vddr its pushing
+falls by 95 to 330 times (13.5 to 21.6 mV in band at ss), and the dividers
+set the in-band figure of vdd again. On vddr the
 worst point allows 6.4 to 7.2 µV in band against 9.6 to 11.9 µV at channel
 2, because the loop's peaking sits lower there (2.2 to 2.8 MHz against 3.3
 to 4.1 MHz), where a frequency error turns into more phase.
@@ -239,7 +255,8 @@ the whole bench's cpu_s.
 | vdd_cpu_s, every supply deck | 188 | 172 | 192 |
 | Whole noise bench, cpu_s | 875 | 815 | 918 |
 
-The two output decks take more than half of it. The supply decks at
+The two output decks take more than half of it. The ss run with the band
+drivers took 190 s in its supply decks and 1042 s in all. The supply decks at
 channel 2 alone took 44 to 48 s a corner before, so the worst point and the
 new paths add 128 to 144 s a corner.
 
