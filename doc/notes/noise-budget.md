@@ -110,9 +110,9 @@ reaches the ring through vring with a mean sensitivity of nearly all of its
 peak.
 
 The supply is the weak side. The ring hangs on its own rail, vddr, through
-its header, which pushes 15.9 to 20.6 MHz/mV alone at the lock points, so a
-supply sinusoid of 6.4 to 12 µV near the loop's crossover, or flat supply
-noise of 1.8 to 2.4 nV/√Hz over the band, has 0.5 ps rms of jitter of its own,
+its header, which pushes 15.0 to 18.6 MHz/mV alone at the lock points, so a
+supply sinusoid of 7.3 to 13 µV near the loop's crossover, or flat supply
+noise of 2.1 to 2.5 nV/√Hz over the band, has 0.5 ps rms of jitter of its own,
 added to the loop's in root sum square (noise bench at channel 2 and at the
 worst lock point of every corner, note "Supply figures of vddr and vdd",
 section 4). The ring needs a quiet supply of its own (a regulator or heavy

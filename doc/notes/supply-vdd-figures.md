@@ -28,8 +28,8 @@ readings, which is not always the reading at its own vctrl. At every corner
 the worst point lies at the corner's lowest lock vctrl, which the low reading
 reads. At ss it took the low reading. At tt (band 7, channel 4, 0.201 V) and
 ff (band 15, channel 3, 0.228 V) it took the high reading (band 6 at 0.420 V
-and band 12 at 0.470 V, both channel 1), so its divider, buffer, qclk and
-qdiv decks ran on that reading's waves at 7.25 GHz. The pushing of vddr and
+on channel 1 at tt, band 13 at 0.465 V on channel 0 at ff), so its divider,
+buffer, qclk and qdiv decks ran on that reading's waves at 7.25 and 7.0 GHz. The pushing of vddr and
 of vdd into the ring is measured by the ring deck at the worst point's own
 band and vctrl, not taken from a reading.
 
@@ -67,12 +67,11 @@ The figure is that pair's, read as a delay of the ref edge against an fb
 edge that does not move, and stands for any reference buffer of similar size
 on vdd.
 
-**Band inputs.** In the vco of the runs in section 4 the band bits drive the
-switch gates and the plate-bias gates directly, so their high level is vdd.
-With the band drivers they drive inverter pairs on vddr instead (section 5).
-Either way the deck moves vdd of the band inputs, the cell's vdd pin (its
-dummy load) and the loads together, which is every vdd path into the ring
-frequency, while vddr stays put.
+**Band inputs.** The band bits drive inverter pairs on vddr, whose outputs
+drive the switch gates and the plate-bias gates (before these drivers the
+bits drove the gates directly at vdd, section 5). The deck moves vdd of the
+band inputs, the cell's vdd pin (its dummy load) and the loads together,
+which is every vdd path into the ring frequency, while vddr stays put.
 
 **Pump and bias, ladder.** The idle copy's DC is held at the lock vctrl
 through 1 GH from vctrl, which stands for the loop's correction of the idle
@@ -115,130 +114,103 @@ path, which bounds them falling in phase at one frequency.
 The figures below are schematic block runs with model estimates from
 simulated sensitivities, made by `signoff sim signoff/mazclk.toml noise
 --corner X` for X = tt, ss and ff on 2026-12-23, one corner at a time, on
-the bench and model files of commit bf2ad62, whose vco still drives the band
-switches from the band bits directly (the ring deck's window floor was
-loosened from 5 to 20 ppm after these runs, and every window passed the
-tighter floor). Run folders: build/signoff/mazclk.sim.noise/spec/noise/X.
-The table gives each point's loop figures first, then every path.
+commit f12edb4 (the vco with its band bits buffered on vddr). Run folders:
+build/signoff/mazclk.sim.noise/spec/noise/X. The table gives each point's
+loop figures first, then every path.
 
 | Figure | tt, channel 2 | tt, worst | ss, channel 2 | ss, worst | ff, channel 2 | ff, worst |
 |---|---|---|---|---|---|---|
-| Lock point (band, channel, vctrl in V) | 7, 2, 0.312 | 7, 4, 0.201 | 2, 2, 0.336 | 3, 2, 0.190 | 14, 2, 0.346 | 15, 3, 0.228 |
-| Loop's own jitter J (ps rms) | 0.762 | 0.847 | 0.81 | 0.907 | 0.643 | 0.75 |
-| Total with one supply term (ps rms) | 0.911 | 0.984 | 0.952 | 1.04 | 0.815 | 0.901 |
-| vddr, ring rail alone: pushing (MHz/mV) | 20.6 | 19.8 | 19.5 | 18.9 | 18.3 | 15.9 |
-| vddr, ring rail alone: ripple at fref (mV) | 0.405 | 0.45 | 0.427 | 0.442 | 0.458 | 0.543 |
-| vddr, ring rail alone: least ripple in band (µV at MHz) | 9.56 at 3.3 | 6.36 at 2.36 | 11.9 at 3.53 | 6.95 at 2.17 | 11.6 at 4.13 | 7.22 at 2.81 |
-| vddr, ring rail alone: flat noise (nV/√Hz) | 2.02 | 1.8 | 2.2 | 1.82 | 2.41 | 2.15 |
-| vdd, band inputs and loads of the ring: pushing (MHz/mV) | -2.05 | -2.5 | -2.13 | -3.23 | -0.8 | -0.934 |
-| vdd, band inputs and loads of the ring: ripple at fref (mV) | 4.08 | 3.55 | 3.93 | 2.58 | 10.5 | 9.25 |
-| vdd, band inputs and loads of the ring: least ripple in band (µV at MHz) | 96.4 at 3.3 | 50.2 at 2.36 | 109 at 3.53 | 40.6 at 2.17 | 265 at 4.13 | 123 at 2.81 |
-| vdd, band inputs and loads of the ring: flat noise (nV/√Hz) | 20.4 | 14.2 | 20.3 | 10.6 | 55.1 | 36.6 |
-| vdd, pump and bias: ripple at fref (mV) | 0.917 | 1.05 | 0.962 | 1.05 | 1.16 | 1.21 |
-| vdd, pump and bias: least ripple in band (mV at MHz) | 27.1 at 42.1 | 41.2 at 45.9 | 20.4 at 26.5 | 29 at 26.2 | 34.5 at 67 | 60.3 at 74.1 |
-| vdd, pump and bias: flat noise (nV/√Hz) | 2246 | 3496 | 1915 | 2784 | 2700 | 4941 |
-| vdd, calibration ladder: ripple at fref (mV) | 36.1 | 35.3 | 96.7 | 92.3 | 20.5 | 18.8 |
-| vdd, calibration ladder: least ripple in band (mV at MHz) | 71.4 at 17.8 | 120 at 17.1 | 35.3 at 12.6 | 37.4 at 6.31 | 144 at 26.4 | 278 at 30.9 |
-| vdd, calibration ladder: flat noise (nV/√Hz) | 8926 | 14303 | 5568 | 6808 | 14404 | 25993 |
-| vdd, prescaler and counters: edge delay (ps/mV) | -0.19 | -0.188 | -0.282 | -0.287 | -0.117 | -0.105 |
-| vdd, prescaler and counters: ripple at fref (mV) | 3.22 | 3.06 | 2.26 | 2.12 | 4.98 | 5 |
-| vdd, prescaler and counters: least ripple in band (mV at MHz) | 3.22 at 2.33 | 3.06 at 1.8 | 2.26 at 2.24 | 2.12 at 1.53 | 4.98 at 3.1 | 5 at 2.29 |
-| vdd, prescaler and counters: flat noise (nV/√Hz) | 715 | 907 | 452 | 588 | 1075 | 1542 |
+| Lock point (band, channel, vctrl in V) | 7, 2, 0.312 | 7, 4, 0.201 | 2, 2, 0.336 | 3, 2, 0.189 | 14, 2, 0.346 | 15, 3, 0.228 |
+| Loop's own jitter J (ps rms) | 0.763 | 0.849 | 0.812 | 0.91 | 0.643 | 0.75 |
+| Total with one supply term (ps rms) | 0.912 | 0.985 | 0.953 | 1.04 | 0.815 | 0.901 |
+| vddr, ring rail alone: pushing (MHz/mV) | 18.6 | 17.3 | 17.4 | 15.7 | 17.5 | 15 |
+| vddr, ring rail alone: ripple at fref (mV) | 0.449 | 0.515 | 0.479 | 0.533 | 0.479 | 0.577 |
+| vddr, ring rail alone: least ripple in band (µV at MHz) | 10.6 at 3.3 | 7.27 at 2.36 | 13.3 at 3.53 | 8.34 at 2.16 | 12.1 at 4.13 | 7.64 at 2.79 |
+| vddr, ring rail alone: flat noise (nV/√Hz) | 2.24 | 2.06 | 2.47 | 2.19 | 2.51 | 2.28 |
+| vdd, band inputs and loads of the ring: pushing (MHz/mV) | -0.0125 | -0.0122 | -0.0107 | -0.00967 | -0.00792 | -0.00976 |
+| vdd, band inputs and loads of the ring: ripple at fref (mV) | 669 | 730 | 778 | 863 | 1059 | 885 |
+| vdd, band inputs and loads of the ring: least ripple in band (mV at MHz) | 15.8 at 3.3 | 10.3 at 2.36 | 21.6 at 3.53 | 13.5 at 2.16 | 26.7 at 4.13 | 11.7 at 2.79 |
+| vdd, band inputs and loads of the ring: flat noise (nV/√Hz) | 3337 | 2922 | 4012 | 3548 | 5557 | 3491 |
+| vdd, pump and bias: ripple at fref (mV) | 0.917 | 1.05 | 0.962 | 1.05 | 1.16 | 1.2 |
+| vdd, pump and bias: least ripple in band (mV at MHz) | 27.1 at 42.1 | 41.3 at 45.9 | 20.4 at 26.5 | 29.2 at 26.2 | 34.5 at 67 | 60.4 at 74.1 |
+| vdd, pump and bias: flat noise (nV/√Hz) | 2248 | 3501 | 1916 | 2795 | 2703 | 4946 |
+| vdd, calibration ladder: ripple at fref (mV) | 36.1 | 35.3 | 96.7 | 92.2 | 20.4 | 18.7 |
+| vdd, calibration ladder: least ripple in band (mV at MHz) | 71.5 at 17.8 | 120 at 17 | 35.3 at 12.6 | 37.3 at 6.31 | 144 at 26.4 | 278 at 30.8 |
+| vdd, calibration ladder: flat noise (nV/√Hz) | 8932 | 14319 | 5570 | 6818 | 14422 | 26010 |
+| vdd, prescaler and counters: edge delay (ps/mV) | -0.19 | -0.188 | -0.283 | -0.287 | -0.117 | -0.11 |
+| vdd, prescaler and counters: ripple at fref (mV) | 3.22 | 3.05 | 2.26 | 2.12 | 4.97 | 4.77 |
+| vdd, prescaler and counters: least ripple in band (mV at MHz) | 3.22 at 2.33 | 3.05 at 1.79 | 2.26 at 2.24 | 2.12 at 1.53 | 4.97 at 3.1 | 4.77 at 2.29 |
+| vdd, prescaler and counters: flat noise (nV/√Hz) | 715 | 907 | 452 | 590 | 1075 | 1474 |
 | vdd, detector: edge delay (ps/mV) | -0.0082 | -0.0082 | -0.0121 | -0.0121 | -0.0054 | -0.0054 |
-| vdd, detector: ripple at fref (mV) | 74.5 | 70 | 52.9 | 50.4 | 108 | 97.4 |
-| vdd, detector: least ripple in band (mV at MHz) | 74.5 at 2.33 | 70 at 1.8 | 52.9 at 2.24 | 50.4 at 1.53 | 108 at 3.1 | 97.4 at 2.29 |
-| vdd, detector: flat noise (nV/√Hz) | 16568 | 20774 | 10556 | 13982 | 23272 | 30024 |
+| vdd, detector: ripple at fref (mV) | 74.5 | 70 | 52.9 | 50.3 | 108 | 97.3 |
+| vdd, detector: least ripple in band (mV at MHz) | 74.5 at 2.33 | 70 at 1.79 | 52.9 at 2.24 | 50.3 at 1.53 | 108 at 3.1 | 97.3 at 2.29 |
+| vdd, detector: flat noise (nV/√Hz) | 16570 | 20781 | 10561 | 14010 | 23305 | 30054 |
 | vdd, reference buffer: edge delay (ps/mV) | -0.042 | -0.042 | -0.0635 | -0.0635 | -0.0267 | -0.0267 |
-| vdd, reference buffer: ripple at fref (mV) | 14.5 | 13.7 | 10.1 | 9.6 | 21.8 | 19.7 |
-| vdd, reference buffer: least ripple in band (mV at MHz) | 14.5 at 2.33 | 13.7 at 1.8 | 10.1 at 2.24 | 9.6 at 1.53 | 21.8 at 3.1 | 19.7 at 2.29 |
-| vdd, reference buffer: flat noise (nV/√Hz) | 3235 | 4056 | 2011 | 2664 | 4707 | 6072 |
-| vdd, output buffer: edge delay (ps/mV) | -0.057 | -0.0597 | -0.0708 | -0.0703 | -0.0456 | -0.0481 |
-| vdd, output buffer: ripple at fref (mV) | 12.4 | 11.9 | 9.98 | 10.1 | 15.5 | 14.7 |
-| vdd, output buffer: least ripple in band (mV at MHz) | 12.4 at 0.01 | 11.9 at 0.01 | 9.98 at 0.01 | 10.1 at 0.01 | 15.5 at 0.01 | 14.7 at 0.01 |
-| vdd, output buffer: flat noise (nV/√Hz) | 877 | 838 | 706 | 712 | 1098 | 1040 |
-| vdd, qclk: edge delay (ps/mV) | -0.0244 | -0.0242 | -0.0336 | -0.0336 | -0.018 | -0.0177 |
-| vdd, qclk: ripple at fref (mV) | 29 | 29.3 | 21 | 21 | 39.4 | 39.8 |
-| vdd, qclk: least ripple in band (mV at MHz) | 29 at 0.01 | 29.3 at 0.01 | 21 at 0.01 | 21 at 0.01 | 39.4 at 0.01 | 39.8 at 0.01 |
-| vdd, qclk: flat noise (nV/√Hz) | 2049 | 2070 | 1488 | 1488 | 2786 | 2817 |
-| vdd, qdiv: edge delay (ps/mV) | -0.0457 | -0.0454 | -0.0703 | -0.0704 | -0.0301 | -0.0303 |
-| vdd, qdiv: ripple at fref (mV) | 15.5 | 15.6 | 10.1 | 10 | 23.5 | 23.3 |
-| vdd, qdiv: least ripple in band (mV at MHz) | 15.5 at 0.01 | 15.6 at 0.01 | 10.1 at 0.01 | 10 at 0.01 | 23.5 at 0.01 | 23.3 at 0.01 |
-| vdd, qdiv: flat noise (nV/√Hz) | 1095 | 1101 | 712 | 710 | 1658 | 1648 |
-| vdd, every path at once: ripple at fref (mV) | 0.516 | 0.538 | 0.474 | 0.456 | 0.718 | 0.721 |
-| vdd, every path at once: least ripple in band (µV at MHz) | 91.3 at 3.28 | 48.7 at 2.36 | 100 at 3.52 | 39.3 at 2.16 | 240 at 4.11 | 117 at 2.79 |
-| vdd, every path at once: flat noise (nV/√Hz) | 18.9 | 13.6 | 18.1 | 10.1 | 47.6 | 33.9 |
+| vdd, reference buffer: ripple at fref (mV) | 14.5 | 13.7 | 10.1 | 9.59 | 21.8 | 19.7 |
+| vdd, reference buffer: least ripple in band (mV at MHz) | 14.5 at 2.33 | 13.7 at 1.79 | 10.1 at 2.24 | 9.59 at 1.53 | 21.8 at 3.1 | 19.7 at 2.29 |
+| vdd, reference buffer: flat noise (nV/√Hz) | 3235 | 4057 | 2012 | 2670 | 4713 | 6078 |
+| vdd, output buffer: edge delay (ps/mV) | -0.0569 | -0.0596 | -0.0708 | -0.0702 | -0.0454 | -0.0491 |
+| vdd, output buffer: ripple at fref (mV) | 12.4 | 11.9 | 9.99 | 10.1 | 15.6 | 14.4 |
+| vdd, output buffer: least ripple in band (mV at MHz) | 12.4 at 0.01 | 11.9 at 0.01 | 9.99 at 0.01 | 10.1 at 0.01 | 15.6 at 0.01 | 14.4 at 0.01 |
+| vdd, output buffer: flat noise (nV/√Hz) | 879 | 839 | 706 | 713 | 1100 | 1019 |
+| vdd, qclk: edge delay (ps/mV) | -0.0244 | -0.0242 | -0.0336 | -0.0336 | -0.018 | -0.0178 |
+| vdd, qclk: ripple at fref (mV) | 29 | 29.3 | 21.1 | 21 | 39.4 | 39.7 |
+| vdd, qclk: least ripple in band (mV at MHz) | 29 at 0.01 | 29.3 at 0.01 | 21.1 at 0.01 | 21 at 0.01 | 39.4 at 0.01 | 39.7 at 0.01 |
+| vdd, qclk: flat noise (nV/√Hz) | 2049 | 2070 | 1490 | 1488 | 2786 | 2809 |
+| vdd, qdiv: edge delay (ps/mV) | -0.0454 | -0.0454 | -0.0703 | -0.0704 | -0.0302 | -0.0292 |
+| vdd, qdiv: ripple at fref (mV) | 15.6 | 15.6 | 10.1 | 10 | 23.4 | 24.2 |
+| vdd, qdiv: least ripple in band (mV at MHz) | 15.6 at 0.01 | 15.6 at 0.01 | 10.1 at 0.01 | 10 at 0.01 | 23.4 at 0.01 | 24.2 at 0.01 |
+| vdd, qdiv: flat noise (nV/√Hz) | 1100 | 1103 | 711 | 710 | 1656 | 1712 |
+| vdd, every path at once: ripple at fref (mV) | 0.591 | 0.634 | 0.538 | 0.554 | 0.768 | 0.773 |
+| vdd, every path at once: least ripple in band (mV at MHz) | 1.54 at 2.72 | 1.42 at 1.98 | 1.15 at 3.03 | 1.07 at 1.75 | 2.28 at 3.48 | 2 at 2.47 |
+| vdd, every path at once: flat noise (nV/√Hz) | 216 | 243 | 154 | 178 | 299 | 340 |
 
-The ring on vddr pushes 15.9 to 20.6 MHz/mV alone. The noise bench's ring
-readings step vddr, the band inputs and the loads together and read 15.7 to
-19.9 MHz/mV, because the band inputs push the other way (−0.8 to −3.2
-MHz/mV), so the vddr figures were read from that sum before, and were about
-10% loose.
+The worst point took its ring noise from the high reading at tt and ff and
+from the low reading at ss (section 1).
 
-## 5. Band drivers on vddr
+## 5. Band bits at the switch gates
 
-The band drivers (each band bit through an inverter pair on vddr) were
-merged after the runs of section 4. With them the noise bench ran through at
-ss only (commit 4f61e9b, `signoff sim signoff/mazclk.toml noise --corner ss`
-on 2026-12-23, same run folder). It stopped before the supply decks at tt,
-where the kicks on vring of the low ring reading (band 7, channel 4, 0.201 V)
-differed by 12.1% between their signs, and at ff, where those of the mid
-reading differed by 11.1%, both above the ISF reading's 10% limit for a
-linear kick.
+Before the band drivers, the band bits drove the switch gates and the
+plate-bias gates directly at vdd. The same bench on the files of commit
+bf2ad62 gave the ring paths below (other paths within 2% of section 4).
+vdd into the ring was then the tightest vdd path by an order of magnitude
+and set vdd_all, and the band inputs pushed against vddr, so the
+ring readings, which step vddr, the band inputs and the loads together, read
+about 10% less than vddr alone.
 
-At ss every path outside the ring agrees with section 4 within 1%. The ring
-paths move as the table below gives.
+| Point | vddr alone (MHz/mV) | vdd into the ring (MHz/mV) | vdd into the ring, least ripple in band (µV) | dividers, least ripple in band (mV) | every vdd path at once, least ripple in band (µV) |
+|---|---|---|---|---|---|
+| tt, channel 2 | 20.6 | -2.05 | 96.4 | 3.22 | 91.3 |
+| tt, worst | 19.8 | -2.5 | 50.2 | 3.06 | 48.7 |
+| ss, channel 2 | 19.5 | -2.13 | 109 | 2.26 | 100 |
+| ss, worst | 18.9 | -3.23 | 40.6 | 2.12 | 39.3 |
+| ff, channel 2 | 18.3 | -0.8 | 265 | 4.98 | 240 |
+| ff, worst | 15.9 | -0.934 | 123 | 5 | 117 |
 
-| Figure at ss, drivers on vddr | channel 2 | worst |
-|---|---|---|
-| vddr alone: pushing (MHz/mV) | 17.4 | 15.7 |
-| vddr alone: ripple at fref (mV) | 0.479 | 0.533 |
-| vddr alone: least ripple in band (µV at MHz) | 13.3 at 3.53 | 8.34 at 2.16 |
-| vddr alone: flat noise (nV/√Hz) | 2.47 | 2.19 |
-| vdd into the ring: pushing (MHz/mV) | −0.0107 | −0.0097 |
-| vdd into the ring: least ripple in band (mV at MHz) | 21.6 at 3.53 | 13.5 at 2.16 |
-| vdd into the ring: flat noise (µV/√Hz) | 4.01 | 3.55 |
-| every vdd path at once: ripple at fref (mV) | 0.538 | 0.554 |
-| every vdd path at once: least ripple in band (mV at MHz) | 1.15 at 3.03 | 1.07 at 1.75 |
-| every vdd path at once: flat noise (nV/√Hz) | 154 | 178 |
-
-At tt and ff the ring deck was run alone on the vco with the drivers (its
-netlist with each corner's header, at the lock points of section 4), which
-the bench does not repeat. It gives the two pushing figures that set the
-ring paths.
-
-| Point, drivers on vddr, ring deck alone | vdd into the ring (MHz/mV) | vddr alone (MHz/mV) |
-|---|---|---|
-| tt, channel 2 (band 7, 0.312 V) | −0.0125 | 18.61 |
-| tt, worst (band 7, 0.201 V) | −0.0120 | 17.28 |
-| ff, channel 2 (band 14, 0.346 V) | −0.0083 | 17.51 |
-| ff, worst (band 15, 0.228 V) | −0.0098 | 14.98 |
-
-vdd then reaches the ring at about −0.01 MHz/mV, near the deck's resolution
-of 8 kHz/mV, against −0.8 to −3.2 MHz/mV with the bits at the switch gates.
-vddr alone then carries the band gates too and pushes 15.0 to 18.6 MHz/mV,
-about the sum of the two paths before, so the vddr figures are about 10%
-looser. At ss and ff the two windows of the small vdd shift differed by up to
-10 ppm of the ring frequency, which is why the deck's floor is 20 ppm.
+With the drivers vdd reaches the ring at about −0.01 MHz/mV, near the ring
+deck's resolution of 8 kHz/mV, 95 to 335 times less than before, and vddr
+alone carries the band gates too, about the sum of the two paths before. The
+two windows of that small shift differed by up to 10 ppm of the ring
+frequency in one-off runs at ss and ff, which is why the deck's floor is 20
+ppm.
 
 ## 6. Reading the figures
 
-With the band bits at the switch gates, vdd into the ring is the tightest
-vdd path by an order of magnitude (41 to 265 µV in band against 2.1 to 5.0 mV
-for the dividers) and sets vdd_all. With the band drivers on vddr its pushing
-falls by 95 to 330 times (13.5 to 21.6 mV in band at ss), and the dividers
-set the in-band figure of vdd again. On vddr the
-worst point allows 6.4 to 7.2 µV in band against 9.6 to 11.9 µV at channel
-2, because the loop's peaking sits lower there (2.2 to 2.8 MHz against 3.3
-to 4.1 MHz), where a frequency error turns into more phase.
+The dividers set the in-band figure of vdd (2.1 to 5.0 mV alone), and every
+vdd path at once allows 1.1 to 2.3 mV in band. vdd into the ring through the
+band inputs and loads allows 10 to 27 mV. On vddr the worst point allows 7.3
+to 8.3 µV in band against 10.6 to 13.3 µV at channel 2, because the loop's
+peaking sits lower there (2.2 to 2.8 MHz against 3.3 to 4.1 MHz), where a
+frequency error turns into more phase.
 
-The pump and bias allow 20 to 60 mV in band but only about 1 mV near fref,
-where the reset pulse takes the supply's current through the pump's current
-sources into the filter. Ripple that is itself a harmonic of fref is folded
-to a static phase offset and adds no jitter. The ladder allows about 19 mV or
-more everywhere. The detector allows 50 mV or more, because its two paths move
-nearly together, while a reference buffer of two INVx2 on vdd allows 10 to
-22 mV. Past the loop the output buffer, qclk and qdiv allow 10 to 40 mV, and
-on the quarter-rate outputs their three delays add.
+The pump and bias allow 20 to 60 mV in band but only 0.9 to 1.2 mV near
+fref, where the reset pulse takes the supply's current through the pump's
+current sources into the filter. Ripple that is itself a harmonic of fref is
+folded to a static phase offset and adds no jitter. The ladder allows about
+19 mV or more everywhere. The detector allows 50 mV or more, because its two
+paths move nearly together, while a reference buffer of two INVx2 on vdd
+allows 10 to 22 mV. Past the loop the output buffer, qclk and qdiv allow 10
+to 40 mV, and on the quarter-rate outputs their three delays add.
 
 ## 7. CPU
 
@@ -247,18 +219,17 @@ the whole bench's cpu_s.
 
 | Deck, CPU s | tt | ss | ff |
 |---|---|---|---|
-| supply_ac, both points | 4.2 | 4.0 | 4.8 |
-| supply_ring, both points | 20.4 | 18.7 | 20.8 |
-| supply_divider, both points | 41.8 | 41.0 | 44.8 |
-| supply_output, both points | 110.5 | 97.9 | 111.0 |
-| supply_detector | 11.4 | 10.7 | 10.6 |
-| vdd_cpu_s, every supply deck | 188 | 172 | 192 |
-| Whole noise bench, cpu_s | 875 | 815 | 918 |
+| supply_ac, both points | 4.0 | 4.0 | 4.9 |
+| supply_ring, both points | 23.3 | 21.2 | 24.4 |
+| supply_divider, both points | 41.2 | 39.1 | 45.0 |
+| supply_output, both points | 108.1 | 98.6 | 110.8 |
+| supply_detector | 10.4 | 10.8 | 10.6 |
+| vdd_cpu_s, every supply deck | 187 | 174 | 196 |
+| Whole noise bench, cpu_s | 537 | 490 | 597 |
 
-The two output decks take more than half of it. The ss run with the band
-drivers took 190 s in its supply decks and 1042 s in all. The supply decks at
+The two output decks take more than half of it. The supply decks at
 channel 2 alone took 44 to 48 s a corner before, so the worst point and the
-new paths add 128 to 144 s a corner.
+new paths add 130 to 148 s a corner.
 
 ## 8. Not measured
 
