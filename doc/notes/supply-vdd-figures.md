@@ -29,9 +29,9 @@ the worst point lies at the corner's lowest lock vctrl, which the low reading
 reads. At ss it took the low reading. At tt (band 7, channel 4, 0.201 V) and
 ff (band 15, channel 3, 0.228 V) it took the high reading (band 6 at 0.420 V
 on channel 1 at tt, band 13 at 0.465 V on channel 0 at ff), so its divider,
-buffer, qclk and qdiv decks ran on that reading's waves at 7.25 and 7.0 GHz. The pushing of vddr and
-of vdd into the ring is measured by the ring deck at the worst point's own
-band and vctrl, not taken from a reading.
+buffer, qclk and qdiv decks ran on that reading's waves at 7.25 and 7.0 GHz.
+The pushing of vddr and of vdd into the ring is measured by the ring deck at
+the worst point's own band and vctrl, not taken from a reading.
 
 ## 2. Decks
 
