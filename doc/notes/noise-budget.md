@@ -119,11 +119,13 @@ section 4). The ring needs a quiet supply of its own (a regulator or heavy
 filtering), which the specification does not ask for and which is not part of
 this IP. The budget above has no supply term.
 
-The supply figures that add 0.5 ps rms to the loop's jitter at the channel-2
-point are printed by the same bench for vddr (vddr_*) and for vdd of the
-pump and bias, the calibration ladder, the dividers and the output buffer
-(vdd_*). Their decks and reading are in supply-vdd-figures.md. The table
-below is from runs of `signoff sim signoff/mazclk.toml noise --corner X`
+The table below is kept from an earlier definition, before the band drivers
+and before the figures were read at the worst lock point: each figure there
+is the ripple or noise that lets the loop's total rise by 0.5 ps, about 1 ps
+of its own, at the channel-2 point, for vddr and for vdd of the pump and
+bias, the calibration ladder, the dividers and the output buffer. The figures
+on the present definition, for every path, are in supply-vdd-figures.md and
+in the datasheet (section 7, Supply). The table is from runs of `signoff sim signoff/mazclk.toml noise --corner X`
 for X = tt, ss and ff on 2026-12-22 (working tree of commit 30872f6),
 schematic, model estimate from simulated sensitivities.
 
