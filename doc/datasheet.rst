@@ -85,7 +85,7 @@ vddr               power  ring supply, headers, plate-bias wells and band driver
 vdd vss            power  supply and ground
 =================  =====  ==========================================================
 
-The ring pushes 17 to 19 MHz per mV of its supply at the lock point, so vddr
+The ring pushes 15 to 19 MHz per mV of its supply at the lock points, so vddr
 is brought out on a pin of its own and must be fed from a quiet rail. Every
 testbench ties it to vdd. The band bits pass two inverters a bit on vddr
 inside the vco cell (2 or 4 fins, then 4, 8, 16 and 32 fins from band0 to
@@ -94,7 +94,7 @@ so the controller's vdd reaches only the first inverters' gates. A step of
 that level moves the ring by less than 0.002 MHz/mV at ff on code 15, where
 the switch gates on vdd moved it by 0.78 MHz/mV (schematic, scratch decks of
 the note vco: band drivers on vddr). The ripple and flat noise that vddr may
-carry are given in section 7 (Ring supply).
+carry are given in section 7 (Supply).
 
 The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
 All but the calibration counter and the fdiv counter are clocked by the
@@ -195,47 +195,88 @@ The release falls 512 reference cycles (2.05 µs) after bias_en rises.
 ==========
 
 Every figure below is from one CI run of ``signoff run signoff/mazclk.toml``
-(``bash .ci/run`` on a fresh clone of commit 7727fef, on the loop core scaled
-in impedance by five). Schematic figures are transistor-level ngspice with
-no layout. Model figures are the pm and noise benches' linear loop or the
-model and logic benches' behavioural loop, fitted at each corner from block
-runs on the schematic in the same bench. The table gives each row with its
-limit. Every row was met; the rows of the temperature tracking are not built
-and stand in ``signoff/pending``, so the run ended ``SIGNOFF OPEN`` and is not
-signed off. The logic bench's 0 failures carry one listed miss, a check of
-its loss-of-lock case that fails on the present fit and is listed in
-``signoff/pending`` (``doc/notes/logic-case5-large-step.md``). The run of
-commit ed8b1f2 before it gave the same figures where both measured.
+(``bash .ci/run`` on a fresh clone of commit 6c555ce, on the loop core scaled
+in impedance by five, with the band bits buffered on vddr). Schematic figures
+are transistor-level ngspice with no layout. Model figures are the pm and
+noise benches' linear loop or the model and logic benches' behavioural loop,
+fitted at each corner from block runs on the schematic in the same bench. The
+table gives each row with its limit. Every row was met; the rows of the
+temperature tracking are not built and stand in ``signoff/pending``, so the
+run ended ``SIGNOFF OPEN`` and is not signed off. The logic bench's 0
+failures carry one listed miss, a check of its loss-of-lock case that fails
+on the present fit and is listed in ``signoff/pending``
+(``doc/notes/logic-case5-large-step.md``).
 
 =====================================  ==========  ==========  ========  ========  ===========  =========
 Row                                    Limit       tt          ss        ff        Bench        Kind
 =====================================  ==========  ==========  ========  ========  ===========  =========
-Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.38       9.11      15.26     vco          schematic
+Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.39       9.11      15.26     vco          schematic
 Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.22        2.63      6.54      vco          schematic
-Least band overlap                     ≥ 0.333     0.591       0.508     0.635     vco          schematic
+Least band overlap                     ≥ 0.333     0.590       0.508     0.634     vco          schematic
 Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
 Pump mismatch, 30 seeds (%)            ≤ 4         1.56                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        3.67        3.52      5.01      loop         schematic
-Static phase error (ps)                ≤ 5         2.57        2.21      2.96      loop         schematic
-Reference spur (dBc)                   ≤ -35       -66.8       -67.3     -61.9     loop         schematic
-Power, quarter-rate output on (mW)     ≤ 20 (tt)   5.76        3.68      8.54      loop         schematic
-Model agreement, worse model (%)       ≤ 20        10.8        8.9       6.5       loop         model
-Phase margin, every reach (deg)        ≥ 55        63.7        61.1      57.0      pm           model
-Relock, one channel (ns)               ≤ 1000      493         729       289       model        model
-Cold lock, stretch (us)                ≤ 3         2.50        2.77      2.30      model        model
+Lock error, last 25 cycles (ps)        ≤ 10        3.66        3.46      5.01      loop         schematic
+Static phase error (ps)                ≤ 5         2.56        2.16      2.96      loop         schematic
+Reference spur (dBc)                   ≤ -35       -66.8       -67.3     -61.8     loop         schematic
+Power, quarter-rate output on (mW)     ≤ 20 (tt)   5.76        3.68      8.53      loop         schematic
+Model agreement, worse model (%)       ≤ 20        11.0        9.2       6.7       loop         model
+Phase margin, every reach (deg)        ≥ 55        63.7        61.1      56.9      pm           model
+Relock, worst write in a band (ns)     ≤ 1000      497         757       449       model        model
+Cold lock, stretch (us)                ≤ 3         2.50        2.77      2.28      model        model
 Duty cycle, stretch (%)                48 to 52    49.9        49.6      49.9      outbuf       schematic
 Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    0.76        0.81      0.64      noise        model
 Jitter, worst lock point (ps)          ≤ 1.0       0.85        0.91      0.75      noise        model
-Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.22        0.31      0.25      qdiv         schematic
+Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.17        0.32      0.30      qdiv         schematic
 Quadrature duty error (%)              ≤ 2.0       0.60        0.36      0.68      qdiv         schematic
-Quadrature error, 30 seeds (ps)        ≤ 4.0       2.44                            qdiv_mism.   schematic
+Quadrature error, 30 seeds (ps)        ≤ 4.0       2.43                            qdiv_mism.   schematic
 =====================================  ==========  ==========  ========  ========  ===========  =========
 
 The phase margin is the least over every band that cold calibration picks,
 at every channel that a write can bring onto it, with the code that the trim
 law gives on the calibration's counts scaled to the new divide ratio (13, 10
-and 18 points at tt, ss and ff). The least is at band 7 channel 4, band 1
-channel 3 and band 15 channel 3. The paragraphs and tables after this one
+and 17 points at tt, ss and ff). The least is at band 7 channel 4, band 1
+channel 3 and band 15 channel 3.
+
+Relock is judged at the worst one-channel write in a band. The model bench
+runs every write between two channels that share a band, both ways, from
+every lock point that a calibration or a write can set (20, 14 and 26 writes
+at tt, ss and ff) on the pulse-by-pulse loop, and the worst again on the
+behavioural loop with the controller, from reset through the calibration that
+sets it (``doc/notes/model-relock-every-pair.md``). The worst writes are
+given below (CI run of commit 6c555ce, model on schematic block runs).
+
+======  =========================  ===========  ==========  ===========  =============  ==============
+Corner  Write                      Calibrated   Trim codes  vctrl (V)    Relock (ns)    Pulse by pulse
+                                   on channel                            behavioural    (ns)
+======  =========================  ===========  ==========  ===========  =============  ==============
+tt      band 8, channel 1 to 0     0            7 to 7      0.286-0.331  497            497
+ss      band 3, channel 2 to 1     1            13 to 13    0.189-0.263  757            757
+ff      band 15, channel 2 to 3    1            8 to 8      0.295-0.228  449            453
+======  =========================  ===========  ==========  ===========  =============  ==============
+
+The pump's mismatch row holds 0.20 to 0.45 V of vout. The lock vctrl over
+every point in reach spans 0.201 to 0.420 V at tt, 0.189 to 0.393 V at ss and
+0.228 to 0.465 V at ff (noise bench, the ring readings at the lowest and
+highest point), so the lowest point at ss and the highest at ff lie outside
+the window. The cp bench also sweeps 0.15 to 0.50 V, with the figures below
+(same run, schematic).
+
+====================================  ========  ========  ========
+Pump mismatch (%)                     tt        ss        ff
+====================================  ========  ========  ========
+0.20 to 0.45 V (the row)              0.21      0.48      0.20
+0.15 to 0.50 V, worst                 0.36      2.03      0.23
+at 0.15 V                             0.36      2.03      0.23
+at 0.17 V                             0.18      1.01      0.13
+at 0.19 V                             0.16      0.59      0.14
+at 0.50 V                             0.02      1.41      0.06
+====================================  ========  ========  ========
+
+At the lowest lock point of ss (0.189 V) the mismatch is about 0.6% and at
+the highest of ff (0.465 V) within the 0.23% of the wide sweep, so every lock
+point in reach is inside 2%.
+
+The paragraphs and tables after this one
 that give the detector's gains and the model's
 agreement in detail are from the CI run of commit 451bc2f, before the core
 was scaled, and were not made again.
@@ -325,12 +366,12 @@ so it is an upper estimate for the rates in lock.
 ==========================  ==========  ========  ========
 Power (mW)                  tt          ss        ff
 ==========================  ==========  ========  ========
-Analog, quarter-rate on     5.76        3.68      8.54
+Analog, quarter-rate on     5.76        3.68      8.53
 Analog, quarter-rate off    5.66        3.60      8.42
 Controller (flow, slow)                 0.31
 ==========================  ==========  ========  ========
 
-The analog figures are the loop bench's in lock (CI run of commit ed8b1f2,
+The analog figures are the loop bench's in lock (CI run of commit 6c555ce,
 schematic), with the quarter-rate output running (power_mw) and before qen
 rises (power_half_mw). The ring's rail vddr carries 6.4 to 6.5 mA at tt,
 4.1 to 4.2 at ss and 9.8 to 9.9 at ff (vco bench, every band at vcal_mid).
@@ -620,7 +661,7 @@ takes the predicted ones (``doc/notes/sweeps.md``).
 11. Plots
 =========
 
-The plots are from the CI run of commit ed8b1f2: the lock plot from its loop
+The plots are from the CI run of commit 6c555ce: the lock plot from its loop
 bench at tt, the cold lock plot from its model bench at tt, the phase noise
 plot from its noise bench at ss, and the tuning curves drawn by
 ``model/plot_tuning.py`` (the second step of ``make plots``) from its vco
@@ -631,7 +672,7 @@ File                            Content
 ==============================  ==================================================
 doc/plots/vco_tuning.png        every band from 0.20 to 0.45 V, tt, schematic
 doc/plots/lock_tt.png           transistor loop after a 40 ps step at tt, both models, qen step
-doc/plots/cold_lock_tt.png      cold lock and two relocks at tt, behavioural model
+doc/plots/cold_lock_tt.png      cold lock of channel 2 at tt, behavioural model
 doc/plots/phase_noise_ss.png    phase noise by source at ss, noise bench, model
 ==============================  ==================================================
 

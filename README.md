@@ -34,49 +34,55 @@ SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 ## 2. Results
 
 The table gives every row of `signoff/mazclk.toml` as the CI run of commit
-7727fef measured it (`signoff run signoff/mazclk.toml` on a fresh clone, the
-loop core scaled in impedance by five) at the three corners (tt: 0.70 V,
-25 °C; ss: 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives
--20%). Schematic figures are transistor-level ngspice with the wire loads of
-the detector and the pump doubled in place of layout, which is not drawn.
-Model figures are the linear loop (pm, noise) or the behavioural loop with
-the controller in d_cosim (model, logic), fitted at each corner from block
-runs on the schematic in the same bench. Extracted figures are the
-controller's routed layout with the stock flow's extraction.
+6c555ce measured it (`bash .ci/run` on a fresh clone with an empty HOME,
+`signoff run signoff/mazclk.toml`) at the three corners (tt: 0.70 V, 25 °C;
+ss: 0.665 V, 105 °C, passives +20%; ff: 0.735 V, 0 °C, passives -20%).
+Schematic figures are transistor-level ngspice with the wire loads of the
+detector and the pump doubled in place of layout, which is not drawn. Model
+figures are the linear loop (pm, noise) or the behavioural loop with the
+controller in d_cosim (model, logic), fitted at each corner from block runs
+on the schematic in the same bench. Extracted figures are the controller's
+routed layout with the stock flow's extraction.
 
 | Row | Limit | tt | ss | ff | Bench | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.38 | 9.11 | 15.26 | vco | schematic | met |
+| band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.39 | 9.11 | 15.26 | vco | schematic | met |
 | band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.22 | 2.63 | 6.54 | vco | schematic | met |
-| band_overlap | ≥ 1/3 | 0.591 | 0.508 | 0.635 | vco | schematic | met |
+| band_overlap | ≥ 1/3 | 0.590 | 0.508 | 0.634 | vco | schematic | met |
 | cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
 | cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 1.56 | | | cp_mismatch | schematic | met |
-| lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 3.67 | 3.52 | 5.01 | loop | schematic | met |
-| static_phase_error (ps) | ≤ 5 | 2.57 | 2.21 | 2.96 | loop | schematic | met |
-| reference_spur (dBc) | ≤ -35 | -66.8 | -67.3 | -61.9 | loop | schematic | met |
-| power, analog blocks with the quarter-rate output running (mW) | ≤ 20 at tt | 5.76 | 3.68 | 8.54 | loop | schematic | met |
-| model_agreement, worse model (%) | ≤ 20 | 10.8 | 8.9 | 6.5 | loop | model | met |
-| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 61.1 | 57.0 | pm | model | met |
-| relock, worst one-channel write in a band (ns) | ≤ 1000 | 493 | 729 | 289 | model | model | met |
-| cold_lock, stretch (us) | ≤ 3 | 2.50 | 2.77 | 2.30 | model | model | met |
+| lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 3.66 | 3.46 | 5.01 | loop | schematic | met |
+| static_phase_error (ps) | ≤ 5 | 2.56 | 2.16 | 2.96 | loop | schematic | met |
+| reference_spur (dBc) | ≤ -35 | -66.8 | -67.3 | -61.8 | loop | schematic | met |
+| power, analog blocks with the quarter-rate output running (mW) | ≤ 20 at tt | 5.76 | 3.68 | 8.53 | loop | schematic | met |
+| model_agreement, worse model (%) | ≤ 20 | 11.0 | 9.2 | 6.7 | loop | model | met |
+| phase_margin, least over every band and channel in reach (deg) | ≥ 55 | 63.7 | 61.1 | 56.9 | pm | model | met |
+| relock, worst one-channel write in a band (ns) | ≤ 1000 | 497 | 757 | 449 | model | model | met |
+| cold_lock, stretch (us) | ≤ 3 | 2.50 | 2.77 | 2.28 | model | model | met |
 | duty cycle at the serializer load, stretch (%) | 48 to 52 | 49.9 | 49.6 | 49.9 | outbuf | schematic | met |
-| quarter_phase_error, 7.0 and 8.0 GHz (ps) | ≤ 2.0 | 0.22 | 0.31 | 0.25 | qdiv | schematic | met |
+| quarter_phase_error, 7.0 and 8.0 GHz (ps) | ≤ 2.0 | 0.17 | 0.32 | 0.30 | qdiv | schematic | met |
 | quarter_duty, 7.0 and 8.0 GHz (%) | ≤ 2.0 | 0.60 | 0.36 | 0.68 | qdiv | schematic | met |
-| quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.44 | | | qdiv_mismatch | schematic | met |
+| quarter_phase_error_run, worst of 30 seeds at 8.0 GHz (ps) | ≤ 4.0 | 2.43 | | | qdiv_mismatch | schematic | met |
 | logic_bench failures, bad reference flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | | | logic | model | met, with one listed miss in `signoff/pending` (doc/notes/logic-case5-large-step.md) |
 | jitter, 10 kHz to 100 MHz (ps rms) | ≤ 5 at ss | 0.76 | 0.81 | 0.64 | noise | model | met |
 | jitter_low, worst lock point, 10 kHz to 100 MHz (ps rms) | ≤ 1.0 at every corner | 0.85 | 0.91 | 0.75 | noise | model | met |
 | flow_violations, flow_slack_slow, flow_slack_fast (routed controller, 5% derate) | 0, ≥ 0 ps, ≥ 0 ps | 0, 51.4 ps, 23.1 ps | | | flow | extracted | met |
 
 Every row built is met at every corner, and all five planted faults are
-caught. The temperature tracking (the ring's tracking DAC, the window
-comparators and the controller's tracking, with the track and drift rows) is
-not built yet and stands in `signoff/pending` with every other open item, so
-the run ended `SIGNOFF OPEN` and is not signed off. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `signoff/crossings.toml`, which keeps the crossings of the
-ranges that bit as rows, ended `SIGNOFF PASS` in the same run. The supply
-figures of vddr and vdd are given in the datasheet (section 7, Ring supply
-and vdd), and the runs before this one in `doc/notes/run-history.md`.
+caught. The relock row judges the worst of every one-channel write between
+channels that share a band, both ways, at every lock point that calibration
+or a write can set (20, 14 and 26 writes): band 8 channel 1 to 0 at tt, band
+3 channel 2 to 1 at ss and band 15 channel 2 to 3 at ff. The temperature
+tracking (the ring's tracking DAC, the window comparators and the
+controller's tracking, with the track and drift rows) is not built yet and
+stands in `signoff/pending` with every other open item, so the run ended
+`SIGNOFF OPEN` and is not signed off. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `signoff/crossings.toml`, which keeps the
+crossings of the ranges that bit as rows, ended `SIGNOFF PASS` in the same
+run. The ripple and noise that each supply path may carry (vddr and every
+vdd path, each with 0.5 ps rms of its own) are given in the datasheet
+(section 7, Supply), and the runs before this one in
+`doc/notes/run-history.md`.
 
 ## 3. Benches
 
@@ -164,6 +170,6 @@ delivers `doc/plots/cold_lock_ss.png`, and `make noise CORNER=ss` the noise
 budget with `doc/plots/phase_noise_ss.png`. `make fit` records the typical
 fit that the logic bench runs on (`tests/cases/fit_tt.tcl`). `make plots`
 redraws the tuning curves (`doc/plots/vco_tuning.png`) from the vco bench at
-tt. The committed lock and cold lock plots at tt and the phase noise plot at
-ss are from the CI runs of ed8b1f2 and 7727fef, which drew the same plots,
-and the tuning curves from the vco bench at tt of the run of ed8b1f2.
+tt. The committed lock and cold lock plots at tt, the phase noise plot at ss and
+the tuning curves (from the vco bench at tt) are from the CI run of
+6c555ce.

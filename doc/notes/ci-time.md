@@ -251,3 +251,90 @@ reading artefacts of doc/notes/noise-isf-sign-pairs.md, and a coarser step
 or shorter lock deck would move figures that are judged against limits
 (static phase error over the last 25 cycles, jitter_low 0.91 ps at ss against
 1.0).
+
+## 7. The run of commit 6c555ce
+
+`bash .ci/run` ran on a fresh clone of commit 6c555ce (the band drivers on
+vddr, the supply figures of every path at channel 2 and the worst point,
+relock at every pair, the noise readings of 54 kicks and the outbuf deck from
+settled plates) beside the project's shared folder, with an empty HOME and
+`CI=true` and nothing else running, and exited with 0. mazclk ended SIGNOFF
+OPEN: 24 of 32 spec items passed, the eight open ones are the tracking and
+drift rows in `signoff/pending`, all five faults were caught, and the lock
+check passed. crossings ended SIGNOFF PASS. The wall times are given below.
+
+| Part | Wall time |
+|---|---|
+| whole run, from set-up to the pending list | 1880 s (31.3 min) |
+| spec phase of mazclk | 1410 s (23.5 min) |
+| faults phase of mazclk | 427 s (7.1 min) |
+| spec phase of crossings | 290 s |
+| loop benches at tt, ss and ff, first file to last | 18.0, 18.1 and 18.7 min |
+| lock decks at tt, ss and ff (CPU) | 793, 762 and 828 s (3.97, 3.81 and 4.14 s a simulated ns) |
+
+The machine of this session ran the lock deck at 3.8 to 4.1 s of CPU a
+simulated ns, against 8.7 to 9.7 in the run of 7727fef, with 16 more devices
+in the vco (the band drivers), so every figure of CPU below is about 0.43 of
+what the same work took in that run. The run is 1.3 minutes over the aim of
+30 and exceeds its longest lock deck (ff, 13.8 minutes) by 17.5 minutes: the
+loop benches end at 18.7 minutes, the spec phase 4.8 minutes later with the
+model benches, and the faults phase follows.
+
+The CPU minutes of every bench and rerun are given below. Command benches
+print their own CPU seconds (cpu_s, cpu_logic_s). For the decks (vco, cp,
+outbuf, qdiv, and the qdiv fault's reruns) the time from the run folder's
+first file to its last write is given, which is the CPU time of a
+single-threaded run plus any wait for a core. The column of 7727fef repeats
+section 6.
+
+| Bench | tt | ss | ff | Minutes | 7727fef |
+|---|---|---|---|---|---|
+| vco (deck) | 3.5 | 4.4 | 4.3 | 12.2 | 21.1 |
+| cp (deck) | 0.0 | 0.0 | 0.0 | 0.1 | 0.2 |
+| cp_mismatch (30 seeds, tt) | 1.0 | | | 1.0 | 1.8 |
+| outbuf (deck) | 1.9 | 1.7 | 1.8 | 5.4 | 25.6 |
+| qdiv (deck) | 2.6 | 2.3 | 2.7 | 7.6 | 18.0 |
+| qdiv_mismatch (30 seeds, tt) | 11.6 | | | 11.6 | 24.4 |
+| pm | 2.6 | 2.1 | 3.1 | 7.8 | 14.5 |
+| model (every pair in reach, the worst on the behavioural loop) | 9.4 | 9.7 | 10.2 | 29.3 | 37.6 |
+| loop | 17.7 | 18.1 | 17.9 | 53.7 | 123.5 |
+| noise (54-kick readings, supply decks of every path at two points) | 9.4 | 8.8 | 9.9 | 28.2 | 83.5 |
+| logic (no corner) | 6.6 | | | 6.6 | 11.1 |
+| flow (no corner) | 11.2 | | | 11.2 | 26.6 |
+| fault bandsearch_farther_neighbour (logic rerun) | 7.1 | | | 7.1 | 10.9 |
+| fault filter_c1_decade (pm rerun at three corners) | 3.1 | 2.3 | 3.3 | 8.6 | 15.1 |
+| fault replica_resistor_value (cp rerun at three corners) | | | | 0.1 | 0.1 |
+| fault ctrl_route_single_pass (flow rerun) | 10.5 | | | 10.5 | 23.4 |
+| fault qdiv_buffer_half_drive (qdiv rerun at three corners, wall) | 2.5 | 4.6 | 4.3 | 11.4 | not printed |
+| crossings: outbuf (wall) and pm at ss_cold and ff_passive_high, cp at ss_passive_low | | | | 9.3 | not given |
+| Sum, without the crossings | | | | 212.4 | 437.4 without the qdiv rerun |
+
+The sum is 212 minutes against the aim of 180, on a machine about 2.3 times
+as fast as that of the run of 7727fef. At that run's speed it would be about
+490 minutes, because the model bench now runs every write in reach and a
+second behavioural run, and the noise bench the supply decks of every path at
+two points.
+
+**Noise bench.** Its three ring readings were cut from 240 kicks to 54
+(`doc/notes/noise-bench-cpu.md`). Before and after on one idle machine, the
+readings' part of the bench fell to 42 to 47% of its CPU with every jitter
+figure within 0.5%. The supply decks of every path at channel 2 and at the
+worst point (`doc/notes/supply-vdd-figures.md`) add 178 to 196 s a corner,
+so the whole bench runs at 73 to 75% of the bench before the cut on that
+machine (546, 498 and 577 s against 747, 682 and 768 s at tt, ss and ff). Set
+against the lock deck of the same run, it took 0.71, 0.70 and 0.72 of the
+lock deck's CPU in this run against 0.91, 0.91 and 0.88 in the run of
+7727fef. The half that the review asked for is met by the readings and not
+by the whole bench, which stays listed in `signoff/pending`
+(noise_bench_cpu). The jitter figures of this run are within 0.4% of the run
+of 7727fef (0.849, 0.910 and 0.750 ps at the worst point, 0.763, 0.812 and
+0.643 ps at channel 2).
+
+**Outbuf deck.** It starts from settled plates and a settled slicer, and
+took 1.7 to 1.9 minutes a corner, 0.21 of the run of 7727fef (0.60 to 0.64
+of its CPU on one machine, `doc/notes/noise-bench-cpu.md` section 4).
+
+The faults phase ended with the qdiv and pm reruns, 7.1 minutes after the
+spec phase. What is left above the lock deck is the model bench (its pair
+run and cold lock run one after the other, 12.6 to 13.4 minutes of wall) and
+the faults phase.
