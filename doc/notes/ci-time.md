@@ -334,6 +334,16 @@ of 7727fef (0.849, 0.910 and 0.750 ps at the worst point, 0.763, 0.812 and
 took 1.7 to 1.9 minutes a corner, 0.21 of the run of 7727fef (0.60 to 0.64
 of its CPU on one machine, `doc/notes/noise-bench-cpu.md` section 4).
 
+**Main job.** `make sim` ran on a fresh clone of commit 3515880 (the sources
+of this CI run and its documents) with HOME set to an empty folder in the
+clone and nothing else running: exit 0 after 893 s of wall time from set-up
+(17.7 minutes of CPU), every row of the loop bench met at tt with the figures
+of the CI run (lock 3.66 ps, static phase error 2.56 ps, power 5.76 mW, model
+agreement 11.0%), and doc/plots/lock_tt.png delivered, equal byte for byte to
+the committed plot. The progress line came every half minute: 13 block runs
+and no lock deck for the first 1.5 minutes, then the lock deck's CPU minutes
+(0.4 at 2.0 minutes, 11.9 at 13.5 minutes).
+
 The faults phase ended with the qdiv and pm reruns, 7.1 minutes after the
 spec phase. What is left above the lock deck is the model bench (its pair
 run and cold lock run one after the other, 12.6 to 13.4 minutes of wall) and
