@@ -29,3 +29,7 @@ progress: 3.5 min, lock deck of 200 ns running, 2.2 min of CPU so far
 The lock deck ran at 7.7 to 9.7 s of CPU a simulated ns in the last CI runs
 (doc/notes/ci-time.md), so 200 ns take 26 to 32 CPU minutes. The simulated
 time stays in `signoff/pending` (make_sim_progress_ns).
+
+A whole `make sim` on a fresh clone of commit 3515880 with an empty HOME
+printed the line every half minute from set-up to the end of the lock deck
+and exited with 0 after 893 s (doc/notes/ci-time.md section 7).
