@@ -337,16 +337,17 @@ clk_ref at 250 MHz, cal_clk at 1.89 GHz and fdiv at 540 MHz, the rates of the
 fastest ring (15.12 GHz at ff) over 8 and over 28, and its crossings
 constrained as the handshakes make them (``doc/notes/ctrl-flow.md``). The
 routed layout is timed at each of the flow's corners alone with a 5% derate.
-The table gives its figures (flow bench, controller layout).
+The table gives its figures (flow bench in the CI run of commit 6c555ce,
+controller layout with the stock flow's extraction).
 
 ==================================  =============  ==========
 Figure                              Limit          Value
 ==================================  =============  ==========
 Routing violations                  0              0
-Worst slack, slow corner (ps)       ≥ 0            47.5
-Worst slack, fast corner (ps)       ≥ 0            27.2
+Worst slack, slow corner (ps)       ≥ 0            51.4
+Worst slack, fast corner (ps)       ≥ 0            23.1
 Standard-cell area (µm²)                           460
-Cells                                              4252
+Cells                                              4251
 ==================================  =============  ==========
 
 A channel write in lock is taken whole. The divider write bench
@@ -374,7 +375,8 @@ Controller (flow, slow)                 0.31
 The analog figures are the loop bench's in lock (CI run of commit 6c555ce,
 schematic), with the quarter-rate output running (power_mw) and before qen
 rises (power_half_mw). The ring's rail vddr carries 6.4 to 6.5 mA at tt,
-4.1 to 4.2 at ss and 9.8 to 9.9 at ff (vco bench, every band at vcal_mid).
+4.1 to 4.2 at ss and 9.8 to 9.9 at ff (vco bench of the same run, every band
+at 0.325 V).
 
 The filter's C1 is 73 pF. At a MOS capacitance density of 10 fF/µm², a
 planning figure for a thin-oxide MOS capacitor taken here, not a figure of
@@ -490,7 +492,7 @@ Ring rail current, every band (mA)         6.4-6.5                   4.1-4.2    
 The worst point allows less than channel 2 on vddr, because the loop's
 peaking sits lower there (2.2 to 2.8 MHz against 3.3 to 4.1 MHz), where a
 frequency error turns into more phase. The ring's rail current is the vco
-bench's, over every band at vcal_mid.
+bench's, over every band at 0.325 V (CI run of commit 6c555ce, schematic).
 
 The vdd paths are given below at the same points, each alone. vdd into the
 ring (the band drivers' inputs, the cell's vdd pin and its loads, with vddr
