@@ -203,24 +203,57 @@ tran 1p $stop 0 2p uic
     return $body
 }
 
-# The output buffer, qclk and qdiv, each on a supply of its own that moves
-# alone, driven by the ring's o1 and loaded as the qdiv bench loads them.
-# The buffer's self-biased input settles over about 20 cycles, so its own
-# edges after cycle 20 and after cycle 32 must give one delay. qclk and qdiv
-# see the same settling buffer at both of their levels, so their runs are
-# shorter and the change of their edges after cycles 10 and 16 must agree.
-proc supply::output_cycles {source} {
-    return [expr {$source eq "vbuffer" ? {20 32 36} : {10 16 19}}]
+# The output buffer, qclk and qdiv, each on a supply of its own, driven by
+# the ring's o1 and loaded as the qdiv bench loads them, in one transient
+# whose supplies step in turn (times in ring periods, from output_windows).
+# The buffer's self-biased input settles over about 12 periods after its
+# start and after a step, so it starts at its low level, steps to the high
+# one and is read twice near the end of each level, 2 periods apart; the
+# two reads must lie within 0.02 ps. It then stays high while qclk and qdiv
+# step down and up in turn; they have no slow node, and their edges are read
+# from the clk_out edge read at the same time, so the buffer's drift on its
+# high level drops out. q0 and q90 rise and fall once in two periods, so each
+# of qdiv's reads lies 3 periods or more before its level ends. The runs
+# before this one took one transient of 36 periods for each level of the
+# buffer and 19 for each of qclk and qdiv.
+proc supply::output_windows {} {
+    # source, level, start of the level, reads after these periods
+    return {
+        vbuffer low  0  {14 16}
+        vbuffer high 17 {27 29}
+        vqclk   low  30 {31 32}
+        vqclk   high 33 {34 35}
+        vqdiv   low  36 {37 39}
+        vqdiv   high 42 {43 45}
+    }
 }
 
 proc supply::output_deck {reading period} {
-    set half [expr {$blocks::state(vdd) / 2.0}]
+    variable step
+    set vdd $blocks::state(vdd)
+    set half [expr {$vdd / 2.0}]
+    set stop [format %.6g [expr {48 * $period}]]
+    set ramp 5e-12
+    # each supply's steps as a pwl: the buffer from its low level, qclk and
+    # qdiv nominal outside their own levels
+    foreach source {vbuffer vqclk vqdiv} { set last($source) $vdd }
+    set last(vbuffer) [expr {$vdd - $step}]
+    set windows [concat [output_windows] {vqclk nominal 36 {}}]
+    foreach source {vbuffer vqclk vqdiv} { set wave($source) [list 0 $last($source)] }
+    foreach {source name start reads} $windows {
+        set level [dict get [list low [expr {$vdd - $step}] high [expr {$vdd + $step}] nominal $vdd] $name]
+        if {$level != $last($source)} {
+            set at [expr {$start * $period}]
+            lappend wave($source) [format %.9g $at] $last($source) [format %.9g [expr {$at + $ramp}]] $level
+            set last($source) $level
+        }
+    }
     set body "
-vbuffer vbuf   0 {vdd}
-vqclk   vqc    0 {vdd}
-vqdiv   vqd    0 {vdd}
+vbuffer vbuf   0 pwl([join $wave(vbuffer)])
+vqclk   vqc    0 pwl([join $wave(vqclk)])
+vqdiv   vqd    0 pwl([join $wave(vqdiv)])
 vbench  vbench 0 {vdd}
-vring   o1     0 [ring_wave $reading $period o1 36]
+vring   o1     0 [ring_wave $reading $period o1 48]
 xoutbuf o1 clk_out vbuf 0 outbuf
 xqclk   clk_out ck ckb vqc 0 qclk
 xqdiv   ck ckb vbench q0 q90 q180 q270 vqd 0 qdiv
@@ -233,22 +266,19 @@ cserial clk_out 0 8f
     append body ".ic v(xqdiv.qm)=0 v(xqdiv.qmb)={vdd} v(xqdiv.qs)=0 v(xqdiv.qsb)={vdd}
 .option method=trap
 .control
+tran 0.5p $stop 0 1p
+[blocks::reached $stop]
 "
-    foreach {source node} {vbuffer clk_out vqclk ck vqclk ckb vqdiv q0 vqdiv q90} { lappend reads($source) $node }
-    foreach source {vbuffer vqclk vqdiv} {
-        lassign [output_cycles $source] early late cycles
-        set stop [format %.6g [expr {$cycles * $period}]]
-        foreach {name level} [levels] {
-            append body "alter $source dc = $level\ntran 0.5p $stop 0 1p\n[blocks::reached $stop]\n"
-            foreach node $reads($source) {
-                foreach cycle [list $early $late] {
-                    foreach direction {rise fall} {
-                        append body [edge $node $half $direction [expr {$cycle * $period}] \
-                                         ${node}_${direction}_${cycle}_$name $period "after cycle $cycle at $source $level"]
-                    }
+    foreach {source node} {vbuffer clk_out vqclk ck vqclk ckb vqdiv q0 vqdiv q90} { lappend nodes($source) $node }
+    foreach {source name start reads} [output_windows] {
+        foreach cycle $reads {
+            set read [concat $nodes($source) [expr {$source eq "vbuffer" ? {} : {clk_out}}]]
+            foreach node $read {
+                foreach direction {rise fall} {
+                    append body [edge $node $half $direction [expr {$cycle * $period}] \
+                                     ${node}_${direction}_${cycle} $period "after period $cycle"]
                 }
             }
-            append body "destroy all\nalter $source dc = $blocks::state(vdd)\n"
         }
     }
     append body "[blocks::complete]\n.endc\n"
@@ -365,36 +395,57 @@ proc supply::divider_delay {found period} {
     return [delay fdiv [joined_time $found fdiv_low $period] [joined_time $found fdiv_high $period] $period]
 }
 
+# An edge's time within the ring's period, read back from its two printed parts
+proc supply::phase_time {found name period} {
+    return [expr {fmod([joined_time $found $name $period], $period)}]
+}
+
+# a difference of two such times, taken into (-period/2, period/2]
+proc supply::wrapped {value period} {
+    return [expr {$value - $period * round($value / $period)}]
+}
+
 # Each block's own edges: the buffer's clk_out, qclk's ck and ckb, qdiv's q0
-# and q90 (one of each latch), the largest of rising and falling
+# and q90 (one of each latch), the largest of rising and falling. The
+# buffer's edges are read against the ring's, and qclk's and qdiv's against
+# the clk_out rise read after the same period; each reading comes from the
+# first and from the second read of both levels, and the two must agree.
 proc supply::output_delays {found period} {
     set delays [dict create]
+    foreach {source name start reads} [output_windows] { dict set window $source $name $reads }
     foreach {block source nodes} {outbuf vbuffer clk_out qclk vqclk {ck ckb} qdiv vqdiv {q0 q90}} {
-        lassign [output_cycles $source] early late
         set largest 0.0
         foreach node $nodes {
             foreach direction {rise fall} {
                 set values {}
-                foreach cycle [list $early $late] {
-                    set key ${node}_${direction}_$cycle
-                    lappend values [delay "$node $direction" [joined_time $found ${key}_low $period] \
-                                        [joined_time $found ${key}_high $period] $period]
-                    if {$block eq "outbuf"} {
-                        foreach name {low high} {
-                            set drift [expr {[joined_time $found ${node}_${direction}_${late}_$name $period]
-                                             - [joined_time $found ${node}_${direction}_${early}_$name $period]
-                                             - ($late - $early) * $period}]
-                            if {abs($drift) > 0.02e-12} {
-                                error [format "%s %s at %s has not settled: %.3g ps from cycle %d to %d" \
-                                           $node $direction $name [expr {$drift * 1e12}] $early $late]
-                            }
+                foreach index {0 1} {
+                    set times {}
+                    foreach name {low high} {
+                        set cycle [lindex [dict get $window $source $name] $index]
+                        set time [phase_time $found ${node}_${direction}_$cycle $period]
+                        if {$block ne "outbuf"} {
+                            set time [wrapped [expr {$time - [phase_time $found clk_out_rise_$cycle $period]}] $period]
+                        }
+                        lappend times $time
+                    }
+                    lassign $times low high
+                    lappend values [delay "$node $direction" $low [expr {$low + [wrapped [expr {$high - $low}] $period]}] $period]
+                }
+                if {$block eq "outbuf"} {
+                    foreach name {low high} {
+                        lassign [dict get $window $source $name] early late
+                        set drift [wrapped [expr {[phase_time $found ${node}_${direction}_$late $period]
+                                                  - [phase_time $found ${node}_${direction}_$early $period]}] $period]
+                        if {abs($drift) > 0.02e-12} {
+                            error [format "%s %s at %s has not settled: %.3g ps from period %d to %d" \
+                                       $node $direction $name [expr {$drift * 1e12}] $early $late]
                         }
                     }
                 }
                 lassign $values first value
                 if {abs($value - $first) > max(0.1 * abs($value), 0.05e-12 / 0.02)} {
-                    error [format "%s %s: %.4g and %.4g ps/mV after cycles %d and %d" $node $direction \
-                               [expr {$first * 1e9}] [expr {$value * 1e9}] $early $late]
+                    error [format "%s %s: %.4g and %.4g ps/mV from the first and second reads" $node $direction \
+                               [expr {$first * 1e9}] [expr {$value * 1e9}]]
                 }
                 blocks::say [format "%s %s edge on its own supply: %.4g ps/mV" $node $direction [expr {$value * 1e9}]]
                 if {abs($value) > abs($largest)} { set largest $value }

@@ -606,7 +606,9 @@ are what the scaling left open. No limit was eased.
        one pair each; the outbuf deck starts from settled plates.
      - CI time table (``doc/notes/ci-time.md`` section 7) and
        ``doc/notes/noise-bench-cpu.md``; the noise bench's jitter figures at
-       every corner in CI, within 0.4% of the run before. The readings run
-       at 42 to 47% of their CPU, but the whole bench, with the supply decks
-       of V2, at 73 to 75%, so the half is not met and stays in
-       ``signoff/pending`` (noise_bench_cpu).
+       every corner in CI, within 0.4% of the run before. The supply
+       figures' output deck is one transient whose supplies step in turn.
+       Side by side with the bench of e8b6bf8 at tt, the readings run at 37%
+       of their CPU, but the whole bench, with the supply decks of V2, at
+       68%, so the half is not met and stays in ``signoff/pending``
+       (noise_bench_cpu, ``doc/notes/noise-bench-cpu.md`` section 5).

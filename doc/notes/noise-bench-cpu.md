@@ -197,3 +197,53 @@ the former deck) and ss_cold (+1.3e-3). At ss the former figure was itself
 5e-4 above the settled power, and at ss_cold both lie within the scatter of
 single windows given above. The duty_cycle row is met at every corner and
 crossing, as before. The CPU time is 60 to 64% of the former deck's.
+
+## 5. The supply output deck in one transient, and the half
+
+The supply decks of every path at two points (`doc/notes/supply-vdd-figures.md`)
+came after the cut of section 1, and the output deck (outbuf, qclk and
+qdiv) took more than half of them: two transients of 36 ring periods for
+the buffer's two levels and two of 19 for each of qclk and qdiv, 148 periods
+of the whole chain at each point. It is now one transient of 48 periods whose
+supplies step in turn (bench/supply.tcl, output_windows): the buffer starts
+at its low level and steps to its high one, and is read twice near the end of
+each level, 2 periods apart, within 0.02 ps; qclk and qdiv then step down and
+up while the buffer stays high, and their edges are read against the clk_out
+rise after the same period, so that the buffer's drift drops out. A first
+layout read qdiv 1 period before its high level began, where q0's rise of
+the next period already fell inside it, and its two reads differed by 0.96 ps;
+qdiv's reads now lie 3 periods or more before its level ends.
+
+Both benches then ran side by side at tt on this machine with nothing else
+running (`signoff sim signoff/mazclk.toml noise --corner tt`, the bench of
+e8b6bf8 in a work tree of that commit), with cpu_s as printed:
+
+| Part, CPU s | e8b6bf8 | now |
+|---|---|---|
+| calibration, lock points, pump and detector (search, trim, slope, reach, pump, input, detector and their states) | 336 | 348 |
+| ring readings (period, ISF and device-noise runs) | 1366 | 501 |
+| pump noise at channel 2 and at every point in reach | 48 | 41 |
+| vdd and vddr decks (vdd_cpu_s) | 94 | 349 |
+| whole bench, cpu_s (with the Python runs) | 1882 | 1276 |
+
+The bench runs at 68% of the CPU of e8b6bf8. Its readings run at 37%, and the
+output decks took 119 s at the two points where the two transients a level
+took 268 s in this session's first run of the bench (before the change, not
+side by side). Every jitter figure of the two runs matches the run before
+the change exactly, and lies within 0.25% of e8b6bf8 (jitter_ps 0.7628
+against 0.7615, jitter_worst_ps 0.8487 against 0.8470). The figures of the
+output deck moved by 0.44% or less (vdd_qdiv_delay_ps_per_mv_worst -0.04555
+against -0.04535 ps/mV, the rest 0.41% or less).
+
+The half of e8b6bf8's CPU, 941 s, is out of reach with the supply figures of
+every path at two points. The part of the bench that the cut could reach, the
+readings, is at 37%, but the calibration and lock points (336 and 348 s) are
+the blocks' shared runs that every loop bench repeats, and the supply decks
+add 255 s to the 94 s of the former vdd decks. Without that addition the
+bench would run at 54%. Two further cuts were tried on the divider deck
+(the divider and output decks took 246 of the supply decks' 349 s) and not
+kept: a largest step of 4 ps in place of 2 ps took as long (61 against 56 s)
+and moved the divider's delay by 2%; the ring's o2 wave on every fourth phase
+with 4 ps steps took 39 s in place of 68 s but moved the delay by 2.6%, a
+loss of fidelity for 53 s of a 1276 s bench. The bench stays listed in
+`signoff/pending` (noise_bench_cpu) with this figure.

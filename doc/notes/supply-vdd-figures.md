@@ -45,12 +45,16 @@ RUN_FOLDER`, from supply_inputs.txt, which the bench writes).
 | supply_ac | cp, cpbias with its ladder's top on a pin of its own (vddl), lpf and the vco input on vctrl; a second cp and cpbias with the pump node and C1's node held at the lock vctrl | `.op`, then `.ac` from 1 kHz to 1 GHz from vdd, then from vddl | vctrl of the first copy with the switches idle; currents into the held nodes of the second with both switches on |
 | supply_ring | the vco cell at the point's band and vctrl, loaded by outbuf with the serializer gate and 8 fF on o1 and the prescaler on o2 | four transients of about 3.6 ns: vdd of the band inputs, the cell's vdd pin and the loads 10 mV below and above with vddr held, then vddr alone | ring frequency in two windows of 8 periods after 1.2 ns; the shift of both windows must agree within a tenth or 20 ppm of f |
 | supply_divider | prescaler and counters at the point's channel, fdiv into the detector's fb input on the nominal supply | two transients of 24 ring cycles at vdd −/+10 mV | the first fdiv edge |
-| supply_output | outbuf, qclk and qdiv, each on a supply of its own, loaded as the qdiv bench loads them | two transients of 36 cycles for outbuf, two of 19 for qclk and for qdiv | outbuf's clk_out edges after cycles 20 and 32 (one delay within 0.02 ps at each level); ck, ckb, q0 and q90 edges after cycles 10 and 16 (their change must agree) |
+| supply_output | outbuf, qclk and qdiv, each on a supply of its own, loaded as the qdiv bench loads them | one transient of 48 ring periods whose supplies step in turn: outbuf from its low level, high from period 17; then, with outbuf high, qclk low from 30 and high from 33, qdiv low from 36 and high from 42 | outbuf's clk_out edges after periods 14 and 16 and after 27 and 29 (within 0.02 ps at each level); ck, ckb, q0 and q90 edges against the clk_out rise after the same period, two reads a level (their change must agree) |
 | supply_detector | the pfd on the supply that moves with ref and fb through two kit INVx2 each on the nominal supply; a second pfd on the nominal supply whose reference inverters move | two transients of 5.4 ns | up, dn, upb and dnb edges after the second reference edge |
 
 The divider and output decks are driven by one settled cycle of the ring's o2
 or o1 from the ISF run, repeated, so the blocks see the ring's own swing and
-slope. Each edge delay is the difference of one edge at the two levels. The
+slope. Each edge delay is the difference of one edge at the two levels; in
+the output deck, whose levels follow each other in one transient, it is the
+difference of the edge's time within the ring's period, and qclk's and
+qdiv's edges are taken against the clk_out rise read after the same period,
+so that the buffer's own settling on its high level drops out. The
 largest of the rising and falling edges is used for outbuf, of ck and ckb for
 qclk and of q0 and q90 (one output of each latch) for qdiv.
 
@@ -227,9 +231,13 @@ the whole bench's cpu_s.
 | vdd_cpu_s, every supply deck | 187 | 174 | 196 |
 | Whole noise bench, cpu_s | 537 | 490 | 597 |
 
-The two output decks take more than half of it. The supply decks at
+The two output decks took more than half of it. The supply decks at
 channel 2 alone took 44 to 48 s a corner before, so the worst point and the
-new paths add 130 to 148 s a corner.
+new paths added 130 to 148 s a corner. The output deck has since become one
+transient of 48 periods whose supplies step in turn (section 2): at tt on a
+slower machine its two runs took 58.0 and 60.8 s where the former two took
+121.3 and 146.9 s, with its figures within 0.44%
+(`doc/notes/noise-bench-cpu.md` section 5).
 
 ## 8. Not measured
 
