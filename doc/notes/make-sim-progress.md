@@ -15,6 +15,7 @@ that none reach lock.log, for two reasons found in turn.
 | ngspice's output to a pipe or file is block buffered, and a transient prints its progress with carriage returns only | a 4 us RC transient by hand, `ngspice -b` with and without `stdbuf -o0` | with `stdbuf -o0` the lines reach the file as printed |
 | signoff's start-up file for ngspice (`SPICE_USERINIT_DIR`) sets `norefvalue` | the same transient with `set norefvalue` then `unset norefvalue`, and with `set norefvalue=0` | no line in either case: ngspice keeps the setting once it is set |
 | a stop and resume of the transient at each fiftieth of its stop time, with an echo between | 4 ns of the vco ring, with and without three stops | the 25th edge moved by 7 fs and the run took 1627 points instead of 1618, so the figures would change |
+| a stop after a count of time points (`stop after N`, forty of them set before the run), which adds no breakpoint in time, with an echo and a resume at each | 20 ns of a three-stage ring of behavioural inverters with a pulsed kick, with and without the stops | the same 20242 time points at the same times, but the node voltages differ by up to 0.12 mV from the first stop on and the 100th edge moved by 1 fs: a resume restarts the integration's history, so the figures would change |
 
 The deck and signoff's start-up file are therefore left as they are. The
 progress line gives the lock deck's CPU minutes, read from the ngspice
