@@ -469,7 +469,7 @@ such term gives √(J² + 0.5²), which the table states. Every figure is read a
 the channel-2 lock point and at the corner's worst lock point (that of
 jitter_worst_ps), from short static decks and ``.ac`` runs of each block's
 own netlist at the point, taken through the linear loop (noise bench, CI run
-of commit 1b7cbd5, model on schematic block runs). The decks and the
+of commit 014950d, model on schematic block runs). The decks and the
 reading are in ``doc/notes/supply-vdd-figures.md``. The ripple is given at
 250 MHz and as the least sinusoid in the band with its frequency, and the
 flat noise over 10 kHz to 100 MHz. The table gives the lock points and vddr.
@@ -505,25 +505,25 @@ vdd, each path alone                       tt ch 2      tt worst     ss ch 2    
 Pump and bias: at 250 MHz (mV)             0.917        1.05         0.962        1.05         1.16         1.20
 Pump and bias: least in band (mV)          27.1         41.3         20.4         29.2         34.5         60.4
   at (MHz)                                 42.1         45.9         26.5         26.2         67.0         74.1
-Pump and bias: flat noise (µV/√Hz)         2.25         3.50         1.92         2.80         2.70         4.95
+Pump and bias: flat noise (µV/√Hz)         2.25         3.50         1.92         2.79         2.70         4.95
 Ladder: at 250 MHz (mV)                    36.1         35.3         96.7         92.2         20.4         18.7
 Ladder: least in band (mV)                 71.5         120          35.3         37.3         144          278
 Ladder: flat noise (µV/√Hz)                8.93         14.3         5.57         6.82         14.4         26.0
 Dividers: edge delay (ps/mV)               -0.190       -0.188       -0.283       -0.287       -0.117       -0.110
 Dividers: least in band (mV)               3.22         3.05         2.26         2.12         4.97         4.77
   at (MHz)                                 2.33         1.79         2.24         1.53         3.10         2.29
-Dividers: flat noise (µV/√Hz)              0.715        0.907        0.452        0.590        1.08         1.47
+Dividers: flat noise (µV/√Hz)              0.715        0.907        0.452        0.590        1.07         1.47
 Detector: edge delay (ps/mV)               -0.0082      -0.0082      -0.0121      -0.0121      -0.0054      -0.0054
 Detector: least in band (mV)               74.5         70.0         52.9         50.3         108          97.3
 Reference buffer: edge delay (ps/mV)       -0.042       -0.042       -0.064       -0.064       -0.027       -0.027
 Reference buffer: least in band (mV)       14.5         13.7         10.1         9.59         21.8         19.7
 Output buffer: edge delay (ps/mV)          -0.057       -0.060       -0.071       -0.070       -0.045       -0.049
-Output buffer: any frequency (mV)          12.4         11.9         9.99         10.1         15.6         14.4
-qclk: any frequency (mV)                   29.0         29.3         21.1         21.0         39.4         39.7
-qdiv: any frequency (mV)                   15.6         15.6         10.1         10.0         23.4         24.2
-Every path at once: least in band (mV)     1.54         1.42         1.15         1.08         2.28         2.00
-Every path at once: at 250 MHz (mV)        0.591        0.634        0.538        0.554        0.768        0.773
-Every path at once: flat noise (µV/√Hz)    0.216        0.243        0.154        0.178        0.299        0.340
+Output buffer: any frequency (mV)          12.4         11.9         9.96         10.1         15.6         14.4
+qclk: any frequency (mV)                   29.1         29.3         21.1         21.1         38.7         38.7
+qdiv: any frequency (mV)                   15.6         15.5         10.0         10.1         23.8         23.6
+Every path at once: least in band (mV)     1.54         1.42         1.15         1.07         2.28         1.99
+Every path at once: at 250 MHz (mV)        0.591        0.634        0.538        0.554        0.768        0.772
+Every path at once: flat noise (µV/√Hz)    0.216        0.242        0.154        0.178        0.299        0.337
 =========================================  ===========  ===========  ===========  ===========  ===========  ===========
 
 The dividers, the detector and the reference buffer reach the output through

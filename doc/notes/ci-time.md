@@ -348,3 +348,68 @@ The faults phase ended with the qdiv and pm reruns, 7.1 minutes after the
 spec phase. What is left above the lock deck is the model bench (its pair
 run and cold lock run one after the other, 12.6 to 13.4 minutes of wall) and
 the faults phase.
+
+## 8. The run of commit 014950d
+
+`bash .ci/run` ran on a fresh clone of commit 014950d (the output deck of the
+noise bench in one transient whose supplies step in turn) beside the
+project's shared folder, with an empty HOME and `CI=true` and nothing else
+running, and exited with 0. mazclk ended SIGNOFF OPEN: 24 of 32 spec items
+passed, the eight open ones are the tracking and drift rows in
+`signoff/pending`, all five faults were caught, and the lock check passed.
+crossings ended SIGNOFF PASS. pytest passed 365 tests.
+
+| Part | Wall time |
+|---|---|
+| whole run, from set-up to the pending list | 1767 s (29.5 min) |
+| spec phase of mazclk | 1339 s (22.3 min) |
+| faults phase of mazclk | 388 s (6.5 min) |
+| spec phase of crossings | 315 s |
+| loop benches at tt, ss and ff, first file to last | 17.7, 18.0 and 17.8 min |
+| lock decks at tt, ss and ff (CPU) | 765, 718 and 798 s (3.82, 3.59 and 3.99 s a simulated ns) |
+
+The lock deck ran at 3.6 to 4.0 s of CPU a simulated ns, about the speed of
+the run of 6c555ce (3.8 to 4.1), so the two runs' CPU figures compare
+directly. The run is within the aim of 30 minutes and exceeds its longest
+loop bench by 11.5 minutes. `time` gave 188.6 minutes of user and 9.3 of
+system CPU for the whole run.
+
+The CPU minutes of every bench and rerun, read as in section 7 (command
+benches print cpu_s or cpu_logic_s; for the decks the time from the run
+folder's first file to its last write). The column of 6c555ce repeats
+section 7.
+
+| Bench | tt | ss | ff | Minutes | 6c555ce |
+|---|---|---|---|---|---|
+| vco (deck) | 3.5 | 4.6 | 4.1 | 12.2 | 12.2 |
+| cp (deck) | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| cp_mismatch (30 seeds, tt) | 0.9 | | | 0.9 | 1.0 |
+| outbuf (deck) | 1.7 | 1.7 | 1.8 | 5.2 | 5.4 |
+| qdiv (deck) | 2.8 | 2.1 | 2.5 | 7.4 | 7.6 |
+| qdiv_mismatch (30 seeds, tt) | 11.0 | | | 11.0 | 11.6 |
+| pm | 2.7 | 2.2 | 2.9 | 7.8 | 7.8 |
+| model (every pair in reach, the worst on the behavioural loop) | 9.3 | 9.5 | 9.7 | 28.5 | 29.3 |
+| loop | 17.4 | 17.6 | 17.5 | 52.5 | 53.7 |
+| noise (54-kick readings, supply decks of every path at two points, one output transient) | 7.8 | 7.0 | 8.3 | 23.1 | 28.2 |
+| logic (no corner) | 6.1 | | | 6.1 | 6.6 |
+| flow (no corner) | 10.3 | | | 10.3 | 11.2 |
+| fault bandsearch_farther_neighbour (logic rerun) | 6.1 | | | 6.1 | 7.1 |
+| fault filter_c1_decade (pm rerun at three corners) | 2.7 | 2.1 | 3.1 | 7.9 | 8.6 |
+| fault replica_resistor_value (cp rerun at three corners) | | | | 0.1 | 0.1 |
+| fault ctrl_route_single_pass (flow rerun) | 9.4 | | | 9.4 | 10.5 |
+| fault qdiv_buffer_half_drive (qdiv rerun at three corners, wall) | 2.2 | 4.1 | 4.0 | 10.3 | 11.4 |
+| crossings: outbuf (wall) at ss_cold and ff_passive_high, pm at both, cp at ss_passive_low | | | | 9.9 | 9.3 |
+| Sum, without the crossings | | | | 198.8 | 212.4 |
+
+The sum is 199 minutes against the aim of 180. The noise bench took 465, 420
+and 497 s at tt, ss and ff, 0.85, 0.84 and 0.86 of the run of 6c555ce (546,
+498 and 577 s), and 0.61, 0.59 and 0.62 of the lock deck's CPU in the same
+run against 0.71, 0.70 and 0.72. Its supply decks (vdd_cpu_s) took 115, 110
+and 122 s. Every jitter figure and every vddr figure of this run equals the
+run of 6c555ce to the printed digits (0.849, 0.910 and 0.750 ps at the worst
+point, 0.763, 0.812 and 0.643 ps at channel 2); the output deck's vdd figures
+moved by at most 3% (qdiv at ff, worst point: 23.6 against 24.2 mV), which the
+datasheet now gives from this run. The noise bench stays above half of the
+bench of e8b6bf8 (`doc/notes/noise-bench-cpu.md` section 5) and stays listed
+in `signoff/pending` (noise_bench_cpu). The other benches moved by up to 10%,
+about the spread between two runs on one machine.
