@@ -19,7 +19,10 @@ to L9. The crossings of the ranges, run once outside CI, added X1 to X4,
 which are mended and held as rows. A review of the signed-off state added M1
 and M2, and a review of the plan of the quarter-rate output added Q1 to Q5.
 The plans of the ring supply and of the jitter (S1 to S5, J1 to J5) are in
-section 5, and the review of the core scaled by five (V1 to V6) in section 6.
+section 5, the review of the core scaled by five (V1 to V6) in section 6, and
+the reviews of the temperature tracking plan (T1 to T5, X1 to X5 of the
+review record's part 8, and D1 and D2 found when the DAC was sized) in
+section 7.
 A fault whose cover is a part not built yet, or which is not mended yet, is
 listed in ``signoff/pending``.
 
@@ -467,7 +470,9 @@ figures of every path, on vddr and on vdd, are given by the noise bench
      - minor
      - Set aside with S1. The tracking taps are to be checked against a slow
        supply drift in the track bench.
-     - Not covered yet: the track bench is not built.
+     - Track bench at every corner in CI: each need is read at vcal_mid
+       moved with the 2% supply drift as the ladder moves it. The taps
+       themselves are not built yet.
    * - J1
      - Scaling only the filter resistors and Rb would put 228 to 240 mV across
        the pump's degeneration, out of its headroom.
@@ -612,3 +617,115 @@ are what the scaling left open. No limit was eased.
        of their CPU, but the whole bench, with the supply decks of V2, at
        68%, so the half is not met and stays in ``signoff/pending``
        (noise_bench_cpu, ``doc/notes/noise-bench-cpu.md`` section 5).
+
+7. Review of the temperature tracking plan
+==========================================
+
+The tracking plan was reviewed twice, on the unscaled core (part 4 of the
+review record, T1 to T5) and on the core scaled by five (part 8, X1 to X5;
+these are not the crossings' X1 to X4 of section 2). When the DAC was sized
+on the scaled core, before any device was drawn, two further faults were
+found (D1 and D2, ``doc/notes/track-dac-sizing.md``). The tracking DAC, the
+window comparators and the controller's tracking are not built, so most
+covers below are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - A DAC centred on its calibration code gives too little range toward
+       heat; the worst channel needs more than half of the range one way.
+     - high
+     - The range is given each way about the calibration code and measured
+       where each half is used (raised again by X1).
+     - Track bench at every corner in CI: the need of every channel each
+       way and the worst channel (17.8, 18.0 and 15.7% up at 105 °C and
+       14.6, 16.1 and 15.6% down at 0 °C at tt, ss and ff, schematic). The
+       range beside it is not built yet.
+   * - T2
+     - After a hot calibration, a loop cooled to 0 °C runs at 1.5 to 2.3
+       times its trimmed gain, with a phase margin under 55° at ss.
+     - high
+     - The trim follows track, one code for every K track codes.
+     - Drift bench (least phase margin): not built yet.
+   * - T3
+     - Holding vctrl at the window's edge leaves too little fine range for a
+       one-channel write after heating.
+     - high
+     - vctrl held near vcal_mid by window comparators at ±20 mV.
+     - Drift bench (relock at both ends): not built yet.
+   * - T4
+     - A binary-weighted header DAC is not monotonic at its carries.
+     - medium
+     - Unary segments above a binary part, in the mismatch run.
+     - track_mismatch bench: not built yet. D2 finds that header slices
+       stay non-monotonic at any size the CPU cap allows.
+   * - T5
+     - The ramp rate and its margin were wrong, and fast ramps hide the
+       phase hit.
+     - medium
+     - Slow ramps, the loop settled at each step, isolated steps judged.
+     - Drift bench and CI time table: not built yet.
+   * - X1
+     - The DAC's range was less than the need: at ss channel 2 calibrated
+       cold on band 4 needs about +18% at 105 °C with a 2% sag.
+     - serious
+     - Rows raised to 20% up at 105 °C and 16.5% down at 0 °C; the track
+       bench prints the need beside the range.
+     - Track bench at every corner in CI: ss channel 2 on band 4 needs
+       17.95% (schematic). The range is not built yet.
+   * - X2
+     - One header fin is 0.11 to 0.13% of f, and fixed-gate units dilute
+       the vctrl header's share.
+     - serious
+     - Each unit a slice of the whole header in its own ratio; 11 bits or
+       graded segments.
+     - Not built. D1 and D2 find that such slices miss track_step and
+       track_monotonic.
+   * - X3
+     - A comparator's kick moves an undecoupled ladder tap by tens of mV.
+     - serious
+     - Each new tap decoupled by at least 1 pF to vss or buffered.
+     - track_mismatch bench: not built yet.
+   * - X4
+     - A 0.04% step costs 7 to 10 ps at ss, and steps 64 cycles apart pile
+       up.
+     - serious
+     - The phase hit is judged, at least 128 cycles between steps.
+     - Drift bench: not built yet.
+   * - X5
+     - A write at a drift end leaves c1 outside the dead band, tracking
+       then steps at full rate, and a write discards the trim that tracking
+       moved.
+     - serious
+     - Tracking holds during a relock, its trim is an offset kept through
+       writes, reach judged on adjusted counts.
+     - Drift bench and logic bench: not built yet.
+   * - D1
+     - The header's leverage on f falls from 0.43 to 0.49 at code 0 to 0.13
+       to 0.19 at the top, so the span that the rows need is 0.62 to 2.55
+       of today's header, and equal units at 11 bits step 0.065 to 0.074%
+       at code 0, above track_step's 0.04%. Graded segments do not help,
+       because the unit sets the step within a segment.
+     - serious
+     - Not decided: 12 bits, or slices of another kind (resistors or
+       capacitors, section 5 of the note), which changes the plan.
+     - Scratch decks of the header scaled by a factor, at every corner
+       (``doc/notes/track-dac-sizing.md`` sections 2 and 3).
+   * - D2
+     - Under the specification's mismatch (20 mV over the root of the fin
+       count, at any length) a slice's vctrl part acts as an offset of
+       vctrl, so one unit varies by 6.5%. With the 15 slices that a 15% rise
+       of the lock deck's CPU allows, a carry varies by 1.5 steps and steps
+       back in a quarter of cases; a carry held to 0.25 steps needs about
+       400 pF of vctrl gates.
+     - serious
+     - Not decided: slices monotonic by construction (ideal resistors or
+       capacitors), which changes the plan.
+     - Per-fin runs at tt (``doc/notes/track-dac-sizing.md`` section 4).
