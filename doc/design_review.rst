@@ -625,10 +625,9 @@ The tracking plan was reviewed twice, on the unscaled core (part 4 of the
 review record, T1 to T5) and on the core scaled by five (part 8, X1 to X5;
 these are not the crossings' X1 to X4 of section 2). When the DAC was sized
 on the scaled core, before any device was drawn, two further faults were
-found (D1 and D2, ``doc/notes/track-dac-sizing.md``). The tracking DAC and
-the controller's tracking are not built, and the window comparators are
-built but not in the top, so most covers below are not built yet and stand
-in ``signoff/pending``.
+found (D1 and D2, ``doc/notes/track-dac-sizing.md``). The tracking DAC, the
+window comparators and the controller's tracking are not built, so most
+covers below are not built yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -693,11 +692,7 @@ in ``signoff/pending``.
      - A comparator's kick moves an undecoupled ladder tap by tens of mV.
      - serious
      - Each new tap decoupled by at least 1 pF to vss or buffered.
-     - cpbias's taps with 1.25 pF each (1.0 pF at passives -20%) and the
-       track_mismatch bench at tt in CI: the trip points of both
-       comparators over 30 seeds and the kick on the taps, vcal_mid and c1
-       (``doc/notes/vcmp-window-comparators.md``). The comparators are not
-       in the top yet (vcmp_top in ``signoff/pending``).
+     - track_mismatch bench: not built yet.
    * - X4
      - A 0.04% step costs 7 to 10 ps at ss, and steps 64 cycles apart pile
        up.

@@ -9,9 +9,7 @@
 * detector and pump; their local nets carry twice the estimated wire load
 * (cwire 0.30 fF), the layout step of this IP on a kit with no analog layout
 xpfd     ref fdiv up upb dn dnb vdd vss                          pfd cwire=0.30f
-* tap_lo and tap_hi (vcal_mid -+ 20 mV) wait for the tracking comparators,
-* which are not in the top yet
-xcpbias  en iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd vss  cpbias
+xcpbias  en iref vcal_lo vcal_mid vcal_hi vdd vss                cpbias
 xcp      up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0
 +        iref vcal_lo vcal_mid vcal_hi cpout c1 vdd vss          cp cwire=0.30f
 xlpf     cpout c1 vctrl vss                                      lpf

@@ -73,9 +73,9 @@ caught. The relock row judges the worst of every one-channel write between
 channels that share a band, both ways, at every lock point that calibration
 or a write can set (20, 14 and 26 writes): band 8 channel 1 to 0 at tt, band
 3 channel 2 to 1 at ss and band 15 channel 2 to 3 at ff. The temperature
-tracking (the ring's tracking DAC, the window comparators in the top and
-the controller's tracking, with the track and drift rows) is not built yet
-and stands in `signoff/pending` with every other open item, so the run ended
+tracking (the ring's tracking DAC, the window comparators and the
+controller's tracking, with the track and drift rows) is not built yet and
+stands in `signoff/pending` with every other open item, so the run ended
 `SIGNOFF OPEN` and is not signed off. The track bench, added after that run,
 gives the tracking path's need at every corner; its figures, and the sizing
 that keeps the planned DAC of header slices unbuilt, are in
@@ -106,7 +106,6 @@ and leaves its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 | noise | bench/noise.tcl | jitter by source at channel 2 and at the worst lock point, ring phase noise, the ripple and noise on each supply path whose own jitter is 0.5 ps rms, at channel 2 and at the worst lock point, phase_noise.png | model on simulated sensitivities and device noise |
 | loop | bench/loop.tcl | lock, static phase error, spur, power with qen raised 22 reference cycles before the end of the lock run, model agreement, detector gain free and held, lock.png | schematic, and both models |
 | track | bench/track.tcl | the tracking path's need: every channel calibrated at 0 and at 105 °C and read at the other end with the supply drifted by 2%, the worst channel each way (the tracking DAC is not built, so no range or step) | schematic |
-| track_mismatch | bench/track_mismatch.tcl | the window comparators' trip points over 30 fixed seeds (tt) and their kick on the ladder's taps, vcal_mid and c1 (no DAC step yet) | schematic |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
 | flow | bench/flow.tcl | routing violations, slack at the slow and fast corners, area, power | controller layout from the stock OpenROAD flow |
 

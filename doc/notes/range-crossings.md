@@ -284,18 +284,3 @@ without drivers took 9.1 CPU minutes more.
 
 The sum of the runs' wall times is above the CPU time of the command because
 each run shared its core with other jobs.
-
-## 8. Run with the ladder's tracking taps
-
-`make crossings` was run once more when cpbias gained the two taps of the
-tracking comparators (tap_hi and tap_lo at vcal_mid ± 20 mV, each decoupled
-by 1.25 pF; vcmp-window-comparators.md), on the files of the commit that
-added them, while other runs shared the machine (12 minutes of wall time,
-44 CPU minutes). Every bench ran to its end at every crossing, every row of
-these benches was met, and every figure of the table of section 7 came out
-the same to its printed digits: the ladder's resistors in series are
-unchanged, so vcal_lo, vcal_mid and vcal_hi are unchanged, and the taps load
-nothing but their capacitors. The rows: band_low 5.25 GHz at most
-(ff_passive_high), band_high 9.10 GHz at least (ss_passive_low), overlap
-0.522 (ss_passive_low), cp_mismatch 1.13% (ss_passive_low), duty 49.69%
-(ss_passive_low) and phase margin 57.5° (ff_hot_low).

@@ -145,6 +145,5 @@ None of these is built; each changes the plan.
   but the carries would stay non-monotonic and the vctrl load would double
   to about 700 fF.
 
-The window comparators (vcmp) and the ladder's taps do not depend on this
-choice; they are built, but the comparators are not in the top yet
-(vcmp-window-comparators.md).
+The window comparators (vcmp) and the ladder taps do not depend on this
+choice and are not built yet either.
