@@ -692,7 +692,9 @@ covers below are not built yet and stand in ``signoff/pending``.
      - A comparator's kick moves an undecoupled ladder tap by tens of mV.
      - serious
      - Each new tap decoupled by at least 1 pF to vss or buffered.
-     - track_mismatch bench: not built yet.
+     - track_mismatch bench: not built yet. A first build of the taps and
+       comparators was withdrawn after its CI run
+       (``doc/notes/vcmp-window-comparators.md``).
    * - X4
      - A 0.04% step costs 7 to 10 ps at ss, and steps 64 cycles apart pile
        up.

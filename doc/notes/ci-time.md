@@ -413,3 +413,23 @@ datasheet now gives from this run. The noise bench stays above half of the
 bench of e8b6bf8 (`doc/notes/noise-bench-cpu.md` section 5) and stays listed
 in `signoff/pending` (noise_bench_cpu). The other benches moved by up to 10%,
 about the spread between two runs on one machine.
+
+## 9. The runs of commits 3b8f644 and c42fc45
+
+`bash .ci/run` on a fresh clone of commit 3b8f644 (the track bench) with an
+empty HOME and `CI=true` exited with 0 after 2119 s of wall time (35.3
+minutes), with 205.9 minutes of user and 10.2 of system CPU by `time`.
+mazclk ended SIGNOFF OPEN with 24 of 32 spec items (the eight open ones are
+the tracking and drift rows in `signoff/pending`), all five faults were
+caught, the lock check passed, and crossings ended SIGNOFF PASS. Other runs
+shared the machine during it (loop, noise, cp and track_mismatch benches by
+`signoff sim`), so its wall and CPU times are above those of an idle machine
+and are not set in a table; its run folder was not kept. The track bench
+takes 69, 56 and 80 s of CPU at tt, ss and ff (`signoff sim`, before the CI
+run), about 3.4 minutes in all.
+
+The run of commit c42fc45 (the ladder's taps, the vcmp cell and the
+track_mismatch bench) exited with 2 after 3285 s: seed 27 of cp_mismatch
+found no operating point, and track_mismatch took 1643 CPU seconds. That
+commit was withdrawn by the next (doc/notes/vcmp-window-comparators.md), so
+the tree in CI again equals that of 3b8f644, whose run above passed.
