@@ -2,7 +2,7 @@
 # Makefile  mazclk build, main run and tests
 # ----------------------------------------------------------------------------
 
-CELLS    := pfd cp cpbias lpf vco prescaler counters outbuf qclk qdiv
+CELLS    := pfd cp cpbias lpf vco vcmp prescaler counters outbuf qclk qdiv
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -933,7 +933,7 @@ vtrim3  trim3 0 0
 vtrim2  trim2 0 0
 vtrim1  trim1 0 0
 vtrim0  trim0 0 0
-xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xbias   vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 xlpf    out c1 lpf_out 0 lpf
 .nodeset v(iref)=0.3 v(xbias.ag)=0.45
@@ -1130,7 +1130,7 @@ vfb$index fbsrc$index 0 pulse(0 {vdd} $delay 20p 20p $width $period)
 xfba$index 0 vbench fbsrc$index fbb$index INVx2_ASAP7_75t_R
 xfbb$index 0 vbench fbb$index fb$index INVx2_ASAP7_75t_R
 xpfd$index ref$index fb$index up$index upb$index dn$index dnb$index vdd 0 pfd cwire=0.30f
-xbias$index vdd iref$index lo$index mid$index hi$index vdd 0 cpbias
+xbias$index vdd iref$index lo$index mid$index hi$index tlo$index thi$index vdd 0 cpbias
 xcp$index up$index upb$index dn$index dnb$index trim4 trim3 trim2 trim1 trim0 0 0
 + iref$index lo$index mid$index hi$index out$index c1$index vdd 0 cp cwire=0.30f
 xlpf$index out$index c1$index filt$index 0 lpf

@@ -20,7 +20,7 @@ vfrc1  force1 0  0
 vfrc0  force0 0  0
 
 * Pump, bias and filter
-xbias  vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xbias  vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0 iref
 +      vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 xloop  out c1 vctrl 0 lpf
@@ -29,8 +29,11 @@ xloop  out c1 vctrl 0 lpf
 vout   out    0  0.325
 
 * Bias guesses and a 1 TOhm shunt on every node let the operating point
-* converge for every mismatch seed.
-.nodeset v(iref)=0.3 v(xbias.ag)=0.45
+* converge for every mismatch seed. The enable inverter, the ladder's top and
+* the taps are guessed too, since without them the DN sweep of seed 27 finds
+* no operating point.
+.nodeset v(iref)=0.3 v(xbias.ag)=0.45 v(xbias.enb)=0 v(xbias.ltop)={vdd}
++ v(tap_hi)={vdd*69/140} v(tap_lo)={vdd*61/140}
 .option method=trap rshunt=1e12
 
 .control

@@ -20,7 +20,7 @@ vfrc1  force1 0  0
 vfrc0  force0 0  0
 
 * Pump and bias, output driven alone
-xbias  vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xbias  vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0 iref
 +      vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 cc1    c1     0  73p

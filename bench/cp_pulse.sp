@@ -23,7 +23,7 @@ xrb2   0 vdd rsb  ref  INVx2_ASAP7_75t_R
 xfb1   0 vdd fs   fsb  INVx2_ASAP7_75t_R
 xfb2   0 vdd fsb  fb   INVx2_ASAP7_75t_R
 xpfd   ref fb up upb dn dnb vdd 0 pfd cwire=0.30f
-xbias  vdd ibias vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xbias  vdd ibias vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref
 +      vcal_lo vcal_mid vcal_hi pout c1 vdd 0 cp cwire=0.30f
 xloop  lin c1 vctrl 0 lpf

@@ -31,7 +31,7 @@ vtrim0 trim0  0  {vdd}
 vfrc1  force1 0  pwl(0 {vdd} 20n {vdd} 20.02n 0 564n 0 564.02n {vdd})
 vfrc0  force0 0  pwl(0 0 20n 0 20.02n {vdd} 1108n {vdd} 1108.02n 0)
 
-xbias  vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+xbias  vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xpump  up upb dn dnb trim4 trim3 trim2 trim1 trim0 force1 force0 iref
 +      vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 xlpf   out c1 vctrl 0 lpf

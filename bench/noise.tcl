@@ -445,7 +445,7 @@ vdn     dn  0 0
 vdnb    dnb 0 {vdd}
 "
     foreach level [blocks::bits $code 5] bit {4 3 2 1 0} { append body "vtrim$bit trim$bit 0 $level\n" }
-    append body "xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 cpbias
+    append body "xbias   vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 cpbias
 xcp     up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 hsense  sense 0 vpump 1
 .nodeset v(iref)=0.3 v(xbias.ag)=0.45

@@ -49,19 +49,20 @@ proc supply::number {name} { return [blocks::number [get $name] $name] }
 # cpbias with the ladder's top device on a supply of its own (vddl)
 proc supply::cpbias_open {} {
     lassign [blocks::subckt_lines cpbias] ports parameters devices
-    if {$ports ne {en iref vcal_lo vcal_mid vcal_hi vdd vss}} { error "cpbias ports are '$ports'" }
+    if {$ports ne {en iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd vss}} { error "cpbias ports are '$ports'" }
     set text ".subckt cpbias_open $ports vddl $parameters\n"
     set resistors {}
     foreach line $devices {
         if {[regexp -nocase {^\s*r\S*\s+(\S+)\s+(\S+)} $line -> a b]} { lappend resistors [list $a $b] }
     }
 
-    # the ladder's top: the node of the resistor from vcal_hi away from vcal_mid
+    # the ladder's top: the node of the resistor from vcal_hi away from the
+    # ladder below it (tap_hi, then vcal_mid)
     set top ""
     foreach pair $resistors {
         lassign $pair a b
-        if {$a eq "vcal_hi" && $b ne "vcal_mid"} { lappend top $b }
-        if {$b eq "vcal_hi" && $a ne "vcal_mid"} { lappend top $a }
+        if {$a eq "vcal_hi" && $b ni {vcal_mid tap_hi}} { lappend top $b }
+        if {$b eq "vcal_hi" && $a ni {vcal_mid tap_hi}} { lappend top $a }
     }
     if {[llength $top] != 1} { error "cpbias: no single resistor above vcal_hi ($top)" }
     set moved 0
@@ -87,13 +88,13 @@ proc supply::ac_deck {tag code vlock cin} {
 [cpbias_open]
 vsupply vdd  0 {vdd} ac 1
 vladder vddl 0 {vdd}
-xbias   vdd iref vcal_lo vcal_mid vcal_hi vdd 0 vddl cpbias_open
+xbias   vdd iref vcal_lo vcal_mid vcal_hi tap_lo tap_hi vdd 0 vddl cpbias_open
 xcp     0 vdd 0 vdd $trims 0 0 iref vcal_lo vcal_mid vcal_hi out c1 vdd 0 cp cwire=0.30f
 xlpf    out c1 vctrl 0 lpf
 cvco    vctrl 0 [format %.6g $cin]
 lhold   vctrl hold 1e9
 vhold   hold 0 $vlock
-xbiasb  vdd irefb lob midb hib vdd 0 vddl cpbias_open
+xbiasb  vdd irefb lob midb hib tlob thib vdd 0 vddl cpbias_open
 xcpb    vdd 0 vdd 0 $trims 0 0 irefb lob midb hib outb c1b vdd 0 cp cwire=0.30f
 voutb   outb 0 $vlock
 vc1b    c1b  0 $vlock

@@ -12,6 +12,8 @@ C {opin.sym} -300 120 0 0 {name=p4 lab=vcal_mid}
 C {opin.sym} -300 160 0 0 {name=p5 lab=vcal_hi}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {opin.sym} -300 280 0 0 {name=p8 lab=tap_lo}
+C {opin.sym} -300 320 0 0 {name=p9 lab=tap_hi}
 T {enable} -60 20 0 0 0.4 0.4 {}
 C {asap7/pfet.sym} 0 100 0 0 {name=N1 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=enb}
@@ -36,14 +38,30 @@ C {asap7/res.sym} 260 320 0 0 {name=R1 value=60k scale=rscale}
 C {lab_pin.sym} 260 290 0 0 {name=l13 lab=ltop}
 C {lab_pin.sym} 260 350 0 0 {name=l14 lab=vcal_hi}
 T {12 of 28 parts} 200 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 520 320 0 0 {name=R2 value=15k scale=rscale}
+C {asap7/res.sym} 520 320 0 0 {name=R2 value=11k scale=rscale}
 C {lab_pin.sym} 520 290 0 0 {name=l15 lab=vcal_hi}
-C {lab_pin.sym} 520 350 0 0 {name=l16 lab=vcal_mid}
-T {3 of 28 parts} 460 365 0 0 0.2 0.2 {}
-C {asap7/res.sym} 780 320 0 0 {name=R3 value=15k scale=rscale}
+C {lab_pin.sym} 520 350 0 0 {name=l16 lab=tap_hi}
+T {2.2 of 28 parts} 460 365 0 0 0.2 0.2 {}
+C {asap7/res.sym} 650 320 0 0 {name=R6 value=4k scale=rscale}
+C {lab_pin.sym} 650 290 0 0 {name=l117 lab=tap_hi}
+C {lab_pin.sym} 650 350 0 0 {name=l118 lab=vcal_mid}
+T {0.8 of 28 parts: tap_hi is vcal_mid + 20 mV at 0.7 V} 590 385 0 0 0.2 0.2 {}
+C {asap7/res.sym} 780 320 0 0 {name=R3 value=4k scale=rscale}
 C {lab_pin.sym} 780 290 0 0 {name=l17 lab=vcal_mid}
-C {lab_pin.sym} 780 350 0 0 {name=l18 lab=vcal_lo}
-T {3 of 28 parts} 720 365 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 350 0 0 {name=l18 lab=tap_lo}
+T {0.8 of 28 parts: tap_lo is vcal_mid - 20 mV at 0.7 V} 720 405 0 0 0.2 0.2 {}
+C {asap7/res.sym} 910 320 0 0 {name=R7 value=11k scale=rscale}
+C {lab_pin.sym} 910 290 0 0 {name=l119 lab=tap_lo}
+C {lab_pin.sym} 910 350 0 0 {name=l120 lab=vcal_lo}
+T {2.2 of 28 parts} 850 365 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 1160 320 0 0 {name=C2 value=1.25p scale=cscale}
+C {lab_pin.sym} 1160 290 0 0 {name=l121 lab=tap_hi}
+C {lab_pin.sym} 1160 350 0 0 {name=l122 lab=vss}
+T {holds tap_hi against the comparator's kick; 1.0 pF at the -20% corner, 44 ns behind 35 kOhm} 1100 425 0 0 0.2 0.2 {}
+C {asap7/cap.sym} 1290 320 0 0 {name=C3 value=1.25p scale=cscale}
+C {lab_pin.sym} 1290 290 0 0 {name=l123 lab=tap_lo}
+C {lab_pin.sym} 1290 350 0 0 {name=l124 lab=vss}
+T {holds tap_lo against the comparator's kick} 1230 445 0 0 0.2 0.2 {}
 C {asap7/res.sym} 1040 320 0 0 {name=R4 value=50k scale=rscale}
 C {lab_pin.sym} 1040 290 0 0 {name=l19 lab=vcal_lo}
 C {lab_pin.sym} 1040 350 0 0 {name=l20 lab=vss}
@@ -197,3 +215,9 @@ C {lab_pin.sym} 1440 1230 0 0 {name=l114 lab=vss}
 C {asap7/cap.sym} 1560 1200 0 0 {name=Cw14 value=cwire scale=1}
 C {lab_pin.sym} 1560 1170 0 0 {name=l115 lab=kick}
 C {lab_pin.sym} 1560 1230 0 0 {name=l116 lab=vss}
+C {asap7/cap.sym} 1680 1200 0 0 {name=Cw15 value=cwire scale=1}
+C {lab_pin.sym} 1680 1170 0 0 {name=l125 lab=tap_lo}
+C {lab_pin.sym} 1680 1230 0 0 {name=l126 lab=vss}
+C {asap7/cap.sym} 1800 1200 0 0 {name=Cw16 value=cwire scale=1}
+C {lab_pin.sym} 1800 1170 0 0 {name=l127 lab=tap_hi}
+C {lab_pin.sym} 1800 1230 0 0 {name=l128 lab=vss}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 120 60 120 {}
-L 4 -60 -20 -60 120 {}
-L 4 60 -20 60 120 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
 L 4 -80 0 -60 0 {}
 T {en} -55 -5 0 0 0.2 0.2 {}
@@ -23,11 +23,17 @@ T {vcal_mid} 55 35 0 1 0.2 0.2 {}
 B 5 77.5 57.5 82.5 62.5 {name=vcal_hi dir=out}
 L 4 60 60 80 60 {}
 T {vcal_hi} 55 55 0 1 0.2 0.2 {}
-B 5 77.5 77.5 82.5 82.5 {name=vdd dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=tap_lo dir=out}
 L 4 60 80 80 80 {}
-T {vdd} 55 75 0 1 0.2 0.2 {}
-B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout}
+T {tap_lo} 55 75 0 1 0.2 0.2 {}
+B 5 77.5 97.5 82.5 102.5 {name=tap_hi dir=out}
 L 4 60 100 80 100 {}
-T {vss} 55 95 0 1 0.2 0.2 {}
-T {@symname} -30 125 0 0 0.25 0.25 {}
+T {tap_hi} 55 95 0 1 0.2 0.2 {}
+B 5 77.5 117.5 82.5 122.5 {name=vdd dir=inout}
+L 4 60 120 80 120 {}
+T {vdd} 55 115 0 1 0.2 0.2 {}
+B 5 77.5 137.5 82.5 142.5 {name=vss dir=inout}
+L 4 60 140 80 140 {}
+T {vss} 55 135 0 1 0.2 0.2 {}
+T {@symname} -30 165 0 0 0.25 0.25 {}
 T {@name} -30 -40 0 0 0.25 0.25 {}

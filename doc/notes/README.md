@@ -14,7 +14,7 @@ block, one line a note.
 - [vco-bench-step-by-band.md](vco-bench-step-by-band.md): vco bench steps each band by its period, with a halving retry.
 - [vco-pushing-settle.md](vco-pushing-settle.md): settling windows of the supply pushing run, retried with a doubled wait.
 - [vco-band-drivers.md](vco-band-drivers.md): band bits buffered on vddr inside the cell, sizes, bench before and after, driver path's sensitivity.
-- [vcmp-window-comparators.md](vcmp-window-comparators.md): window comparators and the ladder's tracking taps, a first build withdrawn after its CI run, with its figures and the next build.
+- [vcmp-window-comparators.md](vcmp-window-comparators.md): window comparators and the ladder's tracking taps, their trip points and kick over 30 seeds, the loop deck's operating point with them, and the first build withdrawn.
 - [track-dac-sizing.md](track-dac-sizing.md): tracking path's need at 0 and 105 °C (track bench), and why header slices miss the step and monotonic rows.
 
 ## 2. Pump and bias
