@@ -21,6 +21,11 @@ set handle [open $netlist]
 set text [read $handle]
 close $handle
 if {[string match "*IS MISSING*" $text]} { error "$cell: a symbol is missing" }
+# xschem folds a long port list onto continuation lines; the ports are put
+# back on one line, ahead of the parameters, which the benches read as one
+while {[regexp -line "^(\\.subckt $cell\\M.*)\n\\+(.*)\$" $text whole first rest]} {
+    set text [string map [list $whole "$first$rest"] $text]
+}
 if {![regexp -line "^\\.subckt $cell\\M.*\$" $text header]} { error "$cell: no .subckt line" }
 
 set params {}

@@ -76,3 +76,70 @@ def test_the_command_fails_on_missing_or_garbled_input(arguments):
     done = run("need", *arguments)
     assert done.returncode != 0
     assert "need_up_pct =" not in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# DAC steps
+# ----------------------------------------------------------------------------
+
+UNIT = 3e-6
+
+
+def _equal():
+    return [256 * UNIT] * 7, [2 ** bit * UNIT for bit in range(8)]
+
+
+def test_equal_units_step_alike_at_every_code():
+    segments, bits = _equal()
+    currents = track.dac_currents(segments, bits)
+    assert len(currents) == 2048
+    assert currents[0] == 0.0
+    assert currents[2047] == pytest.approx(2047 * UNIT)
+    steps = track.dac_steps(segments, bits, lambda code: 1.0)
+    assert min(step for _, step in steps) == pytest.approx(100 * UNIT)
+    assert max(step for _, step in steps) == pytest.approx(100 * UNIT)
+
+
+def test_a_weak_segment_steps_back_at_its_carry():
+    segments, bits = _equal()
+    segments[3] *= 0.99
+    steps = dict(track.dac_steps(segments, bits, lambda code: 1.0))
+    # segment 3 turns on from code 1023 to 1024
+    assert steps[1023] < 0
+    assert steps[1022] > 0
+    assert steps[767] == pytest.approx(100 * UNIT)
+
+
+def test_the_sensitivity_is_interpolated_and_held():
+    at = track.interpolated({100: 2.0, 0: 4.0})
+    assert at(0) == 4.0
+    assert at(50) == pytest.approx(3.0)
+    assert at(2000) == 2.0
+
+
+def test_the_steps_command_names_the_smallest():
+    segments, bits = _equal()
+    segments[5] *= 0.98
+    result = subprocess.run(
+        [sys.executable, "-m", "mazclk.track", "steps", "--segments", *map(str, segments),
+         "--bits", *map(str, bits), "--sensitivity", "0:100", "--sensitivity", "2047:50"],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert int(values["step_min_code"]) == 6 * 256 - 1
+    assert float(values["step_min_pct"]) < 0
+    assert int(values["steps_backward"]) == 1
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--segments", "1", "1", "1", "1", "1", "1", "--bits", *["1"] * 8, "--sensitivity", "0:1", "--sensitivity", "9:1"],
+    ["--segments", *["1"] * 7, "--bits", *["1"] * 8, "--sensitivity", "0:1"],
+    ["--segments", *["1"] * 7, "--bits", *["1"] * 8, "--sensitivity", "0:1", "--sensitivity", "3000:1"],
+    ["--segments", *["1"] * 7, "--bits", *["1"] * 8, "--sensitivity", "0:1", "--sensitivity", "5:x"],
+    ["--segments", *["1"] * 7, "--bits", *["1"] * 8, "--sensitivity", "0:1", "--sensitivity", "5:-1"],
+])
+def test_a_short_or_garbled_steps_input_fails(arguments):
+    result = subprocess.run([sys.executable, "-m", "mazclk.track", "steps", *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "step_min_pct" not in result.stdout

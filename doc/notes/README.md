@@ -15,7 +15,7 @@ block, one line a note.
 - [vco-pushing-settle.md](vco-pushing-settle.md): settling windows of the supply pushing run, retried with a doubled wait.
 - [vco-band-drivers.md](vco-band-drivers.md): band bits buffered on vddr inside the cell, sizes, bench before and after, driver path's sensitivity.
 - [vcmp-window-comparators.md](vcmp-window-comparators.md): window comparators and the ladder's tracking taps, their trip points and kick over 30 seeds, the loop deck's operating point with them, and the first build withdrawn.
-- [track-dac-sizing.md](track-dac-sizing.md): tracking path's need at 0 and 105 °C (track bench), and why header slices miss the step and monotonic rows.
+- [track-dac-sizing.md](track-dac-sizing.md): tracking path's need at 0 and 105 °C, the header-slice DAC as built (range, steps, fine range, mismatch), and the attempts at the step and monotonic rows.
 
 ## 2. Pump and bias
 

@@ -284,3 +284,28 @@ without drivers took 9.1 CPU minutes more.
 
 The sum of the runs' wall times is above the CPU time of the command because
 each run shared its core with other jobs.
+
+## 8. Run with the tracking DAC and the window comparators
+
+`make crossings` was run once more on the tree that added the tracking DAC
+to the vco (the DAC at its calibration code, 360) and the window comparators
+to the top, with nothing else running on the machine besides two benches of
+one core each (73.8 CPU minutes, 20 minutes wall). Every row was met at every
+crossing. vcmp is not among the crossings' cells, so its trip points were
+not read at the crossings. The table gives the figures that moved against
+section 7's run, schematic except the phase margin (model on schematic block
+runs).
+
+| Figure | ss_cold | ff_hot_low | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|
+| band_high (GHz) | 10.53 | 11.88 | 9.08 | 15.52 |
+| band_low (GHz) | 2.77 | 5.08 | 3.33 | 5.39 |
+| overlap_min | 0.634 | 0.600 | 0.553 | 0.634 |
+| fine_min_pct, no row | 17.48 | 12.48 | 13.58 | 12.60 |
+| cp_mismatch (%) | 0.21 | 0.46 | 1.13 | 0.20 |
+| duty cycle (%) | 49.87 | 49.79 | 49.64 | 49.99 |
+| least phase margin (deg) | 60.1 | 57.3 | 59.3 | 58.3 |
+
+The least fine range at ff_hot_low is now above the band plan's 12%
+(11.98% before), since the header at the calibration code is 2 to 5%
+stronger when cold and the DAC's units shift the ring's temperature drift.

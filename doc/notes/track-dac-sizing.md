@@ -1,15 +1,16 @@
-# Tracking DAC: the need and the sizing of header slices
+# Tracking DAC: the need, the sizing of header slices and the DAC as built
 
 The tracking path of section 6 of the plan is a DAC of header slices: 10 or
 11 bits, equal unary segments above a binary part, every segment and bit made
 of one unit, each unit a slice of the whole header with its fixed and
 vctrl-gated parts in the header's own ratio, and the lock deck's CPU per
-simulated ns at most 15% over today's. Before any device was drawn, the need
-was measured with the new track bench and the slices were sized from short
-runs. The sizing shows that such a DAC misses track_step and track_monotonic
-at every size that the CPU cap and the control node allow, so no DAC is
-built yet and the rows stay in `signoff/pending`. The choice of another
-structure is a change of the plan (section 5).
+simulated ns at most 15% over today's. The need was measured first with the
+track bench and the slices were sized from short runs (sections 1 to 5).
+That sizing showed that such a DAC misses track_step and track_monotonic at
+every size that the CPU cap and the control node allow. The DAC was then
+built as planned, at 11 bits, so that the range rows, the loop and the
+controller's part have a real circuit, and measured (section 6). The two
+rows stay open after three recorded attempts each (section 7).
 
 ## 1. The need (track bench)
 
@@ -146,4 +147,97 @@ None of these is built; each changes the plan.
   to about 700 fF.
 
 The window comparators (vcmp) and the ladder taps do not depend on this
-choice and are not built yet either.
+choice (doc/notes/vcmp-window-comparators.md).
+
+## 6. The DAC as built
+
+The vco cell holds the DAC beside a base header of 0.58 of the former one
+(122 fixed and 203 vctrl fins). A unit is one fixed fin 210 nm long and one
+vctrl fin 75 nm long, each about 1.19e-3 of the former header's part at
+25 °C, so 2047 units span 2.4 former headers. Seven segments of 256 units sit
+above eight binary bits, each segment or bit drawn as one device of k unit
+fins a part. The vctrl part of a slice feeds the ring through a drain switch
+of 4 fins a unit (20 nm, about 5 mV of drop). With the switch on the drain,
+an off slice's vctrl part holds its drain at vddr and puts no charge into
+the ring when it starts. A first build with the switch on the source side
+left the off slices' source nodes at vddr from the operating point, which
+then drained into vring for nanoseconds and slowed the ring by 0.45% over
+the loop bench's first 2 ns, so that deck failed its settling check. Each of
+the 15 lines is buffered by one inverter on vddr, one fin a 16 units (2 to
+16 fins). A first build with 2-fin inverters took 3 ns to set the segment
+gates after a uic start, and every ring run of the block benches then waited
+twice as long. The calibration code is 360 (segment 0 and binary 104), where
+the header equals the former one at 25 °C to 0.2% in f.
+
+The unit's fixed fin is long, so it loses 27% of its current from 0 to
+105 °C against 15% for a 20 nm fin, while the vctrl fins lose 1 to 3%. The
+DAC's share therefore weakens when hot and strengthens when cold, which
+widens the fall of the ring over temperature and raised the need of the
+worst channel by about 1 to 3 points. The units were made 5% larger for it
+(210 and 75 nm in place of 220 and 80 nm).
+
+The table gives the track bench on this tree, `signoff sim
+signoff/mazclk.toml track --corner X` (schematic, 297, 351 and 353 s of CPU).
+The range and the need are the least and the largest over the five
+channels. The steps and the fine range are read on channel 2's band. A step
+is the slope of ln f over 16 codes next to the end code, carried to the end
+with the curvature of the next 16.
+
+| Corner | Range up at 105 °C | Need up | Range down at 0 °C | Need down | Step at code 0, 0 °C | Step at code 2047, 105 °C | Fine range, 105 °C: code 360, code 2047 |
+|---|---|---|---|---|---|---|---|
+| tt | 24.56% | 18.09% (ch 0) | 20.09% | 17.98% (ch 2) | 0.0925% | 0.0049% | 16.3%, 6.9% |
+| ss | 25.15% | 19.12% (ch 2) | 17.63% | 18.00% (ch 1) | 0.0908% | 0.0068% | 19.4%, 8.9% |
+| ff | 21.70% | 18.36% (ch 3) | 20.06% | 17.40% (ch 3) | 0.0967% | 0.0040% | 13.5%, 4.9% |
+
+Both range rows are met at every corner. At ss the need down of channels 1
+and 2 (18.0%) is 0.37 points above the range, so after a hot calibration and
+a cold rise of 2% those channels hold vctrl about 5 mV off vcal_mid, inside
+the ±20 mV dead band. The fine range at the top code falls to 4.9% at ff,
+because the header's leverage falls as it widens (section 2). Slices in the
+header's ratio keep the share of the vctrl part, not Kvco/f, so X2's aim
+that the fine range holds at every code is not met; a one-channel write
+needs about 3.3% above vcal_mid less 20 mV, which the drift bench must judge.
+
+The mismatch run (`signoff sim signoff/mazclk.toml track_mismatch --corner
+tt`, schematic) reads every slice's current in one operating point a seed
+(all slices on, the header's drain held at the ring's own supply at the
+calibration code, 0.561 V) and turns current steps into frequency steps with
+the ring's d ln f / dI from ring runs 16 codes apart at codes 0, 512, 1024
+and 2031. Without mismatch the steps run from 0.087% at code 3 to 0.0054%
+near the top. Over the 30 seeds the worst step was -0.112% at code 127
+(seed 16, the carry of bit 7 over bits 0 to 6), -0.103% by ring runs of that
+seed at both codes, the largest 0.219% (code 255), and 19 seeds stepped back
+at a carry. The bench took 1493 CPU seconds with the comparators, about 3
+minutes of it for the DAC.
+
+The lock deck's CPU with the DAC was measured side by side with the former
+vco in the same deck (the loop bench's lock deck at tt, 20 ns from its
+operating point, both on the machine at once): 137.0 against 122.1 s, 12.2%
+more, inside the 15% cap.
+
+## 7. Attempts at track_step and track_monotonic
+
+track_step (at most 0.04%):
+
+1. Equal units at 11 bits over the span that the rows need (section 3):
+   0.065 to 0.074% at code 0.
+2. 12 bits, by the per-fin runs of section 4 with the unit's own temperature
+   drift (the long fixed fin is 4% stronger against a 20 nm fin at 0 °C and
+   10% weaker at 105 °C, so the span grows by about 10% for the top and the
+   bottom step by 4%): about 0.043 to 0.048% at code 0 at ss and ff. 13 bits
+   would meet the row, with about 8000 vctrl fins of 450 nm, near 5 pF on
+   vctrl.
+3. The DAC as built at 11 bits (section 6): 0.091 to 0.097% at code 0.
+
+track_monotonic (smallest step at least 0 over 30 seeds):
+
+1. Analysis of the carry (section 4): with the 15 slices that the CPU cap
+   allows, a carry varies by 1.5 steps and steps back in a quarter of cases.
+2. Smaller segments (section 4 table): 64-unit segments halve the carry's
+   sigma but need 185 devices; 16-unit segments still step back in 0.3% of
+   carries, over 30 seeds of 127 carries about 11 times, with 655 devices.
+3. The DAC as built (section 6): 19 of 30 seeds step back, worst -0.112%.
+
+Both rows therefore stay open with these figures. Slices that are monotonic
+by construction (ideal resistors or capacitors, section 5) are the structure
+that would meet them, and are a change of the plan.

@@ -3,8 +3,8 @@
 The tracking path watches c1, the top of the filter's 73 pF, against a dead
 band of ±20 mV about vcal_mid (plan section 6; review record part 8, X3).
 Two ladder taps on cpbias set the band, and the leaf cell `vcmp` compares c1
-with each tap once a reference cycle. The comparators are not in the top yet
-(section 6). A first build (commit c42fc45) was withdrawn after its CI run,
+with each tap once a reference cycle. The comparators are in the top, with
+their outputs above and below on its ports (section 6). A first build (commit c42fc45) was withdrawn after its CI run,
 and section 7 keeps what it taught.
 
 ## 1. Taps
@@ -144,15 +144,13 @@ of 8.06 mV and a kick of 2.1 mV, in 1099 CPU seconds.
 
 ## 6. In the top
 
-The top (spice/mazclk.sp) still instantiates cpbias with its seven former
-ports and has no vcmp. It needs `tap_lo tap_hi` after vcal_hi on the
-cpbias instance, and a vcmp instance on ref, c1 and the taps, before the
-loop bench can run with this cpbias.
+The top instantiates cpbias with its taps and
+`xvcmp ref c1 tap_hi tap_lo above below vdd vss vcmp`, and brings above and
+below out as ports.
 
-The loop bench's decks at tt (from a run of `signoff sim` on the top
-without the taps) were run with plain ngspice with both changes made in
-the deck: the cpbias instance with its taps and
-`xvcmp ref c1 tap_hi tap_lo above below vdd vss vcmp` inside the top.
+Before that, the loop bench's decks at tt (from a run of `signoff sim` on
+the top without the taps) were run with plain ngspice with both changes
+made in the deck:
 
 - The first-edge deck (the loop at its preset, ref held low) found its
   operating point by source stepping, as it does without vcmp, and ran its
@@ -163,6 +161,14 @@ the deck: the cpbias instance with its taps and
   running (120 CPU seconds). At 17.9 ns c1 was 0.3116 V, tap_lo 0.3063 V
   and tap_hi 0.3461 V, and both outputs were low. vcal_mid moved by
   3.9 mV peak to peak from 8 to 20 ns.
+
+With vcmp in the top, the loop bench's open-loop deck (the ring at the
+preset with the detector left out, ref at 0 V) found no operating point,
+and none either with ref held high: the comparators' core decides with ref
+low and the output latch holds with ref high, so at DC either state is a
+latch. That deck now starts from the first-edge deck's nodeset less the
+detector's nodes, as the lock deck does; a plain ngspice run of the failing
+deck with that nodeset ran and read the ring at 7.497 GHz in both windows.
 
 ## 7. First build
 
@@ -176,10 +182,9 @@ at four to five times the kick.
 
 ## 8. Open items
 
-- The top needs the cpbias taps and the vcmp instance (section 6).
 - The bench costs about twice the CPU that was aimed at.
 - The kick of about 4 mV on vcal_mid sags the pump reference by about half
   of it on average; the loop bench with vcmp in the top will show its
   effect on the static phase error and the spur.
-- The tracking DAC is not built, so the bench prints no DAC step and the
-  track_monotonic row stays open.
+- The bench also reads the tracking DAC's steps, which miss the
+  track_monotonic row (doc/notes/track-dac-sizing.md section 6).
