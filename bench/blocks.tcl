@@ -13,12 +13,6 @@ namespace eval blocks {
     variable vcal_hi    0.40
     variable trim_base  12
 
-    # tracking DAC: the code of the block runs and the loop, and the
-    # calibration code, where the header equals the former one at 25 C
-    variable track_cal  360
-    variable track_code 360
-    variable track_top  2047
-
     # ring windows
     variable window       6
     variable settle       5e-9
@@ -39,7 +33,6 @@ namespace eval blocks {
     array set state {}
     variable rings {}
     variable couplings {}
-    variable supplies {}
     variable runs {}
 }
 
@@ -104,21 +97,6 @@ proc blocks::rails {code width} {
         lappend nodes [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
     }
     return $nodes
-}
-
-# Track lines of the vco at a code: seven thermometer segments of 256
-# units, then the eight binary bits, as the controller decodes them
-proc blocks::track_rails {code} {
-    variable track_top
-    if {![string is integer -strict $code] || $code < 0 || $code > $track_top} {
-        error "track code '$code' is not 0 to $track_top"
-    }
-    set segments [expr {$code >> 8}]
-    set nodes {}
-    for {set segment 6} {$segment >= 0} {incr segment -1} {
-        lappend nodes [expr {$segment < $segments ? "vdd" : "0"}]
-    }
-    return [concat $nodes [rails [expr {$code & 255}] 8]]
 }
 
 proc blocks::read_text {path} {
@@ -413,7 +391,6 @@ proc blocks::plate_level {node_level} {
 }
 
 proc blocks::ring_body {points} {
-    variable track_code
     variable state
     variable window
     variable settle_start
@@ -436,7 +413,7 @@ vband3  band3  0 0
 vband2  band2  0 0
 vband1  band1  0 0
 vband0  band0  0 0
-xvco    vctrl band3 band2 band1 band0 [track_rails $track_code] o1 o2 o3 vdd vdd 0 vco
+xvco    vctrl band3 band2 band1 band0 o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f
@@ -464,9 +441,7 @@ cpre    pre_out 0 1f
         append body "let $name = 0\n"
     }
     for {set j 0} {$j < $most} {incr j} { append body "let ramp_$j = 0\nlet hold_$j = 0\n" }
-    for {set j 0} {$j < $index} {incr j} {
-        append body "let freq_$j = 0\nlet spread_$j = 0\nlet coupling_$j = 0\nlet ring_supply_$j = 0\n"
-    }
+    for {set j 0} {$j < $index} {incr j} { append body "let freq_$j = 0\nlet spread_$j = 0\nlet coupling_$j = 0\n" }
     foreach code [lsort -integer [dict keys $bands]] {
         set group [lsort -real -index 0 [dict get $bands $code]]
         set count [llength $group]
@@ -567,8 +542,6 @@ $schedule  let stop = closing\[[expr {$count - 1}]\]
     meas tran mean_a avg v(xoutbuf.a) from=\$&tb1 to=\$&tb2
     meas tran mean_o1 avg v(o1) from=\$&tb1 to=\$&tb2
     let coupling_$index = mean_a - mean_o1
-    meas tran mean_ring avg v(xvco.vring) from=\$&tb1 to=\$&tb2
-    let ring_supply_$index = mean_ring
     if spread_$index > $agree
       let unsettled = 1
     end
@@ -595,7 +568,6 @@ let scale = newscale
             set index [lindex $entry 2]
             append body "echo \"@ freq_$index = \$&freq_$index\"\necho \"@ spread_$index = \$&spread_$index\"\n"
             append body "echo \"@ coupling_$index = \$&coupling_$index\"\n"
-            append body "echo \"@ ring_supply_$index = \$&ring_supply_$index\"\n"
             append body "echo \"@ wait_$index = \$&wait_step\"\necho \"@ stop_$index = \$&stop\"\n"
         }
     }
@@ -612,7 +584,6 @@ let scale = newscale
 proc blocks::ring {name points} {
     variable rings
     variable couplings
-    variable supplies
     variable state
     set wanted {}
     set seen {}
@@ -638,7 +609,6 @@ proc blocks::ring {name points} {
             if {$frequency <= 0} { error "ring at code $code, vctrl $vctrl V gave $frequency Hz" }
             dict set rings [ring_key $code $vctrl] $frequency
             dict set couplings [ring_key $code $vctrl] [need $found coupling_$index]
-            dict set supplies [ring_key $code $vctrl] [need $found ring_supply_$index]
             say [format "ring code %2d at %.4f V: %.6g GHz (windows %.2g apart, %.3g ns wait, %.3g ns run)" \
                      $code $vctrl [expr {$frequency / 1e9}] [need $found spread_$index] \
                      [expr {[need $found wait_$index] * 1e9}] [expr {[need $found stop_$index] * 1e9}]]
@@ -667,14 +637,6 @@ proc blocks::coupling {code vctrl} {
     }
     if {$best eq ""} { error "no ring run on band $code gave the buffer's coupling" }
     return [lindex $best 1]
-}
-
-# Mean of the ring's own supply node (the header's drain) at a measured point
-proc blocks::ring_supply {code vctrl} {
-    variable supplies
-    set key [ring_key $code $vctrl]
-    if {![dict exists $supplies $key]} { error "ring at code $code, vctrl $vctrl V was not measured" }
-    return [dict get $supplies $key]
 }
 
 proc blocks::frequency {code vctrl} {
@@ -1397,7 +1359,6 @@ echo \"@ ${signal}_$edge = \$&$signal$edge\"\n"
 # The fdiv edge is counted back to the ring edge that caused it from two runs
 # at different ring frequencies: the right edge gives the same delay in both.
 proc blocks::divider {band vctrls channel} {
-    variable track_code
     variable state
     set half [expr {$state(vdd) / 2.0}]
 
@@ -1409,7 +1370,7 @@ proc blocks::divider {band vctrls channel} {
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
 vtune   vctrl  0 [lindex $vctrls 0]
-xvco    vctrl [rails $band 4] [track_rails $track_code] o1 o2 o3 vdd vdd 0 vco
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f
@@ -1575,7 +1536,6 @@ proc blocks::filter {} {
 # Input capacitance at vctrl with the ring running: the charge that a small
 # step of vctrl draws, over whole ring cycles, less the leakage before it.
 proc blocks::input_capacitance {band vctrl} {
-    variable track_code
     variable state
     variable settle
     set half [expr {$state(vdd) / 2.0}]
@@ -1588,7 +1548,7 @@ proc blocks::input_capacitance {band vctrl} {
 vsupply vdd    0 {vdd}
 vbench  vbench 0 {vdd}
 vtune   vctrl  0 pwl(0 $vctrl $at $vctrl [expr {$at + 20e-12}] [expr {$vctrl + $step}])
-xvco    vctrl [rails $band 4] [track_rails $track_code] o1 o2 o3 vdd vdd 0 vco
+xvco    vctrl [rails $band 4] o1 o2 o3 vdd vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xload   0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload   clk_out 0 8f

@@ -153,7 +153,6 @@ vqen qen 0 pwl(0 0 $qen_at 0 $qen_edge {vdd})
 xref1 0 vbench refsrc refb INVx2_ASAP7_75t_R
 xref2 0 vbench refb ref INVx2_ASAP7_75t_R
 xdut ref vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 qen
-+ [blocks::track_rails $blocks::track_code]
 + clk_out q0 q90 q180 q270 fdiv cal_clk above below vctrl vdd vdd 0 mazclk
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f
@@ -283,13 +282,14 @@ blocks::say [format "preset %.5f V, first feedback edge %.5g ns, reference buffe
 
 # The ring at the preset with the detector left out and the pump idle, for
 # the models (below). The window comparators are latches at DC in either
-# state of ref, so the deck starts from the first-edge deck's nodeset, less
-# the detector's nodes; without it no operating point is found.
+# state of ref, so the deck starts from the first-edge deck's nodeset on the
+# top's own nodes, less the detector's; without it no operating point is
+# found.
 proc open_loop_deck {} {
     global vdd preset pump_ic band channel trim coupling nodeset
-    set guesses {}
+    set guesses {.nodeset}
     foreach line [split $nodeset \n] {
-        if {![string match "*.xpfd.*" $line]} { lappend guesses $line }
+        if {[string match "+ v(xdut.*" $line] && ![string match "*.xpfd.*" $line]} { lappend guesses $line }
     }
     set top [blocks::read_text [file join $blocks::state(root) spice mazclk.sp]]
     if {![regsub {\.subckt mazclk } $top {.subckt mazclk_open } top]} { error "no mazclk subcircuit in spice/mazclk.sp" }
@@ -302,7 +302,6 @@ proc open_loop_deck {} {
 vsupply vdd 0 {vdd}
 vbench vbench 0 {vdd}
 xdut 0 vdd [blocks::rails $channel 3] [blocks::rails $band 4] [blocks::rails $trim 5] 0 0 0
-+ [blocks::track_rails $blocks::track_code]
 + clk_out q0 q90 q180 q270 fdiv cal_clk above below vctrl vdd vdd 0 mazclk_open
 xload 0 vbench clk_out load_out INVx8_ASAP7_75t_R
 cload clk_out 0 8f

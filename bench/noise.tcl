@@ -175,7 +175,7 @@ proc ring_bench {ring_band ring_vlock supply sources} {
 $ring_text
 vsupply vdd    0 $supply
 vtune   vctrl  0 $ring_vlock
-xvco    vctrl [blocks::rails $ring_band 4] [blocks::track_rails $blocks::track_code] o1 o2 o3 vdd vdd 0 vring vco_open
+xvco    vctrl [blocks::rails $ring_band 4] o1 o2 o3 vdd vdd 0 vring vco_open
 [join $sources \n]
 
 * loads as in the oscillator bench, the serializer gate beyond outbuf left out

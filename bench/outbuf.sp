@@ -20,10 +20,7 @@ vband0   band0  0      0
 * ----------------------------------------------------------------------------
 * Oscillator, buffer and loads
 * ----------------------------------------------------------------------------
-* tracking DAC at its calibration code, 360
-xvco     vctrl band3 band2 band1 band0
-+        0 0 0 0 0 0 vdd 0 vdd vdd 0 vdd 0 0 0
-+        o1 o2 o3 vdd vdd 0 vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd vdd 0 vco
 xbuf     o1 clk vddbuf 0 outbuf
 
 * serializer load

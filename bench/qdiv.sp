@@ -22,10 +22,7 @@ ven      en     0      pwl(0 0 1 0)
 * ----------------------------------------------------------------------------
 * Oscillator, output buffer and quarter-rate output
 * ----------------------------------------------------------------------------
-* tracking DAC at its calibration code, 360
-xvco     vctrl band3 band2 band1 band0
-+        0 0 0 0 0 0 vdd 0 vdd vdd 0 vdd 0 0 0
-+        o1 o2 o3 vdd vdd 0 vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vdd vdd 0 vco
 xbuf     o1 clk vdd 0 outbuf
 xqclk    clk ck ckb vddq 0 qclk
 xqdiv    ck ckb en q0 q90 q180 q270 vddq 0 qdiv

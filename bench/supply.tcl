@@ -303,7 +303,7 @@ vsupply vdd    0 {vdd}
 vrail   vddr   0 {vdd}
 vbench  vbench 0 {vdd}
 vtune   vctrl  0 $vlock
-xvco    vctrl [blocks::rails $band 4] [blocks::track_rails $blocks::track_code] o1 o2 o3 vddr vdd 0 vco
+xvco    vctrl [blocks::rails $band 4] o1 o2 o3 vddr vdd 0 vco
 xoutbuf o1 clk_out vdd 0 outbuf
 xserial 0 vbench clk_out serial INVx8_ASAP7_75t_R
 cserial clk_out 0 8f

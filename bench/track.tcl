@@ -17,15 +17,8 @@
 # supply is a deck of its own, whose header is the corner's with .temp and vdd
 # replaced.
 #
-# The tracking DAC is then read at its end codes on the same bands: the top
-# code at 105 C on the bands of the cold calibrations, code 0 at 0 C on those
-# of the hot ones, both at the corner's own supply and vcal_mid. The step of
-# one code at each end is the slope of ln f over the 16 codes next to it,
-# taken from runs 16 and 32 codes in and carried to the end code with the
-# curvature of the two spans; every code is one unit of the same size, so
-# without mismatch the step moves smoothly with the code. The steps and the
-# fine range at the end codes (0.20 to 0.45 V, as the vco bench reads it) are
-# read on the band of channel 2.
+# The tracking DAC is not built yet, so the bench prints no range or step and
+# the rows that judge them stay open.
 
 set root [pwd]
 source [file join $root bench blocks.tcl]
@@ -83,18 +76,7 @@ proc at {temp vdd} {
     set blocks::state(vdd) $vdd
     set blocks::rings {}
     set blocks::couplings {}
-    set blocks::supplies {}
     say [format "decks at %d C and %.4g V" $temp $vdd]
-}
-
-# Track code of the next decks; the ring runs are cached by band and vctrl
-# only, so the cache is emptied with every change of code
-proc code {value} {
-    set blocks::track_code $value
-    set blocks::rings {}
-    set blocks::couplings {}
-    set blocks::supplies {}
-    say "decks at track code $value"
 }
 
 # The band search names its decks search0, search1 and so on; they are kept
@@ -144,103 +126,6 @@ at $cold [expr {$nominal * (1.0 + $drift)}]
 set hot_cal_at_cold_rise [read_bands cooled_rise $hot_cal]
 
 # ============================================================================
-# Tracking DAC at its end codes
-# ============================================================================
-set span 16
-set top $blocks::track_top
-set fine_low 0.20
-set fine_high 0.45
-
-# frequencies at vcal_mid and the corner's supply: every band of a
-# calibration at the end code, and the band of channel 2 at the ends of the
-# fine range and at the codes next to both ends of the code for the steps
-proc read_codes {name calibration end codes} {
-    global channels fine_low fine_high
-    set vctrl [format %.4f $blocks::vcal_mid]
-    set found {}
-    code $end
-    set points {}
-    set band [dict get $calibration 2 band]
-    foreach channel $channels {
-        lappend points [list [dict get $calibration $channel band] $vctrl]
-    }
-    lappend points [list $band $fine_low] [list $band $fine_high]
-    set frequencies [blocks::ring ${name}_$end $points]
-    foreach channel $channels middle [lrange $frequencies 0 end-2] {
-        dict set found $channel $end $middle
-    }
-    lassign [lrange $frequencies end-1 end] low high
-    dict set found fine [expr {($low - $high) / [dict get $found 2 $end] * 100.0}]
-    set steps {}
-    foreach value $codes {
-        code $value
-        dict set steps $value [lindex [blocks::ring ${name}_$value [list [list $band $vctrl]]] 0]
-    }
-    dict set found steps $steps
-    code $blocks::track_cal
-    return $found
-}
-
-# step of one code at the end code, in percent, from the two spans next to it
-proc end_step {frequencies end inner outer} {
-    global span
-    set near [expr {log([dict get $frequencies $inner] / [dict get $frequencies $end]) / ($inner - $end)}]
-    set far [expr {log([dict get $frequencies $outer] / [dict get $frequencies $inner]) / ($outer - $inner)}]
-    return [expr {abs(1.5 * $near - 0.5 * $far) * 100.0}]
-}
-
-set cold_calibration_bands [dict map {channel entry} $cold_cal {dict get $entry band}]
-set hot_calibration_bands [dict map {channel entry} $hot_cal {dict get $entry band}]
-set near [list 0 $span [expr {2 * $span}] [expr {$top - 2 * $span}] [expr {$top - $span}]]
-at $hot $nominal
-
-# fine range at the calibration code, hot, on the band of channel 2
-set band [dict get $cold_cal 2 band]
-lassign [blocks::ring fine_cal [list [list $band [format %.4f $blocks::vcal_mid]] [list $band $fine_low] [list $band $fine_high]]] \
-    middle low high
-set fine_cal [expr {($low - $high) / $middle * 100.0}]
-say [format "channel 2: fine range %.2f%% at the calibration code, 105 C, band %d" $fine_cal $band]
-set hot_top [read_codes top $cold_cal $top [concat $near]]
-dict set hot_top steps $top [dict get $hot_top 2 $top]
-at $cold $nominal
-set cold_bottom [read_codes bottom $hot_cal 0 [concat [lrange $near 1 end] $top]]
-dict set cold_bottom steps 0 [dict get $cold_bottom 2 0]
-
-# steps at both ends of the code, on the band of channel 2, at both ends of
-# the temperature range
-set steps_max {}
-set steps_min {}
-foreach read [list $hot_top $cold_bottom] temp [list $hot $cold] end {hot cold} {
-    set frequencies [dict get $read steps]
-    set bottom [end_step $frequencies 0 $span [expr {2 * $span}]]
-    set upper [end_step $frequencies $top [expr {$top - $span}] [expr {$top - 2 * $span}]]
-    lappend steps_max $bottom
-    lappend steps_min $upper
-    say [format "channel 2 at %d C: step %.4f%% at code 0, %.4f%% at code %d" $temp $bottom $upper $top]
-    figure step_bottom_pct_$end $bottom
-    figure step_top_pct_$end $upper
-}
-
-set ranges {}
-set range_up {}
-set range_down {}
-set fine_top [dict get $hot_top fine]
-set fine_bottom [dict get $cold_bottom fine]
-say [format "channel 2: fine range %.2f%% at code %d, 105 C, %.2f%% at code 0, 0 C" $fine_top $top $fine_bottom]
-foreach channel $channels calibrated $cold_cal_at_hot calibrated_cold $hot_cal_at_cold {
-    set hot_read [dict get $hot_top $channel]
-    set cold_read [dict get $cold_bottom $channel]
-    set up [expr {([dict get $hot_read $top] / $calibrated - 1.0) * 100.0}]
-    set down [expr {(1.0 - [dict get $cold_read 0] / $calibrated_cold) * 100.0}]
-    lappend range_up $up
-    lappend range_down $down
-    dict set ranges $channel range_up $up
-    dict set ranges $channel range_down $down
-    say [format "channel %d: +%.2f%% at code %d, 105 C (band %d); -%.2f%% at code 0, 0 C (band %d)" \
-             $channel $up $top [dict get $cold_calibration_bands $channel] $down [dict get $hot_calibration_bands $channel]]
-}
-
-# ============================================================================
 # Need of every channel and the worst
 # ============================================================================
 set arguments {}
@@ -280,19 +165,6 @@ foreach channel $channels {
     figure fall_pct_$channel [dict get $needs $channel fall]
     figure rise_pct_$channel [dict get $needs $channel rise]
 }
-foreach channel $channels {
-    figure range_up_pct_$channel [dict get $ranges $channel range_up]
-    figure range_down_pct_$channel [dict get $ranges $channel range_down]
-}
-figure range_up_pct [tcl::mathfunc::min {*}$range_up]
-figure range_down_pct [tcl::mathfunc::min {*}$range_down]
-figure step_max_pct [tcl::mathfunc::max {*}$steps_max]
-figure step_min_pct [tcl::mathfunc::min {*}$steps_min]
-figure fine_cal_hot_pct $fine_cal
-figure fine_top_pct $fine_top
-figure fine_bottom_pct $fine_bottom
-figure track_cal $blocks::track_cal
-figure track_top $top
 figure need_up_pct [blocks::need $found need_up_pct]
 figure need_up_channel $up_channel
 figure need_down_pct [blocks::need $found need_down_pct]

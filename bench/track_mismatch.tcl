@@ -1,13 +1,12 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# track_mismatch.tcl  comparator trips and DAC steps over 30 seeds
+# track_mismatch.tcl  window comparator trip points over 30 mismatch seeds
 # ----------------------------------------------------------------------------
 # Run by signoff from the project root. Only "name = value" lines go to
 # stdout; everything else is logged in SIGNOFF_DIR.
 
 source [file join [file dirname [info script]] blocks.tcl]
 source [file join [file dirname [info script]] mismatch.tcl]
-source [file join [file dirname [info script]] track_dac.tcl]
 
 set sigma_one_fin 0.020
 set seeds         30
@@ -274,13 +273,8 @@ proc sigma {values} {
 # ============================================================================
 # Tracking DAC steps
 # ============================================================================
-# The same 30 seeds draw an offset for every transistor of the vco (each
-# seed restarts the generator, so these draws differ from the comparators').
-# Channel 2's band comes from the controller's band search at the
-# calibration code.
-blocks::ladder
-set dac_band [dict get [blocks::band_search {2}] 2 band]
-set dac [track_dac::run $seeds $sigma_one_fin $dac_band]
+# The tracking DAC is not built, so no step is read here and step_min_pct is
+# not printed.
 
 # ============================================================================
 # Figures
@@ -303,6 +297,5 @@ blocks::figure kick_tap_mv        [expr {max($kick_hi, $kick_lo) * 1e3}]
 blocks::figure kick_vcal_mid_mv   [expr {[blocks::need $found(0) kick_vcal_mid] * 1e3}]
 blocks::figure kick_c1_mv         [expr {[blocks::need $found(0) kick_c1] * 1e3}]
 blocks::figure resolution_mv      [expr {$step * 1e3}]
-dict for {name value} $dac { blocks::figure $name $value }
 blocks::figure seeds              $seeds
 blocks::figure cpu_s              [cpu_seconds]

@@ -24,10 +24,7 @@ rindex   index  0      {1k*rscale}
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
-* tracking DAC at its calibration code, 360
-xvco     vctrl band3 band2 band1 band0
-+        0 0 0 0 0 0 vdd 0 vdd vdd 0 vdd 0 0 0
-+        o1 o2 o3 vddvco vddvco 0 vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vddvco vddvco 0 vco
 
 * serializer load
 xbuf     o1 clk vdd 0 outbuf

@@ -76,8 +76,6 @@ band3 to band0     in     ring band, a higher code is a lower band
 trim4 to trim0     in     pump current, Icp = unit · (12 + code)
 force1 force0      in     00 released, 01 vcal_lo, 10 vcal_mid, 11 vcal_hi
 qen                in     quarter-rate output enable; low holds q0 to q270
-tseg6 to tseg0     in     tracking DAC segments, thermometer code of track[10:8]
-track7 to track0   in     tracking DAC binary bits, track[7:0]
 clk_out            out    half-rate clock to the serializer
 q0 q90 q180 q270   out    quarter-rate clocks to a 4:1 serializer, 90° apart
 fdiv               out    divided clock to the detector and the controller
@@ -98,8 +96,7 @@ so the controller's vdd reaches only the first inverters' gates. A step of
 that level moves the ring by less than 0.002 MHz/mV at ff on code 15, where
 the switch gates on vdd moved it by 0.78 MHz/mV (schematic, scratch decks of
 the note vco: band drivers on vddr). The ripple and flat noise that vddr may
-carry are given in section 7 (Supply). The track lines enter the vco the
-same way, through one 2-fin inverter a line on vddr (section 13).
+carry are given in section 7 (Supply).
 
 The controller ``mazclk_ctrl`` (``rtl/mazclk_ctrl.sv``) has the ports below.
 All but the calibration counter and the fdiv counter are clocked by the
@@ -207,7 +204,7 @@ noise benches' linear loop or the model and logic benches' behavioural loop,
 fitted at each corner from block runs on the schematic in the same bench. The
 table gives each row with its limit. Every row was met; the rows of the
 temperature tracking were not built then and stand in ``signoff/pending`` (the
-tracking DAC and the comparators are built since, section 13), so the
+window comparators are in the top since, section 13), so the
 run ended ``SIGNOFF OPEN`` and is not signed off. The logic bench's 0
 failures carry one listed miss, a check of its loss-of-lock case that fails
 on the present fit and is listed in ``signoff/pending``
@@ -596,34 +593,33 @@ The shortest bench of each block runs outside CI at the crossings that the
 ranges allow besides the three corners: ss at 0 °C (ss_cold), ff at 105 °C
 and 0.665 V (ff_hot_low), and the passives against the transistors, ss with
 -20% (ss_passive_low) and ff with +20% (ff_passive_high). The last run is
-``make crossings`` with the tracking DAC in the vco at its calibration code
-(the tree of section 13, ``doc/notes/range-crossings.md`` section 8). vcmp
-is not among the crossings' cells. Figures are schematic except the phase margin (model on
+``make crossings`` on the vco cell with its band drivers on vddr (netlists of
+commit e370ecd, benches of commit b0a4bd8, ``doc/notes/range-crossings.md``
+section 7). Figures are schematic except the phase margin (model on
 schematic block runs). The table gives each figure at each crossing.
 
 ===========================================  ========  =========  ==========  ==========  ==========
 Figure (limit)                               Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
 ===========================================  ========  =========  ==========  ==========  ==========
-Highest band (≥ 8.0 GHz)                     vco       10.53      11.88       9.08        15.52
-Lowest band (≤ 7.0 GHz)                      vco       2.77       5.08        3.33        5.39
-Least band overlap (≥ 0.333)                 vco       0.634      0.600       0.553       0.634
-Least fine range (%, no row, plan 12)        vco       17.48      12.48       13.58       12.60
+Highest band (≥ 8.0 GHz)                     vco       10.51      11.82       9.10        15.28
+Lowest band (≤ 7.0 GHz)                      vco       2.80       5.07        3.38        5.25
+Least band overlap (≥ 0.333)                 vco       0.613      0.585       0.522       0.622
+Least fine range (%, no row, plan 12)        vco       16.51      11.98       12.51       12.70
 Pump mismatch, 0.20 to 0.45 V (≤ 2%)         cp        0.21       0.46        1.13        0.20
 Pump mismatch, 0.15 to 0.50 V (%, no row)    cp        0.32       1.94        5.57        0.20
-Duty cycle, stretch (48 to 52%)              outbuf    49.87      49.79       49.64       49.99
+Duty cycle, stretch (48 to 52%)              outbuf    49.92      49.76       49.69       49.97
 Reset overlap (ps, no row)                   pfd       65.0       47.0        69.7        37.5
 Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
 Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
-Least phase margin (≥ 55 deg)                pm        60.1       57.3        59.3        58.3
+Least phase margin (≥ 55 deg)                pm        62.9       57.5        60.4        61.9
 Trim passes on every channel                 pm        yes        yes         yes         yes
 ===========================================  ========  =========  ==========  ==========  ==========
 
 Every row is met at every crossing. The prescaler's top frequency is above
 1.15 times the highest ring frequency that band search visits at each
-crossing in the run before (9.35 to 10.56 GHz); the pfd and divider rows of
-the table are from that run, as this run's pfd and divider figures were not
-copied here. The least fine range at ff_hot_low is now 12.48%, above the
-band plan's 12% (11.98% before the DAC). The pump's mismatch over the wider sweep reaches 5.57% at
+crossing (9.35 to 10.56 GHz). The least fine range at ff_hot_low lies 0.02
+points below the band plan's 12%, as it did before the band drivers (11.99%);
+it has no row. The pump's mismatch over the wider sweep reaches 5.57% at
 ss_passive_low at 0.50 V and 4.84% at 0.15 V, outside the row's window.
 
 The crossings bit four times when they were first run, and each mend is a
@@ -787,52 +783,10 @@ reference cycles before the step, and 1.44, 0.99 and 2.05 mW after it.
 13. Temperature tracking
 ========================
 
-A slow second tuning path keeps vctrl near vcal_mid as the die heats or
-cools after calibration. Its analog half is built: a tracking DAC in the
-ring's header and two window comparators on the top of C1. The controller's
-tracking, which steps the DAC from the comparators, is not built yet, so
-every bench holds the DAC at its calibration code, 360, and the comparator
-outputs are not read by the controller (``signoff/pending``).
-
-The DAC is 11 bits of header slices beside a base header of 0.58 of the
-former one. A unit is one fixed fin 210 nm long and one vctrl fin 75 nm long,
-so its fixed and vctrl parts keep the header's own ratio. Seven segments of
-256 units (tseg0 to tseg6, a thermometer code of track[10:8]) sit above eight
-binary bits (track7 to track0), and every segment and bit is one device of k
-unit fins a part. A slice's vctrl part reaches the ring through a drain switch
-of 4 fins a unit. Each line passes one inverter on vddr (one fin a 16 units).
-The code saturates at 0 and 2047. At code 360 the header equals the former one
-at 25 °C, and the band plan of section 6 holds with the DAC there.
-
-The table gives the track bench on the schematic (``signoff sim
-signoff/mazclk.toml track``, run on the tree of this section, not yet a CI
-run). Every channel is calibrated by band search at 0 °C and at 105 °C; the
-range up is read at code 2047 and 105 °C on the cold calibrations' bands,
-the range down at code 0 and 0 °C on the hot ones, both at vcal_mid and the
-corner's supply, and the need is the worst channel's with a 2% supply drift.
-The steps and the fine range are read on channel 2's band.
-
-=========================================  ==========  ========  ========  ========
-Figure                                     Limit       tt        ss        ff
-=========================================  ==========  ========  ========  ========
-Range up at 105 °C, least channel          ≥ 20%       24.56%    25.15%    21.70%
-Need up, worst channel                                 18.09%    19.12%    18.36%
-Range down at 0 °C, least channel          ≥ 16.5%     20.09%    17.63%    20.06%
-Need down, worst channel                               17.98%    18.00%    17.40%
-Step at code 0, 0 °C                       ≤ 0.04%     0.0925%   0.0908%   0.0967%
-Step at code 2047, 105 °C                              0.0049%   0.0068%   0.0040%
-Fine range at code 360, 105 °C                         16.3%     19.4%     13.5%
-Fine range at code 2047, 105 °C                        6.9%      8.9%      4.9%
-Fine range at code 0, 0 °C                             26.9%     27.7%     24.4%
-=========================================  ==========  ========  ========  ========
-
-The step row is missed at every corner, and at ss the need down of channels 1
-and 2 lies 0.37 points above the range, which leaves vctrl about 5 mV off
-vcal_mid there, inside the dead band. The fine range at the top code falls to
-4.9% at ff, because the header's leverage on f falls as it widens
-(``doc/notes/track-dac-sizing.md``). The slices add 75 transistors to the
-ring, and the transistor lock deck ran 12.2% slower with them than with the
-former vco, side by side.
+A slow second tuning path is to keep vctrl near vcal_mid as the die heats or
+cools after calibration. The window comparators are in the top. The tracking
+DAC was built in the vco and measured, then withdrawn, and the controller's
+tracking is not built, so the tracking rows stand in ``signoff/pending``.
 
 The comparators (``vcmp``) compare c1 with two taps of the cpbias ladder at
 vcal_mid ± 20 mV (tap_hi, tap_lo), each decoupled by 1.25 pF. Each is a
@@ -843,28 +797,27 @@ high. ``above`` is asserted when c1 is above tap_hi and ``below`` when it is
 below tap_lo, valid for the controller to sample on the next rising edge.
 
 The track_mismatch bench runs 30 fixed seeds at tt with 20 mV over the root
-of the fin count on every transistor of vcmp and cpbias for the trip points,
-and of the vco for the DAC (``signoff sim signoff/mazclk.toml
-track_mismatch``, schematic, the tree of this section). The trip point is c1
-less its tap when the output changes on a ramp of 1 mV a reference cycle
-through the filter. The DAC's steps come from every slice's current in one
-operating point a seed and the ring's measured d ln f / dI. The table gives
-its figures.
+of the fin count on every transistor of vcmp and cpbias (``signoff sim
+signoff/mazclk.toml track_mismatch``, schematic, on the tree that also held
+the DAC; the comparators' part of the bench is unchanged since). The trip
+point is c1 less its tap when the output changes on a ramp of 1 mV a
+reference cycle through the filter. The table gives its figures.
 
-==========================================  ==========  ==========
-Figure                                      Limit       tt
-==========================================  ==========  ==========
-Trip point without offsets, tap_lo, tap_hi              1.33, 1.23 mV
-σ of the trip point, tap_lo, tap_hi                     2.17, 1.16 mV
-Largest trip point, tap_lo, tap_hi                      5.53, 3.18 mV
-Kick, taps, vcal_mid, c1 (peak to peak)                 4.12, 3.91, 0.13 mV
-Smallest DAC step, 30 seeds                 ≥ 0         -0.112% (seed 16, code 127)
-Same step by ring runs of that seed                     -0.103%
-Largest DAC step, 30 seeds                              0.219%
-Seeds that step back at a carry                         19 of 30
-DAC step without mismatch                               0.0054 to 0.087%
-==========================================  ==========  ==========
+==========================================  ==========
+Figure                                      tt
+==========================================  ==========
+Trip point without offsets, tap_lo, tap_hi  1.33, 1.23 mV
+σ of the trip point, tap_lo, tap_hi         2.17, 1.16 mV
+Largest trip point, tap_lo, tap_hi          5.53, 3.18 mV
+Kick, taps, vcal_mid, c1 (peak to peak)     4.12, 3.91, 0.13 mV
+==========================================  ==========
 
-The monotonic row is missed: a carry sets one segment or bit against the
-units below it, and under the specification's mismatch a slice varies by
-about 6.5% (``doc/notes/track-dac-sizing.md`` section 7).
+The DAC as built was 11 bits of header slices (seven segments of 256 units
+above eight binary bits, one fixed fin and one vctrl fin a unit) beside a base
+header of 0.55 to 0.58 of the former one. It met both range rows at every
+corner, stepped 0.091 to 0.097% at code 0 against the 0.04% row, stepped back
+at a carry in 19 of 30 seeds, and raised the lock deck's CPU by 12.2%. It was
+withdrawn because the wider fine range that it gave at ff let a write from
+channel 0 to channel 4 on band 15 stay in reach at 0.18 V, where the phase
+margin was 51.9° against 55°. Its sizing, figures and attempts are in
+``doc/notes/track-dac-sizing.md``.

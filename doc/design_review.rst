@@ -625,11 +625,10 @@ The tracking plan was reviewed twice, on the unscaled core (part 4 of the
 review record, T1 to T5) and on the core scaled by five (part 8, X1 to X5;
 these are not the crossings' X1 to X4 of section 2). When the DAC was sized
 on the scaled core, before any device was drawn, two further faults were
-found (D1 and D2, ``doc/notes/track-dac-sizing.md``). The tracking DAC and
-the window comparators are built and in the top; the controller's tracking
-and the drift bench are not, so their covers stand in ``signoff/pending``.
-The figures below are schematic runs of ``signoff sim`` on the tree that
-built them, named in the notes.
+found (D1 and D2, ``doc/notes/track-dac-sizing.md``). The window
+comparators are in the top. A DAC of header slices was built, measured and
+withdrawn (section 6 of that note), and the controller's tracking is not
+built, so most covers below stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -646,11 +645,10 @@ built them, named in the notes.
      - high
      - The range is given each way about the calibration code and measured
        where each half is used (raised again by X1).
-     - Track bench at every corner in CI: the range beside the need of the
-       worst channel each way, 24.6, 25.2 and 21.7% up at 105 °C against
-       18.1, 19.1 and 18.4%, and 20.1, 17.6 and 20.1% down at 0 °C against
-       18.0, 18.0 and 17.4% at tt, ss and ff. At ss the range down lies
-       0.37 points under the need of channels 1 and 2.
+     - Track bench at every corner in CI: the need of every channel each
+       way and the worst channel (17.8, 18.0 and 15.7% up at 105 °C and
+       14.6, 16.1 and 15.6% down at 0 °C at tt, ss and ff, schematic). The
+       range beside it is not built yet.
    * - T2
      - After a hot calibration, a loop cooled to 0 °C runs at 1.5 to 2.3
        times its trimmed gain, with a phase margin under 55° at ss.
@@ -667,8 +665,8 @@ built them, named in the notes.
      - A binary-weighted header DAC is not monotonic at its carries.
      - medium
      - Unary segments above a binary part, in the mismatch run.
-     - track_mismatch bench at tt in CI: the DAC steps back at a carry in
-       most seeds (``signoff/pending``, track_monotonic), as D2 found.
+     - track_mismatch bench: not built yet. D2 finds that header slices
+       stay non-monotonic at any size the CPU cap allows.
    * - T5
      - The ramp rate and its margin were wrong, and fast ramps hide the
        phase hit.
@@ -681,29 +679,25 @@ built them, named in the notes.
      - serious
      - Rows raised to 20% up at 105 °C and 16.5% down at 0 °C; the track
        bench prints the need beside the range.
-     - Track bench at every corner in CI: the range rows are met (21.7%
-       up at ff, 17.6% down at ss at the least); ss channel 2 on band 4
-       needs 19.1% with the DAC at its calibration code.
+     - Track bench at every corner in CI: ss channel 2 on band 4 needs
+       17.95% (schematic). The range is not built yet.
    * - X2
      - One header fin is 0.11 to 0.13% of f, and fixed-gate units dilute
        the vctrl header's share.
      - serious
      - Each unit a slice of the whole header in its own ratio; 11 bits or
        graded segments.
-     - Track bench: slices in the header's ratio are built, but the fine
-       range on channel 2's band at 105 °C falls from 13.5 to 19.4% at the
-       calibration code to 4.9 to 8.9% at the top code, because the
-       header's leverage falls as it widens (``signoff/pending``,
-       review_x2_fine_range_top). The step misses (D1).
+     - Not built. D1 and D2 find that such slices miss track_step and
+       track_monotonic.
    * - X3
      - A comparator's kick moves an undecoupled ladder tap by tens of mV.
      - serious
      - Each new tap decoupled by at least 1 pF to vss or buffered.
      - track_mismatch bench at tt in CI: trip points and kick over 30
        seeds with the comparators driven from the decoupled taps and the
-       filter's c1 (``doc/notes/vcmp-window-comparators.md``); the loop
-       bench with vcmp in the top. A first build was withdrawn after its
-       CI run.
+       filter's c1 (largest trip 5.5 mV, kick 4.1 mV on a tap); the loop
+       bench with vcmp in the top. A first build was withdrawn after its CI
+       run (``doc/notes/vcmp-window-comparators.md``).
    * - X4
      - A 0.04% step costs 7 to 10 ps at ss, and steps 64 cycles apart pile
        up.
@@ -725,11 +719,12 @@ built them, named in the notes.
        at code 0, above track_step's 0.04%. Graded segments do not help,
        because the unit sets the step within a segment.
      - serious
-     - Built at 11 bits as planned; 12 bits would still step 0.043 to
-       0.048% with the units' own temperature drift. Slices of another kind
-       (resistors or capacitors) change the plan.
-     - Track bench at every corner: 0.091 to 0.097% at code 0
-       (``signoff/pending``, track_step; the note's section 7).
+     - Not decided: 12 bits, or slices of another kind (resistors or
+       capacitors, section 5 of the note), which changes the plan.
+     - Scratch decks of the header scaled by a factor, at every corner
+       (``doc/notes/track-dac-sizing.md`` sections 2 and 3); the DAC built
+       at 11 bits and withdrawn stepped 0.091 to 0.097% at code 0 (track
+       bench, section 7 of the note).
    * - D2
      - Under the specification's mismatch (20 mV over the root of the fin
        count, at any length) a slice's vctrl part acts as an offset of
@@ -738,7 +733,8 @@ built them, named in the notes.
        back in a quarter of cases; a carry held to 0.25 steps needs about
        400 pF of vctrl gates.
      - serious
-     - Not mended: slices monotonic by construction (ideal resistors or
-       capacitors) change the plan.
-     - track_mismatch bench at tt (``signoff/pending``, track_monotonic;
-       the note's section 7).
+     - Not decided: slices monotonic by construction (ideal resistors or
+       capacitors), which changes the plan.
+     - Per-fin runs at tt (``doc/notes/track-dac-sizing.md`` section 4);
+       the DAC built and withdrawn stepped back at a carry in 19 of 30
+       seeds (track_mismatch, section 7 of the note).

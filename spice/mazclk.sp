@@ -4,7 +4,6 @@
 
 .subckt mazclk ref en s2 s1 s0 band3 band2 band1 band0
 + trim4 trim3 trim2 trim1 trim0 force1 force0 qen
-+ tseg6 tseg5 tseg4 tseg3 tseg2 tseg1 tseg0 track7 track6 track5 track4 track3 track2 track1 track0
 + clk_out q0 q90 q180 q270 fdiv cal_clk above below vctrl vddr vdd vss
 
 * detector and pump; their local nets carry twice the estimated wire load
@@ -19,9 +18,7 @@ xlpf     cpout c1 vctrl vss                                      lpf
 xvcmp    ref c1 tap_hi tap_lo above below vdd vss               vcmp
 
 * oscillator and output
-xvco     vctrl band3 band2 band1 band0
-+        tseg6 tseg5 tseg4 tseg3 tseg2 tseg1 tseg0 track7 track6 track5 track4 track3 track2 track1 track0
-+        o1 o2 o3 vddr vdd vss                                   vco
+xvco     vctrl band3 band2 band1 band0 o1 o2 o3 vddr vdd vss     vco
 xoutbuf  o1 clk_out vdd vss                                      outbuf
 
 * quarter-rate output; the clocks run in both modes and qen holds the latches

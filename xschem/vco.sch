@@ -16,18 +16,18 @@ C {iopin.sym} -400 0 0 0 {name=p11 lab=vddr}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
 T {Supply headers} -200 -480 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} -160 -380 0 0 {name=N1 model=pmos_slvt l=20n nfin=122}
+C {asap7/pfet.sym} -160 -380 0 0 {name=N1 model=pmos_slvt l=20n nfin=210}
 C {lab_pin.sym} -140 -410 2 1 {name=l1 lab=vring}
 C {lab_pin.sym} -180 -380 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -140 -350 2 1 {name=l3 lab=vddr}
 C {lab_pin.sym} -140 -380 2 1 {name=l4 lab=vddr}
-T {always on, 0.58 of the former header, so that track code 0 reaches 16.5 percent below at ss, 0 C} -100 -390 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=203}
+T {always on, carries most of the 4 to 10 mA ring current (ss to ff)} -100 -390 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -160 -260 0 0 {name=N2 model=pmos_slvt l=20n nfin=350}
 C {lab_pin.sym} -140 -290 2 1 {name=l5 lab=vring}
 C {lab_pin.sym} -180 -260 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} -140 -230 2 1 {name=l7 lab=vddr}
 C {lab_pin.sym} -140 -260 2 1 {name=l8 lab=vddr}
-T {vctrl header, 0.58 of the former header with the fixed part in the same ratio} -100 -270 0 0 0.2 0.2 {}
+T {vctrl header, fine range of 12 percent or more at the ring current of jitter_low} -100 -270 0 0 0.2 0.2 {}
 T {Ring} 300 -480 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 340 -380 0 0 {name=N3 model=pmos_slvt l=72n nfin=720}
 C {lab_pin.sym} 360 -410 2 1 {name=l9 lab=o1}
@@ -490,535 +490,3 @@ C {asap7/cap.sym} -220 1560 0 0 {name=C42 value=cwire scale=1}
 C {lab_pin.sym} -220 1530 0 0 {name=l283 lab=band3_gate}
 C {lab_pin.sym} -220 1590 0 0 {name=l284 lab=vss}
 T {wire load} -180 1570 0 0 0.2 0.2 {}
-T {Tracking DAC} -1340 1700 0 0 0.3 0.3 {}
-T {Equal units of one fixed fin 210 nm long and one vctrl fin 75 nm long, each 1.19e-3 of the former header, 2047 in all;} -1340 1730 0 0 0.2 0.2 {}
-T {segments of 256 units above eight binary bits, a segment or bit of k units drawn as one device of k fins a part} -1340 1750 0 0 0.2 0.2 {}
-C {ipin.sym} -1500 1800 0 0 {name=p12 lab=tseg6}
-C {ipin.sym} -1500 1840 0 0 {name=p13 lab=tseg5}
-C {ipin.sym} -1500 1880 0 0 {name=p14 lab=tseg4}
-C {ipin.sym} -1500 1920 0 0 {name=p15 lab=tseg3}
-C {ipin.sym} -1500 1960 0 0 {name=p16 lab=tseg2}
-C {ipin.sym} -1500 2000 0 0 {name=p17 lab=tseg1}
-C {ipin.sym} -1500 2040 0 0 {name=p18 lab=tseg0}
-C {ipin.sym} -1500 2080 0 0 {name=p19 lab=track7}
-C {ipin.sym} -1500 2120 0 0 {name=p20 lab=track6}
-C {ipin.sym} -1500 2160 0 0 {name=p21 lab=track5}
-C {ipin.sym} -1500 2200 0 0 {name=p22 lab=track4}
-C {ipin.sym} -1500 2240 0 0 {name=p23 lab=track3}
-C {ipin.sym} -1500 2280 0 0 {name=p24 lab=track2}
-C {ipin.sym} -1500 2320 0 0 {name=p25 lab=track1}
-C {ipin.sym} -1500 2360 0 0 {name=p26 lab=track0}
-C {asap7/pfet.sym} -1300 1800 0 0 {name=N51 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 1770 2 1 {name=l285 lab=tseg6_gate}
-C {lab_pin.sym} -1320 1800 0 0 {name=l286 lab=tseg6}
-C {lab_pin.sym} -1280 1830 2 1 {name=l287 lab=vddr}
-C {lab_pin.sym} -1280 1800 2 1 {name=l288 lab=vddr}
-T {on vddr like the band drivers, a fin for 16 units turns the line within 0.3 ns at ss} -1240 1790 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -1300 1920 0 0 {name=N52 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 1890 2 1 {name=l289 lab=tseg6_gate}
-C {lab_pin.sym} -1320 1920 0 0 {name=l290 lab=tseg6}
-C {lab_pin.sym} -1280 1950 2 1 {name=l291 lab=vss}
-C {lab_pin.sym} -1280 1920 2 1 {name=l292 lab=vss}
-C {asap7/pfet.sym} -640 1800 0 0 {name=N53 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 1770 2 1 {name=l293 lab=vring}
-C {lab_pin.sym} -660 1800 0 0 {name=l294 lab=tseg6_gate}
-C {lab_pin.sym} -620 1830 2 1 {name=l295 lab=vddr}
-C {lab_pin.sym} -620 1800 2 1 {name=l296 lab=vddr}
-T {fixed part, 210 nm for 4.7 uA a fin at vcal_mid} -580 1790 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1800 0 0 {name=N54 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 1770 2 1 {name=l297 lab=tseg6_d}
-C {lab_pin.sym} -20 1800 0 0 {name=l298 lab=vctrl}
-C {lab_pin.sym} 20 1830 2 1 {name=l299 lab=vddr}
-C {lab_pin.sym} 20 1800 2 1 {name=l300 lab=vddr}
-T {vctrl part, 75 nm for 3.0 uA a fin, near the header's own temperature drift} 60 1790 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 640 1800 0 0 {name=N55 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 1770 2 1 {name=l301 lab=vring}
-C {lab_pin.sym} 620 1800 0 0 {name=l302 lab=tseg6_gate}
-C {lab_pin.sym} 660 1830 2 1 {name=l303 lab=tseg6_d}
-C {lab_pin.sym} 660 1800 2 1 {name=l304 lab=vddr}
-T {drain switch, 4 fins a unit drop about 5 mV; off, the vctrl part holds its drain at vddr} 700 1790 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -1300 2100 0 0 {name=N56 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2070 2 1 {name=l305 lab=tseg5_gate}
-C {lab_pin.sym} -1320 2100 0 0 {name=l306 lab=tseg5}
-C {lab_pin.sym} -1280 2130 2 1 {name=l307 lab=vddr}
-C {lab_pin.sym} -1280 2100 2 1 {name=l308 lab=vddr}
-C {asap7/nfet.sym} -1300 2220 0 0 {name=N57 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2190 2 1 {name=l309 lab=tseg5_gate}
-C {lab_pin.sym} -1320 2220 0 0 {name=l310 lab=tseg5}
-C {lab_pin.sym} -1280 2250 2 1 {name=l311 lab=vss}
-C {lab_pin.sym} -1280 2220 2 1 {name=l312 lab=vss}
-C {asap7/pfet.sym} -640 2100 0 0 {name=N58 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 2070 2 1 {name=l313 lab=vring}
-C {lab_pin.sym} -660 2100 0 0 {name=l314 lab=tseg5_gate}
-C {lab_pin.sym} -620 2130 2 1 {name=l315 lab=vddr}
-C {lab_pin.sym} -620 2100 2 1 {name=l316 lab=vddr}
-C {asap7/pfet.sym} 0 2100 0 0 {name=N59 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 2070 2 1 {name=l317 lab=tseg5_d}
-C {lab_pin.sym} -20 2100 0 0 {name=l318 lab=vctrl}
-C {lab_pin.sym} 20 2130 2 1 {name=l319 lab=vddr}
-C {lab_pin.sym} 20 2100 2 1 {name=l320 lab=vddr}
-C {asap7/pfet.sym} 640 2100 0 0 {name=N60 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 2070 2 1 {name=l321 lab=vring}
-C {lab_pin.sym} 620 2100 0 0 {name=l322 lab=tseg5_gate}
-C {lab_pin.sym} 660 2130 2 1 {name=l323 lab=tseg5_d}
-C {lab_pin.sym} 660 2100 2 1 {name=l324 lab=vddr}
-C {asap7/pfet.sym} -1300 2400 0 0 {name=N61 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2370 2 1 {name=l325 lab=tseg4_gate}
-C {lab_pin.sym} -1320 2400 0 0 {name=l326 lab=tseg4}
-C {lab_pin.sym} -1280 2430 2 1 {name=l327 lab=vddr}
-C {lab_pin.sym} -1280 2400 2 1 {name=l328 lab=vddr}
-C {asap7/nfet.sym} -1300 2520 0 0 {name=N62 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2490 2 1 {name=l329 lab=tseg4_gate}
-C {lab_pin.sym} -1320 2520 0 0 {name=l330 lab=tseg4}
-C {lab_pin.sym} -1280 2550 2 1 {name=l331 lab=vss}
-C {lab_pin.sym} -1280 2520 2 1 {name=l332 lab=vss}
-C {asap7/pfet.sym} -640 2400 0 0 {name=N63 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 2370 2 1 {name=l333 lab=vring}
-C {lab_pin.sym} -660 2400 0 0 {name=l334 lab=tseg4_gate}
-C {lab_pin.sym} -620 2430 2 1 {name=l335 lab=vddr}
-C {lab_pin.sym} -620 2400 2 1 {name=l336 lab=vddr}
-C {asap7/pfet.sym} 0 2400 0 0 {name=N64 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 2370 2 1 {name=l337 lab=tseg4_d}
-C {lab_pin.sym} -20 2400 0 0 {name=l338 lab=vctrl}
-C {lab_pin.sym} 20 2430 2 1 {name=l339 lab=vddr}
-C {lab_pin.sym} 20 2400 2 1 {name=l340 lab=vddr}
-C {asap7/pfet.sym} 640 2400 0 0 {name=N65 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 2370 2 1 {name=l341 lab=vring}
-C {lab_pin.sym} 620 2400 0 0 {name=l342 lab=tseg4_gate}
-C {lab_pin.sym} 660 2430 2 1 {name=l343 lab=tseg4_d}
-C {lab_pin.sym} 660 2400 2 1 {name=l344 lab=vddr}
-C {asap7/pfet.sym} -1300 2700 0 0 {name=N66 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2670 2 1 {name=l345 lab=tseg3_gate}
-C {lab_pin.sym} -1320 2700 0 0 {name=l346 lab=tseg3}
-C {lab_pin.sym} -1280 2730 2 1 {name=l347 lab=vddr}
-C {lab_pin.sym} -1280 2700 2 1 {name=l348 lab=vddr}
-C {asap7/nfet.sym} -1300 2820 0 0 {name=N67 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2790 2 1 {name=l349 lab=tseg3_gate}
-C {lab_pin.sym} -1320 2820 0 0 {name=l350 lab=tseg3}
-C {lab_pin.sym} -1280 2850 2 1 {name=l351 lab=vss}
-C {lab_pin.sym} -1280 2820 2 1 {name=l352 lab=vss}
-C {asap7/pfet.sym} -640 2700 0 0 {name=N68 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 2670 2 1 {name=l353 lab=vring}
-C {lab_pin.sym} -660 2700 0 0 {name=l354 lab=tseg3_gate}
-C {lab_pin.sym} -620 2730 2 1 {name=l355 lab=vddr}
-C {lab_pin.sym} -620 2700 2 1 {name=l356 lab=vddr}
-C {asap7/pfet.sym} 0 2700 0 0 {name=N69 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 2670 2 1 {name=l357 lab=tseg3_d}
-C {lab_pin.sym} -20 2700 0 0 {name=l358 lab=vctrl}
-C {lab_pin.sym} 20 2730 2 1 {name=l359 lab=vddr}
-C {lab_pin.sym} 20 2700 2 1 {name=l360 lab=vddr}
-C {asap7/pfet.sym} 640 2700 0 0 {name=N70 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 2670 2 1 {name=l361 lab=vring}
-C {lab_pin.sym} 620 2700 0 0 {name=l362 lab=tseg3_gate}
-C {lab_pin.sym} 660 2730 2 1 {name=l363 lab=tseg3_d}
-C {lab_pin.sym} 660 2700 2 1 {name=l364 lab=vddr}
-C {asap7/pfet.sym} -1300 3000 0 0 {name=N71 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 2970 2 1 {name=l365 lab=tseg2_gate}
-C {lab_pin.sym} -1320 3000 0 0 {name=l366 lab=tseg2}
-C {lab_pin.sym} -1280 3030 2 1 {name=l367 lab=vddr}
-C {lab_pin.sym} -1280 3000 2 1 {name=l368 lab=vddr}
-C {asap7/nfet.sym} -1300 3120 0 0 {name=N72 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 3090 2 1 {name=l369 lab=tseg2_gate}
-C {lab_pin.sym} -1320 3120 0 0 {name=l370 lab=tseg2}
-C {lab_pin.sym} -1280 3150 2 1 {name=l371 lab=vss}
-C {lab_pin.sym} -1280 3120 2 1 {name=l372 lab=vss}
-C {asap7/pfet.sym} -640 3000 0 0 {name=N73 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 2970 2 1 {name=l373 lab=vring}
-C {lab_pin.sym} -660 3000 0 0 {name=l374 lab=tseg2_gate}
-C {lab_pin.sym} -620 3030 2 1 {name=l375 lab=vddr}
-C {lab_pin.sym} -620 3000 2 1 {name=l376 lab=vddr}
-C {asap7/pfet.sym} 0 3000 0 0 {name=N74 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 2970 2 1 {name=l377 lab=tseg2_d}
-C {lab_pin.sym} -20 3000 0 0 {name=l378 lab=vctrl}
-C {lab_pin.sym} 20 3030 2 1 {name=l379 lab=vddr}
-C {lab_pin.sym} 20 3000 2 1 {name=l380 lab=vddr}
-C {asap7/pfet.sym} 640 3000 0 0 {name=N75 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 2970 2 1 {name=l381 lab=vring}
-C {lab_pin.sym} 620 3000 0 0 {name=l382 lab=tseg2_gate}
-C {lab_pin.sym} 660 3030 2 1 {name=l383 lab=tseg2_d}
-C {lab_pin.sym} 660 3000 2 1 {name=l384 lab=vddr}
-C {asap7/pfet.sym} -1300 3300 0 0 {name=N76 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 3270 2 1 {name=l385 lab=tseg1_gate}
-C {lab_pin.sym} -1320 3300 0 0 {name=l386 lab=tseg1}
-C {lab_pin.sym} -1280 3330 2 1 {name=l387 lab=vddr}
-C {lab_pin.sym} -1280 3300 2 1 {name=l388 lab=vddr}
-C {asap7/nfet.sym} -1300 3420 0 0 {name=N77 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 3390 2 1 {name=l389 lab=tseg1_gate}
-C {lab_pin.sym} -1320 3420 0 0 {name=l390 lab=tseg1}
-C {lab_pin.sym} -1280 3450 2 1 {name=l391 lab=vss}
-C {lab_pin.sym} -1280 3420 2 1 {name=l392 lab=vss}
-C {asap7/pfet.sym} -640 3300 0 0 {name=N78 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 3270 2 1 {name=l393 lab=vring}
-C {lab_pin.sym} -660 3300 0 0 {name=l394 lab=tseg1_gate}
-C {lab_pin.sym} -620 3330 2 1 {name=l395 lab=vddr}
-C {lab_pin.sym} -620 3300 2 1 {name=l396 lab=vddr}
-C {asap7/pfet.sym} 0 3300 0 0 {name=N79 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 3270 2 1 {name=l397 lab=tseg1_d}
-C {lab_pin.sym} -20 3300 0 0 {name=l398 lab=vctrl}
-C {lab_pin.sym} 20 3330 2 1 {name=l399 lab=vddr}
-C {lab_pin.sym} 20 3300 2 1 {name=l400 lab=vddr}
-C {asap7/pfet.sym} 640 3300 0 0 {name=N80 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 3270 2 1 {name=l401 lab=vring}
-C {lab_pin.sym} 620 3300 0 0 {name=l402 lab=tseg1_gate}
-C {lab_pin.sym} 660 3330 2 1 {name=l403 lab=tseg1_d}
-C {lab_pin.sym} 660 3300 2 1 {name=l404 lab=vddr}
-C {asap7/pfet.sym} -1300 3600 0 0 {name=N81 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 3570 2 1 {name=l405 lab=tseg0_gate}
-C {lab_pin.sym} -1320 3600 0 0 {name=l406 lab=tseg0}
-C {lab_pin.sym} -1280 3630 2 1 {name=l407 lab=vddr}
-C {lab_pin.sym} -1280 3600 2 1 {name=l408 lab=vddr}
-C {asap7/nfet.sym} -1300 3720 0 0 {name=N82 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} -1280 3690 2 1 {name=l409 lab=tseg0_gate}
-C {lab_pin.sym} -1320 3720 0 0 {name=l410 lab=tseg0}
-C {lab_pin.sym} -1280 3750 2 1 {name=l411 lab=vss}
-C {lab_pin.sym} -1280 3720 2 1 {name=l412 lab=vss}
-C {asap7/pfet.sym} -640 3600 0 0 {name=N83 model=pmos_slvt l=210n nfin=256}
-C {lab_pin.sym} -620 3570 2 1 {name=l413 lab=vring}
-C {lab_pin.sym} -660 3600 0 0 {name=l414 lab=tseg0_gate}
-C {lab_pin.sym} -620 3630 2 1 {name=l415 lab=vddr}
-C {lab_pin.sym} -620 3600 2 1 {name=l416 lab=vddr}
-C {asap7/pfet.sym} 0 3600 0 0 {name=N84 model=pmos_slvt l=75n nfin=256}
-C {lab_pin.sym} 20 3570 2 1 {name=l417 lab=tseg0_d}
-C {lab_pin.sym} -20 3600 0 0 {name=l418 lab=vctrl}
-C {lab_pin.sym} 20 3630 2 1 {name=l419 lab=vddr}
-C {lab_pin.sym} 20 3600 2 1 {name=l420 lab=vddr}
-C {asap7/pfet.sym} 640 3600 0 0 {name=N85 model=pmos_slvt l=20n nfin=1024}
-C {lab_pin.sym} 660 3570 2 1 {name=l421 lab=vring}
-C {lab_pin.sym} 620 3600 0 0 {name=l422 lab=tseg0_gate}
-C {lab_pin.sym} 660 3630 2 1 {name=l423 lab=tseg0_d}
-C {lab_pin.sym} 660 3600 2 1 {name=l424 lab=vddr}
-C {asap7/pfet.sym} -1300 3900 0 0 {name=N86 model=pmos_rvt l=20n nfin=8}
-C {lab_pin.sym} -1280 3870 2 1 {name=l425 lab=track7_gate}
-C {lab_pin.sym} -1320 3900 0 0 {name=l426 lab=track7}
-C {lab_pin.sym} -1280 3930 2 1 {name=l427 lab=vddr}
-C {lab_pin.sym} -1280 3900 2 1 {name=l428 lab=vddr}
-C {asap7/nfet.sym} -1300 4020 0 0 {name=N87 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} -1280 3990 2 1 {name=l429 lab=track7_gate}
-C {lab_pin.sym} -1320 4020 0 0 {name=l430 lab=track7}
-C {lab_pin.sym} -1280 4050 2 1 {name=l431 lab=vss}
-C {lab_pin.sym} -1280 4020 2 1 {name=l432 lab=vss}
-C {asap7/pfet.sym} -640 3900 0 0 {name=N88 model=pmos_slvt l=210n nfin=128}
-C {lab_pin.sym} -620 3870 2 1 {name=l433 lab=vring}
-C {lab_pin.sym} -660 3900 0 0 {name=l434 lab=track7_gate}
-C {lab_pin.sym} -620 3930 2 1 {name=l435 lab=vddr}
-C {lab_pin.sym} -620 3900 2 1 {name=l436 lab=vddr}
-C {asap7/pfet.sym} 0 3900 0 0 {name=N89 model=pmos_slvt l=75n nfin=128}
-C {lab_pin.sym} 20 3870 2 1 {name=l437 lab=track7_d}
-C {lab_pin.sym} -20 3900 0 0 {name=l438 lab=vctrl}
-C {lab_pin.sym} 20 3930 2 1 {name=l439 lab=vddr}
-C {lab_pin.sym} 20 3900 2 1 {name=l440 lab=vddr}
-C {asap7/pfet.sym} 640 3900 0 0 {name=N90 model=pmos_slvt l=20n nfin=512}
-C {lab_pin.sym} 660 3870 2 1 {name=l441 lab=vring}
-C {lab_pin.sym} 620 3900 0 0 {name=l442 lab=track7_gate}
-C {lab_pin.sym} 660 3930 2 1 {name=l443 lab=track7_d}
-C {lab_pin.sym} 660 3900 2 1 {name=l444 lab=vddr}
-C {asap7/pfet.sym} -1300 4200 0 0 {name=N91 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} -1280 4170 2 1 {name=l445 lab=track6_gate}
-C {lab_pin.sym} -1320 4200 0 0 {name=l446 lab=track6}
-C {lab_pin.sym} -1280 4230 2 1 {name=l447 lab=vddr}
-C {lab_pin.sym} -1280 4200 2 1 {name=l448 lab=vddr}
-C {asap7/nfet.sym} -1300 4320 0 0 {name=N92 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} -1280 4290 2 1 {name=l449 lab=track6_gate}
-C {lab_pin.sym} -1320 4320 0 0 {name=l450 lab=track6}
-C {lab_pin.sym} -1280 4350 2 1 {name=l451 lab=vss}
-C {lab_pin.sym} -1280 4320 2 1 {name=l452 lab=vss}
-C {asap7/pfet.sym} -640 4200 0 0 {name=N93 model=pmos_slvt l=210n nfin=64}
-C {lab_pin.sym} -620 4170 2 1 {name=l453 lab=vring}
-C {lab_pin.sym} -660 4200 0 0 {name=l454 lab=track6_gate}
-C {lab_pin.sym} -620 4230 2 1 {name=l455 lab=vddr}
-C {lab_pin.sym} -620 4200 2 1 {name=l456 lab=vddr}
-C {asap7/pfet.sym} 0 4200 0 0 {name=N94 model=pmos_slvt l=75n nfin=64}
-C {lab_pin.sym} 20 4170 2 1 {name=l457 lab=track6_d}
-C {lab_pin.sym} -20 4200 0 0 {name=l458 lab=vctrl}
-C {lab_pin.sym} 20 4230 2 1 {name=l459 lab=vddr}
-C {lab_pin.sym} 20 4200 2 1 {name=l460 lab=vddr}
-C {asap7/pfet.sym} 640 4200 0 0 {name=N95 model=pmos_slvt l=20n nfin=256}
-C {lab_pin.sym} 660 4170 2 1 {name=l461 lab=vring}
-C {lab_pin.sym} 620 4200 0 0 {name=l462 lab=track6_gate}
-C {lab_pin.sym} 660 4230 2 1 {name=l463 lab=track6_d}
-C {lab_pin.sym} 660 4200 2 1 {name=l464 lab=vddr}
-C {asap7/pfet.sym} -1300 4500 0 0 {name=N96 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 4470 2 1 {name=l465 lab=track5_gate}
-C {lab_pin.sym} -1320 4500 0 0 {name=l466 lab=track5}
-C {lab_pin.sym} -1280 4530 2 1 {name=l467 lab=vddr}
-C {lab_pin.sym} -1280 4500 2 1 {name=l468 lab=vddr}
-C {asap7/nfet.sym} -1300 4620 0 0 {name=N97 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 4590 2 1 {name=l469 lab=track5_gate}
-C {lab_pin.sym} -1320 4620 0 0 {name=l470 lab=track5}
-C {lab_pin.sym} -1280 4650 2 1 {name=l471 lab=vss}
-C {lab_pin.sym} -1280 4620 2 1 {name=l472 lab=vss}
-C {asap7/pfet.sym} -640 4500 0 0 {name=N98 model=pmos_slvt l=210n nfin=32}
-C {lab_pin.sym} -620 4470 2 1 {name=l473 lab=vring}
-C {lab_pin.sym} -660 4500 0 0 {name=l474 lab=track5_gate}
-C {lab_pin.sym} -620 4530 2 1 {name=l475 lab=vddr}
-C {lab_pin.sym} -620 4500 2 1 {name=l476 lab=vddr}
-C {asap7/pfet.sym} 0 4500 0 0 {name=N99 model=pmos_slvt l=75n nfin=32}
-C {lab_pin.sym} 20 4470 2 1 {name=l477 lab=track5_d}
-C {lab_pin.sym} -20 4500 0 0 {name=l478 lab=vctrl}
-C {lab_pin.sym} 20 4530 2 1 {name=l479 lab=vddr}
-C {lab_pin.sym} 20 4500 2 1 {name=l480 lab=vddr}
-C {asap7/pfet.sym} 640 4500 0 0 {name=N100 model=pmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 660 4470 2 1 {name=l481 lab=vring}
-C {lab_pin.sym} 620 4500 0 0 {name=l482 lab=track5_gate}
-C {lab_pin.sym} 660 4530 2 1 {name=l483 lab=track5_d}
-C {lab_pin.sym} 660 4500 2 1 {name=l484 lab=vddr}
-C {asap7/pfet.sym} -1300 4800 0 0 {name=N101 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 4770 2 1 {name=l485 lab=track4_gate}
-C {lab_pin.sym} -1320 4800 0 0 {name=l486 lab=track4}
-C {lab_pin.sym} -1280 4830 2 1 {name=l487 lab=vddr}
-C {lab_pin.sym} -1280 4800 2 1 {name=l488 lab=vddr}
-C {asap7/nfet.sym} -1300 4920 0 0 {name=N102 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 4890 2 1 {name=l489 lab=track4_gate}
-C {lab_pin.sym} -1320 4920 0 0 {name=l490 lab=track4}
-C {lab_pin.sym} -1280 4950 2 1 {name=l491 lab=vss}
-C {lab_pin.sym} -1280 4920 2 1 {name=l492 lab=vss}
-C {asap7/pfet.sym} -640 4800 0 0 {name=N103 model=pmos_slvt l=210n nfin=16}
-C {lab_pin.sym} -620 4770 2 1 {name=l493 lab=vring}
-C {lab_pin.sym} -660 4800 0 0 {name=l494 lab=track4_gate}
-C {lab_pin.sym} -620 4830 2 1 {name=l495 lab=vddr}
-C {lab_pin.sym} -620 4800 2 1 {name=l496 lab=vddr}
-C {asap7/pfet.sym} 0 4800 0 0 {name=N104 model=pmos_slvt l=75n nfin=16}
-C {lab_pin.sym} 20 4770 2 1 {name=l497 lab=track4_d}
-C {lab_pin.sym} -20 4800 0 0 {name=l498 lab=vctrl}
-C {lab_pin.sym} 20 4830 2 1 {name=l499 lab=vddr}
-C {lab_pin.sym} 20 4800 2 1 {name=l500 lab=vddr}
-C {asap7/pfet.sym} 640 4800 0 0 {name=N105 model=pmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 660 4770 2 1 {name=l501 lab=vring}
-C {lab_pin.sym} 620 4800 0 0 {name=l502 lab=track4_gate}
-C {lab_pin.sym} 660 4830 2 1 {name=l503 lab=track4_d}
-C {lab_pin.sym} 660 4800 2 1 {name=l504 lab=vddr}
-C {asap7/pfet.sym} -1300 5100 0 0 {name=N106 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5070 2 1 {name=l505 lab=track3_gate}
-C {lab_pin.sym} -1320 5100 0 0 {name=l506 lab=track3}
-C {lab_pin.sym} -1280 5130 2 1 {name=l507 lab=vddr}
-C {lab_pin.sym} -1280 5100 2 1 {name=l508 lab=vddr}
-C {asap7/nfet.sym} -1300 5220 0 0 {name=N107 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5190 2 1 {name=l509 lab=track3_gate}
-C {lab_pin.sym} -1320 5220 0 0 {name=l510 lab=track3}
-C {lab_pin.sym} -1280 5250 2 1 {name=l511 lab=vss}
-C {lab_pin.sym} -1280 5220 2 1 {name=l512 lab=vss}
-C {asap7/pfet.sym} -640 5100 0 0 {name=N108 model=pmos_slvt l=210n nfin=8}
-C {lab_pin.sym} -620 5070 2 1 {name=l513 lab=vring}
-C {lab_pin.sym} -660 5100 0 0 {name=l514 lab=track3_gate}
-C {lab_pin.sym} -620 5130 2 1 {name=l515 lab=vddr}
-C {lab_pin.sym} -620 5100 2 1 {name=l516 lab=vddr}
-C {asap7/pfet.sym} 0 5100 0 0 {name=N109 model=pmos_slvt l=75n nfin=8}
-C {lab_pin.sym} 20 5070 2 1 {name=l517 lab=track3_d}
-C {lab_pin.sym} -20 5100 0 0 {name=l518 lab=vctrl}
-C {lab_pin.sym} 20 5130 2 1 {name=l519 lab=vddr}
-C {lab_pin.sym} 20 5100 2 1 {name=l520 lab=vddr}
-C {asap7/pfet.sym} 640 5100 0 0 {name=N110 model=pmos_slvt l=20n nfin=32}
-C {lab_pin.sym} 660 5070 2 1 {name=l521 lab=vring}
-C {lab_pin.sym} 620 5100 0 0 {name=l522 lab=track3_gate}
-C {lab_pin.sym} 660 5130 2 1 {name=l523 lab=track3_d}
-C {lab_pin.sym} 660 5100 2 1 {name=l524 lab=vddr}
-C {asap7/pfet.sym} -1300 5400 0 0 {name=N111 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5370 2 1 {name=l525 lab=track2_gate}
-C {lab_pin.sym} -1320 5400 0 0 {name=l526 lab=track2}
-C {lab_pin.sym} -1280 5430 2 1 {name=l527 lab=vddr}
-C {lab_pin.sym} -1280 5400 2 1 {name=l528 lab=vddr}
-C {asap7/nfet.sym} -1300 5520 0 0 {name=N112 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5490 2 1 {name=l529 lab=track2_gate}
-C {lab_pin.sym} -1320 5520 0 0 {name=l530 lab=track2}
-C {lab_pin.sym} -1280 5550 2 1 {name=l531 lab=vss}
-C {lab_pin.sym} -1280 5520 2 1 {name=l532 lab=vss}
-C {asap7/pfet.sym} -640 5400 0 0 {name=N113 model=pmos_slvt l=210n nfin=4}
-C {lab_pin.sym} -620 5370 2 1 {name=l533 lab=vring}
-C {lab_pin.sym} -660 5400 0 0 {name=l534 lab=track2_gate}
-C {lab_pin.sym} -620 5430 2 1 {name=l535 lab=vddr}
-C {lab_pin.sym} -620 5400 2 1 {name=l536 lab=vddr}
-C {asap7/pfet.sym} 0 5400 0 0 {name=N114 model=pmos_slvt l=75n nfin=4}
-C {lab_pin.sym} 20 5370 2 1 {name=l537 lab=track2_d}
-C {lab_pin.sym} -20 5400 0 0 {name=l538 lab=vctrl}
-C {lab_pin.sym} 20 5430 2 1 {name=l539 lab=vddr}
-C {lab_pin.sym} 20 5400 2 1 {name=l540 lab=vddr}
-C {asap7/pfet.sym} 640 5400 0 0 {name=N115 model=pmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 660 5370 2 1 {name=l541 lab=vring}
-C {lab_pin.sym} 620 5400 0 0 {name=l542 lab=track2_gate}
-C {lab_pin.sym} 660 5430 2 1 {name=l543 lab=track2_d}
-C {lab_pin.sym} 660 5400 2 1 {name=l544 lab=vddr}
-C {asap7/pfet.sym} -1300 5700 0 0 {name=N116 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5670 2 1 {name=l545 lab=track1_gate}
-C {lab_pin.sym} -1320 5700 0 0 {name=l546 lab=track1}
-C {lab_pin.sym} -1280 5730 2 1 {name=l547 lab=vddr}
-C {lab_pin.sym} -1280 5700 2 1 {name=l548 lab=vddr}
-C {asap7/nfet.sym} -1300 5820 0 0 {name=N117 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5790 2 1 {name=l549 lab=track1_gate}
-C {lab_pin.sym} -1320 5820 0 0 {name=l550 lab=track1}
-C {lab_pin.sym} -1280 5850 2 1 {name=l551 lab=vss}
-C {lab_pin.sym} -1280 5820 2 1 {name=l552 lab=vss}
-C {asap7/pfet.sym} -640 5700 0 0 {name=N118 model=pmos_slvt l=210n nfin=2}
-C {lab_pin.sym} -620 5670 2 1 {name=l553 lab=vring}
-C {lab_pin.sym} -660 5700 0 0 {name=l554 lab=track1_gate}
-C {lab_pin.sym} -620 5730 2 1 {name=l555 lab=vddr}
-C {lab_pin.sym} -620 5700 2 1 {name=l556 lab=vddr}
-C {asap7/pfet.sym} 0 5700 0 0 {name=N119 model=pmos_slvt l=75n nfin=2}
-C {lab_pin.sym} 20 5670 2 1 {name=l557 lab=track1_d}
-C {lab_pin.sym} -20 5700 0 0 {name=l558 lab=vctrl}
-C {lab_pin.sym} 20 5730 2 1 {name=l559 lab=vddr}
-C {lab_pin.sym} 20 5700 2 1 {name=l560 lab=vddr}
-C {asap7/pfet.sym} 640 5700 0 0 {name=N120 model=pmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 660 5670 2 1 {name=l561 lab=vring}
-C {lab_pin.sym} 620 5700 0 0 {name=l562 lab=track1_gate}
-C {lab_pin.sym} 660 5730 2 1 {name=l563 lab=track1_d}
-C {lab_pin.sym} 660 5700 2 1 {name=l564 lab=vddr}
-C {asap7/pfet.sym} -1300 6000 0 0 {name=N121 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 5970 2 1 {name=l565 lab=track0_gate}
-C {lab_pin.sym} -1320 6000 0 0 {name=l566 lab=track0}
-C {lab_pin.sym} -1280 6030 2 1 {name=l567 lab=vddr}
-C {lab_pin.sym} -1280 6000 2 1 {name=l568 lab=vddr}
-C {asap7/nfet.sym} -1300 6120 0 0 {name=N122 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -1280 6090 2 1 {name=l569 lab=track0_gate}
-C {lab_pin.sym} -1320 6120 0 0 {name=l570 lab=track0}
-C {lab_pin.sym} -1280 6150 2 1 {name=l571 lab=vss}
-C {lab_pin.sym} -1280 6120 2 1 {name=l572 lab=vss}
-C {asap7/pfet.sym} -640 6000 0 0 {name=N123 model=pmos_slvt l=210n nfin=1}
-C {lab_pin.sym} -620 5970 2 1 {name=l573 lab=vring}
-C {lab_pin.sym} -660 6000 0 0 {name=l574 lab=track0_gate}
-C {lab_pin.sym} -620 6030 2 1 {name=l575 lab=vddr}
-C {lab_pin.sym} -620 6000 2 1 {name=l576 lab=vddr}
-C {asap7/pfet.sym} 0 6000 0 0 {name=N124 model=pmos_slvt l=75n nfin=1}
-C {lab_pin.sym} 20 5970 2 1 {name=l577 lab=track0_d}
-C {lab_pin.sym} -20 6000 0 0 {name=l578 lab=vctrl}
-C {lab_pin.sym} 20 6030 2 1 {name=l579 lab=vddr}
-C {lab_pin.sym} 20 6000 2 1 {name=l580 lab=vddr}
-C {asap7/pfet.sym} 640 6000 0 0 {name=N125 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 660 5970 2 1 {name=l581 lab=vring}
-C {lab_pin.sym} 620 6000 0 0 {name=l582 lab=track0_gate}
-C {lab_pin.sym} 660 6030 2 1 {name=l583 lab=track0_d}
-C {lab_pin.sym} 660 6000 2 1 {name=l584 lab=vddr}
-C {asap7/cap.sym} 1300 1800 0 0 {name=C43 value=cwire scale=1}
-C {lab_pin.sym} 1300 1770 0 0 {name=l585 lab=tseg6}
-C {lab_pin.sym} 1300 1830 0 0 {name=l586 lab=vss}
-C {asap7/cap.sym} 1500 1800 0 0 {name=C44 value=cwire scale=1}
-C {lab_pin.sym} 1500 1770 0 0 {name=l587 lab=tseg6_gate}
-C {lab_pin.sym} 1500 1830 0 0 {name=l588 lab=vss}
-C {asap7/cap.sym} 1700 1800 0 0 {name=C45 value=cwire scale=1}
-C {lab_pin.sym} 1700 1770 0 0 {name=l589 lab=tseg6_d}
-C {lab_pin.sym} 1700 1830 0 0 {name=l590 lab=vss}
-C {asap7/cap.sym} 1300 2100 0 0 {name=C46 value=cwire scale=1}
-C {lab_pin.sym} 1300 2070 0 0 {name=l591 lab=tseg5}
-C {lab_pin.sym} 1300 2130 0 0 {name=l592 lab=vss}
-C {asap7/cap.sym} 1500 2100 0 0 {name=C47 value=cwire scale=1}
-C {lab_pin.sym} 1500 2070 0 0 {name=l593 lab=tseg5_gate}
-C {lab_pin.sym} 1500 2130 0 0 {name=l594 lab=vss}
-C {asap7/cap.sym} 1700 2100 0 0 {name=C48 value=cwire scale=1}
-C {lab_pin.sym} 1700 2070 0 0 {name=l595 lab=tseg5_d}
-C {lab_pin.sym} 1700 2130 0 0 {name=l596 lab=vss}
-C {asap7/cap.sym} 1300 2400 0 0 {name=C49 value=cwire scale=1}
-C {lab_pin.sym} 1300 2370 0 0 {name=l597 lab=tseg4}
-C {lab_pin.sym} 1300 2430 0 0 {name=l598 lab=vss}
-C {asap7/cap.sym} 1500 2400 0 0 {name=C50 value=cwire scale=1}
-C {lab_pin.sym} 1500 2370 0 0 {name=l599 lab=tseg4_gate}
-C {lab_pin.sym} 1500 2430 0 0 {name=l600 lab=vss}
-C {asap7/cap.sym} 1700 2400 0 0 {name=C51 value=cwire scale=1}
-C {lab_pin.sym} 1700 2370 0 0 {name=l601 lab=tseg4_d}
-C {lab_pin.sym} 1700 2430 0 0 {name=l602 lab=vss}
-C {asap7/cap.sym} 1300 2700 0 0 {name=C52 value=cwire scale=1}
-C {lab_pin.sym} 1300 2670 0 0 {name=l603 lab=tseg3}
-C {lab_pin.sym} 1300 2730 0 0 {name=l604 lab=vss}
-C {asap7/cap.sym} 1500 2700 0 0 {name=C53 value=cwire scale=1}
-C {lab_pin.sym} 1500 2670 0 0 {name=l605 lab=tseg3_gate}
-C {lab_pin.sym} 1500 2730 0 0 {name=l606 lab=vss}
-C {asap7/cap.sym} 1700 2700 0 0 {name=C54 value=cwire scale=1}
-C {lab_pin.sym} 1700 2670 0 0 {name=l607 lab=tseg3_d}
-C {lab_pin.sym} 1700 2730 0 0 {name=l608 lab=vss}
-C {asap7/cap.sym} 1300 3000 0 0 {name=C55 value=cwire scale=1}
-C {lab_pin.sym} 1300 2970 0 0 {name=l609 lab=tseg2}
-C {lab_pin.sym} 1300 3030 0 0 {name=l610 lab=vss}
-C {asap7/cap.sym} 1500 3000 0 0 {name=C56 value=cwire scale=1}
-C {lab_pin.sym} 1500 2970 0 0 {name=l611 lab=tseg2_gate}
-C {lab_pin.sym} 1500 3030 0 0 {name=l612 lab=vss}
-C {asap7/cap.sym} 1700 3000 0 0 {name=C57 value=cwire scale=1}
-C {lab_pin.sym} 1700 2970 0 0 {name=l613 lab=tseg2_d}
-C {lab_pin.sym} 1700 3030 0 0 {name=l614 lab=vss}
-C {asap7/cap.sym} 1300 3300 0 0 {name=C58 value=cwire scale=1}
-C {lab_pin.sym} 1300 3270 0 0 {name=l615 lab=tseg1}
-C {lab_pin.sym} 1300 3330 0 0 {name=l616 lab=vss}
-C {asap7/cap.sym} 1500 3300 0 0 {name=C59 value=cwire scale=1}
-C {lab_pin.sym} 1500 3270 0 0 {name=l617 lab=tseg1_gate}
-C {lab_pin.sym} 1500 3330 0 0 {name=l618 lab=vss}
-C {asap7/cap.sym} 1700 3300 0 0 {name=C60 value=cwire scale=1}
-C {lab_pin.sym} 1700 3270 0 0 {name=l619 lab=tseg1_d}
-C {lab_pin.sym} 1700 3330 0 0 {name=l620 lab=vss}
-C {asap7/cap.sym} 1300 3600 0 0 {name=C61 value=cwire scale=1}
-C {lab_pin.sym} 1300 3570 0 0 {name=l621 lab=tseg0}
-C {lab_pin.sym} 1300 3630 0 0 {name=l622 lab=vss}
-C {asap7/cap.sym} 1500 3600 0 0 {name=C62 value=cwire scale=1}
-C {lab_pin.sym} 1500 3570 0 0 {name=l623 lab=tseg0_gate}
-C {lab_pin.sym} 1500 3630 0 0 {name=l624 lab=vss}
-C {asap7/cap.sym} 1700 3600 0 0 {name=C63 value=cwire scale=1}
-C {lab_pin.sym} 1700 3570 0 0 {name=l625 lab=tseg0_d}
-C {lab_pin.sym} 1700 3630 0 0 {name=l626 lab=vss}
-C {asap7/cap.sym} 1300 3900 0 0 {name=C64 value=cwire scale=1}
-C {lab_pin.sym} 1300 3870 0 0 {name=l627 lab=track7}
-C {lab_pin.sym} 1300 3930 0 0 {name=l628 lab=vss}
-C {asap7/cap.sym} 1500 3900 0 0 {name=C65 value=cwire scale=1}
-C {lab_pin.sym} 1500 3870 0 0 {name=l629 lab=track7_gate}
-C {lab_pin.sym} 1500 3930 0 0 {name=l630 lab=vss}
-C {asap7/cap.sym} 1700 3900 0 0 {name=C66 value=cwire scale=1}
-C {lab_pin.sym} 1700 3870 0 0 {name=l631 lab=track7_d}
-C {lab_pin.sym} 1700 3930 0 0 {name=l632 lab=vss}
-C {asap7/cap.sym} 1300 4200 0 0 {name=C67 value=cwire scale=1}
-C {lab_pin.sym} 1300 4170 0 0 {name=l633 lab=track6}
-C {lab_pin.sym} 1300 4230 0 0 {name=l634 lab=vss}
-C {asap7/cap.sym} 1500 4200 0 0 {name=C68 value=cwire scale=1}
-C {lab_pin.sym} 1500 4170 0 0 {name=l635 lab=track6_gate}
-C {lab_pin.sym} 1500 4230 0 0 {name=l636 lab=vss}
-C {asap7/cap.sym} 1700 4200 0 0 {name=C69 value=cwire scale=1}
-C {lab_pin.sym} 1700 4170 0 0 {name=l637 lab=track6_d}
-C {lab_pin.sym} 1700 4230 0 0 {name=l638 lab=vss}
-C {asap7/cap.sym} 1300 4500 0 0 {name=C70 value=cwire scale=1}
-C {lab_pin.sym} 1300 4470 0 0 {name=l639 lab=track5}
-C {lab_pin.sym} 1300 4530 0 0 {name=l640 lab=vss}
-C {asap7/cap.sym} 1500 4500 0 0 {name=C71 value=cwire scale=1}
-C {lab_pin.sym} 1500 4470 0 0 {name=l641 lab=track5_gate}
-C {lab_pin.sym} 1500 4530 0 0 {name=l642 lab=vss}
-C {asap7/cap.sym} 1700 4500 0 0 {name=C72 value=cwire scale=1}
-C {lab_pin.sym} 1700 4470 0 0 {name=l643 lab=track5_d}
-C {lab_pin.sym} 1700 4530 0 0 {name=l644 lab=vss}
-C {asap7/cap.sym} 1300 4800 0 0 {name=C73 value=cwire scale=1}
-C {lab_pin.sym} 1300 4770 0 0 {name=l645 lab=track4}
-C {lab_pin.sym} 1300 4830 0 0 {name=l646 lab=vss}
-C {asap7/cap.sym} 1500 4800 0 0 {name=C74 value=cwire scale=1}
-C {lab_pin.sym} 1500 4770 0 0 {name=l647 lab=track4_gate}
-C {lab_pin.sym} 1500 4830 0 0 {name=l648 lab=vss}
-C {asap7/cap.sym} 1700 4800 0 0 {name=C75 value=cwire scale=1}
-C {lab_pin.sym} 1700 4770 0 0 {name=l649 lab=track4_d}
-C {lab_pin.sym} 1700 4830 0 0 {name=l650 lab=vss}
-C {asap7/cap.sym} 1300 5100 0 0 {name=C76 value=cwire scale=1}
-C {lab_pin.sym} 1300 5070 0 0 {name=l651 lab=track3}
-C {lab_pin.sym} 1300 5130 0 0 {name=l652 lab=vss}
-C {asap7/cap.sym} 1500 5100 0 0 {name=C77 value=cwire scale=1}
-C {lab_pin.sym} 1500 5070 0 0 {name=l653 lab=track3_gate}
-C {lab_pin.sym} 1500 5130 0 0 {name=l654 lab=vss}
-C {asap7/cap.sym} 1700 5100 0 0 {name=C78 value=cwire scale=1}
-C {lab_pin.sym} 1700 5070 0 0 {name=l655 lab=track3_d}
-C {lab_pin.sym} 1700 5130 0 0 {name=l656 lab=vss}
-C {asap7/cap.sym} 1300 5400 0 0 {name=C79 value=cwire scale=1}
-C {lab_pin.sym} 1300 5370 0 0 {name=l657 lab=track2}
-C {lab_pin.sym} 1300 5430 0 0 {name=l658 lab=vss}
-C {asap7/cap.sym} 1500 5400 0 0 {name=C80 value=cwire scale=1}
-C {lab_pin.sym} 1500 5370 0 0 {name=l659 lab=track2_gate}
-C {lab_pin.sym} 1500 5430 0 0 {name=l660 lab=vss}
-C {asap7/cap.sym} 1700 5400 0 0 {name=C81 value=cwire scale=1}
-C {lab_pin.sym} 1700 5370 0 0 {name=l661 lab=track2_d}
-C {lab_pin.sym} 1700 5430 0 0 {name=l662 lab=vss}
-C {asap7/cap.sym} 1300 5700 0 0 {name=C82 value=cwire scale=1}
-C {lab_pin.sym} 1300 5670 0 0 {name=l663 lab=track1}
-C {lab_pin.sym} 1300 5730 0 0 {name=l664 lab=vss}
-C {asap7/cap.sym} 1500 5700 0 0 {name=C83 value=cwire scale=1}
-C {lab_pin.sym} 1500 5670 0 0 {name=l665 lab=track1_gate}
-C {lab_pin.sym} 1500 5730 0 0 {name=l666 lab=vss}
-C {asap7/cap.sym} 1700 5700 0 0 {name=C84 value=cwire scale=1}
-C {lab_pin.sym} 1700 5670 0 0 {name=l667 lab=track1_d}
-C {lab_pin.sym} 1700 5730 0 0 {name=l668 lab=vss}
-C {asap7/cap.sym} 1300 6000 0 0 {name=C85 value=cwire scale=1}
-C {lab_pin.sym} 1300 5970 0 0 {name=l669 lab=track0}
-C {lab_pin.sym} 1300 6030 0 0 {name=l670 lab=vss}
-C {asap7/cap.sym} 1500 6000 0 0 {name=C86 value=cwire scale=1}
-C {lab_pin.sym} 1500 5970 0 0 {name=l671 lab=track0_gate}
-C {lab_pin.sym} 1500 6030 0 0 {name=l672 lab=vss}
-C {asap7/cap.sym} 1700 6000 0 0 {name=C87 value=cwire scale=1}
-C {lab_pin.sym} 1700 5970 0 0 {name=l673 lab=track0_d}
-C {lab_pin.sym} 1700 6030 0 0 {name=l674 lab=vss}

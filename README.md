@@ -17,7 +17,7 @@ by the controller's OUTPUT register.
 
 ```
 ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco ─┬─► outbuf ─► clk_out (2:1 serializer)
- 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)  vddr┤ ▲ track (DAC)  │
+ 250 MHz (kit INV)  up/dn  ▲   │ (R1 C1 C2 R3 C3)  vddr┤               │
                            │   │   └ c1 ─► vcmp ─► above, below         └─► qclk ─► ck, ckb ─► qdiv ÷2 ─► q0 q90 q180 q270
                            │   cpbias (Iref, vcal, taps)│                                       ▲ qen (4:1 serializer on the four phases)
                            │                           ├─► prescaler ÷4/5 ─► counters P=7, S ─┬─► fdiv ─► pfd
@@ -25,11 +25,9 @@ ref_in ─► refbuf ─► pfd ─► cp ─┬─ lpf ─► vctrl ─► vco 
 ```
 
 The ring is tuned by a PMOS header whose gate is vctrl, so Kvco is negative and
-UP (reference leads) enables the pump's sink. Part of the header is an 11-bit
-tracking DAC of header slices, and two window comparators (vcmp) watch c1
-against ladder taps at vcal_mid ± 20 mV, for the temperature tracking whose
-controller is not built yet; every bench holds the DAC at its calibration
-code. Leaf cells are xschem schematics
+UP (reference leads) enables the pump's sink. Two window comparators (vcmp)
+watch c1 against ladder taps at vcal_mid ± 20 mV, for the temperature
+tracking, whose DAC and controller are not in the product yet. Leaf cells are xschem schematics
 in `xschem/`, the top level is `spice/mazclk.sp`, the controller is
 SystemVerilog in `rtl/`, and the benches are in `bench/`. The datasheet is
 `doc/datasheet.rst`, and the design notes are indexed by block in
@@ -78,14 +76,12 @@ channels that share a band, both ways, at every lock point that calibration
 or a write can set (20, 14 and 26 writes): band 8 channel 1 to 0 at tt, band
 3 channel 2 to 1 at ss and band 15 channel 2 to 3 at ff. The temperature
 tracking was not built in that run and stood in `signoff/pending`, so the
-run ended `SIGNOFF OPEN` and is not signed off. Since then the tracking DAC
-and the window comparators are built (their figures, by `signoff sim` on the
-schematic, are in the datasheet, section 13): the range rows are met at every
-corner, and track_step (0.091 to 0.097% against 0.04%) and track_monotonic
-(steps back at a carry in most seeds) are missed and stay in
-`signoff/pending` after three recorded attempts each, with the controller's
-tracking and the drift rows
-(`doc/notes/track-dac-sizing.md`). Only a run whose last line is
+run ended `SIGNOFF OPEN` and is not signed off. Since then the window
+comparators are in the top (datasheet, section 13). A tracking DAC of header
+slices was built and measured: it met the range rows, missed track_step and
+track_monotonic, and moved the phase margin at ff below its row, so it was
+withdrawn from the vco, and every tracking and drift row stays in
+`signoff/pending` (`doc/notes/track-dac-sizing.md`). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `signoff/crossings.toml`, which keeps the
 crossings of the ranges that bit as rows, ended `SIGNOFF PASS` in the same
 run. The ripple and noise that each supply path may carry (vddr and every
@@ -111,8 +107,8 @@ and leaves its run folder in `build/signoff/mazclk.sim.NAME/spec/NAME/CORNER/`.
 | model | bench/model.tcl | cold lock, relock (every one-channel write in a band on the pulse-by-pulse model, the worst on the behavioural loop), cold_lock.png | model on schematic block runs |
 | noise | bench/noise.tcl | jitter by source at channel 2 and at the worst lock point, ring phase noise, the ripple and noise on each supply path whose own jitter is 0.5 ps rms, at channel 2 and at the worst lock point, phase_noise.png | model on simulated sensitivities and device noise |
 | loop | bench/loop.tcl | lock, static phase error, spur, power with qen raised 22 reference cycles before the end of the lock run, model agreement, detector gain free and held, lock.png | schematic, and both models |
-| track | bench/track.tcl | the tracking DAC's range at its end codes beside the need of every channel (calibrated at 0 and at 105 °C, read at the other end with the supply drifted by 2%), the step at both ends of the code, the fine range at the calibration and end codes | schematic |
-| track_mismatch | bench/track_mismatch.tcl | window comparators' trip points and kick, and the DAC's smallest and largest step, over 30 fixed seeds (tt) | schematic |
+| track | bench/track.tcl | the tracking path's need: every channel calibrated at 0 and at 105 °C and read at the other end with the supply drifted by 2%, the worst channel each way (no DAC is in the vco, so no range or step) | schematic |
+| track_mismatch | bench/track_mismatch.tcl | window comparators' trip points and kick over 30 fixed seeds (tt) | schematic |
 | logic | bench/logic.tcl | controller checks, bad reference, reset unknowns | model on the recorded fit |
 | flow | bench/flow.tcl | routing violations, slack at the slow and fast corners, area, power | controller layout from the stock OpenROAD flow |
 

@@ -285,12 +285,14 @@ without drivers took 9.1 CPU minutes more.
 The sum of the runs' wall times is above the CPU time of the command because
 each run shared its core with other jobs.
 
-## 8. Run with the tracking DAC and the window comparators
+## 8. Run with the tracking DAC, since withdrawn
 
 `make crossings` was run once more on the tree that added the tracking DAC
-to the vco (the DAC at its calibration code, 360) and the window comparators
-to the top, with nothing else running on the machine besides two benches of
-one core each (73.8 CPU minutes, 20 minutes wall). Every row was met at every
+to the vco (the DAC at its calibration code, 360, commit 67acb5e) and the
+window comparators to the top. The DAC was withdrawn afterwards
+(track-dac-sizing.md section 6), so the vco is again the one of section 7's
+run, and these figures are of the withdrawn build. It ran with nothing else
+on the machine besides two benches of one core each (73.8 CPU minutes, 20 minutes wall). Every row was met at every
 crossing. vcmp is not among the crossings' cells, so its trip points were
 not read at the crossings. The table gives the figures that moved against
 section 7's run, schematic except the phase margin (model on schematic block

@@ -8,9 +8,9 @@ simulated ns at most 15% over today's. The need was measured first with the
 track bench and the slices were sized from short runs (sections 1 to 5).
 That sizing showed that such a DAC misses track_step and track_monotonic at
 every size that the CPU cap and the control node allow. The DAC was then
-built as planned, at 11 bits, so that the range rows, the loop and the
-controller's part have a real circuit, and measured (section 6). The two
-rows stay open after three recorded attempts each (section 7).
+built as planned, at 11 bits, measured, and withdrawn from the vco because
+it moved the phase margin at ff below its row (section 6). The step and
+monotonic rows stay open after three recorded attempts each (section 7).
 
 ## 1. The need (track bench)
 
@@ -149,10 +149,10 @@ None of these is built; each changes the plan.
 The window comparators (vcmp) and the ladder taps do not depend on this
 choice (doc/notes/vcmp-window-comparators.md).
 
-## 6. The DAC as built
+## 6. The DAC as built, and its withdrawal
 
-The vco cell holds the DAC beside a base header of 0.58 of the former one
-(122 fixed and 203 vctrl fins). A unit is one fixed fin 210 nm long and one
+The vco cell holds the DAC beside a base header of 0.55 of the former one
+(116 fixed and 193 vctrl fins). A unit is one fixed fin 210 nm long and one
 vctrl fin 75 nm long, each about 1.19e-3 of the former header's part at
 25 °C, so 2047 units span 2.4 former headers. Seven segments of 256 units sit
 above eight binary bits, each segment or bit drawn as one device of k unit
@@ -166,8 +166,13 @@ the loop bench's first 2 ns, so that deck failed its settling check. Each of
 the 15 lines is buffered by one inverter on vddr, one fin a 16 units (2 to
 16 fins). A first build with 2-fin inverters took 3 ns to set the segment
 gates after a uic start, and every ring run of the block benches then waited
-twice as long. The calibration code is 360 (segment 0 and binary 104), where
-the header equals the former one at 25 °C to 0.2% in f.
+twice as long. The calibration code is 363 (segment 0 and binary 107), where
+the header equals the former one at 0 °C; it is about 2% weaker at 25 °C
+and 5% weaker at 105 °C. A build with a base of 0.58 and code 360, where the
+header equalled the former one at 25 °C, was 4.6% stronger at ff and 0 °C,
+so the ff lock points moved down to 0.205 V on band 15, and its CI run
+missed the phase margin at ff (53.1°, channel 4 written from channel 0 on
+band 15) and the model bench's predicted band at ff.
 
 The unit's fixed fin is long, so it loses 27% of its current from 0 to
 105 °C against 15% for a 20 nm fin, while the vctrl fins lose 1 to 3%. The
@@ -176,8 +181,12 @@ widens the fall of the ring over temperature and raised the need of the
 worst channel by about 1 to 3 points. The units were made 5% larger for it
 (210 and 75 nm in place of 220 and 80 nm).
 
-The table gives the track bench on this tree, `signoff sim
-signoff/mazclk.toml track --corner X` (schematic, 297, 351 and 353 s of CPU).
+The table gives the track bench on the build with a base of 0.58, code 360
+and units of 210 and 75 nm (commit 67acb5e, `signoff sim
+signoff/mazclk.toml track --corner X`, schematic, 297, 351 and 353 s of CPU).
+With the base of 0.55 and code 363 the range down at ss rose to 18.76% and
+the range up at ff to 22.43%, and the step at code 0 to 0.095 and 0.104% at
+ss and ff.
 The range and the need are the least and the largest over the five
 channels. The steps and the fine range are read on channel 2's band. A step
 is the slope of ln f over 16 codes next to the end code, carried to the end
@@ -214,6 +223,22 @@ The lock deck's CPU with the DAC was measured side by side with the former
 vco in the same deck (the loop bench's lock deck at tt, 20 ns from its
 operating point, both on the machine at once): 137.0 against 122.1 s, 12.2%
 more, inside the 15% cap.
+
+The CI run of commit 67acb5e (base 0.58, code 360) missed the phase margin
+at ff (53.1°) and the model bench at ff stopped because the controller
+locked on band 15 where band 14 was predicted; the noise bench stopped on
+the DAC's gate nodes, which its device list did not know, and the loop bench
+on a nodeset warning of its open-loop deck. With the base of 0.55 and code
+363 (`signoff sim` of pm at ff) the least margin was 52.3°, and with units of
+190 and 90 nm, which bring the slice's Kvco/f to the header's, 51.9°: a
+write from channel 0 to channel 4 on band 15 stays in reach, since the
+DAC widens the fine range at ff, and locks at 0.18 V where Kvco is
+-2.55 GHz/V and the crossover 3.2 MHz. tt and ss kept 61.5 and 59.8°. A row
+met before may not be lost, so the DAC was withdrawn from the vco and the
+benches' DAC reads with it (bench/track_dac.tcl and the track bench's end
+codes are in commit 67acb5e). Bringing it back needs the ff reach to stay
+where it was, by a smaller vctrl share in the slices or by a narrower band
+reach in the controller, and its pm run at ff first.
 
 ## 7. Attempts at track_step and track_monotonic
 
