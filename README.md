@@ -81,7 +81,11 @@ comparators are in the top (datasheet, section 13). A tracking DAC of header
 slices was built and measured: it met the range rows, missed track_step and
 track_monotonic, and moved the phase margin at ff below its row, so it was
 withdrawn from the vco, and every tracking and drift row stays in
-`signoff/pending` (`doc/notes/track-dac-sizing.md`). Only a run whose last line is
+`signoff/pending` (`doc/notes/track-dac-sizing.md`). The CI run of commit
+23066f7, with the comparators in the top, met every built row at every
+corner; its loop figures moved by up to 2 dB of spur and 0.36 ps of static
+phase error against the table, as `signoff/pending` lists
+(vcmp_kick_and_cost). Only a run whose last line is
 `SIGNOFF PASS` is signed off. `signoff/crossings.toml`, which keeps the
 crossings of the ranges that bit as rows, ended `SIGNOFF PASS` in the same
 run. The ripple and noise that each supply path may carry (vddr and every

@@ -433,3 +433,64 @@ track_mismatch bench) exited with 2 after 3285 s: seed 27 of cp_mismatch
 found no operating point, and track_mismatch took 1643 CPU seconds. That
 commit was withdrawn by the next (doc/notes/vcmp-window-comparators.md), so
 the tree in CI again equals that of 3b8f644, whose run above passed.
+
+## 10. The run of commit 23066f7
+
+`bash .ci/run` ran on a fresh clone of commit 23066f7 (the window comparators
+and the ladder's taps in the top, the track_mismatch bench, and the tracking
+DAC withdrawn from the vco) with an empty HOME and `CI=true`, and nothing
+else running, and exited with 0. mazclk ended SIGNOFF OPEN with 24 of 32
+spec items (the eight open ones are the tracking and drift rows in
+`signoff/pending`), all five faults were caught, the lock check passed,
+crossings ended SIGNOFF PASS, and pytest passed 392 tests. An earlier run of
+commit 67acb5e, with the DAC in the vco, exited 2 (track-dac-sizing.md
+section 6); its times are not tabled.
+
+| Part | Wall time |
+|---|---|
+| whole run, from set-up to the pending list | 2389 s (39.8 min) |
+| spec phase of mazclk | 1864 s (31.1 min) |
+| faults phase of mazclk | 451 s (7.5 min) |
+| spec phase of crossings | 415 s |
+| lock decks at tt, ss and ff (CPU) | 1118, 1046 and 1190 s (5.59, 5.23 and 5.95 s a simulated ns) |
+
+`time` gave 264.3 minutes of user and 10.7 of system CPU. The run misses the
+aim of 30 minutes by 9.8 minutes, and the CPU sum the aim of 180 minutes by
+about 84. The lock deck ran 1.46 times as long as in the run of 014950d
+(765, 718 and 798 s), for the 58 transistors of vcmp in the top, 11% more
+devices: each comparator regenerates once a reference cycle, and the solver
+takes short steps through every decision. The loop bench took 24.5 to 25.6
+CPU minutes against 17.4 to 17.6.
+
+The CPU minutes of the benches, read as in section 8 (cpu_s of the command
+benches; for the decks the time from the run folder's first file to its last
+write). cp_mismatch, the flow and qdiv reruns of the faults and the
+crossings' part were not read in this run.
+
+| Bench | tt | ss | ff | Minutes | 014950d |
+|---|---|---|---|---|---|
+| vco (deck) | 4.9 | 5.7 | 5.1 | 15.7 | 12.2 |
+| cp (deck) | 0.1 | 0.1 | 0.1 | 0.3 | 0.0 |
+| outbuf (deck) | 2.2 | 2.2 | 2.4 | 6.8 | 5.2 |
+| qdiv (deck) | 3.3 | 2.9 | 3.2 | 9.4 | 7.4 |
+| qdiv_mismatch (30 seeds, tt) | 13.3 | | | 13.3 | 11.0 |
+| pm | 2.9 | 2.3 | 3.9 | 9.0 | 7.8 |
+| model | 11.2 | 11.2 | 11.4 | 33.8 | 28.5 |
+| loop | 24.5 | 25.5 | 25.6 | 75.7 | 52.5 |
+| noise | 9.6 | 9.0 | 10.6 | 29.1 | 23.1 |
+| track (the need only) | 1.3 | 1.1 | 1.5 | 3.9 | |
+| track_mismatch (comparators, 30 seeds, tt) | 17.9 | | | 17.9 | |
+| logic (no corner) | 6.7 | | | 6.7 | 6.1 |
+| flow (no corner) | 12.6 | | | 12.6 | 10.3 |
+| fault bandsearch_farther_neighbour (logic rerun) | 6.9 | | | 6.9 | 6.1 |
+| fault filter_c1_decade (pm rerun at three corners) | | | | 9.3 | 7.9 |
+| Sum of the benches read | | | | 250.4 | |
+
+The benches other than loop and track_mismatch ran 10 to 30% longer than in
+section 8 with no change to their circuits (vco, outbuf, qdiv and pm did not
+change), so this machine ran slower than that of the run of 014950d; the
+lock deck's rise above is therefore partly the machine's. Bringing the run
+back to 30 minutes needs the comparators out of the lock deck's critical
+path, for instance a behavioural stand-in held to the transistor cell by the
+track_mismatch bench, which is a change of what the lock deck measures and is
+not made here.

@@ -183,8 +183,17 @@ at four to five times the kick.
 ## 8. Open items
 
 - The bench costs about twice the CPU that was aimed at.
-- The kick of about 4 mV on vcal_mid sags the pump reference by about half
-  of it on average; the loop bench with vcmp in the top will show its
-  effect on the static phase error and the spur.
-- The bench also reads the tracking DAC's steps, which miss the
-  track_monotonic row (doc/notes/track-dac-sizing.md section 6).
+- The kick of about 4 mV on vcal_mid and the taps. With vcmp in the top
+  (CI run of commit 23066f7, schematic) the loop bench gave a lock error
+  of 3.64, 3.14 and 5.71 ps, a static phase error of 2.52, 1.80 and
+  3.27 ps and a spur of -65.8, -66.6 and -59.8 dBc at tt, ss and ff,
+  against 3.66, 3.46 and 5.01 ps, 2.56, 2.16 and 2.96 ps and -66.8,
+  -67.3 and -61.8 dBc in the CI run of 6c555ce. Every row is met, but
+  the spur moved by 1 to 2 dB and the static phase error by up to
+  0.36 ps, so the kick does reach the loop.
+- The lock deck ran 1.46 times as long with vcmp in the top (1118, 1046
+  and 1190 CPU seconds at tt, ss and ff against 765, 718 and 798 in the
+  run of 014950d), and the CI run took 39.8 minutes
+  (doc/notes/ci-time.md section 10).
+- The bench has a place for the tracking DAC's steps, which it read while
+  the DAC was in the vco (doc/notes/track-dac-sizing.md section 6).
