@@ -797,9 +797,8 @@ high. ``above`` is asserted when c1 is above tap_hi and ``below`` when it is
 below tap_lo, valid for the controller to sample on the next rising edge.
 
 The track_mismatch bench runs 30 fixed seeds at tt with 20 mV over the root
-of the fin count on every transistor of vcmp and cpbias (``signoff sim
-signoff/mazclk.toml track_mismatch``, schematic, on the tree that also held
-the DAC; the comparators' part of the bench is unchanged since). The trip
+of the fin count on every transistor of vcmp and cpbias (CI run of commit
+23066f7, schematic). The trip
 point is c1 less its tap when the output changes on a ramp of 1 mV a
 reference cycle through the filter. The table gives its figures.
 
@@ -819,5 +818,7 @@ corner, stepped 0.091 to 0.097% at code 0 against the 0.04% row, stepped back
 at a carry in 19 of 30 seeds, and raised the lock deck's CPU by 12.2%. It was
 withdrawn because the wider fine range that it gave at ff let a write from
 channel 0 to channel 4 on band 15 stay in reach at 0.18 V, where the phase
-margin was 51.9° against 55°. Its sizing, figures and attempts are in
+margin was 51.9° against 55°. These DAC figures are schematic runs of
+``signoff sim`` (track, track_mismatch and pm) on the DAC builds of commit
+67acb5e and after it; its sizing, figures and attempts are in
 ``doc/notes/track-dac-sizing.md``.

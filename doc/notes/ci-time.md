@@ -452,9 +452,11 @@ section 6); its times are not tabled.
 | spec phase of mazclk | 1864 s (31.1 min) |
 | faults phase of mazclk | 451 s (7.5 min) |
 | spec phase of crossings | 415 s |
+| loop benches at tt, ss and ff, first file to last | 26.6, 27.0 and 28.0 min |
 | lock decks at tt, ss and ff (CPU) | 1118, 1046 and 1190 s (5.59, 5.23 and 5.95 s a simulated ns) |
 
-`time` gave 264.3 minutes of user and 10.7 of system CPU. The run misses the
+`time` gave 264.3 minutes of user and 10.7 of system CPU. The whole run exceeds
+its longest loop bench (ff, 28.0 minutes) by 11.8 minutes. The run misses the
 aim of 30 minutes by 9.8 minutes, and the CPU sum the aim of 180 minutes by
 about 84. The lock deck ran 1.46 times as long as in the run of 014950d
 (765, 718 and 798 s), for the 58 transistors of vcmp in the top, 11% more
