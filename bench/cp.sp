@@ -10,7 +10,7 @@ vupb   upb    0  0
 vdn    dn     0  0
 vdnb   dnb    0  {vdd}
 
-* Trim code 21 (10101): 33 units of 1.5 uA on the 12-unit base; force 00
+* Trim code 21 (10101): 33 units on the 12-unit base; force 00
 vtrim4 trim4  0  {vdd}
 vtrim3 trim3  0  0
 vtrim2 trim2  0  {vdd}

@@ -177,7 +177,8 @@ Band search sets bit 3 to bit 0 from code 8 and keeps a bit while the count
 reaches 112, then counts the neighbouring code and keeps the code whose count
 lies nearer the target. Trim sets code = clamp(round(1045/Δ) − 12, 0, 31), where
 Δ is the count at vcal_lo less the count at vcal_hi, which holds Icp·\|Kvco\|/N
-at 50 µA × 3.5 GHz/V / 30. The two counts are extended outward by a third of
+at 250 µA × 3.5 GHz/V / 30, that is 33.3 units of the pump's 7.5 µA design
+unit. The two counts are extended outward by a third of
 their difference, an estimate of the counts at 0.20 and 0.45 V, and cal_fail
 is set when 448 lies outside them or the code leaves 0 to 31. Loss of lock is
 asserted when the running difference of reference and fdiv cycles since lock
@@ -210,29 +211,29 @@ failures carry one listed miss, a check of its loss-of-lock case that fails
 on the present fit and is listed in ``signoff/pending``
 (``doc/notes/logic-case5-large-step.md``).
 
-=====================================  ==========  ==========  ========  ========  ===========  =========
-Row                                    Limit       tt          ss        ff        Bench        Kind
-=====================================  ==========  ==========  ========  ========  ===========  =========
-Highest band, code 0 at 0.20 V (GHz)   ≥ 8.0       12.39       9.11      15.26     vco          schematic
-Lowest band, code 15 at 0.45 V (GHz)   ≤ 7.0       4.22        2.63      6.54      vco          schematic
-Least band overlap                     ≥ 0.333     0.590       0.508     0.634     vco          schematic
-Pump mismatch, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
-Pump mismatch, 30 seeds (%)            ≤ 4         1.56                            cp_mismatch  schematic
-Lock error, last 25 cycles (ps)        ≤ 10        3.66        3.46      5.01      loop         schematic
-Static phase error (ps)                ≤ 5         2.56        2.16      2.96      loop         schematic
-Reference spur (dBc)                   ≤ -35       -66.8       -67.3     -61.8     loop         schematic
-Power, quarter-rate output on (mW)     ≤ 20 (tt)   5.76        3.68      8.53      loop         schematic
-Model agreement, worse model (%)       ≤ 20        11.0        9.2       6.7       loop         model
-Phase margin, every reach (deg)        ≥ 55        63.7        61.1      56.9      pm           model
-Relock, worst write in a band (ns)     ≤ 1000      497         757       449       model        model
-Cold lock, stretch (us)                ≤ 3         2.50        2.77      2.28      model        model
-Duty cycle, stretch (%)                48 to 52    49.9        49.6      49.9      outbuf       schematic
-Jitter, 10 kHz to 100 MHz (ps)         ≤ 5 (ss)    0.76        0.81      0.64      noise        model
-Jitter, worst lock point (ps)          ≤ 1.0       0.85        0.91      0.75      noise        model
-Quadrature error, 7.0, 8.0 GHz (ps)    ≤ 2.0       0.17        0.32      0.30      qdiv         schematic
-Quadrature duty error (%)              ≤ 2.0       0.60        0.36      0.68      qdiv         schematic
-Quadrature error, 30 seeds (ps)        ≤ 4.0       2.43                            qdiv_mism.   schematic
-=====================================  ==========  ==========  ========  ========  ===========  =========
+==============================================  ==========  ==========  ========  ========  ===========  =========
+Row                                             Limit       tt          ss        ff        Bench        Kind
+==============================================  ==========  ==========  ========  ========  ===========  =========
+Highest band, code 0 at 0.20 V (GHz)            ≥ 8.0       12.39       9.11      15.26     vco          schematic
+Lowest band, code 15 at 0.45 V (GHz)            ≤ 7.0       4.22        2.63      6.54      vco          schematic
+Least band overlap                              ≥ 0.333     0.590       0.508     0.634     vco          schematic
+Pump mismatch, code 21, 0.20 to 0.45 V (%)      ≤ 2         0.21        0.48      0.20      cp           schematic
+Pump mismatch, code 21, 30 seeds (%)            ≤ 4         1.56                            cp_mismatch  schematic
+Lock error, last 25 cycles (ps)                 ≤ 10        3.66        3.46      5.01      loop         schematic
+Static phase error (ps)                         ≤ 5         2.56        2.16      2.96      loop         schematic
+Reference spur (dBc)                            ≤ -35       -66.8       -67.3     -61.8     loop         schematic
+Power, quarter-rate output on (mW)              ≤ 20 (tt)   5.76        3.68      8.53      loop         schematic
+Model agreement, worse model (%)                ≤ 20        11.0        9.2       6.7       loop         model
+Phase margin, every reach (deg)                 ≥ 55        63.7        61.1      56.9      pm           model
+Relock, worst write in a band (ns)              ≤ 1000      497         757       449       model        model
+Cold lock, stretch (us)                         ≤ 3         2.50        2.77      2.28      model        model
+Duty cycle, stretch (%)                         48 to 52    49.9        49.6      49.9      outbuf       schematic
+Jitter, 10 kHz to 100 MHz (ps)                  ≤ 5 (ss)    0.76        0.81      0.64      noise        model
+Jitter, worst lock point (ps)                   ≤ 1.0       0.85        0.91      0.75      noise        model
+Quadrature error, 7.0, 8.0 GHz (ps)             ≤ 2.0       0.17        0.32      0.30      qdiv         schematic
+Quadrature duty error (%)                       ≤ 2.0       0.60        0.36      0.68      qdiv         schematic
+Quadrature error, 30 seeds (ps)                 ≤ 4.0       2.43                            qdiv_mism.   schematic
+==============================================  ==========  ==========  ========  ========  ===========  =========
 
 The phase margin is the least over every band that cold calibration picks,
 at every channel that a write can bring onto it, with the code that the trim
@@ -262,10 +263,11 @@ every point in reach spans 0.201 to 0.420 V at tt, 0.189 to 0.393 V at ss and
 0.228 to 0.465 V at ff (noise bench, the ring readings at the lowest and
 highest point), so the lowest point at ss and the highest at ff lie outside
 the window. The cp bench also sweeps 0.15 to 0.50 V, with the figures below
-(same run, schematic).
+(same run, schematic). Both pump benches drive code 21 only, the pump's
+nominal 33 units, which the rows take as the pump before trim.
 
 ====================================  ========  ========  ========
-Pump mismatch (%)                     tt        ss        ff
+Pump mismatch, code 21 (%)            tt        ss        ff
 ====================================  ========  ========  ========
 0.20 to 0.45 V (the row)              0.21      0.48      0.20
 0.15 to 0.50 V, worst                 0.36      2.03      0.23
@@ -301,30 +303,22 @@ it held by an ideal source (loop bench, schematic). The held output reads
 about a fifth more charge, because in the loop the switch-side node of the on
 current source follows the output and keeps part of each pulse
 (``doc/notes/cp-switch-node-charge.md``). Every model takes the slope into
-the filter. The table gives the least-squares slopes and the chords.
-
-======  ===========  ===========  =====  ========================
-Corner  Filter (uA)  Held (uA)    Ratio  Filter chord at ±10, ±20,
-                                         ±40 ps (uA)
-======  ===========  ===========  =====  ========================
-tt      25.9         32.0         0.809  29.8, 27.0, 25.3
-ss      30.1         36.3         0.828  33.6, 31.9, 29.4
-ff      32.7         41.9         0.780  40.2, 34.7, 31.7
-======  ===========  ===========  =====  ========================
+the filter. The least-squares slope into the filter was 0.809, 0.828 and
+0.780 of the held one at tt, ss and ff.
 
 The loop runs at the point that calibration sets, given below for channel 2
 (7.5 GHz). Crossover and phase margin are the linear model's at that point on
 the slope into the filter. The offset is the settled ring's at the preset,
 read in the loop with the detector left out and the pump idle.
 
-======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Icp in loop    Offset      Crossover   Margin
-                                               (uA)           (ppm)       (MHz)       (deg)
-======  ====  ====  ===========  ============  =============  ==========  ==========  =======
-tt      7     7     0.3045       -5.54         25.9           -175        6.44        65.2
-ss      2     15    0.3189       -4.78         30.1           75          7.54        62.9
-ff      14    7     0.3416       -6.04         32.7           -199        7.26        62.9
-======  ====  ====  ===========  ============  =============  ==========  ==========  =======
+======  ====  ====  ===========  ============  ==========  ==========  =======
+Corner  Band  Trim  Preset (V)   Kvco (GHz/V)  Offset      Crossover   Margin
+                                               (ppm)       (MHz)       (deg)
+======  ====  ====  ===========  ============  ==========  ==========  =======
+tt      7     7     0.3045       -5.54         -175        6.44        65.2
+ss      2     15    0.3189       -4.78         75          7.54        62.9
+ff      14    7     0.3416       -6.04         -199        7.26        62.9
+======  ====  ====  ===========  ============  ==========  ==========  =======
 
 The controller bench (logic, model on the recorded typical fit) passed all its
 checks: every channel from cold, a reference of 100 and 450 MHz flagged as
@@ -558,25 +552,27 @@ and every row above is from that state. The table gives the figures before
 benches, and the pulse bench with ``make design BENCH=cp_pulse``), all
 schematic, with the margin after to each limit. The pulse bench's figure is
 the pump's net charge per reference cycle with aligned inputs, as phase at
-the pump current, held against the 5 ps of static phase error.
+the pump current, held against the 5 ps of static phase error. The pump's
+mismatch figures are at 33 units, which is code 21 of the present trim base
+and was code 17 of the 16-unit base that these runs were made on.
 
-===================================  ======  ========  =======  ===========
-Figure (limit)                       Corner  Before    After    Margin
-===================================  ======  ========  =======  ===========
-Static phase error (≤ 5 ps)          tt      2.41      1.96     3.04 ps
-\                                    ss      1.61      0.68     4.32 ps
-\                                    ff      2.34      1.87     3.13 ps
-Pump mismatch, DC (≤ 2%)             tt      0.22      0.22     1.78 pt
-\                                    ss      0.93      0.93     1.07 pt
-\                                    ff      0.21      0.21     1.79 pt
-Pump mismatch, 30 seeds (≤ 4%)       tt      3.31      3.31     0.69 pt
-Pump charge as phase, pulse (ps)     tt      -0.64     -0.34    4.66 ps
-\                                    ss      1.37      2.14     2.86 ps
-\                                    ff      -1.53     -1.41    3.59 ps
-Reference spur (≤ -35 dBc)           tt      -70.3     -70.7    35.7 dB
-\                                    ss      -71.1     -71.5    36.5 dB
-\                                    ff      -63.3     -63.6    28.6 dB
-===================================  ======  ========  =======  ===========
+=========================================  ======  ========  =======  ===========
+Figure (limit)                             Corner  Before    After    Margin
+=========================================  ======  ========  =======  ===========
+Static phase error (≤ 5 ps)                tt      2.41      1.96     3.04 ps
+\                                          ss      1.61      0.68     4.32 ps
+\                                          ff      2.34      1.87     3.13 ps
+Pump mismatch, 33 units, DC (≤ 2%)         tt      0.22      0.22     1.78 pt
+\                                          ss      0.93      0.93     1.07 pt
+\                                          ff      0.21      0.21     1.79 pt
+Pump mismatch, 33 units, 30 seeds (≤ 4%)   tt      3.31      3.31     0.69 pt
+Pump charge as phase, pulse (ps)           tt      -0.64     -0.34    4.66 ps
+\                                          ss      1.37      2.14     2.86 ps
+\                                          ff      -1.53     -1.41    3.59 ps
+Reference spur (≤ -35 dBc)                 tt      -70.3     -70.7    35.7 dB
+\                                          ss      -71.1     -71.5    36.5 dB
+\                                          ff      -63.3     -63.6    28.6 dB
+=========================================  ======  ========  =======  ===========
 
 Lock held at every corner with the same band, trim and preset. The DC
 mismatch cannot move, because the wire capacitance carries no current with
@@ -598,29 +594,32 @@ commit e370ecd, benches of commit b0a4bd8, ``doc/notes/range-crossings.md``
 section 7). Figures are schematic except the phase margin (model on
 schematic block runs). The table gives each figure at each crossing.
 
-===========================================  ========  =========  ==========  ==========  ==========
-Figure (limit)                               Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
-===========================================  ========  =========  ==========  ==========  ==========
-Highest band (≥ 8.0 GHz)                     vco       10.51      11.82       9.10        15.28
-Lowest band (≤ 7.0 GHz)                      vco       2.80       5.07        3.38        5.25
-Least band overlap (≥ 0.333)                 vco       0.613      0.585       0.522       0.622
-Least fine range (%, no row, plan 12)        vco       16.51      11.98       12.51       12.70
-Pump mismatch, 0.20 to 0.45 V (≤ 2%)         cp        0.21       0.46        1.13        0.20
-Pump mismatch, 0.15 to 0.50 V (%, no row)    cp        0.32       1.94        5.57        0.20
-Duty cycle, stretch (48 to 52%)              outbuf    49.92      49.76       49.69       49.97
-Reset overlap (ps, no row)                   pfd       65.0       47.0        69.7        37.5
-Divide ratios 28 to 32 (no row)              divider   exact      exact       exact       exact
-Prescaler top frequency (GHz, no row)        divider   12         18          12          ≥ 20
-Least phase margin (≥ 55 deg)                pm        62.9       57.5        60.4        61.9
-Trim passes on every channel                 pm        yes        yes         yes         yes
-===========================================  ========  =========  ==========  ==========  ==========
+===================================================  ========  =========  ==========  ==========  ==========
+Figure (limit)                                       Bench     ss_cold    ff_hot_low  ss_pas_low  ff_pas_hi
+===================================================  ========  =========  ==========  ==========  ==========
+Highest band (≥ 8.0 GHz)                             vco       10.51      11.82       9.10        15.28
+Lowest band (≤ 7.0 GHz)                              vco       2.80       5.07        3.38        5.25
+Least band overlap (≥ 0.333)                         vco       0.613      0.585       0.522       0.622
+Least fine range (%, no row, plan 12)                vco       16.51      11.98       12.51       12.70
+Pump mismatch, code 21, 0.20 to 0.45 V (≤ 2%)        cp        0.21       0.46        1.13        0.20
+Pump mismatch, code 21, 0.15 to 0.50 V (%, no row)   cp        0.32       1.94        5.57        0.20
+Duty cycle, stretch (48 to 52%)                      outbuf    49.92      49.76       49.69       49.97
+Reset overlap (ps, no row)                           pfd       65.0       47.0        69.7        37.5
+Divide ratios 28 to 32 (no row)                      divider   exact      exact       exact       exact
+Prescaler top frequency (GHz, no row)                divider   12         18          12          ≥ 20
+Least phase margin (≥ 55 deg)                        pm        62.9       57.5        60.4        61.9
+Trim passes on every channel                         pm        yes        yes         yes         yes
+===================================================  ========  =========  ==========  ==========  ==========
 
 Every row is met at every crossing. The prescaler's top frequency is above
 1.15 times the highest ring frequency that band search visits at each
 crossing (9.35 to 10.56 GHz). The least fine range at ff_hot_low lies 0.02
 points below the band plan's 12%, as it did before the band drivers (11.99%);
 it has no row. The pump's mismatch over the wider sweep reaches 5.57% at
-ss_passive_low at 0.50 V and 4.84% at 0.15 V, outside the row's window.
+ss_passive_low at 0.50 V and 4.84% at 0.15 V, outside the row's window. The
+cp bench drives code 21 only. At ss_passive_low the highest trim codes
+exceed 2% at 0.20 V, inside the row's window (a DC run of pump and bias at
+other codes, made outside the benches and not kept).
 
 The crossings bit four times when they were first run, and each mend is a
 row of ``signoff/crossings.toml``, run in CI. The pump missed its mismatch
@@ -787,6 +786,9 @@ A slow second tuning path is to keep vctrl near vcal_mid as the die heats or
 cools after calibration. The window comparators are in the top. The tracking
 DAC was built in the vco and measured, then withdrawn, and the controller's
 tracking is not built, so the tracking rows stand in ``signoff/pending``.
+Without tracking, a calibration at one end of the temperature range does not
+hold lock at the other on every channel, and loss of lock then starts a new
+calibration.
 
 The comparators (``vcmp``) compare c1 with two taps of the cpbias ladder at
 vcal_mid ± 20 mV (tap_hi, tap_lo), each decoupled by 1.25 pF. Each is a

@@ -51,8 +51,8 @@ routed layout with the stock flow's extraction.
 | band_high, code 0 at 0.20 V (GHz) | ≥ 8.0 | 12.39 | 9.11 | 15.26 | vco | schematic | met |
 | band_low, code 15 at 0.45 V (GHz) | ≤ 7.0 | 4.22 | 2.63 | 6.54 | vco | schematic | met |
 | band_overlap | ≥ 1/3 | 0.590 | 0.508 | 0.634 | vco | schematic | met |
-| cp_mismatch, 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
-| cp_mismatch_run, worst of 30 seeds (%) | ≤ 4 | 1.56 | | | cp_mismatch | schematic | met |
+| cp_mismatch, code 21 (the pump's nominal 33 units), 0.20 to 0.45 V (%) | ≤ 2 | 0.21 | 0.48 | 0.20 | cp | schematic | met |
+| cp_mismatch_run, code 21, worst of 30 seeds (%) | ≤ 4 | 1.56 | | | cp_mismatch | schematic | met |
 | lock_tt and lock, last 25 cycles, qen raised inside them (ps) | ≤ 10 | 3.66 | 3.46 | 5.01 | loop | schematic | met |
 | static_phase_error (ps) | ≤ 5 | 2.56 | 2.16 | 2.96 | loop | schematic | met |
 | reference_spur (dBc) | ≤ -35 | -66.8 | -67.3 | -61.8 | loop | schematic | met |
