@@ -496,3 +496,28 @@ back to 30 minutes needs the comparators out of the lock deck's critical
 path, for instance a behavioural stand-in held to the transistor cell by the
 track_mismatch bench, which is a change of what the lock deck measures and is
 not made here.
+
+## 11. The run of commit 28b3ae6
+
+`bash .ci/run` ran on a fresh clone of commit 28b3ae6 (documents, the
+pending list and one comment of the cp deck changed since 23066f7, no
+circuit, bench behaviour or limit) beside the project's shared folder, with
+an empty HOME and `CI=true` and nothing else running, and exited with 0.
+mazclk ended SIGNOFF OPEN with 24 of 32 spec items (the eight open ones are
+the tracking and drift rows in `signoff/pending`), all five faults were
+caught, the lock check passed, crossings ended SIGNOFF PASS, and pytest
+passed 392 tests.
+
+| Part | Wall time |
+|---|---|
+| whole run, from set-up to the pending list | 4689 s (78.2 min) |
+| spec phase of mazclk | 3562 s (59.4 min) |
+| faults phase of mazclk | 1016 s (16.9 min) |
+| spec phase of crossings | 686 s |
+| loop benches at tt, ss and ff, first file to last | 52.6, 53.3 and 55.5 min |
+| lock decks at tt, ss and ff (CPU) | 2142, 2035 and 2289 s (10.7, 10.2 and 11.4 s a simulated ns) |
+
+The circuits are those of the run of 23066f7, whose lock decks took 1118,
+1046 and 1190 s, so this machine ran about 1.9 times slower, and the wall
+time above says nothing about the design. The run was not wrapped in `time`,
+so no CPU sum is given, and the benches' CPU minutes were not read.
